@@ -1,0 +1,47 @@
+Kaurel transistor loop at 1.0 GHz with the integral path in d_cosim
+.include params.spice
+.include fixture.spice
+
+* logic-side loads and bridges
+xsg1 sign 0 0 vlogic vlogic signb sky130_fd_sc_hd__inv_1
+xsg2 signb 0 0 vlogic vlogic signl sky130_fd_sc_hd__inv_1
+xrf1 ref 0 0 vlogic vlogic reflb sky130_fd_sc_hd__inv_1
+xrf2 reflb 0 0 vlogic vlogic refl sky130_fd_sc_hd__inv_1
+vhold holdl 0 {vdd*hold}
+vlrst lrstl 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd})
+ain [holdl lrstl signl refl] [dhold drstb dsign dref] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+
+* integral path
+actl [dhold drstb dsign dref] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] integral
+.model integral d_cosim simulation="ivlng" sim_args=["integral"] delay=10p
+
+* code to the DAC through kit inverters
+aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+xa7 ac7 0 0 vlogic vlogic nc7 sky130_fd_sc_hd__inv_1
+xb7 nc7 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_2
+xa6 ac6 0 0 vlogic vlogic nc6 sky130_fd_sc_hd__inv_1
+xb6 nc6 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_2
+xa5 ac5 0 0 vlogic vlogic nc5 sky130_fd_sc_hd__inv_1
+xb5 nc5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
+xa4 ac4 0 0 vlogic vlogic nc4 sky130_fd_sc_hd__inv_1
+xb4 nc4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_2
+xa3 ac3 0 0 vlogic vlogic nc3 sky130_fd_sc_hd__inv_1
+xb3 nc3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
+xa2 ac2 0 0 vlogic vlogic nc2 sky130_fd_sc_hd__inv_1
+xb2 nc2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
+xa1 ac1 0 0 vlogic vlogic nc1 sky130_fd_sc_hd__inv_1
+xb1 nc1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
+xa0 ac0 0 0 vlogic vlogic nc0 sky130_fd_sc_hd__inv_1
+xb0 nc0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
+
+.option method=trap
+.control
+set num_threads=1
+save ref fb clk_out sign v(xcore.vp) code7 code0 vsa#branch vsd#branch vso#branch
+tran $&tstep $&tstop
+set filetype=binary
+write loop.raw
+.endc
+.end

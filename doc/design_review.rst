@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in
+it, working concrete cases through it with numbers. A second review of the plan
+added four cases later. This table keeps what each case showed, what we
+changed, and which test or run now covers it. Where the covering part is not
+built yet, its key in ``signoff/pending`` is named; those keys carry no colon.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - With the accumulator's top byte on the DAC, lock rests on a code
+       boundary and every sign reversal moves one whole LSB (about 50 ps of
+       settled phase). A per-cycle model gave 7 to 10 dB of peaking and a
+       26 to 44 ps limit cycle.
+     - blocks peaking
+     - First-order modulator from the 16-bit accumulator to the 8-bit code
+       (``kaurel_sdm``), so the code dithers between neighbours.
+     - ``tests/rtl/tb_integral.sv`` checks the code's mean and the 127/128
+       dither. The peaking figure comes with the model
+       (``model_peaking``, pending).
+   * - DR2
+     - A binary bank gives band steps from 7.6 to 14 %, and at ss_hot the
+       ring's frequency follows current to about the power 0.8, so a 15 %
+       current span leaves a gap between the fast bands.
+     - blocks band overlap
+     - DAC full scale at 25 % of the control current, bands sized from the
+       exponent measured on the ring.
+     - ``vco`` bench prints the overlap of each pair and the exponent of
+       each band at every corner. Crossings outside CI come with
+       ``make crossings`` (``crossings``, pending).
+   * - DR3
+     - Acquisition at ki 8 overshoots by 5 to 12 LSB, and a sudden drop to
+       ki 2 walks back over 2 to 4 us. Lock took 6.5 us in the model.
+     - blocks lock time
+     - ki steps down by 2 at each sign reversal; lock is declared at the
+       tracking gain after two reversals in 32 cycles.
+     - Sequencer and lock detector come with the logic (``logic_bench``,
+       pending). The transistor loop starts at ki 4 and uses the same
+       lock rule in its measurement.
+   * - DR4
+     - A noiseless loop at the tracking gain can hold one sign for 17 to 71
+       cycles, so a 16-cycle sign-hold rule drops lock in ngspice.
+     - blocks locked cycles
+     - Loss of lock rests on the frequency count and the accumulator rails
+       only (see case 1 of the second review).
+     - Lock detector comes with the logic (``logic_lockdet``, pending).
+       The transistor loop's ``locked_cycles`` counts held lock at tt.
+   * - DR5
+     - The binary search ends on the faster band around the target, and
+       about 40 % of targets then need a slow band hop.
+     - blocks lock time
+     - A fourth window counts the slower neighbour and the nearer band is
+       kept, with the accumulator preset from the count error.
+     - Band search comes with the logic and the model
+       (``logic_bench``, ``model_lock_time``, pending).
+   * - DR6
+     - cal_fail was set while the DAC could still reach the target, and the
+       wrapping band field then swept every band.
+     - lock time at the corners
+     - cal_fail only on the outer rail of band 0 or 7, saturating band
+       arithmetic, no hops after cal_fail.
+     - Logic-bench cases of calibration failure on both sides
+       (``logic_bench``, pending).
+   * - DR7
+     - Only N was checked on a register write, so ki of 16 froze the
+       integral path and a band write while locked was undone by a hop.
+     - minor
+     - ki outside 0 to 6 is refused and sets err; a write to band or ndiv
+       restarts the sequencer.
+     - Logic-bench register cases (``logic_bench``, pending).
+   * - DR8
+     - The spur budget left out the pump charge of the static offset itself.
+       At a 60 ps offset with 5 fC of mismatch the spur reaches -31.4 dBc.
+     - spur margin
+     - Spur budgeted through the offset plus mismatch charge, with the
+       R C2 pole's credit. Sign offset 20 ps nominal, mismatch 2 fC.
+     - ``loop.spur_dbc`` at tt now. The run at ss_hot with the worst
+       mismatch sample's skew comes with the corner loop
+       (``loop_spur_skewed``, pending).
+   * - DR9
+     - The transistor loop from a rough preset needs 2 to 3.5 us of
+       simulated time, up to 31 minutes a corner.
+     - CI margin
+     - Start from the measured band and code at ki 4, stop within 1.5 us,
+       time a 100 ns slice first.
+     - ``loop`` prints ``sim_time_us`` and ``slice_100ns_s``; the datasheet
+       records them.
+   * - DR10
+     - A ring gain of 1 GHz/mA fixes about 1 mA of control current, so the
+       first power table was 15 % short of its margin.
+     - power margin
+     - Budget redone at 9.3 mW with the logic; the control current can be
+       mirrored 1 to 4 into the stages.
+     - ``loop.power_mw`` at tt with each supply's share.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - Locked at ki 2, the integral path moves 1/64 LSB a cycle, so a supply
+       step that shifts the ring by 0.5 % needs about 320 cycles of one sign
+       to recover. A 128-cycle sign-hold rule reports a healthy clock lost.
+     - false loss of lock
+     - The lock detector will have no sign-hold rule. Loss of lock rests on
+       a 32-cycle count off by 2 or more (the count cleared before each
+       window, so a stopped fb reads zero) and on a rail pressed for 64
+       cycles.
+     - Logic-bench cases with a 1 % frequency step and with hold set
+       (``logic_lockdet``, pending).
+   * - 2
+     - Bit skew between DAC inputs from routed logic switches off most of
+       the DAC current during a 127/128 toggle; 24 ps of skew spends the
+       DAC's spur allocation, and d_cosim drives all bits together.
+     - spur
+     - Eight matched retiming flops inside ``kaurel_dac`` on the falling
+       edge of ref, so the switches move together half a period after the
+       logic.
+     - ``dac`` block bench toggles 127/128 with skewed inputs and prints the
+       glitch charge; the transistor loop drives the DAC through those
+       flops.
+   * - 3
+     - After band choice only about 3 % of tuning is left for temperature
+       and supply drift, so a ring drifting over 180 ppm/C from -40 to
+       125 C presses a rail and loses lock in service.
+     - lock in service
+     - DAC range and band steps to be sized for half a band step, one count
+       of error and the measured drift.
+     - A bench that holds the band while temperature and supply cross
+       their ranges (``drift_bench``, pending).
+   * - 4
+     - The divider bench ran the fastest band with the proportional path at
+       rest, but capture can push the ring about 20 % faster, where a missed
+       edge latches the loop up.
+     - capture latch-up
+     - The ``div`` bench also holds vp at its highest capture value with the
+       fastest band and code, for N = 8, 9 and 10.
+     - ``div.count_errors`` at every corner.

@@ -1,0 +1,1 @@
+"""Kaurel PLL: raw file reader and loop measurements."""

@@ -1,0 +1,44 @@
+// Integral path (sync, accumulator, modulator) with one input and one output vector for d_cosim
+`timescale 1ps/1ps
+
+module kaurel_integral #(
+    parameter [7:0] PRESET = 8'd128,
+    parameter [3:0] KI     = 4'd4
+) (
+    input  [3:0] din,
+    output [7:0] code
+);
+
+    wire ref_clk = din[0];
+    wire sign    = din[1];
+    wire rstb    = din[2];
+    wire hold    = din[3];
+
+    wire        up;
+    wire [15:0] acc;
+
+    kaurel_sync sync (
+        .clk (ref_clk),
+        .d   (sign),
+        .q   (up)
+    );
+
+    kaurel_integ integ (
+        .clk    (ref_clk),
+        .rstb   (rstb),
+        .hold   (hold),
+        .up     (up),
+        .ki     (KI),
+        .preset (PRESET),
+        .acc    (acc),
+        .rail   ()
+    );
+
+    kaurel_sdm sdm (
+        .clk  (ref_clk),
+        .rstb (rstb),
+        .acc  (acc),
+        .code (code)
+    );
+
+endmodule
