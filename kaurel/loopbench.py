@@ -14,6 +14,7 @@ from kaurel import measure, rawfile
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
 RTL = ["kaurel_sync.sv", "kaurel_integ.sv", "kaurel_sdm.sv", "kaurel_integral.sv"]
+COSIM = ["lockwatch.sv", "loop_cosim.sv"]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FREF = 100e6
@@ -75,8 +76,8 @@ def run_deck(corner, deck, name, params, times):
     lines += [".param %s=%s" % (key, value) for key, value in params.items()]
     lines += [".csparam %s=%s" % (key, value) for key, value in times.items()]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
-    if (corner.folder / "integral").exists():
-        shutil.copy(corner.folder / "integral", folder / "integral")
+    if (corner.folder / "loop_cosim").exists():
+        shutil.copy(corner.folder / "loop_cosim", folder / "loop_cosim")
     started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     wall = time.monotonic() - started
@@ -130,11 +131,12 @@ def tune(corner):
     return band, code, mid, points
 
 
-def compile_integral(corner, preset):
+def compile_logic(target, preset, ki=KI_CLOSE):
+    """The integral path and the lock watch, as one d_cosim top."""
     sources = [str(ROOT / "rtl" / name) for name in RTL]
-    command = ["iverilog", "-g2012", "-o", str(corner.folder / "integral"),
-               "-P", "kaurel_integral.PRESET=%d" % preset,
-               "-P", "kaurel_integral.KI=%d" % KI_CLOSE] + sources
+    sources += [str(DECKS / name) for name in COSIM]
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_cosim",
+               "-P", "loop_cosim.PRESET=%d" % preset, "-P", "loop_cosim.KI=%d" % ki] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())
@@ -172,7 +174,7 @@ def main():
     print("band = %d" % band)
     print("preset_code = %d" % code)
 
-    compile_integral(corner, code)
+    compile_logic(corner.folder / "loop_cosim", code)
     tref0, slice_wall, slice_time = reference_delay(corner, band)
     print("slice_100ns_s = %.1f" % (slice_wall * 100e-9 / slice_time))
 

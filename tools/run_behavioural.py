@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kaurel import measure, rawfile  # noqa: E402
-from kaurel.loopbench import RTL  # noqa: E402
+from kaurel.loopbench import compile_logic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "behavioural"
@@ -17,9 +17,7 @@ FOLDER = ROOT / "build" / "behavioural"
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(FOLDER / "integral"),
-                    "-P", "kaurel_integral.PRESET=128", "-P", "kaurel_integral.KI=4"]
-                   + [str(ROOT / "rtl" / name) for name in RTL], check=True)
+    compile_logic(FOLDER / "loop_cosim", preset=128)
     shutil.copy(ROOT / "benches" / "behavioural" / "loop.cir", FOLDER / "loop.cir")
     log = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=FOLDER, capture_output=True, text=True)
     (FOLDER / "ngspice.log").write_text(log.stdout + log.stderr)
@@ -38,6 +36,7 @@ def main():
     if held:
         print("lock_at_ns = %.1f" % (ref_times[declared] * 1e9))
         print("phase_error_ps = %.2f" % (measure.static_phase_error(skews[-30:]) * 1e12))
+    print("stopped_at_ns = %.1f" % (t[-1] * 1e9))
     return 0 if held >= 30 else 1
 
 

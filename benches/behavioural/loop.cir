@@ -1,6 +1,6 @@
 Kaurel loop on behavioural blocks, for closing the loop before the transistors
 * Development deck only: ideal sources stand for the IP's blocks here.
-* tools/run_behavioural.py compiles the integral path to ./integral and runs this deck.
+* tools/run_behavioural.py compiles the logic to ./loop_cosim and runs this deck.
 .param vdd=1.8 fref=100e6 icp=100u rlf=3k c2=0.7p gm=0.67m iprop0=150u
 .param ifix=0.718m lsb=1u kexp=0.9 tref0=0
 
@@ -25,13 +25,13 @@ aclr [dn ~up] sclr and_fast
 asr sset sclr one zero zero sign signn sign_latch
 .model sign_latch d_srlatch sr_delay=10p enable_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 
-* integral path in d_cosim; din[3:0] is listed MSB first
+* integral path and lock watch in d_cosim; vectors are listed MSB first
 vrstb rstba 0 pwl(0 0 25n 0 25.1n {vdd})
 abr2 [rstba] [rstb] to_logic
 ahold zero hold hold_buffer
 .model hold_buffer d_buffer rise_delay=1p fall_delay=1p
-actl [hold rstb sign dref] [c7 c6 c5 c4 c3 c2 c1 c0] integral
-.model integral d_cosim simulation="ivlng" sim_args=["integral"] delay=10p
+actl [dfb hold rstb sign dref] [done c7 c6 c5 c4 c3 c2 c1 c0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=10p
 adac [c0 c1 c2 c3 c4 c5 c6 c7 up dn] [a0 a1 a2 a3 a4 a5 a6 a7 aup adn] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
 
@@ -53,12 +53,14 @@ abr3 [vco] [dvco] to_logic
 adiv dvco dfb divider
 .model divider d_fdiv div_factor=10 high_cycles=5 i_count=0 rise_delay=30p fall_delay=30p
 abr4 [dfb sign] [afb asign] to_analog
+abr5 [done] [adone] to_analog
 
 .option method=trap
 .control
 set num_threads=1
-save vco refa afb aup adn asign vp a0 a1 a2 a3 a4 a5 a6 a7 i(vctl)
-tran 5p 1.2u uic
+save vco refa afb aup adn asign adone vp a0 a1 a2 a3 a4 a5 a6 a7 i(vctl)
+stop when v(adone) > 0.5
+tran 5p 1.5u uic
 set filetype=binary
 write loop.raw
 .endc

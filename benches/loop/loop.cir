@@ -7,14 +7,18 @@ xsg1 sign 0 0 vlogic vlogic signb sky130_fd_sc_hd__inv_1
 xsg2 signb 0 0 vlogic vlogic signl sky130_fd_sc_hd__inv_1
 xrf1 ref 0 0 vlogic vlogic reflb sky130_fd_sc_hd__inv_1
 xrf2 reflb 0 0 vlogic vlogic refl sky130_fd_sc_hd__inv_1
+xfb1 fb 0 0 vlogic vlogic fblb sky130_fd_sc_hd__inv_1
+xfb2 fblb 0 0 vlogic vlogic fbl sky130_fd_sc_hd__inv_1
 vhold holdl 0 {vdd*hold}
 vlrst lrstl 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd})
-ain [holdl lrstl signl refl] [dhold drstb dsign dref] bridge_in
+ain [fbl holdl lrstl signl refl] [dfb dhold drstb dsign dref] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 
-* integral path
-actl [dhold drstb dsign dref] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] integral
-.model integral d_cosim simulation="ivlng" sim_args=["integral"] delay=10p
+* integral path and the bench's lock watch, vectors listed MSB first
+actl [dfb dhold drstb dsign dref] [ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=10p
+adone [ddone] [done] bridge_done
+.model bridge_done dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 * code to the DAC through kit inverters
 aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
@@ -36,10 +40,11 @@ xb1 nc1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
 xa0 ac0 0 0 vlogic vlogic nc0 sky130_fd_sc_hd__inv_1
 xb0 nc0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
-save ref fb clk_out sign v(xcore.vp) code7 code0 vsa#branch vsd#branch vso#branch
+save done ref fb clk_out sign v(xcore.vp) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
+stop when v(done) > 0.5
 tran $&tstep $&tstop
 set filetype=binary
 write loop.raw

@@ -20,7 +20,7 @@ xc1 c1in 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_1
 vc0 c0in 0 {vdd*(1-c0)}
 xc0 c0in 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_1
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 save clk_out fb ref
