@@ -1,5 +1,5 @@
 * Kaurel analog top level: every block of the loop, with the integral logic outside
-.subckt kaurel_core vdda vddd vddo vss ref en pump_en rstb band2 band1 band0 nsel1 nsel0
+.subckt kaurel_core vdda vddd vddo vss ref en ring_en pump_en rstb band2 band1 band0 nsel1 nsel0
 + icp2 icp1 icp0 code7 code6 code5 code4 code3 code2 code1 code0 sign fb clk_out
 
 * bias and decoupling
@@ -16,7 +16,7 @@ xsign vddd vss up dn sign kaurel_signff
 xdac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
 
 * ring, divider, output
-xvco vdda vss ictl band2 band1 band0 en ring_div ring_buf kaurel_vco
+xvco vdda vss ictl band2 band1 band0 ring_en ring_div ring_buf kaurel_vco
 xdiv vddd vss ring_div nsel1 nsel0 rstb fb kaurel_div
 xbuf vddo vss ring_buf clk_out kaurel_buf
 

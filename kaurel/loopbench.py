@@ -29,8 +29,9 @@ HOLD_CYCLES = 30
 T_ENABLE = 1e-9
 T_DIVIDER = 15e-9
 T_CLOSE = 80e-9
-T_TUNE_FROM = 40e-9
-T_TUNE_STOP = 70e-9
+T_TUNE_SETTLE = 25e-9
+T_TUNE_STEP = 12e-9
+T_TUNE_MEASURE = 8e-9
 T_SLICE_STOP = T_CLOSE + 100e-9
 T_LOOP_MAX = 1.5e-6
 
@@ -59,7 +60,7 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def run_deck(corner, deck, name, params, times):
+def run_deck(corner, deck, name, params, times, schedule):
     """Run one copy of a deck in its own folder and return its waveforms."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -76,6 +77,7 @@ def run_deck(corner, deck, name, params, times):
     lines += [".param %s=%s" % (key, value) for key, value in params.items()]
     lines += [".csparam %s=%s" % (key, value) for key, value in times.items()]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    (folder / "schedule.spice").write_text(schedule)
     if (corner.folder / "loop_cosim").exists():
         shutil.copy(corner.folder / "loop_cosim", folder / "loop_cosim")
     started = time.monotonic()
@@ -87,48 +89,70 @@ def run_deck(corner, deck, name, params, times):
     return rawfile.read_raw(folder / deck.replace(".cir", ".raw")), wall
 
 
-def control_params(band, n1n0=(1, 0), icp=3):
-    b0, b1, b2 = bits(band, 3)
+def control_params(icp=3, nsel=2):
     i0, i1, i2 = bits(icp, 3)
+    n0, n1 = bits(nsel, 2)
     return {
-        "b2": b2, "b1": b1, "b0": b0, "n1": n1n0[0], "n0": n1n0[1],
-        "i2": i2, "i1": i1, "i0": i0,
+        "n1": n1, "n0": n0, "i2": i2, "i1": i1, "i0": i0,
         "ten": "%g" % T_ENABLE, "trst": "%g" % T_DIVIDER,
     }
 
 
-def tune_frequency(corner, band, code):
-    params = control_params(band)
+def segment_start(index):
+    return 0.0 if index == 0 else T_TUNE_SETTLE + (index - 1) * T_TUNE_STEP
+
+
+def schedule(segments, vdd, with_code=True):
+    """Band and code sources stepping through segments of (band, code).
+
+    Each source drives a kit inverter, so it sits at the complement of its bit.
+    """
+    fields = [("b", 3, 0)] + ([("c", 8, 1)] if with_code else [])
+    lines = ["* written by kaurel.loopbench"]
+    for prefix, count, index in fields:
+        for bit in range(count):
+            levels = [vdd * (1 - ((segment[index] >> bit) & 1)) for segment in segments]
+            points = ["0 %g" % levels[0]]
+            for k in range(1, len(segments)):
+                start = segment_start(k)
+                points.append("%g %g %g %g" % (start, levels[k - 1], start + 50e-12, levels[k]))
+            lines.append("v%s%d %s%din 0 pwl(%s)" % (prefix, bit, prefix, bit, " ".join(points)))
+    return "\n".join(lines) + "\n"
+
+
+def tune_run(corner, name, segments):
+    """Ring frequency at the end of each (band, code) segment, open loop."""
+    stop = segment_start(len(segments))
+    params = control_params()
     params.update({"tclose": 1.0, "tref0": 0})
-    params.update({"c%d" % i: bit for i, bit in enumerate(bits(code, 8))})
-    waves, _ = run_deck(corner, "tune.cir", "tune_b%d_c%d" % (band, code), params,
-                        {"tstep": "10p", "tstop": "%g" % T_TUNE_STOP})
+    waves, _ = run_deck(corner, "tune.cir", name, params,
+                        {"tstep": "10p", "tstop": "%g" % stop},
+                        schedule(segments, corner.vdd))
     edges = measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
-    edges = edges[edges > T_TUNE_FROM]
-    if len(edges) < 10:
-        raise BenchError("band %d code %d: ring gave %d edges" % (band, code, len(edges)))
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    frequencies = []
+    for k, segment in enumerate(segments):
+        end = segment_start(k + 1)
+        inside = edges[(edges > end - T_TUNE_MEASURE) & (edges < end)]
+        if len(inside) < 4:
+            raise BenchError("band %d code %d: ring gave %d edges" % (segment + (len(inside),)))
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return frequencies
 
 
 def tune(corner):
     """Band and DAC code for 1.0 GHz, measured on this corner's transistors."""
-    mid = {band: tune_frequency(corner, band, 128) for band in range(8)}
+    mid = dict(enumerate(tune_run(corner, "tune_bands", [(band, 128) for band in range(8)])))
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
-    points = {128: mid[band]}
-    for code in (64, 192):
-        points[code] = tune_frequency(corner, band, code)
-    for _ in range(2):
-        low, high = sorted(points, key=lambda c: abs(points[c] - TARGET_HZ))[:2]
-        slope = (points[high] - points[low]) / (high - low)
-        if slope <= 0:
-            raise BenchError("band %d: frequency does not rise with the DAC code" % band)
-        code = int(round(low + (TARGET_HZ - points[low]) / slope))
-        code = min(max(code, 8), 247)
-        if code in points:
-            break
-        points[code] = tune_frequency(corner, band, code)
-    code = min(points, key=lambda c: abs(points[c] - TARGET_HZ))
-    return band, code, mid, points
+    codes = [64, 96, 128, 160, 192]
+    points = dict(zip(codes, tune_run(corner, "tune_codes", [(band, code) for code in codes])))
+    rising = [points[c] for c in codes]
+    if np.any(np.diff(rising) <= 0):
+        raise BenchError("band %d: frequency does not rise with the DAC code" % band)
+    index = np.clip(np.searchsorted(rising, TARGET_HZ), 1, len(codes) - 1)
+    low, high = codes[index - 1], codes[index]
+    slope = (points[high] - points[low]) / (high - low)
+    code = int(round(low + (TARGET_HZ - points[low]) / slope))
+    return band, min(max(code, 0), 255), mid, points
 
 
 def compile_logic(target, preset, ki=KI_CLOSE):
@@ -142,16 +166,17 @@ def compile_logic(target, preset, ki=KI_CLOSE):
         raise BenchError("iverilog: " + result.stderr.strip())
 
 
-def loop_params(band, tref0):
-    params = control_params(band)
+def loop_params(tref0):
+    params = control_params()
     params.update({"tclose": "%g" % T_CLOSE, "tref0": "%g" % tref0, "hold": 0})
     return params
 
 
 def reference_delay(corner, band):
     """Open-loop slice: where fb lands, so that ref can lead it by the phase step."""
-    waves, wall = run_deck(corner, "loop.cir", "slice", loop_params(band, 0) | {"tclose": 1.0},
-                           {"tstep": "5p", "tstop": "%g" % T_SLICE_STOP})
+    waves, wall = run_deck(corner, "loop.cir", "slice", loop_params(0) | {"tclose": 1.0},
+                           {"tstep": "5p", "tstop": "%g" % T_SLICE_STOP},
+                           schedule([(band, 0)], corner.vdd, with_code=False))
     level = corner.vdd / 2
     fb = measure.crossings(waves["time"], waves["v(fb)"], level)
     ref = measure.crossings(waves["time"], waves["v(ref)"], level)
@@ -171,6 +196,8 @@ def main():
     band, code, mid, points = tune(corner)
     for b in sorted(mid):
         print("tune_band%d_ghz = %.4f" % (b, mid[b] / 1e9))
+    for c in sorted(points):
+        print("tune_code%d_ghz = %.4f" % (c, points[c] / 1e9))
     print("band = %d" % band)
     print("preset_code = %d" % code)
 
@@ -178,8 +205,9 @@ def main():
     tref0, slice_wall, slice_time = reference_delay(corner, band)
     print("slice_100ns_s = %.1f" % (slice_wall * 100e-9 / slice_time))
 
-    waves, loop_wall = run_deck(corner, "loop.cir", "loop", loop_params(band, tref0),
-                                {"tstep": "5p", "tstop": "%g" % (T_CLOSE + T_LOOP_MAX)})
+    waves, _ = run_deck(corner, "loop.cir", "loop", loop_params(tref0),
+                        {"tstep": "5p", "tstop": "%g" % (T_CLOSE + T_LOOP_MAX)},
+                        schedule([(band, 0)], corner.vdd, with_code=False))
     figures = measure_loop(waves, corner.vdd)
     for key, value in figures.items():
         print("%s = %s" % (key, value))

@@ -20,20 +20,19 @@ rref refsrc refsrc1 50
 xref1 refsrc1 0 0 vlogic vlogic refb sky130_fd_sc_hd__inv_2
 xref2 refb 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_4
 
-* sequence: bias and ring, divider release, loop closing
-ven enin 0 pwl(0 {vdd} {ten} {vdd} {ten+100p} 0)
+* sequence: bias settled from the start, then ring, divider release, loop closing
+ven enin 0 0
 xen enin 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_2
+vring ringin 0 pwl(0 {vdd} {ten} {vdd} {ten+100p} 0)
+xring ringin 0 0 vlogic vlogic ring_en sky130_fd_sc_hd__inv_2
 vrst rstin 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 xrst rstin 0 0 vlogic vlogic rstb sky130_fd_sc_hd__inv_2
 vpen penin 0 pwl(0 {vdd} {tclose} {vdd} {tclose+100p} 0)
 xpen penin 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__inv_2
 
-* static controls, each from a kit inverter
-vb2 b2in 0 {vdd*(1-b2)}
+* controls, each from a kit inverter; band sources come with each run
 xb2 b2in 0 0 vlogic vlogic band2 sky130_fd_sc_hd__inv_1
-vb1 b1in 0 {vdd*(1-b1)}
 xb1 b1in 0 0 vlogic vlogic band1 sky130_fd_sc_hd__inv_1
-vb0 b0in 0 {vdd*(1-b0)}
 xb0 b0in 0 0 vlogic vlogic band0 sky130_fd_sc_hd__inv_1
 vn1 n1in 0 {vdd*(1-n1)}
 xn1 n1in 0 0 vlogic vlogic nsel1 sky130_fd_sc_hd__inv_1
@@ -47,7 +46,7 @@ vi0 i0in 0 {vdd*(1-i0)}
 xi0 i0in 0 0 vlogic vlogic icp0 sky130_fd_sc_hd__inv_1
 
 * the IP
-xcore vdda vddd vddo 0 ref en pump_en rstb band2 band1 band0 nsel1 nsel0 icp2 icp1 icp0
+xcore vdda vddd vddo 0 ref en ring_en pump_en rstb band2 band1 band0 nsel1 nsel0 icp2 icp1 icp0
 + code7 code6 code5 code4 code3 code2 code1 code0 sign fb clk_out kaurel_core
 
 * output load

@@ -1,6 +1,7 @@
 Kaurel transistor loop at 1.0 GHz with the integral path in d_cosim
 .include params.spice
 .include fixture.spice
+.include schedule.spice
 
 * logic-side loads and bridges
 xsg1 sign 0 0 vlogic vlogic signb sky130_fd_sc_hd__inv_1

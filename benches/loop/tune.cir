@@ -1,23 +1,16 @@
-Kaurel open-loop tuning run at a fixed band and DAC code
+Kaurel open-loop tuning run, band and DAC code stepped in time
 .include params.spice
 .include fixture.spice
+.include schedule.spice
 
-* DAC code from kit inverters
-vc7 c7in 0 {vdd*(1-c7)}
+* DAC code from kit inverters, sources come with each run
 xc7 c7in 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_1
-vc6 c6in 0 {vdd*(1-c6)}
 xc6 c6in 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_1
-vc5 c5in 0 {vdd*(1-c5)}
 xc5 c5in 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_1
-vc4 c4in 0 {vdd*(1-c4)}
 xc4 c4in 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_1
-vc3 c3in 0 {vdd*(1-c3)}
 xc3 c3in 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_1
-vc2 c2in 0 {vdd*(1-c2)}
 xc2 c2in 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_1
-vc1 c1in 0 {vdd*(1-c1)}
 xc1 c1in 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_1
-vc0 c0in 0 {vdd*(1-c0)}
 xc0 c0in 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_1
 
 .option method=trap klu
