@@ -7,7 +7,7 @@ BUILD := build
 RTL := rtl/kaurel_sync.sv rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_integral.sv
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup build test test-python test-rtl behavioural loop plots blocks signoff crossings clean
+.PHONY: all setup build headers tables test test-python test-rtl behavioural loop plots blocks signoff clean
 
 all: build
 
@@ -25,6 +25,14 @@ $(BUILD)/rtl/tb_integral: $(RTL) tests/rtl/tb_integral.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL) tests/rtl/tb_integral.sv
 
+# model headers per corner for the design scripts and scratch decks
+headers:
+	$(PYTHON) tools/corner_header.py
+
+# gm/ID and delay tables that the device sizes were taken from
+tables: headers
+	for script in tools/tables/*.py; do $(PYTHON) $$script || exit 1; done
+
 test: test-python test-rtl
 
 test-python:
@@ -36,7 +44,7 @@ test-rtl: $(BUILD)/rtl/tb_integral
 	grep -q "^[0-9]* passed, 0 failed" $(BUILD)/rtl/tb_integral.log
 
 # first closing of the loop, on behavioural blocks
-behavioural: $(BUILD)/rtl/integral
+behavioural:
 	$(PYTHON) tools/run_behavioural.py
 
 # the transistor loop locking at one corner, and its lock-transient plot

@@ -24,22 +24,22 @@ adone [ddone] [done] bridge_done
 * code to the DAC through kit inverters
 aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
-xa7 ac7 0 0 vlogic vlogic nc7 sky130_fd_sc_hd__inv_1
-xb7 nc7 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_2
-xa6 ac6 0 0 vlogic vlogic nc6 sky130_fd_sc_hd__inv_1
-xb6 nc6 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_2
-xa5 ac5 0 0 vlogic vlogic nc5 sky130_fd_sc_hd__inv_1
-xb5 nc5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
-xa4 ac4 0 0 vlogic vlogic nc4 sky130_fd_sc_hd__inv_1
-xb4 nc4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_2
-xa3 ac3 0 0 vlogic vlogic nc3 sky130_fd_sc_hd__inv_1
-xb3 nc3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
-xa2 ac2 0 0 vlogic vlogic nc2 sky130_fd_sc_hd__inv_1
-xb2 nc2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
-xa1 ac1 0 0 vlogic vlogic nc1 sky130_fd_sc_hd__inv_1
-xb1 nc1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
-xa0 ac0 0 0 vlogic vlogic nc0 sky130_fd_sc_hd__inv_1
-xb0 nc0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
+xcodea7 ac7 0 0 vlogic vlogic nc7 sky130_fd_sc_hd__inv_1
+xcodeb7 nc7 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_2
+xcodea6 ac6 0 0 vlogic vlogic nc6 sky130_fd_sc_hd__inv_1
+xcodeb6 nc6 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_2
+xcodea5 ac5 0 0 vlogic vlogic nc5 sky130_fd_sc_hd__inv_1
+xcodeb5 nc5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
+xcodea4 ac4 0 0 vlogic vlogic nc4 sky130_fd_sc_hd__inv_1
+xcodeb4 nc4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_2
+xcodea3 ac3 0 0 vlogic vlogic nc3 sky130_fd_sc_hd__inv_1
+xcodeb3 nc3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
+xcodea2 ac2 0 0 vlogic vlogic nc2 sky130_fd_sc_hd__inv_1
+xcodeb2 nc2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
+xcodea1 ac1 0 0 vlogic vlogic nc1 sky130_fd_sc_hd__inv_1
+xcodeb1 nc1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
+xcodea0 ac0 0 0 vlogic vlogic nc0 sky130_fd_sc_hd__inv_1
+xcodeb0 nc0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
 
 .option method=trap klu
 .control

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID, current density and output conductance of the core devices, one CSV a corner."""
+"""gm/ID and current density of the 1.8 V devices at |Vds| = 0.6 V, one CSV a corner in build/."""
 import csv
 import pathlib
 import subprocess
@@ -31,12 +31,12 @@ wrdata {out} idrain gm
 
 
 def sweep(header, kind, length, folder):
-    # pfet: source at vdda, so flip the signs of the bias
     out = folder / f"{kind}_{length}.txt"
     area = WIDTH * 0.29
     perimeter = 2 * (WIDTH + 0.29)
     deck = DECK.format(header=header, kind=kind, w=WIDTH, l=length, ad=area, pd=perimeter,
                        vds=0.6 if kind == "nfet" else -0.6, out=out)
+    # pfet: source and body at ground, so gate and drain go negative
     if kind == "pfet":
         deck = deck.replace("dc vg 0 1.8 0.01", "dc vg 0 -1.8 -0.01")
     path = folder / "deck.sp"
@@ -62,7 +62,7 @@ def main():
                     for v, i, g in zip(vgs, current, gm):
                         if i > 1e-9:
                             rows.append([kind, length, round(v, 3), i / WIDTH, g / i])
-            target = build / f"cp_gmid_{corner}.csv"
+            target = build / f"gmid_{corner}.csv"
             with open(target, "w", newline="") as handle:
                 writer = csv.writer(handle)
                 writer.writerow(["device", "l_um", "vgs_v", "id_per_um_a", "gm_over_id"])

@@ -1,0 +1,164 @@
+* Kaurel detector, sign flop and pump bench
+
+.param per=10n lead=0 lag=0
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* bias and its other loads
+xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+xldac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* controls, icp code 3
+ren en ensrc 1k
+ven ensrc 0 {vdd}
+ricp2 icp2 icp2src 1k
+vicp2 icp2src 0 0
+ricp1 icp1 icp1src 1k
+vicp1 icp1src 0 {vdd}
+ricp0 icp0 icp0src 1k
+vicp0 icp0src 0 {vdd}
+
+* reference and feedback through two kit inverters each
+vref refsrc 0 pulse(0 {vdd} {1n + lag} 100p 100p {per/2 - 100p} {per})
+xref1 refsrc 0 0 vddd vddd refb sky130_fd_sc_hd__inv_2
+xref2 refb 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
+vfb fbsrc 0 pulse(0 {vdd} {1n + lead} 100p 100p {per/2 - 100p} {per})
+xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
+xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
+
+* detector and pump, net charge read through vq
+xdut vdda vddd 0 ref fb en ib_cp icp2 icp1 icp0 vpump vcm up dn kaurel_pfdcp
+vq vpump vp 0
+
+* sign flop into a kit inverter, as the synchroniser's input
+xsign vddd 0 up dn sign kaurel_signff
+xsignload sign 0 0 vddd vddd signb sky130_fd_sc_hd__inv_2
+
+* filter and transconductor, iprop into a diode like the ring's input
+xlf vdda 0 vp vcm kaurel_lf
+xgm vdda 0 vp vcm ib_gm iprop kaurel_gm
+xlring iprop iprop 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+.option method=trap
+.control
+set num_threads=1
+
+* reset pulse at zero skew, 100 MHz
+tran 1p 12.5n 0 20p
+let half = 0.5 * v(vddd)[0]
+meas tran reset_s trig v(dn) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
+set reset_value = "$&reset_s"
+set half_value = "$&half"
+destroy all
+let half = $half_value
+let reset_ps = 1e12 * $reset_value
+echo "reset_ps = $&reset_ps"
+
+* range searches
+* lead puts ref ahead of fb by the phase, lag puts it behind. The charge is read over the third
+* period because near 360 deg the detector needs two periods to settle into its steady state.
+let freqs = vector(2)
+let freqs[0] = 100e6
+let freqs[1] = 500e6
+let ranges = vector(2)
+let starts = vector(2)
+let starts[0] = 320
+let starts[1] = 290
+let zero = 0
+let ifreq = 0
+while ifreq < 2
+  let period = 1 / freqs[ifreq]
+  let worst = 360
+  let direction = 0
+  while direction < 2
+    let low = starts[ifreq]
+    let high = 359.9
+    let step = 0
+    while step < 7
+      let phase = (low + high) / 2
+      let shift = phase / 360 * period
+      alterparam per = $&period
+      if direction = 0
+        alterparam lead = $&shift
+        alterparam lag = $&zero
+      else
+        alterparam lead = $&zero
+        alterparam lag = $&shift
+      end
+      reset
+      let stop = 1e-9 + 3.1 * period
+      let from = 1e-9 + 2.05 * period
+      let to = 1e-9 + 3.05 * period
+      tran 1p $&stop 0 20p
+      meas tran charge integ i(vq) from=$&from to=$&to > /dev/null
+      set charge_value = "$&charge"
+      destroy all
+      * i(vq) flows into the filter, so up makes it positive
+      let charge = $charge_value
+      if direction = 1
+        let charge = -charge
+      end
+      if charge > 0
+        let low = phase
+      else
+        let high = phase
+      end
+      let step = step + 1
+    end
+    if low = starts[ifreq]
+      let worst = 0
+    end
+    if low < worst
+      let worst = low
+    end
+    let direction = direction + 1
+  end
+  let ranges[ifreq] = worst
+  let ifreq = ifreq + 1
+end
+* no figure when no phase in the window kept its sign
+let range_deg = ranges[0]
+let range_500mhz_deg = ranges[1]
+if range_deg > 0
+  echo "range_deg = $&range_deg"
+else
+  echo "range search: sign lost below 320 deg at 100 MHz"
+end
+if range_500mhz_deg > 0
+  echo "range_500mhz_deg = $&range_500mhz_deg"
+else
+  echo "range search: sign lost below 290 deg at 500 MHz"
+end
+
+* sign offset
+* The skew is searched between -50 and +50 ps, and sign is read after the second comparison.
+let low = -50e-12
+let high = 50e-12
+alterparam per = 10n
+while high - low > 0.5e-12
+  let skew = (low + high) / 2
+  let magnitude = abs(skew)
+  if skew > 0
+    alterparam lead = $&magnitude
+    alterparam lag = $&zero
+  else
+    alterparam lead = $&zero
+    alterparam lag = $&magnitude
+  end
+  reset
+  tran 1p 12.6n 0 20p
+  meas tran decision find v(sign) at=12.5n > /dev/null
+  set decision_value = "$&decision"
+  destroy all
+  if $decision_value > half
+    let high = skew
+  else
+    let low = skew
+  end
+end
+let sign_offset_ps = 1e12 * abs((low + high) / 2)
+echo "sign_offset_ps = $&sign_offset_ps"
+.endc
+.end

@@ -1,0 +1,169 @@
+* Kaurel integral DAC: 8-bit binary PMOS current cells behind falling-edge retiming flops
+
+.subckt kaurel_dac_unit vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1: 1 uA LSB, long L for matching (gmid.py, L = 1 um)
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.15: minimum switches, a few mV of drop at 1 uA
+.ends kaurel_dac_unit
+
+* Weights use the kit device's instance multiplier m, which scales the current
+* exactly (tests/test_kit_multiplier.py); its mult parameter does not.
+.subckt kaurel_dac_cell2 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+.ends kaurel_dac_cell2
+
+.subckt kaurel_dac_cell4 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+.ends kaurel_dac_cell4
+
+.subckt kaurel_dac_cell8 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+.ends kaurel_dac_cell8
+
+.subckt kaurel_dac_cell16 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+.ends kaurel_dac_cell16
+
+.subckt kaurel_dac_cell32 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+.ends kaurel_dac_cell32
+
+.subckt kaurel_dac_cell64 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+.ends kaurel_dac_cell64
+
+.subckt kaurel_dac_cell128 vdda pbias sel selb idac dump
+xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128
+.ends kaurel_dac_cell128
+
+.subckt kaurel_dac_flop vddd vss d ck ckb q qb
+* master, open while ref is high
+xtginn d ck m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtginp d ckb m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xim1p m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xim1n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xim2p m3 m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xim2n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgmfn m3 ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgmfp m3 ck m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave, open while ref is low
+xtgsln m2 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgslp m2 ck s1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis1p s2 s1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xis2p s3 s2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgsfn s3 ck s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgsfp s3 ckb s1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* outputs
+xiqp q s1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xiqn q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiqbp qb s2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xiqbn qb s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends kaurel_dac_flop
+
+.subckt kaurel_dac_driver vddd vss a y
+xi1p x a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xi1n x a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2p y x vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 2.5/5: 128 switch gates in about 100 ps
+.ends kaurel_dac_driver
+
+.subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac
+
+* reference diode, ten units
+xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xcpbias ib_dac vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF holds pbias against switch kickback
+
+* dump
+xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/0.15: dump sits near the ring node voltage at half scale
+
+* switch drivers
+xdrvon7 vddd vss qb7 sel7 kaurel_dac_driver
+xdrvdump7 vddd vss q7 selb7 kaurel_dac_driver
+xdrvon6 vddd vss qb6 sel6 kaurel_dac_driver
+xdrvdump6 vddd vss q6 selb6 kaurel_dac_driver
+xdrvon5 vddd vss qb5 sel5 kaurel_dac_driver
+xdrvdump5 vddd vss q5 selb5 kaurel_dac_driver
+xdrvon4 vddd vss qb4 sel4 kaurel_dac_driver
+xdrvdump4 vddd vss q4 selb4 kaurel_dac_driver
+xdrvon3 vddd vss qb3 sel3 kaurel_dac_driver
+xdrvdump3 vddd vss q3 selb3 kaurel_dac_driver
+xdrvon2 vddd vss qb2 sel2 kaurel_dac_driver
+xdrvdump2 vddd vss q2 selb2 kaurel_dac_driver
+xdrvon1 vddd vss qb1 sel1 kaurel_dac_driver
+xdrvdump1 vddd vss q1 selb1 kaurel_dac_driver
+xdrvon0 vddd vss qb0 sel0 kaurel_dac_driver
+xdrvdump0 vddd vss q0 selb0 kaurel_dac_driver
+
+* cells
+xbit7 vdda ib_dac sel7 selb7 idac dump kaurel_dac_cell128
+xbit6 vdda ib_dac sel6 selb6 idac dump kaurel_dac_cell64
+xbit5 vdda ib_dac sel5 selb5 idac dump kaurel_dac_cell32
+xbit4 vdda ib_dac sel4 selb4 idac dump kaurel_dac_cell16
+xbit3 vdda ib_dac sel3 selb3 idac dump kaurel_dac_cell8
+xbit2 vdda ib_dac sel2 selb2 idac dump kaurel_dac_cell4
+xbit1 vdda ib_dac sel1 selb1 idac dump kaurel_dac_cell2
+xbit0 vdda ib_dac sel0 selb0 idac dump kaurel_dac_unit
+
+* load balance
+* Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference
+* so all eight bits switch with the same delay.
+xdummyon6 vdda sel6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.795 as=7.795 pd=54.34 ps=54.34
+xdummydump6 vdda selb6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.795 as=7.795 pd=54.34 ps=54.34
+xdummyon5 vdda sel5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
+xdummydump5 vdda selb5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
+xdummyon4 vdda sel4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
+xdummydump4 vdda selb4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
+xdummyon3 vdda sel3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.62 as=14.62 pd=101.4 ps=101.4
+xdummydump3 vdda selb3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.62 as=14.62 pd=101.4 ps=101.4
+xdummyon2 vdda sel2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.15 ad=15.1 as=15.1 pd=104.7 ps=104.7
+xdummydump2 vdda selb2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.15 ad=15.1 as=15.1 pd=104.7 ps=104.7
+xdummyon1 vdda sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.15 ad=15.35 as=15.35 pd=106.4 ps=106.4
+xdummydump1 vdda selb1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.15 ad=15.35 as=15.35 pd=106.4 ps=106.4
+xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
+xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
+.ends kaurel_dac_core
+
+.subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac
+
+* clock, shared by all flops
+xck1p ckb ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck1n ckb ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck2p ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* retiming flops
+xflop7 vddd vss code7 ck ckb q7 qb7 kaurel_dac_flop
+xflop6 vddd vss code6 ck ckb q6 qb6 kaurel_dac_flop
+xflop5 vddd vss code5 ck ckb q5 qb5 kaurel_dac_flop
+xflop4 vddd vss code4 ck ckb q4 qb4 kaurel_dac_flop
+xflop3 vddd vss code3 ck ckb q3 qb3 kaurel_dac_flop
+xflop2 vddd vss code2 ck ckb q2 qb2 kaurel_dac_flop
+xflop1 vddd vss code1 ck ckb q1 qb1 kaurel_dac_flop
+xflop0 vddd vss code0 ck ckb q0 qb0 kaurel_dac_flop
+
+xcore vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac kaurel_dac_core
+
+.ends kaurel_dac

@@ -1,0 +1,113 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from kaurel.divcount import check_case, count_errors, read_wrdata, rising_edges
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PERIOD = 1e-9
+STEP = 10e-12
+
+
+def square(time, rises, width, edge=20e-12):
+    """Trapezoid pulses of 1.8 V starting at each rise time."""
+    value = np.zeros_like(time)
+    for start in rises:
+        up = np.clip((time - start) / edge, 0, 1)
+        down = np.clip((time - start - width) / edge, 0, 1)
+        value += 1.8 * (up - down)
+    return value
+
+
+def case(lengths, delay=150e-12):
+    """Ring at 1 GHz and an fb whose periods last the given numbers of ring cycles."""
+    cycles = 12 + sum(lengths) + 12
+    time = np.arange(0, cycles * PERIOD, STEP)
+    ring = square(time, np.arange(cycles) * PERIOD, PERIOD / 2)
+    starts = 12 + np.concatenate([[0], np.cumsum(lengths)])
+    fb = square(time, starts * PERIOD + delay, 4 * PERIOD)
+    return np.array([time, ring, time, fb])
+
+
+def test_rising_edges_interpolate_and_ignore_falls():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 1.0, 0.0, 0.5, 1.0])
+    assert rising_edges(time, volts, 0.5) == pytest.approx([0.5, 3.0])
+
+
+def test_exact_ratio_has_no_errors():
+    errors, periods, frequency = check_case(case([9] * 22), 9, 10e-9)
+    assert (errors, periods) == (0, 22)
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+
+
+def test_factor_of_two_is_caught():
+    errors, periods, _ = check_case(case([18] * 21), 9, 10e-9)
+    assert (errors, periods) == (21, 21)
+
+
+def test_missed_and_extra_edge_are_both_counted():
+    lengths = [9] * 10 + [8, 10] + [9] * 10
+    errors, periods, _ = check_case(case(lengths), 9, 10e-9)
+    assert (errors, periods) == (2, 22)
+
+
+def test_falling_edge_is_not_a_timing_edge():
+    columns = case([9] * 22)
+    columns[3] = 1.8 - columns[3]
+    errors, _, _ = check_case(columns, 9, 10e-9)
+    assert errors == 0
+    ring_edges = rising_edges(columns[0], columns[1], 0.9)
+    fb_edges = rising_edges(columns[2], columns[3], 0.9)
+    assert fb_edges[0] == pytest.approx(16.15e-9, abs=2 * STEP)
+    assert count_errors(ring_edges, fb_edges, 9)[0] == 0
+
+
+def test_short_run_and_coarse_steps_are_refused():
+    with pytest.raises(ValueError):
+        check_case(case([9] * 15), 9, 10e-9)
+    columns = case([9] * 22)[:, ::3]
+    with pytest.raises(ValueError):
+        check_case(columns, 9, 10e-9)
+
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "div_post.py")],
+                          env=env, capture_output=True, text=True)
+
+
+def write_cases(folder, bad=None):
+    for condition in ("rest", "max"):
+        for ratio in (8, 9, 10):
+            lengths = [ratio] * 21
+            if (ratio, condition) == bad:
+                lengths[5] = ratio + 1
+            np.savetxt(folder / f"div_n{ratio}_{condition}.txt", case(lengths).T)
+
+
+def test_post_prints_totals(tmp_path):
+    write_cases(tmp_path, bad=(9, "max"))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "count_errors = 1" in result.stdout
+    assert "errors_n9_max = 1" in result.stdout
+    assert "errors_n8_rest = 0" in result.stdout
+
+
+def test_post_fails_on_missing_file(tmp_path):
+    write_cases(tmp_path)
+    (tmp_path / "div_n10_max.txt").unlink()
+    assert post(tmp_path).returncode != 0
+
+
+def test_post_fails_on_garbled_file(tmp_path):
+    write_cases(tmp_path)
+    (tmp_path / "div_n8_rest.txt").write_text("time ring\n1 2 3\nnan x\n")
+    assert post(tmp_path).returncode != 0
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "div_n8_rest.txt")
