@@ -39,8 +39,11 @@ xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
 
-* Pump at its largest current (200 uA) into the 3 kohm, so vp = vcm + 0.6 V in the capture case
-ipump 0 vp dc 0
+* capture case: vp held 0.6 V above vcm, as by the pump at 200 uA into the 3 kohm
+* The source closes its loop through R, so the vcm buffer carries none of the 200 uA.
+* A pump-like current source into vp would drag vcm above the supply instead.
+vhold hold vcm dc 0.6
+rhold hold vp 1e12
 
 * divider into wire and the detector input
 xdiv vddd 0 ring nsel1 nsel0 rstb fb kaurel_div
@@ -58,10 +61,10 @@ set num_threads=1
 foreach steered 0 1
   if $steered = 1
     set cond = max
-    alter ipump dc = 200u
+    alter rhold = 10
   else
     set cond = rest
-    alter ipump dc = 0
+    alter rhold = 1e12
   end
 
   * A short run finds the ring period, which sets the step (60 a cycle) and the

@@ -45,16 +45,22 @@ xlring iprop iprop 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 .control
 set num_threads=1
 
-* reset pulse at zero skew, 100 MHz
-tran 1p 12.5n 0 20p
+* reset pulse and pump mismatch at zero skew, 100 MHz
+* The filter holds vp at vcm. The charge is summed over the whole second period, so the
+* pump's settling tail after the pulse pair is counted.
+tran 1p 21n 0 20p
 let half = 0.5 * v(vddd)[0]
 meas tran reset_s trig v(dn) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
+meas tran mismatch_q integ i(vq) from=10.8n to=20.8n > /dev/null
 set reset_value = "$&reset_s"
+set mismatch_value = "$&mismatch_q"
 set half_value = "$&half"
 destroy all
 let half = $half_value
 let reset_ps = 1e12 * $reset_value
+let mismatch_fc = 1e15 * abs($mismatch_value)
 echo "reset_ps = $&reset_ps"
+echo "mismatch_fc = $&mismatch_fc"
 
 * range searches
 * lead puts ref ahead of fb by the phase, lag puts it behind. The charge is read over the third

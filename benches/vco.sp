@@ -63,23 +63,26 @@ xbuf vddo 0 ring_buf clk_out kaurel_buf
 cout clk_out 0 300f
 
 .option method=trap
-* KLU halves the time per point, which the DAC's thousand devices dominate
+* KLU halves the time per point
 .option klu
 .control
 set num_threads=1
 op
 let vsupply = v(vdda)
 set vs = "$&vsupply"
-set period = 2e-9
 destroy all
 setplot const
 let freq = vector(24)
 let ictl = vector(24)
 let valid = vector(24)
-let index = 0
 
-foreach band 0 1 2 3 4 5 6 7
-  foreach code 0 128 255
+* Runs go from the fastest point to the slowest, so the step taken from an earlier period is never too long.
+* The first run gets a short step and a long window because nothing is known yet.
+set period = 0.45e-9
+set window = 1.1e-9
+set middle = 0.45e-9
+foreach band 7 6 5 4 3 2 1 0
+  foreach code 255 128 0
     set level2 = $vs
     set level1 = $vs
     set level0 = $vs
@@ -112,17 +115,24 @@ foreach band 0 1 2 3 4 5 6 7
     alter vc1 dc = $rest
     alter vc0 dc = $rest
 
-    * 4 ns to settle, then 8 periods of clk_out
-    * Step and length follow the previous run's period, with room for the next band's slower code 0.
-    let step = $period/55
-    let stop = 4e-9 + 12*$period
+    * 3 ns to settle, then 8 periods of clk_out
+    * At least 51 points a period, and a window of 11 periods with room for a run up to 20 % slower.
+    * A new band starts from the code 128 period of the band above, which is faster than its own code 255.
+    if $code = 255
+      if $band < 7
+        set period = $middle
+        set window = $middle
+      end
+    end
+    let step = $period/51
+    let stop = 3e-9 + 11*$window
     tran $&step $&stop 0 $&step
     let mid = 0.5*v(vddo)[0]
     let first = 0
     let last = 0
     let current = 0
-    meas tran first when v(clk_out)=$&mid rise=1 td=4n >> measures.log
-    meas tran last when v(clk_out)=$&mid rise=9 td=4n >> measures.log
+    meas tran first when v(clk_out)=$&mid rise=1 td=3n >> measures.log
+    meas tran last when v(clk_out)=$&mid rise=9 td=3n >> measures.log
     let good = 0
     let fnow = 0
     if first > 0
@@ -132,6 +142,10 @@ foreach band 0 1 2 3 4 5 6 7
         let good = 1
         let now = (last - first)/8
         set period = "$&now"
+        set window = "$&now"
+        if $code = 128
+          set middle = "$&now"
+        end
       end
     end
     set fvalue = "$&fnow"
@@ -140,10 +154,16 @@ foreach band 0 1 2 3 4 5 6 7
     echo "band $band code $code f_hz $fvalue ictl_a $ivalue valid $gvalue"
     destroy all
     setplot const
+    let index = 3*$band
+    if $code = 128
+      let index = index + 1
+    end
+    if $code = 255
+      let index = index + 2
+    end
     let freq[index] = $fvalue
     let ictl[index] = $ivalue
     let valid[index] = $gvalue
-    let index = index + 1
   end
 end
 

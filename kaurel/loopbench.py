@@ -28,7 +28,7 @@ HOLD_CYCLES = 30
 # sequence of every run
 T_ENABLE = 1e-9
 T_DIVIDER = 15e-9
-T_CLOSE = 80e-9
+T_CLOSE = 40e-9
 T_TUNE_SETTLE = 25e-9
 T_TUNE_STEP = 20e-9
 T_TUNE_MEASURE = 7e-9

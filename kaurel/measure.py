@@ -96,8 +96,9 @@ def locked_cycles(skews, signs, window, span=32, reversals=2):
     """Consecutive locked cycles at the end of the record and the cycle lock was declared.
 
     Lock is declared at cycle k once the sign has reversed at least `reversals` times
-    over the last `span` cycles and every |skew| there stayed within window. It holds
-    until one cycle's |skew| exceeds window. Returns (0, None) when not locked at the end.
+    within the last `span` cycles (fewer at the start of the record) and |skew| at k is
+    within window, as the lock detector's rule. It holds until one cycle's |skew|
+    exceeds window. Returns (0, None) when not locked at the end.
     """
     skews = _series("skews", skews)
     signs = _series("signs", signs)
@@ -117,10 +118,9 @@ def locked_cycles(skews, signs, window, span=32, reversals=2):
             if not inside[k]:
                 declared = None
             continue
-        if k >= span - 1:
-            first = k - span + 1
-            if inside[first : k + 1].all() and flips[first + 1 : k + 1].sum() >= reversals:
-                declared = k
+        first = max(0, k - span + 1)
+        if inside[k] and flips[first + 1 : k + 1].sum() >= reversals:
+            declared = k
 
     if declared is None:
         return 0, None

@@ -1,4 +1,4 @@
-"""The instance multiplier m on a kit device scales its current, as the DAC relies on."""
+"""The instance multiplier m on a kit device scales its current, with or without mult, as the DAC relies on."""
 
 import os
 import re
@@ -19,8 +19,9 @@ def test_m_scales_a_kit_nfet(tmp_path):
     result = subprocess.run(["ngspice", "-b", "kit_multiplier.sp"], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    currents = dict(re.findall(r"i\((v\d)\) = (\S+)", result.stdout))
-    assert set(currents) == {"v1", "v8"}, result.stdout
+    currents = dict(re.findall(r"i\((v\w)\) = (\S+)", result.stdout))
+    assert set(currents) == {"v1", "v8", "vb"}, result.stdout
     one, eight = float(currents["v1"]), float(currents["v8"])
     assert one > 1e-6
     assert abs(eight / one - 8) < 1e-3
+    assert abs(float(currents["vb"]) / one - 8) < 1e-3

@@ -113,7 +113,7 @@ def test_sample_mismatched():
 
 def test_lock_on_alternating_sign():
     signs = np.arange(100) % 2
-    assert locked_cycles(np.full(100, 5e-12), signs, 20e-12) == (100 - 31, 31)
+    assert locked_cycles(np.full(100, 5e-12), signs, 20e-12) == (98, 2)
 
 
 def test_no_lock_without_reversals():
@@ -131,12 +131,20 @@ def test_reversal_count():
 
 def test_reversal_before_the_span_is_not_counted():
     signs = np.ones(120)
-    signs[60:62] = 0
+    signs[20:] = 0
+    signs[60:] = 1
     skews = np.zeros(120)
-    skews[:60] = 1e-9
     assert locked_cycles(skews, signs, 20e-12) == (0, None)
-    signs[100] = 0
-    assert locked_cycles(skews, signs, 20e-12) == (120 - 101, 101)
+    signs[70:] = 0
+    assert locked_cycles(skews, signs, 20e-12) == (50, 70)
+
+
+def test_no_lock_outside_the_window():
+    signs = np.arange(100) % 2
+    skews = np.full(100, 30e-12)
+    assert locked_cycles(skews, signs, 20e-12) == (0, None)
+    skews[90:] = 10e-12
+    assert locked_cycles(skews, signs, 20e-12) == (10, 90)
 
 
 @pytest.mark.parametrize("spike", [25e-12, -25e-12])
@@ -144,14 +152,14 @@ def test_excursion_drops_lock(spike):
     skews = np.full(200, 5e-12)
     skews[100] = spike
     signs = np.arange(200) % 2
-    assert locked_cycles(skews, signs, 20e-12) == (68, 132)
+    assert locked_cycles(skews, signs, 20e-12) == (99, 101)
     skews[-1] = spike
     assert locked_cycles(skews, signs, 20e-12) == (0, None)
 
 
 def test_window_is_inclusive():
     skews = np.full(64, -20e-12)
-    assert locked_cycles(skews, np.arange(64) % 2, 20e-12) == (33, 31)
+    assert locked_cycles(skews, np.arange(64) % 2, 20e-12) == (62, 2)
 
 
 @pytest.mark.parametrize(

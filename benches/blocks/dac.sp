@@ -3,41 +3,53 @@
 .param vsup={vdd}
 vdda vdda 0 {vsup}
 vddd vddd 0 {vsup}
+ven en 0 {vsup}
 
-* bias sink and ring node
-ibias ibn 0 10u
-vibias ib_dac ibn 0
-ibias2 ibn2 0 10u
-vibias2 ib_dac2 ibn2 0
-vring idac 0 0.8
-vring2 idac2 0 0.8
+* bias, one block per DAC
+xbias vdda 0 en ibcp ibgm ibvco ib_dac vcm kaurel_bias
+xloadcp ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadgm ibgm ibgm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias2 vdda 0 en ibcp2 ibgm2 ibvco2 ib_dac2 vcm2 kaurel_bias
+xloadcp2 ibcp2 ibcp2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadgm2 ibgm2 ibgm2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ring control node
+* Copy of the ring's input: its control diode and the reference mirror gate, fed by
+* ib_vco, so idac sits near 0.8 V as it does in the loop.
+vmeas idac ictl 0
+xdiode ictl ictl 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmirror mirrord ictl 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vmirror mirrord 0 1
+cwire ictl 0 5f
+* wire estimate
+vvco ibvco ictl 0
+vmeas2 idac2 ictl2 0
+xdiode2 ictl2 ictl2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+vvco2 ibvco2 ictl2 0
 
 * reference through a kit inverter
 vrefsrc refn 0 pulse(0 {vsup} 5n 80p 80p 4.92n 10n)
 xrefinv refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_1
 
-* code inputs, 127 to 128 and back, just after the rising edge of ref
-* The source is inverted by the kit inverter, so 0 V at the source is a 1.
-vcodesrc0 coden0 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv0 coden0 0 0 vddd vddd code0 sky130_fd_sc_hd__inv_1
-vcodesrc1 coden1 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv1 coden1 0 0 vddd vddd code1 sky130_fd_sc_hd__inv_1
-vcodesrc2 coden2 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv2 coden2 0 0 vddd vddd code2 sky130_fd_sc_hd__inv_1
-vcodesrc3 coden3 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv3 coden3 0 0 vddd vddd code3 sky130_fd_sc_hd__inv_1
-vcodesrc4 coden4 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv4 coden4 0 0 vddd vddd code4 sky130_fd_sc_hd__inv_1
-vcodesrc5 coden5 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv5 coden5 0 0 vddd vddd code5 sky130_fd_sc_hd__inv_1
-vcodesrc6 coden6 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0)
-xcodeinv6 coden6 0 0 vddd vddd code6 sky130_fd_sc_hd__inv_1
-vcodesrc7 coden7 0 pwl(0 {vsup} 10.5n {vsup} 10.58n 0 20.5n 0 20.58n {vsup})
-xcodeinv7 coden7 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_1
+* code inputs
+* The kit inverters invert the sources, so 0 V at a source is a 1. The code steps
+* 127, 128, 127 just after the rising edges at 10 and 20 ns, then again at 30 and 40 ns
+* with every rising bit 200 ps after the falling ones.
+vlow lown 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0 30.5n 0 30.58n {vsup} 40.7n {vsup} 40.78n 0)
+vhigh highn 0 pwl(0 {vsup} 10.5n {vsup} 10.58n 0 20.5n 0 20.58n {vsup} 30.7n {vsup} 30.78n 0 40.5n 0 40.58n {vsup})
+xcode0 lown 0 0 vddd vddd code0 sky130_fd_sc_hd__inv_1
+xcode1 lown 0 0 vddd vddd code1 sky130_fd_sc_hd__inv_1
+xcode2 lown 0 0 vddd vddd code2 sky130_fd_sc_hd__inv_1
+xcode3 lown 0 0 vddd vddd code3 sky130_fd_sc_hd__inv_1
+xcode4 lown 0 0 vddd vddd code4 sky130_fd_sc_hd__inv_1
+xcode5 lown 0 0 vddd vddd code5 sky130_fd_sc_hd__inv_1
+xcode6 lown 0 0 vddd vddd code6 sky130_fd_sc_hd__inv_1
+xcode7 highn 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_1
 
 xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac kaurel_dac
 
-* flops bypassed for the static sweep
+* static sweep core
+* The retiming flops are bypassed here, so every code is a plain operating point.
 vq0 q0 0 0
 vqb0 qb0 0 {vsup}
 vq1 q1 0 0
@@ -64,65 +76,80 @@ let n = 0
 op
 set vsupply = $&v(vdda)
 
-* static sweep of all codes
+* static sweep
 while n < 256
-  let b = floor(n/1) - 2*floor(n/2)
-  alter vq0 dc = $vsupply*b
-  alter vqb0 dc = $vsupply*(1-b)
-  let b = floor(n/2) - 2*floor(n/4)
-  alter vq1 dc = $vsupply*b
-  alter vqb1 dc = $vsupply*(1-b)
-  let b = floor(n/4) - 2*floor(n/8)
-  alter vq2 dc = $vsupply*b
-  alter vqb2 dc = $vsupply*(1-b)
-  let b = floor(n/8) - 2*floor(n/16)
-  alter vq3 dc = $vsupply*b
-  alter vqb3 dc = $vsupply*(1-b)
-  let b = floor(n/16) - 2*floor(n/32)
-  alter vq4 dc = $vsupply*b
-  alter vqb4 dc = $vsupply*(1-b)
-  let b = floor(n/32) - 2*floor(n/64)
-  alter vq5 dc = $vsupply*b
-  alter vqb5 dc = $vsupply*(1-b)
-  let b = floor(n/64) - 2*floor(n/128)
-  alter vq6 dc = $vsupply*b
-  alter vqb6 dc = $vsupply*(1-b)
-  let b = floor(n/128) - 2*floor(n/256)
-  alter vq7 dc = $vsupply*b
-  alter vqb7 dc = $vsupply*(1-b)
+  let bit = 0
+  let weight = 1
+  while bit < 8
+    let b = floor(n/weight) - 2*floor(n/(2*weight))
+    alter vq$&bit dc = $vsupply*b
+    alter vqb$&bit dc = $vsupply*(1-b)
+    let bit = bit + 1
+    let weight = 2*weight
+  end
   op
-  let current[n] = i(vring2)*1e6
+  let current[n] = i(vmeas2)*1e6
   let n = n + 1
 end
+
+* linearity
 let lsb = (current[255] - current[0])/255
 let step = current[1,255] - current[0,254]
 let dnl = abs(step/lsb - 1)
 let worst = vecmax(dnl)
+let smallest = vecmin(step)
+let mono = 1
+if smallest <= 0
+  let mono = 0
+end
 let idac0 = current[0]
 let idac1 = current[1]
 let idac127 = current[127]
 let idac128 = current[128]
 let idac255 = current[255]
-let smallest = vecmin(step)
 echo "idac0_ua = $&idac0"
 echo "idac1_ua = $&idac1"
 echo "idac127_ua = $&idac127"
 echo "idac128_ua = $&idac128"
 echo "idac255_ua = $&idac255"
-echo "lsb_ua = $&lsb"
 echo "dnl_worst_lsb = $&worst"
-echo "step_min_ua = $&smallest"
+echo "monotonic = $&mono"
+echo "diagnostic: LSB $&lsb uA, smallest step $&smallest uA"
 
-* glitch of the 127 to 128 toggle
-tran 5p 30n
-let iout = i(vring)*1e6
-meas tran tedge when v(ref)=0.9 fall=2
-meas tran idac_before_ua avg iout from=13n to=14.8n
-meas tran idac_after_ua avg iout from=19n to=19.9n
-let excess = (iout - idac_after_ua)*1e-6
-meas tran glitch_c integ excess from=tedge to=19.9n
-let glitch = abs(glitch_c)*1e15
-echo "glitch_fc = $&glitch"
+* toggles
+* Each edge of ref (falling, at 15, 25, 35 and 45 ns) retimes one toggle. The excess
+* charge is the integral of idac over the 10 ns cycle less the settled values before
+* and after the switching instant, taken where sel7 crosses half the supply.
+tran 5p 55n
+let iout = i(vmeas)
+let half = $vsupply/2
+let charge = vector(4)
+let k = 0
+while k < 4
+  let tedge = 15n + 10n*k
+  let tstart = tedge - 2.5n
+  let tsettle = tedge + 7.5n
+  let tend = tedge + 9.8n
+  meas tran ibefore avg iout from=$&tstart to=$&tedge
+  meas tran iafter avg iout from=$&tsettle to=$&tend
+  meas tran tswitch when v(xdut.xcore.sel7)=$&half td=$&tedge cross=1
+  meas tran qtotal integ iout from=$&tedge to=$&tend
+  if tswitch < tedge
+    echo "error: sel7 did not switch after edge $&k"
+    let tswitch = tend
+  end
+  let charge[k] = qtotal - ibefore*(tswitch - tedge) - iafter*(tend - tswitch)
+  let k = k + 1
+end
+let aligned = max(abs(charge[0]), abs(charge[1]))*1e15
+let skewed = max(abs(charge[2]), abs(charge[3]))*1e15
+let q0 = charge[0]*1e15
+let q1 = charge[1]*1e15
+let q2 = charge[2]*1e15
+let q3 = charge[3]*1e15
+echo "glitch_fc = $&aligned"
+echo "glitch_skew_fc = $&skewed"
+echo "diagnostic: toggle charges $&q0 $&q1 $&q2 $&q3 fC (up, down, skewed up, skewed down)"
 
 .endc
 .end

@@ -21,7 +21,6 @@ module lockwatch #(
     real    fb_time  = -1.0e9;
     reg     pending  = 1'b0;
     reg     last_sign = 1'b0;
-    integer held_in   = 0;
     integer flips [0:SPAN-1];
     integer slot     = 0;
     integer locked   = 0;
@@ -34,20 +33,21 @@ module lockwatch #(
 
     task cycle(input real skew);
         integer total;
+        reg     near;
         begin
-            held_in = (skew < WINDOW_PS && skew > -WINDOW_PS) ? held_in + 1 : 0;
+            near = (skew < WINDOW_PS && skew > -WINDOW_PS);
             if (locked > 0) begin
-                locked = (held_in > 0) ? locked + 1 : 0;
+                locked = near ? locked + 1 : 0;
             end else begin
                 total = 0;
                 for (i = 0; i < SPAN; i = i + 1) total = total + flips[i];
-                if (held_in >= SPAN && total >= REVERSALS) locked = 1;
+                if (near && total >= REVERSALS) locked = 1;
             end
             if (locked >= HOLD) finished = 1'b1;
         end
     endtask
 
-    // fb early: pair it with the ref edge that follows within half a period
+    // fb early: pair it with the ref edge that follows near half a period
     always @(posedge ref_clk) begin
         flips[slot] = (sign != last_sign);
         slot = (slot + 1) % SPAN;

@@ -21,25 +21,26 @@ actl [dfb dhold drstb dsign dref] [ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 adone [ddone] [done] bridge_done
 .model bridge_done dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
-* code to the DAC through kit inverters
-aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
+* code to the DAC through one kit inverter a bit
+ainv7 dc7 nd7 logic_not
+ainv6 dc6 nd6 logic_not
+ainv5 dc5 nd5 logic_not
+ainv4 dc4 nd4 logic_not
+ainv3 dc3 nd3 logic_not
+ainv2 dc2 nd2 logic_not
+ainv1 dc1 nd1 logic_not
+ainv0 dc0 nd0 logic_not
+.model logic_not d_inverter rise_delay=5p fall_delay=5p
+aout [nd7 nd6 nd5 nd4 nd3 nd2 nd1 nd0] [ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
-xcodea7 ac7 0 0 vlogic vlogic nc7 sky130_fd_sc_hd__inv_1
-xcodeb7 nc7 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_2
-xcodea6 ac6 0 0 vlogic vlogic nc6 sky130_fd_sc_hd__inv_1
-xcodeb6 nc6 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_2
-xcodea5 ac5 0 0 vlogic vlogic nc5 sky130_fd_sc_hd__inv_1
-xcodeb5 nc5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
-xcodea4 ac4 0 0 vlogic vlogic nc4 sky130_fd_sc_hd__inv_1
-xcodeb4 nc4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_2
-xcodea3 ac3 0 0 vlogic vlogic nc3 sky130_fd_sc_hd__inv_1
-xcodeb3 nc3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
-xcodea2 ac2 0 0 vlogic vlogic nc2 sky130_fd_sc_hd__inv_1
-xcodeb2 nc2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
-xcodea1 ac1 0 0 vlogic vlogic nc1 sky130_fd_sc_hd__inv_1
-xcodeb1 nc1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
-xcodea0 ac0 0 0 vlogic vlogic nc0 sky130_fd_sc_hd__inv_1
-xcodeb0 nc0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
+xcode7 ac7 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_2
+xcode6 ac6 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_2
+xcode5 ac5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
+xcode4 ac4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__inv_2
+xcode3 ac3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
+xcode2 ac2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
+xcode1 ac1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
+xcode0 ac0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
 
 .option method=trap klu
 .control

@@ -20,6 +20,8 @@ vb2 band2 0 0
 vb1 band1 0 0
 vb0 band0 0 0
 xdut vdda 0 ictl band2 band1 band0 en out_div out_buf kaurel_vco {params}
+* Hold one ring node low at the operating point, so the slow bands start at once.
+.ic v(xdut.n1)=0
 
 * loads: a divider input and a buffer input
 xldp ld out_div vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,9 +43,9 @@ foreach band {bands}
   alter vb0 dc = v0
   foreach current {currents}
     alter iin dc = $current
-    tran 5p 36n 0 5p
-    meas tran t1 when v(out_buf)={half} rise=1 td=10n
-    meas tran t11 when v(out_buf)={half} rise=11 td=10n
+    tran 5p 40n 0 5p
+    meas tran t1 when v(out_buf)={half} rise=1 td=6n
+    meas tran t11 when v(out_buf)={half} rise=11 td=6n
     meas tran tf when v(out_buf)={half} fall=1 from=t1
     meas tran ring avg i(vdd) from=t1 to=t11
     meas tran vctl avg v(ictl) from=t1 to=t11
