@@ -36,7 +36,12 @@ First review
        current span leaves a gap between the fast bands.
      - blocks band overlap
      - DAC full scale at 25 % of the control current, bands sized from the
-       exponent measured on the ring.
+       exponent measured on the ring. The binary bank then still left
+       0.85 GHz as the lowest frequency at ff_cold, so the bank became seven
+       MIM segments per stage in a geometric series, decoded from band[2:0]
+       as a thermometer, with equal steps of about 13 %. This change to the
+       plan has not had its own independent review yet
+       (``review_band_bank``, pending).
      - ``vco`` bench prints the overlap of each pair and the exponent of
        each band at every corner. Crossings outside CI come with
        ``make crossings`` (``crossings``, pending).

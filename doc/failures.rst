@@ -22,3 +22,124 @@ With ``adc_bridge in_low=0.6 in_high=1.2`` each rising ref passed through X,
 and Icarus saw 0 to X and X to 1 as two rising edges, so the accumulator
 stepped twice per reference cycle. Every bridge into the logic now uses one
 threshold, ``in_low = in_high = vdd/2``.
+
+Sign flop dead band
+-------------------
+
+The first sign flop put a metastability filter between the arbiter and the
+hold latch. For skews of about 10 to 20 ps either way no grant got through
+within the 90 ps reset pulse, because the filter needs about one PMOS
+threshold of difference between the arbiter outputs, so the flop kept its old
+decision. The filter was removed and the arbiter outputs now pull the latch
+sides up directly against weak keepers.
+
+Detector range read too early
+-----------------------------
+
+The first pfdcp bench read the pump charge over the second period after the
+phase step and reported 359.6 degrees at every corner. Near 360 degrees the
+detector still gives the right sign in the second period and reverses only in
+the third, so the charge is now read over the third period.
+
+Sign offset from uneven pump loads
+----------------------------------
+
+The pump hangs 8 um PMOS gates on up and upb and 4 um NMOS gates on dn and
+dnb. The two loads change differently with voltage and moved the sign flop's
+flip point by tens of ps. Dummy gates in ``kaurel_pfdcp`` now balance the two
+sides (1.4 um NMOS on up and upb, 2.8 um PMOS on dn and dnb), which brought
+the offset to 1.4 to 2.9 ps.
+
+Pump dummy ran to the rail
+--------------------------
+
+With dn alone on, the dummy branch takes the whole up current. The first
+replica buffer had a fixed 50 uA sink and could not take 100 uA, so the dummy
+ran to 1.66 V. The buffer's sink now follows the pump code.
+
+Pump buffer too slow
+--------------------
+
+The replica buffer slewed at 25 mV/ns and took about 8 ns to settle, longer
+than the pump pulses are apart at capture. A smaller input pair, a 0.1 pF
+Miller capacitor with a series resistor and a smaller dummy capacitor brought
+settling under 6 ns.
+
+Pump switch drop at ss_hot
+--------------------------
+
+The 4/0.15 PMOS steering switch dropped 0.3 V at ss_hot and pushed the
+cascodes out of saturation at vp = 1.2 V. It was widened to 8/0.15.
+
+Transconductor mirror at minimum length
+---------------------------------------
+
+With L = 0.15 in the output mirror, iprop at rest moved from 152 uA at tt to
+199 uA at ff_cold, because the output sits a few hundred mV below the diode
+and the short channel copies unevenly. An 80/0.3 mirror holds it at 149 to
+156 uA. The tails, which see only about 0.2 V, got L = 1 for the same reason.
+
+DAC built from a thousand devices
+---------------------------------
+
+The DAC's binary weights were first repeated unit instances, because the kit
+device's ``mult`` parameter does not scale the current. With about 1000
+devices the loop deck cost 28 ms a time point. The kit device's instance
+multiplier ``m`` does scale it (``tests/test_kit_multiplier.py``), so the
+weights now use ``m`` with ``mult`` set alike for the mismatch spread.
+
+DAC glitch from flop and driver skew
+------------------------------------
+
+A 127/128 toggle injected 11.6 fC in both directions. In each retiming flop
+qb came one inverter after q, and a bit turning on reached its switches 80 to
+100 ps before a bit turning off, so the MSB and the 127 LSB cells drove idac
+together. A pass gate now matches q to qb, and the slave, output and driver
+devices were re-ratioed, which gives 3.2 fC at tt. That is still just over the
+DAC's 3 fC share of the spur budget (see the status table).
+
+Ring PMOS starving device out of saturation
+-------------------------------------------
+
+At L = 0.15 the PMOS starving device left saturation at 0.35 V and gave
+half its current, so the rising edges were not current controlled. L = 0.25
+fixed it.
+
+Ring enable in the wrong place
+------------------------------
+
+The ring's first enable switch sat in the source of the PMOS reference leg and
+degenerated it, so the PMOS side ran 25 % short. A later version shorted ictl
+to stop the ring, which pushed the bias, gm and DAC outputs out of saturation.
+The stop switches now act on the gate lines through a pass device, with
+200 fF decoupling on both bias lines against edge kickback, which had raised
+the low-code frequencies by 7 %.
+
+Binary band bank could not cover 0.8 GHz at ff_cold
+---------------------------------------------------
+
+With a binary 3-bit bank the lowest frequency at ff_cold was 0.847 GHz, over
+the 0.8 GHz of the range row. The bank adds equal capacitance, so its steps
+run from 8 % at the slow end to 14 % at the fast end, and stretching it down
+closes the band 6/7 overlap at ss_hot. The bank is now seven MIM segments per
+stage in a geometric series (each 1.135 times the one below), decoded from
+band[2:0] as a thermometer, so every band step is about 13 % and the range is
+0.69 to 1.99 GHz at ff_cold and 0.36 to 1.07 GHz at ss_hot.
+
+Bias slow to start in the loop deck
+-----------------------------------
+
+The first loop decks started with the bias off and enabled it after 1 ns. The
+vcm amplifier's 5 uA tail then needed over 100 ns to slew its large output
+device on, and vcm sat near 0 V for the whole tuning run. The bias now comes
+up at the operating point, and the ring has its own enable (``ring_en``), as
+a sequencer would drive them.
+
+Tuning segments shorter than the DAC's retiming
+-----------------------------------------------
+
+The loop bench's first tuning run stepped the DAC code every 12 ns and read
+each frequency over the last 8 ns. The DAC retimes on the falling edge of
+ref, so a step could land up to 10 ns late, inside the reading window, and
+codes 96 and 128 read almost alike. Segments are now 20 ns long and read over
+their last 7 ns.
