@@ -19,10 +19,11 @@ rc3 high code3 1k
 rc2 high code2 1k
 rc1 high code1 1k
 rc0 high code0 1k
-vn1 n1src 0 dc 0
-rn1 n1src nsel1 1k
-vn0 n0src 0 dc 0
-rn0 n0src nsel0 1k
+* ratio select, stepped by the run through kit inverters
+vn1 n1src 0 pwl(0 {vsup} 1 {vsup})
+xn1 n1src 0 0 vddd vddd nsel1 sky130_fd_sc_hd__inv_2
+vn0 n0src 0 pwl(0 {vsup} 1 {vsup})
+xn0 n0src 0 0 vddd vddd nsel0 sky130_fd_sc_hd__inv_2
 
 * reset released at 2 ns, ref for the DAC retiming flops
 vrst rstsrc 0 pwl(0 {vsup} 2n {vsup} 2.1n 0)
@@ -39,11 +40,11 @@ xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
 
-* capture case: vp held 0.6 V above vcm, as by the pump at 200 uA into the 3 kohm
+* vp held at vcm, then 0.6 V above it as by the pump at 200 uA into the 3 kohm
 * The source closes its loop through R, so the vcm buffer carries none of the 200 uA.
 * A pump-like current source into vp would drag vcm above the supply instead.
-vhold hold vcm dc 0.6
-rhold hold vp 1e12
+vhold hold vcm pwl(0 0 1 0)
+rhold hold vp 10
 
 * divider into wire and the detector input
 xdiv vddd 0 ring nsel1 nsel0 rstb fb kaurel_div
@@ -55,50 +56,51 @@ xbuf vddo 0 ring_buf clk_out kaurel_buf
 cout clk_out 0 300f
 
 .option method=trap
+.ic v(xvco.n1)=0
 .control
 set num_threads=1
 
-foreach steered 0 1
-  if $steered = 1
-    set cond = max
-    alter rhold = 10
-  else
-    set cond = rest
-    alter rhold = 1e12
-  end
+* A short run finds the ring period at rest, which sets the step (50 a cycle) and
+* the segments: N = 8, 9, 10 at rest, then vp at its capture value with N = 10, 9, 8.
+* Each segment lasts 14 periods of N = 10, of which the post script counts the last 10 or more.
+tran 10p 14n 0 10p
+let mid = 0.5*(vecmax(v(ring)) + vecmin(v(ring)))
+meas tran first when v(ring)=$&mid rise=1 td=8n > /dev/null
+meas tran last when v(ring)=$&mid rise=4 td=8n > /dev/null
+let period_now = (last - first)/3
+let vsupply_now = v(vddd)[0]
+set ring_period = $&period_now
+set vsupply = $&vsupply_now
+destroy all
 
-  * A short run finds the ring period, which sets the step (60 a cycle) and the
-  * length of the three runs (21 fb periods after 10 ns, with 5 % to spare).
-  alter vn1 dc = 0
-  alter vn0 dc = 0
-  tran 8p 14n 0 8p
-  let mid = 0.5*(vecmax(v(ring)) + vecmin(v(ring)))
-  let first = 0
-  let last = 0
-  meas tran first when v(ring)=$&mid rise=1 td=10n >> measures.log
-  meas tran last when v(ring)=$&mid rise=4 td=10n >> measures.log
+let period = $ring_period
+let vs = $vsupply
+let step = period/60
+let segment = 140*period
+let t1 = 10n + segment
+let t2 = t1 + segment
+let t3 = t2 + segment
+let t4 = t3 + segment
+let t5 = t4 + segment
+let stop = t5 + segment
+let e1 = t1 + 50p
+let e2 = t2 + 50p
+let e3 = t3 + 50p
+let e4 = t4 + 50p
+let e5 = t5 + 50p
 
-  * vectors stay with their plot, so carry these two into the next runs as variables
-  let period_now = (last - first)/3
-  set ring_period = $&period_now
-  let vsupply_now = v(vddd)[0]
-  set vsupply = $&vsupply_now
+* sources sit at the complement of each bit, behind the kit inverters
+alter @vn1[pwl] = [ 0 $&vs $&t2 $&vs $&e2 0 $&t4 0 $&e4 $&vs ]
+alter @vn0[pwl] = [ 0 $&vs $&t1 $&vs $&e1 0 $&t2 0 $&e2 $&vs $&t4 $&vs $&e4 0 $&t5 0 $&e5 $&vs ]
+alter @vhold[pwl] = [ 0 0 $&t3 0 $&e3 0.6 ]
+echo "segment 10e-9 $&t1 8 rest" > segments.txt
+echo "segment $&t1 $&t2 9 rest" >> segments.txt
+echo "segment $&t2 $&t3 10 rest" >> segments.txt
+echo "segment $&t3 $&t4 10 max" >> segments.txt
+echo "segment $&t4 $&t5 9 max" >> segments.txt
+echo "segment $&t5 $&stop 8 max" >> segments.txt
 
-  foreach n 8 9 10
-    alter vn1 dc = 0
-    alter vn0 dc = 0
-    if $n = 9
-      alter vn0 dc = $vsupply
-    end
-    if $n = 10
-      alter vn1 dc = $vsupply
-    end
-    let step = $ring_period/60
-    let stop = 10n + (21*$n + 4)*$ring_period*1.05
-    tran $&step $&stop 0 $&step
-    set datafile = div_n{$n}_{$cond}.txt
-    wrdata $datafile v(ring) v(fb)
-  end
-end
+tran $&step $&stop 0 $&step
+wrdata div.txt v(ring) v(fb)
 .endc
 .end

@@ -1,6 +1,6 @@
 * Kaurel detector, sign flop and pump bench
 
-.param per=10n lead=0 lag=0
+.param per=10n lag=0 lead0=0 lead1=0 lead2=0 lead3=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -24,7 +24,13 @@ vicp0 icp0src 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {1n + lag} 100p 100p {per/2 - 100p} {per})
 xref1 refsrc 0 0 vddd vddd refb sky130_fd_sc_hd__inv_2
 xref2 refb 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
-vfb fbsrc 0 pulse(0 {vdd} {1n + lead} 100p 100p {per/2 - 100p} {per})
+* fb gets its own delay in each of four periods, so the sign search can set the flop's
+* prior state before the test skew. A negative lead moves fb ahead of ref.
+vfb fbsrc 0 pwl(0 0
++ {1n + lead0} 0 {1n + lead0 + 100p} {vdd} {1n + lead0 + per/2} {vdd} {1n + lead0 + per/2 + 100p} 0
++ {1n + per + lead1} 0 {1n + per + lead1 + 100p} {vdd} {1n + per + lead1 + per/2} {vdd} {1n + per + lead1 + per/2 + 100p} 0
++ {1n + 2*per + lead2} 0 {1n + 2*per + lead2 + 100p} {vdd} {1n + 2*per + lead2 + per/2} {vdd} {1n + 2*per + lead2 + per/2 + 100p} 0
++ {1n + 3*per + lead3} 0 {1n + 3*per + lead3 + 100p} {vdd} {1n + 3*per + lead3 + per/2} {vdd} {1n + 3*per + lead3 + per/2 + 100p} 0)
 xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 
@@ -87,12 +93,17 @@ while ifreq < 2
       let shift = phase / 360 * period
       alterparam per = $&period
       if direction = 0
-        alterparam lead = $&shift
-        alterparam lag = $&zero
+        let fbshift = shift
+        let refshift = 0
       else
-        alterparam lead = $&zero
-        alterparam lag = $&shift
+        let fbshift = 0
+        let refshift = shift
       end
+      alterparam lead0 = $&fbshift
+      alterparam lead1 = $&fbshift
+      alterparam lead2 = $&fbshift
+      alterparam lead3 = $&fbshift
+      alterparam lag = $&refshift
       reset
       let stop = 1e-9 + 3.1 * period
       let from = 1e-9 + 2.05 * period
@@ -138,33 +149,61 @@ else
   echo "range search: sign lost below 290 deg at 500 MHz"
 end
 
-* sign offset
-* The skew is searched between -50 and +50 ps, and sign is read after the second comparison.
-let low = -50e-12
-let high = 50e-12
+* sign threshold from both prior states
+* Every trial first sets the flop the other way with two comparisons at 200 ps, then applies
+* the test skew twice and reads sign 2 ns after the last reference edge. A flop that keeps its
+* old decision near a tie shows up as two different thresholds.
 alterparam per = 10n
-while high - low > 0.5e-12
-  let skew = (low + high) / 2
-  let magnitude = abs(skew)
-  if skew > 0
-    alterparam lead = $&magnitude
-    alterparam lag = $&zero
-  else
-    alterparam lead = $&zero
-    alterparam lag = $&magnitude
+alterparam lag = 0
+let limit = 64e-12
+let thresholds = vector(2)
+let edges = 0
+let prior = 0
+while prior < 2
+  let preset = -200e-12
+  if prior = 1
+    let preset = 200e-12
   end
-  reset
-  tran 1p 12.6n 0 20p
-  meas tran decision find v(sign) at=12.5n > /dev/null
-  set decision_value = "$&decision"
-  destroy all
-  if $decision_value > half
-    let high = skew
-  else
-    let low = skew
+  alterparam lead0 = $&preset
+  alterparam lead1 = $&preset
+  let low = -limit
+  let high = limit
+  while high - low > 0.5e-12
+    let skew = (low + high) / 2
+    alterparam lead2 = $&skew
+    alterparam lead3 = $&skew
+    reset
+    tran 1p 33.1n 0 20p
+    meas tran decision find v(sign) at=33n > /dev/null
+    set decision_value = "$&decision"
+    destroy all
+    if $decision_value > half
+      let high = skew
+    else
+      let low = skew
+    end
   end
+  if low = -limit
+    let edges = edges + 1
+  end
+  if high = limit
+    let edges = edges + 1
+  end
+  let thresholds[prior] = (low + high) / 2
+  let prior = prior + 1
 end
-let sign_offset_ps = 1e12 * abs((low + high) / 2)
-echo "sign_offset_ps = $&sign_offset_ps"
+
+* a threshold at the window edge is not a measurement
+if edges = 0
+  let sign_offset_ps = 1e12 * abs(thresholds[0])
+  if abs(thresholds[1]) > abs(thresholds[0])
+    let sign_offset_ps = 1e12 * abs(thresholds[1])
+  end
+  let sign_hysteresis_ps = 1e12 * abs(thresholds[0] - thresholds[1])
+  echo "sign_offset_ps = $&sign_offset_ps"
+  echo "sign_hysteresis_ps = $&sign_hysteresis_ps"
+else
+  echo "sign search: threshold outside +-64 ps"
+end
 .endc
 .end

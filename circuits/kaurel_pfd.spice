@@ -7,6 +7,11 @@
 * p1 stays on for about 85 ps after its input rises. An edge that lands inside the reset
 * pulse recharges node a once the reset ends, so the edge is seen late rather than lost.
 * The delay must stay shorter than the input-to-reset-end time, or a detected edge fires twice.
+* Each side drives the pump through a buffer that splits into two inverters (upb, dnb) and a
+* pass gate plus one inverter (up, dn), so each pair crosses within about 6 ps at every corner.
+* The buffer's NMOS is kept narrow so that it trips late on the slow rise of stage 3, which keeps
+* the output pulse at the core's reset width. A wider one shortens the pulse, and the pump's net
+* charge at zero skew then grows by about 0.1 fC per ps.
 
 * ref input and its delayed copy
 Xugp1 unin ref vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84: NAND with en, so en low keeps the input low
@@ -34,18 +39,20 @@ Xun7 ubx uin vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xupen ub en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42: holds b high while en is low
 
 * stage 3
-Xup8 u1 ub vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.0: stage 3, 1.3 x stage 2 drive (tools/tables/invdelay.py)
-Xun9 u1 ub vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0 lvt: stage 3 fall ends the reset pulse
+Xup8 u1 ub vddd vddd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2.6: stage 3, sized for the 7 um buffer input
+Xun9 u1 ub vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 1.3 lvt: stage 3 fall ends the reset pulse
 
-* complementary pump drives
-Xubp u1b u1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.75: fanout 2 into the output stage
-Xubn u1b u1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75
-Xutn u1 vddd u1t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84: pass gate in place of the buffer, up and upb cross within 5 ps
-Xutp u1 vss u1t vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84
-Xuop up u1b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: 8 um pump switch gate plus dummy and wire, about 25 fF
-Xuon up u1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
-Xuobp upb u1t vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: 8 um pump switch gate plus dummy and wire, about 25 fF
-Xuobn upb u1t vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
+* pump drives
+Xubp u1b u1 vddd vddd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 5.2/1.9: buffer, keeps the 25 fF lines off stage 3
+Xubn u1b u1 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 1.9: trips late on the slow u1 rise, see the note at the top
+Xucp u1c u1b vddd vddd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 3.9/1.5: strong rise, aligns the upb fall with the up rise
+Xucn u1c u1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
+Xuop upb u1c vddd vddd sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ 4.62/3: full swing on the pump switch gate, dummy and wire, about 25 fF
+Xuon upb u1c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3
+Xutn u1b vddd u1t vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ 1.54: pass gate, one inverter delay
+Xutp u1b vss u1t vddd sky130_fd_pr__pfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ 1.54
+Xuqp up u1t vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/3: same load as upb
+Xuqn up u1t vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3
 
 * fb input and its delayed copy
 Xdgp1 dnin fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84: NAND with en, so en low keeps the input low
@@ -73,17 +80,19 @@ Xdn7 dbx din vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xdpen db en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42: holds b high while en is low
 
 * stage 3
-Xdp8 d1 db vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.0: stage 3, 1.3 x stage 2 drive (tools/tables/invdelay.py)
-Xdn9 d1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.0 lvt: stage 3 fall ends the reset pulse
+Xdp8 d1 db vddd vddd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2.6: stage 3, sized for the 7 um buffer input
+Xdn9 d1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 1.3 lvt: stage 3 fall ends the reset pulse
 
-* complementary pump drives
-Xdbp d1b d1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.75: fanout 2 into the output stage
-Xdbn d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75
-Xdtn d1 vddd d1t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84: pass gate in place of the buffer, up and upb cross within 5 ps
-Xdtp d1 vss d1t vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84
-Xdop dn d1b vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: 8 um pump switch gate plus dummy and wire, about 25 fF
-Xdon dn d1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
-Xdobp dnb d1t vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: 8 um pump switch gate plus dummy and wire, about 25 fF
-Xdobn dnb d1t vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
+* pump drives
+Xdbp d1b d1 vddd vddd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 5.2/1.9: buffer, keeps the 25 fF lines off stage 3
+Xdbn d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 1.9: trips late on the slow d1 rise
+Xdcp d1c d1b vddd vddd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 3.9/1.5: strong rise, aligns the dnb fall with the dn rise
+Xdcn d1c d1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5
+Xdop dnb d1c vddd vddd sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ 4.62/3: full swing on the pump switch gate, dummy and wire, about 25 fF
+Xdon dnb d1c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3
+Xdtn d1b vddd d1t vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ 1.54: pass gate, one inverter delay
+Xdtp d1b vss d1t vddd sky130_fd_pr__pfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ 1.54
+Xdqp dn d1t vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/3: same load as dnb
+Xdqn dn d1t vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3
 
 .ends kaurel_pfd

@@ -1,6 +1,6 @@
 * kaurel_vco: banded three-stage current-starved ring
 
-.subckt kaurel_vco_stage vdda vss in out pbias nbias enb bandb2 bandb1 bandb0
+.subckt kaurel_vco_stage vdda vss in out pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7
 
 * starved inverter
 xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -18,22 +18,35 @@ xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58
 xstop out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band bank
-xcap0 out bank0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-* 1.9 x 1.9: about 7.5 fF a unit, 33 % overlap of bands 6 and 7 at tt
-xsw0 bank0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* 0.7/0.15: small so the open switch hides the unit, about 1.5 kohm on
-xcap1a out bank1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcap1b out bank1 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xsw1 bank1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xcap2a out bank2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcap2b out bank2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcap2c out bank2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xcap2d out bank2 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xsw2 bank2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* Seven thermometer segments, each 1.135 times the one below, so every band step is the same ratio (about 13 %).
+* A binary bank steps 8 % from band 0 to 1 but 14 % from 6 to 7, and then leaves no room for 0.77 GHz
+* at ff_cold together with 1.05 GHz and 18 % overlap at ss_hot (tools/tables/ring_ftable.py).
+xcap1 out bank1 sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
+* 7.1 fF, the band 7 to 6 step on the 52 fF band 7 load
+xsw1 bank1 seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+* Switch width follows its segment at 0.093 um a fF, about 11 ps of RC on each.
+xcap2 out bank2 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01
+* 8.1 fF
+xsw2 bank2 seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xcap3 out bank3 sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
+* 9.2 fF
+xsw3 bank3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+xcap4 out bank4 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+* 10.4 fF
+xsw4 bank4 seg4 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+xcap5 out bank5 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+* 11.8 fF
+xsw5 bank5 seg5 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xcap6 out bank6 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+* 13.4 fF
+xsw6 bank6 seg6 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xcap7 out bank7 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
+* 15.2 fF
+xsw7 bank7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
 
 * fixed load
-xfix out vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-* 3.6 x 3.6: about 26 fF, puts band 7 near 1.37 GHz at 1.1 mA
+xfix out vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* 3.4 x 3.4: 23 fF, trimmed for the larger off-segment junctions, puts band 7 at 1.07 GHz at ss_hot code 255
 
 cwire out vss 2f
 * wire estimate
@@ -72,18 +85,59 @@ xnbcap nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpbcap pbias vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ring
-xstage1 vdda vss n3 n1 pbias nbias enb bandb2 bandb1 bandb0 kaurel_vco_stage
-xstage2 vdda vss n1 n2 pbias nbias enb bandb2 bandb1 bandb0 kaurel_vco_stage
-xstage3 vdda vss n2 n3 pbias nbias enb bandb2 bandb1 bandb0 kaurel_vco_stage
+xstage1 vdda vss n3 n1 pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7 kaurel_vco_stage
+xstage2 vdda vss n1 n2 pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7 kaurel_vco_stage
+xstage3 vdda vss n2 n3 pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7 kaurel_vco_stage
 
-* band inversion
-* Band 7 is the fastest, so a low band bit switches its capacitors in.
-xbandb2p bandb2 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbandb2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbandb1p bandb1 band1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbandb1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbandb0p bandb0 band0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbandb0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* thermometer decode
+* Segment k is switched in when 7 - band >= k. Small static gates, because band is a static setting.
+* seg1, NAND3
+xs1pa seg1 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pb seg1 band1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1pc seg1 band0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1na seg1 band2 s1x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1nb s1x band1 s1y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1nc s1y band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg2, NAND2
+xs2pa seg2 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb seg2 band1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na seg2 band2 s2x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2nb s2x band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg3, OAI21
+xs3pa seg3 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3pb seg3 band1 s3p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3pc s3p band0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3na seg3 band2 s3n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs3nb s3n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs3nc s3n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg4, inverter
+xs4p seg4 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4n seg4 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg5, AOI21
+xs5pa seg5 band2 s5p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5pb s5p band1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5pc s5p band0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5na seg5 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs5nb seg5 band1 s5n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs5nc s5n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg6, NOR2
+xs6pa seg6 band2 s6p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6pb s6p band1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6na seg6 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs6nb seg6 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* seg7, NOR3
+xs7pa seg7 band2 s7p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7pb s7p band1 s7q vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7pc s7q band0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7na seg7 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs7nb seg7 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs7nc seg7 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output taps
 xtapp tap n3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
