@@ -143,3 +143,52 @@ each frequency over the last 8 ns. The DAC retimes on the falling edge of
 ref, so a step could land up to 10 ns late, inside the reading window, and
 codes 96 and 128 read almost alike. Segments are now 20 ns long and read over
 their last 7 ns.
+
+Detector drive too weak for the pump switches
+---------------------------------------------
+
+With the first output inverters (3/1.5) the detector could not swing the
+25 fF of pump switch gates, dummies and wire within a 70 to 130 ps pulse, so
+upb reached only 0.3 to 0.58 V and the true path ran 28 to 31 ps early on the
+trailing edge. Up charge leaked into the dummy branch and the pump delivered
+-3.4 to -5.0 fC a cycle at zero skew. Each side now drives the pump through a
+buffer that splits into two inverters (upb, dnb) and a pass gate plus one
+inverter (up, dn), and the pairs cross within 6 ps at every corner. A first
+try with a small inverter straight off stage 3 swallowed the pulse.
+
+Sign flop kept its old decision in the loop
+-------------------------------------------
+
+In the first closed transistor loop the sign stayed 0 for ten cycles while fb
+was 30 to 44 ps late, and switched only twice in 1.5 us, so the integral path
+walked across a dead band of about 80 ps and the loop never met the lock
+rule. Near a tie both grants of the first flop pulled both latch sides up and
+the keepers' old state won. The pfdcp bench had reported about 1 ps of offset
+because each trial started from the operating point. The bench now sets the
+opposite decision before each trial and bisects from both prior states, and
+the flop erases the old decision at a tie (both writes pull the latch nodes
+low) and resolves from the order in which the writes let go.
+
+Divider bench lost its ring period between runs
+-----------------------------------------------
+
+The first div deck kept the ring period in a ``let`` vector, which ngspice
+drops with its plot at the next ``tran``, so the N = 9 and 10 runs failed. It
+then took 45 minutes a corner in six separate runs. The bench is now one run
+that steps N and vp through six segments with PWL sources behind kit
+inverters, and the period passes between runs as a ``set`` variable.
+
+Capture stimulus dragged vcm
+----------------------------
+
+An ideal 200 uA source into vp, standing for the pump at its largest current,
+dragged vcm to 2.29 V at ss_hot because the vcm buffer cannot sink it, and
+the ring barely moved. vp is now held 0.6 V above vcm by a source through
+10 ohm, so the current loops through the loop resistor only.
+
+Loop run lost to a time-out
+---------------------------
+
+The loop deck wrote its waveforms only at the end, so a run stopped by the
+bench's time limit left nothing to look at. It now pauses every 200 ns and
+writes what it has.

@@ -26,13 +26,16 @@ LOCK_WINDOW = 100e-12
 HOLD_CYCLES = 30
 
 # sequence of every run
-T_ENABLE = 1e-9
-T_DIVIDER = 15e-9
-T_CLOSE = 40e-9
-T_TUNE_SETTLE = 25e-9
-T_TUNE_STEP = 20e-9
-T_TUNE_MEASURE = 7e-9
-T_SLICE_STOP = T_CLOSE + 100e-9
+# The ring starts after the DAC has taken its preset on the first falling edge of ref,
+# so its phase at closing does not depend on where ref was placed.
+T_ENABLE = 16e-9
+T_DIVIDER = 24e-9
+T_CLOSE = 50e-9
+T_TUNE_SETTLE = 40e-9
+T_BAND_STEP = 8e-9
+T_CODE_STEP = 20e-9
+T_TUNE_MEASURE = 6e-9
+T_SLICE_STOP = T_CLOSE + 40e-9
 T_LOOP_MAX = 1.5e-6
 
 
@@ -98,11 +101,11 @@ def control_params(icp=3, nsel=2):
     }
 
 
-def segment_start(index):
-    return 0.0 if index == 0 else T_TUNE_SETTLE + (index - 1) * T_TUNE_STEP
+def segment_start(index, step):
+    return 0.0 if index == 0 else T_TUNE_SETTLE + (index - 1) * step
 
 
-def schedule(segments, vdd, with_code=True):
+def schedule(segments, vdd, step=T_CODE_STEP, with_code=True):
     """Band and code sources stepping through segments of (band, code).
 
     Each source drives a kit inverter, so it sits at the complement of its bit.
@@ -114,24 +117,24 @@ def schedule(segments, vdd, with_code=True):
             levels = [vdd * (1 - ((segment[index] >> bit) & 1)) for segment in segments]
             points = ["0 %g" % levels[0]]
             for k in range(1, len(segments)):
-                start = segment_start(k)
+                start = segment_start(k, step)
                 points.append("%g %g %g %g" % (start, levels[k - 1], start + 50e-12, levels[k]))
             lines.append("v%s%d %s%din 0 pwl(%s)" % (prefix, bit, prefix, bit, " ".join(points)))
     return "\n".join(lines) + "\n"
 
 
-def tune_run(corner, name, segments):
+def tune_run(corner, name, segments, step):
     """Ring frequency at the end of each (band, code) segment, open loop."""
-    stop = segment_start(len(segments))
+    stop = segment_start(len(segments), step)
     params = control_params()
     params.update({"tclose": 1.0, "tref0": 0})
     waves, _ = run_deck(corner, "tune.cir", name, params,
                         {"tstep": "10p", "tstop": "%g" % stop},
-                        schedule(segments, corner.vdd))
+                        schedule(segments, corner.vdd, step))
     edges = measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
     frequencies = []
     for k, segment in enumerate(segments):
-        end = segment_start(k + 1)
+        end = segment_start(k + 1, step)
         inside = edges[(edges > end - T_TUNE_MEASURE) & (edges < end)]
         if len(inside) < 4:
             raise BenchError("band %d code %d: ring gave %d edges" % (segment + (len(inside),)))
@@ -141,10 +144,13 @@ def tune_run(corner, name, segments):
 
 def tune(corner):
     """Band and DAC code for 1.0 GHz, measured on this corner's transistors."""
-    mid = dict(enumerate(tune_run(corner, "tune_bands", [(band, 128) for band in range(8)])))
+    # a band change acts at once, a code change at the next falling edge of ref
+    bands = [(band, 128) for band in range(8)]
+    mid = dict(enumerate(tune_run(corner, "tune_bands", bands, T_BAND_STEP)))
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     codes = [64, 96, 128, 160, 192]
-    points = dict(zip(codes, tune_run(corner, "tune_codes", [(band, code) for code in codes])))
+    steps = [(band, code) for code in codes]
+    points = dict(zip(codes, tune_run(corner, "tune_codes", steps, T_CODE_STEP)))
     rising = [points[c] for c in codes]
     if np.any(np.diff(rising) <= 0):
         raise BenchError("band %d: frequency does not rise with the DAC code" % band)
@@ -203,7 +209,8 @@ def main():
 
     compile_logic(corner.folder / "loop_cosim", code)
     tref0, slice_wall, slice_time = reference_delay(corner, band)
-    print("slice_100ns_s = %.1f" % (slice_wall * 100e-9 / slice_time))
+    print("slice_ns = %.0f" % (slice_time * 1e9))
+    print("slice_wall_s = %.1f" % slice_wall)
 
     waves, _ = run_deck(corner, "loop.cir", "loop", loop_params(tref0),
                         {"tstep": "5p", "tstop": "%g" % (T_CLOSE + T_LOOP_MAX)},

@@ -42,13 +42,37 @@ xcode2 ac2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
 xcode1 ac1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
 xcode0 ac0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
 
+* ticks that pause the run, so a partial record is on disk if it is stopped
+vtick tick 0 pulse(0 1 200n 1p 1p 1p 200n)
+
 .option method=trap klu
 .control
 set num_threads=1
+set filetype=binary
 save done ref fb clk_out sign v(xcore.vp) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
 stop when v(done) > 0.5
+stop when v(tick) > 0.5
 tran $&tstep $&tstop
-set filetype=binary
+let tend = $&tstop
+let written = 0
+let going = 1
+while going > 0.5
+  let last = length(time) - 1
+  let tnow = time[last]
+  if tnow - written > 100n
+    write loop.raw
+    let written = tnow
+  end
+  if v(done)[last] > 0.5
+    let going = 0
+  end
+  if tnow > tend - 1p
+    let going = 0
+  end
+  if going > 0.5
+    resume
+  end
+end
 write loop.raw
 .endc
 .end
