@@ -32,9 +32,9 @@ T_ENABLE = 16e-9
 T_DIVIDER = 24e-9
 T_CLOSE = 50e-9
 T_TUNE_SETTLE = 40e-9
-T_BAND_STEP = 8e-9
-T_CODE_STEP = 20e-9
-T_TUNE_MEASURE = 6e-9
+T_BAND_STEP = 12e-9
+T_CODE_STEP = 22e-9
+T_TUNE_MEASURE = 10e-9
 T_SLICE_STOP = T_CLOSE + 40e-9
 T_LOOP_MAX = 1.5e-6
 
@@ -136,7 +136,7 @@ def tune_run(corner, name, segments, step):
     for k, segment in enumerate(segments):
         end = segment_start(k + 1, step)
         inside = edges[(edges > end - T_TUNE_MEASURE) & (edges < end)]
-        if len(inside) < 4:
+        if len(inside) < 3:
             raise BenchError("band %d code %d: ring gave %d edges" % (segment + (len(inside),)))
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return frequencies

@@ -49,7 +49,7 @@ vtick tick 0 pulse(0 1 200n 1p 1p 1p 200n)
 .control
 set num_threads=1
 set filetype=binary
-save done ref fb clk_out sign v(xcore.vp) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
+save done tick ref fb clk_out sign v(xcore.vp) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
 stop when v(done) > 0.5
 stop when v(tick) > 0.5
 tran $&tstep $&tstop
