@@ -35,7 +35,7 @@ xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 
 * detector and pump, net charge read through vq
-xdut vdda vddd 0 ref fb en ib_cp icp2 icp1 icp0 vpump vcm up dn kaurel_pfdcp
+xdut vdda vddd 0 ref fb en en ib_cp icp2 icp1 icp0 vpump vcm up dn kaurel_pfdcp
 vq vpump vp 0
 
 * sign flop into a kit inverter, as the synchroniser's input
@@ -78,7 +78,6 @@ let ranges = vector(2)
 let starts = vector(2)
 let starts[0] = 320
 let starts[1] = 290
-let zero = 0
 let ifreq = 0
 while ifreq < 2
   let period = 1 / freqs[ifreq]

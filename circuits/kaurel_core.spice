@@ -7,7 +7,7 @@ xbias vdda vss en ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 xdecap vdda vddd vddo vss kaurel_decap
 
 * proportional path
-xpfdcp vdda vddd vss ref fb pump_en ib_cp icp2 icp1 icp0 vp vcm up dn kaurel_pfdcp
+xpfdcp vdda vddd vss ref fb en pump_en ib_cp icp2 icp1 icp0 vp vcm up dn kaurel_pfdcp
 xlf vdda vss vp vcm kaurel_lf
 xgm vdda vss vp vcm ib_gm ictl kaurel_gm
 

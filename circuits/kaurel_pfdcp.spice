@@ -1,7 +1,10 @@
 * kaurel_pfdcp: detector and pump, drawn as one cell
-.subckt kaurel_pfdcp vdda vddd vss ref fb en ib_cp icp2 icp1 icp0 vp vcm up dn
+.subckt kaurel_pfdcp vdda vddd vss ref fb en loop_en ib_cp icp2 icp1 icp0 vp vcm up dn
 
-xpfd vddd vss ref fb en up upb dn dnb kaurel_pfd
+* The pump stays biased with the IP's en and steers into its dummy while loop_en holds
+* up and dn low. Cutting its mirrors instead left ib_cp 0.36 V high after enabling, and
+* the pump gave a tenth of its charge for the first 15 reference cycles after closing.
+xpfd vddd vss ref fb loop_en up upb dn dnb kaurel_pfd
 xcp vdda vss up upb dn dnb ib_cp icp2 icp1 icp0 en vp vcm kaurel_cp
 
 * dummy switch gates

@@ -192,3 +192,14 @@ Loop run lost to a time-out
 The loop deck wrote its waveforms only at the end, so a run stopped by the
 bench's time limit left nothing to look at. It now pauses every 200 ns and
 writes what it has.
+
+Pump weak for 15 cycles after closing
+-------------------------------------
+
+The first closed loop corrected a 1 ns phase step by only 30 to 40 ps a cycle,
+a quarter of the design value. The pump's en cut its mirrors, and enabling
+it dumped the group gates' charge onto ib_cp, which rose by 0.36 V and took
+about 15 reference cycles to settle back, so vp rose by 15 mV instead of
+100 mV per pulse. The pump now stays biased with the IP's en and steers into
+its dummy branch while the detector's own enable (``loop_en`` of
+``kaurel_pfdcp``) holds up and dn low.
