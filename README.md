@@ -23,7 +23,37 @@ SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/kaurel.toml`
+on commit 8a50a70 (2026-12-21), simulated on the schematic (junction areas and
+estimated wire loads, no layout). The loop figures come from the transistor
+loop bench (every analog block as transistors, the integral path in d_cosim)
+at 1.0 GHz, N = 10, after a 1 ns phase step.
+
+| Figure (bench) | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.483 | 0.355 | 0.693 |
+| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.400 | 1.073 | 1.990 |
+| Least band overlap (vco) | at least 10 % | 30.9 | 23.7 | 28.8 |
+| Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.9 |
+| Sign flop threshold (pfdcp), worst of both prior states | at most 60 ps | 1.75 (7.75 worst of 16 mismatch samples) | 1.75 | 1.75 |
+| Detector reset pulse (pfdcp) | stretch 123 ps | 106.1 | 144.8, missed | 80.8 |
+| Detector range at 500 MHz (pfdcp) | stretch 338 deg | 328.2, missed | 318.4, missed | 335.9, missed |
+| Wrong divider periods, N = 8, 9, 10, at rest and at full capture (div) | 0 | 0 | 0 | 0 |
+| Cycles held in lock at the end of the run (loop) | at least 30 | 36 | 36 | 32 |
+| Static phase error (loop) | at most 60 ps | 45.6 | 44.8 | 29.8 |
+| Reference spur (loop) | at most -32 dBc, stretch -38 | -45.2 | -49.2 | -45.3 |
+| Power, buffer and 300 fF included (loop) | at most 12 mW | 6.86 | | |
+| DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 3.43, missed | 3.52, missed | 5.18, missed |
+
+The power at tt splits into 4.80 mW on vdda, 0.33 mW on vddd and 1.72 mW on
+vddo; the logic's share is not in it. Each transistor loop run took about
+14.5 minutes of wall time at a corner with eight runs sharing eight cores,
+for 0.50 to 0.60 us of simulated time. The rows of the loop model, the logic
+bench and the logic's flow are not measured yet, because those parts are not
+built (see Status). `doc/datasheet.rst` has the figures per block and
+`doc/plots/lock_transient_tt.png` the lock transient of the tt run above.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ## Signals
 
@@ -62,7 +92,18 @@ logic (synchroniser, accumulator and modulator today) lies outside it in
 
 ## Status
 
-STATUS_TABLE
+| Part | State |
+|---|---|
+| Analog blocks | first cut, schematic with junction areas and wire estimates, every block in the transistor loop |
+| Integral path RTL | synchroniser, accumulator, modulator; Icarus testbench and d_cosim check |
+| Transistor loop | closes at 1.0 GHz from a 1 ns phase step at each corner with the integral path in d_cosim |
+| Sequencer, band search, lock detector, registers | not built; band and preset are measured and set by the loop bench |
+| Loop model | not built, so the bandwidth, peaking, lock-time and jitter rows are open |
+| Detector and pump layout | not drawn |
+| OpenROAD flow of the logic | not built |
+| Planted faults | none yet |
+
+`signoff/pending` lists every open row and part with its reason.
 
 ## Use
 
