@@ -81,17 +81,32 @@ def post(folder):
                           env=env, capture_output=True, text=True)
 
 
-def write_cases(folder, bad=None):
-    for condition in ("rest", "max"):
-        for ratio in (8, 9, 10):
-            lengths = [ratio] * 21
-            if (ratio, condition) == bad:
-                lengths[5] = ratio + 1
-            np.savetxt(folder / f"div_n{ratio}_{condition}.txt", case(lengths).T)
+SEGMENTS = [(8, "rest"), (9, "rest"), (10, "rest"), (10, "max"), (9, "max"), (8, "max")]
+SEGMENT_CYCLES = 140
+LEAD_CYCLES = 10
+
+
+def write_run(folder, bad=None):
+    """One run as the div deck writes it: ring and fb in div.txt, the segments apart."""
+    total = LEAD_CYCLES + SEGMENT_CYCLES * len(SEGMENTS) + 5
+    time = np.arange(0, total * PERIOD, STEP)
+    ring = square(time, np.arange(total) * PERIOD, PERIOD / 2)
+    starts, lines = [], []
+    for k, (ratio, condition) in enumerate(SEGMENTS):
+        first = LEAD_CYCLES + SEGMENT_CYCLES * k
+        edge, count = first, 0
+        while edge < first + SEGMENT_CYCLES:
+            starts.append(edge)
+            edge += ratio + (1 if (ratio, condition) == bad and count == 8 else 0)
+            count += 1
+        lines.append(f"segment {first * PERIOD:g} {(first + SEGMENT_CYCLES) * PERIOD:g} {ratio} {condition}")
+    fb = square(time, np.array(starts) * PERIOD + 150e-12, 4 * PERIOD)
+    np.savetxt(folder / "div.txt", np.array([time, ring, time, fb]).T)
+    (folder / "segments.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_post_prints_totals(tmp_path):
-    write_cases(tmp_path, bad=(9, "max"))
+    write_run(tmp_path, bad=(9, "max"))
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "count_errors = 1" in result.stdout
@@ -99,15 +114,22 @@ def test_post_prints_totals(tmp_path):
     assert "errors_n8_rest = 0" in result.stdout
 
 
-def test_post_fails_on_missing_file(tmp_path):
-    write_cases(tmp_path)
-    (tmp_path / "div_n10_max.txt").unlink()
+@pytest.mark.parametrize("name", ["div.txt", "segments.txt"])
+def test_post_fails_on_missing_file(tmp_path, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
     assert post(tmp_path).returncode != 0
 
 
 def test_post_fails_on_garbled_file(tmp_path):
-    write_cases(tmp_path)
-    (tmp_path / "div_n8_rest.txt").write_text("time ring\n1 2 3\nnan x\n")
+    write_run(tmp_path)
+    (tmp_path / "div.txt").write_text("time ring\n1 2 3\nnan x\n")
     assert post(tmp_path).returncode != 0
     with pytest.raises(ValueError):
-        read_wrdata(tmp_path / "div_n8_rest.txt")
+        read_wrdata(tmp_path / "div.txt")
+
+
+def test_post_fails_on_garbled_segments(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "segments.txt").write_text("segment 1e-8 2e-8 nine rest\n")
+    assert post(tmp_path).returncode != 0
