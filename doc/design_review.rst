@@ -61,7 +61,8 @@ First review
      - Loss of lock rests on the frequency count and the accumulator rails
        only (see case 1 of the second review).
      - Lock detector comes with the logic (``logic_lockdet``, pending).
-       The transistor loop's ``locked_cycles`` counts held lock at tt.
+       The transistor loop's ``locked_cycles`` counts held lock at every
+       corner with the same rule and no sign-hold rule.
    * - DR5
      - The binary search ends on the faster band around the target, and
        about 40 % of targets then need a slow band hop.
@@ -100,8 +101,10 @@ First review
      - CI margin
      - Start from the measured band and code at ki 4, stop within 1.5 us,
        time a 100 ns slice first.
-     - ``loop`` prints ``sim_time_us`` and ``slice_100ns_s``; the datasheet
-       records them.
+     - ``loop`` prints ``sim_time_us`` and the wall time of a 90 ns
+       open-loop slice (``slice_wall_s``, setup included). In the sign-off
+       run of 8a50a70 the loop ran 0.50 to 0.60 us and the bench took 854
+       to 886 s a corner; the datasheet records them.
    * - DR10
      - A ring gain of 1 GHz/mA fixes about 1 mA of control current, so the
        first power table was 15 % short of its margin.
