@@ -61,9 +61,9 @@ built (see Status). `doc/datasheet.rst` has the figures per block and
 |---|---|---|
 | vdda, vddd, vddo, vss | supply | analog (bias, pump, filter, gm, DAC cells, ring), digital (detector, sign flop, divider, DAC flops), output buffer, ground; 1.8 V +-5 % |
 | ref | in | 100 MHz reference, CMOS levels |
-| en | in | bias enable, active high |
+| en | in | bias and pump enable, active high |
 | ring_en | in | ring enable, active high |
-| pump_en | in | detector and pump enable; low holds up and dn low |
+| pump_en | in | detector enable, which closes the loop; low holds up and dn low while the pump stays biased |
 | rstb | in | divider reset, active low |
 | band[2:0] | in | ring band, 7 fastest |
 | nsel[1:0] | in | feedback ratio N = 8 + nsel (0 to 2) |
