@@ -67,9 +67,10 @@ Results
 -------
 
 All figures are from ``signoff run signoff/kaurel.toml`` on commit 8a50a70
-(2026-12-21), on the schematic. Block benches that no row reads (bias, gm,
-cp, buf) were run by hand with ``signoff sim`` on the same circuits and are
-marked so.
+(2026-12-21), on the schematic. The same figures came out of ``.ci/run`` in a
+fresh clone of 67e50e9, which has the same circuits and benches. Block
+benches that no row reads (bias, gm, cp, buf) were run by hand with
+``signoff sim`` and are marked so.
 
 Ring (vco bench)
 ~~~~~~~~~~~~~~~~
@@ -211,7 +212,9 @@ the edge times of clk_out, not a random jitter figure.
 Block benches run by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These come from ``signoff sim`` runs during design, not from the sign-off run.
+These come from ``signoff sim BENCH --corner C`` runs of the block benches on
+commit cf2645b, whose circuits are those of 8a50a70, not from the sign-off run.
+They are schematic figures.
 
 .. list-table::
    :header-rows: 1
