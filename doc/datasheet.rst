@@ -206,7 +206,14 @@ Transistor loop (loop bench)
 
 The run stops 36 cycles after the lock rule first holds, so the static phase
 error is the mean of a skew that the integral path is still walking towards
-the sign flop's threshold (about 2 ps). The spur is a noiseless figure from
+the sign flop's threshold (about 2 ps). Note that the rule counts the sign
+flop's first decision after closing, against the state it held before
+closing, as one of its two reversals. At tt the second reversal came 15
+cycles after closing, and the sign then held 0 for the last 35 cycles while
+the skew walked from -67 ps to -12 ps, because the tuned preset was about
+one LSB off and the integral path moves 1/16 LSB a cycle at ki 4. Reversals
+in the settled state are not shown yet (``loop_lock_steady`` in
+``signoff/pending``). The spur is a noiseless figure from
 the edge times of clk_out, not a random jitter figure.
 
 Block benches run by hand

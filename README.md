@@ -45,6 +45,12 @@ at 1.0 GHz, N = 10, after a 1 ns phase step.
 | Power, buffer and 300 fF included (loop) | at most 12 mW | 6.86 | | |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 3.43, missed | 3.52, missed | 5.18, missed |
 
+The lock rule of the loop bench (two sign reversals within 32 cycles, skew
+within 100 ps) counts the sign flop's first decision after closing as one
+reversal, and the run ends while the integral path is still walking the
+skew towards the flop's threshold. The datasheet explains this, and
+`signoff/pending` keeps it open as `loop_lock_steady`.
+
 The power at tt splits into 4.80 mW on vdda, 0.33 mW on vddd and 1.72 mW on
 vddo; the logic's share is not in it. Each transistor loop run took about
 14.5 minutes of wall time at a corner with eight runs sharing eight cores,
