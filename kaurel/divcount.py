@@ -1,21 +1,8 @@
 """Period check of the feedback divider: every fb period must span exactly N input periods."""
 
-import sys
-
 import numpy as np
 
-
-def rising_edges(time, voltage, threshold):
-    """Times at which voltage crosses threshold upwards, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise ValueError("time and voltage must be equal 1-D arrays of two or more samples")
-    above = voltage >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+from kaurel.measure import crossings
 
 
 def count_errors(input_edges, output_edges, ratio, start=0.0):
@@ -56,8 +43,8 @@ def check_case(columns, ratio, start, min_periods=20, min_steps=50):
         raise ValueError("no samples after the settling time")
     ring_mid = 0.5 * (v_ring[window].min() + v_ring[window].max())
     fb_mid = 0.5 * (v_fb[t_fb >= start].min() + v_fb[t_fb >= start].max())
-    ring_edges = rising_edges(t_ring, v_ring, ring_mid)
-    fb_edges = rising_edges(t_fb, v_fb, fb_mid)
+    ring_edges = crossings(t_ring, v_ring, ring_mid)
+    fb_edges = crossings(t_fb, v_fb, fb_mid)
     late = ring_edges[ring_edges >= start]
     if late.size < 2:
         raise ValueError("ring does not oscillate after the settling time")

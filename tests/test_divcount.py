@@ -6,7 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from kaurel.divcount import check_case, count_errors, read_wrdata, rising_edges
+from kaurel.divcount import check_case, count_errors, read_wrdata
+from kaurel.measure import crossings
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 1e-9
@@ -33,10 +34,10 @@ def case(lengths, delay=150e-12):
     return np.array([time, ring, time, fb])
 
 
-def test_rising_edges_interpolate_and_ignore_falls():
+def test_edges_interpolate_and_ignore_falls():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     volts = np.array([0.0, 1.0, 0.0, 0.5, 1.0])
-    assert rising_edges(time, volts, 0.5) == pytest.approx([0.5, 3.0])
+    assert crossings(time, volts, 0.5) == pytest.approx([0.5, 3.0])
 
 
 def test_exact_ratio_has_no_errors():
@@ -61,8 +62,8 @@ def test_falling_edge_is_not_a_timing_edge():
     columns[3] = 1.8 - columns[3]
     errors, _, _ = check_case(columns, 9, 10e-9)
     assert errors == 0
-    ring_edges = rising_edges(columns[0], columns[1], 0.9)
-    fb_edges = rising_edges(columns[2], columns[3], 0.9)
+    ring_edges = crossings(columns[0], columns[1], 0.9)
+    fb_edges = crossings(columns[2], columns[3], 0.9)
     assert fb_edges[0] == pytest.approx(16.15e-9, abs=2 * STEP)
     assert count_errors(ring_edges, fb_edges, 9)[0] == 0
 

@@ -47,7 +47,7 @@ module lockwatch #(
         end
     endtask
 
-    // fb early: pair it with the ref edge that follows near half a period
+    // fb early: pair it with the ref edge that follows within half a period
     always @(posedge ref_clk) begin
         flips[slot] = (sign != last_sign);
         slot = (slot + 1) % SPAN;
