@@ -203,3 +203,20 @@ about 15 reference cycles to settle back, so vp rose by 15 mV instead of
 100 mV per pulse. The pump now stays biased with the IP's en and steers into
 its dummy branch while the detector's own enable (``loop_en`` of
 ``kaurel_pfdcp``) holds up and dn low.
+
+Two Icarus co-simulations in one run
+------------------------------------
+
+The loop deck first ran the lock watch as a second d_cosim instance beside
+the integral path. ngspice loads one Icarus simulation per process, so the
+second instance stopped with "This VVP simulation has already run", and the
+run never stopped at lock. Both now sit under one bench top
+(``benches/loop/loop_cosim.sv``) with one input and one output vector.
+
+Ring table measured the start-up
+--------------------------------
+
+The ring's f(I) table script gave no start kick, so the slow bands were still
+starting (duty 0.11 to 0.25) in their measuring window, and a 0.35 GHz point
+at ss_hot ran past it. One ring node is now held low at the start and the
+window opens after 6 ns of a 40 ns run.
