@@ -1,4 +1,4 @@
-* Kaurel ring oscillator bench, every band at DAC codes 0, 128 and 255
+* Kaurel ring oscillator bench, every band at DAC codes 0 and 255
 
 .param vsup={vdd}
 vdda vdda 0 dc {vsup}
@@ -72,17 +72,17 @@ let vsupply = v(vdda)
 set vs = "$&vsupply"
 destroy all
 setplot const
-let freq = vector(24)
-let ictl = vector(24)
-let valid = vector(24)
+let freq = vector(16)
+let ictl = vector(16)
+let valid = vector(16)
 
 * Runs go from the fastest point to the slowest, so the step taken from an earlier period is never too long.
 * The first run gets a short step and a long window because nothing is known yet.
 set period = 0.45e-9
 set window = 1.1e-9
-set middle = 0.45e-9
+set above = 0.45e-9
 foreach band 7 6 5 4 3 2 1 0
-  foreach code 255 128 0
+  foreach code 255 0
     set level2 = $vs
     set level1 = $vs
     set level0 = $vs
@@ -98,30 +98,29 @@ foreach band 7 6 5 4 3 2 1 0
     alter vb2 dc = $level2
     alter vb1 dc = $level1
     alter vb0 dc = $level0
-    set top = $vs
-    set rest = $vs
-    if $code > 127
-      set top = 0
-    end
+    set level = $vs
     if $code = 255
-      set rest = 0
+      set level = 0
     end
-    alter vc7 dc = $top
-    alter vc6 dc = $rest
-    alter vc5 dc = $rest
-    alter vc4 dc = $rest
-    alter vc3 dc = $rest
-    alter vc2 dc = $rest
-    alter vc1 dc = $rest
-    alter vc0 dc = $rest
+    alter vc7 dc = $level
+    alter vc6 dc = $level
+    alter vc5 dc = $level
+    alter vc4 dc = $level
+    alter vc3 dc = $level
+    alter vc2 dc = $level
+    alter vc1 dc = $level
+    alter vc0 dc = $level
 
     * 3 ns to settle, then 8 periods of clk_out
     * At least 51 points a period, and a window of 11 periods with room for a run up to 20 % slower.
-    * A new band starts from the code 128 period of the band above, which is faster than its own code 255.
+    * A new band starts from the code 0 period of the band above, which is slower than its own
+    * code 255 by up to a third, so the step is taken a third shorter. Code 0 can run up to
+    * 45 % slower than code 255 of its band, so its window is widened by that much.
     if $code = 255
       if $band < 7
-        set period = $middle
-        set window = $middle
+        let shorter = $above/1.33
+        set period = "$&shorter"
+        set window = $above
       end
     end
     let step = $period/51
@@ -143,8 +142,12 @@ foreach band 7 6 5 4 3 2 1 0
         let now = (last - first)/8
         set period = "$&now"
         set window = "$&now"
-        if $code = 128
-          set middle = "$&now"
+        if $code = 255
+          let slower = 1.45*now
+          set window = "$&slower"
+        end
+        if $code = 0
+          set above = "$&now"
         end
       end
     end
@@ -154,12 +157,9 @@ foreach band 7 6 5 4 3 2 1 0
     echo "band $band code $code f_hz $fvalue ictl_a $ivalue valid $gvalue"
     destroy all
     setplot const
-    let index = 3*$band
-    if $code = 128
-      let index = index + 1
-    end
+    let index = 2*$band
     if $code = 255
-      let index = index + 2
+      let index = index + 1
     end
     let freq[index] = $fvalue
     let ictl[index] = $ivalue
@@ -171,25 +171,21 @@ end
 if vecmin(valid) > 0
   let overlap = 1e3
   foreach band 0 1 2 3 4 5 6 7
-    let k = 3*$band
+    let k = 2*$band
     let f0 = freq[k]/1e9
-    let f1 = freq[k+1]/1e9
-    let f2 = freq[k+2]/1e9
+    let f2 = freq[k+1]/1e9
     let i0 = ictl[k]*1e3
-    let i1 = ictl[k+1]*1e3
-    let i2 = ictl[k+2]*1e3
+    let i2 = ictl[k+1]*1e3
     let slope = ln(f2/f0)/ln(i2/i0)
-    let kico = (f1 - f0)/(i1 - i0)*(i2 - i1)/(i2 - i0) + (f2 - f1)/(i2 - i1)*(i1 - i0)/(i2 - i0)
     echo "f_b{$band}_lo_ghz = $&f0"
     echo "f_b{$band}_hi_ghz = $&f2"
     echo "ictl_b{$band}_lo_ma = $&i0"
     echo "ictl_b{$band}_hi_ma = $&i2"
     echo "exponent_b{$band} = $&slope"
-    echo "kico_b{$band}_ghz_ma = $&kico"
     if $band < 7
-      let up = k + 3
+      let up = k + 2
       let width = f2 - f0
-      let above = freq[up+2]/1e9 - freq[up]/1e9
+      let above = freq[up+1]/1e9 - freq[up]/1e9
       if above < width
         let width = above
       end
@@ -201,7 +197,7 @@ if vecmin(valid) > 0
     end
   end
   let flow = freq[0]/1e9
-  let fhigh = freq[23]/1e9
+  let fhigh = freq[15]/1e9
   echo "f_low_ghz = $&flow"
   echo "f_high_ghz = $&fhigh"
   echo "overlap_pct = $&overlap"

@@ -71,30 +71,49 @@ xstatic vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_d
 .option method=trap
 .control
 set num_threads=1
-let current = vector(256)
-let n = 0
 op
 set vsupply = $&v(vdda)
+destroy all
+setplot const
 
 * static sweep
-while n < 256
+* In a binary DAC every step from n to n + 1 turns on one bit k and turns off
+* the k bits below it, so there are only eight kinds of step. Each is taken
+* where it first occurs (2^k - 1 to 2^k), together with the end codes.
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255
+let ncodes = length(codes)
+let current = vector(ncodes)
+let n = 0
+while n < ncodes
+  let code = codes[n]
   let bit = 0
   let weight = 1
   while bit < 8
-    let b = floor(n/weight) - 2*floor(n/(2*weight))
+    let b = floor(code/weight) - 2*floor(code/(2*weight))
     alter vq$&bit dc = $vsupply*b
     alter vqb$&bit dc = $vsupply*(1-b)
     let bit = bit + 1
     let weight = 2*weight
   end
   op
-  let current[n] = i(vmeas2)*1e6
+  let now = i(vmeas2)*1e6
+  set value = "$&now"
+  destroy all
+  setplot const
+  let current[n] = $value
   let n = n + 1
 end
 
 * linearity
-let lsb = (current[255] - current[0])/255
-let step = current[1,255] - current[0,254]
+let lsb = (current[15] - current[0])/255
+compose below values 0 1 3 5 7 9 11 13
+let step = vector(8)
+let k = 0
+while k < 8
+  let index = below[k]
+  let step[k] = current[index + 1] - current[index]
+  let k = k + 1
+end
 let dnl = abs(step/lsb - 1)
 let worst = vecmax(dnl)
 let smallest = vecmin(step)
@@ -104,17 +123,18 @@ if smallest <= 0
 end
 let idac0 = current[0]
 let idac1 = current[1]
-let idac127 = current[127]
-let idac128 = current[128]
-let idac255 = current[255]
+let idac127 = current[13]
+let idac128 = current[14]
+let idac255 = current[15]
 echo "idac0_ua = $&idac0"
 echo "idac1_ua = $&idac1"
 echo "idac127_ua = $&idac127"
 echo "idac128_ua = $&idac128"
 echo "idac255_ua = $&idac255"
+echo "lsb_ua = $&lsb"
 echo "dnl_worst_lsb = $&worst"
 echo "monotonic = $&mono"
-echo "diagnostic: LSB $&lsb uA, smallest step $&smallest uA"
+echo "diagnostic: smallest step $&smallest uA"
 
 * toggles
 * Each edge of ref (falling, at 15, 25, 35 and 45 ns) retimes one toggle. The excess
@@ -130,10 +150,10 @@ while k < 4
   let tstart = tedge - 2.5n
   let tsettle = tedge + 7.5n
   let tend = tedge + 9.8n
-  meas tran ibefore avg iout from=$&tstart to=$&tedge
-  meas tran iafter avg iout from=$&tsettle to=$&tend
-  meas tran tswitch when v(xdut.xcore.sel7)=$&half td=$&tedge cross=1
-  meas tran qtotal integ iout from=$&tedge to=$&tend
+  meas tran ibefore avg iout from=$&tstart to=$&tedge >> measures.log
+  meas tran iafter avg iout from=$&tsettle to=$&tend >> measures.log
+  meas tran tswitch when v(xdut.xcore.sel7)=$&half td=$&tedge cross=1 >> measures.log
+  meas tran qtotal integ iout from=$&tedge to=$&tend >> measures.log
   if tswitch < tedge
     echo "error: sel7 did not switch after edge $&k"
     let tswitch = tend

@@ -1,0 +1,68 @@
+"""The DAC bench's static sweep, run on stand-in cells with chosen bit currents."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sweep(tmp_path, weights):
+    cells = (ROOT / "tests" / "cases" / "dac_cells.sp").read_text().split("\n", 1)
+    deck = (ROOT / "benches" / "blocks" / "dac.sp").read_text()
+    control = deck[deck.index(".control"):deck.index("* toggles")]
+    params = " ".join("w%d=%g" % (bit, weight) for bit, weight in enumerate(weights))
+    text = (cells[0] + "\n.param vsup=1.8 " + params + "\n" + cells[1]
+            + control + ".endc\n.end\n")
+    (tmp_path / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def binary(lsb, errors=None):
+    weights = [lsb * 2 ** bit for bit in range(8)]
+    for bit, error in (errors or {}).items():
+        weights[bit] += error
+    return weights
+
+
+def test_ideal_cells(tmp_path):
+    figures = sweep(tmp_path, binary(2.0))
+    assert figures["lsb_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["idac128_ua"] == pytest.approx(256.0, rel=1e-4)
+    assert figures["idac255_ua"] == pytest.approx(510.0, rel=1e-4)
+    assert figures["dnl_worst_lsb"] < 1e-3
+    assert figures["monotonic"] == 1
+
+
+def full_sweep(weights):
+    """Worst DNL over all 255 steps, the way the bench's eight kinds of step must agree with."""
+    currents = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+                for code in range(256)]
+    lsb = (currents[255] - currents[0]) / 255
+    return lsb, max(abs((high - low) / lsb - 1) for low, high in zip(currents, currents[1:]))
+
+
+# Paired errors leave the top step alone and put a 0.8 LSB defect at the 3/4 step
+# or at the 63/64 step, with a half-size one at the other.
+@pytest.mark.parametrize("errors", [{1: 0.8, 2: -0.8, 5: 0.4, 6: -0.4},
+                                    {1: 0.4, 2: -0.4, 5: 0.8, 6: -0.8}])
+def test_worst_step_is_found_in_either_order(tmp_path, errors):
+    weights = binary(2.0, errors)
+    lsb, worst = full_sweep(weights)
+    figures = sweep(tmp_path, weights)
+    assert figures["lsb_ua"] == pytest.approx(lsb, rel=1e-4)
+    assert worst == pytest.approx(0.8, rel=1e-2)
+    assert figures["dnl_worst_lsb"] == pytest.approx(worst, rel=1e-3)
+    assert figures["monotonic"] == 1
+
+
+def test_a_short_msb_is_not_monotonic(tmp_path):
+    figures = sweep(tmp_path, binary(2.0, {7: -3.0}))
+    assert figures["monotonic"] == 0
+    assert figures["idac128_ua"] < figures["idac127_ua"]
