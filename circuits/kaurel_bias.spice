@@ -11,19 +11,33 @@ xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * its current back into M1.
 xm1 fb rref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10/0.5: 10 uA near gm/ID 18, moderate inversion (tools/tables/gmid.py)
-xm2 pb fb rref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10/0.5: follower, low Vgs to leave headroom for the PMOS diode
-xrref rref vss vss sky130_fd_pr__res_high_po_0p35 l=62
+xm2 d2 fb rref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 20/0.5: follower, low Vgs so fb leaves mp1 in saturation at 1.71 V and -40 C
+xrref rref vss vss sky130_fd_pr__res_high_po_0p35 l=61
 xmp1 fb pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 d2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 8/0.5: 10 uA at Vsg about 1.05 V (gmid.py), same as every pb mirror
 xcref fb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * 0.13 pF keeps the two-device loop well damped
 
+* level-shifted diode
+* mp2 is closed through a follower, so d2 sits one NMOS Vgs above pb. As a plain diode
+* mp2 stacked its Vsg on top of M2 and rref, which no longer fit at 1.71 V and -40 C.
+xls vdda d2 pb vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 80/0.5: weak inversion, so its Vgs stays below the Vsg of mp2 at every corner and mp2 stays saturated
+xlssink pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/1: 10 uA
+xcd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF: the follower driving the pb line is a second pole inside the diode loop, so d2 must dominate
+
 * start-up
-* A weak inverter watches fb. With no current fb sits low and msu pulls pb down.
-xsup sense fb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsun sense fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An inverter watches rref, the one core node that a resistor holds at 0 V when no current
+* flows. fb and d2 can both float with the core off, so neither is watched. With rref low,
+* xsu pulls pb down.
+xsup sense vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/12: about 1 uA load
+xsun sense rref vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.5: M1's density at the same gate, so it sinks 6 uA in operation against that 1 uA
 xsu pb sense kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsuen kick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -33,7 +47,9 @@ xdisfb fb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xdisnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * NMOS bias line
-xmp3 nb pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 nbx pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3c nb pcas nbx vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascoded like the ring current, so the NMOS outputs do not follow vdda either
 xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/1: 10 uA unit of every NMOS output, L for matching
 
@@ -46,9 +62,21 @@ xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * 4/1: 10 uA
 
 * ring current
-xvco ib_vco pb vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
-* 600/0.5: 75 x mp2 for 0.70 mA because the output sits at 0.8 V
+* Cascoded, because the ring node follows the ring's diode and not the supply, and
+* a plain mirror then moves the ring current with vdda.
+xvco vcox pb vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
+* 600/0.5: 75 x mp2
+xvcoc ib_vco pcas vcox vdda sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
+* 600/0.5: same density, so the mirror keeps about 0.23 V, the rc drop less the cascode's body effect
 xdisvco ib_vco enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* cascode line
+* pcas hangs one resistor drop below pb, fed by the follower and never by mp2. With the
+* sink off, pcas equals pb and the cascodes still conduct, so no second zero-current state.
+xrc pb pcas vss sky130_fd_pr__res_high_po_0p35 l=29
+* 29 um: 0.3 V at 10 uA, the Vsd left to each mirror under its cascode
+xpcsink pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdispcas pcas en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * vcm reference
 xrtop vdda half vss sky130_fd_pr__res_high_po_0p35 l=170
