@@ -220,3 +220,80 @@ The ring's f(I) table script gave no start kick, so the slow bands were still
 starting (duty 0.11 to 0.25) in their measuring window, and a 0.35 GHz point
 at ss_hot ran past it. One ring node is now held low at the start and the
 window opens after 6 ns of a 40 ns run.
+
+Bias reference out of headroom when cold at low supply
+------------------------------------------------------
+
+The drift bench showed the ring 22 to 24 % slow at -40 C and 1.71 V at every
+process, with band and code held. The reference stacked the PMOS diode (up to
+1.21 V of Vsg at ss and -40 C), the follower and Vgs of M1 (0.70 V) in one
+branch, which does not fit in 1.71 V, so the resistor node fell from 0.68 to
+0.52 V and ib_vco from 695 to 561 uA. The PMOS diode now drains into its own
+node and an NMOS follower level-shifts it onto pb, which leaves the follower
+0.5 V of headroom, and the ring current is cascoded. The resistor node now
+holds within 3 mV from 1.71 to 1.89 V at every temperature and process.
+
+Bias cascode line with a second zero-current state
+--------------------------------------------------
+
+The first cascode line for the bias took pcas from a separate diode whose
+sink hung on nb, while nb was itself cascoded by pcas. The operating point
+found a state with nb, pcas and every output at zero. pcas now hangs on a
+resistor below pb, so with its sink off it equals pb and current still flows.
+
+Bias start-up blind to the new stack
+------------------------------------
+
+With the level shifter in place the operating point found states with fb at
+0.6 V or at vdda and no current, which the start-up inverter on fb took for a
+running reference. The inverter now watches the resistor node, which the
+resistor holds at 0 V whenever no current flows. Its first sizing (2/0.5
+against a 0.42/8 load) kicked during normal operation at -40 C and 1.89 V,
+so it now matches M1's density (6/0.5) against a 0.42/12 load.
+
+DAC unit widened instead of repeated
+------------------------------------
+
+The first try at a larger DAC LSB widened each unit source from 1 to 1.7 um
+and gained only 22 %, because a narrow PMOS does not carry current in
+proportion to its width. Each weight is now two 1.1 uA units, repeated through
+the kit device's multiplier.
+
+DAC glitch at the larger LSB
+----------------------------
+
+At the new 2.24 uA LSB a 127/128 toggle injected 12 fC at tt, because a bit
+turning on broke its dump path 30 to 45 ps before a bit turning off broke its
+output path (q rose before qb). A fully symmetric slave with weak keepers was
+tried first and failed, because the operating point parked the keeper pair at
+its metastable point and every bit sat half on. The slave now has a second
+write gate on its other side, with its NMOS at 0.84 um, which brings the
+glitch to 0.7, 1.6 and 1.1 fC at tt, ss_hot and ff_cold.
+
+Drift bench search looping
+--------------------------
+
+ngspice's ``continue`` inside a nested ``while`` jumped to the outer loop, so
+the drift bench's band choice repeated forever. The loop body now uses
+if and else instead.
+
+Pump cascode bias with no start-up
+----------------------------------
+
+The block characterisation found that the pump's own cascode bias (pcas,
+ncas, nbias from ib_cp) has a state with no current. A power-up from 0 V with
+en high ended with ib_cp at 0 V for 3 us, and stepping icp from 3 to 4 in one
+transient dumped the group gates' charge onto the bias lines and stopped the
+pump for good. The characterisation decks start the pump near its working
+levels and give each icp code its own transient.
+
+Characterisation sweeps lost the bias
+-------------------------------------
+
+A 256-code DC sweep of the DAC at ff_cold lost the bias, and ngspice's
+fallback ran for over 5 CPU-minutes. The DAC and transconductor tables now
+come from transients that hold each code or level, the DAC's from its eight
+bits and code 0, and a session is stopped as soon as the operating-point
+fallback starts. Currents read through zero-volt sense sources into held
+nodes rang from point to point by 5 to 20 % under trapezoidal integration,
+which ``xmu=0.4`` on those decks removes.

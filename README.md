@@ -94,7 +94,7 @@ logic (synchroniser, accumulator and modulator today) lies outside it in
 | Transconductance | 0.67 mS nominal |
 | DAC | 8 bits, about 1 uA LSB |
 | Accumulator | 16 bits, step 2^ki, ki 4 in the transistor loop |
-| Bands | 8, binary MIM bank |
+| Bands | 8, seven-segment thermometer MIM bank per stage, band 7 fastest |
 
 ## Status
 
