@@ -7,7 +7,7 @@ BUILD := build
 RTL := rtl/kaurel_sync.sv rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_integral.sv
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup build headers tables test test-python test-rtl behavioural loop plots blocks signoff clean
+.PHONY: all setup build headers tables test test-python test-rtl behavioural loop plots blocks signoff cpu-minutes clean
 
 all: build
 
@@ -62,6 +62,10 @@ blocks:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# wall time of every bench run of the last sign-off of each configuration
+cpu-minutes:
+	$(PYTHON) tools/cpu_minutes.py $(RUNS)
 
 clean:
 	rm -rf $(BUILD)

@@ -59,30 +59,36 @@ cout clk_out 0 300f
 .ic v(xvco.n1)=0
 .control
 set num_threads=1
+save ring fb vddd
 
-* A short run finds the ring period at rest, which sets the step (50 a cycle) and
-* the segments: N = 8, 9, 10 at rest, then vp at its capture value with N = 10, 9, 8.
-* Each segment lasts 14 periods of N = 10, of which the post script counts the last 10 or more.
-tran 10p 14n 0 10p
+* A short run finds the ring period at rest, which sets the step and the segments:
+* N = 8, 9, 10 at rest, then vp at its capture value with N = 10, 9, 8. The ring has
+* settled by 5 ns at every corner.
+tran 10p 10n 0 10p
 let mid = 0.5*(vecmax(v(ring)) + vecmin(v(ring)))
-meas tran first when v(ring)=$&mid rise=1 td=8n > /dev/null
-meas tran last when v(ring)=$&mid rise=4 td=8n > /dev/null
+meas tran first when v(ring)=$&mid rise=1 td=5n > /dev/null
+meas tran last when v(ring)=$&mid rise=4 td=5n > /dev/null
 let period_now = (last - first)/3
 let vsupply_now = v(vddd)[0]
 set ring_period = $&period_now
 set vsupply = $&vsupply_now
 destroy all
 
+* 60 steps a rest period keep 50 a cycle at the fastest ring, up to 15 % above rest
+* just after vp steps.
+* Each segment lasts 12.5 fb periods at rest. The post script counts from the second
+* fb edge in a segment, because the period running at a change of N may be of either
+* length, and it needs 10 whole periods. At capture the ring is faster and fits more.
 let period = $ring_period
 let vs = $vsupply
 let step = period/60
-let segment = 140*period
-let t1 = 10n + segment
-let t2 = t1 + segment
-let t3 = t2 + segment
-let t4 = t3 + segment
-let t5 = t4 + segment
-let stop = t5 + segment
+let t0 = 5n
+let t1 = t0 + 12.5*8*period
+let t2 = t1 + 12.5*9*period
+let t3 = t2 + 12.5*10*period
+let t4 = t3 + 12.5*10*period
+let t5 = t4 + 12.5*9*period
+let stop = t5 + 12.5*8*period
 let e1 = t1 + 50p
 let e2 = t2 + 50p
 let e3 = t3 + 50p
@@ -93,7 +99,7 @@ let e5 = t5 + 50p
 alter @vn1[pwl] = [ 0 $&vs $&t2 $&vs $&e2 0 $&t4 0 $&e4 $&vs ]
 alter @vn0[pwl] = [ 0 $&vs $&t1 $&vs $&e1 0 $&t2 0 $&e2 $&vs $&t4 $&vs $&e4 0 $&t5 0 $&e5 $&vs ]
 alter @vhold[pwl] = [ 0 0 $&t3 0 $&e3 0.6 ]
-echo "segment 10e-9 $&t1 8 rest" > segments.txt
+echo "segment $&t0 $&t1 8 rest" > segments.txt
 echo "segment $&t1 $&t2 9 rest" >> segments.txt
 echo "segment $&t2 $&t3 10 rest" >> segments.txt
 echo "segment $&t3 $&t4 10 max" >> segments.txt

@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from kaurel.divcount import check_case, read_wrdata  # noqa: E402
+from kaurel.measure import crossings  # noqa: E402
 
-# ring periods skipped after each change of N or of vp
-SKIP_PERIODS = 25
+# whole fb periods needed in each case
 COUNTED = 10
 
 
@@ -43,16 +43,19 @@ def main():
     for start, end, ratio, condition in segments:
         inside = (columns[0] >= start) & (columns[0] <= end)
         part = columns[:, inside]
-        period = 1 / _rough_frequency(part)
         try:
-            errors, _, frequency = check_case(part, ratio, start + SKIP_PERIODS * period,
-                                              min_periods=COUNTED)
+            errors, periods, frequency = check_case(part, ratio, first_whole_period(part), min_periods=1)
+            # A wrong ratio fits fewer periods into its segment, and those are a result
+            # already. Only a clean count must cover all the periods.
+            if errors == 0 and periods < COUNTED:
+                raise ValueError(f"only {periods} whole fb periods, {COUNTED} needed")
         except ValueError as problem:
             print(f"div_post: N = {ratio}, {condition}: {problem}", file=sys.stderr)
             return 1
         total += errors
         frequencies[condition].append(frequency)
         lines.append(f"errors_n{ratio}_{condition} = {errors}")
+        lines.append(f"periods_n{ratio}_{condition} = {periods}")
     print(f"count_errors = {total}")
     print(f"fin_rest_ghz = {np.mean(frequencies['rest']) / 1e9:.4f}")
     print(f"fin_max_ghz = {np.mean(frequencies['max']) / 1e9:.4f}")
@@ -60,15 +63,20 @@ def main():
     return 0
 
 
-def _rough_frequency(part):
-    time, ring = part[0], part[1]
+def first_whole_period(part):
+    """A time between the first two fb edges of a segment.
+
+    The period that runs when N changes may have either length, so counting
+    starts at the second edge. The time lies halfway to it, because the count
+    finds the edges again with its own threshold.
+    """
+    time, fb = part[2], part[3]
     if time.size < 2:
-        raise SystemExit("div_post: a segment holds no samples")
-    middle = 0.5 * (ring.min() + ring.max())
-    rising = np.count_nonzero((ring[:-1] < middle) & (ring[1:] >= middle))
-    if rising < 2:
-        raise SystemExit("div_post: the ring does not oscillate in a segment")
-    return rising / (time[-1] - time[0])
+        raise ValueError("a segment holds no samples")
+    edges = crossings(time, fb, 0.5 * (fb.min() + fb.max()))
+    if edges.size < 2:
+        raise ValueError("fb does not toggle in a segment")
+    return 0.5 * (edges[0] + edges[1])
 
 
 if __name__ == "__main__":

@@ -47,105 +47,111 @@ xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm iprop kaurel_gm
 xlring iprop iprop 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* The kit's header sets mc_mm_switch to 1 in mismatch samples. Their row reads only the
+* sign threshold, so a sample run skips the reset, pump mismatch and range searches.
+.csparam sample_run = {mc_mm_switch}
+.csparam half = {vdd / 2}
+
 .option method=trap
 .control
 set num_threads=1
 
-* reset pulse and pump mismatch at zero skew, 100 MHz
-* The filter holds vp at vcm. The charge is summed over the whole second period, so the
-* pump's settling tail after the pulse pair is counted.
-tran 1p 21n 0 20p
-let half = 0.5 * v(vddd)[0]
-meas tran reset_s trig v(dn) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
-meas tran mismatch_q integ i(vq) from=10.8n to=20.8n > /dev/null
-set reset_value = "$&reset_s"
-set mismatch_value = "$&mismatch_q"
-set half_value = "$&half"
-destroy all
-let half = $half_value
-let reset_ps = 1e12 * $reset_value
-let mismatch_fc = 1e15 * abs($mismatch_value)
-echo "reset_ps = $&reset_ps"
-echo "mismatch_fc = $&mismatch_fc"
+if sample_run = 0
 
-* range searches
-* lead puts ref ahead of fb by the phase, lag puts it behind. The charge is read over the third
-* period because near 360 deg the detector needs two periods to settle into its steady state.
-let freqs = vector(2)
-let freqs[0] = 100e6
-let freqs[1] = 500e6
-let ranges = vector(2)
-let starts = vector(2)
-let starts[0] = 320
-let starts[1] = 290
-let ifreq = 0
-while ifreq < 2
-  let period = 1 / freqs[ifreq]
-  let worst = 360
-  let direction = 0
-  while direction < 2
-    let low = starts[ifreq]
-    let high = 359.9
-    let step = 0
-    while step < 7
-      let phase = (low + high) / 2
-      let shift = phase / 360 * period
-      alterparam per = $&period
-      if direction = 0
-        let fbshift = shift
-        let refshift = 0
-      else
-        let fbshift = 0
-        let refshift = shift
+  * reset pulse and pump mismatch at zero skew, 100 MHz
+  * The filter holds vp at vcm. The charge is summed over the whole second period, so the
+  * pump's settling tail after the pulse pair is counted.
+  tran 1p 21n 0 20p
+  meas tran reset_s trig v(dn) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
+  meas tran mismatch_q integ i(vq) from=10.8n to=20.8n > /dev/null
+  set reset_value = "$&reset_s"
+  set mismatch_value = "$&mismatch_q"
+  destroy all
+  let reset_ps = 1e12 * $reset_value
+  let mismatch_fc = 1e15 * abs($mismatch_value)
+  echo "reset_ps = $&reset_ps"
+  echo "mismatch_fc = $&mismatch_fc"
+
+  * range searches
+  * lead puts ref ahead of fb by the phase, lag puts it behind. The charge is read over the third
+  * period because near 360 deg the detector needs two periods to settle into its steady state.
+  let freqs = vector(2)
+  let freqs[0] = 100e6
+  let freqs[1] = 500e6
+  let ranges = vector(2)
+  let starts = vector(2)
+  let starts[0] = 320
+  let starts[1] = 290
+  let ifreq = 0
+  while ifreq < 2
+    let period = 1 / freqs[ifreq]
+    let worst = 360
+    let direction = 0
+    while direction < 2
+      let low = starts[ifreq]
+      let high = 359.9
+      let step = 0
+      while step < 7
+        let phase = (low + high) / 2
+        let shift = phase / 360 * period
+        alterparam per = $&period
+        if direction = 0
+          let fbshift = shift
+          let refshift = 0
+        else
+          let fbshift = 0
+          let refshift = shift
+        end
+        alterparam lead0 = $&fbshift
+        alterparam lead1 = $&fbshift
+        alterparam lead2 = $&fbshift
+        alterparam lead3 = $&fbshift
+        alterparam lag = $&refshift
+        reset
+        let stop = 1e-9 + 3.1 * period
+        let from = 1e-9 + 2.05 * period
+        let to = 1e-9 + 3.05 * period
+        tran 1p $&stop 0 20p
+        meas tran charge integ i(vq) from=$&from to=$&to > /dev/null
+        set charge_value = "$&charge"
+        destroy all
+        * i(vq) flows into the filter, so up makes it positive
+        let charge = $charge_value
+        if direction = 1
+          let charge = -charge
+        end
+        if charge > 0
+          let low = phase
+        else
+          let high = phase
+        end
+        let step = step + 1
       end
-      alterparam lead0 = $&fbshift
-      alterparam lead1 = $&fbshift
-      alterparam lead2 = $&fbshift
-      alterparam lead3 = $&fbshift
-      alterparam lag = $&refshift
-      reset
-      let stop = 1e-9 + 3.1 * period
-      let from = 1e-9 + 2.05 * period
-      let to = 1e-9 + 3.05 * period
-      tran 1p $&stop 0 20p
-      meas tran charge integ i(vq) from=$&from to=$&to > /dev/null
-      set charge_value = "$&charge"
-      destroy all
-      * i(vq) flows into the filter, so up makes it positive
-      let charge = $charge_value
-      if direction = 1
-        let charge = -charge
+      if low = starts[ifreq]
+        let worst = 0
       end
-      if charge > 0
-        let low = phase
-      else
-        let high = phase
+      if low < worst
+        let worst = low
       end
-      let step = step + 1
+      let direction = direction + 1
     end
-    if low = starts[ifreq]
-      let worst = 0
-    end
-    if low < worst
-      let worst = low
-    end
-    let direction = direction + 1
+    let ranges[ifreq] = worst
+    let ifreq = ifreq + 1
   end
-  let ranges[ifreq] = worst
-  let ifreq = ifreq + 1
-end
-* no figure when no phase in the window kept its sign
-let range_deg = ranges[0]
-let range_500mhz_deg = ranges[1]
-if range_deg > 0
-  echo "range_deg = $&range_deg"
-else
-  echo "range search: sign lost below 320 deg at 100 MHz"
-end
-if range_500mhz_deg > 0
-  echo "range_500mhz_deg = $&range_500mhz_deg"
-else
-  echo "range search: sign lost below 290 deg at 500 MHz"
+  * no figure when no phase in the window kept its sign
+  let range_deg = ranges[0]
+  let range_500mhz_deg = ranges[1]
+  if range_deg > 0
+    echo "range_deg = $&range_deg"
+  else
+    echo "range search: sign lost below 320 deg at 100 MHz"
+  end
+  if range_500mhz_deg > 0
+    echo "range_500mhz_deg = $&range_500mhz_deg"
+  else
+    echo "range search: sign lost below 290 deg at 500 MHz"
+  end
+
 end
 
 * sign threshold from both prior states

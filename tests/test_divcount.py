@@ -83,25 +83,31 @@ def post(folder):
 
 
 SEGMENTS = [(8, "rest"), (9, "rest"), (10, "rest"), (10, "max"), (9, "max"), (8, "max")]
-SEGMENT_CYCLES = 140
 LEAD_CYCLES = 10
 
 
-def write_run(folder, bad=None):
-    """One run as the div deck writes it: ring and fb in div.txt, the segments apart."""
-    total = LEAD_CYCLES + SEGMENT_CYCLES * len(SEGMENTS) + 5
+def write_run(folder, bad=None, at=8, periods=22.5):
+    """One run as the div deck writes it: ring and fb in div.txt, the segments apart.
+
+    Each segment lasts the given number of fb periods. The fb period with index
+    at in the case named by bad is one ring cycle longer, or every period there
+    when at is None.
+    """
+    lengths = [int(periods * ratio) for ratio, _ in SEGMENTS]
+    total = LEAD_CYCLES + sum(lengths) + 5
     time = np.arange(0, total * PERIOD, STEP)
     ring = square(time, np.arange(total) * PERIOD, PERIOD / 2)
     starts, lines = [], []
-    for k, (ratio, condition) in enumerate(SEGMENTS):
-        first = LEAD_CYCLES + SEGMENT_CYCLES * k
+    first = LEAD_CYCLES
+    for (ratio, condition), length in zip(SEGMENTS, lengths):
         edge, count = first, 0
-        while edge < first + SEGMENT_CYCLES:
+        while edge < first + length:
             starts.append(edge)
-            edge += ratio + (1 if (ratio, condition) == bad and count == 8 else 0)
+            edge += ratio + (1 if (ratio, condition) == bad and at in (count, None) else 0)
             count += 1
-        lines.append(f"segment {first * PERIOD:g} {(first + SEGMENT_CYCLES) * PERIOD:g} {ratio} {condition}")
-    fb = square(time, np.array(starts) * PERIOD + 150e-12, 4 * PERIOD)
+        lines.append(f"segment {first * PERIOD:g} {(first + length) * PERIOD:g} {ratio} {condition}")
+        first += length
+    fb = square(time, np.array(starts) * PERIOD + 150e-12, 3 * PERIOD)
     np.savetxt(folder / "div.txt", np.array([time, ring, time, fb]).T)
     (folder / "segments.txt").write_text("\n".join(lines) + "\n")
 
@@ -113,6 +119,46 @@ def test_post_prints_totals(tmp_path):
     assert "count_errors = 1" in result.stdout
     assert "errors_n9_max = 1" in result.stdout
     assert "errors_n8_rest = 0" in result.stdout
+    assert "periods_n8_rest = 21" in result.stdout
+    assert "periods_n10_max = 21" in result.stdout
+
+
+def test_period_running_at_the_change_is_not_counted(tmp_path):
+    write_run(tmp_path, bad=(10, "rest"), at=0)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "count_errors = 0" in result.stdout
+    write_run(tmp_path, bad=(10, "rest"), at=1)
+    result = post(tmp_path)
+    assert "errors_n10_rest = 1" in result.stdout
+    assert "count_errors = 1" in result.stdout
+
+
+def test_overshoot_before_the_count_loses_no_period(tmp_path):
+    write_run(tmp_path)
+    columns = np.loadtxt(tmp_path / "div.txt").T
+    first_pulse = (columns[0] > (LEAD_CYCLES + 1) * PERIOD) & (columns[0] < (LEAD_CYCLES + 2) * PERIOD)
+    columns[3][first_pulse] = 2.4
+    np.savetxt(tmp_path / "div.txt", columns.T)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "periods_n8_rest = 21" in result.stdout
+
+
+def test_wrong_ratio_counts_although_fewer_periods_fit(tmp_path):
+    write_run(tmp_path, bad=(9, "rest"), at=None)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "errors_n9_rest = 19" in result.stdout
+    assert "periods_n9_rest = 19" in result.stdout
+    assert "count_errors = 19" in result.stdout
+
+
+def test_post_fails_under_ten_periods(tmp_path):
+    write_run(tmp_path, periods=11)
+    assert post(tmp_path).returncode != 0
+    write_run(tmp_path, periods=12)
+    assert post(tmp_path).returncode == 0
 
 
 @pytest.mark.parametrize("name", ["div.txt", "segments.txt"])
