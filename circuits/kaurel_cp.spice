@@ -31,6 +31,19 @@ xmnpcc pcas ncas npc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmpcd pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3/0.5: strong inversion, pcas near 0.5 V leaves 0.2 V on the source units
 
+* start-up
+* With no current flowing, the bias sink holds ib_cp at 0 V and pcas floats near vdda, so the
+* cascodes are off. xsusense then lifts susense to pcas and xsu pulls pcas down until the
+* cascodes conduct. Running, pcas lies below ib_cp and nbias clears susense, so neither draws current.
+xsusense susense ib_cp pcas vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsuclear susense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/1 both: they only charge the gate of xsu
+xsu pcas susense sukick vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.5: far stronger than the pcas diode near its threshold
+xsuen sukick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdispcas pcas en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* pcas is parked at vdda while disabled, so the start-up sees a clear zero state on enable
+
 * group enables, icp[k] and en
 xmenp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -55,30 +68,33 @@ xminv3n en3 en3b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 
 * group gates
 * A disabled group has its source gates tied to vdda and its sink gates to vss,
-* so no unit floats and the bias lines are not loaded.
-xmpg0n ib_cp en pg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg0p ib_cp enb pg0 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* so no unit floats and the bias lines are not loaded. Enabling a group moves its gate
+* charge onto ib_cp or nbias, enough to switch the loop off. The pass devices are long
+* to meter the charge out, and the holding capacitors absorb it.
+xmpg0n ib_cp en pg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpg0p ib_cp enb pg0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/1 pass devices: a group settles within about 100 ns, slow enough for the loop to follow
 xmpg0off pg0 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng0n nbias en ng0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng0p nbias enb ng0 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmng0n nbias en ng0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmng0p nbias enb ng0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmng0off ng0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg1n ib_cp en1 pg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg1p ib_cp en1b pg1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpg1n ib_cp en1 pg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpg1p ib_cp en1b pg1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpg1off pg1 en1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng1n nbias en1 ng1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng1p nbias en1b ng1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmng1n nbias en1 ng1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmng1p nbias en1b ng1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmng1off ng1 en1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg2n ib_cp en2 pg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg2p ib_cp en2b pg2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpg2n ib_cp en2 pg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpg2p ib_cp en2b pg2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpg2off pg2 en2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng2n nbias en2 ng2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng2p nbias en2b ng2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmng2n nbias en2 ng2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmng2p nbias en2b ng2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmng2off ng2 en2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg3n ib_cp en3 pg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpg3p ib_cp en3b pg3 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpg3n ib_cp en3 pg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpg3p ib_cp en3b pg3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpg3off pg3 en3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng3n nbias en3 ng3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmng3p nbias en3b ng3 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmng3n nbias en3 ng3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmng3p nbias en3b ng3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmng3off ng3 en3b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * source and sink units
@@ -157,6 +173,12 @@ xccomp bz dummy sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * 0.1 pF Miller capacitor: 80 to 155 MHz unity gain and at least 60 degrees at codes 0, 3 and 7, all corners
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * 0.3 pF steadies the dummy over single-sided pulses too short for the buffer to follow
+
+* holding capacitors
+xchib ib_cp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 2 pF to vdda, so supply steps move ib_cp with the mirror sources
+xchnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 2 pF, same on the nmos side
 
 * wire estimate
 cwib_cp ib_cp vss 5f
