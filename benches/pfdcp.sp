@@ -13,6 +13,11 @@ xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=8
 * controls, icp code 3
 ren en ensrc 1k
 ven ensrc 0 {vdd}
+* The detector is enabled just after the operating point, as the sequencer closes the
+* loop. With it enabled at the operating point its precharge node b has no driver and
+* the solver falls back on a supply ramp that leaves the pump bias off.
+rloopen loopen loopensrc 1k
+vloopen loopensrc 0 pwl(0 0 0.4n 0 0.5n {vdd})
 ricp2 icp2 icp2src 1k
 vicp2 icp2src 0 0
 ricp1 icp1 icp1src 1k
@@ -35,7 +40,7 @@ xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 
 * detector and pump, net charge read through vq
-xdut vdda vddd 0 ref fb en en ib_cp icp2 icp1 icp0 vpump vcm up dn kaurel_pfdcp
+xdut vdda vddd 0 ref fb en loopen ib_cp icp2 icp1 icp0 vpump vcm up dn kaurel_pfdcp
 vq vpump vp 0
 
 * sign flop into a kit inverter, as the synchroniser's input
