@@ -2,13 +2,14 @@
 
 .subckt kaurel_dac_unit vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* 1/1 twice: a 2.2 uA LSB from two 1.1 uA units, long L for matching (gmid.py, L = 1 um)
-* The LSB is sized so that from mid code the DAC reaches down past half a band step, the
-* drift and 2 % at every corner (drift bench, ss_hot binds).
+* 1/1 twice: a 3.4 uA LSB from two 1.7 uA units, long L for matching (gmid.py, L = 1 um)
+* The LSB is sized so that from mid code the DAC reaches half a band step, the drift
+* and 2 % beyond it both ways at every corner (drift bench). The upward reach at ff_cold
+* binds, because there the ring slows by about 11 % from -40 to 125 C.
 xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.15: minimum switches, about 0.1 V of drop at ss_hot, and at code 255 the
-* source still has 0.5 V past its saturation voltage
+* 0.42/0.15: minimum switches, 0.13 V of drop at code 255 at ss_hot, where the
+* source still has 0.46 V past its saturation voltage
 .ends kaurel_dac_unit
 
 * Weights use the kit device's instance multiplier m, which scales the current
@@ -93,23 +94,29 @@ xiqbn qb s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .ends kaurel_dac_flop
 
 .subckt kaurel_dac_driver vddd vss a y
-xi1p x a vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xi1p x a vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi1n x a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi2p y x vddd vddd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 2.5/7.5: 128 switch gates in about 100 ps with rise and fall matched
+xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/7.5: 128 switch gates in about 100 ps
+* xi1p and xi2n, which pull y down, are 1.6 times their matched widths, so a switch
+* turns on before its partner turns off. With matched edges the flop's early rising
+* outputs opened both switches of a cell for about 50 ps at ss_hot, and every mid node
+* jumped by 0.2 V. Twice the widths overshot at ff_cold.
 .ends kaurel_dac_driver
 
 .subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac
 
-* reference diode, nine units, so the 10 uA of ib_dac sets 1.1 uA a unit
-xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 mult=9
+* reference diode, six units, so the 10 uA of ib_dac sets 1.7 uA a unit
+xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
 xcpbias ib_dac vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 pF holds pbias against switch kickback
 
 * dump
-xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8/0.15: dump sits near the ring node voltage at half scale
+xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 18/0.3: the ring diode's length and the share of its width that half scale carries, so
+* dump stays within 2 mV of the ring node at every corner. Any gap between the two is
+* charge that every mid node moves on a major-carry toggle.
 
 * switch drivers
 xdrvon7 vddd vss qb7 sel7 kaurel_dac_driver
