@@ -4,26 +4,28 @@ PYTHON ?= python3
 CONFIG := signoff/kaurel.toml
 CORNER ?= tt
 BUILD := build
-RTL := rtl/kaurel_sync.sv rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_integral.sv
+RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount.sv \
+       rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_lockdet.sv rtl/kaurel_logic.sv
+RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup build headers tables test test-python test-rtl behavioural loop plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build headers tables test test-python test-rtl behavioural loop plots blocks signoff cpu-minutes clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements-plot.txt
 
-# integral path, compiled as the loop bench and the checks use it
-build: $(BUILD)/rtl/integral $(BUILD)/rtl/tb_integral
+# the logic, and its testbenches
+build: $(BUILD)/rtl/kaurel_logic $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
 
-$(BUILD)/rtl/integral: $(RTL)
+$(BUILD)/rtl/kaurel_logic: $(RTL)
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	iverilog -g2012 -Wall -o $@ -s kaurel_logic $(RTL)
 
-$(BUILD)/rtl/tb_integral: $(RTL) tests/rtl/tb_integral.sv
+$(BUILD)/rtl/tb_%: $(RTL) tests/rtl/tb_%.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL) tests/rtl/tb_integral.sv
+	iverilog -g2012 -Wall -o $@ $(RTL) tests/rtl/tb_$*.sv
 
 # model headers per corner for the design scripts and scratch decks
 headers:
@@ -35,13 +37,18 @@ tables: headers
 
 test: test-python test-rtl
 
-test-python:
+setup-test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test-python: setup-test
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(BUILD)/rtl/tb_integral
-	vvp -n $(BUILD)/rtl/tb_integral > $(BUILD)/rtl/tb_integral.log
-	cat $(BUILD)/rtl/tb_integral.log
-	grep -q "^[0-9]* passed, 0 failed" $(BUILD)/rtl/tb_integral.log
+test-rtl: $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
+	for bench in $(RTL_TESTS); do \
+	  vvp -n $(BUILD)/rtl/$$bench > $(BUILD)/rtl/$$bench.log; status=$$?; \
+	  cat $(BUILD)/rtl/$$bench.log; \
+	  test $$status -eq 0 && grep -q "^[0-9]* passed, 0 failed$$" $(BUILD)/rtl/$$bench.log || exit 1; \
+	done
 
 # first closing of the loop, on behavioural blocks
 behavioural:

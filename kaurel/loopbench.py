@@ -13,8 +13,8 @@ from kaurel import measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
-RTL = ["kaurel_sync.sv", "kaurel_integ.sv", "kaurel_sdm.sv", "kaurel_integral.sv"]
-COSIM = ["lockwatch.sv", "loop_cosim.sv"]
+RTL = ["kaurel_sync.sv", "kaurel_integ.sv", "kaurel_sdm.sv"]
+COSIM = ["integral_cosim.sv", "lockwatch.sv", "loop_cosim.sv"]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FREF = 100e6

@@ -13,7 +13,7 @@ module loop_cosim #(
     wire [7:0] code;
     wire [0:0] done;
 
-    kaurel_integral #(.PRESET(PRESET), .KI(KI)) integral (
+    integral_cosim #(.PRESET(PRESET), .KI(KI)) integral (
         .din  (din[3:0]),
         .code (code)
     );

@@ -1,7 +1,8 @@
-// Integral path (sync, accumulator, modulator) with one input and one output vector for d_cosim
+// Integral path alone (sync, accumulator, modulator) for the transistor loop deck, one input
+// and one output vector for d_cosim. A low rstb loads the preset, as the sequencer does at closing.
 `timescale 1ps/1ps
 
-module kaurel_integral #(
+module integral_cosim #(
     parameter [7:0] PRESET = 8'd128,
     parameter [3:0] KI     = 4'd4
 ) (
@@ -25,13 +26,15 @@ module kaurel_integral #(
 
     kaurel_integ integ (
         .clk    (ref_clk),
-        .rstb   (rstb),
+        .rstb   (1'b1),
+        .load   (!rstb),
         .hold   (hold),
         .up     (up),
         .ki     (KI),
         .preset (PRESET),
         .acc    (acc),
-        .rail   ()
+        .rail   (),
+        .pressed()
     );
 
     kaurel_sdm sdm (
