@@ -22,7 +22,7 @@ module kaurel_sdm (
     // At the top (0xff with a carry) the code stays at 255 and the carry is lost
     assign code = bumped[8] ? 8'hff : bumped[7:0];
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
             residue <= 8'd0;
         else

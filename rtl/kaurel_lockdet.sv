@@ -1,0 +1,59 @@
+// Lock rules of the loop, evaluated every ref cycle.
+// settled rises at the tracking gain once the sign has reversed twice within
+// 32 cycles. While locked, lost pulses when a 32-cycle count is off 32 by 2 or
+// more, or when the accumulator has pressed a rail for 64 cycles. A held sign
+// alone never drops the lock, because a loop whose target sits near a code can
+// rest on one sign for tens of cycles.
+`timescale 1ps/1ps
+
+module kaurel_lockdet (
+    input  logic       clk,
+    input  logic       rstb,
+    input  logic       tracking,
+    input  logic       locked,
+    input  logic       reversal,
+    input  logic       count_done,
+    input  logic [7:0] count,
+    input  logic [6:0] pressed,
+    output logic       settled,
+    output logic       lost
+);
+
+    localparam int SPAN       = 32;
+    localparam int TARGET     = 32;
+    localparam int COUNT_OFF  = 2;
+    localparam int LOST_PRESS = 64;
+
+    // Cycles since the last two reversals at the tracking gain. Two reversals lie
+    // within one span when the older is at most SPAN - 2 cycles old, so the ages
+    // saturate at SPAN - 1.
+    localparam logic [4:0] OLD = 5'(SPAN - 1);
+
+    logic [4:0] newest;
+    logic [4:0] older;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            newest <= OLD;
+            older  <= OLD;
+        end else if (!tracking) begin
+            newest <= OLD;
+            older  <= OLD;
+        end else if (reversal) begin
+            newest <= 5'd0;
+            older  <= newest;
+        end else begin
+            if (newest != OLD) newest <= newest + 5'd1;
+            if (older != OLD) older <= older + 5'd1;
+        end
+    end
+
+    assign settled = tracking && older != OLD;
+
+    // loss of lock
+    logic off_count;
+
+    assign off_count = count >= 8'(TARGET + COUNT_OFF) || count <= 8'(TARGET - COUNT_OFF);
+    assign lost      = locked && ((count_done && off_count) || pressed >= 7'(LOST_PRESS));
+
+endmodule

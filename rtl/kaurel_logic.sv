@@ -1,0 +1,173 @@
+// Kaurel logic top: registers, sequencer, frequency counter, integral path and lock rules
+`timescale 1ps/1ps
+
+module kaurel_logic (
+    input  logic       ref_clk,
+    input  logic       rstb,
+    input  logic       fb,
+    input  logic       sign,
+    input  logic       we,
+    input  logic [2:0] addr,
+    input  logic [7:0] wdata,
+    output logic [7:0] rdata,
+    output logic       en,
+    output logic       ring_en,
+    output logic       pump_en,
+    output logic       div_rstb,
+    output logic [2:0] band,
+    output logic [1:0] nsel,
+    output logic [2:0] icp,
+    output logic [7:0] code,
+    output logic       locked,
+    output logic       cal_fail,
+    output logic       err
+);
+
+    // reset: asynchronous assert, release on ref
+    logic [1:0] reset_sync;
+    logic       resetb;
+
+    always_ff @(posedge ref_clk or negedge rstb) begin
+        if (!rstb)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign resetb = reset_sync[1];
+
+    // sign and its reversals
+    logic up;
+    logic last_up;
+    logic reversal;
+
+    kaurel_sync sync (
+        .clk (ref_clk),
+        .d   (sign),
+        .q   (up)
+    );
+
+    always_ff @(posedge ref_clk)
+        last_up <= up;
+
+    assign reversal = up != last_up;
+
+    // registers
+    logic       auto;
+    logic       hold;
+    logic [2:0] ki_reg;
+    logic [2:0] band_reg;
+    logic [7:0] dac;
+    logic       restart;
+    logic       rail;
+    logic [7:0] count;
+
+    kaurel_regs regs (
+        .clk       (ref_clk),
+        .rstb      (resetb),
+        .we        (we),
+        .addr      (addr),
+        .wdata     (wdata),
+        .rdata     (rdata),
+        .band_used (band),
+        .locked    (locked),
+        .cal_fail  (cal_fail),
+        .rail      (rail),
+        .count     (count),
+        .en        (en),
+        .auto      (auto),
+        .hold      (hold),
+        .nsel      (nsel),
+        .icp       (icp),
+        .ki        (ki_reg),
+        .band      (band_reg),
+        .dac       (dac),
+        .err       (err),
+        .restart   (restart)
+    );
+
+    // sequencer
+    logic        count_done;
+    logic        count_run;
+    logic [15:0] acc;
+    logic [6:0]  pressed;
+    logic        settled;
+    logic        lost;
+    logic        load;
+    logic [7:0]  preset;
+    logic [3:0]  ki;
+    logic        tracking;
+
+    kaurel_seq seq (
+        .clk        (ref_clk),
+        .rstb       (resetb),
+        .en         (en),
+        .auto       (auto),
+        .restart    (restart),
+        .band_reg   (band_reg),
+        .ki_reg     (ki_reg),
+        .dac        (dac),
+        .reversal   (reversal),
+        .count_done (count_done),
+        .count      (count),
+        .acc_high   (acc[15:8]),
+        .pressed    (pressed),
+        .settled    (settled),
+        .lost       (lost),
+        .ring_en    (ring_en),
+        .div_rstb   (div_rstb),
+        .pump_en    (pump_en),
+        .band       (band),
+        .count_run  (count_run),
+        .load       (load),
+        .preset     (preset),
+        .ki         (ki),
+        .tracking   (tracking),
+        .locked     (locked),
+        .cal_fail   (cal_fail)
+    );
+
+    kaurel_fcount fcount (
+        .clk   (ref_clk),
+        .rstb  (resetb),
+        .fb    (fb),
+        .run   (count_run),
+        .count (count),
+        .done  (count_done)
+    );
+
+    // integral path
+    kaurel_integ integ (
+        .clk     (ref_clk),
+        .rstb    (resetb),
+        .load    (load),
+        .hold    (hold || cal_fail),
+        .up      (up),
+        .ki      (ki),
+        .preset  (preset),
+        .acc     (acc),
+        .rail    (rail),
+        .pressed (pressed)
+    );
+
+    kaurel_sdm sdm (
+        .clk  (ref_clk),
+        .rstb (resetb),
+        .acc  (acc),
+        .code (code)
+    );
+
+    kaurel_lockdet lockdet (
+        .clk        (ref_clk),
+        .rstb       (resetb),
+        .tracking   (tracking),
+        .locked     (locked),
+        .reversal   (reversal),
+        .count_done (count_done),
+        .count      (count),
+        .pressed    (pressed),
+        .settled    (settled),
+        .lost       (lost)
+    );
+
+endmodule

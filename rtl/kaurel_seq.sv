@@ -1,0 +1,241 @@
+// Start-up and calibration sequencer of the loop.
+// After the bias wait it starts the ring, releases the divider and, with auto set,
+// picks the band by counting fb with the pump off and the accumulator at mid scale:
+// a binary search over three windows, then a window on the neighbour across the
+// target, keeping the band whose count is nearer 32. It presets the accumulator from
+// that count, closes the loop and steps the gain from 8 down to the tracking gain by
+// 2 at each sign reversal, moving the band when the accumulator presses a rail or
+// settles within the drift reserve of one, before it declares lock.
+`timescale 1ps/1ps
+
+module kaurel_seq (
+    input  logic       clk,
+    input  logic       rstb,
+    input  logic       en,
+    input  logic       auto,
+    input  logic       restart,
+    input  logic [2:0] band_reg,
+    input  logic [2:0] ki_reg,
+    input  logic [7:0] dac,
+    input  logic       reversal,
+    input  logic       count_done,
+    input  logic [7:0] count,
+    input  logic [7:0] acc_high,
+    input  logic [6:0] pressed,
+    input  logic       settled,
+    input  logic       lost,
+    output logic       ring_en,
+    output logic       div_rstb,
+    output logic       pump_en,
+    output logic [2:0] band,
+    output logic       count_run,
+    output logic       load,
+    output logic [7:0] preset,
+    output logic [3:0] ki,
+    output logic       tracking,
+    output logic       locked,
+    output logic       cal_fail
+);
+
+    // Timing in ref cycles
+    localparam int BIAS_WAIT = 16;     // bias and vcm up before the ring starts
+    localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
+    localparam int SETTLE = 4;         // ring and divider after a band change, before a count
+    localparam int SIGN_WAIT = 4;      // pump on to a real reversal: detector 1, synchroniser 2, previous sign 1
+
+    // DAC scale, today 20 % of the ring frequency over 256 codes (0.078 % a code).
+    // One count is 1/32 = 3.1 % of the target: 0.031 / 0.00078 = 40 codes.
+    localparam int CODES_PER_COUNT = 40;
+    // Bands are about 13 % apart: 0.13 / 0.00078 = 166 codes.
+    localparam int BAND_STEP = 166;
+    // Drift with the band held, 1.4 % (85 ppm/C over the range): 0.014 / 0.00078 = 18 codes.
+    localparam int DRIFT_RESERVE = 18;
+
+    // Acquisition
+    localparam int HOP_PRESS = 16;     // rail cycles that move the band
+    localparam logic [3:0] KI_ACQUIRE = 4'd8;
+    localparam logic [3:0] KI_STEP = 4'd2;
+
+    localparam int TARGET = 32;
+    localparam int MID = 128;
+    localparam int TIMER_BITS = $clog2(BIAS_WAIT + 1);
+
+    typedef enum logic [2:0] {BIAS, START, SETTLE_BAND, COUNT, CLOSE, ACQUIRE, LOCKED, FAIL} state_t;
+
+    state_t                state;
+    logic [TIMER_BITS-1:0] timer;
+    logic [1:0]            trial;
+    logic                  searched;
+    logic [2:0]            kept_band;
+    logic [7:0]            kept_count;
+    logic [3:0]            gear;
+
+    function automatic logic [7:0] clamp(input int value);
+        if (value < 0)
+            return 8'd0;
+        if (value > 255)
+            return 8'd255;
+        return value[7:0];
+    endfunction
+
+    function automatic logic [7:0] distance(input logic [7:0] value);
+        return value > 8'(TARGET) ? value - 8'(TARGET) : 8'(TARGET) - value;
+    endfunction
+
+    // gain: the gear during acquisition, never below the tracking gain
+    assign ki       = gear > {1'b0, ki_reg} ? gear : {1'b0, ki_reg};
+    assign tracking = (state == ACQUIRE || state == LOCKED) && gear <= {1'b0, ki_reg};
+    assign locked   = state == LOCKED;
+    assign cal_fail = state == FAIL;
+
+    // counts during the search, and back to back at the tracking gain for the lock rules
+    assign count_run = state == COUNT || tracking;
+
+    // band moves during acquisition
+    logic       pressing;
+    logic       at_top;
+    logic       near_top;
+    logic       near_bottom;
+    logic       faster;
+    logic       slower;
+    logic       hop;
+    logic       fail;
+    logic [7:0] shifted;
+
+    assign pressing    = state == ACQUIRE && pressed >= 7'(HOP_PRESS);
+    assign at_top      = acc_high[7];
+    assign near_top    = acc_high > 8'(255 - DRIFT_RESERVE);
+    assign near_bottom = acc_high < 8'(DRIFT_RESERVE);
+    assign faster      = pressing ? at_top : state == ACQUIRE && settled && near_top && band != 3'd7;
+    assign slower      = pressing ? !at_top : state == ACQUIRE && settled && near_bottom && band != 3'd0;
+    assign fail        = pressing && (at_top ? band == 3'd7 : band == 3'd0);
+    assign hop         = (faster || slower) && !fail;
+
+    // The code moves by one band step with the band, so the ring stays near the
+    // frequency it had and the walk after the hop is short.
+    assign shifted = faster ? clamp(int'(acc_high) - BAND_STEP) : clamp(int'(acc_high) + BAND_STEP);
+
+    // accumulator preset, loaded on every cycle before the integral path runs
+    logic [7:0] from_count;
+
+    assign from_count = clamp(MID + (TARGET - int'(kept_count)) * CODES_PER_COUNT);
+    assign load       = (state != ACQUIRE && state != LOCKED && state != FAIL) || hop;
+    assign preset     = hop ? shifted : !auto ? dac : searched ? from_count : 8'(MID);
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            state      <= BIAS;
+            timer      <= '0;
+            trial      <= 2'd0;
+            searched   <= 1'b0;
+            kept_band  <= 3'd0;
+            kept_count <= 8'd0;
+            gear       <= KI_ACQUIRE;
+            band       <= 3'd3;
+            ring_en    <= 1'b0;
+            div_rstb   <= 1'b0;
+            pump_en    <= 1'b0;
+        end else if (!en || restart) begin
+            state    <= BIAS;
+            timer    <= '0;
+            trial    <= 2'd0;
+            searched <= 1'b0;
+            gear     <= KI_ACQUIRE;
+            ring_en  <= 1'b0;
+            div_rstb <= 1'b0;
+            pump_en  <= 1'b0;
+        end else begin
+            timer <= timer + 1'b1;
+
+            case (state)
+                BIAS: begin
+                    if (timer == TIMER_BITS'(BIAS_WAIT - 1)) begin
+                        state   <= START;
+                        timer   <= '0;
+                        ring_en <= 1'b1;
+                        band    <= auto ? 3'b100 : band_reg;
+                    end
+                end
+
+                START: begin
+                    if (timer == TIMER_BITS'(DIVIDER_WAIT - 1)) begin
+                        state    <= SETTLE_BAND;
+                        timer    <= '0;
+                        div_rstb <= 1'b1;
+                    end
+                end
+
+                SETTLE_BAND: begin
+                    if (timer == TIMER_BITS'(SETTLE - 1)) begin
+                        timer <= '0;
+                        if (auto && !searched) begin
+                            state <= COUNT;
+                        end else begin
+                            state   <= CLOSE;
+                            pump_en <= 1'b1;
+                        end
+                    end
+                end
+
+                // A count above 32 is a ring too fast, so it clears the bit on trial
+                COUNT: begin
+                    if (count_done) begin
+                        state <= SETTLE_BAND;
+                        timer <= '0;
+                        trial <= trial + 2'd1;
+                        case (trial)
+                            2'd0: band <= count > 8'(TARGET) ? 3'b010 : 3'b110;
+                            2'd1: band <= {band[2], count <= 8'(TARGET), 1'b1};
+                            2'd2: begin
+                                kept_band  <= band;
+                                kept_count <= count;
+                                if (count > 8'(TARGET))
+                                    band <= band - 3'd1;
+                                else if (band != 3'd7)
+                                    band <= band + 3'd1;
+                                else
+                                    searched <= 1'b1;
+                            end
+                            default: begin
+                                searched <= 1'b1;
+                                if (distance(count) < distance(kept_count))
+                                    kept_count <= count;
+                                else
+                                    band <= kept_band;
+                            end
+                        endcase
+                    end
+                end
+
+                // accumulator held at its preset until the sign is a real comparison
+                CLOSE: begin
+                    if (timer == TIMER_BITS'(SIGN_WAIT - 1))
+                        state <= ACQUIRE;
+                end
+
+                ACQUIRE: begin
+                    if (fail) begin
+                        state <= FAIL;
+                    end else if (hop) begin
+                        band <= faster ? band + 3'd1 : band - 3'd1;
+                        gear <= KI_ACQUIRE;
+                    end else if (settled) begin
+                        state <= LOCKED;
+                    end else if (reversal && gear > {1'b0, ki_reg}) begin
+                        gear <= gear > KI_STEP ? gear - KI_STEP : 4'd0;
+                    end
+                end
+
+                LOCKED: begin
+                    if (lost) begin
+                        state <= ACQUIRE;
+                        gear  <= KI_ACQUIRE;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
