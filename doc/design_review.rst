@@ -164,3 +164,79 @@ Second review
      - The ``div`` bench also holds vp at its highest capture value with the
        fastest band and code, for N = 8, 9 and 10.
      - ``div.count_errors`` at every corner.
+
+Review of the band bank change
+------------------------------
+
+The thermometer band bank was reviewed on its own, with the ring's netlist and
+its measured tuning figures, by a reviewer who had no part in it. This review
+also closes ``review_band_bank``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - BB1
+     - The built decode makes band 7 the fastest, but the search, hop and
+       cal_fail rules were written for the binary convention. From band 3
+       at tt and N = 10 the search walked to band 0 and set cal_fail.
+     - blocks lock
+     - The rules are written in frequency: a count above 32 moves to a
+       lower, slower band, and cal_fail needs the top rail in band 7 or the
+       bottom rail in band 0. The register table says that 7 is the fastest.
+     - ``tests/rtl/tb_logic.sv`` checks the search direction and both
+       cal_fail ends on a behavioural ring. The case against each corner's
+       table comes with the logic bench (``kaurel:spec:logic_bench``,
+       pending).
+   * - BB2
+     - At ss_hot the DAC reached 7.9 % up and 8.5 % down from mid code
+       against a 6.5 % half band step, so a 1.4 % drift could press a rail
+       for 64 cycles and drop lock in service.
+     - lock in service
+     - A drift bench was built first. It showed the ring 22 to 24 % slow at
+       -40 C and 1.71 V at every process, because the bias reference ran out
+       of headroom, so the bias was mended before the DAC was sized. The DAC
+       full scale was then raised from 258 to 848 uA at tt (LSB 1.01 to
+       3.33 uA), which leaves at least 3.5 % after the drift. The settled
+       code picks the final band before lock is declared.
+     - ``drift.margin_pct`` at every corner (project row
+       ``dac_drift_margin``); ``dac.glitch_skew_fc`` at the new LSB; the
+       model's lock time with targets across a band step.
+   * - BB3
+     - The datasheet took the ring gain from band 5 at every corner, though
+       1 GHz locks in band 7 at ss_hot and band 2 at ff_cold, which would
+       put the model's fc 27 % high at ff_cold.
+     - minor
+     - The ring gain is taken at the band and code that lock each output
+       frequency at each corner.
+     - The ``model`` bench prints ``kico_n8``, ``kico_n9`` and ``kico_n10``
+       at the locking band and code of each corner, and the model uses the
+       ring's own table there.
+
+Repairs after the first loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Repair
+     - Test or run
+   * - The loop bench's lock rule counted the sign flop's first decision as
+       a reversal, and the run ended while the integral path still walked.
+     - The logic's own lock detector is to end the transistor run, with 30
+       locked cycles and four reversals in them. The first run of that
+       bench at tt wound the accumulator up at the acquisition gain while
+       the proportional path pulled in a 4 ns skew, and had not locked after
+       0.5 us. The transistor loop therefore still runs the integral-only
+       top and its own lock watch.
+     - ``loop_logic_lock`` (pending)
+   * - ``make test`` installed nothing on a fresh machine.
+     - ``make test`` installs ``requirements.txt`` first.
+     - ``.ci/run`` in a fresh clone with an empty HOME
