@@ -1,6 +1,6 @@
-// Frequency counter: fb edges in a window of 32 ref cycles.
+// Frequency counter: fb edges in a window of 32 ref cycles, or 16 with short set.
 // While run is high, windows follow each other. Each one clears the fb-side
-// counter, opens the gate for 32 ref cycles, and waits until the closed gate has
+// counter, opens the gate for the window, and waits until the closed gate has
 // come back from the fb side through two flops before the count is taken on ref and
 // done pulses. A run that drops abandons the window in progress.
 `timescale 1ps/1ps
@@ -10,6 +10,7 @@ module kaurel_fcount (
     input  logic       rstb,
     input  logic       fb,
     input  logic       run,
+    input  logic       short,
     output logic [7:0] count,
     output logic       done
 );
@@ -76,7 +77,7 @@ module kaurel_fcount (
                     OPEN: begin
                         if (!gate) begin
                             gate <= 1'b1;
-                        end else if (cycles == 5'(WINDOW - 1)) begin
+                        end else if (cycles == (short ? 5'(WINDOW / 2 - 1) : 5'(WINDOW - 1))) begin
                             state  <= SHUT;
                             gate   <= 1'b0;
                             cycles <= 5'd0;

@@ -1,47 +1,58 @@
 // Saturating integral accumulator of the loop.
-// Each ref cycle we add 2^ki when the synchronised sign is 1 and subtract it when
-// the sign is 0, clamping at 0 and 65535 instead of wrapping. load puts the preset
-// into the top byte with 0x80 below it, so the modulator starts mid-step, and hold
-// freezes the count. pressed counts the cycles the count has sat on a rail.
+// The count holds the DAC code in its top eight bits and fourteen fractional bits
+// below it. Each ref cycle we add 3 * 2^ki of its LSBs (2^-14 of a code) when the
+// synchronised sign is 1 and subtract as much when it is 0, so ki 12 moves 3/4 of a
+// code a cycle and ki 2 a 1365th of one, clamping at the rails instead of wrapping.
+// back makes that cycle's step nine times as large, taking back what the count ran
+// past the target while the last sign was on its way. load puts the preset into the
+// code bits with half a code below it, hold freezes the count, and pressed counts
+// the cycles the count has sat on a rail.
 `timescale 1ps/1ps
 
-module kaurel_integ (
-    input  logic        clk,
-    input  logic        rstb,
-    input  logic        load,
-    input  logic        hold,
-    input  logic        up,
-    input  logic [3:0]  ki,
-    input  logic [7:0]  preset,
-    output logic [15:0] acc,
-    output logic        rail,
-    output logic [6:0]  pressed
+module kaurel_integ #(
+    parameter int FRACTION = 14
+) (
+    input  logic                  clk,
+    input  logic                  rstb,
+    input  logic                  load,
+    input  logic                  hold,
+    input  logic                  up,
+    input  logic                  back,
+    input  logic [3:0]            ki,
+    input  logic [7:0]            preset,
+    output logic [FRACTION+7:0]   acc,
+    output logic                  rail,
+    output logic [6:0]            pressed
 );
 
-    localparam logic [15:0] TOP = 16'hffff;
+    localparam int WIDTH = FRACTION + 8;
+    localparam logic [WIDTH-1:0] TOP = '1;
+    localparam logic [FRACTION-1:0] HALF = 1 << (FRACTION - 1);
 
-    // ki above 8 is clamped so the step never exceeds 256
-    logic [8:0] step;
-    assign step = (ki > 4'd8) ? 9'd256 : (9'd1 << ki);
+    // ki above 12 is clamped so the step never exceeds one code
+    logic [WIDTH-1:0] single;
+    logic [WIDTH-1:0] step;
+    assign single = (ki > 4'd12) ? WIDTH'(3) << 12 : WIDTH'(3) << ki;
+    assign step   = back ? single + (single << 3) : single;
 
     // next count
-    logic [16:0] raised;
-    logic [16:0] lowered;
-    logic [15:0] next;
+    logic [WIDTH:0]   raised;
+    logic [WIDTH:0]   lowered;
+    logic [WIDTH-1:0] next;
 
-    assign raised  = {1'b0, acc} + {8'd0, step};
-    assign lowered = {1'b0, acc} - {8'd0, step};
-    assign next    = up ? (raised[16] ? TOP : raised[15:0])
-                        : (lowered[16] ? 16'd0 : lowered[15:0]);
+    assign raised  = {1'b0, acc} + {1'b0, step};
+    assign lowered = {1'b0, acc} - {1'b0, step};
+    assign next    = up ? (raised[WIDTH] ? TOP : raised[WIDTH-1:0])
+                        : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
 
-    assign rail = (acc == 16'd0) || (acc == TOP);
+    assign rail = (acc == '0) || (acc == TOP);
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            acc     <= 16'h8080;
+            acc     <= {8'd128, HALF};
             pressed <= 7'd0;
         end else if (load) begin
-            acc     <= {preset, 8'h80};
+            acc     <= {preset, HALF};
             pressed <= 7'd0;
         end else if (!hold) begin
             acc <= next;

@@ -89,42 +89,46 @@ module kaurel_logic (
     // sequencer
     logic        count_done;
     logic        count_run;
-    logic [15:0] acc;
+    logic        count_short;
+    logic [21:0] acc;
     logic [6:0]  pressed;
     logic        settled;
     logic        lost;
     logic        load;
     logic [7:0]  preset;
     logic [3:0]  ki;
+    logic        back;
     logic        tracking;
 
     kaurel_seq seq (
-        .clk        (ref_clk),
-        .rstb       (resetb),
-        .en         (en),
-        .auto       (auto),
-        .restart    (restart),
-        .band_reg   (band_reg),
-        .ki_reg     (ki_reg),
-        .dac        (dac),
-        .reversal   (reversal),
-        .count_done (count_done),
-        .count      (count),
-        .acc_high   (acc[15:8]),
-        .pressed    (pressed),
-        .settled    (settled),
-        .lost       (lost),
-        .ring_en    (ring_en),
-        .div_rstb   (div_rstb),
-        .pump_en    (pump_en),
-        .band       (band),
-        .count_run  (count_run),
-        .load       (load),
-        .preset     (preset),
-        .ki         (ki),
-        .tracking   (tracking),
-        .locked     (locked),
-        .cal_fail   (cal_fail)
+        .clk         (ref_clk),
+        .rstb        (resetb),
+        .en          (en),
+        .auto        (auto),
+        .restart     (restart),
+        .band_reg    (band_reg),
+        .ki_reg      (ki_reg),
+        .dac         (dac),
+        .reversal    (reversal),
+        .count_done  (count_done),
+        .count       (count),
+        .acc_high    (acc[21:14]),
+        .pressed     (pressed),
+        .settled     (settled),
+        .lost        (lost),
+        .ring_en     (ring_en),
+        .div_rstb    (div_rstb),
+        .pump_en     (pump_en),
+        .band        (band),
+        .count_run   (count_run),
+        .count_short (count_short),
+        .load        (load),
+        .preset      (preset),
+        .ki          (ki),
+        .back        (back),
+        .tracking    (tracking),
+        .locked      (locked),
+        .cal_fail    (cal_fail)
     );
 
     kaurel_fcount fcount (
@@ -132,6 +136,7 @@ module kaurel_logic (
         .rstb  (resetb),
         .fb    (fb),
         .run   (count_run),
+        .short (count_short),
         .count (count),
         .done  (count_done)
     );
@@ -143,6 +148,7 @@ module kaurel_logic (
         .load    (load),
         .hold    (hold || cal_fail),
         .up      (up),
+        .back    (back),
         .ki      (ki),
         .preset  (preset),
         .acc     (acc),

@@ -71,6 +71,7 @@ module kaurel_regs (
                     // 8 to 10 leave ndiv - 8 in the two low bits
                     NDIV: if (ndiv_ok) nsel <= wdata[1:0];
                     ICP:  icp <= wdata[2:0];
+                    // tracking gain, 3 * 2^ki / 16384 of a code a cycle (ki 2: 1/1365)
                     KI:   if (ki_ok) ki <= wdata[2:0];
                     BAND: band <= wdata[2:0];
                     DAC:  dac <= wdata;

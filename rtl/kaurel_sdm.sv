@@ -1,32 +1,35 @@
-// First-order sigma-delta modulator from the 16-bit accumulator to the DAC code.
-// The low byte is added into an 8-bit residue every ref cycle, and its carry
-// bumps the top byte by one, so the code dithers between neighbours and its
-// running mean is acc/256. The code is combinational from registers clocked on
-// ref, and the DAC retimes it on the falling edge.
+// First-order sigma-delta modulator from the accumulator to the DAC code.
+// The fractional bits below the code are added into a residue of the same width
+// every ref cycle, and its carry bumps the code by one, so the code dithers
+// between neighbours and its running mean is the accumulator in codes. The code
+// is combinational from registers clocked on ref, and the DAC retimes it on the
+// falling edge.
 `timescale 1ps/1ps
 
-module kaurel_sdm (
-    input  logic        clk,
-    input  logic        rstb,
-    input  logic [15:0] acc,
-    output logic [7:0]  code
+module kaurel_sdm #(
+    parameter int FRACTION = 14
+) (
+    input  logic                clk,
+    input  logic                rstb,
+    input  logic [FRACTION+7:0] acc,
+    output logic [7:0]          code
 );
 
-    logic [7:0] residue;
-    logic [8:0] sum;
-    logic [8:0] bumped;
+    logic [FRACTION-1:0] residue;
+    logic [FRACTION:0]   sum;
+    logic [8:0]          bumped;
 
-    assign sum    = {1'b0, residue} + {1'b0, acc[7:0]};
-    assign bumped = {1'b0, acc[15:8]} + {8'd0, sum[8]};
+    assign sum    = {1'b0, residue} + {1'b0, acc[FRACTION-1:0]};
+    assign bumped = {1'b0, acc[FRACTION+7:FRACTION]} + {8'd0, sum[FRACTION]};
 
-    // At the top (0xff with a carry) the code stays at 255 and the carry is lost
+    // At the top (255 with a carry) the code stays at 255 and the carry is lost
     assign code = bumped[8] ? 8'hff : bumped[7:0];
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
-            residue <= 8'd0;
+            residue <= '0;
         else
-            residue <= sum[7:0];
+            residue <= sum[FRACTION-1:0];
     end
 
 endmodule

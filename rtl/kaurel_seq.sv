@@ -1,11 +1,14 @@
 // Start-up and calibration sequencer of the loop.
 // After the bias wait it starts the ring, releases the divider and, with auto set,
 // picks the band by counting fb with the pump off and the accumulator at mid scale:
-// a binary search over three windows, then a window on the neighbour across the
-// target, keeping the band whose count is nearer 32. It presets the accumulator from
-// that count, closes the loop and steps the gain from 8 down to the tracking gain by
-// 2 at each sign reversal, moving the band when the accumulator presses a rail or
-// settles within the drift reserve of one, before it declares lock.
+// a binary search over three windows, the first two of them half as long, then a
+// window on the neighbour across the target, keeping the band whose count is nearer
+// 32. It presets the accumulator from that count and closes the loop, holding the
+// preset while the proportional path pulls the phase in. It then acquires at 3/4 of a
+// code a cycle and steps the gain down by 2 at each sign reversal to the tracking
+// gain, taking back the overshoot of each step, and moves the band when the
+// accumulator presses a rail or settles within the drift reserve of one, before it
+// declares lock.
 `timescale 1ps/1ps
 
 module kaurel_seq (
@@ -29,9 +32,11 @@ module kaurel_seq (
     output logic       pump_en,
     output logic [2:0] band,
     output logic       count_run,
+    output logic       count_short,
     output logic       load,
     output logic [7:0] preset,
     output logic [3:0] ki,
+    output logic       back,
     output logic       tracking,
     output logic       locked,
     output logic       cal_fail
@@ -40,25 +45,34 @@ module kaurel_seq (
     // Timing in ref cycles
     localparam int BIAS_WAIT = 16;     // bias and vcm up before the ring starts
     localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
-    localparam int SETTLE = 4;         // ring and divider after a band change, before a count
-    localparam int SIGN_WAIT = 4;      // pump on to a real reversal: detector 1, synchroniser 2, previous sign 1
+    localparam int SETTLE = 2;         // ring and divider after a band change, before a count
 
-    // DAC scale, today 20 % of the ring frequency over 256 codes (0.078 % a code).
-    // One count is 1/32 = 3.1 % of the target: 0.031 / 0.00078 = 40 codes.
-    localparam int CODES_PER_COUNT = 40;
-    // Bands are about 13 % apart: 0.13 / 0.00078 = 166 codes.
-    localparam int BAND_STEP = 166;
-    // Drift with the band held, 1.4 % (85 ppm/C over the range): 0.014 / 0.00078 = 18 codes.
-    localparam int DRIFT_RESERVE = 18;
+    // The accumulator holds its preset after closing until the sign is a real comparison
+    // (detector 1, synchroniser 2, previous sign 1) and the proportional path has pulled
+    // the phase in over about two of its time constants (8 cycles at tt in the model).
+    localparam int PULL_IN = 20;
 
-    // Acquisition
+    // DAC scale from the block tables at tt: a 2.23 uA step moves the ring 0.14 % at mid
+    // code in bands 3 to 5 (0.12 to 0.15 % over all bands).
+    // One count is 1/32 = 3.1 % of the target: 0.031 / 0.0014 = 22 codes.
+    localparam int CODES_PER_COUNT = 22;
+    // Bands are 12 to 13 % apart: 0.13 / 0.0014 = 93 codes.
+    localparam int BAND_STEP = 93;
+    // Drift with the band held, 1.4 % (85 ppm/C over the range): 0.014 / 0.0014 = 10 codes.
+    localparam int DRIFT_RESERVE = 10;
+
+    // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
     localparam int HOP_PRESS = 16;     // rail cycles that move the band
-    localparam logic [3:0] KI_ACQUIRE = 4'd8;
+    localparam logic [3:0] KI_ACQUIRE = 4'd12;
     localparam logic [3:0] KI_STEP = 4'd2;
+
+    // The tail of the pull-in can still reverse the sign once, so the gain holds this
+    // long first.
+    localparam int HOLD_OFF = 8;
 
     localparam int TARGET = 32;
     localparam int MID = 128;
-    localparam int TIMER_BITS = $clog2(BIAS_WAIT + 1);
+    localparam int TIMER_BITS = $clog2((BIAS_WAIT > PULL_IN ? BIAS_WAIT : PULL_IN) + 1);
 
     typedef enum logic [2:0] {BIAS, START, SETTLE_BAND, COUNT, CLOSE, ACQUIRE, LOCKED, FAIL} state_t;
 
@@ -69,6 +83,7 @@ module kaurel_seq (
     logic [2:0]            kept_band;
     logic [7:0]            kept_count;
     logic [3:0]            gear;
+    logic [4:0]            quiet;
 
     function automatic logic [7:0] clamp(input int value);
         if (value < 0)
@@ -90,6 +105,11 @@ module kaurel_seq (
 
     // counts during the search, and back to back at the tracking gain for the lock rules
     assign count_run = state == COUNT || tracking;
+
+    // A coarse choice goes wrong only with the target within 6 % (one count in 16) of
+    // the band counted, and the last two windows then still weigh that band against its
+    // neighbour, so the first two windows are 16 cycles long.
+    assign count_short = state == COUNT && !trial[1];
 
     // band moves during acquisition
     logic       pressing;
@@ -115,6 +135,15 @@ module kaurel_seq (
     // frequency it had and the walk after the hop is short.
     assign shifted = faster ? clamp(int'(acc_high) - BAND_STEP) : clamp(int'(acc_high) + BAND_STEP);
 
+    // A gear step comes with a sign reversal, and by then the count has run past the
+    // target for the loop's delay (about 10 cycles), so that cycle steps back by eight
+    // steps of the old gain on top of its own.
+    logic shifting;
+
+    assign shifting = state == ACQUIRE && reversal && quiet == 5'd0 && gear > {1'b0, ki_reg}
+                      && !hop && !settled;
+    assign back     = shifting;
+
     // accumulator preset, loaded on every cycle before the integral path runs
     logic [7:0] from_count;
 
@@ -131,6 +160,7 @@ module kaurel_seq (
             kept_band  <= 3'd0;
             kept_count <= 8'd0;
             gear       <= KI_ACQUIRE;
+            quiet      <= 5'(HOLD_OFF);
             band       <= 3'd3;
             ring_en    <= 1'b0;
             div_rstb   <= 1'b0;
@@ -141,6 +171,7 @@ module kaurel_seq (
             trial    <= 2'd0;
             searched <= 1'b0;
             gear     <= KI_ACQUIRE;
+            quiet    <= 5'(HOLD_OFF);
             ring_en  <= 1'b0;
             div_rstb <= 1'b0;
             pump_en  <= 1'b0;
@@ -184,8 +215,8 @@ module kaurel_seq (
                         timer <= '0;
                         trial <= trial + 2'd1;
                         case (trial)
-                            2'd0: band <= count > 8'(TARGET) ? 3'b010 : 3'b110;
-                            2'd1: band <= {band[2], count <= 8'(TARGET), 1'b1};
+                            2'd0: band <= count > 8'(TARGET / 2) ? 3'b010 : 3'b110;
+                            2'd1: band <= {band[2], count <= 8'(TARGET / 2), 1'b1};
                             2'd2: begin
                                 kept_band  <= band;
                                 kept_count <= count;
@@ -207,21 +238,24 @@ module kaurel_seq (
                     end
                 end
 
-                // accumulator held at its preset until the sign is a real comparison
                 CLOSE: begin
-                    if (timer == TIMER_BITS'(SIGN_WAIT - 1))
+                    quiet <= 5'(HOLD_OFF);
+                    if (timer == TIMER_BITS'(PULL_IN - 1))
                         state <= ACQUIRE;
                 end
 
                 ACQUIRE: begin
+                    if (quiet != 5'd0)
+                        quiet <= quiet - 5'd1;
                     if (fail) begin
                         state <= FAIL;
                     end else if (hop) begin
-                        band <= faster ? band + 3'd1 : band - 3'd1;
-                        gear <= KI_ACQUIRE;
+                        band  <= faster ? band + 3'd1 : band - 3'd1;
+                        gear  <= KI_ACQUIRE;
+                        quiet <= 5'(HOLD_OFF);
                     end else if (settled) begin
                         state <= LOCKED;
-                    end else if (reversal && gear > {1'b0, ki_reg}) begin
+                    end else if (shifting) begin
                         gear <= gear > KI_STEP ? gear - KI_STEP : 4'd0;
                     end
                 end
@@ -230,6 +264,7 @@ module kaurel_seq (
                     if (lost) begin
                         state <= ACQUIRE;
                         gear  <= KI_ACQUIRE;
+                        quiet <= 5'(HOLD_OFF);
                     end
                 end
 

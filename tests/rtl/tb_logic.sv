@@ -34,13 +34,14 @@ module tb_logic;
     logic        int_load = 1'b0;
     logic        int_hold = 1'b0;
     logic        int_up = 1'b0;
+    logic        int_back = 1'b0;
     logic [3:0]  int_ki = 4'd0;
     logic [7:0]  int_preset = 8'd128;
-    logic [15:0] acc;
+    logic [21:0] acc;
     logic        rail;
     logic [6:0]  pressed;
     logic [7:0]  code;
-    logic [15:0] forced;
+    logic [21:0] forced;
 
     kaurel_integ integ (
         .clk     (clk),
@@ -48,6 +49,7 @@ module tb_logic;
         .load    (int_load),
         .hold    (int_hold),
         .up      (int_up),
+        .back    (int_back),
         .ki      (int_ki),
         .preset  (int_preset),
         .acc     (acc),
@@ -71,11 +73,11 @@ module tb_logic;
 
     // stride per ki, both directions
     task automatic check_steps();
-        logic [15:0] earlier;
+        logic [21:0] earlier;
         int stride;
-        for (int k = 0; k <= 8; k++) begin
+        for (int k = 0; k <= 12; k++) begin
             int_ki = k[3:0];
-            stride = 1 << k;
+            stride = 3 << k;
             preset_to(8'd128);
             int_up = 1'b1;
             for (int i = 0; i < 3; i++) begin
@@ -91,56 +93,79 @@ module tb_logic;
             end
         end
 
-        // ki above 8 is clamped to a stride of 256
+        // a step back is nine strides, both directions
+        for (int k = 0; k <= 12; k += 4) begin
+            int_ki = k[3:0];
+            stride = 27 << k;
+            preset_to(8'd128);
+            int_up = 1'b1;
+            int_back = 1'b1;
+            earlier = acc;
+            cycles(1);
+            check(acc == earlier + stride, $sformatf("ki %0d back up: %h to %h", k, earlier, acc));
+            int_up = 1'b0;
+            earlier = acc;
+            cycles(1);
+            check(acc == earlier - stride, $sformatf("ki %0d back down: %h to %h", k, earlier, acc));
+            int_back = 1'b0;
+            earlier = acc;
+            cycles(1);
+            check(acc == earlier - (3 << k), $sformatf("ki %0d after back: %h to %h", k, earlier, acc));
+        end
+
+        // ki above 12 is clamped to the stride of ki 12, 3/4 of a code
         int_ki = 4'd15;
         preset_to(8'd128);
         int_up = 1'b1;
         cycles(1);
-        check(acc == 16'h8180, $sformatf("ki 15 clamp: %h", acc));
+        check(acc == 22'h205000, $sformatf("ki 15 clamp: %h", acc));
     endtask
 
     task automatic check_rails();
-        int_ki = 4'd8;
+        int_ki = 4'd12;
         preset_to(8'd254);
         int_up = 1'b1;
         cycles(1);
-        check(acc == 16'hff80 && !rail, $sformatf("below top: %h rail %b", acc, rail));
+        check(acc == 22'h3fd000 && !rail, $sformatf("below top: %h rail %b", acc, rail));
         cycles(1);
-        check(acc == 16'hffff && rail && pressed == 0, $sformatf("top rail: %h rail %b", acc, rail));
+        check(acc == 22'h3fffff && rail && pressed == 0, $sformatf("top rail: %h rail %b", acc, rail));
         cycles(16);
-        check(acc == 16'hffff && pressed == 16, $sformatf("top rail pressed: %h %0d", acc, pressed));
+        check(acc == 22'h3fffff && pressed == 16, $sformatf("top rail pressed: %h %0d", acc, pressed));
         cycles(200);
-        check(acc == 16'hffff && pressed == 127 && code == 8'hff,
+        check(acc == 22'h3fffff && pressed == 127 && code == 8'hff,
               $sformatf("top rail held: %h pressed %0d code %0d", acc, pressed, code));
         int_up = 1'b0;
         cycles(1);
-        check(acc == 16'hfeff && !rail, $sformatf("off top rail: %h", acc));
+        check(acc == 22'h3fcfff && !rail, $sformatf("off top rail: %h", acc));
         cycles(1);
         check(pressed == 0, $sformatf("pressed after the rail: %0d", pressed));
 
         preset_to(8'd1);
         int_up = 1'b0;
         cycles(1);
-        check(acc == 16'h0080 && !rail, $sformatf("above bottom: %h rail %b", acc, rail));
+        check(acc == 22'h003000 && !rail, $sformatf("above bottom: %h rail %b", acc, rail));
         cycles(1);
-        check(acc == 16'h0000 && rail, $sformatf("bottom rail: %h rail %b", acc, rail));
+        check(acc == 22'h000000 && rail, $sformatf("bottom rail: %h rail %b", acc, rail));
         cycles(20);
-        check(acc == 16'h0000 && code == 8'd0 && pressed == 20,
+        check(acc == 22'h000000 && code == 8'd0 && pressed == 20,
               $sformatf("bottom rail held: %h code %0d pressed %0d", acc, code, pressed));
         int_up = 1'b1;
         cycles(1);
-        check(acc == 16'h0100 && !rail, $sformatf("off bottom rail: %h", acc));
+        check(acc == 22'h003000 && !rail, $sformatf("off bottom rail: %h", acc));
 
         // ki 0 at the rails
         int_ki = 4'd0;
-        preset_to(8'd255);
+        forced = 22'h3fff00;
+        force integ.acc = forced;
+        cycles(1);
+        release integ.acc;
         int_up = 1'b1;
-        cycles(200);
-        check(acc == 16'hffff, $sformatf("ki 0 top rail: %h", acc));
+        cycles(300);
+        check(acc == 22'h3fffff, $sformatf("ki 0 top rail: %h", acc));
     endtask
 
     task automatic check_hold();
-        logic [15:0] frozen;
+        logic [21:0] frozen;
         logic [6:0]  count;
         int_ki = 4'd6;
         preset_to(8'd128);
@@ -156,10 +181,10 @@ module tb_logic;
         check(acc == frozen, $sformatf("hold down: %h to %h", frozen, acc));
         int_hold = 1'b0;
         cycles(1);
-        check(acc == frozen - 64, $sformatf("release: %h to %h", frozen, acc));
+        check(acc == frozen - 192, $sformatf("release: %h to %h", frozen, acc));
 
         // hold also freezes the rail timer
-        int_ki = 4'd8;
+        int_ki = 4'd12;
         preset_to(8'd255);
         int_up = 1'b1;
         cycles(5);
@@ -175,13 +200,13 @@ module tb_logic;
         foreach (values[i]) begin
             int_hold = 1'b1;
             preset_to(values[i]);
-            check(acc == {values[i], 8'h80}, $sformatf("preset %0d: %h", values[i], acc));
+            check(acc == {values[i], 14'h2000}, $sformatf("preset %0d: %h", values[i], acc));
             int_hold = 1'b0;
         end
     endtask
 
     // Hold the accumulator and average the code over 256 cycles
-    task automatic mean_code(input logic [15:0] target, output real mean, output int low, output int high);
+    task automatic mean_code(input logic [21:0] target, output real mean, output int low, output int high);
         int sum;
         int_hold = 1'b1;
         forced = target;
@@ -201,42 +226,42 @@ module tb_logic;
     endtask
 
     task automatic check_modulator();
-        logic [15:0] targets [8] = '{16'h0000, 16'h0001, 16'h0080, 16'h7f80,
-                                    16'h8000, 16'h80c0, 16'h1234, 16'hfeff};
+        logic [21:0] targets [8] = '{22'h000000, 22'h000001, 22'h002000, 22'h1fe000,
+                                    22'h200000, 22'h203000, 22'h048d15, 22'h3fbfff};
         real mean;
         int low;
         int high;
         logic [7:0] previous;
         foreach (targets[i]) begin
             mean_code(targets[i], mean, low, high);
-            check(mean - targets[i] / 256.0 <= 1.0 / 256 && targets[i] / 256.0 - mean <= 1.0 / 256,
+            check(mean - targets[i] / 16384.0 <= 1.0 / 256 && targets[i] / 16384.0 - mean <= 1.0 / 256,
                   $sformatf("mean at %h: %f", targets[i], mean));
             check(high - low <= 1, $sformatf("spread at %h: %0d to %0d", targets[i], low, high));
         end
 
         // mid-stride toggles between neighbours every cycle
         int_hold = 1'b1;
-        forced = 16'h7f80;
+        forced = 22'h1fe000;
         force integ.acc = forced;
         cycles(2);
         for (int i = 0; i < 8; i++) begin
             previous = code;
             cycles(1);
             check(code != previous && (code == 127 || code == 128),
-                  $sformatf("0x7f80 toggle: %0d then %0d", previous, code));
+                  $sformatf("0x1fe000 toggle: %0d then %0d", previous, code));
         end
         release integ.acc;
         int_hold = 1'b0;
 
         // at the top the code saturates instead of wrapping to 0
-        mean_code(16'hffff, mean, low, high);
-        check(low == 255 && high == 255, $sformatf("0xffff range %0d to %0d", low, high));
+        mean_code(22'h3fffff, mean, low, high);
+        check(low == 255 && high == 255, $sformatf("0x3fffff range %0d to %0d", low, high));
     endtask
 
     task automatic check_integral();
         int_rstb = 1'b0;
         cycles(1);
-        check(acc == 16'h8080 && pressed == 0 && !$isunknown(code), $sformatf("reset: %h", acc));
+        check(acc == 22'h202000 && pressed == 0 && !$isunknown(code), $sformatf("reset: %h", acc));
         int_rstb = 1'b1;
         check_steps();
         check_rails();
@@ -251,6 +276,7 @@ module tb_logic;
 
     logic       count_rstb;
     logic       count_run = 1'b0;
+    logic       count_short = 1'b0;
     logic       count_fb = 1'b0;
     logic [7:0] count;
     logic       count_done;
@@ -268,6 +294,7 @@ module tb_logic;
         .rstb  (count_rstb),
         .fb    (count_fb),
         .run   (count_run),
+        .short (count_short),
         .count (count),
         .done  (count_done)
     );
@@ -285,13 +312,15 @@ module tb_logic;
     task automatic check_ratio(input real ratio, input int low, input int high);
         int value;
         int waited;
+        int window;
+        window = count_short ? 16 : 32;
         count_half = PERIOD / (2.0 * ratio);
         next_count(value, waited);
         for (int i = 0; i < 3; i++) begin
             next_count(value, waited);
             check(value >= low && value <= high,
                   $sformatf("fb at %.4f x ref: count %0d, expected %0d to %0d", ratio, value, low, high));
-            check(waited >= 33 && waited <= 40, $sformatf("window of %0d cycles", waited));
+            check(waited >= window + 1 && waited <= window + 8, $sformatf("window of %0d cycles", waited));
         end
     endtask
 
@@ -315,6 +344,14 @@ module tb_logic;
         check_ratio(0.8, 25, 27);
         check_ratio(0.9, 28, 30);
         check_ratio(1.1, 34, 36);
+
+        // short windows of 16 cycles
+        count_short = 1'b1;
+        check_ratio(1.0, 15, 17);
+        check_ratio(0.8, 12, 14);
+        check_ratio(1.1, 17, 19);
+        count_short = 1'b0;
+        check_ratio(1.0, 31, 33);
 
         // fb at 8, 9 and 10 times ref saturates the 8-bit count
         check_ratio(8.0, 255, 255);
@@ -498,7 +535,7 @@ module tb_logic;
     // by N. The detector pairs edges like a PFD: beyond a period it slips a cycle and
     // keeps its sign.
     localparam real BAND_RATIO = 1.13;
-    localparam real DAC_SPAN = 0.2;
+    localparam real DAC_SPAN = 0.36;
     localparam real GAIN = 0.2;
 
     logic       rstb;
@@ -694,7 +731,8 @@ module tb_logic;
         check(ring_at >= 16 && ring_at <= 20, $sformatf("ring_en %0d cycles after reset", ring_at));
         check(divider_at - ring_at >= 1 && divider_at - ring_at <= 2,
               $sformatf("div_rstb %0d cycles after ring_en", divider_at - ring_at));
-        check(closed > divider_at + 4 * 33, $sformatf("closed %0d cycles after reset, before four windows", closed));
+        check(closed > divider_at + 2 * 17 + 2 * 33,
+              $sformatf("closed %0d cycles after reset, before four windows", closed));
     endtask
 
     // search, gear, lock; the target in band 5 at code 150
@@ -723,8 +761,10 @@ module tb_logic;
             end
         end
         check(locked, $sformatf("no lock %0d cycles after closing", took));
-        check(steps == 4 && gears[0] == 8 && gears[1] == 6 && gears[2] == 4 && gears[3] == 2,
-              $sformatf("gain sequence %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2], gears[3], steps));
+        check(steps == 6 && gears[0] == 12 && gears[1] == 10 && gears[2] == 8 && gears[3] == 6
+              && gears[4] == 4 && gears[5] == 2,
+              $sformatf("gain sequence %0d %0d %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2],
+                        gears[3], gears[4], gears[5], steps));
         $display("lock %0d cycles after closing, %0d after reset", took, took + closed);
 
         hold_lock(2000, "band 5");
@@ -814,7 +854,7 @@ module tb_logic;
     endtask
 
     task automatic check_frozen();
-        logic [15:0] frozen;
+        logic [21:0] frozen;
         frozen = dut.acc;
         cycles(100);
         check(dut.acc == frozen, $sformatf("hold: accumulator %h to %h", frozen, dut.acc));
@@ -845,19 +885,19 @@ module tb_logic;
         check(took > 0 && band == 3 && value == 3, $sformatf("auto 0 lock: %0d cycles, band %0d", took, band));
 
         // a code settled within the drift reserve moves one band and locks there
-        base = target_at(2, 247.0);
+        base = target_at(2, 250.0);
         manual(3'd2, 8'd240);
         wait_locked(4000, took);
-        check(took > 0 && band == 3 && dac_code > 60 && dac_code < 110,
+        check(took > 0 && band == 3 && dac_code > 130 && dac_code < 180,
               $sformatf("code near the top rail: lock in band %0d at code %0d", band, dac_code));
         base = target_at(6, 6.0);
         manual(3'd6, 8'd10);
         wait_locked(4000, took);
-        check(took > 0 && band == 5 && dac_code > 150 && dac_code < 200,
+        check(took > 0 && band == 5 && dac_code > 60 && dac_code < 110,
               $sformatf("code near the bottom rail: lock in band %0d at code %0d after %0d cycles", band, dac_code, took));
 
         // a rail pressed in acquisition moves the band, twice here
-        base = target_at(4, 128.0);
+        base = target_at(5, 128.0);
         manual(3'd2, 8'd128);
         wait_locked(6000, took);
         check(took > 0 && band == 4, $sformatf("band hops: lock in band %0d after %0d cycles", band, took));
