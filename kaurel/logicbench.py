@@ -1,0 +1,694 @@
+"""Logic bench: the Icarus reset test, and cases that close the logic's loops around the model."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from kaurel import logicsim, model
+from kaurel.logicsim import (BAND, COUNT, CTRL, CTRL_AUTO, CTRL_EN, CTRL_HOLD, KI, NDIV,
+                             SimulationError)
+
+ROOT = logicsim.ROOT
+TOP = logicsim.TOP
+CORNERS = ("tt", "ss_hot", "ff_cold")
+SEQUENCER = ROOT / "rtl" / "kaurel_seq.sv"
+RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
+JOBS = 2
+
+# counting window of the search and the lock rules, in ref cycles
+WINDOW = 32
+TARGET = 32
+
+# case lengths in ref cycles
+SEARCH_CYCLES = 600
+LOCK_CYCLES = 1500          # reset release to lock declared, at most
+SWEEP_STEPS = 8             # scales across one band step
+SWEEP_NDIVS = (10, 8)
+SWEEP_HOLD = 128            # cycles kept after lock; the code is averaged over the last half
+HOLD_TOLERANCE = 0.25       # LSB between the target and the ring at the mean code in lock
+FAIL_HOLD = 1000            # 10 us with band and code fixed after cal_fail
+FAIL_MARGIN = 0.1           # ring 10 % past the reach of the outer band
+SETTLE_BEFORE_ACTION = 100  # cycles in lock before a disturbance
+LOCKED_RUN = 3000
+STEP_RUN = 1000
+STOP_RUN = 400
+LOSS_WITHIN = 4 * WINDOW    # a stopped fb reads 0 at the latest in the second full window
+RESTART_WITHIN = 2
+REFUSALS = ((KI, 7), (KI, 16), (KI, 255), (NDIV, 7), (NDIV, 11))
+REGISTER_NAMES = {KI: "ki", NDIV: "ndiv", BAND: "band"}
+STOPPED = 1e-9              # ring frequencies times this once fb is stopped
+
+
+class BenchError(RuntimeError):
+    """The bench could not run or could not read what it ran."""
+
+
+# reading the design and the reset test
+
+def sequencer_constant(text, name):
+    """An integer localparam of the sequencer, read from its source."""
+    found = re.findall(r"localparam\s+int\s+%s\s*=\s*(\d+)\s*;" % re.escape(name), text)
+    if len(found) != 1:
+        raise BenchError("sequencer: localparam %s found %d times" % (name, len(found)))
+    return int(found[0])
+
+
+def unknown_outputs(text):
+    """The reset test's count of outputs that were ever unknown after reset."""
+    found = re.findall(r"^unknown_outputs = (\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError("reset test: %d lines 'unknown_outputs = N'" % len(found))
+    return int(found[0])
+
+
+def reset_test(folder, rtl=ROOT / "rtl"):
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "tb_reset.vvp"
+    sources = [str(path) for path in logicsim.sources(rtl)]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_reset",
+                               str(RESET_TEST)] + sources, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("reset test: iverilog failed: " + compiled.stderr.strip())
+    ran = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, cwd=folder)
+    (folder / "tb_reset.log").write_text(ran.stdout + ran.stderr)
+    count = unknown_outputs(ran.stdout)
+    # the test ends in $fatal when it counts unknowns, which is its verdict and not a crash
+    if ran.returncode != 0 and count == 0:
+        raise BenchError("reset test: vvp exited with %d" % ran.returncode)
+    return count
+
+
+# figures from the block tables
+
+def band_counts(blocks, ndiv, codes, scale=1.0):
+    """Expected 32-cycle count of each band over the codes given, proportional path at rest."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        raise BenchError("no codes to count at")
+    currents = blocks.control(codes, 0.0)
+    return [WINDOW * scale * float(np.mean(blocks.ring(band, currents))) / (ndiv * model.FREF)
+            for band in range(model.BANDS)]
+
+
+def search_bands(counts):
+    """Bands the search may end on: the band whose count is nearest 32, and any other within
+    two counts of its distance, because each window reads its band to within one count."""
+    distances = [abs(count - TARGET) for count in counts]
+    best = min(distances)
+    return [band for band, distance in enumerate(distances) if distance < best + 2]
+
+
+def ring_hz(blocks, band, code, scale=1.0):
+    """Ring frequency at a band and a code (fractional codes interpolate), vp at rest."""
+    low = int(np.clip(np.floor(code), 0, model.CODES - 2))
+    share = code - low
+    f_low, f_high = (float(blocks.ring(band, blocks.control(c, 0.0))) for c in (low, low + 1))
+    return scale * (f_low + share * (f_high - f_low))
+
+
+def scale_for(blocks, band, code, ndiv):
+    """Ring scale that puts N times the reference at this band and code."""
+    return ndiv * model.FREF / ring_hz(blocks, band, code)
+
+
+def nearest_code(blocks, band, ndiv, scale=1.0):
+    frequencies = [ring_hz(blocks, band, code, scale) for code in range(model.CODES)]
+    return int(np.argmin(np.abs(np.array(frequencies) - ndiv * model.FREF)))
+
+
+# per-cycle records
+
+def search_steps(samples):
+    """Band moves of the search: (cycle, band before, band after, count read on the port).
+
+    The count register holds the window that moved the band on the edge that moves it.
+    """
+    steps = []
+    for k in range(1, len(samples["band"])):
+        if samples["pump_en"][k]:
+            break
+        if samples["div_rstb"][k - 1] and samples["div_rstb"][k] \
+                and samples["band"][k] != samples["band"][k - 1]:
+            steps.append((k, samples["band"][k - 1], samples["band"][k], samples["rdata"][k]))
+    return steps
+
+
+def wrong_steps(steps):
+    """Steps against the rule: a count above 32 moves to a lower band, below 32 to a higher one."""
+    return [step for step in steps
+            if (step[3] > TARGET and step[2] >= step[1]) or (step[3] < TARGET and step[2] <= step[1])]
+
+
+def first(values, start=0, level=1):
+    for k in range(max(0, start), len(values)):
+        if values[k] == level:
+            return k
+    return None
+
+
+def drops(values, start):
+    """Cycles from start on where a level that should hold has fallen."""
+    return [k for k in range(start, len(values)) if not values[k]]
+
+
+# cocotb side
+
+class Driver(logicsim.Driver):
+    """The loop model's driver, with actions on the register port and the ring during a run.
+
+    An action fires on the rising edge `after` cycles past its reference: reset, the previous
+    action, the first locked cycle after the previous action, or the next closing of the loop.
+    """
+
+    def __init__(self, dut, blocks):
+        super().__init__(dut, blocks)
+        self.actions = []
+
+    async def run(self, scenario, actions=()):
+        self.samples = {key: [] for key in ("band", "code", "locked", "cal_fail", "err", "pump_en",
+                                            "ring_en", "div_rstb", "ndiv", "rdata", "unknown")}
+        self.actions = [dict(action) for action in actions]
+        self.fired = []
+        self.reference = None
+        self.scanned = 0
+        self.port_free = logicsim.RESET_CYCLES + logicsim.PORT_WAIT \
+            + 2 * len(logicsim.register_writes(scenario)) + 1
+        self.ndiv = scenario["ndiv"]
+        record = await super().run(scenario)
+        record["samples"] = self.samples
+        record["fired"] = self.fired
+        record["unfired"] = [action["kind"] for action in self.actions]
+        return record
+
+    async def outputs(self, in_reset):
+        values = await super().outputs(in_reset)
+        try:
+            rdata = int(self.dut.rdata.value)
+            unknown = 0
+        except ValueError:
+            rdata, unknown = -1, int(not in_reset)
+        for name in ("band", "code", "locked", "cal_fail", "err", "pump_en", "ring_en", "div_rstb",
+                     "ndiv"):
+            self.samples[name].append(values[name])
+        self.samples["rdata"].append(rdata)
+        self.samples["unknown"].append(unknown)
+        self.ndiv = values["ndiv"]
+        self.watch()
+        return values
+
+    def watch(self):
+        """Find the reference cycle of the next action in the samples taken so far."""
+        if not self.actions or self.reference is not None:
+            return
+        since = self.actions[0].get("since", "previous")
+        last = self.fired[-1][0] if self.fired else 0
+        s = self.samples
+        if since in ("reset", "previous"):
+            self.reference = 0 if since == "reset" else last
+            return
+        for k in range(max(self.scanned, last), len(s["band"])):
+            if (since == "lock" and s["locked"][k]) or \
+                    (since == "close" and k > 0 and s["pump_en"][k] and not s["pump_en"][k - 1]):
+                self.reference = k
+                break
+        self.scanned = len(s["band"])
+
+    def advance(self, loop, t):
+        k = t * model.FREF
+        if abs(k - round(k)) < 0.25:
+            self.act(loop, int(round(k)))
+        super().advance(loop, t)
+
+    def due(self, k):
+        if not self.actions or self.reference is None:
+            return False
+        return k >= max(self.port_free, self.reference + self.actions[0].get("after", 0))
+
+    def act(self, loop, k):
+        while self.due(k):
+            action = self.actions.pop(0)
+            self.reference = None
+            kind = action["kind"]
+            if kind == "write":
+                self.dut.we.value = 1
+                self.dut.addr.value = action["addr"]
+                self.dut.wdata.value = action["data"]
+            elif kind == "observe":
+                self.dut.addr.value = action["addr"]
+            elif kind == "scale":
+                loop.scale *= action["by"]
+            elif kind == "place":
+                band = self.samples["band"][-1]
+                loop.scale = scale_for(self.blocks, band, action["code"], self.ndiv)
+            else:
+                raise SimulationError("unknown action %s" % kind)
+            self.fired.append((k, kind))
+            self.scanned = k
+            # the next action may be due on the same edge
+            self.watch()
+
+
+def _cocotb_test():
+    import cocotb
+
+    @cocotb.test()
+    async def logic_cases(dut):
+        blocks = model.Blocks(json.loads(Path(os.environ["KAUREL_TABLE"]).read_text()))
+        cases = json.loads(Path(os.environ["KAUREL_CASES"]).read_text())
+        out = Path(os.environ["KAUREL_RECORDS"])
+        driver = Driver(dut, blocks)
+        records = []
+        for item in cases:
+            try:
+                record = await driver.run(item["scenario"], item["actions"])
+            except (SimulationError, model.ModelError) as error:
+                record = {"name": item["name"], "error": str(error),
+                          "samples": getattr(driver, "samples", None)}
+            records.append(record)
+            out.write_text(json.dumps(records))
+
+    return logic_cases
+
+
+if os.environ.get("COCOTB_TOPLEVEL") == TOP and os.environ.get("KAUREL_CASES"):
+    logic_cases = _cocotb_test()
+
+
+# runner side
+
+def simulate(build_dir, folder, table_path, cases):
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+    # the runner hands its own sys.path to the simulator's Python
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    folder.mkdir(parents=True, exist_ok=True)
+    cases_path = folder / "cases.json"
+    records_path = folder / "records.json"
+    cases_path.write_text(json.dumps(cases, indent=1))
+    if records_path.exists():
+        records_path.unlink()
+    env = {"KAUREL_TABLE": str(Path(table_path).resolve()), "KAUREL_CASES": str(cases_path),
+           "KAUREL_RECORDS": str(records_path), "COCOTB_LOG_LEVEL": "WARNING"}
+    log = folder / "simulation.log"
+    try:
+        results = get_runner("icarus").test(test_module="kaurel.logicbench", hdl_toplevel=TOP,
+                                            hdl_toplevel_lang="verilog", build_dir=build_dir,
+                                            test_dir=folder, extra_env=env, log_file=log,
+                                            results_xml=str(folder / "results.xml"),
+                                            timescale=("1ps", "1ps"))
+        total, failed = get_results(results)
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError("simulation in %s failed (%s), see %s" % (folder, error, log)) from None
+    if total != 1 or failed:
+        raise BenchError("simulation in %s failed, see %s" % (folder, log))
+    records = json.loads(records_path.read_text())
+    if len(records) != len(cases):
+        raise BenchError("simulation in %s returned %d of %d records"
+                         % (folder, len(records), len(cases)))
+    return records
+
+
+def run_all(cases, folder, build_dir, jobs=JOBS):
+    """Every case on its corner's table, longest first, in `jobs` simulations at a time."""
+    groups = []
+    for corner in CORNERS:
+        mine = sorted((c for c in cases if c["corner"] == corner),
+                      key=lambda c: -c["scenario"]["cycles"])
+        parts = [mine[j::jobs] for j in range(jobs)]
+        groups += [(corner, j, part) for j, part in enumerate(parts) if part]
+    records = {}
+    errors = []
+    pending = list(groups)
+    lock = threading.Lock()
+
+    def work():
+        while True:
+            with lock:
+                if not pending or errors:
+                    return
+                corner, j, part = pending.pop(0)
+            try:
+                found = simulate(build_dir, folder / ("%s_%d" % (corner, j)), table_path(corner), part)
+                with lock:
+                    records.update({c["name"]: r for c, r in zip(part, found)})
+            except Exception as error:
+                with lock:
+                    errors.append(error)
+
+    threads = [threading.Thread(target=work) for _ in range(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return [records[case["name"]] for case in cases]
+
+
+def table_path(corner):
+    return ROOT / "tests" / "cases" / ("blocks_%s.json" % corner)
+
+
+def load_blocks(corner):
+    from kaurel import blocks as block_tables
+    return model.Blocks(block_tables.load(table_path(corner)))
+
+
+# cases
+
+def case(name, corner, check, actions=(), expect=None, **fields):
+    return {"name": name, "corner": corner, "check": check,
+            "scenario": logicsim.scenario(name=name, trace=False, **fields),
+            "actions": list(actions), "expect": dict(expect or {})}
+
+
+def build_cases(tables, constants):
+    cases = []
+    tt = tables["tt"]
+    mid_codes = (constants["MID"], constants["MID"] + 1)
+
+    # search direction and end band
+    for corner in CORNERS:
+        for n in (8, 9, 10):
+            cases.append(case("search_%s_n%d" % (corner, n), corner, "search", ndiv=n,
+                              cycles=SEARCH_CYCLES, stop_closed=1,
+                              actions=[dict(kind="observe", addr=COUNT, since="reset")]))
+
+    # targets across one band step, away from the outer band
+    for corner in CORNERS:
+        blocks = tables[corner]
+        for n in SWEEP_NDIVS:
+            counts = band_counts(blocks, n, mid_codes)
+            band = int(np.argmin(np.abs(np.array(counts) - TARGET)))
+            neighbour = band - 1 if band >= model.BANDS // 2 else band + 1
+            ratio = counts[neighbour] / counts[band]
+            for j in range(SWEEP_STEPS + 1):
+                scale = ratio ** (-j / SWEEP_STEPS)
+                cases.append(case("band_step_%s_n%d_scale%.3f" % (corner, n, scale), corner,
+                                  "hold_target", ndiv=n, scale=scale, cycles=LOCK_CYCLES,
+                                  stop_locked=SWEEP_HOLD))
+
+    # the other cases run at 1.0 GHz
+    n = 10
+
+    # calibration failure at both ends
+    for corner in CORNERS:
+        blocks = tables[corner]
+        target = n * model.FREF
+        slow = (1 - FAIL_MARGIN) * target / float(
+            blocks.ring(model.BANDS - 1, blocks.ictl_base + blocks.idac[-1] + np.max(blocks.gm_i)))
+        fast = (1 + FAIL_MARGIN) * target / float(
+            blocks.ring(0, blocks.ictl_base + blocks.idac[0] + np.min(blocks.gm_i)))
+        for label, scale, outer in (("slow", slow, model.BANDS - 1), ("fast", fast, 0)):
+            cases.append(case("cal_fail_%s_%s" % (label, corner), corner, "cal_fail", ndiv=n,
+                              scale=scale, cycles=LOCK_CYCLES + FAIL_HOLD, expect=dict(band=outer)))
+
+    # register refusals while locked
+    for addr, value in REFUSALS:
+        cases.append(case("refuse_%s_%d" % (REGISTER_NAMES[addr], value), "tt", "refusal", ndiv=n,
+                          cycles=LOCK_CYCLES, stop_locked=SETTLE_BEFORE_ACTION + 20,
+                          actions=[dict(kind="observe", addr=addr, since="lock",
+                                        after=SETTLE_BEFORE_ACTION - 10),
+                                   dict(kind="write", addr=addr, data=value, after=10)]))
+
+    # restarts by band and ndiv writes while locked
+    for addr, value, ndiv in ((BAND, 3, n), (NDIV, 9, 9)):
+        cases.append(case("restart_%s" % REGISTER_NAMES[addr], "tt", "restart", ndiv=n,
+                          cycles=3 * LOCK_CYCLES, stop_locked=SETTLE_BEFORE_ACTION + LOCK_CYCLES,
+                          actions=[dict(kind="write", addr=addr, data=value, since="lock",
+                                        after=SETTLE_BEFORE_ACTION)],
+                          expect=dict(ndiv=ndiv)))
+
+    # target exactly on a code and 0.02 LSB off it
+    counts = band_counts(tt, n, mid_codes)
+    band = int(np.argmin(np.abs(np.array(counts) - TARGET)))
+    code = nearest_code(tt, band, n)
+    for label, offset in (("on_code", 0.0), ("off_code", 0.02)):
+        cases.append(case("locked_%s" % label, "tt", "held", ndiv=n,
+                          scale=scale_for(tt, band, code + offset, n),
+                          cycles=LOCK_CYCLES + LOCKED_RUN, stop_locked=LOCKED_RUN,
+                          expect=dict(band=band)))
+
+    # 1 % step after lock, and hold set in lock
+    cases.append(case("step_1pct", "tt", "held", ndiv=n, cycles=LOCK_CYCLES + STEP_RUN,
+                      stop_locked=SETTLE_BEFORE_ACTION + STEP_RUN,
+                      actions=[dict(kind="scale", by=1.01, since="lock",
+                                    after=SETTLE_BEFORE_ACTION)]))
+    cases.append(case("hold_in_lock", "tt", "held", ndiv=n, cycles=LOCK_CYCLES + STEP_RUN,
+                      stop_locked=SETTLE_BEFORE_ACTION + STEP_RUN,
+                      actions=[dict(kind="write", addr=CTRL, data=CTRL_EN | CTRL_AUTO | CTRL_HOLD,
+                                    since="lock", after=SETTLE_BEFORE_ACTION)]))
+
+    # fb stopped in lock
+    cases.append(case("fb_stopped", "tt", "loss", ndiv=n, cycles=LOCK_CYCLES + STOP_RUN,
+                      stop_locked=SETTLE_BEFORE_ACTION + STOP_RUN,
+                      actions=[dict(kind="scale", by=STOPPED, since="lock",
+                                    after=SETTLE_BEFORE_ACTION)]))
+
+    # a settled code within the drift reserve of either rail
+    reserve = constants["DRIFT_RESERVE"]
+    for label, code, toward in (("top", model.CODES - 1 - reserve // 2, 1),
+                                ("bottom", reserve // 2, -1)):
+        cases.append(case("drift_reserve_%s" % label, "tt", "reserve", ndiv=n,
+                          cycles=2 * LOCK_CYCLES, stop_locked=WINDOW,
+                          actions=[dict(kind="place", code=code, since="close")],
+                          expect=dict(toward=toward)))
+    return cases
+
+
+# checks: each returns None for a pass or the reason it failed
+
+def check_search(case, record, blocks, constants):
+    s = record["samples"]
+    steps = search_steps(s)
+    closed = first(s["pump_en"])
+    if closed is None:
+        return "the loop never closed"
+    if not steps:
+        return "no search step seen"
+    wrong = wrong_steps(steps)
+    if wrong:
+        k, before, after, count = wrong[0]
+        return "cycle %d: count %d moved band %d to %d" % (k, count, before, after)
+    # every window counts at the search's own preset, so the first one shows it
+    started = first(s["div_rstb"])
+    codes = [s["code"][k] for k in range(started, steps[0][0])]
+    counts = band_counts(blocks, record["ndiv"], codes, record["scale"])
+    allowed = search_bands(counts)
+    band = s["band"][closed]
+    if band not in allowed:
+        return "ended on band %d (count %.1f), nearest 32 is band %s (%s)" % (
+            band, counts[band], " or ".join(map(str, allowed)),
+            ", ".join("%.1f" % counts[b] for b in allowed))
+    return None
+
+
+def locked_from(record):
+    k = first(record["samples"]["locked"])
+    if k is None:
+        return None, "no lock declared"
+    return k, None
+
+
+def check_hold_target(case, record, blocks, constants):
+    s = record["samples"]
+    k, reason = locked_from(record)
+    if reason:
+        return reason
+    late = drops(s["locked"], k)
+    if late:
+        return "lock lost at cycle %d" % late[0]
+    tail = SWEEP_HOLD // 2
+    if len(s["code"]) - k < tail:
+        return "only %d cycles after lock" % (len(s["code"]) - k)
+    bands = set(s["band"][-tail:])
+    if len(bands) != 1:
+        return "band moved in lock: %s" % sorted(bands)
+    band = bands.pop()
+    code = float(np.mean(s["code"][-tail:]))
+    target = record["ndiv"] * model.FREF
+    held = ring_hz(blocks, band, code, record["scale"])
+    low, high = max(code - 1, 0), min(code + 1, model.CODES - 1)
+    lsb = (ring_hz(blocks, band, high, record["scale"]) - ring_hz(blocks, band, low, record["scale"])) \
+        / (high - low)
+    off = (held - target) / lsb
+    if not abs(off) <= HOLD_TOLERANCE:
+        return "band %d, code %.2f gives %.4f GHz, %.2f LSB off the target" % (
+            band, code, held / 1e9, off)
+    return None
+
+
+def check_cal_fail(case, record, blocks, constants):
+    s = record["samples"]
+    outer = case["expect"]["band"]
+    start = logicsim.RESET_CYCLES
+    if first(s["locked"], start) is not None:
+        return "locked at cycle %d" % first(s["locked"], start)
+    failed = first(s["cal_fail"], start)
+    if failed is None:
+        return "no cal_fail"
+    closed = first(s["pump_en"], start)
+    if closed is None:
+        return "the loop never closed"
+    end = failed + FAIL_HOLD
+    if len(s["band"]) <= end:
+        return "cal_fail at cycle %d leaves %d cycles" % (failed, len(s["band"]) - failed - 1)
+    if s["band"][failed] != outer:
+        return "cal_fail on band %d, not band %d" % (s["band"][failed], outer)
+    hops = [k for k in range(closed + 1, end + 1) if s["band"][k] != s["band"][k - 1]]
+    if hops:
+        return "band moved at cycle %d after closing" % hops[0]
+    for name in ("code", "cal_fail"):
+        if len(set(s[name][failed:end + 1])) != 1:
+            return "%s moved within %d cycles of cal_fail" % (name, FAIL_HOLD)
+    return None
+
+
+def check_refusal(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "the write never happened (%s)" % ", ".join(record["unfired"])
+    k = record["fired"][-1][0]
+    if k + 1 >= len(s["band"]):
+        return "the run ended at the write"
+    old = s["rdata"][k - 1]
+    if s["err"][k - 1]:
+        return "err set before the write"
+    if not all(s["err"][k:]):
+        return "err not set after the write"
+    kept = set(s["rdata"][k:])
+    if kept != {old}:
+        return "register read %s after the write, %d before" % (sorted(kept), old)
+    late = drops(s["locked"], first(s["locked"]))
+    if late:
+        return "lock lost at cycle %d" % late[0]
+    return None
+
+
+def check_restart(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "the write never happened (%s)" % ", ".join(record["unfired"])
+    k = record["fired"][-1][0]
+    window = range(k, min(k + RESTART_WITHIN + 1, len(s["band"])))
+    stopped = [j for j in window
+               if not (s["locked"][j] or s["pump_en"][j] or s["div_rstb"][j] or s["ring_en"][j])]
+    if not stopped:
+        return "no restart within %d cycles of the write" % RESTART_WITHIN
+    again = first(s["locked"], stopped[0])
+    if again is None:
+        return "no lock after the restart"
+    if s["ndiv"][-1] != case["expect"]["ndiv"]:
+        return "N is %d after the restart, %d written" % (s["ndiv"][-1], case["expect"]["ndiv"])
+    return None
+
+
+def check_held(case, record, blocks, constants):
+    s = record["samples"]
+    k, reason = locked_from(record)
+    if reason:
+        return reason
+    if record["unfired"]:
+        return "the action never happened (%s)" % ", ".join(record["unfired"])
+    late = drops(s["locked"], k)
+    if late:
+        return "lock lost at cycle %d" % late[0]
+    placed = case["expect"].get("band")
+    if placed is not None and set(s["band"][k:]) != {placed}:
+        return "locked on band %s, target placed on band %d" % (sorted(set(s["band"][k:])), placed)
+    return None
+
+
+def check_loss(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "fb was never stopped"
+    k = record["fired"][-1][0]
+    if not s["locked"][k - 1]:
+        return "not locked when fb stopped"
+    lost = first(s["locked"], k, level=0)
+    if lost is None or lost > k + LOSS_WITHIN:
+        return "no loss of lock within %d cycles of fb stopping" % LOSS_WITHIN
+    again = first(s["locked"], lost)
+    if again is not None:
+        return "locked again at cycle %d with fb stopped" % again
+    return None
+
+
+def check_reserve(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "the target was never placed"
+    placed = record["fired"][-1][0]
+    reserve = constants["DRIFT_RESERVE"]
+    toward = case["expect"]["toward"]
+    k, reason = locked_from(record)
+    if reason:
+        return reason
+    band = s["band"][placed]
+    if s["band"][k] != band + toward:
+        return "locked on band %d, placed on band %d near the %s rail" % (
+            s["band"][k], band, "top" if toward > 0 else "bottom")
+    code = float(np.mean(s["code"][k:]))
+    if not reserve <= code <= model.CODES - 1 - reserve:
+        return "locked at code %.1f, within the drift reserve" % code
+    return None
+
+
+CHECKS = {"search": check_search, "hold_target": check_hold_target, "cal_fail": check_cal_fail,
+          "refusal": check_refusal, "restart": check_restart, "held": check_held,
+          "loss": check_loss, "reserve": check_reserve}
+
+
+def judge(case, record, blocks, constants):
+    if record.get("error"):
+        return record["error"]
+    unknown = sum(record["samples"]["unknown"])
+    if unknown:
+        return "rdata unknown on %d cycles" % unknown
+    return CHECKS[case["check"]](case, record, blocks, constants)
+
+
+def main():
+    started = time.monotonic()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logicbench"))
+
+    print("unknown_outputs = %d" % reset_test(folder / "reset"))
+
+    text = SEQUENCER.read_text()
+    constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE")}
+    tables = {corner: load_blocks(corner) for corner in CORNERS}
+    cases = build_cases(tables, constants)
+    build_dir = logicsim.build(folder / "cocotb")
+    records = run_all(cases, folder / "cocotb", build_dir)
+
+    failures = 0
+    for item, record in zip(cases, records):
+        reason = judge(item, record, tables[item["corner"]], constants)
+        if reason is None:
+            print("case %s: pass" % item["name"])
+        else:
+            failures += 1
+            print("case %s: FAIL (%s)" % (item["name"], reason))
+    print("cases = %d" % len(cases))
+    print("failures = %d" % failures)
+    print("logic_wall_s = %.0f" % (time.monotonic() - started))
+    return 0
+
+
+if __name__ == "__main__":
+    from kaurel.blocks import TableError
+    try:
+        sys.exit(main())
+    except (BenchError, SimulationError, model.ModelError, TableError, OSError) as error:
+        print("logic bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

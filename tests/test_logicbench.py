@@ -1,0 +1,188 @@
+"""Logic bench helpers, on synthetic tables and stub logic with known answers."""
+
+import json
+
+import pytest
+
+from conftest import BAND_STEP, table
+from kaurel import logicbench, logicsim, model
+from kaurel.logicbench import BenchError
+
+PORTS = """
+module kaurel_logic (
+    input  logic       ref_clk, rstb, fb, sign, we,
+    input  logic [2:0] addr,
+    input  logic [7:0] wdata,
+    output logic [7:0] rdata,
+    output logic       en, ring_en, pump_en, div_rstb,
+    output logic [2:0] band,
+    output logic [1:0] nsel,
+    output logic [2:0] icp,
+    output logic [7:0] code,
+    output logic       locked, cal_fail, err
+);
+    assign {rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, code, locked, cal_fail} = '0;
+    assign err = %s;
+endmodule
+"""
+
+
+@pytest.fixture
+def blocks():
+    return model.Blocks(table())
+
+
+# reading the design and the reset test
+
+def test_unknown_outputs_reads_its_line():
+    assert logicbench.unknown_outputs("unknown_outputs = 3\n9 passed, 3 failed\n") == 3
+    assert logicbench.unknown_outputs("start\nunknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "12 passed, 0 failed\n", "unknown_outputs = x\n",
+                                  "unknown_outputs = 1\nunknown_outputs = 1\n"])
+def test_unknown_outputs_missing_or_garbled_raises(text):
+    with pytest.raises(BenchError):
+        logicbench.unknown_outputs(text)
+
+
+def test_sequencer_constant():
+    text = "localparam int SETTLE = 4;\n    localparam int DRIFT_RESERVE = 18;  // codes\n"
+    assert logicbench.sequencer_constant(text, "DRIFT_RESERVE") == 18
+    assert logicbench.sequencer_constant(text, "SETTLE") == 4
+    with pytest.raises(BenchError):
+        logicbench.sequencer_constant(text, "RESERVE")
+    with pytest.raises(BenchError):
+        logicbench.sequencer_constant("localparam int MID = mid;", "MID")
+
+
+def test_sequencer_constants_of_the_design():
+    text = logicbench.SEQUENCER.read_text()
+    for name in ("MID", "DRIFT_RESERVE"):
+        assert 0 < logicbench.sequencer_constant(text, name) < model.CODES
+
+
+@pytest.mark.parametrize("err, count", [("1'b0", 0), ("1'bx", 1)])
+def test_reset_test_counts_unknown_outputs(tmp_path, err, count):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "kaurel_logic.sv").write_text(PORTS % err)
+    assert logicbench.reset_test(tmp_path / "run", rtl) == count
+
+
+def test_reset_test_that_cannot_compile_raises(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "kaurel_logic.sv").write_text("module kaurel_logic (input logic ref_clk);\nendmodule\n")
+    with pytest.raises(BenchError):
+        logicbench.reset_test(tmp_path / "run", rtl)
+
+
+# figures from the block tables
+
+def test_band_counts_of_the_synthetic_ring(blocks):
+    # band 5 runs at 1 GHz at code 128, neighbours 13 % either side
+    counts = logicbench.band_counts(blocks, 10, [128])
+    assert counts[5] == pytest.approx(32.0, rel=1e-3)
+    assert counts[4] == pytest.approx(32.0 / BAND_STEP, rel=1e-3)
+    assert counts[6] == pytest.approx(32.0 * BAND_STEP, rel=1e-3)
+    assert logicbench.band_counts(blocks, 8, [128])[5] == pytest.approx(40.0, rel=1e-3)
+    assert logicbench.band_counts(blocks, 10, [128], scale=0.5)[5] == pytest.approx(16.0, rel=1e-3)
+    dithered = logicbench.band_counts(blocks, 10, [127, 129])[5]
+    assert dithered == pytest.approx(32.0, rel=1e-4) and dithered != counts[5]
+    with pytest.raises(BenchError):
+        logicbench.band_counts(blocks, 10, [])
+
+
+def test_search_bands():
+    assert logicbench.search_bands([20.0, 28.3, 32.0, 36.2]) == [2]
+    # 1.5 and 2.0 counts off lie within the counter's reach of each other, in either order
+    assert logicbench.search_bands([26.0, 30.5, 34.0, 38.0]) == [1, 2]
+    assert logicbench.search_bands([26.0, 30.0, 33.5, 38.0]) == [1, 2]
+    assert logicbench.search_bands([25.0, 29.0, 33.0, 37.0]) == [2]
+    assert logicbench.search_bands([21.0, 25.0, 29.0, 33.0]) == [3]
+    assert logicbench.search_bands([33.0, 37.0, 41.0]) == [0]
+
+
+def test_ring_and_scale(blocks):
+    assert logicbench.ring_hz(blocks, 5, 128) == pytest.approx(1e9, rel=1e-3)
+    half = logicbench.ring_hz(blocks, 5, 128.5)
+    assert logicbench.ring_hz(blocks, 5, 128) < half < logicbench.ring_hz(blocks, 5, 129)
+    assert logicbench.ring_hz(blocks, 5, 128, scale=2.0) == pytest.approx(2e9, rel=1e-3)
+    assert logicbench.scale_for(blocks, 5, 128, 10) == pytest.approx(1.0, rel=1e-3)
+    assert logicbench.scale_for(blocks, 5, 128, 8) == pytest.approx(0.8, rel=1e-3)
+    assert logicbench.nearest_code(blocks, 5, 10) == 128
+    assert logicbench.nearest_code(blocks, 5, 10, scale=1.01) < 128
+
+
+# per-cycle records
+
+def samples(band, pump_en, div_rstb, rdata):
+    return {"band": band, "pump_en": pump_en, "div_rstb": div_rstb, "rdata": rdata}
+
+
+def test_search_steps_and_their_direction():
+    # the move to band 4 with the divider in reset is the start, not a step
+    record = samples(band=[3, 4, 4, 6, 6, 5, 5, 5, 5],
+                     pump_en=[0, 0, 0, 0, 0, 0, 0, 1, 1],
+                     div_rstb=[0, 0, 1, 1, 1, 1, 1, 1, 1],
+                     rdata=[0, 0, 0, 29, 29, 35, 35, 35, 35])
+    steps = logicbench.search_steps(record)
+    assert steps == [(3, 4, 6, 29), (5, 6, 5, 35)]
+    assert logicbench.wrong_steps(steps) == []
+    wrong = [(3, 4, 6, 35), (5, 6, 5, 29), (7, 5, 4, 32), (9, 4, 5, 32)]
+    assert logicbench.wrong_steps(wrong) == wrong[:2]
+
+
+def test_first_and_drops():
+    assert logicbench.first([0, 0, 1, 1, 0, 1]) == 2
+    assert logicbench.first([0, 0, 1, 1, 0, 1], start=3, level=0) == 4
+    assert logicbench.first([0, 0]) is None
+    assert logicbench.drops([1, 1, 0, 1, 0], 1) == [2, 4]
+
+
+def refusal_record(err_after):
+    s = {"band": [5] * 8, "rdata": [2] * 8, "locked": [0, 1, 1, 1, 1, 1, 1, 1],
+         "err": [0, 0, 0, 0] + [err_after] * 4}
+    return {"samples": s, "fired": [(4, "write")], "unfired": []}
+
+
+def test_refusal_check():
+    case = {"expect": {}}
+    assert logicbench.check_refusal(case, refusal_record(1), None, {}) is None
+    assert "err" in logicbench.check_refusal(case, refusal_record(0), None, {})
+    kept = refusal_record(1)
+    kept["samples"]["rdata"][6] = 7
+    assert "read" in logicbench.check_refusal(case, kept, None, {})
+
+
+def test_judge_fails_an_errored_or_unknown_case():
+    case = {"check": "loss", "expect": {}}
+    assert logicbench.judge(case, {"error": "logic output band is x"}, None, {}) == \
+        "logic output band is x"
+    record = refusal_record(1)
+    record["samples"]["unknown"] = [0, 0, 1, 0, 0, 0, 0, 0]
+    assert "unknown" in logicbench.judge({"check": "refusal", "expect": {}}, record, None, {})
+
+
+# actions on the register port, through the logic in Icarus
+
+def test_actions_fire_on_their_edge(tmp_path):
+    path = tmp_path / "synthetic.json"
+    path.write_text(json.dumps(table()))
+    build_dir = logicsim.build(tmp_path / "build")
+    after = 30
+    cases = [logicbench.case("write_ki", "tt", "refusal", cycles=after + 10,
+                             actions=[dict(kind="write", addr=logicsim.KI, data=5, since="reset",
+                                           after=after)]),
+             logicbench.case("refuse_ki", "tt", "refusal", cycles=after + 10,
+                             actions=[dict(kind="observe", addr=logicsim.KI, since="reset", after=after),
+                                      dict(kind="write", addr=logicsim.KI, data=9, after=2)])]
+    written, refused = logicbench.simulate(build_dir, tmp_path / "run", path, cases)
+    assert written["fired"] == [[after, "write"]]
+    assert written["samples"]["rdata"][after - 1] != 5
+    assert set(written["samples"]["rdata"][after:]) == {5}
+    assert not any(written["samples"]["err"])
+    assert refused["fired"] == [[after, "observe"], [after + 2, "write"]]
+    assert set(refused["samples"]["rdata"][after:]) == {2}
+    assert refused["samples"]["err"][after + 1] == 0 and all(refused["samples"]["err"][after + 2:])
