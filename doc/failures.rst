@@ -297,3 +297,82 @@ bits and code 0, and a session is stopped as soon as the operating-point
 fallback starts. Currents read through zero-volt sense sources into held
 nodes rang from point to point by 5 to 20 % under trapezoidal integration,
 which ``xmu=0.4`` on those decks removes.
+
+Pump start-up that stalled
+--------------------------
+
+The first start-up for the pump's cascode bias was an en-gated NMOS diode
+from pcas into nbias. It stopped with pcas at 1.08 V and 0.17 uA in the pump
+after 1 us, because nbias rose with the kick while ncas stayed low and kept
+the NMOS diode's cascode off. The start-up now pulls pcas to vss through a
+sense device that follows pcas while ib_cp is low. The group pass devices
+that meter gate charge onto the bias lines were first 0.42/2, which left the
+icp 3 to 4 step 8 % short after 200 ns at ss_hot, so they are 0.42/1.
+
+DAC dump node off the ring node
+-------------------------------
+
+At the 3.3 uA LSB the 8/0.15 dump load sat 53 mV above the ring node at
+ss_hot, because its length differed from the ring diode's, so every cell's
+mid node moved charge on a 127/128 toggle (5.5 fC). The dump load is now
+18/0.3 and tracks the ring node within 1.2 mV at every corner. The flop's
+rising outputs still led its falling ones by about 70 ps at ss_hot, so both
+switches of a cell were open for about 50 ps. The switch drivers' pull-down
+was made 1.6 times stronger so that a switch turns on before its partner
+turns off (2 times overshot at ff_cold).
+
+Detector node left floating at the operating point
+--------------------------------------------------
+
+Eight of the 16 mismatch samples of the pfdcp bench converged only by
+ngspice's supply-ramp fallback, which left the pump's bias off, so their
+figures came from a dead pump. With ref and fb low and the detector enabled,
+node b of each detector side touches only devices that are off. The bench now
+enables the detector 0.5 ns after the operating point, as the sequencer does
+when it closes the loop, and every sample converges by gmin stepping.
+
+Logic writes lost after reset
+-----------------------------
+
+The model's first register writes came one cycle after rstb rose, while
+kaurel_logic still held its registers in reset for two ref edges, so auto 0
+runs still searched and hold froze nothing. Writes now start three cycles
+after release, and the model reads every written register back.
+
+Model reset pulse placed late
+-----------------------------
+
+The first model carried its integration on to the next fixed event after an
+fb edge, so the detector's reset and the sign came late. A test with unequal
+pump currents caught the wrong net charge. The integrator now returns at
+every fb edge and the reset is planned from it.
+
+Integral path wound up during the pull-in
+-----------------------------------------
+
+With the whole logic in the transistor loop at tt the proportional path was
+still pulling in a 4 ns skew when the accumulator started at the acquisition
+gain, so the code ran 30 codes past its target, the skew overshot to -580 ps
+and walked back at 12 ps a cycle, and there was no lock 0.5 us after closing.
+The model showed the same overshoot at every gear step, because the sign
+arrives about ten cycles late. The sequencer now holds the preset for 20
+cycles after closing, blocks gain steps for 8 more, and steps the accumulator
+back at each gear change by what it ran past the target.
+
+Lock detection stalled at a fine tracking step
+----------------------------------------------
+
+At a tracking step of 1/1024 of a code the modulator settled into long
+repeating patterns whenever the target sat near a whole or half code, and the
+sign then held for 32 cycles or more, so lock was not declared (9.1 us at tt).
+A step of 1/512 of a code cured it but gave 2.03 dB of peaking at tt. The
+accumulator's step is now three times a power of two, 1/1365 of a code at
+ki 2.
+
+Divider check counted one period short
+--------------------------------------
+
+The shortened divider bench at first found the second fb edge of a segment
+with a different threshold than its count used, so it dropped a period and
+reported a segment short. The count now starts halfway between the first two
+edges, with a test.
