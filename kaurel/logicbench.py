@@ -141,10 +141,15 @@ def search_steps(samples):
     return steps
 
 
-def wrong_steps(steps):
-    """Steps against the rule: a count above 32 moves to a lower band, below 32 to a higher one."""
-    return [step for step in steps
-            if (step[3] > TARGET and step[2] >= step[1]) or (step[3] < TARGET and step[2] <= step[1])]
+def wrong_steps(steps, short=0):
+    """Steps against the rule: a count above its window's target moves to a lower band,
+    below it to a higher one. The first short steps count 16-cycle windows against 16."""
+    wrong = []
+    for index, (k, before, after, count) in enumerate(steps):
+        target = TARGET // 2 if index < short else TARGET
+        if (count > target and after >= before) or (count < target and after <= before):
+            wrong.append((k, before, after, count))
+    return wrong
 
 
 def first(values, start=0, level=1):
@@ -475,7 +480,7 @@ def check_search(case, record, blocks, constants):
         return "the loop never closed"
     if not steps:
         return "no search step seen"
-    wrong = wrong_steps(steps)
+    wrong = wrong_steps(steps, constants["SHORT_TRIALS"])
     if wrong:
         k, before, after, count = wrong[0]
         return "cycle %d: count %d moved band %d to %d" % (k, count, before, after)
@@ -665,7 +670,7 @@ def main():
     print("unknown_outputs = %d" % reset_test(folder / "reset"))
 
     text = SEQUENCER.read_text()
-    constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE")}
+    constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE", "SHORT_TRIALS")}
     tables = {corner: load_blocks(corner) for corner in CORNERS}
     cases = build_cases(tables, constants)
     build_dir = logicsim.build(folder / "cocotb")

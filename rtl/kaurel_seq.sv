@@ -71,6 +71,7 @@ module kaurel_seq (
     localparam int HOLD_OFF = 8;
 
     localparam int TARGET = 32;
+    localparam int SHORT_TRIALS = 2;   // first windows of 16 cycles, counted against 16
     localparam int MID = 128;
     localparam int TIMER_BITS = $clog2((BIAS_WAIT > PULL_IN ? BIAS_WAIT : PULL_IN) + 1);
 
@@ -109,7 +110,7 @@ module kaurel_seq (
     // A coarse choice goes wrong only with the target within 6 % (one count in 16) of
     // the band counted, and the last two windows then still weigh that band against its
     // neighbour, so the first two windows are 16 cycles long.
-    assign count_short = state == COUNT && !trial[1];
+    assign count_short = state == COUNT && int'(trial) < SHORT_TRIALS;
 
     // band moves during acquisition
     logic       pressing;

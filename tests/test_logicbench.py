@@ -133,6 +133,12 @@ def test_search_steps_and_their_direction():
     wrong = [(3, 4, 6, 35), (5, 6, 5, 29), (7, 5, 4, 32), (9, 4, 5, 32)]
     assert logicbench.wrong_steps(wrong) == wrong[:2]
 
+    # the first windows are short and count against 16
+    short = [(3, 4, 2, 20), (5, 2, 3, 12), (7, 3, 2, 35), (9, 2, 3, 29)]
+    assert logicbench.wrong_steps(short, short=2) == []
+    assert logicbench.wrong_steps(short, short=0) == short[:1]
+    assert logicbench.wrong_steps(short, short=4) == short[3:]
+
 
 def test_first_and_drops():
     assert logicbench.first([0, 0, 1, 1, 0, 1]) == 2
