@@ -13,14 +13,14 @@ from kaurel import measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
-RTL = ["kaurel_sync.sv", "kaurel_integ.sv", "kaurel_sdm.sv"]
+RTL = ["kaurel_sync.sv"]
 COSIM = ["integral_cosim.sv", "lockwatch.sv", "loop_cosim.sv"]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FREF = 100e6
 NDIV = 10
 TARGET_HZ = NDIV * FREF
-KI_CLOSE = 7
+KI_CLOSE = 4
 PHASE_STEP = 1e-9
 LOCK_WINDOW = 100e-12
 HOLD_CYCLES = 30
