@@ -25,11 +25,12 @@ First review
        settled phase). A per-cycle model gave 7 to 10 dB of peaking and a
        26 to 44 ps limit cycle.
      - blocks peaking
-     - First-order modulator from the 16-bit accumulator to the 8-bit code
-       (``kaurel_sdm``), so the code dithers between neighbours.
-     - ``tests/rtl/tb_integral.sv`` checks the code's mean and the 127/128
-       dither. The peaking figure comes with the model
-       (``model_peaking``, pending).
+     - First-order modulator from the accumulator to the 8-bit code
+       (``kaurel_sdm``), so the code dithers between neighbours. The
+       accumulator later grew 14 fractional bits below the code, because
+       the larger DAC LSB left 4 to 6 dB of peaking at 10 ps.
+     - ``tests/rtl/tb_logic.sv`` checks the code's mean and the dither.
+       ``model.peaking_db`` at 10 and 100 ps, every N, every corner.
    * - DR2
      - A binary bank gives band steps from 7.6 to 14 %, and at ss_hot the
        ring's frequency follows current to about the power 0.8, so a 15 %
@@ -40,8 +41,7 @@ First review
        0.85 GHz as the lowest frequency at ff_cold, so the bank became seven
        MIM segments per stage in a geometric series, decoded from band[2:0]
        as a thermometer, with equal steps of about 13 %. This change to the
-       plan has not had its own independent review yet
-       (``review_band_bank``, pending).
+       plan was reviewed on its own (see the band bank review below).
      - ``vco`` bench prints the overlap of each pair and the exponent of
        each band at every corner. Crossings outside CI come with
        ``make crossings`` (``crossings``, pending).
@@ -51,41 +51,44 @@ First review
      - blocks lock time
      - ki steps down by 2 at each sign reversal; lock is declared at the
        tracking gain after two reversals in 32 cycles.
-     - Sequencer and lock detector come with the logic (``logic_bench``,
-       pending). The transistor loop starts at ki 4 and uses the same
-       lock rule in its measurement.
+     - ``tests/rtl/tb_logic.sv`` checks the gain sequence. ``model.lock_us``
+       over N, start phases and targets across a band step. The sequencer
+       also holds the preset through the proportional pull-in and steps the
+       accumulator back at each gear change, because the sign arrives about
+       ten cycles late (Design failures, "Integral path wound up during the pull-in").
    * - DR4
      - A noiseless loop at the tracking gain can hold one sign for 17 to 71
        cycles, so a 16-cycle sign-hold rule drops lock in ngspice.
      - blocks locked cycles
      - Loss of lock rests on the frequency count and the accumulator rails
        only (see case 1 of the second review).
-     - Lock detector comes with the logic (``logic_lockdet``, pending).
-       The transistor loop's ``locked_cycles`` counts held lock at every
-       corner with the same rule and no sign-hold rule.
+     - ``kaurel_lockdet`` has no sign-hold rule. The logic bench's cases
+       ``locked_on_code`` and ``locked_off_code`` hold 3000 cycles of lock.
+       The transistor loop's own lock watch uses the same rule.
    * - DR5
      - The binary search ends on the faster band around the target, and
        about 40 % of targets then need a slow band hop.
      - blocks lock time
      - A fourth window counts the slower neighbour and the nearer band is
        kept, with the accumulator preset from the count error.
-     - Band search comes with the logic and the model
-       (``logic_bench``, ``model_lock_time``, pending).
+     - ``model.lock_us`` with targets across a band step in 0.5 % steps;
+       the logic bench's ``band_step`` cases at every corner.
    * - DR6
      - cal_fail was set while the DAC could still reach the target, and the
        wrapping band field then swept every band.
      - lock time at the corners
      - cal_fail only on the outer rail of band 0 or 7, saturating band
        arithmetic, no hops after cal_fail.
-     - Logic-bench cases of calibration failure on both sides
-       (``logic_bench``, pending).
+     - Logic-bench cases ``cal_fail_slow`` and ``cal_fail_fast`` at every
+       corner, band and code held for 10 us.
    * - DR7
      - Only N was checked on a register write, so ki of 16 froze the
        integral path and a band write while locked was undone by a hop.
      - minor
      - ki outside 0 to 6 is refused and sets err; a write to band or ndiv
        restarts the sequencer.
-     - Logic-bench register cases (``logic_bench``, pending).
+     - Logic-bench cases ``refuse_ki``, ``refuse_ndiv``, ``restart_band``
+       and ``restart_ndiv``.
    * - DR8
      - The spur budget left out the pump charge of the static offset itself.
        At a 60 ps offset with 5 fC of mismatch the spur reaches -31.4 dBc.
@@ -99,7 +102,7 @@ First review
      - The transistor loop from a rough preset needs 2 to 3.5 us of
        simulated time, up to 31 minutes a corner.
      - CI margin
-     - Start from the measured band and code at ki 4, stop within 1.5 us,
+     - Start from the measured band and code at a fixed gain, stop within 1.5 us,
        time a 100 ns slice first.
      - ``loop`` prints ``sim_time_us`` and the wall time of a 90 ns
        open-loop slice (``slice_wall_s``, setup included). In the sign-off
@@ -134,8 +137,8 @@ Second review
        a 32-cycle count off by 2 or more (the count cleared before each
        window, so a stopped fb reads zero) and on a rail pressed for 64
        cycles.
-     - Logic-bench cases with a 1 % frequency step and with hold set
-       (``logic_lockdet``, pending).
+     - Logic-bench cases ``step_1pct`` and ``hold_in_lock``, and
+       ``fb_stopped`` for a real loss.
    * - 2
      - Bit skew between DAC inputs from routed logic switches off most of
        the DAC current during a 127/128 toggle; 24 ps of skew spends the
@@ -154,8 +157,7 @@ Second review
      - lock in service
      - DAC range and band steps to be sized for half a band step, one count
        of error and the measured drift.
-     - A bench that holds the band while temperature and supply cross
-       their ranges (``drift_bench``, pending).
+     - ``drift.margin_pct`` (project row ``dac_drift_margin``), see BB2.
    * - 4
      - The divider bench ran the fastest band with the proportional path at
        rest, but capture can push the ring about 20 % faster, where a missed
@@ -202,7 +204,7 @@ also closes ``review_band_bank``.
        -40 C and 1.71 V at every process, because the bias reference ran out
        of headroom, so the bias was mended before the DAC was sized. The DAC
        full scale was then raised from 258 to 848 uA at tt (LSB 1.01 to
-       3.33 uA), which leaves at least 3.5 % after the drift. The settled
+       3.33 uA), which leaves at least 3.4 % after the drift. The settled
        code picks the final band before lock is declared.
      - ``drift.margin_pct`` at every corner (project row
        ``dac_drift_margin``); ``dac.glitch_skew_fc`` at the new LSB; the
@@ -233,9 +235,11 @@ Repairs after the first loop
      - The logic's own lock detector is to end the transistor run, with 30
        locked cycles and four reversals in them. The first run of that
        bench at tt wound the accumulator up at the acquisition gain while
-       the proportional path pulled in a 4 ns skew, and had not locked after
-       0.5 us. The transistor loop therefore still runs the integral-only
-       top and its own lock watch.
+       the proportional path pulled in a 3 to 4 ns skew. Run on with a
+       longer stop outside sign-off (with the previous DAC), it locked
+       1.63 us after closing, past the 1.5 us budget. The transistor loop therefore still runs the first loop's
+       16-bit integral path at a fixed gain, as its own d_cosim top, and its
+       own lock watch.
      - ``loop_logic_lock`` (pending)
    * - ``make test`` installed nothing on a fresh machine.
      - ``make test`` installs ``requirements.txt`` first.

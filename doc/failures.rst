@@ -376,3 +376,40 @@ The shortened divider bench at first found the second fb edge of a segment
 with a different threshold than its count used, so it dropped a period and
 reported a segment short. The count now starts halfway between the first two
 edges, with a test.
+
+Frequency counter hung on a stopped fb
+--------------------------------------
+
+When fb stopped while the count gate was open, the gate's return through
+the fb-clocked flops never came back, so no count was ever reported and a
+stopped ring could not be seen as lost lock. The counter now takes its count
+a fixed number of ref cycles after the gate closes, whether or not the
+handshake has returned. The testbench's stopped-ring case found it.
+
+Logic outputs low through the operating point
+---------------------------------------------
+
+d_cosim holds every output of the co-simulated logic at 0 through the
+operating point, so with the whole logic driving the transistor loop the
+bias started from off and vp was still 0.14 V at 220 ns. Carrying en
+inverted through the bridge brings the bias up at the operating point; that
+deck waits for the logic to end the transistor run (``loop_logic_lock``).
+The same run showed that the bias needs over 300 ns to come up from off
+against the sequencer's 160 ns bias wait (``bias_wait`` in the pending list).
+
+Loop deck stalled with the ring off
+-----------------------------------
+
+With a d_cosim delay of 10 ps, bridge delays of 5 ps and a 5 ps largest step,
+the whole-logic loop deck crawled at the fifth falling edge of ref. Any delay
+that does not line up with the others cures it, so that deck uses a d_cosim
+delay of 7 ps.
+
+Transistor loop slow to settle at the larger LSB
+------------------------------------------------
+
+After the DAC's LSB grew from 1.0 to 3.3 uA, the transistor loop at its first
+fixed gain (ki 4) overshot further and rang with a period of about 40
+cycles, and had not met its lock rule 1 us after closing at any corner. The
+bench now closes at ki 2, which keeps the first loop's integral step in
+current (0.05 against 0.06 uA a cycle).
