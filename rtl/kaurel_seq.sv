@@ -52,8 +52,9 @@ module kaurel_seq (
     // the phase in over about two of its time constants (8 cycles at tt in the model).
     localparam int PULL_IN = 20;
 
-    // DAC scale from the block tables at tt: a 2.23 uA step moves the ring 0.14 % at mid
-    // code in bands 3 to 5 (0.12 to 0.15 % over all bands).
+    // DAC scale from the block tables at tt of the 2.23 uA step, which moved the ring
+    // 0.14 % at mid code. The 3.3 uA step now in the DAC moves it about 0.2 %, and these
+    // three are still to be set again from it.
     // One count is 1/32 = 3.1 % of the target: 0.031 / 0.0014 = 22 codes.
     localparam int CODES_PER_COUNT = 22;
     // Bands are 12 to 13 % apart: 0.13 / 0.0014 = 93 codes.
