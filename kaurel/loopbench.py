@@ -20,9 +20,7 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 FREF = 100e6
 NDIV = 10
 TARGET_HZ = NDIV * FREF
-# The DAC's LSB is 3.3 times the first loop's, so ki 2 keeps its integral step in
-# current (0.05 uA a cycle against 0.06 uA at ki 4).
-KI_CLOSE = 2
+KI_CLOSE = 4
 PHASE_STEP = 1e-9
 LOCK_WINDOW = 100e-12
 HOLD_CYCLES = 30

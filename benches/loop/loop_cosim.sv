@@ -4,7 +4,7 @@
 
 module loop_cosim #(
     parameter [7:0] PRESET = 8'd128,
-    parameter [3:0] KI     = 4'd2
+    parameter [3:0] KI     = 4'd4
 ) (
     input  [4:0] din,
     output [8:0] dout
