@@ -408,8 +408,12 @@ delay of 7 ps.
 Transistor loop slow to settle at the larger LSB
 ------------------------------------------------
 
-After the DAC's LSB grew from 1.0 to 3.3 uA, the transistor loop at its first
-fixed gain (ki 4) overshot further and rang with a period of about 40
-cycles, and had not met its lock rule 1 us after closing at any corner. The
-bench now closes at ki 2, which keeps the first loop's integral step in
-current (0.05 against 0.06 uA a cycle).
+After the DAC's LSB grew from 1.0 to 3.3 uA, the transistor loop at its fixed
+gain (ki 4) overshot further and rang with a period of about 40 cycles, and
+met its lock rule only about 1 us after closing. Closing at ki 2 instead,
+which keeps the first loop's integral step in current, was tried and was
+worse: at ss_hot the integral path walked about 2 codes of preset error so
+slowly that the skew sat near -310 ps for 40 cycles at 0.6 us, with no lock
+in sight. The bench stays at ki 4 and its run may take 100 minutes. The real
+repair is the logic ending this run from the model's settled code
+(``loop_logic_lock``).
