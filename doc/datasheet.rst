@@ -3,26 +3,89 @@ Kaurel datasheet
 
 Kaurel multiplies a 100 MHz reference to 0.8, 0.9 or 1.0 GHz for the
 forwarded clock of a die-to-die link on SKY130 at 1.8 V. Every figure below
-comes from the schematic (junction areas and estimated wire capacitors, no
-layout yet) and names the run that made it. None comes from an extracted
-layout.
+names the run that made it and says whether it comes from the model or the
+schematic (junction areas and estimated wire capacitors). Nothing is drawn
+yet, so no figure comes from an extracted layout.
 
 Operation
 ---------
 
-At start the bias comes up first, then the ring, then the divider is released
-and the proportional path is enabled. The detector compares ref and fb, and
-the pump drives its pulses into the 3 kohm loop resistor, whose voltage the
-transconductor turns into ring current. This path alone would settle with a
-static phase error that grows with the ring's frequency error. The sign flop
-records which edge came first, the logic integrates that sign on the
-reference clock, and the DAC adds current until the sign flips back and forth.
-So the loop settles where the sign flop decides, and the pump's own mismatch
-moves the DAC code rather than the phase.
+The logic starts the IP in a fixed order. The bias is enabled at once, the
+ring 16 reference cycles later, and the divider is released two cycles after
+the ring. With ``auto`` set, the sequencer then picks the band by counting fb
+edges with the pump off and the DAC at mid code: two 16-cycle windows make the
+coarse choice, a 32-cycle window places the target between two bands, and a
+fourth window counts the neighbour on the other side, so the band whose count
+is nearer 32 is kept. The accumulator is preset from that count's error and
+the detector is enabled, which closes the loop.
 
-The band (eight, from a seven-segment thermometer MIM bank per stage) and the
-DAC preset are chosen before the loop closes. In the transistor bench they
-are measured on the ring at that corner, as the band search will do later.
+The proportional path (detector, pump, 3 kohm loop resistor, transconductor)
+pulls the phase in first. The accumulator holds its preset for 20 cycles while
+it does, then integrates the sign flop's decision at a gain that starts at
+3/4 of a code a cycle and drops by a factor of four at each sign reversal down
+to the tracking gain. At each drop the accumulator steps back by what it ran
+past the target while the sign was on its way, because the sign reaches the
+logic about ten cycles late. Lock is declared at the tracking gain once the
+sign has reversed twice within 32 cycles. Because only the sign is integrated,
+the loop settles where the sign flop flips, and the pump's own mismatch moves
+the DAC code rather than the phase.
+
+In lock the frequency counter keeps running. Lock is lost only when a 32-cycle
+count is off 32 by two or more (a stopped fb reads 0), or when the
+accumulator has pressed a rail for 64 cycles. During acquisition a rail
+pressed for 16 cycles moves the band by one. ``cal_fail`` is set when the top
+rail is pressed in band 7 or the bottom rail in band 0, and band and code then
+hold.
+
+Registers
+---------
+
+The register port is written on the rising edge of ref with ``we`` high and
+read combinationally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Register
+     - Reset
+     - Meaning
+   * - 0
+     - ctrl
+     - en 1, auto 1, hold 0
+     - bit 0 enable, bit 1 band search, bit 2 freeze the accumulator
+   * - 1
+     - ndiv
+     - 10
+     - feedback ratio; 8 to 10, other values are refused and set err
+   * - 2
+     - icp
+     - 3
+     - pump current, 25 uA times (icp + 1)
+   * - 3
+     - ki
+     - 2
+     - tracking gain, a step of 3 x 2^ki / 16384 of a code a cycle; 0 to 6,
+       other values are refused and set err
+   * - 4
+     - band
+     - 3
+     - band with auto 0, search result with auto 1; 7 is the fastest
+   * - 5
+     - dac
+     - 128
+     - accumulator preset (code) with auto 0
+   * - 6
+     - status
+     - read only
+     - bit 0 locked, bit 1 cal_fail, bit 2 err, bit 3 rail
+   * - 7
+     - count
+     - read only
+     - last frequency count
+
+err is sticky and clears on reset or on the next accepted write to ndiv or
+ki. A write to band or ndiv restarts the sequencer.
 
 Blocks
 ------
@@ -33,8 +96,10 @@ Blocks
    * - Block
      - What it is
    * - ``kaurel_bias``
-     - Vgs/R reference on a high-resistance poly resistor, mirrors for the
-       pump, transconductor, DAC and ring, and a two-stage vcm buffer
+     - Vgs/R reference on a high-resistance poly resistor, its PMOS diode
+       level-shifted by an NMOS follower so that it regulates from 1.71 V at
+       -40 C, cascoded ring current, mirrors for the pump, transconductor and
+       DAC, and a two-stage vcm buffer
    * - ``kaurel_pfd``
      - delayed-input-edge dynamic PFD with a sized three-stage reset chain,
        reordered series devices, precharge on the direct input and matched
@@ -43,37 +108,41 @@ Blocks
      - symmetric sign flop on up and dn
    * - ``kaurel_cp``
      - current-steering pump, 25 uA units, dummy branch held at vp by a
-       transistor replica buffer
+       replica buffer, a start-up for its cascode bias and metered group
+       switching, so that neither power-up nor an icp write can stop it
    * - ``kaurel_lf``
      - 3 kohm poly resistor from vp to vcm, 0.7 pF MIM from vp to ground
    * - ``kaurel_gm``
      - degenerated NMOS pair on vp and vcm, output mirrored into the ring's
        control node
    * - ``kaurel_dac``
-     - 8-bit binary PMOS current DAC, 1 uA LSB, eight retiming flops on the
-       falling edge of ref
+     - 8-bit binary PMOS current DAC, 3.32 uA LSB at tt, eight
+       retiming flops on the falling edge of ref
    * - ``kaurel_vco``
-     - three-stage current-starved ring, stages at half the control current,
-       thermometer band bank
+     - three-stage current-starved ring, thermometer band bank of seven MIM
+       segments per stage
    * - ``kaurel_div``
-     - TSPC 4/5 prescaler (2/3 core and a divide-by-2) with the program and
-       swallow counters, N = 8, 9, 10
+     - TSPC 4/5 prescaler with program and swallow counters, N = 8, 9, 10
    * - ``kaurel_buf``
      - four tapered inverters into 300 fF
    * - ``kaurel_decap``
      - MIM decoupling, 80 pF on vdda and 40 pF each on vddd and vddo
+   * - ``kaurel_logic``
+     - registers, sequencer with band search, frequency counter, 22-bit
+       accumulator with a first-order modulator, lock detector
+       (SystemVerilog in ``rtl/``)
 
 Results
 -------
 
-All figures are from ``signoff run signoff/kaurel.toml`` on commit 8a50a70
-(2026-12-21), on the schematic. The same figures came out of ``.ci/run`` in a
-fresh clone of 67e50e9, which has the same circuits and benches. Block
-benches that no row reads (bias, gm, cp, buf) were run by hand with
-``signoff sim`` and are marked so.
+Unless a table says otherwise, every figure comes from the sign-off run of
+``.ci/run`` on commit f90a47c in a fresh clone (``signoff run
+signoff/kaurel.toml``, 2026-12-22). Block and loop figures are schematic; the
+model's figures come from the edge-by-edge model on block tables simulated in
+the same run at the same corner.
 
-Ring (vco bench)
-~~~~~~~~~~~~~~~~
+Ring (vco bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -82,31 +151,35 @@ Ring (vco bench)
      - tt
      - ss_hot
      - ff_cold
-   * - band 0, code 0 (GHz)
-     - 0.483
-     - 0.355
-     - 0.693
-   * - band 7, code 255 (GHz)
-     - 1.400
-     - 1.073
-     - 1.990
-   * - least overlap of adjacent bands (%)
-     - 30.9
-     - 23.7
-     - 28.8
-   * - ring gain at 1 GHz, band 5 (GHz/mA)
-     - 0.74
+   * - band 0, code 0 (GHz, at most 0.8)
+     - 0.49
+     - 0.36
      - 0.69
-     - 0.85
+   * - band 7, code 255 (GHz, at least 1.0)
+     - 1.80
+     - 1.37
+     - 2.54
+   * - least overlap of adjacent bands (%, at least 10)
+     - 75.9
+     - 73.1
+     - 76.0
 
 .. image:: plots/tuning_bands.png
 
-Each band spans about 20 % in frequency over the DAC's 256 codes, and
-neighbouring bands sit about 13 % apart, so each pair overlaps by a quarter
-to two fifths of a band.
+The tuning plot was made from an earlier vco run with the previous 1 uA DAC,
+so its bands are narrower than the ones above.
 
-Detector, sign flop and pump (pfdcp bench)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The DAC now spans 20.9 % up and 25.7
+% down from mid code at tt, against band steps of about 13 %, so each pair of
+neighbouring bands overlaps by three quarters of a band.
+
+Drift with band and code held (drift bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench holds the band that locks 1.0 GHz at mid code while
+temperature crosses -40 to 125 C and supply 1.71 to 1.89 V at the corner's
+process. The margin is what the DAC has left towards the nearer rail when the
+target sits half a band step from mid code and the ring then drifts.
 
 .. list-table::
    :header-rows: 1
@@ -115,54 +188,159 @@ Detector, sign flop and pump (pfdcp bench)
      - tt
      - ss_hot
      - ff_cold
-   * - range at 100 MHz (deg)
+   * - largest rise / fall (%)
+     - 3.72 / 4.60
+     - 8.61 / 2.10
+     - 0 / 10.7
+   * - margin to the nearer rail (%, project row, at least 2)
+     - 8.30
+     - 8.40
+     - 3.49
+
+The DAC full scale was sized from this bench: half a band step plus the
+measured drift plus 2 %. The first drift run found the ring 22 to 24 % slow at
+-40 C and 1.71 V, because the bias reference ran out of headroom. With the
+mended bias and the DAC at three times its first full scale, the margin holds
+at every corner.
+
+Detector, sign flop and pump (pfdcp bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - range at 100 MHz (deg, at least 330)
      - 353.4
      - 351.5
-     - 354.9
+     - 354.3
    * - range at 500 MHz (deg, stretch 338)
-     - 328.2
-     - 318.4
-     - 335.9
+     - 327.1
+     - 317.9
+     - 333.7
    * - reset pulse (ps, stretch 123)
-     - 106.1
+     - 106.3
      - 144.8
-     - 80.8
+     - 80.9
    * - sign flop threshold, worse prior state (ps)
      - 1.75
      - 1.75
      - 1.75
-   * - sign flop hysteresis (ps)
-     - 1.5
-     - 1.5
-     - 2.0
    * - pump net charge at zero skew (fC)
-     - 1.78
-     - 1.12
+     - 1.76
+     - 1.13
+     - 1.75
+
+Over 16 mismatch samples at tt the sign threshold is 7.75
+ps at worst (at most 60).
+
+Divider (div bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+0 / 0 / 0
+wrong periods at tt / ss_hot / ff_cold for N = 8, 9 and 10, with the ring at
+band 7 and code 255, both at rest and with vp held at its capture value. Each
+case counts at least ten whole fb periods.
+
+Integral DAC (dac bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - LSB (uA)
+     - 3.32
+     - 2.70
+     - 4.02
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - 127/128 toggle, bits skewed 200 ps (fC, project row, at most 3)
+     - 1.61
+     - 1.88
+     - 2.08
+
+Loop model (model bench)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model integrates the ring's phase between detector events from the ring's
+table f(I) of the band in use, with I the sum of the bias current, the DAC's
+current for the code and the transconductor's output for vp - vcm. The pump's
+up and down currents charge the filter node, whose RC equation is solved
+exactly between events, and the detector's reset width and the sign flop's
+threshold come from their own simulations. The logic is the RTL itself, run in
+Icarus and driven by cocotb 2.1. Every parameter comes from block simulations
+made in the same run at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lowest bandwidth over N (MHz, at least 1.5)
+     - 1.62
+     - 1.40
+     - 2.00
+   * - highest bandwidth over N (MHz, at most 6)
+     - 2.20
+     - 2.04
+     - 2.98
+   * - peaking, worse of 10 and 100 ps input (dB, at most 2)
+     - 1.32
      - 1.79
+     - 1.16
+   * - lock from reset, band search included (us, at most 5)
+     - 4.88
+     - 4.16
+     - 3.65
+   * - deterministic jitter in lock at 1.0 GHz (ps pp, stretch 20)
+     - 16.8
+     - 17.6
+     - 18.3
+   * - band and code that lock 1.0 GHz
+     - 3, 149.8
+     - 5, 177.3
+     - 0, 145.8
+   * - ring gain there (GHz/mA)
+     - 0.51
+     - 0.53
+     - 0.47
 
-Over 16 mismatch samples at tt the sign threshold is 7.75 ps at worst. The
-pump's net charge at zero skew reaches 8.3 fC in one of 16 samples of an
-earlier hand run (``signoff sim`` with ``--samples 16``), against the 2 fC
-of the spur budget; the loop's spur row still holds with 13 dB of margin at
-tt on the nominal schematic.
+The lock time is the worst over N = 8, 9 and 10, several start phases of the
+ring and targets moved across one band step in 0.5 % steps. The larger DAC
+raised the control current and lowered the ring gain at the locking band, so
+the bandwidth at ss_hot sits below the 1.5 MHz of the specification (pending).
+The deterministic jitter is from a noiseless run and is not random jitter.
+The jitter estimate from device noise is not built yet.
 
-Divider (div bench)
-~~~~~~~~~~~~~~~~~~~
+Logic bench
+~~~~~~~~~~~
 
-Zero wrong periods for N = 8, 9 and 10 at every corner, with the ring at
-band 7 and code 255, both at rest (1.40, 1.07 and 1.99 GHz) and with vp held
-at its capture value of vcm + 0.6 V (1.52, 1.16 and 2.15 GHz).
+The logic bench runs the RTL around the model on the committed block tables
+of every corner: 83 cases, 1 failed, and
+0 outputs unknown after reset in Icarus. The failing
+case is a target at ss_hot and N = 10 where the sign reverses too seldom at
+the tracking gain for the lock rule, so no lock is declared within 15 us.
 
-Integral DAC (dac bench, project row)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Transistor loop (loop bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Monotonic at every corner, worst DNL under 0.001 LSB without mismatch, LSB
-1.01 uA at tt. A 127/128 toggle injects 3.20 fC with aligned bits and 3.43 fC
-with the rising bits 200 ps late at tt, and 5.18 fC at ff_cold, against the
-3 fC share of the spur budget.
-
-Transistor loop (loop bench)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The transistor loop runs every analog block as transistors at 1.0 GHz, N =
+10. It tunes band and code on the ring at its corner, places a 1 ns phase
+step, and closes the loop with the first loop's 16-bit integral path at ki 4
+in d_cosim and its own lock watch (two sign reversals within 32 cycles, skew
+within 100 ps). The logic does not end this run yet (``loop_logic_lock`` in
+``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -171,113 +349,52 @@ Transistor loop (loop bench)
      - tt
      - ss_hot
      - ff_cold
-   * - band and DAC preset found for 1.0 GHz
-     - 5, 98
-     - 7, 128
-     - 2, 118
-   * - lock declared after closing (ns)
-     - 157
-     - 197
-     - 142
-   * - cycles held in lock at the end
+   * - band and preset found for 1.0 GHz
+     - 3, 150
+     - 6, 99
+     - 0, 146
+   * - cycles held in lock at the end (at least 30)
      - 36
      - 36
-     - 32
-   * - static phase error (ps)
-     - 45.6
-     - 44.8
-     - 29.8
-   * - reference spur (dBc)
-     - -45.2
-     - -49.2
-     - -45.3
+     - 36
+   * - static phase error (ps, at most 60)
+     - 12.5
+     - 22.5
+     - 9.18
+   * - reference spur (dBc, at most -32)
+     - -56.0
+     - -53.5
+     - -54.2
    * - power, vdda / vddd / vddo (mW)
-     - 4.80 / 0.33 / 1.72
-     - 3.78 / 0.33 / 1.58
-     - 6.10 / 0.36 / 1.87
+     - 6.21 / 0.34 / 1.72
+     - 4.78 / 0.33 / 1.58
+     - 7.86 / 0.38 / 1.87
    * - simulated time (us)
-     - 0.56
-     - 0.60
-     - 0.50
+     - 1.22
+     - 1.35
+     - 1.10
    * - wall time of the bench (s)
-     - 854
-     - 867
-     - 886
+     - 2415
+     - 2372
+     - 2347
 
-The run stops 36 cycles after the lock rule first holds, so the static phase
-error is the mean of a skew that the integral path is still walking towards
-the sign flop's threshold (about 2 ps). Note that the rule counts the sign
-flop's first decision after closing, against the state it held before
-closing, as one of its two reversals. At tt the second reversal came 15
-cycles after closing, and the sign then held 0 for the last 35 cycles while
-the skew walked from -67 ps to -12 ps, because the tuned preset was about
-one LSB off and the integral path moves 1/16 LSB a cycle at ki 4. Reversals
-in the settled state are not shown yet (``loop_lock_steady`` in
-``signoff/pending``). The spur is a noiseless figure from
-the edge times of clk_out, not a random jitter figure.
-
-Block benches run by hand
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These come from ``signoff sim BENCH --corner C`` runs of the block benches on
-commit cf2645b, whose circuits are those of 8a50a70, not from the sign-off run.
-They are schematic figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ib_cp, ib_gm (uA)
-     - 24.1
-     - 19.4
-     - 29.2
-   * - ib_vco (uA)
-     - 698
-     - 565
-     - 838
-   * - vcm (V)
-     - 0.899
-     - 0.854
-     - 0.944
-   * - Gm (mS)
-     - 0.686
-     - 0.629
-     - 0.795
-   * - pump up / dn current at icp 3 (uA)
-     - 96.1 / 96.5
-     - 77.7 / 78.0
-     - 116.4 / 117.0
-   * - pump current error over vcm +-0.3 V, up / dn (%)
-     - 0.26 / 0.09
-     - 0.44 / 0.07
-     - 0.17 / 0.12
-   * - buffer rise / fall at 300 fF (ps)
-     - 50.8 / 44.5
-     - 60.2 / 57.5
-     - 41.7 / 33.4
-   * - buffer duty (%)
-     - 50.1
-     - 50.1
-     - 50.5
+The power row is held at tt: 8.27 mW in all, at most 12. The
+logic's share is not in it. The spur is a noiseless figure from the edge
+times of clk_out, not a random jitter figure.
 
 Known limitations
 -----------------
 
 - Nothing is drawn yet, so no figure is extracted. An extracted ring is
-  expected to run at 0.45 to 0.8 of its schematic frequency, and the band
-  plan will move with it.
-- Every current follows the poly resistor of the bias, about -19 % at ss_hot
-  and +20 % at ff_cold, so Icp, Gm and the ring's control current all move
-  together.
-- The transconductor's output cannot go below zero, so Gm holds within
-  10 % only over vp - vcm of +-0.1 V and iprop clips near -0.22 V. This
-  limits the proportional path only during large capture steps.
-- The detector range at 500 MHz misses the paper's 338 degrees (318 to 336).
-  Most of the lost band is input latency (about 130 ps to stage 3 at tt)
-  rather than the reset pulse.
-- The DAC's 127/128 glitch is over its 3 fC share at every corner.
-- Random jitter, bandwidth, peaking and lock time need the loop model, which
-  is not built.
+  expected to run at 0.45 to 0.8 of its schematic frequency.
+- The bandwidth at ss_hot is below 1.5 MHz in the model, and the pump current
+  or loop resistor must be raised.
+- The transistor loop is not yet ended by the logic's own lock detector.
+- The sequencer's drift reserve and codes per count were set for an earlier
+  DAC step, and its 160 ns bias wait is shorter than the bias's restart.
+- The DAC draws its full scale at all times, which costs about 0.5 mW at tt
+  over the first DAC.
+- The transconductor's output cannot go below zero, so Gm holds within 10 %
+  only over vp - vcm of +-0.1 V.
+- The detector range at 500 MHz misses the reference paper's 338 degrees.
+- The jitter estimate from device noise is not built.

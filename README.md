@@ -9,8 +9,10 @@ beside a digital integral path (a sign flop, a reference-clocked accumulator
 with a first-order modulator and an 8-bit PMOS current DAC). Both paths add
 current into a three-stage current-starved ring with eight capacitor bands.
 
-Every block is hand-written SPICE on the SKY130 kit, and the integral path is
-SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
+Every block is hand-written SPICE on the SKY130 kit. The logic (registers,
+sequencer with band search, frequency counter, accumulator with modulator,
+lock detector) is SystemVerilog. An edge-by-edge Python model closes the loop
+around that RTL in Icarus through cocotb.
 
 ```
  ref ─┬─► PFD ──up/dn──► pump ──► vp ─┬─ R ── vcm      gm: vp-vcm ─► iprop ─┐
@@ -18,52 +20,64 @@ SystemVerilog, co-simulated in ngspice through d_cosim on Icarus.
       │    │                    │                                        │                   │
       │    └──────────── fb ◄── divider /8 /9 /10 ◄──────────────────────┼───────────────────┘
       │                          │                                       │
-      └──► logic: sync, accumulator, modulator ──► DAC code ─► DAC ─► idac ─┘
+      └──► logic: sequencer, band search, accumulator, lock ──► DAC code ─► DAC ─► idac ─┘
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaurel.toml`
-on commit 8a50a70 (2026-12-21), simulated on the schematic (junction areas and
-estimated wire loads, no layout). The loop figures come from the transistor
-loop bench (every analog block as transistors, the integral path in d_cosim)
-at 1.0 GHz, N = 10, after a 1 ns phase step.
+Every figure below comes from the sign-off run of `.ci/run` on commit
+f90a47c in a fresh clone (2026-12-22). Block and loop figures are simulated on
+the schematic (junction areas and estimated wire loads, no layout). Model
+figures come from the edge-by-edge model on block tables that the same run
+simulated at the same corner. The loop figures come from the transistor loop
+bench at 1.0 GHz, N = 10, after a 1 ns phase step, with every analog block as
+transistors.
 
 | Figure (bench) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.483 | 0.355 | 0.693 |
-| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.400 | 1.073 | 1.990 |
-| Least band overlap (vco) | at least 10 % | 30.9 | 23.7 | 28.8 |
-| Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.9 |
-| Sign flop threshold (pfdcp), worst of both prior states | at most 60 ps | 1.75 (7.75 worst of 16 mismatch samples) | 1.75 | 1.75 |
-| Detector reset pulse (pfdcp) | stretch 123 ps | 106.1 | 144.8, missed | 80.8 |
-| Detector range at 500 MHz (pfdcp) | stretch 338 deg | 328.2, missed | 318.4, missed | 335.9, missed |
-| Wrong divider periods, N = 8, 9, 10, at rest and at full capture (div) | 0 | 0 | 0 | 0 |
-| Cycles held in lock at the end of the run (loop) | at least 30 | 36 | 36 | 32 |
-| Static phase error (loop) | at most 60 ps | 45.6 | 44.8 | 29.8 |
-| Reference spur (loop) | at most -32 dBc, stretch -38 | -45.2 | -49.2 | -45.3 |
-| Power, buffer and 300 fF included (loop) | at most 12 mW | 6.86 | | |
-| DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 3.43, missed | 3.52, missed | 5.18, missed |
+| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.49 | 0.36 | 0.69 |
+| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
+| Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
+| Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.3 |
+| Sign flop threshold (pfdcp), worst of 16 mismatch samples at tt | at most 60 ps | 7.75 | | |
+| Detector reset pulse (pfdcp) | stretch 123 ps | 106.3 | 144.8 | 80.9 |
+| Detector range at 500 MHz (pfdcp) | stretch 338 deg | 327.1 | 317.9 | 333.7 |
+| Wrong divider periods (div) | 0 | 0 | 0 | 0 |
+| Cycles held in lock at the end of the run (loop) | at least 30 | 36 | 36 | 36 |
+| Static phase error (loop) | at most 60 ps | 12.5 | 22.5 | 9.18 |
+| Reference spur (loop) | at most -32 dBc, stretch -38 | -56.0 | -53.5 | -54.2 |
+| Power, buffer and 300 fF included (loop) | at most 12 mW | 8.27 | | |
+| Lowest bandwidth over N (model) | at least 1.5 MHz | 1.62 | 1.40 | 2.00 |
+| Highest bandwidth over N (model) | at most 6 MHz | 2.20 | 2.04 | 2.98 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 1.32 | 1.79 | 1.16 |
+| Lock from reset, band search included (model) | at most 5 us | 4.88 | 4.16 | 3.65 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.8 | 17.6 | 18.3 |
+| Failed cases of the logic bench, around the model | 0 | 1 of 83 | | |
+| Unknown outputs after reset (logic, Icarus) | 0 | 0 | | |
+| Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 8.30 | 8.40 | 3.49 |
+| DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.61 | 1.88 | 2.08 |
 
-The lock rule of the loop bench (two sign reversals within 32 cycles, skew
-within 100 ps) counts the sign flop's first decision after closing as one
-reversal, and the run ends while the integral path is still walking the
-skew towards the flop's threshold. The datasheet explains this, and
-`signoff/pending` keeps it open as `loop_lock_steady`.
+The integrated jitter, the model's agreement with the transistor loop and the
+logic's OpenROAD rows are not measured yet, and the bandwidth at ss_hot and
+one logic-bench case miss. `signoff/pending` lists each with its reason. The
+transistor loop still closes with the first loop's 16-bit integral path at a
+fixed gain and ends on its own lock watch, not on the logic's lock detector.
 
-The power at tt splits into 4.80 mW on vdda, 0.33 mW on vddd and 1.72 mW on
-vddo; the logic's share is not in it. Each transistor loop run took about
-14.5 minutes of wall time at a corner with eight runs sharing eight cores,
-for 0.50 to 0.60 us of simulated time. The rows of the loop model, the logic
-bench and the logic's flow are not measured yet, because those parts are not
-built (see Status). `doc/datasheet.rst` has the figures per block and
-`doc/plots/lock_transient_tt.png` the lock transient of the tt run above.
-
-![Lock transient at tt](doc/plots/lock_transient_tt.png)
+Each transistor loop run took 2347 to 2415 s of wall time in that run, with
+the three corners sharing the machine, for 1.10 to 1.35 us of simulated time.
+That is over a third of the bench's 100 minutes, so a machine three times
+slower would time it out; the logic ending the run from the model's settled
+code is meant to shorten it. The model bench ran the model with its logic at
+0.06 to 0.07 s of wall time per simulated microsecond (the transistor loop takes
+about 1800 s). `doc/datasheet.rst` has the figures per block.
 
 ## Signals
 
-| Port | Direction | Meaning |
+The analog top level is `kaurel_core` in `circuits/kaurel_core.spice`, and the
+logic is `kaurel_logic` in `rtl/kaurel_logic.sv`, which drives the core's
+enables and controls.
+
+| Port of kaurel_core | Direction | Meaning |
 |---|---|---|
 | vdda, vddd, vddo, vss | supply | analog (bias, pump, filter, gm, DAC cells, ring), digital (detector, sign flop, divider, DAC flops), output buffer, ground; 1.8 V +-5 % |
 | ref | in | 100 MHz reference, CMOS levels |
@@ -74,14 +88,22 @@ built (see Status). `doc/datasheet.rst` has the figures per block and
 | band[2:0] | in | ring band, 7 fastest |
 | nsel[1:0] | in | feedback ratio N = 8 + nsel (0 to 2) |
 | icp[2:0] | in | pump current, 25 uA x (icp + 1) |
-| code[7:0] | in | DAC code from the integral path, retimed on the falling edge of ref |
+| code[7:0] | in | DAC code from the logic, retimed on the falling edge of ref |
 | sign | out | 1 when up rose before dn in the last comparison |
 | fb | out | divided clock |
 | clk_out | out | forwarded clock into 300 fF |
 
-The analog top level is `kaurel_core` in `circuits/kaurel_core.spice`. The
-logic (synchroniser, accumulator and modulator today) lies outside it in
-`rtl/`.
+| Port of kaurel_logic | Direction | Meaning |
+|---|---|---|
+| ref_clk | in | ref; every register is on its rising edge |
+| rstb | in | reset, asynchronous assert, synchronous release |
+| fb, sign | in | from the core; fb clocks only the frequency counter |
+| we, addr[2:0], wdata[7:0] | in | register write on ref |
+| rdata[7:0] | out | register read |
+| en, ring_en, pump_en, div_rstb, band, nsel, icp, code | out | to the core |
+| locked, cal_fail, err | out | status |
+
+The register map is in `doc/datasheet.rst`.
 
 ## Key parameters
 
@@ -91,58 +113,59 @@ logic (synchroniser, accumulator and modulator today) lies outside it in
 | Output | 0.8, 0.9, 1.0 GHz |
 | Pump current | 100 uA (icp = 3), 25 to 200 uA |
 | Loop resistor, ripple capacitor | 3 kohm, 0.7 pF |
-| Transconductance | 0.67 mS nominal |
-| DAC | 8 bits, about 1 uA LSB |
-| Accumulator | 16 bits, step 2^ki, ki 4 in the transistor loop |
+| Transconductance | 0.67 mS at tt |
+| DAC | 8 bits, 3.32 uA LSB at tt |
+| Accumulator | 22 bits (8 code bits and 14 fractional), step 3 x 2^ki / 16384 of a code, ki 12 down to 2 by 2 at each sign reversal |
 | Bands | 8, seven-segment thermometer MIM bank per stage, band 7 fastest |
 
 ## Status
 
 | Part | State |
 |---|---|
-| Analog blocks | first cut, schematic with junction areas and wire estimates, every block in the transistor loop |
-| Integral path RTL | synchroniser, accumulator, modulator; Icarus testbench and d_cosim check |
-| Transistor loop | closes at 1.0 GHz from a 1 ns phase step at each corner with the integral path in d_cosim |
-| Sequencer, band search, lock detector, registers | not built; band and preset are measured and set by the loop bench |
-| Loop model | not built, so the bandwidth, peaking, lock-time and jitter rows are open |
+| Analog blocks | schematic with junction areas and wire estimates; bias mended for headroom, pump bias given a start-up, DAC resized for drift |
+| Logic | registers, sequencer, band search, frequency counter, accumulator, modulator, lock detector; Icarus testbench, reset test, d_cosim check, logic bench around the model |
+| Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 |
+| Transistor loop | locks at each corner with the first loop's integral path; the logic does not end it yet |
+| Jitter estimate | not built |
 | Detector and pump layout | not drawn |
 | OpenROAD flow of the logic | not built |
-| Planted faults | none yet |
+| Planted faults | pump mirror slip (caught by the model's bandwidth row), search direction slip (caught by the RTL testbench) |
 
 `signoff/pending` lists every open row and part with its reason.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of the `chip` kind (ngspice
-with d_cosim, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, as the
-machine image provides them):
+On a fresh machine of the `chip` kind (ngspice with d_cosim, Icarus Verilog
+and the SKY130 kit under `$PDK_ROOT`, as the machine image provides them):
 
 ```
+make test      # installs requirements.txt, then pytest, the RTL testbench and the reset test
 make loop      # transistor loop locking at tt, and doc/plots/lock_transient_tt.png
-make test      # the project's tests: Python measurements, RTL testbench, d_cosim check
+make signoff   # the whole sign-off
+make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
 
-`make loop` installs the Python packages it needs (`requirements-plot.txt`),
-runs the loop bench through `signoff sim` at tt and plots the lock transient.
-`make signoff` runs the whole sign-off, and `make blocks CORNER=ss_hot` runs
-each block bench at one corner.
+`make blocks CORNER=ss_hot` runs each block bench at one corner, and
+`python3 tools/make_block_tables.py` writes the block tables in tests/cases
+that the logic bench uses.
 
 The project needs the `signoff` command of this machine. `signoff run
 signoff/kaurel.toml` simulates every bench at every corner and holds each
 figure to the specification's limits (`signoff/kaurel.limits.toml`, an
-unchanged copy of the locked limits). Only SIGNOFF PASS on its last line is
-signed off. Everything not met yet is listed, with its reason, in
-`signoff/pending`.
+unchanged copy of the locked limits); `signoff/kaurel_pfdcp.toml` holds the
+detector and pump to their own row, on the schematic until they are drawn.
+Only SIGNOFF PASS on its last line is signed off. Everything not met yet is
+listed, with its reason, in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, SPICE subcircuits |
-| rtl/ | integral path in SystemVerilog |
-| benches/ | sign-off benches (vco, pfdcp, div), block benches, the loop bench's decks, the behavioural development deck |
-| kaurel/ | loop bench and its measurements (Python) |
-| tests/ | pytest tests, the RTL testbench and the test inputs we wrote (tests/cases/) |
+| rtl/ | the logic in SystemVerilog |
+| benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check, the behavioural development deck |
+| kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
+| tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
 | tools/ | sizing tables, corner headers, plots |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | sign-off configuration, locked limits, pending list |
