@@ -68,8 +68,8 @@ the three corners sharing the machine, for 1.10 to 1.35 us of simulated time.
 That is over a third of the bench's 100 minutes, so a machine three times
 slower would time it out; the logic ending the run from the model's settled
 code is meant to shorten it. The model bench ran the model with its logic at
-0.06 to 0.07 s of wall time per simulated microsecond (the transistor loop takes
-about 1800 s). `doc/datasheet.rst` has the figures per block.
+0.06 to 0.07 s of wall time per simulated microsecond (the transistor loop took
+about 2000 s). `doc/datasheet.rst` has the figures per block.
 
 ## Signals
 
