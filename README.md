@@ -129,7 +129,7 @@ The register map is in `doc/datasheet.rst`.
 | Jitter estimate | not built |
 | Detector and pump layout | not drawn |
 | OpenROAD flow of the logic | not built |
-| Planted faults | pump mirror slip (caught by the model's bandwidth row), search direction slip (caught by the RTL testbench) |
+| Planted faults | search direction slip (caught by the RTL testbench); pump mirror slip (moves the model's bandwidth below 1.5 MHz at every corner, but counts as caught only once that row is met) |
 
 `signoff/pending` lists every open row and part with its reason.
 
