@@ -448,7 +448,7 @@ def test_netlist_source(tmp_path):
     netlist.write_text((ROOT / "circuits" / "kaurel_lf.spice").read_text()
                        + (ROOT / "circuits" / "kaurel_gm.spice").read_text())
     assert blocks.netlist_source(netlist) == "schematic"
-    netlist.write_text(netlist.read_text().replace("l=5.07", "l=5.2", 1))
+    netlist.write_text(netlist.read_text().replace("l=6.58", "l=6.7", 1))
     assert blocks.netlist_source(netlist) == "netlist"
 
 

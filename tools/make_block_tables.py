@@ -7,19 +7,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
-RUN = ROOT / "build" / "signoff" / "kaurel.sim.blocks" / "spec" / "blocks"
+OUT = ROOT / "build" / "block_tables"
 
 
 def main(corners):
+    # one sign-off run for all corners, a core each
+    command = ["signoff", "sim", "signoff/kaurel.toml", "blocks", "--corner", ",".join(corners),
+               "-j", str(len(corners)), "--out", str(OUT.relative_to(ROOT))]
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode != 0:
+        print("make_block_tables: %s failed" % " ".join(command), file=sys.stderr)
+        return 1
     for corner in corners:
-        command = ["signoff", "sim", "signoff/kaurel.toml", "blocks", "--corner", corner]
-        result = subprocess.run(command, cwd=ROOT)
-        if result.returncode != 0:
-            print("make_block_tables: %s failed" % " ".join(command), file=sys.stderr)
-            return 1
-
-        # signoff empties the run folder on the next run, so each table is taken at once
-        source = RUN / corner / "blocks.json"
+        source = OUT / "spec" / "blocks" / corner / "blocks.json"
         if not source.is_file():
             print("make_block_tables: %s wrote no %s" % (" ".join(command), source), file=sys.stderr)
             return 1
