@@ -162,7 +162,8 @@ end
 * sign threshold from both prior states
 * Every trial first sets the flop the other way with two comparisons at 200 ps, then applies
 * the test skew twice and reads sign 2 ns after the last reference edge. A flop that keeps its
-* old decision near a tie shows up as two different thresholds.
+* old decision near a tie shows up as two different thresholds. The search stops at 2 ps,
+* which is ample against the 60 ps limit and saves two of eight trials in each of 16 samples.
 alterparam per = 10n
 alterparam lag = 0
 let limit = 64e-12
@@ -178,7 +179,7 @@ while prior < 2
   alterparam lead1 = $&preset
   let low = -limit
   let high = limit
-  while high - low > 0.5e-12
+  while high - low > 2e-12
     let skew = (low + high) / 2
     alterparam lead2 = $&skew
     alterparam lead3 = $&skew

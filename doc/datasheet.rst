@@ -19,7 +19,7 @@ fourth window counts the neighbour on the other side, so the band whose count
 is nearer 32 is kept. The accumulator is preset from that count's error and
 the detector is enabled, which closes the loop.
 
-The proportional path (detector, pump, 3 kohm loop resistor, transconductor)
+The proportional path (detector, pump, 3.75 kohm loop resistor, transconductor)
 pulls the phase in first. The accumulator holds its preset for 20 cycles while
 it does, then integrates the sign flop's decision at a gain that starts at
 3/4 of a code a cycle and drops by a factor of four at each sign reversal down
@@ -111,7 +111,7 @@ Blocks
        replica buffer, a start-up for its cascode bias and metered group
        switching, so that neither power-up nor an icp write can stop it
    * - ``kaurel_lf``
-     - 3 kohm poly resistor from vp to vcm, 0.7 pF MIM from vp to ground
+     - 3.75 kohm poly resistor from vp to vcm, 0.7 pF MIM from vp to ground
    * - ``kaurel_gm``
      - degenerated NMOS pair on vp and vcm, output mirrored into the ring's
        control node

@@ -417,3 +417,17 @@ slowly that the skew sat near -310 ps for 40 cycles at 0.6 us, with no lock
 in sight. The bench stays at ki 4 and its run may take 100 minutes. The real
 repair is the logic ending this run from the model's settled code
 (``loop_logic_lock``).
+
+Slow-corner bandwidth below 1.5 MHz after the DAC grew
+------------------------------------------------------
+
+With the DAC's LSB at 3.3 uA the control current at the locking band rose,
+so the ring gain fell to about 0.53 GHz/mA and the model gave a lowest
+bandwidth of 1.40 MHz at ss_hot (1.62 at tt, 2.00 at ff_cold) with the plan's
+3 kohm. The crossover follows Icp R Gm Kico, and of those R is one device
+that sets nothing else, so it went to 3.75 kohm (two legs of 0.35/6.58).
+On block tables made again on that circuit the model gives 2.06, 1.77 and
+2.48 MHz, the highest bandwidth 2.58, 2.63 and 4.02 MHz and peaking 0.98,
+1.55 and 0.87 dB at tt, ss_hot and ff_cold (model runs on the committed
+tables). The pump current register was left at its reset value, because the
+plan keeps it for trimming over N and bands.

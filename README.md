@@ -112,7 +112,7 @@ The register map is in `doc/datasheet.rst`.
 | Reference | 100 MHz |
 | Output | 0.8, 0.9, 1.0 GHz |
 | Pump current | 100 uA (icp = 3), 25 to 200 uA |
-| Loop resistor, ripple capacitor | 3 kohm, 0.7 pF |
+| Loop resistor, ripple capacitor | 3.75 kohm, 0.7 pF |
 | Transconductance | 0.67 mS at tt |
 | DAC | 8 bits, 3.32 uA LSB at tt |
 | Accumulator | 22 bits (8 code bits and 14 fractional), step 3 x 2^ki / 16384 of a code, ki 12 down to 2 by 2 at each sign reversal |
