@@ -853,16 +853,20 @@ def check(table):
         _number(table, "filter", key)
 
     dv = _values(table, "gm", "dv_v", ascending=True)
+    if len(dv) < 2:
+        raise TableError("gm.dv_v has fewer than two points")
     _values(table, "gm", "iprop_a", length=len(dv))
 
     codes = _values(table, "pump", "icp_code", length=8)
     if not np.array_equal(codes, np.arange(8)):
         raise TableError("pump.icp_code is not 0 to 7")
-    _values(table, "pump", "up_a", length=8)
-    _values(table, "pump", "dn_a", length=8)
+    _values(table, "pump", "up_a", length=8, positive=True)
+    _values(table, "pump", "dn_a", length=8, positive=True)
     vp = _values(table, "pump", "vp_v", ascending=True)
-    _values(table, "pump", "up_vp_a", length=len(vp))
-    _values(table, "pump", "dn_vp_a", length=len(vp))
+    if len(vp) < 2:
+        raise TableError("pump.vp_v has fewer than two points")
+    _values(table, "pump", "up_vp_a", length=len(vp), positive=True)
+    _values(table, "pump", "dn_vp_a", length=len(vp), positive=True)
 
     _number(table, "detector", "reset_s")
     _number(table, "detector", "sign_offset_s", positive=False)
@@ -870,7 +874,8 @@ def check(table):
     codes = _values(table, "dac", "code", length=256)
     if not np.array_equal(codes, np.arange(256)):
         raise TableError("dac.code is not 0 to 255")
-    _values(table, "dac", "i_a", length=256)
+    if np.any(_values(table, "dac", "i_a", length=256) < 0):
+        raise TableError("dac.i_a holds a negative current")
 
     _number(table, "ring", "ictl_base_a")
     bands = table["ring"]["bands"]

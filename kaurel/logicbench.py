@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import logicsim, model
+from kaurel import blocks as block_tables, logicsim, model
 from kaurel.logicsim import (BAND, COUNT, CTRL, CTRL_AUTO, CTRL_EN, CTRL_HOLD, KI, NDIV,
                              SimulationError)
 
@@ -266,7 +266,7 @@ def _cocotb_test():
 
     @cocotb.test()
     async def logic_cases(dut):
-        blocks = model.Blocks(json.loads(Path(os.environ["KAUREL_TABLE"]).read_text()))
+        blocks = model.Blocks(block_tables.load(os.environ["KAUREL_TABLE"]))
         cases = json.loads(Path(os.environ["KAUREL_CASES"]).read_text())
         out = Path(os.environ["KAUREL_RECORDS"])
         driver = Driver(dut, blocks)
@@ -364,7 +364,6 @@ def table_path(corner):
 
 
 def load_blocks(corner):
-    from kaurel import blocks as block_tables
     return model.Blocks(block_tables.load(table_path(corner)))
 
 
@@ -691,9 +690,8 @@ def main():
 
 
 if __name__ == "__main__":
-    from kaurel.blocks import TableError
     try:
         sys.exit(main())
-    except (BenchError, SimulationError, model.ModelError, TableError, OSError) as error:
+    except (BenchError, SimulationError, model.ModelError, block_tables.TableError, OSError) as error:
         print("logic bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,7 @@ import threading
 import time
 from pathlib import Path
 
-from kaurel import model
+from kaurel import blocks as block_tables, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "kaurel_logic"
@@ -339,7 +339,7 @@ def _cocotb_test():
 
     @cocotb.test()
     async def scenarios(dut):
-        blocks = model.Blocks(json.loads(Path(os.environ["KAUREL_TABLE"]).read_text()))
+        blocks = model.Blocks(block_tables.load(os.environ["KAUREL_TABLE"]))
         cases = json.loads(Path(os.environ["KAUREL_SCENARIOS"]).read_text())
         out = Path(os.environ["KAUREL_RECORDS"])
         driver = Driver(dut, blocks)

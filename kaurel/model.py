@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from kaurel import blocks as block_tables
+
 FREF = 100e6
 BANDS = 8
 CODES = 256
@@ -15,89 +17,48 @@ class ModelError(ValueError):
     """A block table the model cannot use, or a request it cannot run."""
 
 
-def _values(table, section, key, length=None, ascending=False, positive=False):
-    try:
-        values = np.asarray(table[section][key], dtype=float)
-    except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"block table: {section}.{key} missing or not numbers ({error})") from None
-    if values.ndim != 1 or values.size < 2:
-        raise ModelError(f"block table: {section}.{key} must be a list of at least two numbers")
-    if length is not None and values.size != length:
-        raise ModelError(f"block table: {section}.{key} has {values.size} values, {length} expected")
-    if not np.all(np.isfinite(values)):
-        raise ModelError(f"block table: {section}.{key} holds non-finite values")
-    if ascending and np.any(np.diff(values) <= 0):
-        raise ModelError(f"block table: {section}.{key} is not ascending")
-    if positive and np.any(values <= 0):
-        raise ModelError(f"block table: {section}.{key} holds values that are not positive")
-    return values
-
-
-def _value(table, section, key, positive=True):
-    try:
-        value = float(table[section][key])
-    except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"block table: {section}.{key} missing or not a number ({error})") from None
-    if not math.isfinite(value) or (positive and value <= 0):
-        raise ModelError(f"block table: {section}.{key} = {value} is not usable")
-    return value
-
-
 class Blocks:
     """Block figures of one corner, as the loop uses them."""
 
     def __init__(self, table):
-        if not isinstance(table, dict):
-            raise ModelError("block table: not a mapping")
-        self.corner = table.get("corner", "unnamed")
+        try:
+            block_tables.check(table)
+        except block_tables.TableError as error:
+            raise ModelError(f"block table: {error}") from None
+        self.corner = table["corner"]
 
         # filter
-        self.r = _value(table, "filter", "r_ohm")
-        self.c2 = _value(table, "filter", "c2_f")
-        self.vcm = _value(table, "filter", "vcm_v")
+        self.r = float(table["filter"]["r_ohm"])
+        self.c2 = float(table["filter"]["c2_f"])
+        self.vcm = float(table["filter"]["vcm_v"])
         self.tau = self.r * self.c2
 
         # transconductor
-        self.gm_dv = _values(table, "gm", "dv_v", ascending=True)
-        self.gm_i = _values(table, "gm", "iprop_a", length=self.gm_dv.size)
+        self.gm_dv = np.array(table["gm"]["dv_v"], dtype=float)
+        self.gm_i = np.array(table["gm"]["iprop_a"], dtype=float)
 
         # pump, per code at vcm and against vp at one code
-        codes = _values(table, "pump", "icp_code", length=ICP_CODES)
-        if not np.array_equal(codes, np.arange(ICP_CODES)):
-            raise ModelError("block table: pump.icp_code must be 0 to 7")
-        self.up = _values(table, "pump", "up_a", length=ICP_CODES, positive=True)
-        self.dn = _values(table, "pump", "dn_a", length=ICP_CODES, positive=True)
-        self.pump_vp = _values(table, "pump", "vp_v", ascending=True)
-        up_vp = _values(table, "pump", "up_vp_a", length=self.pump_vp.size, positive=True)
-        dn_vp = _values(table, "pump", "dn_vp_a", length=self.pump_vp.size, positive=True)
+        pump = table["pump"]
+        self.up = np.array(pump["up_a"], dtype=float)
+        self.dn = np.array(pump["dn_a"], dtype=float)
+        self.pump_vp = np.array(pump["vp_v"], dtype=float)
+        up_vp = np.array(pump["up_vp_a"], dtype=float)
+        dn_vp = np.array(pump["dn_vp_a"], dtype=float)
         self.up_shape = up_vp / np.interp(self.vcm, self.pump_vp, up_vp)
         self.dn_shape = dn_vp / np.interp(self.vcm, self.pump_vp, dn_vp)
 
         # detector and sign flop
-        self.reset = _value(table, "detector", "reset_s")
-        self.sign_offset = _value(table, "detector", "sign_offset_s", positive=False)
+        self.reset = float(table["detector"]["reset_s"])
+        self.sign_offset = float(table["detector"]["sign_offset_s"])
 
         # DAC
-        codes = _values(table, "dac", "code", length=CODES)
-        if not np.array_equal(codes, np.arange(CODES)):
-            raise ModelError("block table: dac.code must be 0 to 255")
-        self.idac = _values(table, "dac", "i_a", length=CODES)
-        if np.any(self.idac < 0):
-            raise ModelError("block table: dac.i_a holds negative currents")
+        self.idac = np.array(table["dac"]["i_a"], dtype=float)
 
         # ring, log-log per band
-        self.ictl_base = _value(table, "ring", "ictl_base_a", positive=False)
-        try:
-            bands = table["ring"]["bands"]
-            self.log_i, self.log_f = [], []
-            for band in range(BANDS):
-                entry = {"band": bands[str(band)]}
-                current = _values(entry, "band", "ictl_a", ascending=True, positive=True)
-                frequency = _values(entry, "band", "f_hz", length=current.size, positive=True)
-                self.log_i.append(np.log(current))
-                self.log_f.append(np.log(frequency))
-        except (KeyError, TypeError) as error:
-            raise ModelError(f"block table: ring.bands incomplete ({error})") from None
+        self.ictl_base = float(table["ring"]["ictl_base_a"])
+        bands = table["ring"]["bands"]
+        self.log_i = [np.log(np.array(bands[str(band)]["ictl_a"], dtype=float)) for band in range(BANDS)]
+        self.log_f = [np.log(np.array(bands[str(band)]["f_hz"], dtype=float)) for band in range(BANDS)]
         self.exponents = [((ly[1] - ly[0]) / (lx[1] - lx[0]), (ly[-1] - ly[-2]) / (lx[-1] - lx[-2]))
                           for lx, ly in zip(self.log_i, self.log_f)]
 

@@ -1,6 +1,5 @@
 """Loop model bench: block tables at this corner, then the model with the logic in Icarus."""
 
-import json
 import math
 import os
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import logicsim, model
+from kaurel import blocks as block_tables, logicsim, model
 from kaurel.loopbench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
@@ -221,7 +220,6 @@ def transfer_response(record, amplitude):
 
 
 def main():
-    from kaurel import blocks as block_tables
     corner = Corner(os.environ)
     started = time.monotonic()
 
@@ -240,7 +238,7 @@ def main():
 def figures(table_path, folder, rtl=logicsim.ROOT / "rtl"):
     """Every model figure on one corner's block table, printed as name = value."""
     started = time.monotonic()
-    blocks = model.Blocks(json.loads(Path(table_path).read_text()))
+    blocks = model.Blocks(block_tables.load(table_path))
     build_dir = logicsim.build(folder, rtl)
 
     # nominal targets: the band the search picks and the code the loop settles at
@@ -315,10 +313,9 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl"):
 
 
 if __name__ == "__main__":
-    from kaurel.blocks import TableError
     try:
         sys.exit(main())
     except (BenchError, FigureError, model.ModelError, logicsim.SimulationError,
-            TableError) as error:
+            block_tables.TableError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -98,6 +98,7 @@ module kaurel_logic (
     logic [7:0]  preset;
     logic [3:0]  ki;
     logic        back;
+    logic        kick;
     logic        tracking;
 
     kaurel_seq seq (
@@ -126,6 +127,7 @@ module kaurel_logic (
         .preset      (preset),
         .ki          (ki),
         .back        (back),
+        .kick        (kick),
         .tracking    (tracking),
         .locked      (locked),
         .cal_fail    (cal_fail)
@@ -149,6 +151,7 @@ module kaurel_logic (
         .hold    (hold || cal_fail),
         .up      (up),
         .back    (back),
+        .kick    (kick),
         .ki      (ki),
         .preset  (preset),
         .acc     (acc),

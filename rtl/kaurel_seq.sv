@@ -37,13 +37,16 @@ module kaurel_seq (
     output logic [7:0] preset,
     output logic [3:0] ki,
     output logic       back,
+    output logic       kick,
     output logic       tracking,
     output logic       locked,
     output logic       cal_fail
 );
 
     // Timing in ref cycles
-    localparam int BIAS_WAIT = 16;     // bias and vcm up before the ring starts
+    // Bias and vcm come within 1 % of their final values 450 ns after en at ss_hot,
+    // 370 ns at tt and 330 ns at ff_cold, with the blocks they feed as loads.
+    localparam int BIAS_WAIT = 56;
     localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
     localparam int SETTLE = 2;         // ring and divider after a band change, before a count
 
@@ -52,15 +55,17 @@ module kaurel_seq (
     // the phase in over about two of its time constants (8 cycles at tt in the model).
     localparam int PULL_IN = 20;
 
-    // DAC scale from the block tables at tt of the 2.23 uA step, which moved the ring
-    // 0.14 % at mid code. The 3.3 uA step now in the DAC moves it about 0.2 %, and these
-    // three are still to be set again from it.
-    // One count is 1/32 = 3.1 % of the target: 0.031 / 0.0014 = 22 codes.
-    localparam int CODES_PER_COUNT = 22;
-    // Bands are 12 to 13 % apart: 0.13 / 0.0014 = 93 codes.
-    localparam int BAND_STEP = 93;
-    // Drift with the band held, 1.4 % (85 ppm/C over the range): 0.014 / 0.0014 = 10 codes.
-    localparam int DRIFT_RESERVE = 10;
+    // DAC scale at mid code, over the bands that reach 0.8 to 1.0 GHz at the three
+    // corners, where one code moves the ring 0.14 to 0.20 %.
+    // One count is 1/32 = 3.1 % of the target, which is 15 to 23 codes from mid code.
+    localparam int CODES_PER_COUNT = 18;
+    // Band steps of 11 to 14 % span 66 to 79 codes going faster from the top reserve's
+    // edge and 56 to 71 codes going slower from the bottom one.
+    localparam int BAND_STEP = 68;
+    // Drift with band and code held is at most 10.7 % (a fall, at ff_cold), which is
+    // 66 to 70 codes below the top rail in the bands that reach the targets there.
+    // The largest rise, 8.6 % at ss_hot, needs fewer codes above the bottom rail.
+    localparam int DRIFT_RESERVE = 70;
 
     // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
     localparam int HOP_PRESS = 16;     // rail cycles that move the band
@@ -68,7 +73,9 @@ module kaurel_seq (
     localparam logic [3:0] KI_STEP = 4'd2;
 
     // The tail of the pull-in can still reverse the sign once, so the gain holds this
-    // long first.
+    // long first. Each gear step holds it as long again, because a sign that chatters
+    // at a crossing would otherwise take the gear down two or three steps in as many
+    // cycles, far from the target.
     localparam int HOLD_OFF = 8;
 
     localparam int TARGET = 32;
@@ -140,11 +147,18 @@ module kaurel_seq (
     // A gear step comes with a sign reversal, and by then the count has run past the
     // target for the loop's delay (about 10 cycles), so that cycle steps back by eight
     // steps of the old gain on top of its own.
+    // At the tracking gain each reversal kicks the count back by 16 steps. With the
+    // target near a whole or half code the modulator holds one pattern until the count
+    // has moved far enough from it, and each slip of the pattern then jolts the skew
+    // by about 8 ps, which held one sign for 30 to 60 cycles in the model. The kick
+    // moves the count across that dead zone, so the sign keeps reversing within the
+    // lock rule's 32 cycles.
     logic shifting;
 
     assign shifting = state == ACQUIRE && reversal && quiet == 5'd0 && gear > {1'b0, ki_reg}
                       && !hop && !settled;
     assign back     = shifting;
+    assign kick     = tracking && reversal;
 
     // accumulator preset, loaded on every cycle before the integral path runs
     logic [7:0] from_count;
@@ -258,7 +272,8 @@ module kaurel_seq (
                     end else if (settled) begin
                         state <= LOCKED;
                     end else if (shifting) begin
-                        gear <= gear > KI_STEP ? gear - KI_STEP : 4'd0;
+                        gear  <= gear > KI_STEP ? gear - KI_STEP : 4'd0;
+                        quiet <= 5'(HOLD_OFF);
                     end
                 end
 

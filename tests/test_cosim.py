@@ -18,7 +18,7 @@ def compile_logic(target, *extra):
 
 def rows(text):
     found = [tuple(int(field) for field in row) for row in ROW.findall(text)]
-    assert len(found) == 150, text[-2000:]
+    assert len(found) == 250, text[-2000:]
     return found
 
 

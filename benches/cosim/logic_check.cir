@@ -4,15 +4,14 @@ Logic co-simulated in Icarus through d_cosim
 .option method=trap
 
 * ref at 100 MHz, rstb, fb, and a sign that holds through the pull-in and then
-* reverses every five cycles
+* reverses every ten cycles
 Vref ref 0 pulse(0 1.8 1n 50p 50p 4.95n 10n)
 Vrstb rstb 0 pwl(0 0 16n 0 16.05n 1.8)
 Vfb fb 0 pulse(0 1.8 4n 50p 50p 4.95n 10n)
-Vsign sign 0 pwl(0 1.8 600n 1.8 600.05n 0 650n 0 650.05n 1.8 700n 1.8 700.05n 0
-+ 750n 0 750.05n 1.8 800n 1.8 800.05n 0 850n 0 850.05n 1.8 900n 1.8 900.05n 0
-+ 950n 0 950.05n 1.8 1000n 1.8 1000.05n 0 1050n 0 1050.05n 1.8 1100n 1.8 1100.05n 0
-+ 1150n 0 1150.05n 1.8 1200n 1.8 1200.05n 0 1250n 0 1250.05n 1.8 1300n 1.8 1300.05n 0
-+ 1350n 0 1350.05n 1.8 1400n 1.8 1400.05n 0)
+Vsign sign 0 pwl(0 1.8 1000n 1.8 1000.05n 0 1100n 0 1100.05n 1.8 1200n 1.8 1200.05n 0
++ 1300n 0 1300.05n 1.8 1400n 1.8 1400.05n 0 1500n 0 1500.05n 1.8 1600n 1.8 1600.05n 0
++ 1700n 0 1700.05n 1.8 1800n 1.8 1800.05n 0 1900n 0 1900.05n 1.8 2000n 1.8 2000.05n 0
++ 2100n 0 2100.05n 1.8 2200n 1.8 2200.05n 0 2300n 0 2300.05n 1.8 2400n 1.8 2400.05n 0)
 
 * A single threshold keeps the bridge from passing X on an edge. With separate
 * in_low and in_high every rising ref goes 0-x-1 and Icarus clocks twice.
@@ -30,7 +29,7 @@ adac [dpump dlocked db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 
 .control
 set num_threads=1
-tran 5p 1.5u
+tran 5p 2.5u
 let code = (128*v(code7)+64*v(code6)+32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/1.8
 let band = (4*v(band2)+2*v(band1)+v(band0))/1.8
 
@@ -38,7 +37,7 @@ let band = (4*v(band2)+2*v(band1)+v(band0))/1.8
 linearize code band v(pump) v(locked)
 echo cycle pump_en locked band code
 let k = 0
-while k < 150
+while k < 250
   let i = 2000*k + 1600
   let p = floor(v(pump)[i]/1.8 + 0.5)
   let l = floor(v(locked)[i]/1.8 + 0.5)

@@ -38,7 +38,7 @@ module tb_cosim;
     initial #16025 rstb = 1'b1;
 
     // sign reversals, in ns
-    int reversals [17] = '{600, 650, 700, 750, 800, 850, 900, 950, 1000, 1050, 1100, 1150, 1200, 1250, 1300, 1350, 1400};
+    int reversals [15] = '{1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700, 1800, 1900, 2000, 2100, 2200, 2300, 2400};
 
     initial begin
         foreach (reversals[i]) begin
@@ -49,7 +49,7 @@ module tb_cosim;
 
     initial begin
         $display("cycle pump_en locked band code");
-        for (int k = 0; k < 150; k++) begin
+        for (int k = 0; k < 250; k++) begin
             #(k * 10000 + 8000 - $time);
             $display("%0d %0d %0d %0d %0d", k, dout[2], dout[21], dout[6:4], dout[19:12]);
         end

@@ -35,6 +35,7 @@ module tb_logic;
     logic        int_hold = 1'b0;
     logic        int_up = 1'b0;
     logic        int_back = 1'b0;
+    logic        int_kick = 1'b0;
     logic [3:0]  int_ki = 4'd0;
     logic [7:0]  int_preset = 8'd128;
     logic [21:0] acc;
@@ -50,6 +51,7 @@ module tb_logic;
         .hold    (int_hold),
         .up      (int_up),
         .back    (int_back),
+        .kick    (int_kick),
         .ki      (int_ki),
         .preset  (int_preset),
         .acc     (acc),
@@ -111,6 +113,23 @@ module tb_logic;
             earlier = acc;
             cycles(1);
             check(acc == earlier - (3 << k), $sformatf("ki %0d after back: %h to %h", k, earlier, acc));
+        end
+
+        // a kick is 17 strides, both directions
+        for (int k = 0; k <= 4; k += 2) begin
+            int_ki = k[3:0];
+            stride = 51 << k;
+            preset_to(8'd128);
+            int_up = 1'b1;
+            int_kick = 1'b1;
+            earlier = acc;
+            cycles(1);
+            check(acc == earlier + stride, $sformatf("ki %0d kick up: %h to %h", k, earlier, acc));
+            int_up = 1'b0;
+            earlier = acc;
+            cycles(1);
+            check(acc == earlier - stride, $sformatf("ki %0d kick down: %h to %h", k, earlier, acc));
+            int_kick = 1'b0;
         end
 
         // ki above 12 is clamped to the stride of ki 12, 3/4 of a code
@@ -728,7 +747,7 @@ module tb_logic;
             if (div_rstb && divider_at < 0) divider_at = i;
             if (pump_en && closed < 0) closed = i;
         end
-        check(ring_at >= 16 && ring_at <= 20, $sformatf("ring_en %0d cycles after reset", ring_at));
+        check(ring_at >= 56 && ring_at <= 60, $sformatf("ring_en %0d cycles after reset", ring_at));
         check(divider_at - ring_at >= 1 && divider_at - ring_at <= 2,
               $sformatf("div_rstb %0d cycles after ring_en", divider_at - ring_at));
         check(closed > divider_at + 2 * 17 + 2 * 33,
@@ -878,7 +897,7 @@ module tb_logic;
         base = target_at(3, 100.0);
         manual(3'd3, 8'd90);
         wait_closed(100, closed);
-        check(closed > 0 && closed < 40 && band == 3 && (dac_code == 90 || dac_code == 91),
+        check(closed > 0 && closed < 80 && band == 3 && (dac_code == 90 || dac_code == 91),
               $sformatf("auto 0: closed after %0d cycles in band %0d at code %0d", closed, band, dac_code));
         wait_locked(3000, took);
         read(3'd4, value);
@@ -896,8 +915,9 @@ module tb_logic;
         check(took > 0 && band == 5 && dac_code > 60 && dac_code < 110,
               $sformatf("code near the bottom rail: lock in band %0d at code %0d after %0d cycles", band, dac_code, took));
 
-        // a rail pressed in acquisition moves the band, twice here
-        base = target_at(5, 128.0);
+        // a rail pressed in acquisition moves the band, twice here, to a code clear of
+        // the drift reserve
+        base = target_at(4, 175.0);
         manual(3'd2, 8'd128);
         wait_locked(6000, took);
         check(took > 0 && band == 4, $sformatf("band hops: lock in band %0d after %0d cycles", band, took));
