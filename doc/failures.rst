@@ -431,3 +431,28 @@ On block tables made again on that circuit the model gives 2.06, 1.77 and
 1.55 and 0.87 dB at tt, ss_hot and ff_cold (model runs on the committed
 tables). The pump current register was left at its reset value, because the
 plan keeps it for trimming over N and bands.
+
+Tracking gain stuck near a whole or half code
+---------------------------------------------
+
+On the tables of the 3.75 kohm resistor one target at tt (N = 9, 0.905 of a
+band step) took 9.1 us to lock in the model. It settled at code 146.5, where
+the first-order modulator holds one 146/147 pattern until the count has moved
+far enough, and each slip of the pattern jolted the skew by about 8 ps, so one
+sign held for 32 to 57 cycles and the two-reversals-in-32 rule was met only by
+chance. A scan of 201 targets at tt found the same near about 2 % of them. A
+sign that chattered at a crossing also took the gear down two or three steps
+in as many cycles. Each gear step now holds the gain for the hold-off, and at
+the tracking gain each reversal moves the count back by 16 extra steps, which
+carries it across the modulator's dead zone. Kicks of 8 extra steps were not
+enough, and 32 raised the highest bandwidth at ff_cold to 5.1 MHz. The lock
+rule is unchanged.
+
+Bias slower to start than the sequencer waited
+----------------------------------------------
+
+A start-up run of the bias with its real loads (detector and pump, filter,
+transconductor, DAC at mid code, ring off) put every bias current and vcm
+within 1 % of final 369, 448 and 326 ns after en at tt, ss_hot and ff_cold,
+against the sequencer's 160 ns. The wait is now 56 cycles, a quarter over the
+slowest corner, which added 0.4 us to the model's lock time.
