@@ -54,13 +54,13 @@ test-rtl: $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
 behavioural:
 	$(PYTHON) tools/run_behavioural.py
 
-# the transistor loop locking at one corner, and its lock-transient plot
+# the loop bench at one corner, and a plot of its ten cycles on transistors
 loop: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/loop/loop.raw doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
 
 plots: setup
-	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/loop/loop.raw doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
 
 # block benches at one corner, for design work
 blocks:

@@ -1,5 +1,6 @@
-"""Transistor loop bench: tunes the ring to 1.0 GHz at this corner, then closes the loop."""
+"""Loop bench: a settling run on blocks fitted at this corner, then ten reference cycles on transistors."""
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -13,30 +14,33 @@ from kaurel import measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
-RTL = ["kaurel_sync.sv"]
-COSIM = ["integral_cosim.sv", "lockwatch.sv", "loop_cosim.sv"]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FREF = 100e6
+PERIOD = 1 / FREF
 NDIV = 10
-TARGET_HZ = NDIV * FREF
-KI_CLOSE = 4
-PHASE_STEP = 1e-9
-LOCK_WINDOW = 100e-12
-HOLD_CYCLES = 30
+ICP = 3
+PHASE_STEP = 0.5e-9
+CYCLES = 10
+SIGN_GUARD = 20e-12
+SUPPLIES = (("vdda", "vsa"), ("vddd", "vsd"), ("vddo", "vso"))
 
-# sequence of every run
-# The ring starts after the DAC has taken its preset on the first falling edge of ref,
+# sequence of both transistor runs
+# The ring starts after the DAC has taken its code on the first falling edge of ref,
 # so its phase at closing does not depend on where ref was placed.
 T_ENABLE = 16e-9
 T_DIVIDER = 24e-9
-T_CLOSE = 50e-9
-T_TUNE_SETTLE = 40e-9
-T_BAND_STEP = 12e-9
-T_CODE_STEP = 22e-9
-T_TUNE_MEASURE = 10e-9
-T_SLICE_STOP = T_CLOSE + 40e-9
-T_LOOP_MAX = 1.5e-6
+T_STEP = 5e-12
+
+# The loop closes CLOSE_LEAD before the first compared ref edge, which is the first to
+# lead an fb edge by the phase step after T_OPEN, so that no earlier ref edge follows
+# the closing. The bias settles for about 80 ns after the ring starts, and until then
+# the fb period still moves by several ps a cycle, so T_OPEN is 84 ns after T_ENABLE.
+# The slice stops when the first compared fb edge is in, with a tenth of a period spare.
+T_OPEN = 100e-9
+CLOSE_LEAD = 2e-9
+T_SLICE_STOP = T_OPEN + CLOSE_LEAD + PHASE_STEP + 1.1 * PERIOD
+T_TAIL = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -59,16 +63,145 @@ class Corner:
                 raise BenchError("missing %s" % path)
 
 
+# measurements
+
+def _series(name, values, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise measure.MeasureError(f"{name}: at least {minimum} values in a 1-D series needed")
+    if not np.all(np.isfinite(array)):
+        raise measure.MeasureError(f"{name}: non-finite values")
+    return array
+
+
+def cycle_counts(ref, fb, out, period):
+    """fb edges in each reference cycle, and output edges in each fb period.
+
+    Cycle k runs from half a period before ref edge k to half a period after it. The fb
+    periods are those ending at each cycle's fb edge, the one before the first cycle
+    included, and their bounds sit half an output period after the output edge that
+    goes with each fb edge, so that no output edge lies near a bound.
+    """
+    ref = _series("ref", ref)
+    fb = _series("fb", fb, 2)
+    out = _series("out", out, 3)
+    if not period > 0:
+        raise measure.MeasureError("period must be positive")
+    for name, edges in (("ref", ref), ("fb", fb), ("out", out)):
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"{name}: edges must rise")
+
+    per_ref = np.array([np.count_nonzero((fb >= r - period / 2) & (fb < r + period / 2)) for r in ref])
+    inside = fb[(fb >= ref[0] - 1.5 * period) & (fb < ref[-1] + period / 2)]
+    if len(inside) < 2:
+        raise measure.MeasureError("fewer than two fb edges around the reference cycles")
+    out_period = float(np.median(np.diff(out)))
+    nearest = out[np.abs(out[:, None] - inside[None, :]).argmin(axis=0)]
+    bounds = inside + float(np.median(nearest - inside)) + out_period / 2
+    if bounds[0] - out_period < out[0] or bounds[-1] > out[-1]:
+        raise measure.MeasureError("output edges do not cover the fb periods")
+    per_fb = np.diff(np.searchsorted(out, bounds))
+    return per_ref, per_fb
+
+
+def closing_skews(ref, fb, period):
+    """Skew t_fb - t_ref of each reference edge with its one fb edge within half a period."""
+    ref = _series("ref", ref)
+    fb = _series("fb", fb)
+    skews = []
+    for r in ref:
+        near = fb[(fb >= r - period / 2) & (fb < r + period / 2)]
+        if len(near) != 1:
+            raise measure.MeasureError(f"ref edge at {r:g} s has {len(near)} fb edges")
+        skews.append(near[0] - r)
+    return np.array(skews)
+
+
+def correction(skews, signs, guard=SIGN_GUARD):
+    """Whether the skew's magnitude falls from the first cycle to the last, and whether the
+    sign flop reads 1 for every skew over +guard and 0 for every skew under -guard."""
+    skews = _series("skews", skews, 2)
+    signs = _series("signs", signs, 2)
+    if len(skews) != len(signs):
+        raise measure.MeasureError(f"{len(skews)} skews against {len(signs)} signs")
+    if not np.all((signs == 0) | (signs == 1)):
+        raise measure.MeasureError("signs must be 0 or 1")
+    if not guard > 0:
+        raise measure.MeasureError("guard must be positive")
+    falls = abs(skews[-1]) < abs(skews[0])
+    clear = np.abs(skews) > guard
+    matches = bool(np.all(signs[clear] == (skews[clear] > 0)))
+    return bool(falls), matches
+
+
+def model_error_pct(transistor, model_skews):
+    """Largest gap between the transistor and model skews over the cycles, in percent of
+    the step, which is the transistor run's first skew."""
+    transistor = _series("transistor skews", transistor)
+    model_skews = _series("model skews", model_skews)
+    if len(transistor) != len(model_skews):
+        raise measure.MeasureError(f"{len(transistor)} transistor skews against {len(model_skews)} "
+                                   "model skews")
+    step = transistor[0]
+    if step == 0:
+        raise measure.MeasureError("the step is zero")
+    return float(100 * np.max(np.abs(transistor - model_skews)) / abs(step))
+
+
+# model
+
+def settled_state(table_path, folder):
+    """Band and mean DAC code the model's logic settles at for N = 10."""
+    from kaurel import logicsim, modelbench
+    cases = [case for case in modelbench.nominal_cases() if case["ndiv"] == NDIV]
+    record = logicsim.run(table_path, cases, folder)[0]
+    return modelbench.settled_code(record)
+
+
+def model_run(table, band, code, skew, vp, scale=1.0, cycles=CYCLES):
+    """Skews of the model loop with a static code, closed so that its first comparison sees skew."""
+    from kaurel import model
+    loop = model.Loop(model.Blocks(table), ndiv=NDIV, scale=scale)
+    loop.set(ring_en=1, band=band, code=code, icp=ICP)
+    loop.ref_fall()
+    loop.set(div_rstb=1)
+    reference = model.Reference()
+    loop.advance(reference.rise(2) + min(skew, 0.0) - 10e-12)
+    loop.vp = vp
+    model.start_at_skew(loop, reference.rise(2), skew)
+    skews, _ = model.drive(loop, reference, cycles, {}, first=2)
+    return skews
+
+
+def ring_scale(table, band, code, fb_period):
+    """Ratio of the transistor ring's open-loop frequency to the model's at one band and code."""
+    from kaurel import model
+    if not fb_period > 0:
+        raise measure.MeasureError("fb period must be positive")
+    blocks = model.Blocks(table)
+    return float(NDIV / fb_period / blocks.ring(band, blocks.control(code, 0.0)))
+
+
+# transistor runs
+
 def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def run_deck(corner, deck, name, params, times, schedule):
-    """Run one copy of a deck in its own folder and return its waveforms."""
+def deck_params(band, code, tref0, tclose):
+    params = {"tref0": "%g" % tref0, "tclose": "%g" % tclose,
+              "ten": "%g" % T_ENABLE, "trst": "%g" % T_DIVIDER}
+    for prefix, value, count in (("b", band, 3), ("c", code, 8), ("i", ICP, 3), ("n", NDIV - 8, 2)):
+        params.update(("%s%d" % (prefix, i), bit) for i, bit in enumerate(bits(value, count)))
+    return params
+
+
+def run_deck(corner, name, params, stop):
+    """Run one copy of the loop deck in its own folder; waveforms, wall and simulated time."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(DECKS / deck, folder / deck)
-    shutil.copy(DECKS / "fixture.spice", folder / "fixture.spice")
+    for deck in ("loop.cir", "fixture.spice"):
+        shutil.copy(DECKS / deck, folder / deck)
     lines = [
         "* written by kaurel.loopbench",
         ".include %s" % corner.header,
@@ -77,185 +210,203 @@ def run_deck(corner, deck, name, params, times, schedule):
         ".include %s" % (ROOT / "circuits" / "kaurel_core.spice"),
         ".param vdd=%g fref=%g" % (corner.vdd, FREF),
     ]
-    lines += [".param %s=%s" % (key, value) for key, value in params.items()]
-    lines += [".csparam %s=%s" % (key, value) for key, value in times.items()]
+    lines += [".param %s=%s" % item for item in params.items()]
+    lines += [".csparam tstep=%g" % T_STEP, ".csparam tstop=%g" % stop]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
-    (folder / "schedule.spice").write_text(schedule)
-    if (corner.folder / "loop_cosim").exists():
-        shutil.copy(corner.folder / "loop_cosim", folder / "loop_cosim")
+
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=folder, capture_output=True, text=True)
     wall = time.monotonic() - started
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stderr:
         raise BenchError("%s failed, see %s" % (name, folder / "ngspice.log"))
-    return rawfile.read_raw(folder / deck.replace(".cir", ".raw")), wall
+    waves = rawfile.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(clk_out)", "v(sign)"])
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError("%s stopped at %g s of %g s" % (name, waves["time"][-1], stop))
+    return waves, wall
 
 
-def control_params(icp=3, nsel=2):
-    i0, i1, i2 = bits(icp, 3)
-    n0, n1 = bits(nsel, 2)
-    return {
-        "n1": n1, "n0": n0, "i2": i2, "i1": i1, "i0": i0,
-        "ten": "%g" % T_ENABLE, "trst": "%g" % T_DIVIDER,
-    }
+def rising(waves, name, level):
+    return measure.crossings(waves["time"], waves["v(%s)" % name], level)
 
 
-def segment_start(index, step):
-    return 0.0 if index == 0 else T_TUNE_SETTLE + (index - 1) * step
-
-
-def schedule(segments, vdd, step=T_CODE_STEP, with_code=True):
-    """Band and code sources stepping through segments of (band, code).
-
-    Each source drives a kit inverter, so it sits at the complement of its bit.
-    """
-    fields = [("b", 3, 0)] + ([("c", 8, 1)] if with_code else [])
-    lines = ["* written by kaurel.loopbench"]
-    for prefix, count, index in fields:
-        for bit in range(count):
-            levels = [vdd * (1 - ((segment[index] >> bit) & 1)) for segment in segments]
-            points = ["0 %g" % levels[0]]
-            for k in range(1, len(segments)):
-                start = segment_start(k, step)
-                points.append("%g %g %g %g" % (start, levels[k - 1], start + 50e-12, levels[k]))
-            lines.append("v%s%d %s%din 0 pwl(%s)" % (prefix, bit, prefix, bit, " ".join(points)))
-    return "\n".join(lines) + "\n"
-
-
-def tune_run(corner, name, segments, step):
-    """Ring frequency at the end of each (band, code) segment, open loop."""
-    stop = segment_start(len(segments), step)
-    params = control_params()
-    params.update({"tclose": 1.0, "tref0": 0})
-    waves, _ = run_deck(corner, "tune.cir", name, params,
-                        {"tstep": "10p", "tstop": "%g" % stop},
-                        schedule(segments, corner.vdd, step))
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
-    frequencies = []
-    for k, segment in enumerate(segments):
-        end = segment_start(k + 1, step)
-        inside = edges[(edges > end - T_TUNE_MEASURE) & (edges < end)]
-        if len(inside) < 3:
-            raise BenchError("band %d code %d: ring gave %d edges" % (segment + (len(inside),)))
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return frequencies
-
-
-def tune(corner):
-    """Band and DAC code for 1.0 GHz, measured on this corner's transistors."""
-    # a band change acts at once, a code change at the next falling edge of ref
-    bands = [(band, 128) for band in range(8)]
-    mid = dict(enumerate(tune_run(corner, "tune_bands", bands, T_BAND_STEP)))
-    band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
-    codes = [64, 96, 128, 160, 192]
-    steps = [(band, code) for code in codes]
-    points = dict(zip(codes, tune_run(corner, "tune_codes", steps, T_CODE_STEP)))
-    rising = [points[c] for c in codes]
-    if np.any(np.diff(rising) <= 0):
-        raise BenchError("band %d: frequency does not rise with the DAC code" % band)
-    index = np.clip(np.searchsorted(rising, TARGET_HZ), 1, len(codes) - 1)
-    low, high = codes[index - 1], codes[index]
-    slope = (points[high] - points[low]) / (high - low)
-    code = int(round(low + (TARGET_HZ - points[low]) / slope))
-    return band, min(max(code, 0), 255), mid, points
-
-
-def compile_logic(target, preset, ki=KI_CLOSE):
-    """The integral path and the lock watch, as one d_cosim top."""
-    sources = [str(ROOT / "rtl" / name) for name in RTL]
-    sources += [str(DECKS / name) for name in COSIM]
-    command = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_cosim",
-               "-P", "loop_cosim.PRESET=%d" % preset, "-P", "loop_cosim.KI=%d" % ki] + sources
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog: " + result.stderr.strip())
-
-
-def loop_params(tref0):
-    params = control_params()
-    params.update({"tclose": "%g" % T_CLOSE, "tref0": "%g" % tref0, "hold": 0})
-    return params
-
-
-def reference_delay(corner, band):
-    """Open-loop slice: where fb lands, so that ref can lead it by the phase step."""
-    waves, wall = run_deck(corner, "loop.cir", "slice", loop_params(0) | {"tclose": 1.0},
-                           {"tstep": "5p", "tstop": "%g" % T_SLICE_STOP},
-                           schedule([(band, 0)], corner.vdd, with_code=False))
+def reference_delay(corner, band, code):
+    """Open-loop slice: where ref must start so that it leads the first fb edge after T_OPEN
+    by the phase step, and the fb period before it."""
+    waves, wall = run_deck(corner, "slice", deck_params(band, code, 0, 1.0), T_SLICE_STOP)
     level = corner.vdd / 2
-    fb = measure.crossings(waves["time"], waves["v(fb)"], level)
-    ref = measure.crossings(waves["time"], waves["v(ref)"], level)
-    fb = fb[fb > T_CLOSE + 1e-9]
-    ref = ref[ref > 1e-9]
-    if len(fb) < 2 or len(ref) < 2:
-        raise BenchError("slice: fb gave %d edges and ref %d" % (len(fb), len(ref)))
-    lag = ref[0] % (1 / FREF)
-    wanted = (fb[0] - PHASE_STEP) % (1 / FREF)
-    return (wanted - lag) % (1 / FREF), wall, waves["time"][-1]
+    fb = rising(waves, "fb", level)
+    ref = rising(waves, "ref", level)
+    compared = fb[fb > T_OPEN + CLOSE_LEAD + PHASE_STEP]
+    before = fb[fb > T_OPEN - 3 * PERIOD]
+    if len(compared) < 1 or len(before) < 4 or len(ref) < 1:
+        raise BenchError("slice: %d fb edges, %d of them compared, and %d ref edges"
+                         % (len(fb), len(compared), len(ref)))
+    first_ref = compared[0] - PHASE_STEP
+    periods = np.diff(before)
+    return {"delay": (first_ref - ref[0]) % PERIOD, "first_ref": first_ref,
+            "fb_period": float(np.mean(periods)), "period_change": float(periods[-1] - periods[0]),
+            "wall_s": wall, "sim_s": float(waves["time"][-1])}
 
 
-def main():
+def transistor_run(corner, band, code, delay, first_ref):
+    """Ten reference cycles from the first compared ref edge, with the loop closed before it."""
+    close = first_ref - CLOSE_LEAD
+    stop = first_ref + CYCLES * PERIOD + T_TAIL
+    waves, wall = run_deck(corner, "cycles", deck_params(band, code, delay, close), stop)
+    result = cycle_figures(waves, corner.vdd, first_ref)
+    result.update(wall_s=wall, sim_s=float(waves["time"][-1]))
+    return result
+
+
+def cycle_figures(waves, vdd, first_ref):
+    """Count, skews, signs and power over the ten cycles from the first compared ref edge."""
+    close = first_ref - CLOSE_LEAD
+    t = waves["time"]
+    level = vdd / 2
+    ref = rising(waves, "ref", level)
+    ref = ref[ref > close][:CYCLES]
+    if len(ref) < CYCLES:
+        raise BenchError("cycles: %d ref edges after closing" % len(ref))
+    if abs(ref[0] - first_ref) > 0.1 * CLOSE_LEAD:
+        raise BenchError("cycles: first ref edge at %g s, placed at %g s" % (ref[0], first_ref))
+    fb = rising(waves, "fb", level)
+    out = rising(waves, "clk_out", level)
+
+    per_ref, per_fb = cycle_counts(ref, fb, out, PERIOD)
+    result = {
+        "ref": ref, "per_ref": per_ref, "per_fb": per_fb,
+        "count_ok": bool(np.all(per_ref == 1) and np.all(per_fb == NDIV)),
+        "vp_v": float(np.interp(ref[0], t, waves["v(xcore.vp)"])),
+        "vcm_v": float(np.interp(ref[0], t, waves["v(xcore.vcm)"])),
+    }
+    if result["count_ok"]:
+        result["skews"] = closing_skews(ref, fb, PERIOD)
+        result["signs"] = measure.sample_at(t, waves["v(sign)"], ref + PERIOD / 2, level).astype(float)
+        result["falls"], result["matches"] = correction(result["skews"], result["signs"])
+
+    supplies = {name: (np.full_like(t, vdd), -waves["i(%s)" % source])
+                for name, source in SUPPLIES}
+    result["power"] = measure.average_power(t, supplies, ref[0], ref[0] + CYCLES * PERIOD)
+    return result
+
+
+# bench
+
+def block_table(corner, given):
+    from kaurel import blocks
+    if given:
+        return blocks.load(given), Path(given), None
+    started = time.monotonic()
+    table = blocks.characterise(corner.header, corner.netlist, corner.folder / "blocks",
+                                corner.vdd, corner.name)
+    path = corner.folder / "blocks.json"
+    blocks.save(table, path)
+    return blocks.load(path), path, time.monotonic() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", help="a block table to use in place of the block simulations")
+    args = parser.parse_args(argv)
     corner = Corner(os.environ)
     started = time.monotonic()
 
-    band, code, mid, points = tune(corner)
-    for b in sorted(mid):
-        print("tune_band%d_ghz = %.4f" % (b, mid[b] / 1e9))
-    for c in sorted(points):
-        print("tune_code%d_ghz = %.4f" % (c, points[c] / 1e9))
+    # block simulations and the model's settled state
+    table, table_path, blocks_wall = block_table(corner, args.table)
+    if blocks_wall is not None:
+        print("blocks_wall_s = %.0f" % blocks_wall)
+    model_band, model_code = settled_state(table_path, corner.folder / "model")
+    print("model_band = %d" % model_band)
+    print("model_code = %.1f" % model_code)
+
+    # settling run
+    from kaurel import settling
+    settled = settling.run(corner, table, model_band, model_code, corner.folder / "settling")
+    for name, value in settled["figures"].items():
+        print("%s = %s" % (name, value))
+    print("locked_cycles = %d" % settled["locked_cycles"])
+    state = settled["state"]
+    band = int(state["band"])
+    code = int(round(state["code_mean"]))
+    if not (0 <= band < 8 and 0 <= code < 256):
+        raise BenchError("settled state band %d code %d is out of range" % (band, code))
     print("band = %d" % band)
-    print("preset_code = %d" % code)
+    print("code = %d" % code)
 
-    compile_logic(corner.folder / "loop_cosim", code)
-    tref0, slice_wall, slice_time = reference_delay(corner, band)
-    print("slice_ns = %.0f" % (slice_time * 1e9))
-    print("slice_wall_s = %.1f" % slice_wall)
+    # ten cycles on transistors, ref placed from an open-loop slice
+    placed = reference_delay(corner, band, code)
+    print("slice_sim_ns = %.1f" % (placed["sim_s"] * 1e9))
+    print("slice_wall_s = %.0f" % placed["wall_s"])
+    print("slice_fb_period_ps = %.1f" % (placed["fb_period"] * 1e12))
+    print("slice_fb_period_change_ps = %.2f" % (placed["period_change"] * 1e12))
+    run = transistor_run(corner, band, code, placed["delay"], placed["first_ref"])
+    print("tran_sim_ns = %.1f" % (run["sim_s"] * 1e9))
+    print("tran_wall_s = %.0f" % run["wall_s"])
+    print("tran_vp_v = %.4f" % run["vp_v"])
+    print("tran_vcm_v = %.4f" % run["vcm_v"])
+    for k, (fbs, outs) in enumerate(zip(run["per_ref"], run["per_fb"]), 1):
+        print("tran_fb_edges_c%02d = %d" % (k, fbs))
+        print("tran_out_periods_c%02d = %d" % (k, outs))
+    print("count_ok = %d" % run["count_ok"])
+    for name, _ in SUPPLIES:
+        print("power_%s_mw = %.3f" % (name, run["power"][name] * 1e3))
 
-    waves, _ = run_deck(corner, "loop.cir", "loop", loop_params(tref0),
-                        {"tstep": "5p", "tstop": "%g" % (T_CLOSE + T_LOOP_MAX)},
-                        schedule([(band, 0)], corner.vdd, with_code=False))
-    figures = measure_loop(waves, corner.vdd)
-    for key, value in figures.items():
-        print("%s = %s" % (key, value))
-    print("sim_time_us = %.3f" % (waves["time"][-1] * 1e6))
+    failed = []
+    if not run["count_ok"]:
+        failed.append("the count is wrong")
+    else:
+        skews = run["skews"]
+        for k, (skew, sign) in enumerate(zip(skews, run["signs"]), 1):
+            print("tran_skew_c%02d_ps = %.1f" % (k, skew * 1e12))
+            print("tran_sign_c%02d = %d" % (k, sign))
+        print("tran_step_error_ps = %.1f" % ((skews[0] - PHASE_STEP) * 1e12))
+        sign_ok = run["falls"] and run["matches"]
+        print("sign_ok = %d" % sign_ok)
+        if not run["falls"]:
+            failed.append("the skew's magnitude did not fall")
+        if not run["matches"]:
+            failed.append("the sign flop disagreed with the skew's sign")
+
+        # The model's ring is scaled to the transistor ring's open-loop frequency at this
+        # code, because the static code leaves a frequency offset that the integral path
+        # would null in lock, and it would otherwise read as a gap in the step response.
+        vp = float(state["vp_v"])
+        scale = ring_scale(table, band, code, placed["fb_period"])
+        print("model_scale = %.5f" % scale)
+        predicted = model_run(table, band, code, skews[0], vp, scale)
+        for k, skew in enumerate(predicted, 1):
+            print("model_skew_c%02d_ps = %.1f" % (k, skew * 1e12))
+        error = model_error_pct(skews, predicted)
+        unscaled = model_error_pct(skews, model_run(table, band, code, skews[0], vp))
+        print("model_error_unscaled_pct = %.1f" % unscaled)
+
+    # the transistor run's figures of the limits file stand only on the right count and sign
+    if failed:
+        print("loop bench: ten cycles on transistors: %s, so power_mw and model_error_pct are not given"
+              % " and ".join(failed), file=sys.stderr)
+    else:
+        print("power_mw = %.3f" % (run["power"]["total"] * 1e3))
+        print("model_error_pct = %.1f" % error)
+    print("loop bench: spur_transistor_dbc is not taken, because the phase step settles inside "
+          "the ten cycles and its transient would read as a spur", file=sys.stderr)
     print("bench_wall_s = %.0f" % (time.monotonic() - started))
     return 0
 
 
-def measure_loop(waves, vdd):
-    t = waves["time"]
-    level = vdd / 2
-    ref = measure.crossings(t, waves["v(ref)"], level)
-    fb = measure.crossings(t, waves["v(fb)"], level)
-    ref = ref[ref > T_CLOSE]
-    ref_times, skews, _ = measure.pair_skews(ref, fb)
-    signs = measure.sample_at(t, waves["v(sign)"], ref_times, level)
-    held, declared = measure.locked_cycles(skews, signs, LOCK_WINDOW)
-    figures = {"locked_cycles": "%d" % held}
-    if held < HOLD_CYCLES:
-        print("loop: %d cycles in lock at the end; no settled window to measure" % held,
-              file=sys.stderr)
-        return figures
-    window = slice(len(skews) - HOLD_CYCLES, len(skews))
-    t0, t1 = ref_times[window.start], ref_times[-1]
-    figures["lock_at_ns"] = "%.1f" % ((ref_times[declared] - T_CLOSE) * 1e9)
-    figures["phase_error_ps"] = "%.2f" % (measure.static_phase_error(skews[window]) * 1e12)
-    out = measure.crossings(t, waves["v(clk_out)"], level)
-    out = out[(out >= t0) & (out < t1)]
-    figures["spur_dbc"] = "%.2f" % measure.spur_dbc(out, NDIV, 1 / FREF)
-    supplies = {name: (np.full_like(t, vdd), -waves["i(%s)" % source])
-                for name, source in (("vdda", "vsa"), ("vddd", "vsd"), ("vddo", "vso"))}
-    power = measure.average_power(t, supplies, t0, t1)
-    for name in ("vdda", "vddd", "vddo"):
-        figures["power_%s_mw" % name] = "%.3f" % (power[name] * 1e3)
-    figures["power_mw"] = "%.3f" % (power["total"] * 1e3)
-    return figures
+def cli():
+    from kaurel.blocks import TableError
+    from kaurel.logicsim import SimulationError
+    from kaurel.model import ModelError
+    try:
+        return main()
+    except (BenchError, rawfile.RawFileError, measure.MeasureError, TableError, SimulationError,
+            ModelError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, rawfile.RawFileError, measure.MeasureError) as error:
-        print("loop bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    # through the imported module, whose BenchError is the one that blocks and settling raise
+    from kaurel import loopbench
+    sys.exit(loopbench.cli())

@@ -461,3 +461,41 @@ def drive(loop, reference, cycles, controls, first=0):
     for k in range(first, first + cycles):
         skews.append(by_ref.get(round(reference.rise(k) * 1e15), math.nan))
     return np.array(skews), np.array(vps)
+
+
+def start_at_skew(loop, t_ref, skew, rounds=6):
+    """Close the loop with the ring placed so that the comparison of the ref edge at t_ref
+    sees skew; the caller then drives the loop from that edge on.
+
+    A copy of the loop runs on with the detector off, and the phase it reaches at
+    t_ref + skew shows how far to move the ring. The pump then acts over the skew itself,
+    so copies with the loop closed trim the phase until their comparison reads skew.
+    """
+    if loop.next_rise is None:
+        raise ModelError("the divider is in reset, so fb has no next edge to place")
+    if not loop.t < min(t_ref, t_ref + skew):
+        raise ModelError(f"the loop at {loop.t} s is past the edges at {t_ref} s and {t_ref + skew} s")
+    frequency = float(loop.frequency(np.array([loop.vp]))[0])
+    if not frequency > 0:
+        raise ModelError("the ring is stopped")
+
+    probe = loop.copy()
+    probe.set(pump_en=False)
+    probe.advance(t_ref + skew)
+    loop.phase -= probe.phase - loop.next_rise
+    # a move past the pending fall takes fb low at once, or the divider would stop there
+    if loop.fb and loop.phase >= loop.next_fall:
+        loop._fb_fall()
+    loop.set(pump_en=True)
+
+    for _ in range(rounds):
+        probe = loop.copy()
+        probe.advance(t_ref)
+        probe.ref_rise()
+        probe.advance(t_ref + max(skew, 0.0) + 0.1 * abs(skew) + 50e-12)
+        if not probe.comparisons:
+            raise ModelError(f"no comparison near {t_ref} s after placing the ring")
+        error = probe.comparisons[0][2] - skew
+        loop.phase += error * frequency
+        if abs(error) < 1e-15:
+            break
