@@ -9,7 +9,7 @@ RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount
 RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup setup-test build headers tables test test-python test-rtl behavioural loop plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build headers tables test test-python test-rtl loop loop-whole plots blocks signoff cpu-minutes clean
 
 all: build
 
@@ -50,9 +50,9 @@ test-rtl: $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
 	  test $$status -eq 0 && grep -q "^[0-9]* passed, 0 failed$$" $(BUILD)/rtl/$$bench.log || exit 1; \
 	done
 
-# first closing of the loop, on behavioural blocks
-behavioural:
-	$(PYTHON) tools/run_behavioural.py
+# the whole transistor loop settled by the logic, over an hour a corner
+loop-whole: setup build
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
 # the loop bench at one corner, and a plot of its ten cycles on transistors
 loop: setup build

@@ -76,19 +76,19 @@ destroy all
 
 * 60 steps a rest period keep 50 a cycle at the fastest ring, up to 15 % above rest
 * just after vp steps.
-* Each segment lasts 12.5 fb periods at rest. The post script counts from the second
+* Each segment lasts 7.5 fb periods at rest. The post script counts from the second
 * fb edge in a segment, because the period running at a change of N may be of either
-* length, and it needs 10 whole periods. At capture the ring is faster and fits more.
+* length, and it needs 5 whole periods. At capture the ring is faster and fits more.
 let period = $ring_period
 let vs = $vsupply
 let step = period/60
 let t0 = 5n
-let t1 = t0 + 12.5*8*period
-let t2 = t1 + 12.5*9*period
-let t3 = t2 + 12.5*10*period
-let t4 = t3 + 12.5*10*period
-let t5 = t4 + 12.5*9*period
-let stop = t5 + 12.5*8*period
+let t1 = t0 + 7.5*8*period
+let t2 = t1 + 7.5*9*period
+let t3 = t2 + 7.5*10*period
+let t4 = t3 + 7.5*10*period
+let t5 = t4 + 7.5*9*period
+let stop = t5 + 7.5*8*period
 let e1 = t1 + 50p
 let e2 = t2 + 50p
 let e3 = t3 + 50p

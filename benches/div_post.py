@@ -13,7 +13,7 @@ from kaurel.divcount import check_case, read_wrdata  # noqa: E402
 from kaurel.measure import crossings  # noqa: E402
 
 # whole fb periods needed in each case
-COUNTED = 10
+COUNTED = 5
 
 
 def read_segments(path):

@@ -1,6 +1,6 @@
 """Settling run: the closed loop on transistor blocks around a behavioural ring and divider."""
 
-import json
+import argparse
 import math
 import os
 import re
@@ -121,6 +121,27 @@ def ring_subcircuit(table, f_settled, phase_reset, vdd):
         ".ends kaurel_settle_ring",
     ]
     return "\n".join(lines) + "\n"
+
+
+def behavioural_ring(table, f_settled, phase_reset, vdd):
+    """Netlist fragment of the settling run: the behavioural pair, its instance and fb."""
+    return ring_subcircuit(table, f_settled, phase_reset, vdd) + "\n".join([
+        "xring vdda 0 ictl band2 band1 band0 ring_en div_rstb nsel1 nsel0 fbsrc phase kaurel_settle_ring",
+        "xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2",
+        "xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_4",
+        ".save v(phase)",
+    ]) + "\n"
+
+
+TRANSISTOR_RING = """* transistor ring, divider and buffer of the whole loop, wired as in kaurel_core
+xvco vdda 0 ictl band2 band1 band0 ring_en ring_div ring_buf kaurel_vco
+xdiv vddd 0 ring_div nsel1 nsel0 div_rstb fb kaurel_div
+xbuf vddo 0 ring_buf clk_out kaurel_buf
+cwdiv ring_div 0 10f
+cwbuf ring_buf 0 10f
+cload clk_out 0 300f
+.save v(clk_out)
+"""
 
 
 def settled_frequency(table, band, code):
@@ -340,7 +361,10 @@ def measure_run(waves, vdd):
         raise BenchError("%d ref edges of the last %d cycles have no fb edge"
                          % (pairs.unmatched, HOLD_CYCLES))
     signs = measure.sample_at(t, waves["v(sign)"], ref[-HOLD_CYCLES - 1:], level)
-    edges = phase_edges(t, waves["v(phase)"])
+    if "v(phase)" in waves:
+        edges = phase_edges(t, waves["v(phase)"])
+    else:
+        edges = measure.crossings(t, waves["v(clk_out)"], level)
     edges = edges[(edges >= t0) & (edges < t1)]
     codes = word(waves, "code", 8, window, level)
     bands = word(waves, "band", 3, window, level)
@@ -368,6 +392,7 @@ def measure_run(waves, vdd):
 # the run
 
 def write_params(corner, folder, stop, ring):
+    """Deck, parameters and ring fragment of one run in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / "settle.cir", folder / "settle.cir")
     (folder / "settle_ring.spice").write_text(ring)
@@ -376,7 +401,6 @@ def write_params(corner, folder, stop, ring):
         ".include %s" % corner.header,
         ".include %s" % corner.netlist,
         ".include %s" % os.path.expandvars(KIT_CELLS),
-        ".include settle_ring.spice",
         ".param vdd=%g fref=%g tref0=%g trelease=%g" % (corner.vdd, FREF, T_REF0, T_RELEASE),
         ".csparam tstep=%g tmax=%g" % (T_STEP, T_MAX),
         ".csparam tstop=%.6g" % stop,
@@ -413,10 +437,13 @@ def time_reversals(text):
     return len(re.findall(r"time reversal \([^)]*\) in Icarus Shim VPI", text))
 
 
-def run(corner, table, band, code, folder, limit=RUN_LIMIT):
+def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False):
     """Settling run at one corner from a band and DAC preset; figures, lock and settled state.
 
     A code with a fraction (the model's mean settled code) is preset to the nearest code.
+    With transistor set, the transistor ring, divider and buffer take the behavioural
+    pair's place, which makes it the whole transistor loop; its phase at closing is then
+    wherever the ring puts it.
     """
     started = time.monotonic()
     if not 0 <= band < model.BANDS or int(band) != band:
@@ -432,15 +459,21 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT):
     # placement run with the phase from the table, then the run itself
     release, closing = sequence_edges(folder)
     frequency = settled_frequency(table, band, code)
-    guess = reset_phase(frequency, ref_edge(release) + CONTROL_DELAY, ref_edge(closing) + PHASE_STEP)
-    place = folder / "place"
-    write_params(corner, place, ref_edge(closing) - PLACE_LEAD,
-                 ring_subcircuit(table, frequency, guess, corner.vdd))
-    waves, place_wall, _ = simulate(place, logic)
-    phase, fb_delay, running = placement(waves, corner.vdd, guess, closing)
+    if transistor:
+        ring = TRANSISTOR_RING
+        fb_delay = running = math.nan
+        place_wall = 0.0
+    else:
+        guess = reset_phase(frequency, ref_edge(release) + CONTROL_DELAY, ref_edge(closing) + PHASE_STEP)
+        place = folder / "place"
+        write_params(corner, place, ref_edge(closing) - PLACE_LEAD,
+                     behavioural_ring(table, frequency, guess, corner.vdd))
+        waves, place_wall, _ = simulate(place, logic)
+        phase, fb_delay, running = placement(waves, corner.vdd, guess, closing)
+        ring = behavioural_ring(table, frequency, phase, corner.vdd)
 
     deck = folder / "run"
-    write_params(corner, deck, T_RELEASE + limit, ring_subcircuit(table, frequency, phase, corner.vdd))
+    write_params(corner, deck, T_RELEASE + limit, ring)
     waves, wall, reversed_steps = simulate(deck, logic)
     simulated_s = float(waves["time"][-1])
     found = measure_run(waves, corner.vdd)
@@ -488,27 +521,25 @@ def settled_state(table_path, folder):
     return modelbench.settled_code(record)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the whole transistor loop, settled by the logic")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="the behavioural ring and divider, as in the loop bench's settling run")
+    args = parser.parse_args(argv)
     corner = Corner(os.environ)
     started = time.monotonic()
-    if os.environ.get("KAUREL_SETTLE_TABLES") == "committed":
-        table_path = ROOT / "tests" / "cases" / ("blocks_%s.json" % corner.name)
-        if not table_path.is_file():
-            raise BenchError("no committed block table for corner %s" % corner.name)
-        print("settle: committed block table %s" % table_path.name, file=sys.stderr)
-    else:
-        from kaurel import blocks
-        table = blocks.characterise(corner.header, corner.netlist, corner.folder / "blocks",
-                                    corner.vdd, corner.name)
-        table_path = corner.folder / "blocks.json"
-        blocks.save(table, table_path)
-        print("characterise_wall_s = %.0f" % (time.monotonic() - started))
-    table = json.loads(table_path.read_text())
+    from kaurel import blocks
+    table = blocks.characterise(corner.header, corner.netlist, corner.folder / "blocks",
+                                corner.vdd, corner.name)
+    table_path = corner.folder / "blocks.json"
+    blocks.save(table, table_path)
+    table = blocks.load(table_path)
+    print("characterise_wall_s = %.0f" % (time.monotonic() - started))
 
     band, code = settled_state(table_path, corner.folder / "model")
     print("model_band = %d" % band)
     print("model_code = %.2f" % code)
-    result = run(corner, table, band, code, corner.folder / "settle")
+    result = run(corner, table, band, code, corner.folder / "settle", transistor=not args.behavioural)
     for name, value in result["figures"].items():
         print("%s = %s" % (name, value))
     return 0

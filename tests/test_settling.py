@@ -304,3 +304,23 @@ def test_ring_frequency_in_ngspice(synthetic, tmp_path):
 def test_run_refuses_bad_presets(synthetic, tmp_path, band, code):
     with pytest.raises(BenchError):
         settling.run(None, synthetic, band, code, tmp_path)
+
+
+def test_measure_run_takes_the_spur_from_clk_out_without_a_phase_record():
+    vectors = record()
+    waves = dict(vectors)
+    phase = waves.pop("v(phase)")
+    # clk_out of the same phase, rising through mid-supply where the phase crosses a whole cycle
+    waves["v(clk_out)"] = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    found = settling.measure_run(Vectors("synthetic", waves), VDD)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 0.01), abs=0.2)
+
+
+def test_ring_fragments(synthetic):
+    behavioural = settling.behavioural_ring(synthetic, 1e9, 2.5, VDD)
+    assert ".subckt kaurel_settle_ring" in behavioural
+    assert "\nxring " in behavioural and ".save v(phase)" in behavioural
+    transistor = settling.TRANSISTOR_RING
+    for device in ("xvco ", "xdiv ", "xbuf ", "cload clk_out 0 300f", ".save v(clk_out)"):
+        assert device in transistor
+    assert "kaurel_settle_ring" not in transistor

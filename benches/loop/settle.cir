@@ -37,10 +37,9 @@ xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 xsign vddd 0 up dn sign kaurel_signff
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
 
-* behavioural ring and divider, fb through two kit inverters on the divider's supply
-xring vdda 0 ictl band2 band1 band0 ring_en div_rstb nsel1 nsel0 fbsrc phase kaurel_settle_ring
-xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
-xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_4
+* ring and divider: the behavioural pair fitted to the corner's ring table with fb through two
+* kit inverters, or the transistor ring, divider and buffer of the whole loop
+.include settle_ring.spice
 
 * wire estimates between blocks
 cwref ref 0 20f
@@ -121,7 +120,7 @@ vtick tick 0 pulse(0 1 250n 1p 1p 1p 250n)
 .control
 set num_threads=1
 set filetype=binary
-save done locked cal_fail tick ref fb sign pump_en div_rstb ring_en vp vcm ictl phase band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
+save done locked cal_fail tick ref fb sign pump_en div_rstb ring_en vp vcm ictl band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
 stop when v(done) > 0.5
 stop when v(tick) > 0.5
 tran $&tstep $&tstop 0 $&tmax
