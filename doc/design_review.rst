@@ -64,7 +64,7 @@ First review
        only (see case 1 of the second review).
      - ``kaurel_lockdet`` has no sign-hold rule. The logic bench's cases
        ``locked_on_code`` and ``locked_off_code`` hold 3000 cycles of lock.
-       The transistor loop's own lock watch uses the same rule.
+       The loop bench's settling run ends on the RTL lock detector.
    * - DR5
      - The binary search ends on the faster band around the target, and
        about 40 % of targets then need a slow band hop.
@@ -102,12 +102,16 @@ First review
      - The transistor loop from a rough preset needs 2 to 3.5 us of
        simulated time, up to 31 minutes a corner.
      - CI margin
-     - Start from the measured band and code at a fixed gain, stop within 1.5 us,
-       time a 100 ns slice first.
-     - ``loop`` prints ``sim_time_us`` and the wall time of a 90 ns
-       open-loop slice (``slice_wall_s``, setup included). In the sign-off
-       run of 8a50a70 the loop ran 0.50 to 0.60 us and the bench took 854
-       to 886 s a corner; the datasheet records them.
+     - Start from the model's settled band and code, time a slice first.
+       The whole transistor loop still took about 40 minutes a corner, so
+       the loop bench runs the specification's two runs: a settling run
+       with a behavioural ring and divider fitted to the corner's ring
+       table, and ten reference cycles on transistors from its settled
+       state.
+     - ``loop`` prints ``settle_sim_us``, ``settle_wall_s``,
+       ``slice_wall_s`` and ``tran_wall_s``. ``make loop-whole`` runs the
+       whole transistor loop settled by the logic; at tt it took 2283 s for
+       2.3 us.
    * - DR10
      - A ring gain of 1 GHz/mA fixes about 1 mA of control current, so the
        first power table was 15 % short of its margin.
@@ -192,9 +196,9 @@ also closes ``review_band_bank``.
        lower, slower band, and cal_fail needs the top rail in band 7 or the
        bottom rail in band 0. The register table says that 7 is the fastest.
      - ``tests/rtl/tb_logic.sv`` checks the search direction and both
-       cal_fail ends on a behavioural ring. The case against each corner's
-       table comes with the logic bench (``kaurel:spec:logic_bench``,
-       pending).
+       cal_fail ends on a behavioural ring. The logic bench's search cases
+       run against each corner's table, and the planted slip
+       ``logic_search_direction`` fails 18 of its cases.
    * - BB2
      - At ss_hot the DAC reached 7.9 % up and 8.5 % down from mid code
        against a 6.5 % half band step, so a 1.4 % drift could press a rail
@@ -232,15 +236,30 @@ Repairs after the first loop
      - Test or run
    * - The loop bench's lock rule counted the sign flop's first decision as
        a reversal, and the run ended while the integral path still walked.
-     - The logic's own lock detector is to end the transistor run, with 30
-       locked cycles and four reversals in them. The first run of that
-       bench at tt wound the accumulator up at the acquisition gain while
-       the proportional path pulled in a 3 to 4 ns skew. Run on with a
-       longer stop outside sign-off (with the previous DAC), it locked
-       1.63 us after closing, past the 1.5 us budget. The transistor loop therefore still runs the first loop's
-       16-bit integral path at a fixed gain, as its own d_cosim top, and its
-       own lock watch.
-     - ``loop_logic_lock`` (pending)
+     - The production logic in d_cosim now ends the loop bench's settling
+       run: registers written for auto 0 with the model's settled band and
+       code, the sequencer closing with its ki gear, and the run stopped once
+       the RTL lock detector has held lock for 30 cycles with four sign
+       reversals in them. The static phase error and spur are read over
+       those 30 cycles. The whole transistor run with the logic stays a make
+       target because it takes over 30 minutes a corner.
+     - ``loop.locked_cycles``, ``loop.phase_error_ps`` and
+       ``loop.spur_dbc`` (settling run) at every corner; ``make
+       loop-whole`` at tt (48 locked cycles, 7.7 ps, -58.0 dBc).
    * - ``make test`` installed nothing on a fresh machine.
      - ``make test`` installs ``requirements.txt`` first.
      - ``.ci/run`` in a fresh clone with an empty HOME
+   * - The bandwidth at ss_hot fell to 1.40 MHz once the larger DAC had
+       raised the control current at the locking band.
+     - Loop resistor 3.75 kohm (from 3 kohm).
+     - ``model.bw_min_mhz`` at every corner; the planted pump mirror slip
+       takes it to 1.15 MHz at tt.
+   * - The sequencer's codes per count, band step and drift reserve were
+       set for an earlier DAC step, and its 160 ns bias wait was shorter
+       than the bias's start.
+     - Constants set again from the three corners' block tables (18 codes a
+       count, 68 a band step, 70 of drift reserve); the bias wait is 56
+       cycles from a start-up run of the bias with its loads (448 ns at
+       ss_hot).
+     - ``model.lock_us`` and the logic bench on the committed tables;
+       ``bias_start`` (design bench, no row).

@@ -456,3 +456,62 @@ transconductor, DAC at mid code, ring off) put every bias current and vcm
 within 1 % of final 369, 448 and 326 ns after en at tt, ss_hot and ff_cold,
 against the sequencer's 160 ns. The wait is now 56 cycles, a quarter over the
 slowest corner, which added 0.4 us to the model's lock time.
+
+Whole transistor loop too slow for a sign-off run
+-------------------------------------------------
+
+The transistor loop took about 40 minutes a corner at 2000 s per simulated
+microsecond, over the 30 minutes at which the specification lets two runs
+stand in for it. The loop bench now makes a settling run, with a behavioural
+ring and divider fitted to the corner's ring table and every other block as
+transistors, and then ten reference cycles on transistors alone from the
+settled state. The whole transistor loop settled by the logic is kept as
+``make loop-whole``; at tt it took 2283 s for 2.3 us.
+
+Settling run closed 1.2 ns from ref instead of 1 ns
+----------------------------------------------------
+
+The behavioural divider's reset phase was first set from a guessed 110 ps
+delay from ref to the divider's release, which is 211 ps, and from the ring
+table's frequency, which the ring ran 0.5 % below before closing. A short
+open-loop run up to just before the closing edge now measures the phase
+reached, the ring's frequency and the delay to the fb pin, and sets the reset
+phase from them. Closing skews are now within 25 ps of 1 ns.
+
+Behavioural divider's phase node singular in the operating point
+----------------------------------------------------------------
+
+The divider's hold term drops out of the phase node's current whenever the
+reset reads high in an iteration, which left the node without a DC path and
+needed gmin stepping. A 1e12 ohm resistor to ground gives it one; its leak is
+a few ppm of the ring frequency.
+
+Lock count one short at the end of the settling run
+---------------------------------------------------
+
+The settling run's lock count dropped the last ref edge with the incomplete
+cycles and read 29 on a run that the logic had stopped after 30 locked
+cycles. Lock is now sampled at every ref edge after closing, and only the
+skew window keeps to whole cycles.
+
+Ten-cycle run closed before the ring had settled
+------------------------------------------------
+
+Closing at 50 ns, as the old loop bench did, the fb period still moved by 5
+to 9 ps a cycle, because bias, vcm and the control current settle for about
+80 ns after the ring starts. The ten-cycle run now closes after 100 ns. At
+ss_hot the period still moves about 3 ps a cycle there, which is most of its
+larger model error.
+
+Model against transistors read a frequency offset as a gap
+----------------------------------------------------------
+
+With the DAC code held, the transistor ring ran 0.14 % (tt) and 0.22 %
+(ss_hot) faster than the ring table gives at that code, and the skew drifted
+by that much in the ten cycles. Compared literally, the gap was 20.8 and
+34.6 % of the step. The integral path nulls such an offset in lock, so the
+model's ring is scaled to the transistor ring's open-loop frequency measured
+just before closing, and the unscaled figure is printed beside it. The model
+also placed its first comparison about 5 ps short, because the pump acts
+during the skew itself; it now trims the ring's phase with the loop closed
+until the first comparison reads the transistor run's skew.

@@ -154,10 +154,10 @@ def test_wrong_ratio_counts_although_fewer_periods_fit(tmp_path):
     assert "count_errors = 19" in result.stdout
 
 
-def test_post_fails_under_ten_periods(tmp_path):
-    write_run(tmp_path, periods=11)
+def test_post_fails_under_five_periods(tmp_path):
+    write_run(tmp_path, periods=6)
     assert post(tmp_path).returncode != 0
-    write_run(tmp_path, periods=12)
+    write_run(tmp_path, periods=7)
     assert post(tmp_path).returncode == 0
 
 
