@@ -11,7 +11,7 @@ Operation
 ---------
 
 The logic starts the IP in a fixed order. The bias is enabled at once, the
-ring 16 reference cycles later, and the divider is released two cycles after
+ring 56 reference cycles later (the bias needs up to 448 ns to start), and the divider is released two cycles after
 the ring. With ``auto`` set, the sequencer then picks the band by counting fb
 edges with the pump off and the DAC at mid code: two 16-cycle windows make the
 coarse choice, a 32-cycle window places the target between two bands, and a
@@ -25,8 +25,10 @@ it does, then integrates the sign flop's decision at a gain that starts at
 3/4 of a code a cycle and drops by a factor of four at each sign reversal down
 to the tracking gain. At each drop the accumulator steps back by what it ran
 past the target while the sign was on its way, because the sign reaches the
-logic about ten cycles late. Lock is declared at the tracking gain once the
-sign has reversed twice within 32 cycles. Because only the sign is integrated,
+logic about ten cycles late. At the tracking gain each reversal also moves
+the accumulator back by 16 extra steps, which carries it across the dead zone
+of the modulator near a whole or half code. Lock is declared at the tracking
+gain once the sign has reversed twice within 32 cycles. Because only the sign is integrated,
 the loop settles where the sign flop flips, and the pump's own mismatch moves
 the DAC code rather than the phase.
 
@@ -135,8 +137,10 @@ Blocks
 Results
 -------
 
-Unless a table says otherwise, every figure comes from the sign-off run of
-``.ci/run`` on commit f90a47c in a fresh clone (``signoff run
+The README's results table holds the figures of the sign-off run of
+``.ci/run`` on commit b41c0b9, which supersede the loop, model and logic
+tables below where they differ. Unless a table says otherwise, every other
+figure comes from the sign-off run of ``.ci/run`` on commit f90a47c in a fresh clone (``signoff run
 signoff/kaurel.toml``, 2026-12-22). Block and loop figures are schematic; the
 model's figures come from the edge-by-edge model on block tables simulated in
 the same run at the same corner.
@@ -387,11 +391,9 @@ Known limitations
 
 - Nothing is drawn yet, so no figure is extracted. An extracted ring is
   expected to run at 0.45 to 0.8 of its schematic frequency.
-- The bandwidth at ss_hot is below 1.5 MHz in the model, and the pump current
-  or loop resistor must be raised.
-- The transistor loop is not yet ended by the logic's own lock detector.
-- The sequencer's drift reserve and codes per count were set for an earlier
-  DAC step, and its 160 ns bias wait is shorter than the bias's restart.
+- The loop bench's lock, phase error and spur come from its settling run,
+  whose ring and divider are behavioural; the whole transistor loop is a make
+  target (``make loop-whole``), run at tt only.
 - The DAC draws its full scale at all times, which costs about 0.5 mW at tt
   over the first DAC.
 - The transconductor's output cannot go below zero, so Gm holds within 10 %

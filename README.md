@@ -26,50 +26,58 @@ around that RTL in Icarus through cocotb.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` on commit
-f90a47c in a fresh clone (2026-12-22). Block and loop figures are simulated on
-the schematic (junction areas and estimated wire loads, no layout). Model
-figures come from the edge-by-edge model on block tables that the same run
-simulated at the same corner. The loop figures come from the transistor loop
-bench at 1.0 GHz, N = 10, after a 1 ns phase step, with every analog block as
-transistors.
+b41c0b9 in a fresh clone with an empty HOME (2026-12-22; CI wall time
+1599 s, 114.5 CPU-minutes). Block figures are simulated on the schematic (no
+layout). Model figures come from the edge-by-edge model on block tables that
+the same run simulated at the same corner. The loop bench uses the
+specification's two runs, because the whole transistor loop takes over 30
+minutes a corner: a settling run (transistor bias, detector, pump, filter,
+transconductor and DAC around a behavioural ring and divider fitted to the
+corner's ring table, the whole logic in d_cosim, ended by the RTL lock
+detector after 30 locked cycles with four sign reversals), then ten reference
+cycles on transistors alone from its settled state with a 0.5 ns phase step.
 
-| Figure (bench) | Limit | tt | ss_hot | ff_cold |
+| Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.49 | 0.36 | 0.69 |
 | Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
-| Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
+| Least band overlap (vco) | at least 10 % | 76.0 | 73.1 | 75.9 |
 | Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.3 |
-| Sign flop threshold (pfdcp), worst of 16 mismatch samples at tt | at most 60 ps | 7.75 | | |
+| Sign flop threshold (pfdcp), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 | | |
 | Detector reset pulse (pfdcp) | stretch 123 ps | 106.3 | 144.8 | 80.9 |
 | Detector range at 500 MHz (pfdcp) | stretch 338 deg | 327.1 | 317.9 | 333.7 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
-| Cycles held in lock at the end of the run (loop) | at least 30 | 36 | 36 | 36 |
-| Static phase error (loop) | at most 60 ps | 12.5 | 22.5 | 9.18 |
-| Reference spur (loop) | at most -32 dBc, stretch -38 | -56.0 | -53.5 | -54.2 |
-| Power, buffer and 300 fF included (loop) | at most 12 mW | 8.27 | | |
-| Lowest bandwidth over N (model) | at least 1.5 MHz | 1.62 | 1.40 | 2.00 |
-| Highest bandwidth over N (model) | at most 6 MHz | 2.20 | 2.04 | 2.98 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 1.32 | 1.79 | 1.16 |
-| Lock from reset, band search included (model) | at most 5 us | 4.88 | 4.16 | 3.65 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.8 | 17.6 | 18.3 |
-| Failed cases of the logic bench, around the model | 0 | 1 of 83 | | |
+| Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
+| Static phase error over those cycles (loop, settling run) | at most 60 ps | 2.98 | 3.34 | 4.09 |
+| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -57.2 | -60.3 | -54.0 |
+| Power, buffer and 300 fF included (loop, ten cycles on transistors) | at most 12 mW | 8.28 | | |
+| Model against transistors, largest gap over the step (loop, ten cycles) | at most 20 % | 5.2 | 9.1 | 5.5 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.81 | 2.52 |
+| Highest bandwidth over N (model) | at most 6 MHz | 3.08 | 2.77 | 4.51 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.82 | 1.25 | 0.62 |
+| Lock from reset, band search included (model) | at most 5 us | 3.96 | 4.46 | 3.86 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.3 | 14.0 | 17.7 |
+| Failed cases of the logic bench, around the model | 0 | 0 of 83 | | |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | |
 | Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 8.30 | 8.40 | 3.49 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.61 | 1.88 | 2.08 |
 
-The integrated jitter, the model's agreement with the transistor loop and the
-logic's OpenROAD rows are not measured yet, and the bandwidth at ss_hot and
-one logic-bench case miss. `signoff/pending` lists each with its reason. The
-transistor loop still closes with the first loop's 16-bit integral path at a
-fixed gain and ends on its own lock watch, not on the logic's lock detector.
+The model's ring is scaled to the transistor ring's open-loop frequency just
+before closing (1.0014, 1.0022 and 1.0000); without that the gap is 20.8,
+34.6 and 5.4 %, from the ring table's 0.14 to 0.22 % offset at a held code.
+The integrated jitter and the logic's OpenROAD rows are not measured yet;
+`signoff/pending` lists each with its reason. d_cosim reports a time reversal
+after each step that ngspice rejects (25 to 158 a run); the settling run
+counts them and fails on any other error line.
 
-Each transistor loop run took 2347 to 2415 s of wall time in that run, with
-the three corners sharing the machine, for 1.10 to 1.35 us of simulated time.
-That is over a third of the bench's 100 minutes, so a machine three times
-slower would time it out; the logic ending the run from the model's settled
-code is meant to shorten it. The model bench ran the model with its logic at
-0.06 to 0.07 s of wall time per simulated microsecond (the transistor loop took
-about 2000 s). `doc/datasheet.rst` has the figures per block.
+Wall times in that run: loop 1064 / 1095 / 1112 s (settling run 334 to 360 s
+for 2.0 to 2.2 us, slice 172 to 189 s, ten cycles 247 to 264 s), model 158 to
+209 s, div 230 to 250 s, drift 150 to 177 s, vco 80 to 101 s, dac 54 to 57 s,
+pfdcp 104 to 108 s and 40 to 50 s a mismatch sample, logic 31 s. The whole
+transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
+for 2.3 us: lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc (run
+of commit 6df15ce's circuits outside CI). `doc/datasheet.rst` has the figures
+per block.
 
 ## Signals
 
@@ -163,7 +171,7 @@ listed, with its reason, in `signoff/pending`.
 |---|---|
 | circuits/ | one block a file, SPICE subcircuits |
 | rtl/ | the logic in SystemVerilog |
-| benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check, the behavioural development deck |
+| benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
 | tools/ | sizing tables, corner headers, plots |
