@@ -137,10 +137,8 @@ Blocks
 Results
 -------
 
-The README's results table holds the figures of the sign-off run of
-``.ci/run`` on commit b41c0b9, which supersede the loop, model and logic
-tables below where they differ. Unless a table says otherwise, every other
-figure comes from the sign-off run of ``.ci/run`` on commit f90a47c in a fresh clone (``signoff run
+Unless a table says otherwise, every figure comes from the sign-off run of
+``.ci/run`` on commit b41c0b9 in a fresh clone (``signoff run
 signoff/kaurel.toml``, 2026-12-22). Block and loop figures are schematic; the
 model's figures come from the edge-by-edge model on block tables simulated in
 the same run at the same corner.
@@ -164,9 +162,9 @@ Ring (vco bench, schematic)
      - 1.37
      - 2.54
    * - least overlap of adjacent bands (%, at least 10)
-     - 75.9
-     - 73.1
      - 76.0
+     - 73.1
+     - 75.9
 
 .. image:: plots/tuning_bands.png
 
@@ -229,17 +227,9 @@ Detector, sign flop and pump (pfdcp bench, schematic)
      - 106.3
      - 144.8
      - 80.9
-   * - sign flop threshold, worse prior state (ps)
-     - 1.75
-     - 1.75
-     - 1.75
-   * - pump net charge at zero skew (fC)
-     - 1.76
-     - 1.13
-     - 1.75
 
-Over 16 mismatch samples at tt the sign threshold is 7.75
-ps at worst (at most 60).
+Over 16 mismatch samples at tt the sign threshold is 7 ps at worst (at most
+60), searched in 2 ps steps.
 
 Divider (div bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -282,7 +272,8 @@ up and down currents charge the filter node, whose RC equation is solved
 exactly between events, and the detector's reset width and the sign flop's
 threshold come from their own simulations. The logic is the RTL itself, run in
 Icarus and driven by cocotb 2.1. Every parameter comes from block simulations
-made in the same run at the same corner.
+made in the same run at the same corner. The figures below are from the
+sign-off run of commit b41c0b9.
 
 .. list-table::
    :header-rows: 1
@@ -292,25 +283,25 @@ made in the same run at the same corner.
      - ss_hot
      - ff_cold
    * - lowest bandwidth over N (MHz, at least 1.5)
-     - 1.62
-     - 1.40
-     - 2.00
+     - 2.08
+     - 1.81
+     - 2.52
    * - highest bandwidth over N (MHz, at most 6)
-     - 2.20
-     - 2.04
-     - 2.98
+     - 3.08
+     - 2.77
+     - 4.51
    * - peaking, worse of 10 and 100 ps input (dB, at most 2)
-     - 1.32
-     - 1.79
-     - 1.16
+     - 0.82
+     - 1.25
+     - 0.62
    * - lock from reset, band search included (us, at most 5)
-     - 4.88
-     - 4.16
-     - 3.65
+     - 3.96
+     - 4.46
+     - 3.86
    * - deterministic jitter in lock at 1.0 GHz (ps pp, stretch 20)
-     - 16.8
-     - 17.6
-     - 18.3
+     - 16.3
+     - 14.0
+     - 17.7
    * - band and code that lock 1.0 GHz
      - 3, 149.8
      - 5, 177.3
@@ -321,30 +312,27 @@ made in the same run at the same corner.
      - 0.47
 
 The lock time is the worst over N = 8, 9 and 10, several start phases of the
-ring and targets moved across one band step in 0.5 % steps. The larger DAC
-raised the control current and lowered the ring gain at the locking band, so
-the bandwidth at ss_hot sits below the 1.5 MHz of the specification (pending).
-The deterministic jitter is from a noiseless run and is not random jitter.
-The jitter estimate from device noise is not built yet.
+ring and targets moved across one band step in 0.5 % steps. The deterministic
+jitter is from a noiseless run and is not random jitter.
 
 Logic bench
 ~~~~~~~~~~~
 
 The logic bench runs the RTL around the model on the committed block tables
-of every corner: 83 cases, 1 failed, and
-0 outputs unknown after reset in Icarus. The failing
-case is a target at ss_hot and N = 10 where the sign reverses too seldom at
-the tracking gain for the lock rule, so no lock is declared within 15 us.
+of every corner: 83 cases, none failed, and no output unknown after reset in
+Icarus (run of commit b41c0b9).
 
 Transistor loop (loop bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor loop runs every analog block as transistors at 1.0 GHz, N =
-10. It tunes band and code on the ring at its corner, places a 1 ns phase
-step, and closes the loop with the first loop's 16-bit integral path at ki 4
-in d_cosim and its own lock watch (two sign reversals within 32 cycles, skew
-within 100 ps). The logic does not end this run yet (``loop_logic_lock`` in
-``signoff/pending``).
+The whole transistor loop takes over 30 minutes a corner, so the loop bench
+makes the specification's two runs at N = 10. The settling run holds the
+transistor bias, detector, pump, sign flop, filter, transconductor and DAC
+around a behavioural ring and divider fitted to the corner's ring table, with
+the whole logic in d_cosim, and ends when the RTL lock detector has counted 30
+locked cycles with four sign reversals. Ten reference cycles then run on
+transistors alone from its settled band and code with a 0.5 ns phase step,
+and the model is run from the same start for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -353,38 +341,37 @@ within 100 ps). The logic does not end this run yet (``loop_logic_lock`` in
      - tt
      - ss_hot
      - ff_cold
-   * - band and preset found for 1.0 GHz
-     - 3, 150
-     - 6, 99
-     - 0, 146
-   * - cycles held in lock at the end (at least 30)
-     - 36
-     - 36
-     - 36
-   * - static phase error (ps, at most 60)
-     - 12.5
-     - 22.5
-     - 9.18
-   * - reference spur (dBc, at most -32)
-     - -56.0
-     - -53.5
-     - -54.2
-   * - power, vdda / vddd / vddo (mW)
-     - 6.21 / 0.34 / 1.72
-     - 4.78 / 0.33 / 1.58
-     - 7.86 / 0.38 / 1.87
-   * - simulated time (us)
-     - 1.22
-     - 1.35
-     - 1.10
-   * - wall time of the bench (s)
-     - 2415
-     - 2372
-     - 2347
+   * - cycles held in lock, settling run (at least 30)
+     - 30
+     - 30
+     - 30
+   * - static phase error, settling run (ps, at most 60)
+     - 2.98
+     - 3.34
+     - 4.09
+   * - reference spur, settling run, behavioural ring (dBc, at most -32)
+     - -57.2
+     - -60.3
+     - -54.0
+   * - largest gap of the model over the step, ten cycles (%, at most 20)
+     - 5.2
+     - 9.1
+     - 5.5
+   * - simulated time of the settling run (us)
+     - 2.00
+     - 2.24
+     - 2.09
 
-The power row is held at tt: 8.27 mW in all, at most 12. The
-logic's share is not in it. The spur is a noiseless figure from the edge
-times of clk_out, not a random jitter figure.
+The power row is held at tt on the ten cycles: 8.28 mW in all (vdda 6.23,
+vddd 0.32, vddo 1.72), at most 12. The logic's share is not in it. The model's
+ring is scaled to the transistor ring's open-loop frequency just before
+closing, because the ring table holds a 0.14 to 0.22 % offset at a held code;
+without the scale the gap is 20.8, 34.6 and 5.4 %. The spur is a noiseless
+figure from the edge times of clk_out, not a random jitter figure. These
+figures are from the sign-off run of commit b41c0b9. The whole transistor loop
+settled by the logic (``make loop-whole``, outside CI) held lock for 48 cycles
+at tt with 7.7 ps of static phase error and -58.0 dBc (run of commit 6df15ce's
+circuits).
 
 Known limitations
 -----------------

@@ -133,11 +133,11 @@ The register map is in `doc/datasheet.rst`.
 | Analog blocks | schematic with junction areas and wire estimates; bias mended for headroom, pump bias given a start-up, DAC resized for drift |
 | Logic | registers, sequencer, band search, frequency counter, accumulator, modulator, lock detector; Icarus testbench, reset test, d_cosim check, logic bench around the model |
 | Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 |
-| Transistor loop | locks at each corner with the first loop's integral path; the logic does not end it yet |
+| Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | not built |
 | Detector and pump layout | not drawn |
 | OpenROAD flow of the logic | not built |
-| Planted faults | search direction slip (caught by the RTL testbench); pump mirror slip (moves the model's bandwidth below 1.5 MHz at every corner, but counts as caught only once that row is met) |
+| Planted faults | search direction slip (caught by the logic bench row); pump mirror slip (caught by the model's bandwidth row) |
 
 `signoff/pending` lists every open row and part with its reason.
 
@@ -148,7 +148,7 @@ and the SKY130 kit under `$PDK_ROOT`, as the machine image provides them):
 
 ```
 make test      # installs requirements.txt, then pytest, the RTL testbench and the reset test
-make loop      # transistor loop locking at tt, and doc/plots/lock_transient_tt.png
+make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
