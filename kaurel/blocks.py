@@ -64,6 +64,9 @@ GM_RAMP = 500e-9
 REST_RUN = 40e-9
 
 # pump run
+# Each segment enables the detector, gives it one ref (up) or fb (dn) edge and ends when
+# loop_en drops and resets it. The input falls while the detector is disabled, and
+# loop_en rises again before the next segment's edge.
 PUMP_SEGMENT = 30e-9
 PUMP_AVERAGE = 10e-9
 PUMP_RAMP = 500e-9
@@ -73,6 +76,18 @@ PUMP_VP_STEP = 0.025
 PUMP_SAMPLE = 2e-9
 PUMP_STEP = 1e-9
 PUMP_SWEEP_CODE = 3
+PUMP_ENABLE = 2e-9
+PUMP_RELEASE = 1e-9
+PUMP_GAP = 5e-9
+PUMP_SETTLE = 2e-9
+
+# The pump's cascode bias has a second state without current, in which the bias block's
+# sink pulls ib_cp towards 0 V. The decks set no inner node, so each run checks ib_cp at the
+# port (0.32 to 0.38 of vdd at the corners when working) and the pump its held currents
+# (within 40 % of 25 uA per unit).
+PUMP_UNIT = 25e-6
+PUMP_TOLERANCE = 0.4
+IB_CP_RANGE = (0.2, 0.5)
 
 # detector runs
 # Each trial sets the flop with one comparison at 200 ps of the other sign, then applies
@@ -509,24 +524,57 @@ def pump_plan(ramps):
     """Segments of one pump run after a rest: up alone, dn alone, then the vp sweeps."""
     plan = []
     start = PUMP_SEGMENT
-    for up, dn in ((1, 0), (0, 1)):
-        plan.append({"up": up, "dn": dn, "ramp": False, "start": start, "stop": start + PUMP_SEGMENT})
-        start += PUMP_SEGMENT
+    sides = [(1, 0, False), (0, 1, False)]
     if ramps:
-        for up, dn in ((0, 1), (1, 0)):
-            plan.append({"up": up, "dn": dn, "ramp": True,
-                         "start": start, "stop": start + PUMP_SEGMENT + 2 * PUMP_RAMP})
-            start += PUMP_SEGMENT + 2 * PUMP_RAMP
-    return plan, start
+        sides += [(0, 1, True), (1, 0, True)]
+    for up, dn, ramp in sides:
+        stop = start + PUMP_SEGMENT + (2 * PUMP_RAMP if ramp else 0)
+        plan.append({"up": up, "dn": dn, "ramp": ramp, "start": start, "stop": stop})
+        start = stop + PUMP_GAP
+    return plan, plan[-1]["stop"] + PUMP_GAP
+
+
+def check_plan(plan):
+    """Raise ValueError unless each segment holds exactly one side, in order and apart."""
+    if not plan:
+        raise ValueError("pump plan is empty")
+    previous = None
+    for number, segment in enumerate(plan):
+        try:
+            up, dn, start, stop, _ = (segment[key] for key in ("up", "dn", "start", "stop", "ramp"))
+        except (KeyError, TypeError):
+            raise ValueError("pump segment %d is not a segment: %r" % (number, segment)) from None
+        if {up, dn} != {0, 1}:
+            raise ValueError("pump segment %d holds up=%r dn=%r, not one side alone" % (number, up, dn))
+        if not stop - start >= PUMP_SEGMENT - 1e-15:
+            raise ValueError("pump segment %d is shorter than %g s" % (number, PUMP_SEGMENT))
+        earliest = PUMP_ENABLE + EDGE if previous is None else previous + PUMP_GAP
+        if start < earliest - 1e-15:
+            raise ValueError("pump segment %d starts at %g s, before %g s" % (number, start, earliest))
+        previous = stop
+
+
+def pulses(windows, high, low=0.0):
+    """PWL points of a level that goes from low to high over each (on, off) window."""
+    points = [(0.0, low)]
+    for on, off in windows:
+        points += [(on, low), (on + EDGE, high), (off, high), (off + EDGE, low)]
+    return points
 
 
 def pump_sources(plan, vdd):
-    """PWL points of the switch drives and of the vp offset from vcm."""
-    starts = [0.0] + [segment["start"] for segment in plan]
-    states = [{"up": 0, "dn": 0}] + plan
+    """PWL points of ref, fb, the loop enable's inverter input and the vp offset.
+
+    A segment's input rises at its start and falls after loop_en has dropped at its stop.
+    """
+    check_plan(plan)
     sources = {
-        "vupin": steps([vdd * state["up"] for state in states], starts),
-        "vdnin": steps([vdd * state["dn"] for state in states], starts),
+        "vrefsrc": pulses([(segment["start"], segment["stop"] + PUMP_RELEASE)
+                           for segment in plan if segment["up"]], vdd),
+        "vfbsrc": pulses([(segment["start"], segment["stop"] + PUMP_RELEASE)
+                          for segment in plan if segment["dn"]], vdd),
+        "vloopen": pulses([(segment["start"] - PUMP_ENABLE, segment["stop"]) for segment in plan],
+                         0.0, vdd),
     }
     points = [(0.0, 0.0)]
     for segment in plan:
@@ -536,6 +584,25 @@ def pump_sources(plan, vdd):
             points += sweep_points(segment["start"], PUMP_SEGMENT, PUMP_RAMP, PUMP_RAMP_END)
     sources["voffset"] = points
     return sources
+
+
+def pump_states(t, up, dn, plan, level):
+    """Raise MeasureError unless the detector holds each segment's side alone throughout.
+
+    Checked from PUMP_SETTLE after the edge to the segment's stop, so a side that leaks
+    away or a reset that fires during a long sweep cannot pass unseen.
+    """
+    for number, segment in enumerate(plan):
+        inside = (t >= segment["start"] + PUMP_SETTLE) & (t <= segment["stop"])
+        if not np.any(inside):
+            raise measure.MeasureError("pump segment %d is outside the record" % number)
+        for name, wave in (("up", up), ("dn", dn)):
+            wanted = bool(segment[name])
+            held = wave[inside] > level
+            if not np.all(held == wanted):
+                wrong = t[inside][np.argmax(held != wanted)]
+                raise measure.MeasureError("pump segment %d: %s %s at %.4g s"
+                                           % (number, name, "fell" if wanted else "rose", wrong))
 
 
 def pump_currents(t, current, vp, plan):
@@ -561,9 +628,32 @@ def pump_currents(t, current, vp, plan):
     return held["up"], held["dn"], sweeps
 
 
+def check_bias(t, ib_cp, vdd):
+    """Raise MeasureError unless ib_cp stays at its working level throughout the run."""
+    low, high = IB_CP_RANGE[0] * vdd, IB_CP_RANGE[1] * vdd
+    if not len(ib_cp) or not np.all(np.isfinite(ib_cp)):
+        raise measure.MeasureError("no ib_cp record")
+    if np.min(ib_cp) < low or np.max(ib_cp) > high:
+        wrong = t[np.argmax((ib_cp < low) | (ib_cp > high))]
+        raise measure.MeasureError("ib_cp left %.3g to %.3g V at %.4g s (%.3g to %.3g V); the pump's "
+                                   "cascode bias may have come up without current"
+                                   % (low, high, wrong, np.min(ib_cp), np.max(ib_cp)))
+
+
+def check_pump_size(code, up, dn):
+    """Raise MeasureError unless both held currents are near 25 uA per unit at code."""
+    expected = PUMP_UNIT * (code + 1)
+    for name, value in (("up", up), ("dn", dn)):
+        if not abs(value / expected - 1) <= PUMP_TOLERANCE:
+            raise measure.MeasureError("pump %s at icp %d is %.3g A, expected %.3g A within %.0f %%; "
+                                       "its cascode bias may have come up without current"
+                                       % (name, code, value, expected, PUMP_TOLERANCE * 100))
+
+
 def pump(runner):
     """Up and dn at every icp code with vp at vcm, and against vp at code 3."""
     up, dn = [], []
+    level = runner.vdd / 2
     with runner.session("pump.cir", "pump") as session:
         vcm = rest_vcm(session, "vrest")
         for code in range(8):
@@ -571,10 +661,14 @@ def pump(runner):
             raw = "pump_icp%d.raw" % code
             lines = ["alter vi%d dc = %g" % (bit, runner.vdd * (1 - ((code >> bit) & 1))) for bit in range(3)]
             lines += [alter_pwl(source, points) for source, points in pump_sources(plan, runner.vdd).items()]
-            lines += ["save vam#branch vp", "tran %g %g" % (PUMP_STEP, stop), "write %s" % raw, "destroy all"]
+            lines += ["save vam#branch vp up dn ib_cp", "tran %g %g" % (PUMP_STEP, stop), "write %s" % raw,
+                      "destroy all"]
             session.command(*lines)
-            waves = rawfile.read_raw(session.folder / raw, ["i(vam)", "v(vp)"])
+            waves = rawfile.read_raw(session.folder / raw, ["i(vam)", "v(vp)", "v(up)", "v(dn)", "v(ib_cp)"])
+            check_bias(waves["time"], waves["v(ib_cp)"], runner.vdd)
+            pump_states(waves["time"], waves["v(up)"], waves["v(dn)"], plan, level)
             up_a, dn_a, sweeps = pump_currents(waves["time"], waves["i(vam)"], waves["v(vp)"], plan)
+            check_pump_size(code, up_a, dn_a)
             up.append(up_a)
             dn.append(dn_a)
             if sweeps:
@@ -666,10 +760,12 @@ def sign_search(runner, prior):
             raw = "trial%d.raw" % len(resets)
             sources = detector_sources(runner.vdd, [preset, lead, lead])
             lines = [alter_pwl(source, points) for source, points in sources.items()]
-            lines += ["save ref fb up dn sign", "tran 1p %g 0 %g" % (stop, DETECTOR_STEP),
+            lines += ["save ref fb up dn sign ib_cp", "tran 1p %g 0 %g" % (stop, DETECTOR_STEP),
                       "write %s" % raw, "destroy all"]
             session.command(*lines)
-            waves = rawfile.read_raw(session.folder / raw, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(sign)"])
+            waves = rawfile.read_raw(session.folder / raw, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(sign)",
+                                                            "v(ib_cp)"])
+            check_bias(waves["time"], waves["v(ib_cp)"], runner.vdd)
             skews, reset, decision = detector_trial(waves["time"], waves["v(ref)"], waves["v(fb)"],
                                                     waves["v(up)"], waves["v(dn)"], waves["v(sign)"],
                                                     runner.vdd / 2, cycles)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaurel import blocks
+from kaurel import blocks, measure
 from kaurel.blocks import RecordError, TableError
 from kaurel.measure import MeasureError
 
@@ -396,6 +396,145 @@ def test_pump_sources_keep_time_ascending():
         times = [point[0] for point in points]
         assert all(b > a for a, b in zip(times, times[1:]))
         assert times[-1] <= stop
+
+
+def test_pump_plan_holds_up_then_dn():
+    plan, stop = blocks.pump_plan(ramps=False)
+    assert [(segment["up"], segment["dn"]) for segment in plan] == [(1, 0), (0, 1)]
+    assert [time for segment in plan for time in (segment["start"], segment["stop"])] == pytest.approx(
+        [30e-9, 60e-9, 65e-9, 95e-9], abs=1e-15)
+    assert stop == pytest.approx(100e-9, abs=1e-15)
+    plan, _ = blocks.pump_plan(ramps=True)
+    assert [(segment["up"], segment["ramp"]) for segment in plan[2:]] == [(0, True), (1, True)]
+    assert plan[3]["stop"] - plan[3]["start"] == pytest.approx(1030e-9, abs=1e-15)
+
+
+def source_wave(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def ideal_detector(t, ref, fb, loop_en, level):
+    """up (dn) set by a rising ref (fb) edge while loop_en is high, both cleared while it is low."""
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for k in range(1, len(t)):
+        if loop_en[k] < level:
+            continue
+        up[k] = 1.8 if up[k - 1] or (ref[k] > level >= ref[k - 1]) else 0.0
+        dn[k] = 1.8 if dn[k - 1] or (fb[k] > level >= fb[k - 1]) else 0.0
+    return up, dn
+
+
+def pump_edges(ramps, swap=False):
+    plan, stop = blocks.pump_plan(ramps=ramps)
+    sources = blocks.pump_sources(plan, 1.8)
+    t = np.linspace(0, stop, int(stop / 10e-12) + 1)
+    ref, fb = source_wave(t, sources["vrefsrc"]), source_wave(t, sources["vfbsrc"])
+    if swap:
+        ref, fb = fb, ref
+    loop_en = 1.8 - source_wave(t, sources["vloopen"])
+    return plan, t, ref, fb, loop_en
+
+
+@pytest.mark.parametrize("ramps", [False, True])
+def test_pump_sources_put_the_edges_at_the_segments(ramps):
+    plan, t, ref, fb, loop_en = pump_edges(ramps)
+    for wave, side in ((ref, "up"), (fb, "dn")):
+        rises = measure.crossings(t, wave, 0.9)
+        falls = measure.crossings(t, wave, 0.9, rising=False)
+        starts = [segment["start"] for segment in plan if segment[side]]
+        stops = [segment["stop"] for segment in plan if segment[side]]
+        assert rises == pytest.approx(np.add(starts, blocks.EDGE / 2), abs=1e-12)
+        # the input falls only once loop_en has dropped
+        assert falls == pytest.approx(np.add(stops, blocks.PUMP_RELEASE + blocks.EDGE / 2), abs=1e-12)
+    enables = measure.crossings(t, loop_en, 0.9)
+    drops = measure.crossings(t, loop_en, 0.9, rising=False)
+    assert enables == pytest.approx([segment["start"] - blocks.PUMP_ENABLE + blocks.EDGE / 2
+                                     for segment in plan], abs=1e-12)
+    assert drops == pytest.approx([segment["stop"] + blocks.EDGE / 2 for segment in plan], abs=1e-12)
+
+
+@pytest.mark.parametrize("ramps", [False, True])
+def test_pump_states_of_the_planned_edges(ramps):
+    plan, t, ref, fb, loop_en = pump_edges(ramps)
+    up, dn = ideal_detector(t, ref, fb, loop_en, 0.9)
+    blocks.pump_states(t, up, dn, plan, 0.9)
+    with pytest.raises(MeasureError):
+        blocks.pump_states(t, dn, up, plan, 0.9)
+
+
+def test_pump_states_catch_swapped_inputs():
+    plan, t, ref, fb, loop_en = pump_edges(False, swap=True)
+    up, dn = ideal_detector(t, ref, fb, loop_en, 0.9)
+    with pytest.raises(MeasureError, match="segment 0: up fell"):
+        blocks.pump_states(t, up, dn, plan, 0.9)
+
+
+def test_pump_states_catch_a_side_lost_during_a_sweep():
+    plan, t, ref, fb, loop_en = pump_edges(True)
+    up, dn = ideal_detector(t, ref, fb, loop_en, 0.9)
+    # the idle side of the last sweep fires late, so the detector resets both
+    late = (t > plan[3]["start"] + 700e-9) & (t <= plan[3]["stop"])
+    dn[late] = 1.8
+    with pytest.raises(MeasureError, match="segment 3: dn rose"):
+        blocks.pump_states(t, up, dn, plan, 0.9)
+    dn[late] = 0.0
+    up[late] = 0.0
+    with pytest.raises(MeasureError, match="segment 3: up fell"):
+        blocks.pump_states(t, up, dn, plan, 0.9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda plan: plan.clear(),
+    lambda plan: plan[0].update(dn=1),
+    lambda plan: plan[1].update(dn=0),
+    lambda plan: plan[1].update(start=plan[0]["stop"] + 1e-9),
+    lambda plan: plan[1].update(stop=plan[1]["start"] + 20e-9),
+    lambda plan: plan[0].update(start=1e-9),
+    lambda plan: plan[0].pop("ramp"),
+    lambda plan: plan.append("up"),
+])
+def test_pump_sources_refuse_a_garbled_plan(change):
+    plan, _ = blocks.pump_plan(ramps=True)
+    change(plan)
+    with pytest.raises(ValueError):
+        blocks.pump_sources(plan, 1.8)
+
+
+@pytest.mark.parametrize("code, up, dn, good", [
+    (3, 95.6e-6, 96.1e-6, True),
+    (0, 19.6e-6, 19.7e-6, True),
+    (7, 230e-6, 232e-6, True),
+    (3, 0.2e-6, 96.1e-6, False),
+    (3, 95.6e-6, 0.0, False),
+    (3, 191e-6, 192e-6, False),
+    (3, 48e-6, 48e-6, False),
+    (7, 95.6e-6, 96.1e-6, False),
+])
+def test_check_pump_size(code, up, dn, good):
+    if good:
+        blocks.check_pump_size(code, up, dn)
+    else:
+        with pytest.raises(MeasureError):
+            blocks.check_pump_size(code, up, dn)
+
+
+def test_check_bias():
+    t = np.linspace(0, 100e-9, 101)
+    working = np.full_like(t, 0.6)
+    blocks.check_bias(t, working, 1.8)
+    dead = np.full_like(t, 0.01)
+    with pytest.raises(MeasureError, match="at 0 s"):
+        blocks.check_bias(t, dead, 1.8)
+    dip = working.copy()
+    dip[40] = 0.3
+    with pytest.raises(MeasureError, match="at 4e-08 s"):
+        blocks.check_bias(t, dip, 1.8)
+    with pytest.raises(MeasureError):
+        blocks.check_bias(t, np.full_like(t, 1.7), 1.8)
+    with pytest.raises(MeasureError):
+        blocks.check_bias(t[:0], working[:0], 1.8)
 
 
 def edge(t, time, rise=20e-12, rising=True):

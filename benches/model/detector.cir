@@ -47,9 +47,8 @@ cwvp vp 0 10f
 cwvcm vcm 0 15f
 cwsign sign 0 10f
 
-* The pump's cascode bias starts near its working levels, because its DC solution has a
-* second state without current.
-.ic v(ib_cp)={0.33*vdd} v(xdut.xcp.pcas)={0.28*vdd} v(xdut.xcp.ncas)={0.53*vdd} v(xdut.xcp.nbias)={0.40*vdd}
+* No inner node is set. kaurel.blocks fails a trial whose ib_cp shows the pump's cascode
+* bias in its state without current.
 
 .option method=trap klu
 .end

@@ -24,27 +24,41 @@ xi1 i1in 0 0 vddd vddd icp1 sky130_fd_sc_hd__inv_2
 vi0 i0in 0 0
 xi0 i0in 0 0 vddd vddd icp0 sky130_fd_sc_hd__inv_2
 
-* switch drive, each line through two kit inverters
-vupin upin 0 pwl(0 0)
-vdnin dnin 0 pwl(0 0)
-xupb upin 0 0 vddd vddd upb sky130_fd_sc_hd__inv_2
-xup upb 0 0 vddd vddd up sky130_fd_sc_hd__inv_2
-xdnb dnin 0 0 vddd vddd dnb sky130_fd_sc_hd__inv_2
-xdn dnb 0 0 vddd vddd dn sky130_fd_sc_hd__inv_2
+* loop enable through one kit inverter, low through the operating point
+* The detector's node b has no driver while it is enabled with ref and fb low, so the
+* operating point is solved with it disabled.
+vloopen loopensrc 0 pwl(0 {vdd})
+xloopen loopensrc 0 0 vddd vddd loop_en sky130_fd_sc_hd__inv_2
 
-* the pump, vp held through an ammeter at vcm plus an offset
-* kaurel.blocks sets the code, the switch drive and the offset through the sources' values.
-xcp vdda 0 up upb dn dnb ib_cp icp2 icp1 icp0 en vp vcm kaurel_cp
+* ref and fb, each through two kit inverters
+* kaurel.blocks holds up alone with a ref edge and dn alone with an fb edge, each until
+* loop_en drops and resets the detector.
+vrefsrc refsrc 0 pwl(0 0)
+vfbsrc fbsrc 0 pwl(0 0)
+xref1 refsrc 0 0 vddd vddd refb sky130_fd_sc_hd__inv_2
+xref2 refb 0 0 vddd vddd ref sky130_fd_sc_hd__inv_4
+xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2
+xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_4
+
+* detector and pump, vp held through an ammeter at vcm plus an offset
+xdut vdda vddd 0 ref fb en loop_en ib_cp icp2 icp1 icp0 vp vcm up dn kaurel_pfdcp
 vam vp hold 0
 vrest hold offset {vdd/2}
 voffset offset 0 pwl(0 0)
-cwvp vp 0 5f
 
-* Operating point
-* The DC solution of the pump's cascode bias has a second state without current, and the
-* solver lands in either. The transients start with the bias lines held near their working
-* levels, and the pump then settles through its own transient.
-.ic v(ib_cp)={0.33*vdd} v(xcp.pcas)={0.28*vdd} v(xcp.ncas)={0.53*vdd} v(xcp.nbias)={0.40*vdd}
+* sign flop into a kit inverter, as the synchroniser's input
+xsign vddd 0 up dn sign kaurel_signff
+xsignload sign 0 0 vddd vddd signb sky130_fd_sc_hd__inv_2
+
+* wire estimates of the analog top level
+cwref ref 0 20f
+cwfb fb 0 20f
+cwvp vp 0 5f
+cwsign sign 0 10f
+
+* No inner node is set. The pump's start-up brings its cascode bias to the working state
+* at the operating point, and kaurel.blocks fails the run if ib_cp or the held currents show
+* the state without current.
 
 * A little damping of the trapezoidal rule (xmu 0.4) stops the point-to-point ringing of
 * the ammeter current that every switch edge starts into the held vp node.
