@@ -284,8 +284,8 @@ The block characterisation found that the pump's own cascode bias (pcas,
 ncas, nbias from ib_cp) has a state with no current. A power-up from 0 V with
 en high ended with ib_cp at 0 V for 3 us, and stepping icp from 3 to 4 in one
 transient dumped the group gates' charge onto the bias lines and stopped the
-pump for good. The characterisation decks start the pump near its working
-levels and give each icp code its own transient.
+pump for good. Each icp code gets its own transient from the operating point,
+which the pump's start-up brings to the working state from the ports alone.
 
 Characterisation sweeps lost the bias
 -------------------------------------
@@ -515,3 +515,15 @@ just before closing, and the unscaled figure is printed beside it. The model
 also placed its first comparison about 5 ps short, because the pump acts
 during the skew itself; it now trims the ring's phase with the loop closed
 until the first comparison reads the transistor run's skew.
+
+Pump table at ss_hot read from a settling bias
+----------------------------------------------
+
+The pump deck used to start the cascode bias from levels scaled from tt,
+which sat 80 to 90 mV off the ss_hot working levels. The 2 pF holding
+capacitors were still settling in the held window, so up at code 3 drifted
+from 90.8 to 82.2 uA and codes 4 to 7 read up to 12 % high. The pump is now
+characterised through the detector and pump cell with no inner-net initial
+condition, and the run fails if ib_cp leaves its working range or a held
+current is far off 25 uA a unit. Held and swept currents now agree within
+0.01 %.
