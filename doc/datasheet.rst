@@ -162,14 +162,15 @@ Ring (vco bench, schematic)
      - 1.37
      - 2.54
    * - least overlap of adjacent bands (%, at least 10)
-     - 76.0
-     - 73.1
      - 75.9
+     - 73.1
+     - 76.0
 
 .. image:: plots/tuning_bands.png
 
-The tuning plot was made from an earlier vco run with the previous 1 uA DAC,
-so its bands are narrower than the ones above.
+The tuning plot comes from vco bench runs of the schematic at each corner
+(``signoff sim signoff/kaurel.toml vco``, circuits of commit 0fbc5d8, drawn by
+``tools/plot_tuning.py``).
 
 The DAC now spans 20.9 % up and 25.7
 % down from mid code at tt, against band steps of about 13 %, so each pair of

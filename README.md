@@ -41,7 +41,7 @@ cycles on transistors alone from its settled state with a 0.5 ns phase step.
 |---|---|---|---|---|
 | Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.49 | 0.36 | 0.69 |
 | Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
-| Least band overlap (vco) | at least 10 % | 76.0 | 73.1 | 75.9 |
+| Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
 | Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.3 |
 | Sign flop threshold (pfdcp), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 | | |
 | Detector reset pulse (pfdcp) | stretch 123 ps | 106.3 | 144.8 | 80.9 |
