@@ -8,8 +8,9 @@ RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount
        rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_lockdet.sv rtl/kaurel_logic.sv
 RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
+MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build headers tables test test-python test-rtl loop loop-whole plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks signoff cpu-minutes clean
 
 all: build
 
@@ -59,8 +60,14 @@ loop: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
 
+# the model bench at tt, and the phase noise by source of its jitter estimate
+phase-noise: setup build
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN)/jitter/phase_noise.json doc/plots/phase_noise_tt.png tt
+
 plots: setup
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
+	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN)/jitter/phase_noise.json doc/plots/phase_noise_tt.png tt
 
 # block benches at one corner, for design work
 blocks:

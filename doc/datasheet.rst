@@ -325,7 +325,122 @@ ring and targets moved across one band step in 0.5 % steps. The larger DAC
 raised the control current and lowered the ring gain at the locking band, so
 the bandwidth at ss_hot sits below the 1.5 MHz of the specification (pending).
 The deterministic jitter is from a noiseless run and is not random jitter.
-The jitter estimate from device noise is not built yet.
+The integrated jitter estimate follows.
+
+Jitter estimate (model bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench estimates the integrated jitter at 1.0 GHz from 10 kHz to
+50 MHz, at the band and code where its nominal run locks. Every figure here
+is an estimate from simulated sensitivities and device noise on the schematic
+netlist, not a measurement. It comes from one model bench run per corner
+(``signoff sim signoff/kaurel.toml model --corner CORNER``).
+
+We take the ring's impulse sensitivity from 24 charge kicks of 1 fC into the
+first stage's output, one every four cycles of one transient at 200 steps a
+cycle, each read against a run without kicks. A second run with 2 fC kicks
+shows that the shift is linear to within about 5 %. The noise of each stage
+device comes from .noise at the stage's terminal voltages at each kick's point
+of the cycle, with the inner nodes of the stacks left free, so that the stack
+carries each device's noise to the output as it does in the ring. White noise
+enters through the rms of the effective sensitivity and flicker through its
+mean (Hajimiri and Lee), and the three stages add. The ring's bias line
+devices, the bias, the transconductor, the loop resistor and the DAC are run
+through .noise at their own operating points into the held control node. The
+pump is run with both switches on and weighted by the share of each reference
+period that it is on (1.1 % at tt). Each control current noise becomes
+frequency noise through the ring gain at the locking point, and every source
+then passes the error transfer of the loop built from the block table. That
+loop is the proportional path alone, and its bandwidth lies within 5.2 % of
+the model's at 100 ps. Leaving out the bang-bang integral path can only keep
+more noise below a few hundred kHz.
+
+The deterministic part comes from the model's noiseless run in lock. Its edge
+times give the in-band total, the modulator's quantisation is carried through
+the same loop from the code and accumulator trace, and the rest is the
+bang-bang dither. It is deterministic jitter, not random jitter, and it adds
+to the random part in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms, 10 kHz to 50 MHz)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ring stages, random
+     - 6.82
+     - 6.60
+     - 6.81
+   * - ring bias line (input diode, pull-up reference), random
+     - 15.98
+     - 15.41
+     - 14.75
+   * - pump, random
+     - 0.44
+     - 0.59
+     - 0.32
+   * - loop resistor, random
+     - 0.38
+     - 0.44
+     - 0.33
+   * - transconductor, random
+     - 3.28
+     - 3.26
+     - 3.11
+   * - DAC, random
+     - 4.36
+     - 5.30
+     - 3.81
+   * - bias, random
+     - 33.08
+     - 37.74
+     - 30.30
+   * - random in all
+     - 37.77
+     - 41.77
+     - 34.74
+   * - modulator quantisation, deterministic
+     - 4.10
+     - 3.08
+     - 4.61
+   * - bang-bang dither, deterministic
+     - 0
+     - 0.29
+     - 0
+   * - in all (at most 8)
+     - 37.99
+     - 41.89
+     - 35.04
+   * - band and code, ring gain (GHz/mA)
+     - 3, 149.8, 0.51
+     - 5, 177.3, 0.53
+     - 0, 145.8, 0.47
+   * - rms sensitivity of the kicked node (rad/fC)
+     - 0.0082
+     - 0.0096
+     - 0.0073
+   * - linear loop bandwidth (MHz), model's at 100 ps
+     - 1.98, 2.08
+     - 1.73, 1.81
+     - 2.40, 2.52
+
+The estimate misses the specification's 8 ps at every corner by four to five
+times, so the row stays pending. The bias sets most of it. Its 10 uA
+reference and bias lines are mirrored up 50 to 75 times into the ring's base
+current and the DAC, and the flicker of the NMOS bias-line diode and of the
+DAC's reference sink, with the thermal noise of the reference's PMOS, make up
+most of its share. The ring's own bias line comes next, mainly the 6/0.3
+NMOS that sets the pull-up current of every stage and the input diode. In trials on the stored tt
+runs, outside the bench, an ideal 8 kHz filter on the pb and nb lines halved
+the bias share (33 to 16 ps), and three times the loop bandwidth cut every
+ring-side share by about 2.3 times (38 to 17 ps in all). Neither is enough
+alone.
+
+.. image:: plots/phase_noise_tt.png
+
+The plot shows the locked phase noise by source from the tt run of the model
+bench on the schematic netlist. It is made by ``make phase-noise``.
 
 Logic bench
 ~~~~~~~~~~~
@@ -399,4 +514,5 @@ Known limitations
 - The transconductor's output cannot go below zero, so Gm holds within 10 %
   only over vp - vcm of +-0.1 V.
 - The detector range at 500 MHz misses the reference paper's 338 degrees.
-- The jitter estimate from device noise is not built.
+- The jitter estimate is an estimate from simulated sensitivities and device
+  noise, and at 35 to 42 ps it misses the 8 ps of the specification.

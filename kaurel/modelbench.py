@@ -4,11 +4,12 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from kaurel import blocks as block_tables, logicsim, model
+from kaurel import blocks as block_tables, jitter, logicsim, model
 from kaurel.loopbench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
@@ -230,13 +231,18 @@ def main():
     block_tables.load(table_path)
     print("characterise_wall_s = %.0f" % (time.monotonic() - started))
 
-    figures(table_path, corner.folder / "model")
+    runner = block_tables.Runner(corner.header, corner.netlist, corner.folder / "jitter", corner.vdd)
+    figures(table_path, corner.folder / "model", runner=runner)
     print("bench_wall_s = %.0f" % (time.monotonic() - started))
     return 0
 
 
-def figures(table_path, folder, rtl=logicsim.ROOT / "rtl"):
-    """Every model figure on one corner's block table, printed as name = value."""
+def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
+    """Every model figure on one corner's block table, printed as name = value.
+
+    With a runner the jitter estimate's ngspice runs go alongside the model's sweeps, and
+    its figures follow the model's.
+    """
     started = time.monotonic()
     blocks = model.Blocks(block_tables.load(table_path))
     build_dir = logicsim.build(folder, rtl)
@@ -256,8 +262,17 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl"):
         print("fc_estimate_n%d_mhz = %.2f" % (n, blocks.fc(band, int(round(code)), n) / 1e6))
         print("band_step_n%d_pct = %.1f" % (n, 100 * (ratio - 1)))
 
+    # the jitter estimate's runs at the band and code that lock 1.0 GHz
+    background = ThreadPoolExecutor(1)
+    if runner is not None:
+        point = jitter.Point(blocks, *settled[10])
+        jitter_runs = background.submit(jitter.simulate, runner, runner.netlist, point)
+
     cases = lock_cases(scales) + transfer_cases(settled) + [dj_case(settled)]
-    records = logicsim.run(table_path, cases, folder / "sweeps", jobs=JOBS, build_dir=build_dir)
+    try:
+        records = logicsim.run(table_path, cases, folder / "sweeps", jobs=JOBS, build_dir=build_dir)
+    finally:
+        background.shutdown(wait=True)
     by_name = {r["name"]: r for r in records}
 
     # lock time
@@ -305,6 +320,17 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl"):
         raise BenchError("dj_n10: no lock, so no edges in lock")
     print("dj_pp_ps = %.2f" % (dj_pp(record["edges"], 1 / (10 * model.FREF)) * 1e12))
 
+    # integrated jitter, an estimate from device noise and the ring's impulse sensitivity
+    if runner is not None:
+        bandwidth_100ps = bandwidths[NDIVS.index(10) * len(AMPLITUDES) + AMPLITUDES.index(100e-12)]
+        estimate = jitter.estimate(jitter_runs.result(), point, record, DJ_CYCLES, runner.folder,
+                                   model_bandwidth=bandwidth_100ps)
+        for name, value in estimate:
+            print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+        print("model: jitter_ps is an estimate from simulated ring sensitivity and device noise; "
+              "jitter_dj_* is deterministic jitter of the noiseless model, the other sources random",
+              file=sys.stderr)
+
     model_per_us, total_per_us = logicsim.speed(nominal + records)
     print("model_wall_s_per_us = %.4f" % model_per_us)
     print("model_logic_wall_s_per_us = %.4f" % total_per_us)
@@ -316,6 +342,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, FigureError, model.ModelError, logicsim.SimulationError,
-            block_tables.TableError) as error:
+            block_tables.TableError, jitter.JitterError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -61,6 +61,33 @@ def read_raw(path, names=()):
     raise RawFileError(f"{path}: no transient plot")
 
 
+def read_plot(path, plotname, names=()):
+    """Vectors of the first plot whose name starts with plotname, from any real raw file.
+
+    An operating point or a noise spectrum is read this way; read_raw stays the reader of
+    transients.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise RawFileError(f"{path}: no such raw file") from None
+    if not data.startswith(b"Title:"):
+        raise RawFileError(f"{path}: not an ngspice raw file")
+
+    offset = 0
+    while offset < len(data):
+        header, offset = _read_header(data, offset, path)
+        columns, offset = _read_values(data, offset, header, path)
+        if header["plotname"].lower().startswith(plotname.lower()):
+            vectors = Vectors(path, zip(header["names"], columns))
+            missing = [name for name in names if name.lower() not in vectors]
+            if missing:
+                raise vectors.error(missing[0])
+            return vectors
+    raise RawFileError(f"{path}: no plot named {plotname!r}")
+
+
 def _read_header(data, offset, path):
     header = {"plotname": "", "flags": "", "names": []}
     variables = None

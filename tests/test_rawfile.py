@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaurel.rawfile import MissingVectorError, RawFileError, read_raw
+from kaurel.rawfile import MissingVectorError, RawFileError, read_plot, read_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,6 +66,21 @@ def test_second_plot_is_found(raw_files, tmp_path):
     both = tmp_path / "both.raw"
     both.write_bytes(first.read_bytes() + binary.read_bytes())
     assert np.array_equal(read_raw(both)["v(out)"], read_raw(binary)["v(out)"])
+
+
+def test_plot_is_found_by_name(raw_files, tmp_path):
+    binary = raw_files[0]
+    noise = garble(binary, tmp_path / "noise.raw", b"Plotname: Transient Analysis",
+                   b"Plotname: Noise Spectral Density Curves")
+    both = tmp_path / "both.raw"
+    both.write_bytes(binary.read_bytes() + noise.read_bytes())
+    found = read_plot(both, "noise spectral", ["v(out)"])
+    assert np.array_equal(found["v(out)"], read_raw(binary)["v(out)"])
+    assert "time" in read_plot(both, "transient")
+    with pytest.raises(RawFileError, match="no plot"):
+        read_plot(binary, "noise spectral")
+    with pytest.raises(MissingVectorError):
+        read_plot(both, "noise spectral", ["onoise_spectrum"])
 
 
 # missing and garbled input

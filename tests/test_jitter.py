@@ -1,0 +1,255 @@
+"""Jitter estimate measurements on inputs with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kaurel import jitter
+from kaurel.jitter import JitterError
+
+
+# impulse sensitivity
+
+def uniform_phases(count, start=0.0):
+    return (start + np.arange(count) / count) % 1.0
+
+
+def test_isf_moments_of_a_sinusoid():
+    phases = uniform_phases(24, 0.013)
+    sensitivity = 0.2 + 1.5 * np.sin(2 * np.pi * phases + 0.4)
+    assert jitter.isf_dc(phases, sensitivity) == pytest.approx(0.2, rel=1e-9)
+    assert jitter.isf_rms(phases, sensitivity) == pytest.approx(math.sqrt(0.2 ** 2 + 1.5 ** 2 / 2), rel=1e-9)
+    # a swapped sign turns the mean, not the rms
+    assert jitter.isf_dc(phases, -sensitivity) == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_isf_moments_refuse_garbled_phases():
+    with pytest.raises(JitterError):
+        jitter.isf_dc([0.1, 0.5, 1.2], [1, 2, 3])
+    with pytest.raises(JitterError):
+        jitter.isf_dc([0.1, 0.1, 0.5], [1, 2, 3])
+    with pytest.raises(JitterError):
+        jitter.isf_dc([0.1, 0.5], [1, 2, 3])
+    with pytest.raises(JitterError):
+        jitter.isf_rms([0.1, 0.5, 0.7], [1, math.nan, 3])
+
+
+def edges(period, count, start=1e-9):
+    return start + period * np.arange(count)
+
+
+def test_kick_shifts_read_each_kick_and_its_sign():
+    period = 1e-9
+    reference = edges(period, 40)
+    kicks = np.array([5.3e-9, 15.6e-9, 25.1e-9])
+    advance = np.array([2e-12, -1e-12, 0.5e-12])     # positive: edges move earlier
+    kicked = reference.copy()
+    for t, shift in zip(kicks, advance):
+        kicked[reference > t + 2 * period] -= shift
+    shifts = jitter.kick_shifts(reference, kicked, kicks)
+    assert shifts == pytest.approx(2 * np.pi * advance / period, rel=1e-9)
+    assert jitter.kick_phases(reference, kicks) == pytest.approx([0.3, 0.6, 0.1], abs=1e-9)
+    assert jitter.isf(shifts, 2e-15) == pytest.approx(np.pi * advance / period / 1e-15, rel=1e-9)
+
+
+def test_kick_shifts_refuse_missing_edges():
+    reference = edges(1e-9, 40)
+    with pytest.raises(JitterError):
+        jitter.kick_shifts(reference, reference[:-1], [5e-9])
+    with pytest.raises(JitterError):
+        jitter.kick_shifts(reference, reference, [8e-9, 6e-9])
+    with pytest.raises(JitterError):
+        jitter.kick_phases(reference, [50e-9])
+    with pytest.raises(JitterError):
+        jitter.isf([1.0], 0.0)
+
+
+def test_linearity_of_a_doubled_kick():
+    single = np.array([1.0, -2.0, 3.0])
+    assert jitter.linearity(single, single) == 0
+    assert jitter.linearity(single, 1.1 * single) == pytest.approx(0.1)
+    with pytest.raises(JitterError):
+        jitter.linearity(single, single[:2])
+
+
+# phase noise and its integral
+
+def test_flat_density_integrates_to_the_closed_form():
+    f = np.logspace(3, 9, 37)
+    level = 1e-13          # rad^2/Hz
+    carrier = 1e9
+    expected = math.sqrt(level * (50e6 - 10e3)) / (2 * np.pi * carrier)
+    assert jitter.rms_jitter(f, np.full_like(f, level), carrier) == pytest.approx(expected, rel=1e-9)
+    # twice the carrier halves the time jitter
+    assert jitter.rms_jitter(f, np.full_like(f, level), 2 * carrier) == pytest.approx(expected / 2, rel=1e-9)
+
+
+def test_power_laws_integrate_exactly():
+    f = np.logspace(3, 9, 13)
+    assert jitter.integrate(f, 1e-2 / f ** 2, 1e4, 1e6) == pytest.approx(1e-2 * (1e-4 - 1e-6), rel=1e-9)
+    assert jitter.integrate(f, 3e-6 / f, 1e4, 1e6) == pytest.approx(3e-6 * math.log(100), rel=1e-9)
+
+
+def test_integral_refuses_a_short_or_broken_sweep():
+    f = np.logspace(5, 9, 9)
+    with pytest.raises(JitterError):
+        jitter.integrate(f, np.ones_like(f))         # starts above 10 kHz
+    f = np.logspace(3, 9, 9)
+    with pytest.raises(JitterError):
+        jitter.integrate(f[::-1], np.ones_like(f))
+    with pytest.raises(JitterError):
+        jitter.integrate(f, np.zeros_like(f))
+    with pytest.raises(JitterError):
+        jitter.integrate(f, np.ones(4))
+
+
+def test_white_ring_noise_follows_hajimiri_lee():
+    phases = uniform_phases(20)
+    sensitivity = 1e15 * (0.1 + np.cos(2 * np.pi * phases))      # rad/C
+    f = np.array([1e5, 1e6])
+    white = {"m": np.full(20, 4e-22)}
+    flicker = {"m": np.zeros((20, 2))}
+    density = jitter.ring_phase_noise(f, phases, sensitivity, white, flicker, stages=3)
+    rms2 = 1e30 * (0.1 ** 2 + 0.5)
+    assert density == pytest.approx(3 * rms2 * 4e-22 / (2 * np.pi * f) ** 2, rel=1e-9)
+
+
+def test_flicker_enters_by_the_effective_isf_mean():
+    phases = uniform_phases(20)
+    sensitivity = 1e15 * np.cos(2 * np.pi * phases)
+    f = np.array([1e5])
+    white = {"m": np.zeros(20)}
+    # flicker only while the sensitivity is positive: mean of cos over that half is 1/pi
+    on = (np.cos(2 * np.pi * phases) > 0).astype(float)
+    flicker = {"m": (on * 1e-20)[:, None]}
+    density = jitter.ring_phase_noise(f, phases, sensitivity, white, flicker, stages=1)
+    mean = jitter.cycle_mean(phases, sensitivity * on * 1e-10)
+    assert mean == pytest.approx(1e15 * 1e-10 / np.pi, rel=0.05)
+    assert density == pytest.approx(mean ** 2 / (2 * np.pi * f) ** 2, rel=1e-9)
+    # a symmetric sensitivity with flicker all the cycle upconverts nothing
+    flat = {"m": np.full((20, 1), 1e-20)}
+    assert jitter.ring_phase_noise(f, phases, sensitivity, white, flat, stages=1)[0] == pytest.approx(0, abs=1e-30)
+
+
+def test_current_noise_and_gating():
+    f = np.array([1e4, 1e6])
+    assert jitter.current_phase_noise(f, [1e-22, 1e-22], 5e11) == pytest.approx(25e22 * 1e-22 / f ** 2)
+    assert jitter.gated(2.0, 3.0, 0.1) == pytest.approx(0.2 + 0.03)
+    with pytest.raises(JitterError):
+        jitter.gated(1.0, 1.0, 1.5)
+
+
+# loop
+
+def test_linear_loop_crosses_at_its_estimate():
+    loop = jitter.LinearLoop(icp=100e-6, r=3750, c2=1e-18, gm=0.67e-3, kico=5e11, ndiv=10)
+    fc = 100e-6 * 3750 * 0.67e-3 * 5e11 / (2 * np.pi * 10)
+    assert abs(loop.open(fc)) == pytest.approx(1, rel=1e-6)
+    # first order: 3 dB down just below fc, no peaking, error transfer high-pass
+    assert loop.bandwidth() == pytest.approx(fc * math.sqrt(10 ** 0.3 - 1), rel=1e-6)
+    assert loop.peaking() == pytest.approx(0, abs=1e-6)
+    assert abs(loop.error(fc / 1000)) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(JitterError):
+        jitter.LinearLoop(icp=-1e-4, r=3750, c2=1e-12, gm=1e-3, kico=5e11, ndiv=10)
+
+
+# deterministic jitter
+
+def test_band_rms_of_a_tone_inside_and_outside():
+    rate = 1e9
+    n = np.arange(5000)
+    tone = 3e-12 * np.sin(2 * np.pi * 1e6 * n / rate)
+    assert jitter.band_rms(tone, rate) == pytest.approx(3e-12 / math.sqrt(2), rel=1e-6)
+    fast = 3e-12 * np.sin(2 * np.pi * 100e6 * n / rate)
+    assert jitter.band_rms(fast, rate) == pytest.approx(0, abs=1e-18)
+
+
+def test_edge_errors_drop_offset_and_frequency():
+    n = np.arange(1000)
+    wobble = 1e-12 * np.sin(2 * np.pi * n / 50)
+    t = 5e-9 + 1.0001e-9 * n + wobble
+    errors, period = jitter.edge_errors(t)
+    assert period == pytest.approx(1.0001e-9, rel=1e-6)
+    # the fitted line takes the wobble's own slope and mean with it
+    line = np.polyval(np.polyfit(n, wobble, 1), n)
+    assert errors == pytest.approx(wobble - line, abs=1e-18)
+    with pytest.raises(JitterError):
+        jitter.edge_errors(t[::-1])
+
+
+def test_quantisation_is_code_less_accumulator():
+    codes = [150, 149, 150]
+    accumulators = [149.75 * 2 ** 14, 149.75 * 2 ** 14, 149.5 * 2 ** 14]
+    assert jitter.quantisation(codes, accumulators) == pytest.approx([0.25, -0.75, 0.5])
+    with pytest.raises(JitterError):
+        jitter.quantisation(codes, accumulators[:2])
+
+
+def test_shaped_frequency_error_of_one_tone():
+    # a 2 MHz frequency tone of 1 kHz on a 1 GHz ring, open loop (tiny loop gain)
+    loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
+    cycles = 1000
+    k = np.arange(cycles)
+    deviation = 1e3 * np.cos(2 * np.pi * 2e6 * k / 100e6)
+    # the held frequency ramps the time error between the edges: sinc^2 of 2 MHz at 100 MHz
+    expected = 1e3 / 1e9 / (2 * np.pi * 2e6) / math.sqrt(2) * np.sinc(0.02) ** 2
+    assert jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_netlist_devices_read_and_refuse(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring a b\nxpi out in ps vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15\n.ends\n")
+    found = jitter.netlist_devices(netlist, "ring", ("xpi",))
+    assert found["xpi"]["nodes"] == ["out", "in", "ps", "vdda"]
+    assert found["xpi"]["params"] == "w=18 l=0.15"
+    with pytest.raises(jitter.BenchError):
+        jitter.netlist_devices(netlist, "ring", ("xpi", "xni"))
+
+
+def test_generators_sum_leaves_once():
+    vectors = {
+        "frequency": np.array([1e4, 1e6]),
+        "onoise_spectrum": np.array([9.0, 9.0]),
+        "onoise.m.xgm.xpa.msky": np.array([5.0, 5.0]),
+        "onoise.m.xgm.xpa.msky.id": np.array([3.0, 3.0]),
+        "onoise.m.xgm.xpa.msky.1overf": np.array([4.0, 1.0]),
+        "onoise_r.xlf.xr0.x0.rbody": np.array([2.5, 2.5]),
+        "onoise_r.xlf.xr0.x0.rbody_thermal": np.array([2.0, 2.0]),
+        "onoise_r.xlf.xr0.x0.rbody_1overf": np.array([1.5, 1.5]),
+    }
+    found = jitter.generators(vectors)
+    assert found["xgm"][0] == pytest.approx([9.0, 9.0])
+    assert found["xgm"][1] == pytest.approx([16.0, 1.0])
+    assert found["xlf"][0] == pytest.approx([4.0, 4.0])
+    assert found["xlf"][1] == pytest.approx([2.25, 2.25])
+    with pytest.raises(jitter.BenchError):
+        jitter.generators({"frequency": np.array([1.0])})
+
+
+def test_deterministic_split_and_missing_records():
+    loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
+    cycles = 500
+    k = np.arange(cycles)
+    accumulators = (149.8 * 2 ** 14) * np.ones(cycles)
+    codes = np.where(k % 5 == 0, 149, 150)
+    # edges from the same quantisation, open loop: 1.7 MHz a code on a 1 GHz ring
+    step = 1.7e6
+    deviation = step * (codes - accumulators / 2 ** 14)
+    drift = np.repeat(np.cumsum(deviation) / 1e9 * 1e-8, 10)
+    edges = 1e-9 * np.arange(10 * cycles) - drift
+    record = {"name": "dj", "edges": edges.tolist(),
+              "trace": {"code": codes.tolist(), "acc": accumulators.tolist()}}
+    total, quantised, dither = jitter.deterministic(record, loop, step, 1.0, 1e9, cycles)
+    assert quantised == pytest.approx(total, rel=0.1)
+    assert dither <= 0.5 * total
+    with pytest.raises(JitterError):
+        jitter.deterministic({**record, "edges": []}, loop, step, 1.0, 1e9, cycles)
+    with pytest.raises(JitterError):
+        jitter.deterministic({**record, "trace": {"code": codes.tolist(), "acc": [None] * cycles}},
+                             loop, step, 1.0, 1e9, cycles)
+
+
+def test_levels_drive_bits_through_inverters():
+    assert jitter.levels("vq", 5, 3, 1.8) == [".param vq0=1.8", ".param vq1=0", ".param vq2=1.8"]
+    assert jitter.levels("vb", 1, 2, 1.8, inverted=True) == [".param vb0=0", ".param vb1=1.8"]
