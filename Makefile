@@ -9,15 +9,15 @@ RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount
 RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup setup-test build headers tables test test-python test-rtl loop loop-whole plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole plots blocks signoff cpu-minutes clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements-plot.txt
 
-# the logic, and its testbenches
-build: $(BUILD)/rtl/kaurel_logic $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
+# the logic, its testbenches and the drawn detector and pump
+build: $(BUILD)/rtl/kaurel_logic $(addprefix $(BUILD)/rtl/,$(RTL_TESTS)) layout
 
 $(BUILD)/rtl/kaurel_logic: $(RTL)
 	mkdir -p $(BUILD)/rtl
@@ -26,6 +26,13 @@ $(BUILD)/rtl/kaurel_logic: $(RTL)
 $(BUILD)/rtl/tb_%: $(RTL) tests/rtl/tb_%.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL) tests/rtl/tb_$*.sv
+
+# detector and pump layout, redrawn on every call (about a second)
+layout:
+	$(PYTHON) tools/layout/kaurel_pfdcp.py $(BUILD)/gds/kaurel_pfdcp.gds
+
+layout-plot: setup layout
+	$(PYTHON) tools/layout/plot.py $(BUILD)/gds/kaurel_pfdcp.gds doc/plots/layout_pfdcp.png
 
 # model headers per corner for the design scripts and scratch decks
 headers:

@@ -180,12 +180,4 @@ xchib ib_cp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xchnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 2 pF, same on the nmos side
 
-* wire estimate
-cwib_cp ib_cp vss 5f
-cwnbias nbias vss 5f
-cwpc pc vss 4f
-cwnc nc vss 4f
-cwdummy dummy vss 3f
-cwvp vp vss 5f
-
 .ends kaurel_cp

@@ -17,10 +17,4 @@ xdupb vss upb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=
 xddn vddd dn vddd vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xddnb vddd dnb vddd vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
-* wire estimate
-cup up vss 4f
-cupb upb vss 4f
-cdn dn vss 4f
-cdnb dnb vss 4f
-
 .ends kaurel_pfdcp
