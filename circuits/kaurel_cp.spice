@@ -167,9 +167,10 @@ xmbsink3_0 dummy ng3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=2
 xmbsink3_1 dummy ng3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbsink3_2 dummy ng3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbsink3_3 dummy ng3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrz bo1 bz vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrz bo1 bz vss sky130_fd_pr__res_high_po_0p35 l=0.51
 xccomp bz dummy sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * about 1.5 kohm in series moves the Miller zero into the left half plane
+* l=0.51, not the kit's 0.5 minimum, which Magic's full rules flag on the drawn body
 * 0.1 pF Miller capacitor: 80 to 155 MHz unity gain and at least 60 degrees at codes 0, 3 and 7, all corners
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * 0.3 pF steadies the dummy over single-sided pulses too short for the buffer to follow

@@ -111,11 +111,12 @@ def contact_strip(cell, x, y0, y1):
     rect(cell, "met1", x - 0.13, start - 0.06, x + 0.13, start + count * 0.36 - 0.19 + 0.06)
 
 
-def resistor(length=0.5):
+def resistor(length=0.51):
     """High-po 0.35 um poly resistor lying along x, with its heads at x = +-(length / 2 + 1).
     Its 0.19 x 2.0 contacts are the only licon size the kit allows on a poly resistor."""
     # Magic reads the body as the marker less 0.08 um at each end and wants 0.35 um of it,
-    # so it flags any body under 0.51 um, the kit's own 0.5 um PCell included.
+    # so it flags any body under 0.51 um, the kit's own 0.5 um PCell included. The schematic
+    # draws xrz at 0.51 um for that reason.
     name = f"res_high_po_{length:g}".replace(".", "p")
     if name in cells:
         return cells[name]
