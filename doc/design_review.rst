@@ -95,9 +95,11 @@ First review
      - spur margin
      - Spur budgeted through the offset plus mismatch charge, with the
        R C2 pole's credit. Sign offset 20 ps nominal, mismatch 2 fC.
-     - ``loop.spur_dbc`` at tt now. The run at ss_hot with the worst
-       mismatch sample's skew comes with the corner loop
-       (``loop_spur_skewed``, pending).
+     - ``loop.spur_dbc`` at every corner, with the detector and pump
+       simulated from their extraction; ``pfdcp.mismatch_fc`` and the sign
+       threshold over 16 mismatch samples on the extracted cell. The run at
+       ss_hot with the worst mismatch sample's skew comes with the corner
+       loop (``loop_spur_skewed``, pending).
    * - DR9
      - The transistor loop from a rough preset needs 2 to 3.5 us of
        simulated time, up to 31 minutes a corner.
@@ -263,3 +265,52 @@ Repairs after the first loop
        ss_hot).
      - ``model.lock_us`` and the logic bench on the committed tables;
        ``bias_start`` (design bench, no row).
+
+Drawing the detector and pump
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Repair
+     - Test or run
+   * - The planned detector fault, a precharge device on the delayed
+       input, left the range at 354.0 deg (tt) and 351.8 deg (ss_hot), so
+       no row could catch it. Most timing slips in the detector move the
+       100 MHz range by 6 deg or less.
+     - The detector fault is now the stage-2 pull-ups drawn 1.5 um long
+       (width typed into the length), in the schematic and the layout
+       alike. Every slip tried is listed under Design failures.
+     - Fault ``detector_stage2_length`` in ``signoff/kaurel_pfdcp.toml``,
+       caught by ``detector_range_extracted``.
+   * - A layout slip must be seen by LVS.
+     - Fault ``layout_vp_via``: the via where the up switch meets vp is
+       left out of the layout script.
+     - Caught by ``lvs`` in ``signoff/kaurel_pfdcp.toml``.
+   * - The pump's characterisation decks set initial conditions on inner
+       nets of the pump, which the flat extraction does not have, and
+       instantiated the pump alone, which is no longer a cell.
+     - The pump is characterised through the drawn cell from its ports, and
+       the run fails if the bias comes up in its state without current.
+     - ``model`` bench at every corner on the extraction.
+   * - Magic's full rules flag the kit's minimum 0.5 um high-resistance
+       poly body.
+     - The pump buffer's series resistor is 0.51 um long in schematic and
+       layout.
+     - ``drc`` in ``signoff/kaurel_pfdcp.toml``.
+   * - signoff labels the extracted range row as met on the schematic while
+       the pfdcp bench's bias, sign flop, filter and transconductor have no
+       layout.
+     - The row stays in ``signoff/pending`` with a reason starting
+       ``tool:``, and ``tools/extracted_range.py`` in ``.ci/run`` holds
+       every corner's run to the extraction and to 330 deg.
+     - ``.ci/run``, after ``signoff run``.
+   * - The jitter budget (4 to 6 ps) took the bias and the ring's bias line
+       as small. The estimate from device noise finds them the largest
+       sources, because a 10 uA reference is mirrored 50 to 75 times into
+       the ring and the DAC.
+     - Three recorded attempts, listed under Design failures; the row stays
+       pending with its best figure.
+     - ``model.jitter_ps`` and one figure per source at every corner.

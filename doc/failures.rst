@@ -527,3 +527,65 @@ characterised through the detector and pump cell with no inner-net initial
 condition, and the run fails if ib_cp leaves its working range or a held
 current is far off 25 uA a unit. Held and swept currents now agree within
 0.01 %.
+
+Planned detector fault caught nothing
+-------------------------------------
+
+The planned slip, a precharge device on the delayed input, left the range at
+354.0 deg (tt) and 351.8 deg (ss_hot). We tried more slips on the schematic at
+tt, and each moved the 100 MHz range by a few degrees at most: the input delay
+device at L 1.5 (355.9 deg) or 5 um (358.3 deg, where the detector fires twice
+per edge pair and the range even looks better), the evaluation pair not
+reordered (352.7), the direct-input precharge left out (353.7), the precharge
+header gated by its own output (352.4), the delayed precharge on the inverted
+delay line (355.9), the dummy gates on the wrong lines (353.4) and the stage-3
+NMOS at L 1.5 (343.7). The reset chain without its series device leaves one
+output stuck on, which the range search reads as 359.6 deg and only the sign
+search sees. Swapping up and upb at the steering switch, or ref and fb at the
+detector, kills the range figure altogether. At 100 MHz, 30 deg is 830 ps of
+blind zone, which only a reset about six times slower reaches. The fault is the
+stage-2 pull-ups drawn 1.5 um long, which gave 332.5 / 325.0 / 339.0 deg on the
+schematic and no range above the search's 320 deg floor at two corners on the
+extraction.
+
+Shorts between the stacked MIM capacitors
+-----------------------------------------
+
+The first draws shorted vdda to vss, vdda to ib_cp and bz to dummy, because
+MIM bottom plates placed at the pump stripes' heights overlapped, two risers of
+one capacitor shared an x, and a met4 line into an upper capacitor crossed a
+lower one's riser. The capacitors now stand in one column with a riser x of
+their own each, the upper ones taking the outer risers, and the script raises
+on any overlap of placed devices.
+
+Reset pulse stretched by the detector's wiring
+----------------------------------------------
+
+On the first extraction the reset pulse was 259 ps at tt against 106 ps on the
+schematic. By-hand runs of the extracted tt deck gave 113 ps with every wiring
+capacitor removed, 169 ps with only u1 and d1 kept and 224 ps with all but u1
+and d1 kept. Each net of the first draw had a channel track of its own, so u1
+and d1 carried 15.8 fF. The 100 MHz range still held at 343.7 deg (ss_hot),
+but the 500 MHz range fell about 30 deg.
+
+Minimum-length poly resistor flagged by Magic
+---------------------------------------------
+
+Magic's full rules read the high-resistance poly body as the marker less
+0.08 um at each end and want 0.35 um of it, so they flag the kit's own 0.5 um
+minimum, its PCell included. The pump buffer's series resistor is drawn and
+simulated at 0.51 um.
+
+Jitter estimate: devices alone and off by 2 pi
+----------------------------------------------
+
+The first ring noise run took each device alone at its terminal voltages, which
+ignored that the stage's series stack damps the switch device's noise, and read
+12.7 ps for one device that gives 3.3 ps inside its stage. The stage is now run
+whole at each point of the cycle with its inner nodes free. The linear loop's
+open-loop gain first lacked 2 pi, which its known-answer test caught, and
+ngspice names a kit resistor's noise onoise_r.NAME, so the resistor was missed
+until the parser took both forms. The quantisation estimate read 5.06 ps
+against the 4.10 ps that the model's edges show, because the held frequency
+ramps the time error between edges; the hold's sinc squared now brings them
+within 1.5 %.
