@@ -19,6 +19,8 @@ LABEL_TYPE = 5
 SD = 0.5
 PITCH = 0.56
 TRACK = 0.3
+# Detector tracks and PMOS drops are drawn at the minimum width, since their load sets the reset pulse.
+FINE_TRACK = 0.14
 
 
 cells = {}
@@ -177,8 +179,11 @@ class Stripe:
     given x, where the caller lands a via stack."""
 
     def __init__(self, name, prow, nrow, prail, nrail, span, rows=(), hp=None, hn=None,
-                 exits=None, drops=None, least_rows=0, share=False):
+                 exits=None, drops=None, least_rows=0, share=False, track=TRACK, local=()):
         self.cell = gdstk.Cell(name)
+        self.track = track
+        self.local = set(local)
+        self.columns = {"p": [], "n": []}
         self.prail, self.nrail = prail, nrail
         self.m3 = []
         pdevs = self.place(prow)
@@ -195,7 +200,7 @@ class Stripe:
         for devices, sign, rail in ((pdevs, 1, prail), (ndevs, -1, nrail)):
             for device in devices:
                 for net in device["nets"] + [device["g"]]:
-                    if net != rail:
+                    if net != rail and net not in self.local:
                         weight.setdefault(net, [0, 0])[sign < 0] += 1
         given = [tuple([r] if isinstance(r, str) else r) for r in rows]
         listed = {n for r in given for n in r}
@@ -222,6 +227,7 @@ class Stripe:
         self.draw_rails()
         self.draw(pdevs, "p")
         self.draw(ndevs, "n")
+        self.draw_straps()
         for net, x in (drops or {}).items():
             self.reach[net].append(x)
             rail = self.ypt + 0.95 if net == prail else 0.25
@@ -303,12 +309,17 @@ class Stripe:
         terminals = [(x0 + c, net, False) for c, net in zip(device["columns"], device["nets"])]
         terminals.append((x0 + gx, device["g"], True))
         for x, net, is_gate in terminals:
+            if not is_gate:
+                self.columns[side].append((x, net, y0, width))
+            if net in self.local:
+                continue
             if side == "p":
                 if net == self.prail:
                     rect(self.cell, "met1", x - 0.13, y0 + (gy if is_gate else 0.1), x + 0.13, self.ypt + 0.95)
                 else:
                     y = self.ytrack[net]
-                    rect(self.cell, "met1", x - 0.13, y, x + 0.13, y0 + (gy if is_gate else width - 0.1))
+                    column = min(0.13, self.track / 2)
+                    rect(self.cell, "met1", x - column, y, x + column, y0 + (gy if is_gate else width - 0.1))
                     via(self.cell, x, y, 1, 2)
                     self.reach[net].append(x)
             else:
@@ -319,6 +330,21 @@ class Stripe:
                 if not is_gate:
                     rect(self.cell, "met1", x - 0.13, y0 + 0.1, x + 0.13, ystack + 0.17)
                 self.rise(x, ystack, net)
+
+    def draw_straps(self):
+        """Series nodes in self.local join their columns by a met1 strap along the row's outer
+        edge (the NMOS bottom, the PMOS top), where only rail columns would cross it."""
+        for side, columns in self.columns.items():
+            for net in self.local:
+                mine = [c for c in columns if c[1] == net]
+                if not mine:
+                    continue
+                x0, x1 = min(c[0] for c in mine), max(c[0] for c in mine)
+                if any(x0 < x < x1 and other != net for x, other, _, _ in columns):
+                    raise ValueError(f"a column lies inside the {net} strap")
+                _, _, y0, width = mine[0]
+                y = y0 + 0.1 if side == "n" else y0 + width - 0.36
+                rect(self.cell, "met1", x0 - 0.13, y, x1 + 0.13, y + 0.26)
 
     def rise(self, x, ystack, net):
         y = self.ytrack[net]
@@ -339,7 +365,7 @@ class Stripe:
             if not xs:
                 continue
             y = self.ytrack[net]
-            rect(self.cell, "met2", min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
+            rect(self.cell, "met2", min(xs) - 0.25, y - self.track / 2, max(xs) + 0.25, y + self.track / 2)
 
     def free(self, x, y, net):
         """True where a met3 landing pad at (x, y) keeps clear of all met3 but its own net's column there."""
@@ -353,18 +379,14 @@ class Stripe:
 # detector
 
 def aligned(groups, x):
-    """PMOS and NMOS lists of each group start at one x, so a stage's tracks stay short."""
+    """PMOS and NMOS lists of each group end at one x, toward the inner end, so a stage's
+    tracks stay short and the nets that leave there are shortest."""
     prow, nrow = [], []
     for pgroup, ngroup in groups:
-        ends = []
-        for row, group in ((prow, pgroup), (nrow, ngroup)):
-            row.append(x)
-            end = x
-            for device in group:
-                row.append(device)
-                end += mos(*device[:4])[1]["length"] + 1.18
-            ends.append(end)
-        x = max(ends)
+        lengths = [sum(mos(*device[:4])[1]["length"] + 1.18 for device in group) for group in (pgroup, ngroup)]
+        for row, group, length in ((prow, pgroup, lengths[0]), (nrow, ngroup, lengths[1])):
+            row += [x + max(lengths) - length] + group
+        x += max(lengths)
     return prow, nrow, x
 
 
@@ -378,7 +400,7 @@ def detector_half():
     core = [
         ([(p, 0.84, 0.15, 1, "nin", "in", "vddd"), (p, 0.84, 0.15, 1, "nin", "en", "vddd"),
           (p, 1.26, 0.15, 1, "in1", "nin", "vddd")],
-         [(n, 0.84, 0.15, 1, "nin", "in", "gx"), (n, 0.84, 0.15, 1, "gx", "en", "vss"),
+         [(n, 0.84, 0.15, 1, "gx", "in", "nin"), (n, 0.84, 0.15, 1, "vss", "en", "gx"),
           (n, 0.64, 0.15, 1, "in1", "nin", "vss")]),
         ([(p, 0.84, 0.15, 1, "dlyb", "in1", "vddd"), (p, 0.84, 0.15, 1, "dly", "dlyb", "vddd")],
          [(n, 0.42, 0.5, 1, "dlyb", "in1", "vss"), (n, 0.42, 0.15, 1, "dly", "dlyb", "vss")]),
@@ -386,29 +408,31 @@ def detector_half():
          [(nl, 1, 0.15, 1, "bx", "in1", "vss"), (nl, 1, 0.15, 1, "b", "a", "bx")]),
         ([(p, 0.72, 0.15, 1, "a", "in1", "pcx"), (p, 0.72, 0.15, 1, "a", "dly", "pcx"),
           (p, 1.44, 0.15, 1, "pcx", "other", "vddd")],
-         [(nl, 0.84, 0.15, 1, "a", "other", "ax"), (nl, 0.84, 0.15, 1, "ax", "own", "vss")]),
+         [(nl, 0.84, 0.15, 1, "ax", "other", "a"), (nl, 0.84, 0.15, 1, "vss", "own", "ax")]),
         ([(p, 2.6, 0.15, 2, "own", "b", "vddd")], [(nl, 1.3, 0.15, 1, "own", "b", "vss")]),
     ]
     drive = [
-        ([(p, 5.2, 0.15, 4, "o1b", "own", "vddd"), (p, 3.9, 0.15, 3, "o1c", "o1b", "vddd"),
-          (p, 4.62, 0.15, 3, "outb", "o1c", "vddd")],
-         [(n, 1.9, 0.15, 2, "o1b", "own", "vss"), (n, 1.5, 0.15, 1, "o1c", "o1b", "vss"),
-          (n, 3, 0.15, 2, "outb", "o1c", "vss")]),
-        ([(p, 1.54, 0.15, 1, "o1t", "vss", "o1b"), (p, 6, 0.15, 4, "out", "o1t", "vddd")],
-         [(n, 1.54, 0.15, 1, "o1t", "vddd", "o1b"), (n, 3, 0.15, 2, "out", "o1t", "vss")]),
+        ([(p, 6, 0.15, 4, "out", "o1t", "vddd"), (p, 1.54, 0.15, 1, "o1t", "vss", "o1b")],
+         [(n, 3, 0.15, 2, "out", "o1t", "vss"), (n, 1.54, 0.15, 1, "o1t", "vddd", "o1b")]),
+        ([(p, 4.62, 0.15, 3, "outb", "o1c", "vddd"), (p, 3.9, 0.15, 3, "o1c", "o1b", "vddd")],
+         [(n, 3, 0.15, 2, "outb", "o1c", "vss"), (n, 1.5, 0.15, 1, "o1c", "o1b", "vss")]),
+        ([(p, 5.2, 0.15, 4, "o1b", "own", "vddd")], [(n, 1.9, 0.15, 2, "o1b", "own", "vss")]),
     ]
     prow, nrow, end = aligned(core, 2.6)
     length = aligned(drive, 0)[2]
     width = snap(max(end, length + 2.6) + 1.0)
-    drive_p, drive_n, _ = aligned(drive, end - length)
 
-    # u1 drops to the drives at the buffer NMOS gate, in line with that gate's met3
-    x = end - length + mos(*drive[0][1][0][:4])[1]["gate"][0]
+    # The buffer sits at the inner end, its NMOS gate in line with the stage-3 NMOS drain,
+    # where u1 drops to the drives.
+    stage3, buffer = mos(*core[-1][1][0][:4])[1], mos(*drive[-1][1][0][:4])[1]
+    x = end - 1.18 - stage3["length"] + stage3["columns"][1]
+    drive_p, drive_n, _ = aligned(drive, x - (length - 1.18 - buffer["length"] + buffer["gate"][0]))
     lower = Stripe("pfd_drive", drive_p, drive_n, "vddd", "vss", (0, width), rows=["own", "out", "outb"],
                    exits={"own": [x], "out": [width], "outb": [width]},
-                   drops={"vss": snap(end), "vddd": snap(end + 0.6)}, share=True)
-    upper = Stripe("pfd_core", prow, nrow, "vddd", "vss", (0, width), rows=["own", "en", "other"],
-                   exits={"in": [0.3], "en": [0.3, width], "own": [x, width], "other": [width]}, share=True)
+                   drops={"vss": snap(end), "vddd": snap(end + 0.6)}, share=True, track=FINE_TRACK)
+    upper = Stripe("pfd_core", prow, nrow, "vddd", "vss", (0, width), rows=["own", "other", "en"],
+                   exits={"in": [0.3], "en": [0.3, width], "own": [x, width], "other": [width]}, share=True,
+                   track=FINE_TRACK, local=["gx", "ax", "bx"])
     cell = gdstk.Cell("pfd_half")
     rise = lower.top + 0.6
     cell.add(gdstk.Reference(lower.cell), gdstk.Reference(upper.cell, (0, rise)))
@@ -418,7 +442,7 @@ def detector_half():
     for stripe in (lower, upper):
         stripe.reach["own"].append(x)
         via(stripe.cell, x, stripe.ytrack["own"], 2, 4)
-    rect(cell, "met4", x - 0.2, lower.ytrack["own"], x + 0.2, rise + upper.ytrack["own"])
+    rect(cell, "met4", x - 0.15, lower.ytrack["own"], x + 0.15, rise + upper.ytrack["own"])
 
     # both stripes' rails joined at the outer end
     for x, y_lower, y_upper in ((0.9, 0.25, rise + 0.25), (1.7, lower.ypt + 0.95, rise + upper.ypt + 0.95)):
@@ -444,14 +468,17 @@ def detector_centre(half, width):
     lower_half, upper_half = half["lower"], half["upper"]
     lower = Stripe("pfd_centre_drive", prow, nrow, "vddd", "vss", (0, width),
                    rows=[sum((names.get(net, ()) for net in row if net != "own"), ()) for row in lower_half.rows],
-                   hp=lower_half.hp, hn=lower_half.hn, least_rows=len(lower_half.rows),
+                   hp=lower_half.hp, hn=lower_half.hn, least_rows=len(lower_half.rows), track=FINE_TRACK,
                    exits={"up": [0, x_up], "upb": [0, x_upb], "dn": [land["dn"], width], "dnb": [land["dnb"], width]})
+    # The u1 and d1 rows lie side by side, so the met4 stacks stand 0.8 um outside the met3
+    # ones to keep their met3 pads clear of the met3 runs.
     cross_left, cross_right = 1.0, width - 1.0
+    outer_left, outer_right = cross_left - 0.8, cross_right + 0.8
     upper = Stripe("pfd_centre_core", [], [], "vddd", "vss", (0, width),
                    rows=[sum((names.get(net, ()) for net in row), ()) for row in upper_half.rows],
-                   hp=upper_half.hp, hn=upper_half.hn, least_rows=len(upper_half.rows),
-                   exits={"u1L": [0, cross_left], "d1L": [0, cross_left], "u1R": [cross_right, width],
-                          "d1R": [cross_right, width], "loop_en": [0, width]})
+                   hp=upper_half.hp, hn=upper_half.hn, least_rows=len(upper_half.rows), track=FINE_TRACK,
+                   exits={"u1L": [0, cross_left], "d1L": [0, outer_left], "u1R": [cross_right, width],
+                          "d1R": [outer_right, width], "loop_en": [0, width]})
     for net, x in land.items():
         via(lower.cell, x, lower.ytrack[net], 2, 4)
 
@@ -462,12 +489,12 @@ def detector_centre(half, width):
     via(cell, cross_right, y_other, 2, 3)
     for x0, y0, x1, y1 in ((cross_left, y_own, middle, y_own), (middle, y_own, middle, y_other),
                            (middle, y_other, cross_right, y_other)):
-        rect(cell, "met3", x0 - 0.165, y0 - 0.165, x1 + 0.165, y1 + 0.165)
-    via(cell, cross_left, y_other, 2, 4)
-    via(cell, cross_right, y_own, 2, 4)
-    for x0, y0, x1, y1 in ((cross_left, y_other, middle, y_other), (middle, y_other, middle, y_own),
-                           (middle, y_own, cross_right, y_own)):
-        rect(cell, "met4", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        rect(cell, "met3", x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
+    via(cell, outer_left, y_other, 2, 4)
+    via(cell, outer_right, y_own, 2, 4)
+    for x0, y0, x1, y1 in ((outer_left, y_other, middle, y_other), (middle, y_other, middle, y_own),
+                           (middle, y_own, outer_right, y_own)):
+        rect(cell, "met4", x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
 
     cell = gdstk.Cell("pfd_centre")
     cell.add(gdstk.Reference(lower.cell), gdstk.Reference(upper.cell, (0, half["rise"])))
