@@ -566,7 +566,13 @@ schematic. By-hand runs of the extracted tt deck gave 113 ps with every wiring
 capacitor removed, 169 ps with only u1 and d1 kept and 224 ps with all but u1
 and d1 kept. Each net of the first draw had a channel track of its own, so u1
 and d1 carried 15.8 fF. The 100 MHz range still held at 343.7 deg (ss_hot),
-but the 500 MHz range fell about 30 deg.
+but the 500 MHz range fell about 30 deg. The detector half was redrawn with
+0.14 um tracks, the pump drive's buffer at the inner end next to stage 3, the
+series nodes strapped in met1 without a track, and u1 beside d1. That cut u1
+to 10.7 fF, a to 4.3 fF and b to 5.6 fF, and the reset to 210 / 280 / 161 ps
+at tt / ss_hot / ff_cold (pfdcp bench on the extraction). It is still about
+twice the schematic's, because every pin still reaches its net through a
+channel seven rows tall.
 
 Minimum-length poly resistor flagged by Magic
 ---------------------------------------------
