@@ -130,14 +130,14 @@ The register map is in `doc/datasheet.rst`.
 
 | Part | State |
 |---|---|
-| Analog blocks | schematic with junction areas and wire estimates; bias mended for headroom, pump bias given a start-up, DAC resized for drift |
+| Analog blocks | schematic with junction areas and wire estimates; the detector and pump drawn as one cell and simulated from its extraction |
 | Logic | registers, sequencer, band search, frequency counter, accumulator, modulator, lock detector; Icarus testbench, reset test, d_cosim check, logic bench around the model |
 | Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 |
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
-| Jitter estimate | not built |
-| Detector and pump layout | not drawn |
+| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
+| Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | not built |
-| Planted faults | search direction slip (caught by the logic bench row); pump mirror slip (caught by the model's bandwidth row) |
+| Planted faults | search direction slip (logic bench row); pump mirror slip (model bandwidth row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS) |
 
 `signoff/pending` lists every open row and part with its reason.
 
@@ -148,7 +148,9 @@ and the SKY130 kit under `$PDK_ROOT`, as the machine image provides them):
 
 ```
 make test      # installs requirements.txt, then pytest, the RTL testbench and the reset test
+make layout    # build/gds/kaurel_pfdcp.gds, the detector and pump (make build includes it)
 make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
+make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
@@ -161,7 +163,7 @@ The project needs the `signoff` command of this machine. `signoff run
 signoff/kaurel.toml` simulates every bench at every corner and holds each
 figure to the specification's limits (`signoff/kaurel.limits.toml`, an
 unchanged copy of the locked limits); `signoff/kaurel_pfdcp.toml` holds the
-detector and pump to their own row, on the schematic until they are drawn.
+detector and pump to their own row on their extraction, with drc, lvs and pex.
 Only SIGNOFF PASS on its last line is signed off. Everything not met yet is
 listed, with its reason, in `signoff/pending`.
 
@@ -174,6 +176,6 @@ listed, with its reason, in `signoff/pending`.
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
-| tools/ | sizing tables, corner headers, plots |
+| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | sign-off configuration, locked limits, pending list |
