@@ -337,13 +337,14 @@ enters through the rms of the effective sensitivity and flicker through its
 mean (Hajimiri and Lee), and the three stages add. The ring's bias line
 devices, the bias, the transconductor, the loop resistor and the DAC are run
 through .noise at their own operating points into the held control node. The
-pump is run with both switches on and weighted by the share of each reference
-period that it is on (1.1 % at tt). Each control current noise becomes
-frequency noise through the ring gain at the locking point, and every source
-then passes the error transfer of the loop built from the block table. That
-loop is the proportional path alone, and its bandwidth lies within 5.2 % of
-the model's at 100 ps. Leaving out the bang-bang integral path can only keep
-more noise below a few hundred kHz.
+pump's noise comes from its schematic with both switches held on, also once
+the detector and pump are drawn as one extracted cell, and is weighted by the
+share of each reference period that it is on (1.1 % at tt). Each control
+current noise becomes frequency noise through the ring gain at the locking
+point, and every source then passes the error transfer of the loop built from
+the block table. That loop is the proportional path alone, and its bandwidth
+lies within 5.2 % of the model's at 100 ps. Leaving out the bang-bang integral
+path can only keep more noise below a few hundred kHz.
 
 The deterministic part comes from the model's noiseless run in lock. Its edge
 times give the in-band total, the modulator's quantisation is carried through

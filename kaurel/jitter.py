@@ -5,6 +5,7 @@ import math
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -41,6 +42,9 @@ STAGE_DEVICES = ("xpi", "xni", "xps", "xns")
 LINE_DEVICES = ("xdiode", "xref", "xpdiode")
 STAGE_NODES = {"out": "xvco.n1", "in": "xvco.n3", "pbias": "xvco.pbias", "nbias": "xvco.nbias"}
 LINE_NODES = {"ictl": "ictl", "refd": "xvco.refd", "pbias": "xvco.pbias"}
+
+# pump schematic, for a netlist whose detector and pump are drawn
+PUMP_SCHEMATIC = blocks.CIRCUITS / "kaurel_cp.spice"
 
 
 class JitterError(ValueError):
@@ -572,10 +576,53 @@ def control_noise(runner, code, hold):
     return np.asarray(spectra["frequency"]), generators(spectra)
 
 
+def subcircuits(text):
+    """Names of the subcircuits a netlist defines at its top level."""
+    names, depth = set(), 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"line {number}: .subckt without a name")
+            if depth == 0:
+                names.add(words[1].lower())
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                raise BenchError(f"line {number}: .ends without .subckt")
+            depth -= 1
+    if depth:
+        raise BenchError("a .subckt has no .ends")
+    if not names:
+        raise BenchError("no subcircuit")
+    return names
+
+
+def pump_circuit(netlist):
+    """The pump for noise_pump.cir as the text of pump.spice.
+
+    A drawn detector and pump come as one extracted flat kaurel_pfdcp, with no kaurel_cp in
+    it, so the pump's schematic is included in its place.
+    """
+    try:
+        names = subcircuits(Path(netlist).read_text())
+    except BenchError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    if "kaurel_cp" in names:
+        return "* kaurel_cp from the netlist\n"
+    if "kaurel_pfdcp" not in names:
+        raise BenchError(f"{netlist}: neither kaurel_cp nor kaurel_pfdcp")
+    return ".include %s\n" % PUMP_SCHEMATIC
+
+
 def pump_noise(runner, pump_current):
     """Pump output noise with both switches on, white and flicker, by block."""
     folder = run_deck(runner, "noise_pump.cir", "noise_pump",
-                      ".op\n.noise v(out) vhold %s 1\n" % NOISE_SWEEP, transient_op=True)
+                      ".op\n.noise v(out) vhold %s 1\n" % NOISE_SWEEP, transient_op=True,
+                      files=[("pump.spice", pump_circuit(runner.netlist))])
     op = rawfile.read_plot(folder / "out.raw", "operating point")
     supply = abs(op_current(op, "vcpsupply"))
     if supply < 0.5 * pump_current:

@@ -328,7 +328,8 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
         for name, value in estimate:
             print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
         print("model: jitter_ps is an estimate from simulated ring sensitivity and device noise; "
-              "jitter_dj_* is deterministic jitter of the noiseless model, the other sources random",
+              "jitter_dj_* is deterministic jitter of the noiseless model, the other sources random; "
+              "jitter_pump_ps comes from the pump's schematic with both switches held on",
               file=sys.stderr)
 
     model_per_us, total_per_us = logicsim.speed(nominal + records)

@@ -1,12 +1,14 @@
 """Jitter estimate measurements on inputs with known answers."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kaurel import jitter
 from kaurel.jitter import JitterError
+from kaurel.loopbench import BenchError
 
 
 # impulse sensitivity
@@ -253,3 +255,36 @@ def test_deterministic_split_and_missing_records():
 def test_levels_drive_bits_through_inverters():
     assert jitter.levels("vq", 5, 3, 1.8) == [".param vq0=1.8", ".param vq1=0", ".param vq2=1.8"]
     assert jitter.levels("vb", 1, 2, 1.8, inverted=True) == [".param vb0=0", ".param vb1=1.8"]
+
+
+# pump circuit of the pump noise run
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_pump_from_the_netlist_when_it_holds_kaurel_cp():
+    text = jitter.pump_circuit(CASES / "netlist_pump_schematic.spice")
+    assert ".include" not in text
+
+
+def test_pump_schematic_for_a_flat_drawn_pfdcp():
+    text = jitter.pump_circuit(CASES / "netlist_pump_flat.spice")
+    assert text.split() == [".include", str(jitter.PUMP_SCHEMATIC)]
+    assert "kaurel_cp" in jitter.subcircuits(jitter.PUMP_SCHEMATIC.read_text())
+
+
+def test_pump_circuit_refuses_garbled_netlists(tmp_path):
+    with pytest.raises(BenchError, match="no .ends"):
+        jitter.pump_circuit(CASES / "netlist_pump_garbled.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt kaurel_bias vdda vss\n.ends\n")
+    with pytest.raises(BenchError, match="neither"):
+        jitter.pump_circuit(other)
+    other.write_text(".subckt\n.ends\n")
+    with pytest.raises(BenchError, match="without a name"):
+        jitter.pump_circuit(other)
+    other.write_text("* nothing\n")
+    with pytest.raises(BenchError, match="no subcircuit"):
+        jitter.pump_circuit(other)
+    with pytest.raises(OSError):
+        jitter.pump_circuit(tmp_path / "missing.spice")

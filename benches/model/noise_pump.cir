@@ -2,6 +2,9 @@ Kaurel jitter estimate: pump output noise with both switches on, vp held at vcm
 .include params.spice
 .include settings.spice
 
+* The netlist's kaurel_cp, or the pump's schematic when the drawn cell has none.
+.include pump.spice
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
