@@ -595,3 +595,23 @@ until the parser took both forms. The quantisation estimate read 5.06 ps
 against the 4.10 ps that the model's edges show, because the held frequency
 ramps the time error between edges; the hold's sinc squared now brings them
 within 1.5 %.
+
+Integrated jitter over its row
+------------------------------
+
+The first estimate gave 38.0 / 41.9 / 35.0 ps at tt / ss_hot / ff_cold against
+8 ps. The bias gave 33 ps of it at tt, from the flicker of the NMOS bias-line
+diode and the DAC's reference sink and the thermal noise of the reference's
+PMOS, because a 10 uA reference is mirrored 50 to 75 times into the ring and
+the DAC. The ring's bias line gave 16 ps. Three attempts were made on the model
+bench at tt, each carrying four times the current in four units of the same
+density, so every mirror ratio and operating point held: the NMOS bias line
+and DAC reference (31.0 ps), then also the reference core (26.0 ps), then also
+the ring's pull-up reference (23.3 ps, and 22.9 / 19.3 ps at ss_hot /
+ff_cold). Drawing the devices four times wider instead moved every NMOS output
+by 7 to 13 %, because the wider devices fall in another model bin. None was
+adopted. Together they cost about 0.8 mW and moved the band that locks
+1.0 GHz at ss_hot and ff_cold, and with the first alone the kick run's
+operating point did not solve at ff_cold. The ring stages and the modulator's
+quantisation alone come near 8 ps, so the row needs the ring and a higher
+bandwidth as well as the bias.
