@@ -28,7 +28,7 @@ past the target while the sign was on its way, because the sign reaches the
 logic about ten cycles late. At the tracking gain each reversal also moves
 the accumulator back by 16 extra steps, which carries it across the dead zone
 of the modulator near a whole or half code. Lock is declared at the tracking
-gain once the sign has reversed twice within 32 cycles. Because only the sign is integrated,
+gain once the sign has reversed twice within 64 cycles. Because only the sign is integrated,
 the loop settles where the sign flop flips, and the pump's own mismatch moves
 the DAC code rather than the phase.
 

@@ -50,7 +50,8 @@ First review
        ki 2 walks back over 2 to 4 us. Lock took 6.5 us in the model.
      - blocks lock time
      - ki steps down by 2 at each sign reversal; lock is declared at the
-       tracking gain after two reversals in 32 cycles.
+       tracking gain after two reversals in 32 cycles, later 64 (Design
+       failures, "Lock held off by sparse reversals at ss_hot").
      - ``tests/rtl/tb_logic.sv`` checks the gain sequence. ``model.lock_us``
        over N, start phases and targets across a band step. The sequencer
        also holds the preset through the proportional pull-in and steps the

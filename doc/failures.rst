@@ -615,3 +615,15 @@ adopted. Together they cost about 0.8 mW and moved the band that locks
 operating point did not solve at ff_cold. The ring stages and the modulator's
 quantisation alone come near 8 ps, so the row needs the ring and a higher
 bandwidth as well as the bias.
+
+Lock held off by sparse reversals at ss_hot
+-------------------------------------------
+
+With the detector and pump simulated from their extraction, the model's worst
+lock at ss_hot rose from 4.46 to 6.13 us (N = 9, a target 6.2 % above the
+band's centre, ring started at a third of a cycle). The loop had settled by
+about 1 us after closing, but at the tracking gain the sign reversed only every
+40 to 90 cycles, and lock waited for two reversals within 32 cycles. The lock
+rule's span is now 64 cycles, which gave 4.94 us for that case on the same
+block tables and left tt and ff_cold at 4.00 and 3.91 us. The margin at ss_hot
+is small, because the reversals there still come as far as 90 cycles apart.

@@ -1,6 +1,6 @@
 // Lock rules of the loop, evaluated every ref cycle.
 // settled rises at the tracking gain once the sign has reversed twice within
-// 32 cycles. While locked, lost pulses when a 32-cycle count is off 32 by 2 or
+// 64 cycles. While locked, lost pulses when a 32-cycle count is off 32 by 2 or
 // more, or when the accumulator has pressed a rail for 64 cycles. A held sign
 // alone never drops the lock, because a loop whose target sits near a code can
 // rest on one sign for tens of cycles.
@@ -19,7 +19,9 @@ module kaurel_lockdet (
     output logic       lost
 );
 
-    localparam int SPAN       = 32;
+    // A noiseless loop whose target sits near a code reverses only every 40 to 90
+    // cycles at the tracking gain, so a 32-cycle span held off lock for microseconds.
+    localparam int SPAN       = 64;
     localparam int TARGET     = 32;
     localparam int COUNT_OFF  = 2;
     localparam int LOST_PRESS = 64;
@@ -27,10 +29,10 @@ module kaurel_lockdet (
     // Cycles since the last two reversals at the tracking gain. Two reversals lie
     // within one span when the older is at most SPAN - 2 cycles old, so the ages
     // saturate at SPAN - 1.
-    localparam logic [4:0] OLD = 5'(SPAN - 1);
+    localparam logic [5:0] OLD = 6'(SPAN - 1);
 
-    logic [4:0] newest;
-    logic [4:0] older;
+    logic [5:0] newest;
+    logic [5:0] older;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
@@ -40,11 +42,11 @@ module kaurel_lockdet (
             newest <= OLD;
             older  <= OLD;
         end else if (reversal) begin
-            newest <= 5'd0;
+            newest <= 6'd0;
             older  <= newest;
         end else begin
-            if (newest != OLD) newest <= newest + 5'd1;
-            if (older != OLD) older <= older + 5'd1;
+            if (newest != OLD) newest <= newest + 6'd1;
+            if (older != OLD) older <= older + 6'd1;
         end
     end
 

@@ -152,7 +152,7 @@ module kaurel_seq (
     // has moved far enough from it, and each slip of the pattern then jolts the skew
     // by about 8 ps, which held one sign for 30 to 60 cycles in the model. The kick
     // moves the count across that dead zone, so the sign keeps reversing within the
-    // lock rule's 32 cycles.
+    // lock rule's 64 cycles.
     logic shifting;
 
     assign shifting = state == ACQUIRE && reversal && quiet == 5'd0 && gear > {1'b0, ki_reg}

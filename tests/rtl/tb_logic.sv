@@ -482,21 +482,21 @@ module tb_logic;
         check(!settled && !lost, "lock rules reset");
         lock_rstb = 1'b1;
 
-        // two reversals within 32 cycles at the tracking gain
+        // two reversals within 64 cycles at the tracking gain
         reversals_apart(1, 1'b1);
-        reversals_apart(20, 1'b1);
-        reversals_apart(31, 1'b1);
-        reversals_apart(32, 1'b0);
-        reversals_apart(60, 1'b0);
-        cycles(29);
+        reversals_apart(40, 1'b1);
+        reversals_apart(63, 1'b1);
+        reversals_apart(64, 1'b0);
+        reversals_apart(120, 1'b0);
+        cycles(61);
         check(!settled, "settled after the reversals have aged");
 
         // settled lasts while the older reversal is inside the span
         reversals_apart(10, 1'b1);
-        cycles(21);
-        check(settled, "settled 21 cycles on, older reversal 31 cycles back");
+        cycles(53);
+        check(settled, "settled 53 cycles on, older reversal 63 cycles back");
         cycles(1);
-        check(!settled, "settled 22 cycles on, older reversal 32 cycles back");
+        check(!settled, "settled 54 cycles on, older reversal 64 cycles back");
 
         // reversals off the tracking gain do not count
         lock_tracking = 1'b0;
