@@ -14,7 +14,7 @@ LABELS = {"ring_stage": "ring stages", "ring_line": "ring bias line", "pump": "p
           "resistor": "loop resistor", "gm": "transconductor", "dac": "DAC", "bias": "bias"}
 
 
-def main(json_path, png_path, corner):
+def main(json_path, png_path, corner, run="schematic netlist"):
     data = json.loads(Path(json_path).read_text())
     frequency = [f / 1e6 for f in data["frequency_hz"]]
     sources = data["sources"]
@@ -38,9 +38,9 @@ def main(json_path, png_path, corner):
     axis.legend(fontsize=7, loc="lower left")
     random = rss(data["jitter_ps"][name] for name in ("ring", "pump", "resistor", "gm", "dac", "bias"))
     axis.set_title("Locked phase noise at 1.0 GHz by source, an estimate from simulated ring\n"
-                   "sensitivity and device noise (model bench at %s, schematic netlist)\n"
+                   "sensitivity and device noise (model bench at %s, %s)\n"
                    "10 kHz to 50 MHz: random %.1f ps, deterministic %.1f ps, %.1f ps in all"
-                   % (corner, random, data["dj_ps"], data["total_ps"]), fontsize=8)
+                   % (corner, run, random, data["dj_ps"], data["total_ps"]), fontsize=8)
     figure.tight_layout()
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path, dpi=80)
@@ -51,6 +51,6 @@ def rss(values):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_phase_noise.py PHASE_NOISE_JSON PNG CORNER")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_phase_noise.py PHASE_NOISE_JSON PNG CORNER [RUN]")
     main(*sys.argv[1:])
