@@ -137,11 +137,14 @@ Blocks
 Results
 -------
 
-Unless a table says otherwise, every figure comes from the sign-off run of
-``.ci/run`` on commit b41c0b9 in a fresh clone (``signoff run
-signoff/kaurel.toml``, 2026-12-22). Block and loop figures are schematic; the
-model's figures come from the edge-by-edge model on block tables simulated in
-the same run at the same corner.
+Unless a table says otherwise, every figure comes from ``signoff run
+signoff/kaurel.toml`` inside a run of ``.ci/run`` on commit bccdeca in a fresh
+clone (2026-12-22). The layout figures come from ``signoff run
+signoff/kaurel_pfdcp.toml`` on the same layout script. The
+detector and pump are simulated from the extraction of their layout in every
+bench that holds them (pfdcp, model and loop); every other block is a
+schematic. The model's figures come from the edge-by-edge model on block
+tables simulated in the same run at the same corner.
 
 Ring (vco bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -206,8 +209,13 @@ measured drift plus 2 %. The first drift run found the ring 22 to 24 % slow at
 mended bias and the DAC at three times its first full scale, the margin holds
 at every corner.
 
-Detector, sign flop and pump (pfdcp bench, schematic)
+Detector, sign flop and pump (pfdcp bench, extracted)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector and pump are simulated from the extraction of their layout; the
+bias, sign flop, filter and transconductor around them are schematics. The
+schematic's figures from the sign-off run of commit b41c0b9 are given in
+brackets.
 
 .. list-table::
    :header-rows: 1
@@ -217,20 +225,68 @@ Detector, sign flop and pump (pfdcp bench, schematic)
      - ss_hot
      - ff_cold
    * - range at 100 MHz (deg, at least 330)
-     - 353.4
-     - 351.5
-     - 354.3
+     - 349.6 (353.4)
+     - 347.4 (351.5)
+     - 351.5 (354.3)
    * - range at 500 MHz (deg, stretch 338)
-     - 327.1
-     - 317.9
-     - 333.7
+     - 309.1 (327.1)
+     - 296.6 (317.9)
+     - 318.4 (333.7)
    * - reset pulse (ps, stretch 123)
-     - 106.3
-     - 144.8
-     - 80.9
+     - 210.2 (106.3)
+     - 280.5 (144.8)
+     - 161.3 (80.9)
+   * - pump net charge at zero skew (fC)
+     - 2.07
+     - 2.10
+     - 1.39
 
-Over 16 mismatch samples at tt the sign threshold is 7 ps at worst (at most
-60), searched in 2 ps steps.
+Over 16 mismatch samples at tt the sign threshold is 13 ps at worst (at most
+60, searched in 2 ps steps; 7 ps on the schematic). The reset pulse is about
+twice the schematic's, from the wiring of the detector's reset path, so the
+stretch rows on the reset and on the 500 MHz range are missed. The 100 MHz
+range keeps 17 deg of margin at ss_hot.
+
+Detector and pump layout
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/layout_pfdcp.png
+
+``tools/layout/kaurel_pfdcp.py`` draws the cell with gdstk (``make layout``,
+into ``build/gds/kaurel_pfdcp.gds``). Each device kind is drawn by a small
+function of the script. One detector half is drawn once and placed mirrored
+for the other, and the dummy gates and the crossing of u1 and d1 sit in a
+centre cell at mirror positions, so up, upb, dn and dnb see equal wiring. Each
+pump sink unit sits under its source unit, with the groups placed symmetric
+about the middle. The five MIM capacitors stand in a column at the right. Each
+net of a stripe has a met2 track in the stripe's channel, and the tracks are
+assigned by a first-fit rule in the script. The plot is drawn from the GDS by
+``tools/layout/plot.py`` (``make layout-plot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (signoff/kaurel_pfdcp.toml)
+     - Value
+   * - drc (KLayout deck and Magic full rules), lvs, pex
+     - pass, 184 devices and 15 ports matched
+   * - area
+     - 14679 um2
+   * - wiring capacitance
+     - 1427 fF
+   * - u1 and d1, a, b wiring
+     - 10.7, 4.3 and 5.6 fF
+
+Two faults are planted in copies: the via where the up switch meets vp left
+out, which LVS finds as an open, and the stage-2 pull-ups of the detector drawn
+1.5 um long in schematic and layout alike, which leaves no range above the
+range search's 320 deg floor at tt and ss_hot.
+
+signoff labels the extracted range row as met on the schematic, because the
+bias, sign flop, filter and transconductor of its bench are not drawn, so the
+row stays in ``signoff/pending`` with a reason starting ``tool:``.
+``tools/extracted_range.py`` runs in ``.ci/run`` after the sign-off and holds
+every corner's run to the extracted netlist and to 330 deg.
 
 Divider (div bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -273,8 +329,7 @@ up and down currents charge the filter node, whose RC equation is solved
 exactly between events, and the detector's reset width and the sign flop's
 threshold come from their own simulations. The logic is the RTL itself, run in
 Icarus and driven by cocotb 2.1. Every parameter comes from block simulations
-made in the same run at the same corner. The figures below are from the
-sign-off run of commit b41c0b9.
+made in the same run at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -285,27 +340,27 @@ sign-off run of commit b41c0b9.
      - ff_cold
    * - lowest bandwidth over N (MHz, at least 1.5)
      - 2.08
-     - 1.81
-     - 2.52
+     - 1.72
+     - 2.53
    * - highest bandwidth over N (MHz, at most 6)
-     - 3.08
-     - 2.77
+     - 2.95
+     - 2.63
      - 4.51
    * - peaking, worse of 10 and 100 ps input (dB, at most 2)
-     - 0.82
-     - 1.25
-     - 0.62
+     - 0.88
+     - 1.06
+     - 0.66
    * - lock from reset, band search included (us, at most 5)
-     - 3.96
-     - 4.46
-     - 3.86
+     - 4.00
+     - 4.93
+     - 3.90
    * - deterministic jitter in lock at 1.0 GHz (ps pp, stretch 20)
-     - 16.3
-     - 14.0
-     - 17.7
+     - 16.1
+     - 13.8
+     - 19.7
    * - band and code that lock 1.0 GHz
      - 3, 149.8
-     - 5, 177.3
+     - 5, 177.4
      - 0, 145.8
    * - ring gain there (GHz/mA)
      - 0.51
@@ -317,14 +372,14 @@ ring and targets moved across one band step in 0.5 % steps. The deterministic
 jitter is from a noiseless run and is not random jitter.
 The integrated jitter estimate follows.
 
-Jitter estimate (model bench, schematic)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Jitter estimate (model bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench estimates the integrated jitter at 1.0 GHz from 10 kHz to
 50 MHz, at the band and code where its nominal run locks. Every figure here
-is an estimate from simulated sensitivities and device noise on the schematic
-netlist, not a measurement. It comes from one model bench run per corner
-(``signoff sim signoff/kaurel.toml model --corner CORNER``).
+is an estimate from simulated sensitivities and device noise, not a
+measurement, and comes from the model bench of the sign-off run named under
+Results. The ring, bias, filter, transconductor and DAC are schematics there.
 
 We take the ring's impulse sensitivity from 24 charge kicks of 1 fC into the
 first stage's output, one every four cycles of one transient at 200 steps a
@@ -361,60 +416,64 @@ to the random part in power.
      - ff_cold
    * - ring stages, random
      - 6.82
-     - 6.60
+     - 6.85
      - 6.81
    * - ring bias line (input diode, pull-up reference), random
-     - 15.98
-     - 15.41
-     - 14.75
+     - 15.97
+     - 16.05
+     - 14.76
    * - pump, random
-     - 0.44
-     - 0.59
-     - 0.32
+     - 0.61
+     - 0.84
+     - 0.45
    * - loop resistor, random
      - 0.38
-     - 0.44
+     - 0.45
      - 0.33
    * - transconductor, random
      - 3.28
-     - 3.26
+     - 3.37
      - 3.11
    * - DAC, random
      - 4.36
-     - 5.30
+     - 5.49
      - 3.81
    * - bias, random
-     - 33.08
-     - 37.74
-     - 30.30
+     - 33.06
+     - 39.08
+     - 30.31
    * - random in all
-     - 37.77
-     - 41.77
+     - 37.74
+     - 43.29
      - 34.74
    * - modulator quantisation, deterministic
-     - 4.10
-     - 3.08
-     - 4.61
+     - 4.12
+     - 2.97
+     - 4.64
    * - bang-bang dither, deterministic
-     - 0
-     - 0.29
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
    * - in all (at most 8)
-     - 37.99
-     - 41.89
-     - 35.04
+     - 37.96
+     - 43.39
+     - 35.05
    * - band and code, ring gain (GHz/mA)
      - 3, 149.8, 0.51
-     - 5, 177.3, 0.53
+     - 5, 177.4, 0.53
      - 0, 145.8, 0.47
    * - rms sensitivity of the kicked node (rad/fC)
      - 0.0082
      - 0.0096
      - 0.0073
+   * - shift of a 2 fC kick against twice a 1 fC kick (%)
+     - 4.6
+     - 5.0
+     - 4.9
    * - linear loop bandwidth (MHz), model's at 100 ps
      - 1.98, 2.08
-     - 1.73, 1.81
-     - 2.40, 2.52
+     - 1.65, 1.72
+     - 2.40, 2.53
 
 The estimate misses the specification's 8 ps at every corner by four to five
 times, so the row stays pending. The bias sets most of it. Its 10 uA
@@ -431,17 +490,18 @@ alone.
 .. image:: plots/phase_noise_tt.png
 
 The plot shows the locked phase noise by source from the tt run of the model
-bench on the schematic netlist. It is made by ``make phase-noise``.
+bench in the sign-off run (``tools/plot_phase_noise.py``; ``make phase-noise``
+runs the bench and draws it anew).
 
 Logic bench
 ~~~~~~~~~~~
 
 The logic bench runs the RTL around the model on the committed block tables
 of every corner: 83 cases, none failed, and no output unknown after reset in
-Icarus (run of commit b41c0b9).
+Icarus.
 
-Transistor loop (loop bench, schematic)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Transistor loop (loop bench, extracted detector and pump)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole transistor loop takes over 30 minutes a corner, so the loop bench
 makes the specification's two runs at N = 10. The settling run holds the
@@ -464,38 +524,46 @@ and the model is run from the same start for comparison.
      - 30
      - 30
    * - static phase error, settling run (ps, at most 60)
-     - 2.98
-     - 3.34
-     - 4.09
+     - 1.37
+     - 2.69
+     - 1.13
    * - reference spur, settling run, behavioural ring (dBc, at most -32)
-     - -57.2
-     - -60.3
-     - -54.0
+     - -56.7
+     - -59.0
+     - -52.4
    * - largest gap of the model over the step, ten cycles (%, at most 20)
-     - 5.2
-     - 9.1
-     - 5.5
+     - 2.1
+     - 9.3
+     - 3.1
    * - simulated time of the settling run (us)
-     - 2.00
-     - 2.24
-     - 2.09
+     - 2.12
+     - 2.25
+     - 2.15
 
-The power row is held at tt on the ten cycles: 8.28 mW in all (vdda 6.23,
-vddd 0.32, vddo 1.72), at most 12. The logic's share is not in it. The model's
-ring is scaled to the transistor ring's open-loop frequency just before
-closing, because the ring table holds a 0.14 to 0.22 % offset at a held code;
-without the scale the gap is 20.8, 34.6 and 5.4 %. The spur is a noiseless
-figure from the edge times of clk_out, not a random jitter figure. These
-figures are from the sign-off run of commit b41c0b9. The whole transistor loop
-settled by the logic (``make loop-whole``, outside CI) held lock for 48 cycles
-at tt with 7.7 ps of static phase error and -58.0 dBc (run of commit 6df15ce's
-circuits).
+The power row is held at tt on the ten cycles: 8.33 mW in all (vdda
+6.23, vddd 0.37, vddo 1.72), at most 12. The logic's share is not in it.
+The model's ring is scaled to the transistor ring's open-loop frequency just
+before closing, because the ring table holds a small offset at a held code;
+without the scale the gap is 17.7 / 35.4 / 3.0 %. The spur is a noiseless figure from
+the edge times of clk_out, not a random jitter figure. On the schematic
+detector and pump (sign-off run of commit b41c0b9) the static phase error was
+2.98 / 3.34 / 4.09 ps, the spur -57.2 / -60.3 / -54.0 dBc and the power
+8.28 mW. The whole transistor loop settled by the logic (``make loop-whole``,
+outside CI) held lock for 48 cycles at tt with 7.7 ps of static phase error
+and -58.0 dBc (run of commit 6df15ce's circuits, schematic).
+
+.. image:: plots/ten_cycles_tt.png
+
+The plot shows the ten cycles on transistors at tt from the sign-off run: the
+skew after the 0.5 ns step, vp and the DAC code (``tools/plot_lock.py``).
 
 Known limitations
 -----------------
 
-- Nothing is drawn yet, so no figure is extracted. An extracted ring is
-  expected to run at 0.45 to 0.8 of its schematic frequency.
+- Only the detector and pump are drawn. An extracted ring is expected to run
+  at 0.45 to 0.8 of its schematic frequency.
+- The drawn detector's reset pulse is about twice the schematic's, so the
+  stretch rows on the reset pulse and the 500 MHz range are missed.
 - The loop bench's lock, phase error and spur come from its settling run,
   whose ring and divider are behavioural; the whole transistor loop is a make
   target (``make loop-whole``), run at tt only.
@@ -503,6 +571,5 @@ Known limitations
   over the first DAC.
 - The transconductor's output cannot go below zero, so Gm holds within 10 %
   only over vp - vcm of +-0.1 V.
-- The detector range at 500 MHz misses the reference paper's 338 degrees.
 - The jitter estimate is an estimate from simulated sensitivities and device
-  noise, and at 35 to 42 ps it misses the 8 ps of the specification.
+  noise, and at 35 to 43 ps it misses the 8 ps of the specification.

@@ -25,59 +25,65 @@ around that RTL in Icarus through cocotb.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on commit
-b41c0b9 in a fresh clone with an empty HOME (2026-12-22; CI wall time
-1599 s, 114.5 CPU-minutes). Block figures are simulated on the schematic (no
-layout). Model figures come from the edge-by-edge model on block tables that
-the same run simulated at the same corner. The loop bench uses the
-specification's two runs, because the whole transistor loop takes over 30
-minutes a corner: a settling run (transistor bias, detector, pump, filter,
-transconductor and DAC around a behavioural ring and divider fitted to the
-corner's ring table, the whole logic in d_cosim, ended by the RTL lock
+Every figure below comes from `signoff run signoff/kaurel.toml` inside a run
+of `.ci/run` on commit bccdeca in a fresh clone with an empty HOME
+(2026-12-22). That run was stopped before `signoff/kaurel_pfdcp.toml`; its
+kaurel verdict was SIGNOFF FAIL, because the pump mirror fault patched only the
+schematic, which the extracted pump no longer follows (see Status). The detector and pump are drawn, and every
+bench that holds them (pfdcp, model, loop) simulates their extraction; the
+other blocks are schematics. Model figures come from the edge-by-edge model on
+block tables that the same run simulated at the same corner. The loop bench
+uses the specification's two runs, because the whole transistor loop takes
+over 30 minutes a corner: a settling run (transistor bias, detector, pump,
+filter, transconductor and DAC around a behavioural ring and divider fitted to
+the corner's ring table, the whole logic in d_cosim, ended by the RTL lock
 detector after 30 locked cycles with four sign reversals), then ten reference
 cycles on transistors alone from its settled state with a 0.5 ns phase step.
+The jitter is an estimate from simulated ring sensitivity and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.49 | 0.36 | 0.69 |
 | Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
 | Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
-| Detector range at 100 MHz (pfdcp) | at least 330 deg | 353.4 | 351.5 | 354.3 |
-| Sign flop threshold (pfdcp), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 | | |
-| Detector reset pulse (pfdcp) | stretch 123 ps | 106.3 | 144.8 | 80.9 |
-| Detector range at 500 MHz (pfdcp) | stretch 338 deg | 327.1 | 317.9 | 333.7 |
+| Detector range at 100 MHz (pfdcp, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
+| Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 13 |  |  |
+| Detector reset pulse (pfdcp, extracted) | stretch 123 ps | 210.2 | 280.5 | 161.3 |
+| Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
 | Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
-| Static phase error over those cycles (loop, settling run) | at most 60 ps | 2.98 | 3.34 | 4.09 |
-| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -57.2 | -60.3 | -54.0 |
-| Power, buffer and 300 fF included (loop, ten cycles on transistors) | at most 12 mW | 8.28 | | |
-| Model against transistors, largest gap over the step (loop, ten cycles) | at most 20 % | 5.2 | 9.1 | 5.5 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.81 | 2.52 |
-| Highest bandwidth over N (model) | at most 6 MHz | 3.08 | 2.77 | 4.51 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.82 | 1.25 | 0.62 |
-| Lock from reset, band search included (model) | at most 5 us | 3.96 | 4.46 | 3.86 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.3 | 14.0 | 17.7 |
+| Static phase error over those cycles (loop, settling run) | at most 60 ps | 1.37 | 2.69 | 1.13 |
+| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -56.7 | -59.0 | -52.4 |
+| Power, buffer and 300 fF included (loop, ten cycles on transistors) | at most 12 mW | 8.33 |  |  |
+| Model against transistors, largest gap over the step (loop, ten cycles) | at most 20 % | 2.1 | 9.3 | 3.1 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.72 | 2.53 |
+| Highest bandwidth over N (model) | at most 6 MHz | 2.95 | 2.63 | 4.51 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.88 | 1.06 | 0.66 |
+| Lock from reset, band search included (model) | at most 5 us | 4.00 | 4.93 | 3.90 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.1 | 13.8 | 19.7 |
+| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 38.0 | 43.4 | 35.0 |
 | Failed cases of the logic bench, around the model | 0 | 0 of 83 | | |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | |
 | Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 8.30 | 8.40 | 3.49 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.61 | 1.88 | 2.08 |
 
 The model's ring is scaled to the transistor ring's open-loop frequency just
-before closing (1.0014, 1.0022 and 1.0000); without that the gap is 20.8,
-34.6 and 5.4 %, from the ring table's 0.14 to 0.22 % offset at a held code.
-The integrated jitter and the logic's OpenROAD rows are not measured yet;
-`signoff/pending` lists each with its reason. d_cosim reports a time reversal
-after each step that ngspice rejects (25 to 158 a run); the settling run
-counts them and fails on any other error line.
+before closing; without that the gap is 17.7 / 35.4 / 3.0 %, from the ring table's
+small offset at a held code. The integrated jitter misses its row at every
+corner, mostly from the bias's 10 uA lines mirrored into the ring and the DAC;
+three attempts are recorded in `signoff/pending`. The logic's OpenROAD rows
+are not built yet. signoff labels the extracted detector range row as met on
+the schematic, because the pfdcp bench's other blocks are not drawn;
+`tools/extracted_range.py` stands in for it in `.ci/run`. d_cosim reports a
+time reversal after each step that ngspice rejects; the settling run counts
+them and fails on any other error line.
 
-Wall times in that run: loop 1064 / 1095 / 1112 s (settling run 334 to 360 s
-for 2.0 to 2.2 us, slice 172 to 189 s, ten cycles 247 to 264 s), model 158 to
-209 s, div 230 to 250 s, drift 150 to 177 s, vco 80 to 101 s, dac 54 to 57 s,
-pfdcp 104 to 108 s and 40 to 50 s a mismatch sample, logic 31 s. The whole
-transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
-for 2.3 us: lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc (run
-of commit 6df15ce's circuits outside CI). `doc/datasheet.rst` has the figures
-per block.
+Wall times in that run: loop 1385 / 1366 / 1543 s (settling run 467 to 493 s),
+model 326 to 500 s. The whole transistor loop settled by the
+logic (`make loop-whole`) ran at tt in 2283 s for 2.3 us: lock held 48
+cycles, 7.7 ps static phase error, -58.0 dBc (run of commit 6df15ce's
+schematic circuits outside CI). `doc/datasheet.rst` has the figures per
+block, the layout and the jitter by source.
 
 ## Signals
 
@@ -137,7 +143,7 @@ The register map is in `doc/datasheet.rst`.
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | not built |
-| Planted faults | search direction slip (logic bench row); pump mirror slip (model bandwidth row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS) |
+| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip (model bandwidth row), now patched into the layout script too, and not yet seen caught in a whole run: with it the model bench stops at its pump-size check |
 
 `signoff/pending` lists every open row and part with its reason.
 
