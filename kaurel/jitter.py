@@ -52,12 +52,7 @@ class JitterError(ValueError):
 
 
 def _series(name, values, minimum=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < minimum:
-        raise JitterError(f"{name}: at least {minimum} values in a 1-D series needed")
-    if not np.all(np.isfinite(array)):
-        raise JitterError(f"{name}: non-finite values")
-    return array
+    return measure.series(name, values, minimum, JitterError)
 
 
 # impulse sensitivity

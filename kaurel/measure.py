@@ -12,15 +12,19 @@ class MeasureError(ValueError):
 Skews = namedtuple("Skews", "times skews unmatched")
 
 
-def _series(name, values, minimum=1):
+def series(name, values, minimum=1, error=MeasureError):
+    """A finite 1-D float array of at least `minimum` values, or `error` raised."""
     array = np.asarray(values, dtype=float)
     if array.ndim != 1:
-        raise MeasureError(f"{name}: expected a 1-D series, got shape {array.shape}")
+        raise error(f"{name}: expected a 1-D series, got shape {array.shape}")
     if array.size < minimum:
-        raise MeasureError(f"{name}: {array.size} values, at least {minimum} needed")
+        raise error(f"{name}: {array.size} values, at least {minimum} needed")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: non-finite values")
+        raise error(f"{name}: non-finite values")
     return array
+
+
+_series = series
 
 
 def _same_length(*pairs):

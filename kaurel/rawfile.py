@@ -38,27 +38,10 @@ def read_raw(path, names=()):
     Every name in names must be present, so a bench fails at the read rather than
     at a later lookup.
     """
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise RawFileError(f"{path}: no such raw file") from None
-    if not data.startswith(b"Title:"):
-        raise RawFileError(f"{path}: not an ngspice raw file")
-
-    offset = 0
-    while offset < len(data):
-        header, offset = _read_header(data, offset, path)
-        columns, offset = _read_values(data, offset, header, path)
-        if header["plotname"].lower().startswith("transient"):
-            vectors = Vectors(path, zip(header["names"], columns))
-            if "time" not in vectors:
-                raise RawFileError(f"{path}: transient plot without a time vector")
-            missing = [name for name in names if name.lower() not in vectors]
-            if missing:
-                raise vectors.error(missing[0])
-            return vectors
-    raise RawFileError(f"{path}: no transient plot")
+    vectors = read_plot(path, "transient", names)
+    if "time" not in vectors:
+        raise RawFileError(f"{path}: transient plot without a time vector")
+    return vectors
 
 
 def read_plot(path, plotname, names=()):
