@@ -627,3 +627,14 @@ about 1 us after closing, but at the tracking gain the sign reversed only every
 rule's span is now 64 cycles, which gave 4.94 us for that case on the same
 block tables and left tt and ff_cold at 4.00 and 3.91 us. The margin at ss_hot
 is small, because the reversals there still come as far as 90 cycles apart.
+
+Pump mirror fault blind on the extracted pump
+---------------------------------------------
+
+Once the detector and pump were simulated from their extraction, the planted
+pump mirror slip changed only the schematic, which the simulation no longer
+read, and signoff found the bandwidth row unmoved. The patch now draws the
+reference diode 40 um wide in the layout script as well, with the layout
+rebuilt in the fault's copy. With it the model bench stops at its pump-size
+check (13.6 uA at icp 0 against 25 uA), so the bandwidth row gets no value.
+Whether signoff counts that as caught has not been seen in a whole run yet.
