@@ -83,10 +83,16 @@ PUMP_SETTLE = 2e-9
 
 # The pump's cascode bias has a second state without current, in which the bias block's
 # sink pulls ib_cp towards 0 V. The decks set no inner node, so each run checks ib_cp at the
-# port (0.32 to 0.38 of vdd at the corners when working) and the pump its held currents
-# (within 40 % of 25 uA per unit).
+# port (0.32 to 0.38 of vdd at the corners when working), and the table of held currents is
+# checked for shape: every code's current per unit (I / (code + 1)) within 20 % of the
+# table's median (the working tables spread 11 % at ss_hot), up and dn within 15 % of each
+# other, and the median at least a fifth of the 25 uA unit (the dead state holds under
+# 1 uA). The size itself is judged by the bandwidth rows, so a pump drawn too weak or too
+# strong reaches them as a figure.
 PUMP_UNIT = 25e-6
-PUMP_TOLERANCE = 0.4
+PUMP_SPREAD = 0.2
+PUMP_MATCH = 0.15
+PUMP_FLOOR = 0.2
 IB_CP_RANGE = (0.2, 0.5)
 
 # detector runs
@@ -640,14 +646,31 @@ def check_bias(t, ib_cp, vdd):
                                    % (low, high, wrong, np.min(ib_cp), np.max(ib_cp)))
 
 
-def check_pump_size(code, up, dn):
-    """Raise MeasureError unless both held currents are near 25 uA per unit at code."""
-    expected = PUMP_UNIT * (code + 1)
-    for name, value in (("up", up), ("dn", dn)):
-        if not abs(value / expected - 1) <= PUMP_TOLERANCE:
-            raise measure.MeasureError("pump %s at icp %d is %.3g A, expected %.3g A within %.0f %%; "
-                                       "its cascode bias may have come up without current"
-                                       % (name, code, value, expected, PUMP_TOLERANCE * 100))
+def check_pump_size(up, dn):
+    """Raise MeasureError unless the held currents of all eight codes scale as code + 1.
+
+    A code whose bias came up without current, or a dead table, fails; a table scaled as a
+    whole passes, since the bandwidth rows judge the pump's size.
+    """
+    up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
+    if up.shape != (8,) or dn.shape != (8,) or not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise measure.MeasureError("pump table needs eight finite up and dn currents, got %r and %r"
+                                   % (list(up), list(dn)))
+    units = np.arange(1, 9)
+    median = float(np.median(np.concatenate([up / units, dn / units])))
+    if not median >= PUMP_FLOOR * PUMP_UNIT:
+        raise measure.MeasureError("pump current per unit is %.3g A, under %.0f %% of %.3g A; "
+                                   "its cascode bias may have come up without current"
+                                   % (median, PUMP_FLOOR * 100, PUMP_UNIT))
+    for code in range(8):
+        for name, value in (("up", up[code]), ("dn", dn[code])):
+            if not abs(value / (units[code] * median) - 1) <= PUMP_SPREAD:
+                raise measure.MeasureError("pump %s at icp %d is %.3g A, %.3g A per unit against the table's "
+                                           "%.3g A within %.0f %%; its cascode bias may have come up without current"
+                                           % (name, code, value, value / units[code], median, PUMP_SPREAD * 100))
+        if not abs(up[code] / dn[code] - 1) <= PUMP_MATCH:
+            raise measure.MeasureError("pump up %.3g A and dn %.3g A at icp %d differ by more than %.0f %%"
+                                       % (up[code], dn[code], code, PUMP_MATCH * 100))
 
 
 def pump(runner):
@@ -668,11 +691,11 @@ def pump(runner):
             check_bias(waves["time"], waves["v(ib_cp)"], runner.vdd)
             pump_states(waves["time"], waves["v(up)"], waves["v(dn)"], plan, level)
             up_a, dn_a, sweeps = pump_currents(waves["time"], waves["i(vam)"], waves["v(vp)"], plan)
-            check_pump_size(code, up_a, dn_a)
             up.append(up_a)
             dn.append(dn_a)
             if sweeps:
                 (vp_up, up_vp), (vp_dn, dn_vp) = sweeps["up"], sweeps["dn"]
+    check_pump_size(up, dn)
     return vcm, {
         "icp_code": list(range(8)),
         "up_a": up,

@@ -502,22 +502,40 @@ def test_pump_sources_refuse_a_garbled_plan(change):
         blocks.pump_sources(plan, 1.8)
 
 
-@pytest.mark.parametrize("code, up, dn, good", [
-    (3, 95.6e-6, 96.1e-6, True),
-    (0, 19.6e-6, 19.7e-6, True),
-    (7, 230e-6, 232e-6, True),
-    (3, 0.2e-6, 96.1e-6, False),
-    (3, 95.6e-6, 0.0, False),
-    (3, 191e-6, 192e-6, False),
-    (3, 48e-6, 48e-6, False),
-    (7, 95.6e-6, 96.1e-6, False),
+TT_UP = [23.9e-6, 47.8e-6, 71.7e-6, 95.6e-6, 119.4e-6, 143.3e-6, 167.1e-6, 190.9e-6]
+TT_DN = [24.0e-6, 48.1e-6, 72.1e-6, 96.1e-6, 120.2e-6, 144.2e-6, 168.2e-6, 192.2e-6]
+SS_UP = [20.1e-6, 40.5e-6, 62.1e-6, 83.0e-6, 111.1e-6, 132.5e-6, 155.2e-6, 177.2e-6]
+SS_DN = [19.9e-6, 40.0e-6, 60.9e-6, 81.4e-6, 105.4e-6, 126.3e-6, 148.1e-6, 169.5e-6]
+
+
+def changed(values, code, value):
+    values = list(values)
+    values[code] = value
+    return values
+
+
+@pytest.mark.parametrize("up, dn, good", [
+    (TT_UP, TT_DN, True),
+    (SS_UP, SS_DN, True),
+    ([0.57 * i for i in TT_UP], [0.57 * i for i in TT_DN], True),       # weaker pump: a bandwidth figure
+    ([2.0 * i for i in TT_UP], [2.0 * i for i in TT_DN], True),
+    (changed(TT_UP, 3, 0.2e-6), TT_DN, False),                           # one code's bias without current
+    (TT_UP, changed(TT_DN, 0, 0.0), False),
+    (TT_UP, changed(TT_DN, 0, 2.1 * TT_DN[0]), False),                   # a code at twice its share
+    (changed(TT_UP, 7, TT_UP[3]), TT_DN, False),                         # code 7 reading code 3
+    (TT_UP, changed(TT_DN, 7, TT_DN[3]), False),
+    (TT_DN[::-1], TT_UP[::-1], False),                                   # codes in reverse order
+    ([0.17e-6 * (k + 1) for k in range(8)], [0.17e-6 * (k + 1) for k in range(8)], False),  # dead table
+    ([i * 1.18 for i in TT_UP], [i * 0.85 for i in TT_DN], False),       # up and dn 39 % apart
+    (TT_UP[:7], TT_DN, False),
+    (TT_UP, changed(TT_DN, 2, float("nan")), False),
 ])
-def test_check_pump_size(code, up, dn, good):
+def test_check_pump_size(up, dn, good):
     if good:
-        blocks.check_pump_size(code, up, dn)
+        blocks.check_pump_size(up, dn)
     else:
         with pytest.raises(MeasureError):
-            blocks.check_pump_size(code, up, dn)
+            blocks.check_pump_size(up, dn)
 
 
 def test_check_bias():
