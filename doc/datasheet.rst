@@ -139,7 +139,9 @@ Results
 
 Unless a table says otherwise, every figure comes from ``signoff run
 signoff/kaurel.toml`` inside a run of ``.ci/run`` on commit bccdeca in a fresh
-clone (2026-12-22). The layout figures come from ``signoff run
+clone (2026-12-22); ``signoff run signoff/kaurel.toml --only faults`` on
+commit 5a2f9a2 (outside CI) simulated the whole specification again as its
+clean run and printed the same figures. The layout figures come from ``signoff run
 signoff/kaurel_pfdcp.toml`` on the same layout script. The
 detector and pump are simulated from the extraction of their layout in every
 bench that holds them (pfdcp, model and loop); every other block is a

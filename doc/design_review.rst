@@ -256,7 +256,8 @@ Repairs after the first loop
        raised the control current at the locking band.
      - Loop resistor 3.75 kohm (from 3 kohm).
      - ``model.bw_min_mhz`` at every corner; the planted pump mirror slip
-       takes it to 1.15 MHz at tt.
+       takes it to 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold
+       (``signoff run --only faults`` on commit 5a2f9a2).
    * - The sequencer's codes per count, band step and drift reserve were
        set for an earlier DAC step, and its 160 ns bias wait was shorter
        than the bias's start.

@@ -636,5 +636,11 @@ pump mirror slip changed only the schematic, which the simulation no longer
 read, and signoff found the bandwidth row unmoved. The patch now draws the
 reference diode 40 um wide in the layout script as well, with the layout
 rebuilt in the fault's copy. With it the model bench stops at its pump-size
-check (13.6 uA at icp 0 against 25 uA), so the bandwidth row gets no value.
-Whether signoff counts that as caught has not been seen in a whole run yet.
+check (13.6 uA at icp 0 against 25 uA), so the bandwidth row got no value,
+and signoff did not count that as caught. The check judged the pump's size,
+which is the bandwidth rows' work, when its purpose is to refuse a bias that
+came up without current. It now checks the table's shape: every code's
+current per unit within 20 % of the table's median, up and dn within 15 %, and
+the median at least a fifth of 25 uA. A dead code or a dead table still fails
+the run; the fault now reaches the bandwidth row (1.19 / 1.00 / 1.45 MHz at
+tt / ss_hot / ff_cold against at least 1.5) and is caught.

@@ -27,9 +27,11 @@ around that RTL in Icarus through cocotb.
 
 Every figure below comes from `signoff run signoff/kaurel.toml` inside a run
 of `.ci/run` on commit bccdeca in a fresh clone with an empty HOME
-(2026-12-22). That run was stopped before `signoff/kaurel_pfdcp.toml`; its
-kaurel verdict was SIGNOFF FAIL, because the pump mirror fault patched only the
-schematic, which the extracted pump no longer follows (see Status). The detector and pump are drawn, and every
+(2026-12-22). `signoff run signoff/kaurel.toml --only faults` on commit 5a2f9a2
+(outside CI, same day) simulated the whole specification again as its clean
+run and printed the same figures; only the wall times below come from it. The
+bccdeca run's kaurel verdict was SIGNOFF FAIL on the pump mirror fault, which
+is mended since (see Status). The detector and pump are drawn, and every
 bench that holds them (pfdcp, model, loop) simulates their extraction; the
 other blocks are schematics. Model figures come from the edge-by-edge model on
 block tables that the same run simulated at the same corner. The loop bench
@@ -78,8 +80,8 @@ the schematic, because the pfdcp bench's other blocks are not drawn;
 time reversal after each step that ngspice rejects; the settling run counts
 them and fails on any other error line.
 
-Wall times in that run: loop 1385 / 1366 / 1543 s (settling run 467 to 493 s),
-model 326 to 500 s. The whole transistor loop settled by the
+Wall times in the clean run of 5a2f9a2: loop 1331 / 1290 / 1395 s (settling run
+497 to 523 s), model 223 to 243 s. The whole transistor loop settled by the
 logic (`make loop-whole`) ran at tt in 2283 s for 2.3 us: lock held 48
 cycles, 7.7 ps static phase error, -58.0 dBc (run of commit 6df15ce's
 schematic circuits outside CI). `doc/datasheet.rst` has the figures per
@@ -143,7 +145,7 @@ The register map is in `doc/datasheet.rst`.
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | not built |
-| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip (model bandwidth row), now patched into the layout script too, and not yet seen caught in a whole run: with it the model bench stops at its pump-size check |
+| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
 `signoff/pending` lists every open row and part with its reason.
 
