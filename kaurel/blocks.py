@@ -646,7 +646,7 @@ def check_bias(t, ib_cp, vdd):
                                    % (low, high, wrong, np.min(ib_cp), np.max(ib_cp)))
 
 
-def check_pump_size(up, dn):
+def check_pump_table(up, dn):
     """Raise MeasureError unless the held currents of all eight codes scale as code + 1.
 
     A code whose bias came up without current, or a dead table, fails; a table scaled as a
@@ -695,7 +695,7 @@ def pump(runner):
             dn.append(dn_a)
             if sweeps:
                 (vp_up, up_vp), (vp_dn, dn_vp) = sweeps["up"], sweeps["dn"]
-    check_pump_size(up, dn)
+    check_pump_table(up, dn)
     return vcm, {
         "icp_code": list(range(8)),
         "up_a": up,

@@ -65,15 +65,6 @@ class Corner:
 
 # measurements
 
-def _series(name, values, minimum=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < minimum:
-        raise measure.MeasureError(f"{name}: at least {minimum} values in a 1-D series needed")
-    if not np.all(np.isfinite(array)):
-        raise measure.MeasureError(f"{name}: non-finite values")
-    return array
-
-
 def cycle_counts(ref, fb, out, period):
     """fb edges in each reference cycle, and output edges in each fb period.
 
@@ -82,9 +73,9 @@ def cycle_counts(ref, fb, out, period):
     included, and their bounds sit half an output period after the output edge that
     goes with each fb edge, so that no output edge lies near a bound.
     """
-    ref = _series("ref", ref)
-    fb = _series("fb", fb, 2)
-    out = _series("out", out, 3)
+    ref = measure.series("ref", ref)
+    fb = measure.series("fb", fb, 2)
+    out = measure.series("out", out, 3)
     if not period > 0:
         raise measure.MeasureError("period must be positive")
     for name, edges in (("ref", ref), ("fb", fb), ("out", out)):
@@ -106,8 +97,8 @@ def cycle_counts(ref, fb, out, period):
 
 def closing_skews(ref, fb, period):
     """Skew t_fb - t_ref of each reference edge with its one fb edge within half a period."""
-    ref = _series("ref", ref)
-    fb = _series("fb", fb)
+    ref = measure.series("ref", ref)
+    fb = measure.series("fb", fb)
     skews = []
     for r in ref:
         near = fb[(fb >= r - period / 2) & (fb < r + period / 2)]
@@ -120,8 +111,8 @@ def closing_skews(ref, fb, period):
 def correction(skews, signs, guard=SIGN_GUARD):
     """Whether the skew's magnitude falls from the first cycle to the last, and whether the
     sign flop reads 1 for every skew over +guard and 0 for every skew under -guard."""
-    skews = _series("skews", skews, 2)
-    signs = _series("signs", signs, 2)
+    skews = measure.series("skews", skews, 2)
+    signs = measure.series("signs", signs, 2)
     if len(skews) != len(signs):
         raise measure.MeasureError(f"{len(skews)} skews against {len(signs)} signs")
     if not np.all((signs == 0) | (signs == 1)):
@@ -137,8 +128,8 @@ def correction(skews, signs, guard=SIGN_GUARD):
 def model_error_pct(transistor, model_skews):
     """Largest gap between the transistor and model skews over the cycles, in percent of
     the step, which is the transistor run's first skew."""
-    transistor = _series("transistor skews", transistor)
-    model_skews = _series("model skews", model_skews)
+    transistor = measure.series("transistor skews", transistor)
+    model_skews = measure.series("model skews", model_skews)
     if len(transistor) != len(model_skews):
         raise measure.MeasureError(f"{len(transistor)} transistor skews against {len(model_skews)} "
                                    "model skews")

@@ -24,8 +24,6 @@ def series(name, values, minimum=1, error=MeasureError):
     return array
 
 
-_series = series
-
 
 def _same_length(*pairs):
     lengths = {name: len(array) for name, array in pairs}
@@ -34,7 +32,7 @@ def _same_length(*pairs):
 
 
 def _time(name, values, minimum=2):
-    t = _series(name, values, minimum)
+    t = series(name, values, minimum)
     if np.any(np.diff(t) < 0):
         raise MeasureError(f"{name}: times go backwards")
     return t
@@ -43,7 +41,7 @@ def _time(name, values, minimum=2):
 def crossings(t, v, level, rising=True):
     """Times where v crosses level, interpolated linearly between samples."""
     t = _time("t", t)
-    v = _series("v", v, 2)
+    v = series("v", v, 2)
     _same_length(("t", t), ("v", v))
     if not np.isfinite(level):
         raise MeasureError("level is not finite")
@@ -84,9 +82,9 @@ def pair_skews(ref_edges, fb_edges):
 def sample_at(t, v, times, level):
     """Logic level of v at the last sample before each time (True above level)."""
     t = _time("t", t)
-    v = _series("v", v, 2)
+    v = series("v", v, 2)
     _same_length(("t", t), ("v", v))
-    times = _series("times", times)
+    times = series("times", times)
     if not np.isfinite(level):
         raise MeasureError("level is not finite")
     if times.min() <= t[0] or times.max() > t[-1]:
@@ -104,8 +102,8 @@ def locked_cycles(skews, signs, window, span=32, reversals=2):
     within window, as the lock detector's rule. It holds until one cycle's |skew|
     exceeds window. Returns (0, None) when not locked at the end.
     """
-    skews = _series("skews", skews)
-    signs = _series("signs", signs)
+    skews = series("skews", skews)
+    signs = series("signs", signs)
     _same_length(("skews", skews), ("signs", signs))
     if span < 2 or reversals < 1:
         raise MeasureError("span must be at least 2 and reversals at least 1")
@@ -133,7 +131,7 @@ def locked_cycles(skews, signs, window, span=32, reversals=2):
 
 def static_phase_error(skews):
     """Magnitude of the mean skew."""
-    return float(abs(np.mean(_series("skews", skews))))
+    return float(abs(np.mean(series("skews", skews))))
 
 
 def spur_dbc(out_edges, n_div, ref_period):
@@ -187,8 +185,8 @@ def average_power(t, currents_and_volts, t0, t1):
     for name, pair in currents_and_volts.items():
         if len(pair) != 2:
             raise MeasureError(f"{name}: expected (v, i)")
-        v = _series(f"{name} v", pair[0], 2)
-        i = _series(f"{name} i", pair[1], 2)
+        v = series(f"{name} v", pair[0], 2)
+        i = series(f"{name} i", pair[1], 2)
         _same_length(("t", t), (f"{name} v", v), (f"{name} i", i))
         product = np.interp(grid, t, v) * np.interp(grid, t, i)
         power[name] = float(np.trapezoid(product, grid) / (t1 - t0))

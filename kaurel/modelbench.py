@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import blocks as block_tables, jitter, logicsim, model
+from kaurel import blocks as block_tables, jitter, logicsim, measure, model
 from kaurel.loopbench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
@@ -39,12 +39,7 @@ class FigureError(ValueError):
 # measurements
 
 def _series(name, values, minimum):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < minimum:
-        raise FigureError(f"{name}: at least {minimum} values needed")
-    if not np.all(np.isfinite(array)):
-        raise FigureError(f"{name}: non-finite values")
-    return array
+    return measure.series(name, values, minimum, FigureError)
 
 
 def tone(values, period):

@@ -530,12 +530,12 @@ def changed(values, code, value):
     (TT_UP[:7], TT_DN, False),
     (TT_UP, changed(TT_DN, 2, float("nan")), False),
 ])
-def test_check_pump_size(up, dn, good):
+def test_check_pump_table(up, dn, good):
     if good:
-        blocks.check_pump_size(up, dn)
+        blocks.check_pump_table(up, dn)
     else:
         with pytest.raises(MeasureError):
-            blocks.check_pump_size(up, dn)
+            blocks.check_pump_table(up, dn)
 
 
 def test_check_bias():
