@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise lock-plot plots blocks signoff cpu-minutes clean
 
 all: build
 
@@ -71,6 +71,11 @@ loop: setup build
 phase-noise: setup build
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN)/jitter/phase_noise.json doc/plots/phase_noise_tt.png tt
+
+# lock from reset at N = 10 on the committed block table of one corner, model with the RTL
+lock-plot: setup
+	$(PYTHON) tools/plot_reset_lock.py tests/cases/blocks_$(CORNER).json doc/plots/lock_from_reset_$(CORNER).png 10 \
+	  "Lock from reset, $(CORNER), N = 10 (model on the committed block table)"
 
 plots: setup
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png

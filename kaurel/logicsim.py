@@ -199,7 +199,7 @@ class Driver:
         dut.rstb.value = 0
 
         trace = {key: [] for key in ("t", "skew", "sign", "code", "acc", "band", "locked", "vp",
-                                     "pump_en", "x_in", "x_out")}
+                                     "ring_en", "pump_en", "x_in", "x_out")}
         released = reference.fall(RESET_CYCLES - 1)
         closed_at = None
         closed_band = None
@@ -260,6 +260,7 @@ class Driver:
                 trace["code"].append(state["code"])
                 trace["band"].append(state["band"])
                 trace["locked"].append(state["locked"])
+                trace["ring_en"].append(state["ring_en"])
                 trace["pump_en"].append(state["pump_en"])
                 trace["vp"].append(vp)
                 trace["x_in"].append(reference.deviation(k))
