@@ -1,191 +1,597 @@
 Kaurel datasheet
 ================
 
-Kaurel multiplies a 100 MHz reference to 0.8, 0.9 or 1.0 GHz for the
-forwarded clock of a die-to-die link on SKY130 at 1.8 V. Every figure below
-names the run that made it and says whether it comes from the model or the
-schematic (junction areas and estimated wire capacitors). Nothing is drawn
-yet, so no figure comes from an extracted layout.
+Kaurel multiplies a 100 MHz reference by N = 8, 9 or 10 and forwards the 0.8,
+0.9 or 1.0 GHz clock with the data of a die-to-die link. It is built on
+SKY130 at 1.8 V. The loop is hybrid. An analog proportional path (detector,
+pump, 3.75 kohm resistor, transconductor) and a digital integral path (sign
+flop, accumulator with a first-order modulator, 8-bit current DAC) add their
+currents into a three-stage current-starved ring with eight capacitor bands.
 
-Operation
----------
-
-The logic starts the IP in a fixed order. The bias is enabled at once, the
-ring 56 reference cycles later (the bias needs up to 448 ns to start), and the divider is released two cycles after
-the ring. With ``auto`` set, the sequencer then picks the band by counting fb
-edges with the pump off and the DAC at mid code: two 16-cycle windows make the
-coarse choice, a 32-cycle window places the target between two bands, and a
-fourth window counts the neighbour on the other side, so the band whose count
-is nearer 32 is kept. The accumulator is preset from that count's error and
-the detector is enabled, which closes the loop.
-
-The proportional path (detector, pump, 3.75 kohm loop resistor, transconductor)
-pulls the phase in first. The accumulator holds its preset for 20 cycles while
-it does, then integrates the sign flop's decision at a gain that starts at
-3/4 of a code a cycle and drops by a factor of four at each sign reversal down
-to the tracking gain. At each drop the accumulator steps back by what it ran
-past the target while the sign was on its way, because the sign reaches the
-logic about ten cycles late. At the tracking gain each reversal also moves
-the accumulator back by 16 extra steps, which carries it across the dead zone
-of the modulator near a whole or half code. Lock is declared at the tracking
-gain once the sign has reversed twice within 64 cycles. Because only the sign is integrated,
-the loop settles where the sign flop flips, and the pump's own mismatch moves
-the DAC code rather than the phase.
-
-In lock the frequency counter keeps running. Lock is lost only when a 32-cycle
-count is off 32 by two or more (a stopped fb reads 0), or when the
-accumulator has pressed a rail for 64 cycles. During acquisition a rail
-pressed for 16 cycles moves the band by one. ``cal_fail`` is set when the top
-rail is pressed in band 7 or the bottom rail in band 0, and band and code then
-hold.
-
-Registers
----------
-
-The register port is written on the rising edge of ref with ``we`` high and
-read combinationally.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Addr
-     - Register
-     - Reset
-     - Meaning
-   * - 0
-     - ctrl
-     - en 1, auto 1, hold 0
-     - bit 0 enable, bit 1 band search, bit 2 freeze the accumulator
-   * - 1
-     - ndiv
-     - 10
-     - feedback ratio; 8 to 10, other values are refused and set err
-   * - 2
-     - icp
-     - 3
-     - pump current, 25 uA times (icp + 1)
-   * - 3
-     - ki
-     - 2
-     - tracking gain, a step of 3 x 2^ki / 16384 of a code a cycle; 0 to 6,
-       other values are refused and set err
-   * - 4
-     - band
-     - 3
-     - band with auto 0, search result with auto 1; 7 is the fastest
-   * - 5
-     - dac
-     - 128
-     - accumulator preset (code) with auto 0
-   * - 6
-     - status
-     - read only
-     - bit 0 locked, bit 1 cal_fail, bit 2 err, bit 3 rail
-   * - 7
-     - count
-     - read only
-     - last frequency count
-
-err is sticky and clears on reset or on the next accepted write to ndiv or
-ki. A write to band or ndiv restarts the sequencer.
+The analog blocks are hand-written SPICE in ``circuits/`` under the top level
+``kaurel_core``. The detector and pump are drawn together as one cell
+(``kaurel_pfdcp``) and every bench that holds them simulates its extraction.
+The other analog blocks are schematics with junction areas and estimated wire
+capacitors. The logic ``kaurel_logic`` is SystemVerilog in ``rtl/``. Every
+figure below names the run that made it and says whether it comes from the
+model, a schematic or the extracted layout.
 
 Blocks
 ------
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 82
 
    * - Block
-     - What it is
+     - Contents
    * - ``kaurel_bias``
-     - Vgs/R reference on a high-resistance poly resistor, its PMOS diode
-       level-shifted by an NMOS follower so that it regulates from 1.71 V at
-       -40 C, cascoded ring current, mirrors for the pump, transconductor and
-       DAC, and a two-stage vcm buffer
+     - Vgs/R reference on a high-resistance poly resistor with a start-up
+       path, mirrors for the ring, pump, transconductor and DAC, and a
+       two-stage vcm buffer at 0.9 V
    * - ``kaurel_pfd``
-     - delayed-input-edge dynamic PFD with a sized three-stage reset chain,
-       reordered series devices, precharge on the direct input and matched
-       drivers for the pump switches
+     - delayed-input-edge dynamic detector with a sized three-stage reset
+       chain, reordered series devices and precharge on the direct input
+   * - ``kaurel_cp``
+     - current-steering pump in 25 uA units, with a dummy branch held at vp
+       by a replica buffer
+   * - ``kaurel_pfdcp``
+     - the detector and pump drawn as one cell
    * - ``kaurel_signff``
      - symmetric sign flop on up and dn
-   * - ``kaurel_cp``
-     - current-steering pump, 25 uA units, dummy branch held at vp by a
-       replica buffer, a start-up for its cascode bias and metered group
-       switching, so that neither power-up nor an icp write can stop it
    * - ``kaurel_lf``
-     - 3.75 kohm poly resistor from vp to vcm, 0.7 pF MIM from vp to ground
+     - 3.75 kohm poly resistor from vp to vcm and 0.7 pF MIM from vp to ground
    * - ``kaurel_gm``
-     - degenerated NMOS pair on vp and vcm, output mirrored into the ring's
-       control node
+     - degenerated NMOS pair on vp and vcm, mirrored into the ring's control
+       node
    * - ``kaurel_dac``
-     - 8-bit binary PMOS current DAC, 3.32 uA LSB at tt, eight
+     - 8-bit binary PMOS current DAC (3.32 uA LSB at tt) behind eight
        retiming flops on the falling edge of ref
    * - ``kaurel_vco``
-     - three-stage current-starved ring, thermometer band bank of seven MIM
-       segments per stage
+     - three-stage current-starved ring with a thermometer bank of seven MIM
+       segments per stage, band 7 the fastest
    * - ``kaurel_div``
-     - TSPC 4/5 prescaler with program and swallow counters, N = 8, 9, 10
+     - TSPC prescaler with program and swallow counters for N = 8, 9 and 10
    * - ``kaurel_buf``
      - four tapered inverters into 300 fF
    * - ``kaurel_decap``
      - MIM decoupling, 80 pF on vdda and 40 pF each on vddd and vddo
-   * - ``kaurel_logic``
-     - registers, sequencer with band search, frequency counter, 22-bit
-       accumulator with a first-order modulator, lock detector
-       (SystemVerilog in ``rtl/``)
+
+Operation
+---------
+
+The logic runs on ref and brings the loop up in a fixed order. After reset it
+enables the bias and waits 56 reference cycles, because the bias and vcm need
+up to 450 ns (ss_hot) to settle with their loads. It then enables the ring,
+releases the divider two cycles later and lets the ring settle for two more.
+
+With ``auto`` set, the band is chosen by counting fb edges with the pump off
+and the accumulator at mid code. The search starts in band 4. Two 16-cycle
+windows make the coarse choice, a 32-cycle window places the target between
+two bands, and a fourth window counts the neighbour on the other side. The
+band whose count is nearer 32 is kept. A count above the target means the ring
+is too fast, so the search moves to a lower band number. The accumulator is
+then preset to 128 + 18 (32 - count), which puts the DAC close to the target
+code, and ``pump_en`` is asserted. This closes the loop. With ``auto`` clear,
+the search is skipped and the loop closes in the band and at the code held in
+the ``band`` and ``dac`` registers.
+
+The proportional path pulls the phase in first, and the accumulator holds its
+preset for 20 cycles while it does. The accumulator then integrates the sign
+at 3/4 of a code a cycle (ki 12) and steps its gain down by a factor of four
+at each sign reversal until it reaches the tracking gain in the ``ki``
+register. The sign reaches the logic about ten cycles late, so at each gain
+step the accumulator also takes back what it ran past the target in that
+time. At the tracking gain every reversal moves the accumulator back by 16
+extra steps, which carries it across the modulator's dead zone near a whole or
+half code. Lock is declared at the tracking gain once the sign has reversed
+twice within 64 cycles. Because only the sign is integrated, the loop settles
+where the sign flop flips, and the pump's own mismatch moves the DAC code
+rather than the phase.
+
+Two rules move the band after closing. During acquisition, an accumulator that
+has pressed a rail for 16 cycles moves the band by one towards the target. At
+the point where lock would be declared, a code within 70 codes of a rail
+(below 70 or above 185) also moves the band by one, so that the code keeps
+room for temperature and supply drift in service. In both cases the code is
+shifted by 68 codes, about one band step, and acquisition starts again at
+ki 12. ``cal_fail`` is set when the top rail is pressed in band 7 or the
+bottom rail in band 0. Band and code then hold and ``locked`` stays low until
+a reset, ``en`` cleared, or a restart.
+
+In lock the frequency counter keeps running in 32-cycle windows, and the last
+count can be read at address 7. Lock is lost when a count is off 32 by two or
+more (a stopped fb reads 0) or when the accumulator has pressed a rail for 64
+cycles. The sequencer then goes back to acquisition at ki 12 in the same band.
+A held sign never drops lock, because a loop whose target sits near a code can
+rest on one sign for tens of cycles.
+
+As an example, the model at tt with N = 10 on the committed tt block table
+enables the ring 0.62 us after reset release. The search visits bands 4, 2, 3
+and 4 and keeps band 3 at 1.96 us, the loop closes at 1.98 us with code 146,
+and lock is declared at 3.18 us with the code near 150. The run is drawn
+below. The driver writes ``ctrl`` and ``ndiv`` just after reset, and the
+``ndiv`` write restarts the bias wait.
+
+.. image:: plots/lock_from_reset_tt.png
+
+Lock from reset at tt, N = 10, from the edge-by-edge model with the RTL in
+Icarus through cocotb, on ``tests/cases/blocks_tt.json``. That table holds
+schematic blocks and was made at commit f3a5476, before the detector and pump
+were drawn. The ring frequency is read from the ring table at each rising
+edge of ref, from the band, the DAC code and vp. Drawn by
+``tools/plot_reset_lock.py`` (``make lock-plot``) on commit 8949f99 in about
+2 s. The sign-off figure for lock time is the worst case over N, start phases
+and targets, listed under Results.
+
+Integration
+-----------
+
+``kaurel_logic`` drives the enables and controls of ``kaurel_core`` directly.
+Its ``div_rstb`` goes to the core's ``rstb``, and the core's ``sign`` and
+``fb`` come back to the logic. Both take the same ref.
+
+The logic's ``rstb`` asserts asynchronously and is released on ref through two
+flops. It must be held low for at least two ref cycles with ref running,
+because the sign synchroniser has no reset of its own. Every output is known
+after reset (reset test in Icarus, 0 unknown outputs).
+
+The benches feed each supply through 1 ohm and 1 nH into the IP's own
+decoupling, and the reference through two kit inverters from a source with
+100 ps edges. ``clk_out`` is loaded with 300 fF.
+
+Signals
+-------
+
+.. list-table:: kaurel_core (``circuits/kaurel_core.spice``)
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - bias, pump, filter, transconductor, DAC cells and ring, 1.8 V +-5 %
+   * - vddd
+     - supply
+     - detector, sign flop, divider and DAC retiming flops
+   * - vddo
+     - supply
+     - output buffer
+   * - vss
+     - ground
+     - common ground
+   * - ref
+     - in
+     - 100 MHz reference, CMOS levels
+   * - en
+     - in
+     - bias enable, active high
+   * - ring_en
+     - in
+     - ring enable, active high
+   * - pump_en
+     - in
+     - detector enable, which closes the loop. When low, up and dn stay low
+       while the pump stays biased
+   * - rstb
+     - in
+     - divider reset, active low
+   * - band2..band0
+     - in
+     - ring band, 7 the fastest
+   * - nsel1..nsel0
+     - in
+     - feedback ratio N = 8 + nsel (0 to 2)
+   * - icp2..icp0
+     - in
+     - pump current, 25 uA (icp + 1)
+   * - code7..code0
+     - in
+     - DAC code, retimed inside the DAC on the falling edge of ref
+   * - sign
+     - out
+     - 1 when up rose before dn in the last comparison
+   * - fb
+     - out
+     - divided clock
+   * - clk_out
+     - out
+     - forwarded clock, into 300 fF
+
+.. list-table:: kaurel_logic (``rtl/kaurel_logic.sv``)
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - ref. Every register of the logic is clocked on its rising edge
+   * - rstb
+     - in
+     - reset, asynchronous assert, released on ref through two flops
+   * - fb
+     - in
+     - from the core. It clocks only the frequency counter
+   * - sign
+     - in
+     - from the core, synchronised by two flops
+   * - we, addr[2:0], wdata[7:0]
+     - in
+     - register write on the rising edge of ref
+   * - rdata[7:0]
+     - out
+     - register read, combinational from addr
+   * - en, ring_en, pump_en
+     - out
+     - enables to the core
+   * - div_rstb
+     - out
+     - to the core's rstb
+   * - band[2:0], nsel[1:0], icp[2:0]
+     - out
+     - band in use, feedback ratio and pump current to the core
+   * - code[7:0]
+     - out
+     - DAC code from the modulator
+   * - locked, cal_fail, err
+     - out
+     - status, also in the status register
+
+Registers
+---------
+
+A register is written on the rising edge of ref with ``we`` high, and
+``rdata`` follows ``addr`` combinationally. Writes to addresses 6 and 7 are
+ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 10 16 67
+
+   * - Addr
+     - Register
+     - Reset
+     - Function
+   * - 0
+     - ctrl
+     - 0x03
+     - bit 0 ``en`` enables the IP, bit 1 ``auto`` runs the band search,
+       bit 2 ``hold`` freezes the accumulator
+   * - 1
+     - ndiv
+     - 10
+     - feedback ratio N. Only 8 to 10 are accepted. Another value is refused,
+       the register keeps its value and ``err`` is set
+   * - 2
+     - icp
+     - 3
+     - pump current 25 uA (icp + 1), 100 uA at reset
+   * - 3
+     - ki
+     - 2
+     - tracking gain, a step of 3 x 2^ki / 16384 of a code a cycle
+       (1/1365 at ki 2). Only 0 to 6 are accepted. Another value is refused
+       and sets ``err``
+   * - 4
+     - band
+     - 3
+     - band used with ``auto`` clear. A read returns the band in use when
+       ``auto`` is set
+   * - 5
+     - dac
+     - 128
+     - accumulator preset in codes, used with ``auto`` clear
+   * - 6
+     - status
+     - read only
+     - bit 0 locked, bit 1 cal_fail, bit 2 err, bit 3 accumulator on a rail
+   * - 7
+     - count
+     - read only
+     - fb edges in the last counting window
+
+``err`` is sticky. It clears on reset or on the next accepted write to ndiv or
+ki. An accepted write to ndiv and every write to band restart the sequencer
+from the bias wait. Clearing ``en`` holds the sequencer in reset with the
+ring, divider and pump off and the bias disabled.
 
 Results
 -------
 
-Unless a table says otherwise, every figure comes from ``signoff run
-signoff/kaurel.toml`` inside a run of ``.ci/run`` on commit bccdeca in a fresh
-clone (2026-12-22); ``signoff run signoff/kaurel.toml --only faults`` on
-commit 5a2f9a2 (outside CI) simulated the whole specification again as its
-clean run and printed the same figures. The layout figures come from ``signoff run
-signoff/kaurel_pfdcp.toml`` on the same layout script. The
-detector and pump are simulated from the extraction of their layout in every
-bench that holds them (pfdcp, model and loop); every other block is a
-schematic. The model's figures come from the edge-by-edge model on block
-tables simulated in the same run at the same corner.
+Unless a row says otherwise, every figure comes from ``signoff run`` of
+``signoff/kaurel.toml`` inside the CI run (``.ci/run``) of commit 827eb12 in a
+fresh clone. The CI run of commit bccdeca and the clean run of
+``signoff run signoff/kaurel.toml --only faults`` on commit 5a2f9a2 printed
+the same figures. The detector and pump are simulated from the extraction of
+their layout in every bench that holds them (pfdcp, model and loop), and every
+other block from its schematic. The model's figures come from the edge-by-edge
+model on block tables that the same run simulated at the same corner.
+
+The loop bench makes the specification's two runs at N = 10, because the
+whole transistor loop takes over 30 minutes a corner. The settling run holds
+the transistor bias, detector and pump, sign flop, filter, transconductor and
+DAC around a behavioural ring and divider fitted to the corner's ring table,
+with the whole logic in d_cosim. It ends once the RTL lock detector has
+counted 30 locked cycles with four sign reversals. Ten reference cycles then
+run on transistors alone from its settled band and code with a 0.5 ns phase
+step, and the model is run from the same start for comparison.
+
+Rows of ``signoff/kaurel.limits.toml``, the project rows of
+``signoff/kaurel.toml`` and the row of ``signoff/kaurel_pfdcp.limits.toml``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 13 9 7 7 7 20 20
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+     - Source
+   * - range_low
+     - lowest frequency, band 0, code 0 (GHz)
+     - at most 0.8
+     - 0.486
+     - 0.360
+     - 0.693
+     - vco bench
+     - schematic
+   * - range_high
+     - highest frequency, band 7, code 255 (GHz)
+     - at least 1.0
+     - 1.80
+     - 1.37
+     - 2.54
+     - vco bench
+     - schematic
+   * - band_overlap
+     - least overlap of adjacent bands (%)
+     - at least 10
+     - 75.9
+     - 73.1
+     - 76.0
+     - vco bench
+     - schematic
+   * - detector_range
+     - range at 100 MHz (deg)
+     - at least 330
+     - 349.6
+     - 347.4
+     - 351.5
+     - pfdcp bench
+     - extracted pair, other blocks schematic
+   * - phase_error_mismatch
+     - sign threshold, worst of 16 mismatch samples (ps)
+     - at most 60
+     - 13
+     - not run
+     - not run
+     - pfdcp bench, samples at tt only
+     - extracted pair, other blocks schematic
+   * - reset_time_stretch
+     - reset pulse (ps)
+     - stretch 123
+     - 210.2
+     - 280.5
+     - 161.3
+     - pfdcp bench
+     - extracted pair, missed
+   * - detector_range_500mhz_stretch
+     - range at 500 MHz (deg)
+     - stretch 338
+     - 309.1
+     - 296.6
+     - 318.4
+     - pfdcp bench
+     - extracted pair, missed
+   * - divider_count
+     - wrong output periods
+     - 0
+     - 0
+     - 0
+     - 0
+     - div bench
+     - schematic
+   * - lock_typical
+     - cycles held in lock
+     - at least 30
+     - 30
+     -
+     -
+     - loop bench, settling run
+     - transistors, behavioural ring and divider
+   * - lock_corners
+     - cycles held in lock
+     - at least 30
+     - 30
+     - 30
+     - 30
+     - loop bench, settling run
+     - transistors, behavioural ring and divider
+   * - static_phase_error
+     - mean skew after settling (ps)
+     - at most 60
+     - 1.37
+     - 2.69
+     - 1.13
+     - loop bench, settling run
+     - transistors, behavioural ring and divider
+   * - reference_spur
+     - spur at 100 MHz offset (dBc)
+     - at most -32
+     - -56.7
+     - -59.05
+     - -52.4
+     - loop bench, settling run
+     - transistors, behavioural ring and divider
+   * - reference_spur_stretch
+     - the same spur (dBc)
+     - stretch -38
+     - -56.7
+     - -59.05
+     - -52.4
+     - loop bench, settling run
+     - transistors, behavioural ring and divider
+   * - power
+     - power in lock, buffer and 300 fF included (mW)
+     - at most 12
+     - 8.33
+     -
+     -
+     - loop bench, ten cycles
+     - transistors, extracted pair
+   * - model_agreement
+     - largest gap over the phase step (%)
+     - at most 20
+     - 2.1
+     - 9.3
+     - 3.1
+     - loop bench, ten cycles and model
+     - transistors against model
+   * - bandwidth_low
+     - lowest bandwidth over N (MHz)
+     - at least 1.5
+     - 2.08
+     - 1.72
+     - 2.53
+     - model bench
+     - model
+   * - bandwidth_high
+     - highest bandwidth over N (MHz)
+     - at most 6
+     - 2.95
+     - 2.63
+     - 4.51
+     - model bench
+     - model
+   * - peaking
+     - peaking, worse of 10 and 100 ps input (dB)
+     - at most 2
+     - 0.88
+     - 1.06
+     - 0.66
+     - model bench
+     - model
+   * - lock_time
+     - lock from reset, band search included (us)
+     - at most 5
+     - 4.00
+     - 4.94
+     - 3.91
+     - model bench
+     - model with the RTL
+   * - deterministic_jitter_stretch
+     - peak-to-peak in lock at 1.0 GHz, noiseless (ps)
+     - stretch 20
+     - 16.1
+     - 13.8
+     - 19.7
+     - model bench
+     - model with the RTL
+   * - jitter
+     - integrated jitter, 10 kHz to 50 MHz (ps rms)
+     - at most 8
+     - 38.0
+     - 43.4
+     - 35.1
+     - model bench
+     - estimate from device noise, missed
+   * - logic_bench
+     - failed cases of the logic bench
+     - 0
+     - 0 of 83
+     -
+     -
+     - logic bench, block tables of every corner
+     - model with the RTL
+   * - logic_reset
+     - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic bench, reset test
+     - RTL in Icarus
+   * - flow_violations
+     - routing and antenna violations
+     - 0
+     - @@FILL@@
+     -
+     -
+     - flow
+     - OpenROAD flow of the logic
+   * - flow_slack_slow
+     - worst slack at the slow corner, 5 % derate (ns)
+     - at least 0
+     - @@FILL@@
+     -
+     -
+     - flow
+     - OpenROAD flow of the logic
+   * - flow_slack_fast
+     - worst slack at the fast corner, 5 % derate (ns)
+     - at least 0
+     - @@FILL@@
+     -
+     -
+     - flow
+     - OpenROAD flow of the logic
+   * - dac_glitch_skewed (project)
+     - charge of a 127/128 toggle, bits skewed 200 ps (fC)
+     - at most 3
+     - 1.61
+     - 1.88
+     - 2.08
+     - dac bench
+     - schematic
+   * - dac_drift_margin (project)
+     - margin to the nearer DAC rail after drift (%)
+     - at least 2
+     - 8.30
+     - 8.40
+     - 3.49
+     - drift bench
+     - schematic
+   * - detector_range_extracted (kaurel_pfdcp)
+     - range at 100 MHz (deg)
+     - at least 330
+     - @@FILL@@
+     - @@FILL@@
+     - @@FILL@@
+     - pfdcp bench in ``signoff/kaurel_pfdcp.toml``
+     - extracted pair, fixtures schematic
+
+A row with one corner is stated at tt by the specification, is cycle based
+(logic) or runs its own corners (flow). signoff runs mismatch samples at the
+typical corner only.
 
 Ring (vco bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - band 0, code 0 (GHz, at most 0.8)
-     - 0.49
-     - 0.36
-     - 0.69
-   * - band 7, code 255 (GHz, at least 1.0)
-     - 1.80
-     - 1.37
-     - 2.54
-   * - least overlap of adjacent bands (%, at least 10)
-     - 75.9
-     - 73.1
-     - 76.0
+The vco bench measures every band from DAC code 0 to 255 with the
+proportional path at rest, the divider and buffer as loads. The DAC spans
+20.9 % up and 25.7 % down from mid code at tt, against band steps of about
+13 %, so neighbouring bands overlap by three quarters of a band.
 
 .. image:: plots/tuning_bands.png
 
-The tuning plot comes from vco bench runs of the schematic at each corner
-(``signoff sim signoff/kaurel.toml vco``, circuits of commit 0fbc5d8, drawn by
-``tools/plot_tuning.py``).
-
-The DAC now spans 20.9 % up and 25.7
-% down from mid code at tt, against band steps of about 13 %, so each pair of
-neighbouring bands overlaps by three quarters of a band.
+Band ranges at each corner from vco bench runs of the schematic
+(``signoff sim signoff/kaurel.toml vco`` on the circuits of commit 0fbc5d8,
+drawn by ``tools/plot_tuning.py``). The ring, bias, DAC and transconductor
+are unchanged since.
 
 Drift with band and code held (drift bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drift bench holds the band that locks 1.0 GHz at mid code while
-temperature crosses -40 to 125 C and supply 1.71 to 1.89 V at the corner's
+The drift bench holds the band that locks 1.0 GHz at mid code while the
+temperature crosses -40 to 125 C and the supply 1.71 to 1.89 V at the corner's
 process. The margin is what the DAC has left towards the nearer rail when the
 target sits half a band step from mid code and the ring then drifts.
 
@@ -200,24 +606,20 @@ target sits half a band step from mid code and the ring then drifts.
      - 3.72 / 4.60
      - 8.61 / 2.10
      - 0 / 10.7
-   * - margin to the nearer rail (%, project row, at least 2)
+   * - margin to the nearer rail (%, at least 2)
      - 8.30
      - 8.40
      - 3.49
 
-The DAC full scale was sized from this bench: half a band step plus the
-measured drift plus 2 %. The first drift run found the ring 22 to 24 % slow at
--40 C and 1.71 V, because the bias reference ran out of headroom. With the
-mended bias and the DAC at three times its first full scale, the margin holds
-at every corner.
+The DAC full scale was sized from this bench as half a band step plus the
+measured drift plus 2 %.
 
 Detector, sign flop and pump (pfdcp bench, extracted)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector and pump are simulated from the extraction of their layout; the
-bias, sign flop, filter and transconductor around them are schematics. The
-schematic's figures from the sign-off run of commit b41c0b9 are given in
-brackets.
+The bias, sign flop, filter and transconductor around the extracted pair are
+schematics. The schematic pair's figures from the sign-off run of commit
+b41c0b9 are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -243,60 +645,54 @@ brackets.
      - 2.10
      - 1.39
 
-Over 16 mismatch samples at tt the sign threshold is 13 ps at worst (at most
-60, searched in 2 ps steps; 7 ps on the schematic). The reset pulse is about
-twice the schematic's, from the wiring of the detector's reset path, so the
-stretch rows on the reset and on the 500 MHz range are missed. The 100 MHz
-range keeps 17 deg of margin at ss_hot.
+Over 16 mismatch samples at tt the sign threshold is 13 ps at worst, searched
+in 2 ps steps (7 ps on the schematic). The reset pulse is about twice the
+schematic's because of the wiring on the detector's reset path, and this
+misses the two stretch rows. The 100 MHz range keeps 17 deg of margin at
+ss_hot.
 
 Detector and pump layout
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. image:: plots/layout_pfdcp.png
-
 ``tools/layout/kaurel_pfdcp.py`` draws the cell with gdstk (``make layout``,
-into ``build/gds/kaurel_pfdcp.gds``). Each device kind is drawn by a small
-function of the script. One detector half is drawn once and placed mirrored
-for the other, and the dummy gates and the crossing of u1 and d1 sit in a
-centre cell at mirror positions, so up, upb, dn and dnb see equal wiring. Each
-pump sink unit sits under its source unit, with the groups placed symmetric
-about the middle. The five MIM capacitors stand in a column at the right. Each
-net of a stripe has a met2 track in the stripe's channel, and the tracks are
-assigned by a first-fit rule in the script. The plot is drawn from the GDS by
-``tools/layout/plot.py`` (``make layout-plot``).
+into ``build/gds/kaurel_pfdcp.gds``). One detector half is drawn once and
+placed mirrored for the other, and the dummy gates and the crossing of u1 and
+d1 are placed in a centre cell at mirror positions, so up, upb, dn and dnb see
+equal wiring. Each pump sink unit is placed under its source unit, with the
+groups symmetric about the middle. The five MIM capacitors stand in a column
+at the right. Each net of a stripe has a met2 track in the stripe's channel,
+assigned by a first-fit rule in the script.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (signoff/kaurel_pfdcp.toml)
+   * - Figure
      - Value
-   * - drc (KLayout deck and Magic full rules), lvs, pex
-     - pass, 184 devices and 15 ports matched
-   * - area
+   * - drc (KLayout deck and Magic full rules), lvs
+     - no violation, 184 devices and 15 ports matched
+   * - area (lvs)
      - 14679 um2
-   * - wiring capacitance
+   * - wiring capacitance (pex)
      - 1427 fF
-   * - u1 and d1, a, b wiring
-     - 10.7, 4.3 and 5.6 fF
+   * - wiring on u1, d1, a and b of the detector
+     - 10.7, 10.6, 4.3 and 5.6 fF
 
-Two faults are planted in copies: the via where the up switch meets vp left
-out, which LVS finds as an open, and the stage-2 pull-ups of the detector drawn
-1.5 um long in schematic and layout alike, which leaves no range above the
-range search's 320 deg floor at tt and ss_hot.
+These figures come from ``signoff run signoff/kaurel_pfdcp.toml --only
+drc,lvs,pex`` on commit 8949f99 (5.6 s), whose layout script is the one of
+827eb12. The per-net wiring is summed from the extracted netlist of that run.
 
-signoff labels the extracted range row as met on the schematic, because the
-bias, sign flop, filter and transconductor of its bench are not drawn, so the
-row stays in ``signoff/pending`` with a reason starting ``tool:``.
-``tools/extracted_range.py`` runs in ``.ci/run`` after the sign-off and holds
-every corner's run to the extracted netlist and to 330 deg.
+.. image:: plots/layout_pfdcp.png
+
+The detector and pump cell drawn from the GDS of ``make layout`` by
+``tools/layout/plot.py`` (``make layout-plot``). The detector is at the top,
+the pump stripes below it and the MIM column at the right.
 
 Divider (div bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-0 / 0 / 0
-wrong periods at tt / ss_hot / ff_cold for N = 8, 9 and 10, with the ring at
-band 7 and code 255, both at rest and with vp held at its capture value. Each
-case counts at least ten whole fb periods.
+The div bench runs N = 8, 9 and 10 with the ring at band 7 and code 255, both
+at rest and with vp held at its highest capture value. Each case counts at
+least ten whole fb periods. No period was wrong at any corner.
 
 Integral DAC (dac bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -313,10 +709,10 @@ Integral DAC (dac bench, schematic)
      - 2.70
      - 4.02
    * - monotonic
-     - 1
-     - 1
-     - 1
-   * - 127/128 toggle, bits skewed 200 ps (fC, project row, at most 3)
+     - yes
+     - yes
+     - yes
+   * - 127/128 toggle, bits skewed 200 ps (fC, at most 3)
      - 1.61
      - 1.88
      - 2.08
@@ -324,8 +720,8 @@ Integral DAC (dac bench, schematic)
 Loop model (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model integrates the ring's phase between detector events from the ring's
-table f(I) of the band in use, with I the sum of the bias current, the DAC's
+The model integrates the ring's phase between detector events from the ring
+table f(I) of the band in use. I is the sum of the bias current, the DAC's
 current for the code and the transconductor's output for vp - vcm. The pump's
 up and down currents charge the filter node, whose RC equation is solved
 exactly between events, and the detector's reset width and the sign flop's
@@ -340,26 +736,6 @@ made in the same run at the same corner.
      - tt
      - ss_hot
      - ff_cold
-   * - lowest bandwidth over N (MHz, at least 1.5)
-     - 2.08
-     - 1.72
-     - 2.53
-   * - highest bandwidth over N (MHz, at most 6)
-     - 2.95
-     - 2.63
-     - 4.51
-   * - peaking, worse of 10 and 100 ps input (dB, at most 2)
-     - 0.88
-     - 1.06
-     - 0.66
-   * - lock from reset, band search included (us, at most 5)
-     - 4.00
-     - 4.93
-     - 3.90
-   * - deterministic jitter in lock at 1.0 GHz (ps pp, stretch 20)
-     - 16.1
-     - 13.8
-     - 19.7
    * - band and code that lock 1.0 GHz
      - 3, 149.8
      - 5, 177.4
@@ -369,45 +745,41 @@ made in the same run at the same corner.
      - 0.53
      - 0.47
 
-The lock time is the worst over N = 8, 9 and 10, several start phases of the
+The lock time is the worst over N = 8, 9 and 10, three start phases of the
 ring and targets moved across one band step in 0.5 % steps. The deterministic
-jitter is from a noiseless run and is not random jitter.
-The integrated jitter estimate follows.
+jitter comes from a noiseless run and is not random jitter. The logic bench
+runs 83 cases of the RTL around the model on the committed block tables of
+every corner (search, band steps, cal_fail at both ends, refusals, restarts,
+steps, hold, a stopped fb and the drift reserve), and none failed.
 
 Jitter estimate (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench estimates the integrated jitter at 1.0 GHz from 10 kHz to
-50 MHz, at the band and code where its nominal run locks. Every figure here
-is an estimate from simulated sensitivities and device noise, not a
-measurement, and comes from the model bench of the sign-off run named under
-Results. The ring, bias, filter, transconductor and DAC are schematics there.
+50 MHz at the band and code where its nominal run locks. Every figure here is
+an estimate from simulated sensitivities and device noise, not a measurement.
+The ring, bias, filter, transconductor and DAC are schematics in it.
 
 We take the ring's impulse sensitivity from 24 charge kicks of 1 fC into the
 first stage's output, one every four cycles of one transient at 200 steps a
 cycle, each read against a run without kicks. A second run with 2 fC kicks
 shows that the shift is linear to within about 5 %. The noise of each stage
 device comes from .noise at the stage's terminal voltages at each kick's point
-of the cycle, with the inner nodes of the stacks left free, so that the stack
-carries each device's noise to the output as it does in the ring. White noise
-enters through the rms of the effective sensitivity and flicker through its
-mean (Hajimiri and Lee), and the three stages add. The ring's bias line
-devices, the bias, the transconductor, the loop resistor and the DAC are run
-through .noise at their own operating points into the held control node. The
-pump's noise comes from its schematic with both switches held on, also once
-the detector and pump are drawn as one extracted cell, and is weighted by the
-share of each reference period that it is on (1.1 % at tt). Each control
-current noise becomes frequency noise through the ring gain at the locking
-point, and every source then passes the error transfer of the loop built from
-the block table. That loop is the proportional path alone, and its bandwidth
-lies within 5.2 % of the model's at 100 ps. Leaving out the bang-bang integral
-path can only keep more noise below a few hundred kHz.
+of the cycle, with the inner nodes of the stacks left free. White noise enters
+through the rms of the effective sensitivity and flicker through its mean
+(Hajimiri and Lee), and the three stages add. The ring's bias line, the bias,
+the transconductor, the loop resistor and the DAC are run through .noise at
+their own operating points into the held control node. The pump's noise comes
+from its schematic with both switches held on and is weighted by the share of
+each reference period that it is on (1.1 % at tt). Each source then passes the
+error transfer of the proportional loop built from the block table, whose
+bandwidth lies within 5.2 % of the model's at 100 ps. Leaving out the
+bang-bang integral path can only keep more noise below a few hundred kHz.
 
-The deterministic part comes from the model's noiseless run in lock. Its edge
-times give the in-band total, the modulator's quantisation is carried through
-the same loop from the code and accumulator trace, and the rest is the
-bang-bang dither. It is deterministic jitter, not random jitter, and it adds
-to the random part in power.
+The deterministic part comes from the model's noiseless run in lock. The
+modulator's quantisation is carried through the same loop from the code and
+accumulator trace, and the rest is bang-bang dither. It adds to the random
+part in power.
 
 .. list-table::
    :header-rows: 1
@@ -416,14 +788,26 @@ to the random part in power.
      - tt
      - ss_hot
      - ff_cold
-   * - ring stages, random
-     - 6.82
-     - 6.85
-     - 6.81
+   * - bias, random
+     - 33.06
+     - 39.08
+     - 30.31
    * - ring bias line (input diode, pull-up reference), random
      - 15.97
      - 16.05
      - 14.76
+   * - ring stages, random
+     - 6.82
+     - 6.85
+     - 6.81
+   * - DAC, random
+     - 4.36
+     - 5.49
+     - 3.81
+   * - transconductor, random
+     - 3.28
+     - 3.37
+     - 3.11
    * - pump, random
      - 0.61
      - 0.84
@@ -432,18 +816,6 @@ to the random part in power.
      - 0.38
      - 0.45
      - 0.33
-   * - transconductor, random
-     - 3.28
-     - 3.37
-     - 3.11
-   * - DAC, random
-     - 4.36
-     - 5.49
-     - 3.81
-   * - bias, random
-     - 33.06
-     - 39.08
-     - 30.31
    * - random in all
      - 37.74
      - 43.29
@@ -460,10 +832,6 @@ to the random part in power.
      - 37.96
      - 43.39
      - 35.05
-   * - band and code, ring gain (GHz/mA)
-     - 3, 149.8, 0.51
-     - 5, 177.4, 0.53
-     - 0, 145.8, 0.47
    * - rms sensitivity of the kicked node (rad/fC)
      - 0.0082
      - 0.0096
@@ -472,47 +840,21 @@ to the random part in power.
      - 4.6
      - 5.0
      - 4.9
-   * - linear loop bandwidth (MHz), model's at 100 ps
+   * - linear loop bandwidth, model's at 100 ps (MHz)
      - 1.98, 2.08
      - 1.65, 1.72
      - 2.40, 2.53
 
-The estimate misses the specification's 8 ps at every corner by four to five
-times, so the row stays pending. The bias sets most of it. Its 10 uA
-reference and bias lines are mirrored up 50 to 75 times into the ring's base
-current and the DAC, and the flicker of the NMOS bias-line diode and of the
-DAC's reference sink, with the thermal noise of the reference's PMOS, make up
-most of its share. The ring's own bias line comes next, mainly the 6/0.3
-NMOS that sets the pull-up current of every stage and the input diode. In trials on the stored tt
-runs, outside the bench, an ideal 8 kHz filter on the pb and nb lines halved
-the bias share (33 to 16 ps), and three times the loop bandwidth cut every
-ring-side share by about 2.3 times (38 to 17 ps in all). Neither is enough
-alone.
-
 .. image:: plots/phase_noise_tt.png
 
-The plot shows the locked phase noise by source from the tt run of the model
-bench in the sign-off run (``tools/plot_phase_noise.py``; ``make phase-noise``
-runs the bench and draws it anew).
+Locked phase noise by source at tt from the model bench of the sign-off run of
+bccdeca, an estimate from simulated ring sensitivity and device noise on the
+extracted detector and pump and schematic ring, bias, DAC and transconductor
+(``tools/plot_phase_noise.py``, ``make phase-noise`` runs the bench and draws
+it anew).
 
-Logic bench
-~~~~~~~~~~~
-
-The logic bench runs the RTL around the model on the committed block tables
-of every corner: 83 cases, none failed, and no output unknown after reset in
-Icarus.
-
-Transistor loop (loop bench, extracted detector and pump)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The whole transistor loop takes over 30 minutes a corner, so the loop bench
-makes the specification's two runs at N = 10. The settling run holds the
-transistor bias, detector, pump, sign flop, filter, transconductor and DAC
-around a behavioural ring and divider fitted to the corner's ring table, with
-the whole logic in d_cosim, and ends when the RTL lock detector has counted 30
-locked cycles with four sign reversals. Ten reference cycles then run on
-transistors alone from its settled band and code with a 0.5 ns phase step,
-and the model is run from the same start for comparison.
+Transistor loop (loop bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -521,57 +863,140 @@ and the model is run from the same start for comparison.
      - tt
      - ss_hot
      - ff_cold
-   * - cycles held in lock, settling run (at least 30)
-     - 30
-     - 30
-     - 30
-   * - static phase error, settling run (ps, at most 60)
-     - 1.37
-     - 2.69
-     - 1.13
-   * - reference spur, settling run, behavioural ring (dBc, at most -32)
-     - -56.7
-     - -59.0
-     - -52.4
-   * - largest gap of the model over the step, ten cycles (%, at most 20)
-     - 2.1
-     - 9.3
-     - 3.1
    * - simulated time of the settling run (us)
      - 2.12
      - 2.25
      - 2.15
+   * - largest model gap without scaling the ring (%)
+     - 17.7
+     - 35.4
+     - 3.0
+   * - bench wall time (s)
+     - 1465
+     - 1412
+     - 1513
+   * - model bench wall time (s)
+     - 525
+     - 519
+     - 329
 
-The power row is held at tt on the ten cycles: 8.33 mW in all (vdda
-6.23, vddd 0.37, vddo 1.72), at most 12. The logic's share is not in it.
-The model's ring is scaled to the transistor ring's open-loop frequency just
-before closing, because the ring table holds a small offset at a held code;
-without the scale the gap is 17.7 / 35.4 / 3.0 %. The spur is a noiseless figure from
-the edge times of clk_out, not a random jitter figure. On the schematic
-detector and pump (sign-off run of commit b41c0b9) the static phase error was
-2.98 / 3.34 / 4.09 ps, the spur -57.2 / -60.3 / -54.0 dBc and the power
-8.28 mW. The whole transistor loop settled by the logic (``make loop-whole``,
-outside CI) held lock for 48 cycles at tt with 7.7 ps of static phase error
-and -58.0 dBc (run of commit 6df15ce's circuits, schematic).
+On the schematic detector and pump (sign-off run of commit b41c0b9) the static
+phase error was 2.98 / 3.34 / 4.09 ps, the spur -57.2 / -60.3 / -54.0 dBc and
+the power 8.28 mW. The whole transistor loop settled by the logic (``make
+loop-whole``, outside CI) held lock for 48 cycles at tt with 7.7 ps of static
+phase error and -58.0 dBc in 2283 s for 2.3 us of simulated time (circuits of
+commit 6df15ce, schematic detector and pump).
 
 .. image:: plots/ten_cycles_tt.png
 
-The plot shows the ten cycles on transistors at tt from the sign-off run: the
-skew after the 0.5 ns step, vp and the DAC code (``tools/plot_lock.py``).
+The ten cycles on transistors at tt after the 0.5 ns phase step, with the
+detector and pump extracted and every other block a schematic, from the loop
+bench of the sign-off run of bccdeca: the skew at the detector, vp and the DAC
+code (``tools/plot_lock.py``, ``make loop`` runs the bench and draws it anew).
+
+Power
+-----
+
+The transistor figure is the loop bench's ten cycles on transistors at tt in
+lock at 1.0 GHz, with the extracted detector and pump and every other block a
+schematic. The total is from the sign-off run of 827eb12 and the shares per
+supply are printed by the same bench in the sign-off run of bccdeca, whose
+total was the same. The logic's power and area come from its OpenROAD flow.
+The allocation is the plan's Budgets section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Supply
+     - Blocks
+     - Allocation (mW)
+     - Measured at tt (mW)
+   * - vdda
+     - ring with its control currents, pump, filter, transconductor, DAC,
+       bias
+     - 5.1
+     - 6.23
+   * - vddd
+     - detector, sign flop, divider, DAC retiming flops
+     - 1.7
+     - 0.37
+   * - vddo
+     - buffer with its 300 fF load
+     - 2.0
+     - 1.72
+   * - transistors in all
+     -
+     - 8.8
+     - 8.33
+   * - logic
+     - ``kaurel_logic`` after the flow
+     - 0.5
+     - @@FILL@@
+   * - in all (at most 12)
+     -
+     - 9.3
+     - @@FILL@@
+
+The logic occupies @@FILL@@ um2 after the flow, and the drawn detector and
+pump 14679 um2.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench outside CI at the
+crossings that the specification's ranges allow but the three sign-off corners
+leave out: slow and cold, fast and hot at 1.71 V, the skewed processes sf and
+fs, and the passives moved against the transistors. ``doc/crossings.rst`` has
+the conditions and every figure. In short:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Result
+   * - slow and cold
+     - @@FILL@@
+   * - fast and hot at 1.71 V
+     - @@FILL@@
+   * - sf and fs
+     - @@FILL@@
+   * - passives against transistors
+     - @@FILL@@
 
 Known limitations
 -----------------
 
+- The integrated jitter estimate misses 8 ps at every corner (38.0 / 43.4 /
+  35.1 ps at tt / ss_hot / ff_cold). At tt the bias gives 33.1 ps, the ring's
+  bias line 16.0, the ring stages 6.8, the DAC 4.4, the modulator's
+  quantisation 4.1 and the transconductor 3.3 ps. The bias's 10 uA reference
+  is mirrored 50 to 75 times into the ring and the DAC, and its devices pass
+  their relative noise on. Three attempts are recorded in ``signoff/pending``
+  and under Design failures. Each carried four times the current in units of
+  the same density (the NMOS bias line and DAC reference 31.0 ps, then the
+  reference core 26.0 ps, then the ring's pull-up reference 23.3 / 22.9 /
+  19.3 ps). None was adopted, because together they cost about 0.8 mW and
+  moved the 1.0 GHz band at ss_hot and ff_cold. The row stays pending.
+- The reset pulse (210.2 / 280.5 / 161.3 ps against 123) and the 500 MHz range
+  (309.1 / 296.6 / 318.4 deg against 338) miss their stretch rows on the
+  extraction, because of the wiring on the detector's reset path.
+- The spur and static phase error come from the settling run, whose ring and
+  divider are behavioural. The whole transistor loop settled by the logic was
+  run once at tt outside CI.
+- The model's ring is scaled to the transistor ring's open-loop frequency just
+  before closing, because the ring table holds a small offset at a held code.
+  Without the scale the gap is 17.7 / 35.4 / 3.0 %.
+- d_cosim reports a time reversal after each step that ngspice rejects. The
+  settling run counts these messages and fails on any other error line.
+- Outside CI: the whole transistor loop (``make loop-whole``), the crossings
+  (``make crossings``) and the settling run at ss_hot with the sign flop's
+  inputs skewed by the worst mismatch sample (``make loop-skewed``, spur
+  @@FILL@@ dBc).
 - Only the detector and pump are drawn. An extracted ring is expected to run
-  at 0.45 to 0.8 of its schematic frequency.
-- The drawn detector's reset pulse is about twice the schematic's, so the
-  stretch rows on the reset pulse and the 500 MHz range are missed.
-- The loop bench's lock, phase error and spur come from its settling run,
-  whose ring and divider are behavioural; the whole transistor loop is a make
-  target (``make loop-whole``), run at tt only.
-- The DAC draws its full scale at all times, which costs about 0.5 mW at tt
-  over the first DAC.
-- The transconductor's output cannot go below zero, so Gm holds within 10 %
-  only over vp - vcm of +-0.1 V.
-- The jitter estimate is an estimate from simulated sensitivities and device
-  noise, and at 35 to 43 ps it misses the 8 ps of the specification.
+  at 0.45 to 0.8 of its schematic frequency, so the band coverage must be
+  measured again once it is drawn.
+- The DAC draws its full scale at all times, about 0.5 mW at tt more than the
+  first DAC.
+- The transconductor's output cannot go below zero, so its Gm holds within
+  10 % only over vp - vcm of +-0.1 V.
