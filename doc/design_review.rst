@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in
 it, working concrete cases through it with numbers. A second review of the plan
-added four cases later. This table keeps what each case showed, what we
-changed, and which test or run now covers it. Where the covering part is not
-built yet, its key in ``signoff/pending`` is named; those keys carry no colon.
+added four cases. The tables keep what each case showed, what we changed, and
+the test or run that covers it now. Runs outside CI are named with their make
+target.
 
 First review
 ------------
@@ -27,10 +27,11 @@ First review
      - blocks peaking
      - First-order modulator from the accumulator to the 8-bit code
        (``kaurel_sdm``), so the code dithers between neighbours. The
-       accumulator later grew 14 fractional bits below the code, because
+       accumulator then grew 14 fractional bits below the code, because
        the larger DAC LSB left 4 to 6 dB of peaking at 10 ps.
      - ``tests/rtl/tb_logic.sv`` checks the code's mean and the dither.
-       ``model.peaking_db`` at 10 and 100 ps, every N, every corner.
+       ``model.peaking_db`` at 10 and 100 ps, every N, every corner
+       (0.88 / 1.06 / 0.66 dB).
    * - DR2
      - A binary bank gives band steps from 7.6 to 14 %, and at ss_hot the
        ring's frequency follows current to about the power 0.8, so a 15 %
@@ -43,20 +44,22 @@ First review
        as a thermometer, with equal steps of about 13 %. This change to the
        plan was reviewed on its own (see the band bank review below).
      - ``vco`` bench prints the overlap of each pair and the exponent of
-       each band at every corner. Crossings outside CI come with
-       ``make crossings`` (``crossings``, pending).
+       each band at every corner (least overlap 75.9 / 73.1 / 76.0 %).
+       ``make crossings`` runs it at the corner crossings outside CI
+       (least overlap @@FILL@@ %, ``doc/crossings.rst``).
    * - DR3
      - Acquisition at ki 8 overshoots by 5 to 12 LSB, and a sudden drop to
        ki 2 walks back over 2 to 4 us. Lock took 6.5 us in the model.
      - blocks lock time
-     - ki steps down by 2 at each sign reversal; lock is declared at the
-       tracking gain after two reversals in 32 cycles, later 64 (Design
-       failures, "Lock held off by sparse reversals at ss_hot").
+     - ki steps down by 2 at each sign reversal. Lock is declared at the
+       tracking gain after two reversals within 64 cycles (32 at first, see
+       Design failures, "Lock held off by sparse reversals at ss_hot").
      - ``tests/rtl/tb_logic.sv`` checks the gain sequence. ``model.lock_us``
-       over N, start phases and targets across a band step. The sequencer
-       also holds the preset through the proportional pull-in and steps the
-       accumulator back at each gear change, because the sign arrives about
-       ten cycles late (Design failures, "Integral path wound up during the pull-in").
+       over N, start phases and targets across a band step (4.00 / 4.94 /
+       3.91 us). The sequencer also holds the preset through the
+       proportional pull-in and steps the accumulator back at each gear
+       change, because the sign arrives about ten cycles late (Design
+       failures, "Integral path wound up during the pull-in").
    * - DR4
      - A noiseless loop at the tracking gain can hold one sign for 17 to 71
        cycles, so a 16-cycle sign-hold rule drops lock in ngspice.
@@ -96,11 +99,12 @@ First review
      - spur margin
      - Spur budgeted through the offset plus mismatch charge, with the
        R C2 pole's credit. Sign offset 20 ps nominal, mismatch 2 fC.
-     - ``loop.spur_dbc`` at every corner, with the detector and pump
-       simulated from their extraction; ``pfdcp.mismatch_fc`` and the sign
-       threshold over 16 mismatch samples on the extracted cell. The run at
-       ss_hot with the worst mismatch sample's skew comes with the corner
-       loop (``loop_spur_skewed``, pending).
+     - ``loop.spur_dbc`` at every corner with the detector and pump
+       simulated from their extraction (-56.7 / -59.05 / -52.4 dBc), and
+       ``pfdcp.mismatch_fc`` and the sign threshold over 16 mismatch
+       samples on the extracted cell (13 ps at worst). ``make loop-skewed``
+       runs the settling run at ss_hot with the sign flop's inputs skewed
+       by 13 ps each way, outside CI, with a spur of @@FILL@@ dBc.
    * - DR9
      - The transistor loop from a rough preset needs 2 to 3.5 us of
        simulated time, up to 31 minutes a corner.
@@ -121,7 +125,7 @@ First review
      - power margin
      - Budget redone at 9.3 mW with the logic; the control current can be
        mirrored 1 to 4 into the stages.
-     - ``loop.power_mw`` at tt with each supply's share.
+     - ``loop.power_mw`` at tt with each supply's share (8.33 mW).
 
 Second review
 -------------
@@ -140,8 +144,8 @@ Second review
        step that shifts the ring by 0.5 % needs about 320 cycles of one sign
        to recover. A 128-cycle sign-hold rule reports a healthy clock lost.
      - false loss of lock
-     - The lock detector will have no sign-hold rule. Loss of lock rests on
-       a 32-cycle count off by 2 or more (the count cleared before each
+     - The lock detector has no sign-hold rule. Loss of lock rests on a
+       32-cycle count off by 2 or more (the count cleared before each
        window, so a stopped fb reads zero) and on a rail pressed for 64
        cycles.
      - Logic-bench cases ``step_1pct`` and ``hold_in_lock``, and
@@ -162,9 +166,10 @@ Second review
        and supply drift, so a ring drifting over 180 ppm/C from -40 to
        125 C presses a rail and loses lock in service.
      - lock in service
-     - DAC range and band steps to be sized for half a band step, one count
-       of error and the measured drift.
-     - ``drift.margin_pct`` (project row ``dac_drift_margin``), see BB2.
+     - DAC range and band steps sized for half a band step, one count of
+       error and the measured drift (see BB2).
+     - ``drift.margin_pct`` at every corner (project row
+       ``dac_drift_margin``, 8.30 / 8.40 / 3.49 %).
    * - 4
      - The divider bench ran the fastest band with the proportional path at
        rest, but capture can push the ring about 20 % faster, where a missed
@@ -172,7 +177,7 @@ Second review
      - capture latch-up
      - The ``div`` bench also holds vp at its highest capture value with the
        fastest band and code, for N = 8, 9 and 10.
-     - ``div.count_errors`` at every corner.
+     - ``div.count_errors`` at every corner (0 / 0 / 0).
 
 Review of the band bank change
 ------------------------------
@@ -302,17 +307,19 @@ Drawing the detector and pump
      - The pump buffer's series resistor is 0.51 um long in schematic and
        layout.
      - ``drc`` in ``signoff/kaurel_pfdcp.toml``.
-   * - signoff labels the extracted range row as met on the schematic while
-       the pfdcp bench's bias, sign flop, filter and transconductor have no
-       layout.
-     - The row stays in ``signoff/pending`` with a reason starting
-       ``tool:``, and ``tools/extracted_range.py`` in ``.ci/run`` holds
-       every corner's run to the extraction and to 330 deg.
-     - ``.ci/run``, after ``signoff run``.
+   * - signoff labelled the extracted range row as met on the schematic
+       while the pfdcp bench's bias, sign flop, filter and transconductor
+       had no layout.
+     - ``signoff/kaurel_pfdcp.toml`` lists the drawn cell alone, and its
+       pfdcp deck includes the bias, sign flop, filter and transconductor as
+       fixtures, so signoff judges the row on the extraction.
+     - ``detector_range_extracted`` in ``signoff/kaurel_pfdcp.toml``
+       (@@FILL@@ deg at tt / ss_hot / ff_cold).
    * - The jitter budget (4 to 6 ps) took the bias and the ring's bias line
        as small. The estimate from device noise finds them the largest
        sources, because a 10 uA reference is mirrored 50 to 75 times into
        the ring and the DAC.
      - Three recorded attempts, listed under Design failures; the row stays
        pending with its best figure.
-     - ``model.jitter_ps`` and one figure per source at every corner.
+     - ``model.jitter_ps`` and one figure per source at every corner
+       (38.0 / 43.4 / 35.1 ps, row pending).
