@@ -25,67 +25,69 @@ around that RTL in Icarus through cocotb.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kaurel.toml` inside a run
-of `.ci/run` on commit bccdeca in a fresh clone with an empty HOME
-(2026-12-22). `signoff run signoff/kaurel.toml --only faults` on commit 5a2f9a2
-(outside CI, same day) simulated the whole specification again as its clean
-run and printed the same figures; only the wall times below come from it. The
-bccdeca run's kaurel verdict was SIGNOFF FAIL on the pump mirror fault, which
-is mended since (see Status). The detector and pump are drawn, and every
-bench that holds them (pfdcp, model, loop) simulates their extraction; the
-other blocks are schematics. Model figures come from the edge-by-edge model on
-block tables that the same run simulated at the same corner. The loop bench
-uses the specification's two runs, because the whole transistor loop takes
-over 30 minutes a corner: a settling run (transistor bias, detector, pump,
-filter, transconductor and DAC around a behavioural ring and divider fitted to
-the corner's ring table, the whole logic in d_cosim, ended by the RTL lock
-detector after 30 locked cycles with four sign reversals), then ten reference
-cycles on transistors alone from its settled state with a 0.5 ns phase step.
-The jitter is an estimate from simulated ring sensitivity and device noise.
+Every figure below comes from `signoff run` of `signoff/kaurel.toml` inside
+the CI run (`.ci/run`) of commit 827eb12 in a fresh clone with an empty HOME.
+The CI run of commit bccdeca and the clean run of `signoff run
+signoff/kaurel.toml --only faults` on commit 5a2f9a2 printed the same figures.
+The detector and pump are drawn, and every bench that holds them (pfdcp,
+model, loop) simulates their extraction. The other blocks are schematics.
+Model figures come from the edge-by-edge model on block tables that the same
+run simulated at the same corner. The loop bench uses the specification's two
+runs, because the whole transistor loop takes over 30 minutes a corner. The
+settling run holds the transistor bias, detector, pump, filter,
+transconductor and DAC around a behavioural ring and divider fitted to the
+corner's ring table, with the whole logic in d_cosim, and ends once the RTL
+lock detector has counted 30 locked cycles with four sign reversals. Ten
+reference cycles then run on transistors alone from its settled state with a
+0.5 ns phase step. The jitter is an estimate from simulated ring sensitivity
+and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.49 | 0.36 | 0.69 |
+| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.486 | 0.360 | 0.693 |
 | Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
 | Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
 | Detector range at 100 MHz (pfdcp, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
+| Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | @@FILL@@ | @@FILL@@ | @@FILL@@ |
 | Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 13 |  |  |
 | Detector reset pulse (pfdcp, extracted) | stretch 123 ps | 210.2 | 280.5 | 161.3 |
 | Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
 | Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
 | Static phase error over those cycles (loop, settling run) | at most 60 ps | 1.37 | 2.69 | 1.13 |
-| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -56.7 | -59.0 | -52.4 |
+| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -56.7 | -59.05 | -52.4 |
 | Power, buffer and 300 fF included (loop, ten cycles on transistors) | at most 12 mW | 8.33 |  |  |
 | Model against transistors, largest gap over the step (loop, ten cycles) | at most 20 % | 2.1 | 9.3 | 3.1 |
 | Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.72 | 2.53 |
 | Highest bandwidth over N (model) | at most 6 MHz | 2.95 | 2.63 | 4.51 |
 | Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.88 | 1.06 | 0.66 |
-| Lock from reset, band search included (model) | at most 5 us | 4.00 | 4.93 | 3.90 |
+| Lock from reset, band search included (model) | at most 5 us | 4.00 | 4.94 | 3.91 |
 | Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.1 | 13.8 | 19.7 |
-| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 38.0 | 43.4 | 35.0 |
+| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 38.0 | 43.4 | 35.1 |
 | Failed cases of the logic bench, around the model | 0 | 0 of 83 | | |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | |
+| Routing and antenna violations (flow) | 0 | @@FILL@@ | | |
+| Worst slack at the slow corner, 5 % derate (flow) | at least 0 ns | @@FILL@@ | | |
+| Worst slack at the fast corner, 5 % derate (flow) | at least 0 ns | @@FILL@@ | | |
 | Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 8.30 | 8.40 | 3.49 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.61 | 1.88 | 2.08 |
 
 The model's ring is scaled to the transistor ring's open-loop frequency just
-before closing; without that the gap is 17.7 / 35.4 / 3.0 %, from the ring table's
-small offset at a held code. The integrated jitter misses its row at every
-corner, mostly from the bias's 10 uA lines mirrored into the ring and the DAC;
-three attempts are recorded in `signoff/pending`. The logic's OpenROAD rows
-are not built yet. signoff labels the extracted detector range row as met on
-the schematic, because the pfdcp bench's other blocks are not drawn;
-`tools/extracted_range.py` stands in for it in `.ci/run`. d_cosim reports a
-time reversal after each step that ngspice rejects; the settling run counts
-them and fails on any other error line.
+before closing. Without that the gap is 17.7 / 35.4 / 3.0 %, from the ring
+table's small offset at a held code. The integrated jitter misses its row at
+every corner, mostly from the bias's 10 uA lines mirrored into the ring and
+the DAC, and three attempts are recorded in `signoff/pending`. The reset pulse
+and the 500 MHz range miss their stretch rows on the extraction. d_cosim
+reports a time reversal after each step that ngspice rejects. The settling
+run counts these messages and fails on any other error line.
 
-Wall times in the clean run of 5a2f9a2: loop 1331 / 1290 / 1395 s (settling run
-497 to 523 s), model 223 to 243 s. The whole transistor loop settled by the
-logic (`make loop-whole`) ran at tt in 2283 s for 2.3 us: lock held 48
-cycles, 7.7 ps static phase error, -58.0 dBc (run of commit 6df15ce's
-schematic circuits outside CI). `doc/datasheet.rst` has the figures per
-block, the layout and the jitter by source.
+Wall times in the CI run of 827eb12: loop 1465 / 1412 / 1513 s, model 525 /
+519 / 329 s. The whole transistor loop settled by the logic (`make
+loop-whole`) ran at tt in 2283 s for 2.3 us: lock held 48 cycles, 7.7 ps
+static phase error, -58.0 dBc (run of commit 6df15ce's schematic circuits
+outside CI). `doc/datasheet.rst` has the operation, the registers, the
+figures per block, the power, the layout, the jitter by source, the crossings
+and the known limits.
 
 ## Signals
 
@@ -144,7 +146,7 @@ The register map is in `doc/datasheet.rst`.
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
-| OpenROAD flow of the logic | not built |
+| OpenROAD flow of the logic | @@FILL@@ |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
 `signoff/pending` lists every open row and part with its reason.
@@ -159,6 +161,7 @@ make test      # installs requirements.txt, then pytest, the RTL testbench and t
 make layout    # build/gds/kaurel_pfdcp.gds, the detector and pump (make build includes it)
 make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
+make lock-plot     # lock from reset at tt, N = 10, model on the committed block table, doc/plots/lock_from_reset_tt.png
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
@@ -184,6 +187,6 @@ listed, with its reason, in `signoff/pending`.
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
-| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check |
+| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | sign-off configuration, locked limits, pending list |
