@@ -79,8 +79,8 @@ the ``band`` and ``dac`` registers.
 The proportional path pulls the phase in first, and the accumulator holds its
 preset for 20 cycles while it does. The accumulator then integrates the sign
 at 3/4 of a code a cycle (ki 12) and steps its gain down by a factor of four
-at each sign reversal until it reaches the tracking gain in the ``ki``
-register. The sign reaches the logic about ten cycles late, so at each gain
+at each sign reversal, at most once every eight cycles, until it reaches the
+tracking gain in the ``ki`` register. The sign reaches the logic about ten cycles late, so at each gain
 step the accumulator also takes back what it ran past the target in that
 time. At the tracking gain every reversal moves the accumulator back by 16
 extra steps, which carries it across the modulator's dead zone near a whole or
@@ -110,8 +110,9 @@ As an example, the model at tt with N = 10 on the committed tt block table
 enables the ring 0.62 us after reset release. The search visits bands 4, 2, 3
 and 4 and keeps band 3 at 1.96 us, the loop closes at 1.98 us with code 146,
 and lock is declared at 3.18 us with the code near 150. The run is drawn
-below. The driver writes ``ctrl`` and ``ndiv`` just after reset, and the
-``ndiv`` write restarts the bias wait.
+below. As in the model bench, the driver writes ``ctrl`` and ``ndiv`` just
+after reset, and the ``ndiv`` write starts the bias wait again a few cycles
+later.
 
 .. image:: plots/lock_from_reset_tt.png
 
@@ -167,7 +168,7 @@ Signals
      - 100 MHz reference, CMOS levels
    * - en
      - in
-     - bias enable, active high
+     - bias and pump enable, active high
    * - ring_en
      - in
      - ring enable, active high
