@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise plots blocks signoff cpu-minutes clean
 
 all: build
 
@@ -61,6 +61,10 @@ test-rtl: $(addprefix $(BUILD)/rtl/,$(RTL_TESTS))
 # the whole transistor loop settled by the logic, over an hour a corner
 loop-whole: setup build
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+# the loop bench's settling run at ss_hot with the sign flop's inputs skewed both ways
+loop-skewed: setup-test build
+	signoff sim $(CONFIG) loop_skewed --corner ss_hot -j 1
 
 # the loop bench at one corner, and a plot of its ten cycles on transistors
 loop: setup build

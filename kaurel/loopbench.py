@@ -296,9 +296,41 @@ def block_table(corner, given):
     return blocks.load(path), path, time.monotonic() - started
 
 
+def skewed_runs(corner, table, band, code, skews_ps):
+    """Settling runs with the sign flop behind the skew fixture, one for each skew in ps.
+
+    A positive skew slows the flop's up input, so the loop should settle with fb that much
+    behind ref; a negative one slows dn.
+    """
+    from kaurel import settling, signskew
+    labels = ["up" if skew > 0 else "dn" for skew in skews_ps]
+    if 0 in skews_ps or len(set(labels)) != len(labels):
+        raise BenchError("give at most one positive and one negative skew, and no zero")
+
+    grid, sizing, wall = signskew.size(corner.header, corner.netlist, corner.vdd, corner.folder / "sizing")
+    print("sizing_wall_s = %.0f" % wall)
+    for extra, skew in zip(grid, sizing):
+        print("sizing_skew_%gum_ps = %.2f" % (extra, skew * 1e12))
+
+    spurs = []
+    for label, skew_ps in zip(labels, skews_ps):
+        extra = signskew.extra_length(skew_ps * 1e-12, grid, sizing)
+        print("%s_sign_skew_ps = %.2f" % (label, skew_ps))
+        print("%s_fixture_extra_um = %.3f" % (label, abs(extra)))
+        settled = settling.run(corner, table, band, code, corner.folder / ("settling_" + label),
+                               sign_extra=extra)
+        for name, value in settled["figures"].items():
+            print("%s_%s = %s" % (label, name, value))
+        print("%s_locked_cycles = %d" % (label, settled["locked_cycles"]))
+        spurs.append(float(settled["figures"]["spur_dbc"]))
+    print("worst_spur_dbc = %.2f" % max(spurs))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", help="a block table to use in place of the block simulations")
+    parser.add_argument("--sign-skew", type=float, nargs="+", metavar="PS",
+                        help="settling runs only, with the sign flop's inputs skewed by each value")
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
     started = time.monotonic()
@@ -310,6 +342,15 @@ def main(argv=None):
     model_band, model_code = settled_state(table_path, corner.folder / "model")
     print("model_band = %d" % model_band)
     print("model_code = %.1f" % model_code)
+
+    # The ten cycles use kaurel_core, whose sign flop has no fixture in front of it, so a
+    # skewed bench stops after its settling runs.
+    if args.sign_skew:
+        skewed_runs(corner, table, model_band, model_code, args.sign_skew)
+        print("loop bench: skewed sign flop, so the ten cycles on transistors are not run",
+              file=sys.stderr)
+        print("bench_wall_s = %.0f" % (time.monotonic() - started))
+        return 0
 
     # settling run
     from kaurel import settling

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import measure, model, rawfile
+from kaurel import measure, model, rawfile, signskew
 from kaurel.loopbench import KIT_CELLS, BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -386,16 +386,18 @@ def measure_run(waves, vdd):
         "vp_v": window_mean(t, waves["v(vp)"], t0, t1),
         "vcm_v": window_mean(t, waves["v(vcm)"], t0, t1),
         "done": bool(waves["v(done)"][-1] > 0.5),
+        "window_s": (float(t0), float(t1)),
     }
 
 
 # the run
 
-def write_params(corner, folder, stop, ring):
-    """Deck, parameters and ring fragment of one run in its own folder."""
+def write_params(corner, folder, stop, ring, sign=signskew.PLAIN):
+    """Deck, parameters, ring and sign flop fragments of one run in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / "settle.cir", folder / "settle.cir")
     (folder / "settle_ring.spice").write_text(ring)
+    (folder / "settle_sign.spice").write_text(sign)
     lines = [
         "* written by kaurel.settling",
         ".include %s" % corner.header,
@@ -437,13 +439,14 @@ def time_reversals(text):
     return len(re.findall(r"time reversal \([^)]*\) in Icarus Shim VPI", text))
 
 
-def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False):
+def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False, sign_extra=None):
     """Settling run at one corner from a band and DAC preset; figures, lock and settled state.
 
     A code with a fraction (the model's mean settled code) is preset to the nearest code.
     With transistor set, the transistor ring, divider and buffer take the behavioural
     pair's place, which makes it the whole transistor loop; its phase at closing is then
-    wherever the ring puts it.
+    wherever the ring puts it. With sign_extra set (um, see kaurel.signskew.lengths), the
+    sign flop sees up and dn through the skew fixture.
     """
     started = time.monotonic()
     if not 0 <= band < model.BANDS or int(band) != band:
@@ -451,6 +454,7 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False):
     if not -0.5 <= code < model.CODES - 0.5:
         raise BenchError(f"code {code} does not round to 0 to 255")
     band, code = int(band), int(round(code))
+    sign = signskew.PLAIN if sign_extra is None else signskew.fixture(sign_extra)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     logic = folder / "settle_cosim"
@@ -467,19 +471,22 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False):
         guess = reset_phase(frequency, ref_edge(release) + CONTROL_DELAY, ref_edge(closing) + PHASE_STEP)
         place = folder / "place"
         write_params(corner, place, ref_edge(closing) - PLACE_LEAD,
-                     behavioural_ring(table, frequency, guess, corner.vdd))
+                     behavioural_ring(table, frequency, guess, corner.vdd), sign)
         waves, place_wall, _ = simulate(place, logic)
         phase, fb_delay, running = placement(waves, corner.vdd, guess, closing)
         ring = behavioural_ring(table, frequency, phase, corner.vdd)
 
     deck = folder / "run"
-    write_params(corner, deck, T_RELEASE + limit, ring)
+    write_params(corner, deck, T_RELEASE + limit, ring, sign)
     waves, wall, reversed_steps = simulate(deck, logic)
     simulated_s = float(waves["time"][-1])
     found = measure_run(waves, corner.vdd)
     if found["locked_cycles"] < HOLD_CYCLES:
         print("settle: %d cycles in lock at the end of %.2f us" % (found["locked_cycles"], simulated_s * 1e6),
               file=sys.stderr)
+
+    if sign_extra is not None:
+        found["sign_skew_s"] = signskew.applied_skew(waves, corner.vdd, *found["window_s"])
 
     figures = {
         "settle_locked_cycles": "%d" % found["locked_cycles"],
@@ -507,6 +514,8 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False):
         "settle_wall_s_per_us": "%.0f" % (wall / (simulated_s * 1e6)),
         "settle_bench_wall_s": "%.0f" % (time.monotonic() - started),
     }
+    if sign_extra is not None:
+        figures["sign_skew_applied_ps"] = "%.2f" % (found["sign_skew_s"] * 1e12)
     state = {key: found[key] for key in ("band", "code", "code_mean", "vp_v", "vcm_v", "skew_s")}
     return {"figures": figures, "locked_cycles": found["locked_cycles"], "state": state}
 

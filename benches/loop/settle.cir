@@ -33,8 +33,8 @@ xpfdcp vdda vddd 0 ref fb en pump_en ib_cp icp2 icp1 icp0 vp vcm up dn kaurel_pf
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 
-* integral path
-xsign vddd 0 up dn sign kaurel_signff
+* integral path; the sign flop comes in settle_sign.spice, alone or behind a skew fixture
+.include settle_sign.spice
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
 
 * ring and divider: the behavioural pair fitted to the corner's ring table with fb through two
