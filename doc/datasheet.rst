@@ -559,6 +559,68 @@ and -58.0 dBc (run of commit 6df15ce's circuits, schematic).
 The plot shows the ten cycles on transistors at tt from the sign-off run: the
 skew after the 0.5 ns step, vp and the DAC code (``tools/plot_lock.py``).
 
+Sign flop offset and the spur
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop settles where the sign flop flips, so an offset in the flop becomes a
+static phase error, and the pump then delivers its current for that long in
+every cycle. To see what this costs in spur we repeat the loop bench's settling
+run at ss_hot with the flop's inputs skewed by 13 ps, the worst of the 16
+mismatch samples of the extracted detector and pump at tt (pfdcp, sample 2,
+commit 827eb12). ``make loop-skewed`` runs it as the bench ``loop_skewed``,
+which no row reads.
+
+The skew is made in the bench. Each of up and dn reaches the flop through two
+kit inverters with a high-resistance poly resistor between them (1 um long),
+and the resistor on the slow side is made longer. A short sizing run at the
+run's own corner gives the extra length (4.70 um for 13 ps at ss_hot). The
+settling run then measures the skew it really got from the lines' edges over
+its last 30 cycles. The product's sign flop has no such lines, so the ten
+cycles on transistors are not run in this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (settling run, ss_hot)
+     - up slowed
+     - dn slowed
+     - no skew (sign-off)
+   * - skew of the fixture, sizing run (ps)
+     - 13.0
+     - -13.0
+     -
+   * - skew of the fixture, measured in the run (ps)
+     - 12.56
+     - -14.23
+     -
+   * - settled skew, fb after ref (ps)
+     - 17.92
+     - -10.80
+     - 2.69 (magnitude)
+   * - reference spur, behavioural ring (dBc, at most -32)
+     - -54.4
+     - -69.6
+     - -59.0
+   * - cycles held in lock
+     - 30
+     - 30
+     - 30
+   * - wall time of the settling run (s)
+     - 523
+     - 511
+     -
+
+The settled skew moved by 14.4 ps each way about a centre of 3.6 ps, for
+13.4 ps of measured fixture skew on average, so the loop follows the flop's
+threshold. The centre is near the 2.69 ps of the unskewed sign-off run. The
+spur is 4.6 dB worse with up
+slowed and 10.6 dB better with dn slowed, which fits the offset's pump charge
+adding to the pump's own mismatch in one direction and cancelling it in the
+other. Both directions meet -32 dBc and the -38 dBc stretch. These figures
+come from one run of ``make loop-skewed`` on commit 4348328 (detector and pump
+extracted, other blocks schematic, behavioural ring), which took 1164 s on one
+core.
+
 Known limitations
 -----------------
 

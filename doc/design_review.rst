@@ -98,9 +98,12 @@ First review
        R C2 pole's credit. Sign offset 20 ps nominal, mismatch 2 fC.
      - ``loop.spur_dbc`` at every corner, with the detector and pump
        simulated from their extraction; ``pfdcp.mismatch_fc`` and the sign
-       threshold over 16 mismatch samples on the extracted cell. The run at
-       ss_hot with the worst mismatch sample's skew comes with the corner
-       loop (``loop_spur_skewed``, pending).
+       threshold over 16 mismatch samples on the extracted cell (worst
+       13 ps). ``make loop-skewed`` (bench ``loop_skewed``, read by no row)
+       repeats the settling run at ss_hot with the sign flop's inputs
+       skewed 13 ps each way by a kit fixture. On commit 4348328 it settled
+       at 17.9 and 10.8 ps with -54.4 and -69.6 dBc, against 2.69 ps and
+       -59.0 dBc unskewed.
    * - DR9
      - The transistor loop from a rough preset needs 2 to 3.5 us of
        simulated time, up to 31 minutes a corner.
