@@ -74,11 +74,9 @@ before closing; without that the gap is 17.7 / 35.4 / 3.0 %, from the ring table
 small offset at a held code. The integrated jitter misses its row at every
 corner, mostly from the bias's 10 uA lines mirrored into the ring and the DAC;
 three attempts are recorded in `signoff/pending`. The logic's OpenROAD rows
-are not built yet. signoff labels the extracted detector range row as met on
-the schematic, because the pfdcp bench's other blocks are not drawn;
-`tools/extracted_range.py` stands in for it in `.ci/run`. d_cosim reports a
-time reversal after each step that ngspice rejects; the settling run counts
-them and fails on any other error line.
+are not built yet. d_cosim reports a time reversal after each step that
+ngspice rejects; the settling run counts them and fails on any other error
+line.
 
 Wall times in the clean run of 5a2f9a2: loop 1331 / 1290 / 1395 s (settling run
 497 to 523 s), model 223 to 243 s. The whole transistor loop settled by the
@@ -184,6 +182,6 @@ listed, with its reason, in `signoff/pending`.
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
-| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check |
+| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots |
 | doc/ | datasheet, design review, design failures, plots |
 | signoff/ | sign-off configuration, locked limits, pending list |
