@@ -563,9 +563,9 @@ Rows of ``signoff/kaurel.limits.toml``, the project rows of
    * - detector_range_extracted (kaurel_pfdcp)
      - range at 100 MHz (deg)
      - at least 330
-     - @@FILL@@
-     - @@FILL@@
-     - @@FILL@@
+     - 349.6
+     - 347.4
+     - 351.5
      - pfdcp bench in ``signoff/kaurel_pfdcp.toml``
      - extracted pair, fixtures schematic
 
@@ -1055,7 +1055,8 @@ Known limitations
 - Outside CI: the whole transistor loop (``make loop-whole``), the crossings
   (``make crossings``) and the settling run at ss_hot with the sign flop's
   inputs skewed by the worst mismatch sample (``make loop-skewed``, spur
-  @@FILL@@ dBc).
+  -54.4 dBc with up slowed and -69.6 dBc with dn slowed, see Sign flop
+  offset and the spur).
 - Only the detector and pump are drawn. An extracted ring is expected to run
   at 0.45 to 0.8 of its schematic frequency, so the band coverage must be
   measured again once it is drawn.

@@ -316,7 +316,8 @@ Drawing the detector and pump
        pfdcp deck includes the bias, sign flop, filter and transconductor as
        fixtures, so signoff judges the row on the extraction.
      - ``detector_range_extracted`` in ``signoff/kaurel_pfdcp.toml``
-       (@@FILL@@ deg at tt / ss_hot / ff_cold).
+       (349.6 / 347.4 / 351.5 deg at tt / ss_hot / ff_cold on the extraction in
+       ``signoff run signoff/kaurel_pfdcp.toml`` on 8e63e9a).
    * - The jitter budget (4 to 6 ps) took the bias and the ring's bias line
        as small. The estimate from device noise finds them the largest
        sources, because a 10 uA reference is mirrored 50 to 75 times into

@@ -48,7 +48,7 @@ and device noise.
 | Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.80 | 1.37 | 2.54 |
 | Least band overlap (vco) | at least 10 % | 75.9 | 73.1 | 76.0 |
 | Detector range at 100 MHz (pfdcp, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
-| Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | @@FILL@@ | @@FILL@@ | @@FILL@@ |
+| Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 13 |  |  |
 | Detector reset pulse (pfdcp, extracted) | stretch 123 ps | 210.2 | 280.5 | 161.3 |
 | Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
