@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks flow signoff cpu-minutes clean
 
 all: build
 
@@ -80,6 +80,12 @@ plots: setup
 blocks:
 	for bench in vco pfdcp div bias gm dac cp buf; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# the logic through the stock OpenROAD flow on sky130hd, from an empty build/flow
+flow:
+	rm -rf $(BUILD)/flow
+	flow/run.sh $(BUILD)/flow
+	$(PYTHON) -m kaurel.flowreport --reports $(BUILD)/flow
 
 signoff: build
 	signoff run $(CONFIG)
