@@ -644,3 +644,30 @@ current per unit within 20 % of the table's median, up and dn within 15 %, and
 the median at least a fifth of 25 uA. A dead code or a dead table still fails
 the run; the fault now reaches the bandwidth row (1.19 / 1.00 / 1.45 MHz at
 tt / ss_hot / ff_cold against at least 1.5) and is caught.
+
+Frequency counter too slow for fb with the kit flow's adder map
+---------------------------------------------------------------
+
+The first run of the logic through the stock OpenROAD flow mapped every adder
+to ripple chains of the platform's ha and fa cells. At the slow Liberty corner
+(ss, 1.60 V, 100 C, 5 % derate) the fb-side edge counter took 4.6 ns against
+fb's 3.0 ns period, and the code path to the DAC took 11.6 ns. The flow
+configuration now leaves ADDER_MAP_FILE empty, so ABC builds the adders. The
+counter then closed with 0.25 ns to spare after routing.
+
+Code path too long for the DAC's falling-edge retiming
+------------------------------------------------------
+
+The modulator's code is combinational from the accumulator and the residue
+register (a 14-bit carry, an 8-bit increment and the saturation at 255), and
+the DAC retimes it on the falling edge of ref. With the code due 1 ns before
+that edge, the routed logic arrives at 9.2 ns against 3.9 ns at the slow
+corner, a slack of -5.3 ns. At the fast corner the same path meets.
+Kogge-Stone adders (SWAP_ARITH_OPERATORS) brought the path to about -1.8 ns
+after clock tree synthesis, but the accumulator's own update fell to -4.3 ns
+at global routing, so we did not keep them. Floor plan, density and repair
+settings cannot recover a gap of this size. The fix must come from the logic
+or from the DAC interface, for example by registering the code on the rising
+edge ahead of the DAC's falling-edge flops. That delays the code by one ref
+cycle, so it needs the loop's review. The row stays in `signoff/pending` until
+then.

@@ -73,12 +73,14 @@ The model's ring is scaled to the transistor ring's open-loop frequency just
 before closing; without that the gap is 17.7 / 35.4 / 3.0 %, from the ring table's
 small offset at a held code. The integrated jitter misses its row at every
 corner, mostly from the bias's 10 uA lines mirrored into the ring and the DAC;
-three attempts are recorded in `signoff/pending`. The logic's OpenROAD rows
-are not built yet. signoff labels the extracted detector range row as met on
-the schematic, because the pfdcp bench's other blocks are not drawn;
-`tools/extracted_range.py` stands in for it in `.ci/run`. d_cosim reports a
-time reversal after each step that ngspice rejects; the settling run counts
-them and fails on any other error line.
+three attempts are recorded in `signoff/pending`. The logic's stock OpenROAD
+flow routes clean and meets both corners except one path: the modulator's code,
+combinational to the DAC's falling-edge flops, misses by 5.3 ns at the slow
+Liberty corner (`doc/failures.rst`), and that row is pending. signoff labels
+the extracted detector range row as met on the schematic, because the pfdcp
+bench's other blocks are not drawn; `tools/extracted_range.py` stands in for
+it in `.ci/run`. d_cosim reports a time reversal after each step that ngspice
+rejects; the settling run counts them and fails on any other error line.
 
 Wall times in the clean run of 5a2f9a2: loop 1331 / 1290 / 1395 s (settling run
 497 to 523 s), model 223 to 243 s. The whole transistor loop settled by the
@@ -144,7 +146,7 @@ The register map is in `doc/datasheet.rst`.
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
-| OpenROAD flow of the logic | not built |
+| OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate), the flow bench reads its reports; routed without violations, slow-corner setup missed on the code path |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
 `signoff/pending` lists every open row and part with its reason.
@@ -159,6 +161,7 @@ make test      # installs requirements.txt, then pytest, the RTL testbench and t
 make layout    # build/gds/kaurel_pfdcp.gds, the detector and pump (make build includes it)
 make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
+make flow      # the logic through the stock OpenROAD flow in build/flow, and its figures
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
@@ -182,8 +185,9 @@ listed, with its reason, in `signoff/pending`.
 | circuits/ | one block a file, SPICE subcircuits |
 | rtl/ | the logic in SystemVerilog |
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
-| kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
+| kaurel/ | loop, model, logic and flow benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
 | tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check |
 | doc/ | datasheet, design review, design failures, plots |
+| flow/ | the logic's OpenROAD flow script, configuration and constraints |
 | signoff/ | sign-off configuration, locked limits, pending list |
