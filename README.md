@@ -146,7 +146,7 @@ The register map is in `doc/datasheet.rst`.
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
-| OpenROAD flow of the logic | @@FILL@@ |
+| OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate), the flow bench reads its reports; routed without violations, slow-corner setup missed on the code path |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
 `signoff/pending` lists every open row and part with its reason.
@@ -162,6 +162,7 @@ make layout    # build/gds/kaurel_pfdcp.gds, the detector and pump (make build i
 make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
 make lock-plot     # lock from reset at tt, N = 10, model on the committed block table, doc/plots/lock_from_reset_tt.png
+make flow      # the logic through the stock OpenROAD flow in build/flow, and its figures
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 ```
@@ -185,8 +186,9 @@ listed, with its reason, in `signoff/pending`.
 | circuits/ | one block a file, SPICE subcircuits |
 | rtl/ | the logic in SystemVerilog |
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
-| kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
+| kaurel/ | loop, model, logic and flow benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
 | tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots |
 | doc/ | datasheet, design review, design failures, plots |
+| flow/ | the logic's OpenROAD flow script, configuration and constraints |
 | signoff/ | sign-off configuration, locked limits, pending list |
