@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole phase-noise plots blocks crossings signoff cpu-minutes clean
 
 all: build
 
@@ -80,6 +80,10 @@ plots: setup
 blocks:
 	for bench in vco pfdcp div bias gm dac cp buf; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst
+crossings: layout
+	$(PYTHON) tools/crossings.py
 
 signoff: build
 	signoff run $(CONFIG)
