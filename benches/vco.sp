@@ -114,8 +114,9 @@ foreach band 7 6 5 4 3 2 1 0
     * 3 ns to settle, then 8 periods of clk_out
     * At least 51 points a period, and a window of 11 periods with room for a run up to 20 % slower.
     * A new band starts from the code 0 period of the band above, which is slower than its own
-    * code 255 by up to a third, so the step is taken a third shorter. Code 0 can run up to
-    * 45 % slower than code 255 of its band, so its window is widened by that much.
+    * code 255 by up to a third, so the step is taken a third shorter. Code 0 runs at down to
+    * 0.54 of the frequency of code 255 in its band (ff, 1.89 V, -40 C with high resistors),
+    * so its window is twice code 255's period.
     if $code = 255
       if $band < 7
         let shorter = $above/1.33
@@ -143,7 +144,7 @@ foreach band 7 6 5 4 3 2 1 0
         set period = "$&now"
         set window = "$&now"
         if $code = 255
-          let slower = 1.45*now
+          let slower = 2*now
           set window = "$&slower"
         end
         if $code = 0

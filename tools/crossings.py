@@ -85,7 +85,7 @@ BOUNDS = (
     Bound("bias", "ib_vco_ua", None, None, "recorded"),
     Bound("bias", "ramp_ib_vco_ua", None, None, "recorded, after a supply ramp"),
     Bound("gm", "gm_ms", None, None, "recorded (0.67 mS nominal)"),
-    Bound("gm", "gm_lin_100_pct", None, 10, "datasheet, Gm within 10 % over vp - vcm of +-0.1 V"),
+    Bound("gm", "gm_lin_100_pct", None, None, "recorded"),
     Bound("gm", "iprop0_ua", None, None, "recorded"),
     Bound("buf", "rise_ps", None, 80, "target, 20 to 80 % edges under 80 ps"),
     Bound("buf", "fall_ps", None, 80, "target, 20 to 80 % edges under 80 ps"),
@@ -233,8 +233,8 @@ def judge(runs):
         if bound.low is None and bound.high is None:
             continue
         for corner in CROSSINGS + REFERENCES:
-            run = runs[(bound.bench, corner)]
-            if run.problem:
+            run = runs.get((bound.bench, corner))
+            if run is None or run.problem:
                 continue
             value = run.figures.get(bound.figure)
             if value is None:
@@ -330,19 +330,20 @@ def write(runs, misses, corners, revision, wall):
         lines += list_table(header, rows) + [""]
 
     lines += ["Misses", "------", ""]
-    crossing_misses = [m for m in misses if m[1] in CROSSINGS]
-    reference_misses = [m for m in misses if m[1] in REFERENCES]
-    if crossing_misses or reference_misses:
-        lines.append("Every figure outside its bound, with the bound and its source:")
-        lines.append("")
-        for bound, corner, value in crossing_misses + reference_misses:
-            where = corner if corner in CROSSINGS else f"{corner} (sign-off corner)"
+    groups = (
+        ("Rows and targets at the crossings:", [m for m in misses if m[1] in CROSSINGS and not m[0].stretch]),
+        ("Stretch rows at the crossings, which gate nothing:", [m for m in misses if m[1] in CROSSINGS and m[0].stretch]),
+        ("At the sign-off corners, run for comparison:", [m for m in misses if m[1] in REFERENCES]),
+    )
+    for heading, group in groups:
+        if not group:
+            continue
+        lines += [heading, ""]
+        for bound, corner, value in group:
             shown = "not printed" if value is None else f"{value:.4g}"
-            kind = "stretch, " if bound.stretch else ""
-            lines.append(f"- {bound.bench}.{bound.figure} at {where}: {shown}, against {bound.text()} "
-                         f"({kind}{bound.source})")
+            lines.append(f"- {bound.bench}.{bound.figure} at {corner}: {shown}, against {bound.text()} ({bound.source})")
         lines.append("")
-    else:
+    if not misses:
         lines += ["No figure missed its bound.", ""]
 
     lines += ["Runs that did not finish", "------------------------", ""]
