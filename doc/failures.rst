@@ -644,3 +644,27 @@ current per unit within 20 % of the table's median, up and dn within 15 %, and
 the median at least a fifth of 25 uA. A dead code or a dead table still fails
 the run; the fault now reaches the bandwidth row (1.19 / 1.00 / 1.45 MHz at
 tt / ss_hot / ff_cold against at least 1.5) and is caught.
+
+DAC toggle charge at the corner crossings
+-----------------------------------------
+
+At the crossings (``make crossings``) the 127/128 toggle of the DAC bench left
+4.5 fC at ss_cold, 6.6 fC at ff_hot_low, 3.5 fC at sf_cold and 3.6 fC at
+fs_cold against the 3 fC project row, which it meets at the sign-off corners.
+The charge keeps its sign in both directions, so it is a timing error between
+the bit turning on and the bits turning off. The drivers' 1.6 to 1 pull-down
+ratio places the switches' crossover for a PMOS threshold that the sign-off
+corners hold near its middle, because they pair slow with hot and fast with
+cold, while a fast hot or slow cold corner moves it a long way. No circuit was
+changed. The mend we propose is a switch gate level that tracks the switch
+threshold (from a replica of a unit's source node), with the driver ratio sized
+again on all nine corners of ``doc/crossings.rst``.
+
+Oscillator bench window at ff_highrc
+------------------------------------
+
+At ff, 1.89 V, -40 C with high resistors the vco bench printed no figures,
+because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
+edge fell outside a window sized for 1/1.45. The window for code 0 is now
+twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
+unchanged.

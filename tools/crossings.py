@@ -62,7 +62,7 @@ class Bound:
 # A bound of None on both sides records the figure without a judgement.
 BOUNDS = (
     Bound("pfdcp", "range_deg", 330, None, "row detector_range"),
-    Bound("pfdcp", "sign_offset_ps", None, 60, "row phase_error_mismatch (nominal run, no samples)"),
+    Bound("pfdcp", "sign_offset_ps", None, 60, "row phase_error_mismatch, nominal run without samples"),
     Bound("pfdcp", "reset_ps", None, 123, "stretch row reset_time_stretch", stretch=True),
     Bound("pfdcp", "range_500mhz_deg", 338, None, "stretch row detector_range_500mhz_stretch", stretch=True),
     Bound("pfdcp", "mismatch_fc", None, None, "recorded"),
@@ -297,6 +297,13 @@ def write(runs, misses, corners, revision, wall):
         "without mismatch samples. The three sign-off corners were run again in the same",
         "session for comparison.",
         "",
+        "ss_cold and ff_hot_low keep the passives with their transistors, as the sign-off",
+        "corners do, while ss_lowrc and ff_highrc set them against the transistors. sf_cold",
+        "and fs_cold sit at 1.71 V and -40 C with typical passives, because there the",
+        "thresholds are highest and the stacked mirrors and switches have the least",
+        "headroom. The slow end at 1.71 V and 125 C is already covered by ss_hot and",
+        "ss_lowrc.",
+        "",
     ]
     header = ["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors, capacitors"]
     rows = []
@@ -322,11 +329,11 @@ def write(runs, misses, corners, revision, wall):
         header = ["Figure", "Bound"] + list(CROSSINGS) + list(REFERENCES)
         rows = []
         for bound in (b for b in BOUNDS if b.bench == bench):
-            limit = "recorded" if bound.low is None and bound.high is None else f"{bound.text()} ({bound.source})"
+            limit = bound.source if bound.low is None and bound.high is None else f"{bound.text()} ({bound.source})"
             rows.append([f"``{bound.figure}``", limit]
                         + [cell(runs[(bench, corner)], bound, missed) for corner in CROSSINGS + REFERENCES])
         seconds = [f"{runs[(bench, corner)].seconds:.0f}" for corner in CROSSINGS + REFERENCES]
-        rows.append(["wall time (s)", ""] + seconds)
+        rows.append(["wall time (s)", "recorded"] + seconds)
         lines += list_table(header, rows) + [""]
 
     lines += ["Misses", "------", ""]

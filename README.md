@@ -144,6 +144,7 @@ The register map is in `doc/datasheet.rst`.
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
+| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`; the DAC's 127/128 toggle misses its 3 fC row at four of them, see `signoff/pending` |
 | OpenROAD flow of the logic | not built |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
@@ -161,6 +162,7 @@ make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
+make crossings     # block benches at the corner crossings into doc/crossings.rst, about 26 minutes
 ```
 
 `make blocks CORNER=ss_hot` runs each block bench at one corner, and
@@ -184,6 +186,7 @@ listed, with its reason, in `signoff/pending`.
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model and logic benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
-| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check |
-| doc/ | datasheet, design review, design failures, plots |
+| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the extracted-range check, the crossings runner |
+| crossings/ | the configuration with the crossing corners, which CI does not run, and the notes written into doc/crossings.rst |
+| doc/ | datasheet, design review, design failures, corner crossings, plots |
 | signoff/ | sign-off configuration, locked limits, pending list |
