@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -95,6 +95,10 @@ flow:
 	rm -rf $(BUILD)/flow
 	flow/run.sh $(BUILD)/flow
 	$(PYTHON) -m kaurel.flowreport --reports $(BUILD)/flow
+
+# each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst
+crossings: layout
+	$(PYTHON) tools/crossings.py
 
 signoff: build
 	signoff run $(CONFIG)

@@ -147,6 +147,7 @@ The register map is in `doc/datasheet.rst`.
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate), the flow bench reads its reports; routed without violations, slow-corner setup missed on the code path |
+| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`; the DAC's 127/128 toggle misses its 3 fC row at four of them, see `signoff/pending` |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
 `signoff/pending` lists every open row and part with its reason.
@@ -165,6 +166,7 @@ make lock-plot     # lock from reset at tt, N = 10, model on the committed block
 make flow      # the logic through the stock OpenROAD flow in build/flow, and its figures
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
+make crossings     # block benches at the corner crossings into doc/crossings.rst, about 26 minutes
 ```
 
 `make blocks CORNER=ss_hot` runs each block bench at one corner, and
@@ -188,7 +190,8 @@ listed, with its reason, in `signoff/pending`.
 | benches/ | sign-off decks (vco, pfdcp, div, drift, dac), block decks, the loop bench's decks, the characterisation decks, the d_cosim check |
 | kaurel/ | loop, model, logic and flow benches, block characterisation, the loop model and its cocotb driver, measurements (Python) |
 | tests/ | pytest tests, the RTL testbenches, planted faults (tests/faults/) and the test inputs we wrote (tests/cases/) |
-| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots |
-| doc/ | datasheet, design review, design failures, plots |
+| tools/ | the detector and pump layout script (tools/layout/), sizing tables, corner headers, plots, the crossings runner |
+| crossings/ | the configuration with the crossing corners, which CI does not run, and the notes written into doc/crossings.rst |
+| doc/ | datasheet, design review, design failures, corner crossings, plots |
 | flow/ | the logic's OpenROAD flow script, configuration and constraints |
 | signoff/ | sign-off configuration, locked limits, pending list |
