@@ -666,8 +666,17 @@ corner, a slack of -5.3 ns. At the fast corner the same path meets.
 Kogge-Stone adders (SWAP_ARITH_OPERATORS) brought the path to about -1.8 ns
 after clock tree synthesis, but the accumulator's own update fell to -4.3 ns
 at global routing, so we did not keep them. Floor plan, density and repair
-settings cannot recover a gap of this size. The fix must come from the logic
-or from the DAC interface, for example by registering the code on the rising
-edge ahead of the DAC's falling-edge flops. That delays the code by one ref
-cycle, so it needs the loop's review. The row stays in `signoff/pending` until
-then.
+settings cannot recover a gap of this size.
+
+The modulator now registers its code on the rising edge of ref, and the DAC
+still retimes it on the falling edge, half a cycle later. The code reaches the
+ring one ref cycle later than before, which is small against the integral
+path's lag of about ten cycles. We did not try a faster form of the same
+combinational code in the flow, because on the routed path clock latency and
+clock-to-output alone take 1.7 ns of the 3.9 ns. With the register, the model
+bench on the committed circuits gave lock in 4.37 / 4.83 / 4.10 us at tt /
+ss_hot / ff_cold (against 4.00 / 4.93 / 3.91 before), with bandwidth within
+5 %, peaking within 0.1 dB and the jitter estimate unchanged. The flow's worst
+slow-corner path then became the register read (addr to rdata, combinational
+through the port), 0.08 ns short. A setup repair margin of 0.2 ns instead of
+0.05 ns gave the repair room to close it.

@@ -29,7 +29,7 @@ export PLACE_DENSITY = 0.60
 
 # repair
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # per-corner slack for the flow bench
