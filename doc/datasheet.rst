@@ -237,7 +237,8 @@ Signals
      - band in use, feedback ratio and pump current to the core
    * - code[7:0]
      - out
-     - DAC code from the modulator
+     - DAC code from the modulator, leaving on a flop clocked by ref, so the
+       core's falling-edge retiming has half a cycle of setup
    * - locked, cal_fail, err
      - out
      - status, also in the status register
