@@ -678,5 +678,9 @@ bench on the committed circuits gave lock in 4.37 / 4.83 / 4.10 us at tt /
 ss_hot / ff_cold (against 4.00 / 4.93 / 3.91 before), with bandwidth within
 5 %, peaking within 0.1 dB and the jitter estimate unchanged. The flow's worst
 slow-corner path then became the register read (addr to rdata, combinational
-through the port), 0.08 ns short. A setup repair margin of 0.2 ns instead of
-0.05 ns gave the repair room to close it.
+through the port), 0.08 ns short, because half a period for the inputs and 30 %
+for the outputs left it 1.9 ns. Neither a setup repair margin of 0.2 ns
+(-0.057 ns) nor a denser floor plan (-0.062 ns) closed it. The inputs now get
+the first 40 % of the period, as a host's flops on ref need, which leaves the
+read 2.9 ns, and the flow bench gave 0.283 ns at the slow corner and 0.109 ns
+at the fast one. The setup margin of 0.2 ns was kept.

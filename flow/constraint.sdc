@@ -15,9 +15,11 @@ set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb
 
 # analog boundary
 # sign comes from the sign flop in the analog core and goes through a two-flop
-# synchroniser here. We give it half a ref period to arrive, as for the register port.
+# synchroniser here. The register port comes from the host's flops on ref_clk. We
+# give inputs the first 40 % of the period, so that the combinational read from addr
+# to rdata keeps 30 % between the two boundary budgets.
 set inputs [list rstb sign we {addr[*]} {wdata[*]}]
-set_input_delay -clock ref_clk -max 5.0 [get_ports $inputs]
+set_input_delay -clock ref_clk -max 4.0 [get_ports $inputs]
 set_input_delay -clock ref_clk -min 0.0 [get_ports $inputs]
 
 # Controls and status are budgeted as if taken on the next rising edge of ref_clk,
