@@ -685,7 +685,6 @@ the first 40 % of the period, as a host's flops on ref need, which leaves the
 read 2.9 ns, and the flow bench gave 0.283 ns at the slow corner and 0.109 ns
 at the fast one. The setup margin of 0.2 ns was kept.
 
-
 DAC toggle charge at the corner crossings
 -----------------------------------------
 
