@@ -109,7 +109,7 @@ rest on one sign for tens of cycles.
 As an example, the model at tt with N = 10 on the committed tt block table
 enables the ring 0.62 us after reset release. The search visits bands 4, 2, 3
 and 4 and keeps band 3 at 1.96 us, the loop closes at 1.98 us with code 146,
-and lock is declared at 3.18 us with the code near 150. The run is drawn
+and lock is declared at 3.335 us with the code near 150. The run is drawn
 below. As in the model bench, the driver writes ``ctrl`` and ``ndiv`` just
 after reset, and the ``ndiv`` write starts the bias wait again a few cycles
 later.
@@ -121,8 +121,8 @@ Icarus through cocotb, on ``tests/cases/blocks_tt.json``. That table holds
 schematic blocks and was made at commit f3a5476, before the detector and pump
 were drawn. The ring frequency is read from the ring table at each rising
 edge of ref, from the band, the DAC code and vp. Drawn by
-``tools/plot_reset_lock.py`` (``make lock-plot``) on commit 8949f99 in about
-2 s. The sign-off figure for lock time is the worst case over N, start phases
+``tools/plot_reset_lock.py`` (``make lock-plot``) on the RTL of commit 70ad7ce
+in about 2 s. The sign-off figure for lock time is the worst case over N, start phases
 and targets, listed under Results.
 
 Integration
