@@ -957,14 +957,35 @@ the conditions and every figure. In short:
 
    * - Crossing
      - Result
-   * - slow and cold
-     - @@FILL@@
-   * - fast and hot at 1.71 V
-     - @@FILL@@
-   * - sf and fs
-     - @@FILL@@
-   * - passives against transistors
-     - @@FILL@@
+   * - slow and cold (ss, 1.71 V, -40 C, passives high)
+     - every row met but the DAC toggle charge, 4.46 fC skewed and 4.61 fC
+       aligned against 3. Range 345.6 deg, ring 0.363 to 1.36 GHz with 56.9 %
+       overlap, bias settled 524 ns after enable against the 560 ns wait
+   * - fast and hot at 1.71 V (ff, 125 C, passives low)
+     - every row met but the DAC toggle charge, 6.63 fC skewed and 5.97 fC
+       aligned. Range 351.2 deg, ring 0.626 to 2.11 GHz, overlap 73.5 %
+   * - sf and fs (1.71 V, -40 C, passives typical)
+     - every row met but the DAC toggle charge, 3.50 fC skewed at sf and
+       3.59 fC skewed (3.10 aligned) at fs. Range 347.7 and 348.7 deg,
+       overlap 76.9 and 54.2 %
+   * - passives against transistors (ss at 125 C with low passives, ff at
+       -40 C and 1.89 V with high ones)
+     - every row met. Range 347.4 and 351.5 deg, ring down to 0.615 and
+       0.379 GHz and up to 1.78 and 1.84 GHz, DAC toggle 2.68 and 1.37 fC
+
+The charge of the DAC's 127/128 toggle keeps its sign in both directions at
+each of those crossings, so the switches' make-before-break timing is off
+rather than the dump node. The switch drivers' ratio sets the crossover for a
+PMOS threshold near the middle of its range, which the sign-off corners keep
+because they pair slow with hot and fast with cold. By the spur budget alone
+(no loop run), 6.6 fC takes the reference impulse from 0.011 to 0.015 cycle,
+about -36.7 dBc, which still meets -32 dBc but not the -38 dBc stretch. The
+four crossings stand in ``signoff/pending`` with their figures, and the mend we
+propose (a switch gate level that tracks the switch threshold) is in the
+design failures. The transconductor's Gm holds within 10 % over vp - vcm of
++-0.1 V at tt and ss_hot, and within 13.2 % at ff_cold (11.0 % at most at the
+crossings). The runs are those of commit a876e56, with the detector and pump
+extracted and the other blocks schematic.
 
 Sign flop offset and the spur
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1064,4 +1085,5 @@ Known limitations
 - The DAC draws its full scale at all times, about 0.5 mW at tt more than the
   first DAC.
 - The transconductor's output cannot go below zero, so its Gm holds within
-  10 % only over vp - vcm of +-0.1 V.
+  10 % only over vp - vcm of +-0.1 V at tt and ss_hot, and within 13.2 % at
+  ff_cold (gm bench at the crossings, commit a876e56).

@@ -46,7 +46,7 @@ First review
      - ``vco`` bench prints the overlap of each pair and the exponent of
        each band at every corner (least overlap 75.9 / 73.1 / 76.0 %).
        ``make crossings`` runs it at the corner crossings outside CI
-       (least overlap @@FILL@@ %, ``doc/crossings.rst``).
+       (least overlap 54.2 % at fs_cold, commit a876e56, ``doc/crossings.rst``).
    * - DR3
      - Acquisition at ki 8 overshoots by 5 to 12 LSB, and a sudden drop to
        ki 2 walks back over 2 to 4 us. Lock took 6.5 us in the model.
@@ -326,3 +326,18 @@ Drawing the detector and pump
        pending with its best figure.
      - ``model.jitter_ps`` and one figure per source at every corner
        (38.0 / 43.4 / 35.1 ps, row pending).
+   * - The modulator's code was combinational from the accumulator to the
+       DAC's falling-edge flops, 9.2 ns against 3.9 ns at the slow Liberty
+       corner of the logic's flow.
+     - The code leaves the logic on a flop clocked by ref, one ref cycle
+       later than before, and the DAC still retimes it on the falling edge.
+     - ``flow_slack_slow`` and ``flow_slack_fast`` in the flow bench;
+       ``model.lock_us``, peaking and bandwidth at every corner, and the
+       loop bench's rows, all with the registered code.
+   * - At the corner crossings the DAC's 127/128 toggle leaves 3.5 to 6.6 fC
+       against 3 fC at ss_cold, ff_hot_low, sf_cold and fs_cold, because the
+       switch drivers' crossover follows the PMOS threshold.
+     - None yet. The proposed mend is a switch gate level that tracks the
+       switch threshold, and the four cases stand in ``signoff/pending``
+       with their figures.
+     - ``make crossings`` (``doc/crossings.rst``, commit a876e56).
