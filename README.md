@@ -146,7 +146,7 @@ The register map is in `doc/datasheet.rst`.
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); misses 8 ps, see `signoff/pending` |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
-| OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate), the flow bench reads its reports; routed without violations, slow-corner setup missed on the code path |
+| OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
 | Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`; the DAC's 127/128 toggle misses its 3 fC row at four of them, see `signoff/pending` |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
 
@@ -154,8 +154,9 @@ The register map is in `doc/datasheet.rst`.
 
 ## Use
 
-On a fresh machine of the `chip` kind (ngspice with d_cosim, Icarus Verilog
-and the SKY130 kit under `$PDK_ROOT`, as the machine image provides them):
+On a fresh machine of the `chip` kind (ngspice with d_cosim, Icarus Verilog,
+the SKY130 kit under `$PDK_ROOT`, OpenROAD with Yosys and the
+OpenROAD-flow-scripts under `$FLOW_HOME`, as the machine image provides them):
 
 ```
 make test      # installs requirements.txt, then pytest, the RTL testbench and the reset test
@@ -164,6 +165,7 @@ make loop      # the loop bench at tt, and doc/plots/ten_cycles_tt.png
 make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
 make lock-plot     # lock from reset at tt, N = 10, model on the committed block table, doc/plots/lock_from_reset_tt.png
 make flow      # the logic through the stock OpenROAD flow in build/flow, and its figures
+make loop-skewed   # settling runs at ss_hot with the sign flop skewed 13 ps each way (DR8), outside CI
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 make crossings     # block benches at the corner crossings into doc/crossings.rst, about 26 minutes
