@@ -305,10 +305,9 @@ Results
 -------
 
 Unless a row says otherwise, every figure comes from ``signoff run`` of
-``signoff/kaurel.toml`` inside the CI run (``.ci/run``) of commit 827eb12 in a
-fresh clone. The CI run of commit bccdeca and the clean run of
-``signoff run signoff/kaurel.toml --only faults`` on commit 5a2f9a2 printed
-the same figures. The detector and pump are simulated from the extraction of
+``signoff/kaurel.toml`` or ``signoff/kaurel_pfdcp.toml`` inside the CI run
+(``.ci/run``) of commit 70ad7ce in a fresh clone with an empty HOME
+(2026-12-23, 2270 s). The detector and pump are simulated from the extraction of
 their layout in every bench that holds them (pfdcp, model and loop), and every
 other block from its schematic. The model's figures come from the edge-by-edge
 model on block tables that the same run simulated at the same corner.
@@ -420,25 +419,25 @@ Rows of ``signoff/kaurel.limits.toml``, the project rows of
    * - static_phase_error
      - mean skew after settling (ps)
      - at most 60
-     - 1.37
-     - 2.69
-     - 1.13
+     - 1.35
+     - 2.98
+     - 1.67
      - loop bench, settling run
      - transistors, behavioural ring and divider
    * - reference_spur
      - spur at 100 MHz offset (dBc)
      - at most -32
-     - -56.7
-     - -59.05
-     - -52.4
+     - -58.51
+     - -58.18
+     - -53.9
      - loop bench, settling run
      - transistors, behavioural ring and divider
    * - reference_spur_stretch
      - the same spur (dBc)
      - stretch -38
-     - -56.7
-     - -59.05
-     - -52.4
+     - -58.51
+     - -58.18
+     - -53.9
      - loop bench, settling run
      - transistors, behavioural ring and divider
    * - power
@@ -462,47 +461,47 @@ Rows of ``signoff/kaurel.limits.toml``, the project rows of
      - at least 1.5
      - 2.08
      - 1.72
-     - 2.53
+     - 2.52
      - model bench
      - model
    * - bandwidth_high
      - highest bandwidth over N (MHz)
      - at most 6
-     - 2.95
-     - 2.63
+     - 2.87
+     - 2.74
      - 4.51
      - model bench
      - model
    * - peaking
      - peaking, worse of 10 and 100 ps input (dB)
      - at most 2
-     - 0.88
-     - 1.06
-     - 0.66
+     - 0.87
+     - 1.14
+     - 0.69
      - model bench
      - model
    * - lock_time
      - lock from reset, band search included (us)
      - at most 5
-     - 4.00
-     - 4.94
-     - 3.91
+     - 4.365
+     - 4.825
+     - 4.095
      - model bench
      - model with the RTL
    * - deterministic_jitter_stretch
      - peak-to-peak in lock at 1.0 GHz, noiseless (ps)
      - stretch 20
-     - 16.1
-     - 13.8
-     - 19.7
+     - 16.08
+     - 13.76
+     - 19.39
      - model bench
      - model with the RTL
    * - jitter
      - integrated jitter, 10 kHz to 50 MHz (ps rms)
      - at most 8
-     - 38.0
-     - 43.4
-     - 35.1
+     - 37.97
+     - 43.39
+     - 35.05
      - model bench
      - estimate from device noise, missed
    * - logic_bench
@@ -524,23 +523,23 @@ Rows of ``signoff/kaurel.limits.toml``, the project rows of
    * - flow_violations
      - routing and antenna violations
      - 0
-     - @@FILL@@
+     - 0
      -
      -
      - flow
      - OpenROAD flow of the logic
    * - flow_slack_slow
-     - worst slack at the slow corner, 5 % derate (ns)
+     - worst slack at the slow corner (ss, 1.60 V, 100 C), 5 % derate (ns)
      - at least 0
-     - @@FILL@@
+     - 0.283
      -
      -
      - flow
      - OpenROAD flow of the logic
    * - flow_slack_fast
-     - worst slack at the fast corner, 5 % derate (ns)
+     - worst slack at the fast corner (ff, 1.95 V, -40 C), 5 % derate (ns)
      - at least 0
-     - @@FILL@@
+     - 0.109
      -
      -
      - flow
@@ -866,21 +865,21 @@ Transistor loop (loop bench)
      - ss_hot
      - ff_cold
    * - simulated time of the settling run (us)
-     - 2.12
-     - 2.25
-     - 2.15
+     - 2.10
+     - 2.27
+     - 2.05
    * - largest model gap without scaling the ring (%)
      - 17.7
      - 35.4
      - 3.0
    * - bench wall time (s)
-     - 1465
-     - 1412
-     - 1513
+     - 1410
+     - 1381
+     - 1500
    * - model bench wall time (s)
-     - 525
-     - 519
-     - 329
+     - 435
+     - 415
+     - 327
 
 On the schematic detector and pump (sign-off run of commit b41c0b9) the static
 phase error was 2.98 / 3.34 / 4.09 ps, the spur -57.2 / -60.3 / -54.0 dBc and
@@ -901,10 +900,13 @@ Power
 
 The transistor figure is the loop bench's ten cycles on transistors at tt in
 lock at 1.0 GHz, with the extracted detector and pump and every other block a
-schematic. The total is from the sign-off run of 827eb12 and the shares per
-supply are printed by the same bench in the sign-off run of bccdeca, whose
-total was the same. The logic's power and area come from its OpenROAD flow.
-The allocation is the plan's Budgets section.
+schematic, from the CI run of 70ad7ce, which prints each supply's share. The
+logic's power and area come from the flow bench of the same run. Its power is
+the flow's own estimate at the default switching activity with fb timed at
+333 MHz, so it overstates the logic in lock, where fb runs at 100 MHz. The
+flow gives it at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners, and the table gives both. The allocation is the plan's
+Budgets section.
 
 .. list-table::
    :header-rows: 1
@@ -934,14 +936,19 @@ The allocation is the plan's Budgets section.
    * - logic
      - ``kaurel_logic`` after the flow
      - 0.5
-     - @@FILL@@
+     - 2.45 to 3.54
    * - in all (at most 12)
      -
      - 9.3
-     - @@FILL@@
+     - 10.8 to 11.9
 
-The logic occupies @@FILL@@ um2 after the flow, and the drawn detector and
-pump 14679 um2.
+The power row of the specification is the transistor figure, 8.33 mW against
+12. With the flow's estimate of the logic added, the IP stays under 12 mW, but
+by as little as 0.1 mW at the fast Liberty corner, because the logic takes five
+to seven times its allocation of 0.5 mW. The estimate is vectorless, so a run
+with the logic's own switching in lock is the next step before this margin is
+relied on. The logic occupies 14659 um2 of cells (2012 cells without fillers)
+after the flow, and the drawn detector and pump 14679 um2.
 
 Crossings
 ---------

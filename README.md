@@ -25,10 +25,10 @@ around that RTL in Icarus through cocotb.
 
 ## Results
 
-Every figure below comes from `signoff run` of `signoff/kaurel.toml` inside
-the CI run (`.ci/run`) of commit 827eb12 in a fresh clone with an empty HOME.
-The CI run of commit bccdeca and the clean run of `signoff run
-signoff/kaurel.toml --only faults` on commit 5a2f9a2 printed the same figures.
+Every figure below comes from `signoff run` of `signoff/kaurel.toml` and
+`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit 70ad7ce in
+a fresh clone with an empty HOME (2026-12-23). The commits after it change
+only documents and a plot.
 The detector and pump are drawn, and every bench that holds them (pfdcp,
 model, loop) simulates their extraction. The other blocks are schematics.
 Model figures come from the edge-by-edge model on block tables that the same
@@ -54,21 +54,23 @@ and device noise.
 | Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
 | Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
-| Static phase error over those cycles (loop, settling run) | at most 60 ps | 1.37 | 2.69 | 1.13 |
-| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -56.7 | -59.05 | -52.4 |
+| Static phase error over those cycles (loop, settling run) | at most 60 ps | 1.35 | 2.98 | 1.67 |
+| Reference spur (loop, settling run, behavioural ring) | at most -32 dBc, stretch -38 | -58.51 | -58.18 | -53.9 |
 | Power, buffer and 300 fF included (loop, ten cycles on transistors) | at most 12 mW | 8.33 |  |  |
 | Model against transistors, largest gap over the step (loop, ten cycles) | at most 20 % | 2.1 | 9.3 | 3.1 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.72 | 2.53 |
-| Highest bandwidth over N (model) | at most 6 MHz | 2.95 | 2.63 | 4.51 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.88 | 1.06 | 0.66 |
-| Lock from reset, band search included (model) | at most 5 us | 4.00 | 4.94 | 3.91 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.1 | 13.8 | 19.7 |
-| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 38.0 | 43.4 | 35.1 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz | 2.08 | 1.72 | 2.52 |
+| Highest bandwidth over N (model) | at most 6 MHz | 2.87 | 2.74 | 4.51 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.87 | 1.14 | 0.69 |
+| Lock from reset, band search included (model) | at most 5 us | 4.365 | 4.825 | 4.095 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 16.08 | 13.76 | 19.39 |
+| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 37.97 | 43.39 | 35.05 |
 | Failed cases of the logic bench, around the model | 0 | 0 of 83 | | |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | |
-| Routing and antenna violations (flow) | 0 | @@FILL@@ | | |
-| Worst slack at the slow corner, 5 % derate (flow) | at least 0 ns | @@FILL@@ | | |
-| Worst slack at the fast corner, 5 % derate (flow) | at least 0 ns | @@FILL@@ | | |
+| Routing and antenna violations (flow, routed logic) | 0 | 0 | | |
+| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.283 | | |
+| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.109 | | |
+| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 2.45 / 3.54 mW | | |
+| Logic cell area, 2012 cells without fillers (flow, no row) | | 14659 um2 | | |
 | Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 8.30 | 8.40 | 3.49 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.61 | 1.88 | 2.08 |
 
@@ -79,10 +81,17 @@ every corner, mostly from the bias's 10 uA lines mirrored into the ring and
 the DAC, and three attempts are recorded in `signoff/pending`. The reset pulse
 and the 500 MHz range miss their stretch rows on the extraction. d_cosim
 reports a time reversal after each step that ngspice rejects. The settling
-run counts these messages and fails on any other error line.
+run counts these messages and fails on any other error line. With the sign
+flop's inputs skewed 13 ps each way (the worst mismatch sample, DR8 of the
+design review), the settling run at ss_hot held lock with -54.4 and -69.6 dBc
+(`make loop-skewed` on commit 4348328, before the code register). At the
+corner crossings (`make crossings`, `doc/crossings.rst`) every row holds
+except the DAC's 127/128 toggle charge, 3.5 to 6.6 fC against 3 fC at four
+crossings, which stand in `signoff/pending`.
 
-Wall times in the CI run of 827eb12: loop 1465 / 1412 / 1513 s, model 525 /
-519 / 329 s. The whole transistor loop settled by the logic (`make
+Wall times in the CI run of 70ad7ce: loop 1410 / 1381 / 1500 s, model 435 /
+416 / 327 s, flow 348 s, and 2270 s for the whole of CI (181.7 CPU-minutes of
+bench runs). The whole transistor loop settled by the logic (`make
 loop-whole`) ran at tt in 2283 s for 2.3 us: lock held 48 cycles, 7.7 ps
 static phase error, -58.0 dBc (run of commit 6df15ce's schematic circuits
 outside CI). `doc/datasheet.rst` has the operation, the registers, the
@@ -148,7 +157,7 @@ The register map is in `doc/datasheet.rst`.
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
 | Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`; the DAC's 127/128 toggle misses its 3 fC row at four of them, see `signoff/pending` |
-| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.19 / 1.00 / 1.45 MHz at tt / ss_hot / ff_cold against at least 1.5, in `signoff run --only faults` on 5a2f9a2) |
+| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.00 to 1.45 MHz over the corners against at least 1.5, in the CI run of 70ad7ce); all four are caught there |
 
 `signoff/pending` lists every open row and part with its reason.
 
