@@ -1081,6 +1081,9 @@ Known limitations
   Without the scale the gap is 17.7 / 35.4 / 3.0 %.
 - d_cosim reports a time reversal after each step that ngspice rejects. The
   settling run counts these messages and fails on any other error line.
+- ``signoff run --release`` fails ``signoff/kaurel.toml`` on the jitter row
+  alone (commit 70ad7ce, 23 of 24 rows met), and passes
+  ``signoff/kaurel_pfdcp.toml`` (commit 8e63e9a).
 - Outside CI: the whole transistor loop (``make loop-whole``), the crossings
   (``make crossings``) and the settling run at ss_hot with the sign flop's
   inputs skewed by the worst mismatch sample (``make loop-skewed``, spur

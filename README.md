@@ -159,7 +159,11 @@ The register map is in `doc/datasheet.rst`.
 | Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`; the DAC's 127/128 toggle misses its 3 fC row at four of them, see `signoff/pending` |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script (model bandwidth row: 1.00 to 1.45 MHz over the corners against at least 1.5, in the CI run of 70ad7ce); all four are caught there |
 
-`signoff/pending` lists every open row and part with its reason.
+`signoff/pending` lists every open row and part with its reason. With the
+release bars, `signoff run --release` ends in SIGNOFF PASS for
+`signoff/kaurel_pfdcp.toml` (commit 8e63e9a) and in SIGNOFF FAIL for
+`signoff/kaurel.toml` (commit 70ad7ce, 23 of 24 rows), failed only by the
+jitter row, which has no out-of-reach entry.
 
 ## Use
 
