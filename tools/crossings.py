@@ -138,30 +138,29 @@ def finite(word, bench, corner):
     return value
 
 
+def include_chain(config):
+    """The configuration and every file it includes, as parsed TOML, outermost first."""
+    path = ROOT / config
+    while True:
+        data = tomllib.loads(path.read_text())
+        yield data
+        if "include" not in data:
+            return
+        path = ROOT / data["include"]
+
+
 def row_figures(config):
     """Figure name of every row, so that a row's line can stand for a truncated figure."""
     found = {}
-    path = ROOT / config
-    while True:
-        data = tomllib.loads(path.read_text())
+    for data in include_chain(config):
         for spec in data.get("spec", []):
             bench, _, name = spec["figure"].partition(".")
             found[spec["name"]] = (bench, name)
-        if "include" not in data:
-            return found
-        path = ROOT / data["include"]
+    return found
 
 
 def corners_of(config):
-    corners = {}
-    path = ROOT / config
-    while True:
-        data = tomllib.loads(path.read_text())
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-        if "include" not in data:
-            return corners
-        path = ROOT / data["include"]
+    return {corner["name"]: corner for data in include_chain(config) for corner in data.get("corner", [])}
 
 
 @dataclass
