@@ -1,1 +1,1 @@
-"""Kaurel PLL: raw file reader and loop measurements."""
+"""Kaurel PLL: block tables, loop model, jitter estimate and the benches that signoff runs."""

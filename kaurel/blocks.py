@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from kaurel import measure, rawfile
-from kaurel.loopbench import KIT_CELLS, BenchError, Corner
+from kaurel.bench import KIT_CELLS, BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"

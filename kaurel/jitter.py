@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kaurel import blocks, measure, rawfile
-from kaurel.loopbench import BenchError
+from kaurel.bench import BenchError
 
 F_LOW = 10e3
 F_HIGH = 50e6

@@ -10,11 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import measure, rawfile
+from kaurel import blocks, logicsim, measure, model, modelbench, rawfile, settling, signskew
+from kaurel.bench import KIT_CELLS, BenchError, Corner
+from kaurel.blocks import TableError
+from kaurel.logicsim import SimulationError
+from kaurel.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -41,26 +44,6 @@ T_OPEN = 100e-9
 CLOSE_LEAD = 2e-9
 T_SLICE_STOP = T_OPEN + CLOSE_LEAD + PHASE_STEP + 1.1 * PERIOD
 T_TAIL = 0.5e-9
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Corner:
-    def __init__(self, environ):
-        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not environ.get(k)]
-        if missing:
-            raise BenchError("not run by signoff: %s unset" % ", ".join(missing))
-        self.header = Path(environ["SIGNOFF_HEADER"])
-        self.netlist = Path(environ["SIGNOFF_NETLIST"])
-        self.folder = Path(environ["SIGNOFF_DIR"])
-        self.vdd = float(environ["SIGNOFF_VDD"])
-        self.name = environ.get("SIGNOFF_CORNER", "unnamed")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError("missing %s" % path)
 
 
 # measurements
@@ -143,7 +126,6 @@ def model_error_pct(transistor, model_skews):
 
 def settled_state(table_path, folder):
     """Band and mean DAC code the model's logic settles at for N = 10."""
-    from kaurel import logicsim, modelbench
     cases = [case for case in modelbench.nominal_cases() if case["ndiv"] == NDIV]
     record = logicsim.run(table_path, cases, folder)[0]
     return modelbench.settled_code(record)
@@ -151,7 +133,6 @@ def settled_state(table_path, folder):
 
 def model_run(table, band, code, skew, vp, scale=1.0, cycles=CYCLES):
     """Skews of the model loop with a static code, closed so that its first comparison sees skew."""
-    from kaurel import model
     loop = model.Loop(model.Blocks(table), ndiv=NDIV, scale=scale)
     loop.set(ring_en=1, band=band, code=code, icp=ICP)
     loop.ref_fall()
@@ -166,7 +147,6 @@ def model_run(table, band, code, skew, vp, scale=1.0, cycles=CYCLES):
 
 def ring_scale(table, band, code, fb_period):
     """Ratio of the transistor ring's open-loop frequency to the model's at one band and code."""
-    from kaurel import model
     if not fb_period > 0:
         raise measure.MeasureError("fb period must be positive")
     blocks = model.Blocks(table)
@@ -285,7 +265,6 @@ def cycle_figures(waves, vdd, first_ref):
 # bench
 
 def block_table(corner, given):
-    from kaurel import blocks
     if given:
         return blocks.load(given), Path(given), None
     started = time.monotonic()
@@ -302,7 +281,6 @@ def skewed_runs(corner, table, band, code, skews_ps):
     A positive skew slows the flop's up input, so the loop should settle with fb that much
     behind ref; a negative one slows dn.
     """
-    from kaurel import settling, signskew
     labels = ["up" if skew > 0 else "dn" for skew in skews_ps]
     if 0 in skews_ps or len(set(labels)) != len(labels):
         raise BenchError("give at most one positive and one negative skew, and no zero")
@@ -353,7 +331,6 @@ def main(argv=None):
         return 0
 
     # settling run
-    from kaurel import settling
     settled = settling.run(corner, table, model_band, model_code, corner.folder / "settling")
     for name, value in settled["figures"].items():
         print("%s = %s" % (name, value))
@@ -427,9 +404,6 @@ def main(argv=None):
 
 
 def cli():
-    from kaurel.blocks import TableError
-    from kaurel.logicsim import SimulationError
-    from kaurel.model import ModelError
     try:
         return main()
     except (BenchError, rawfile.RawFileError, measure.MeasureError, TableError, SimulationError,
@@ -439,6 +413,4 @@ def cli():
 
 
 if __name__ == "__main__":
-    # through the imported module, whose BenchError is the one that blocks and settling raise
-    from kaurel import loopbench
-    sys.exit(loopbench.cli())
+    sys.exit(cli())

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kaurel import blocks as block_tables, jitter, logicsim, measure, model
-from kaurel.loopbench import BenchError, Corner
+from kaurel.bench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
 AMPLITUDES = (10e-12, 100e-12)

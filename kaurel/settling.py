@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import measure, model, rawfile, signskew
-from kaurel.loopbench import KIT_CELLS, BenchError, Corner
+from kaurel import blocks, logicsim, measure, model, modelbench, rawfile, signskew
+from kaurel.bench import KIT_CELLS, BenchError, Corner
+from kaurel.blocks import TableError
+from kaurel.logicsim import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
@@ -524,7 +526,6 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False, si
 
 def settled_state(table_path, folder):
     """Band and mean code at which the model settles at N = 10."""
-    from kaurel import logicsim, modelbench
     cases = [case for case in modelbench.nominal_cases() if case["ndiv"] == NDIV]
     record = logicsim.run(table_path, cases, folder, build_dir=logicsim.build(folder))[0]
     return modelbench.settled_code(record)
@@ -537,7 +538,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
     started = time.monotonic()
-    from kaurel import blocks
     table = blocks.characterise(corner.header, corner.netlist, corner.folder / "blocks",
                                 corner.vdd, corner.name)
     table_path = corner.folder / "blocks.json"
@@ -555,8 +555,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    from kaurel.blocks import TableError
-    from kaurel.logicsim import SimulationError
     try:
         sys.exit(main())
     except (BenchError, TableError, SimulationError, model.ModelError, rawfile.RawFileError,

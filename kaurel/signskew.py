@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kaurel import measure
-from kaurel.loopbench import KIT_CELLS, BenchError
+from kaurel.bench import KIT_CELLS, BenchError
 
 BASE_LENGTH = 1.0                                  # um of kit resistor in each line
 EXTRA_LENGTHS = (0, 2, 4, 6, 8, 12, 16, 24, 32)    # um added to the slow line in the sizing run

@@ -8,7 +8,7 @@ import pytest
 
 from kaurel import jitter
 from kaurel.jitter import JitterError
-from kaurel.loopbench import BenchError
+from kaurel.bench import BenchError
 
 
 # impulse sensitivity

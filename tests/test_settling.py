@@ -8,7 +8,7 @@ import pytest
 
 from conftest import F_BAND5, I_MID, EXPONENT, BAND_STEP
 from kaurel import settling
-from kaurel.loopbench import BenchError
+from kaurel.bench import BenchError
 from kaurel.measure import MeasureError
 from kaurel.rawfile import MissingVectorError, Vectors
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kaurel import signskew
-from kaurel.loopbench import BenchError
+from kaurel.bench import BenchError
 from kaurel.measure import MeasureError
 from kaurel.rawfile import MissingVectorError, Vectors
 
