@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -80,6 +80,10 @@ phase-noise: setup build
 lock-plot: setup
 	$(PYTHON) tools/plot_reset_lock.py tests/cases/blocks_$(CORNER).json doc/plots/lock_from_reset_$(CORNER).png 10 \
 	  "Lock from reset, $(CORNER), N = 10 (model on the committed block table)"
+
+# jitter by source against the allocation, from the model bench logs of a whole sign-off run
+jitter-budget:
+	$(PYTHON) tools/jitter_budget.py build/signoff/kaurel --run "$(RUN)" --out doc/jitter_budget.rst
 
 plots: setup
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
