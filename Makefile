@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/kaurel.toml
 CORNER ?= tt
 BUILD := build
-RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount.sv \
+RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_icp_table.sv rtl/kaurel_fcount.sv \
        rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_lockdet.sv rtl/kaurel_logic.sv
 RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)

@@ -1,9 +1,10 @@
 // Lock rules of the loop, evaluated every ref cycle.
-// settled rises at the tracking gain once the sign has reversed twice within
-// 64 cycles. While locked, lost pulses when a 32-cycle count is off 32 by 2 or
-// more, or when the accumulator has pressed a rail for 64 cycles. A held sign
-// alone never drops the lock, because a loop whose target sits near a code can
-// rest on one sign for tens of cycles.
+// At the tracking gain, settled rises once the sign has reversed twice within 64
+// cycles, or once two back-to-back count windows have read 32 within one while the
+// accumulator's top byte stayed within one code, which covers a settled loop whose
+// limit cycle reverses the sign only every few hundred cycles. While locked, lost
+// pulses when a 32-cycle count is off 32 by 2 or more, or when the accumulator has
+// pressed a rail for 64 cycles. A held sign alone never drops the lock.
 `timescale 1ps/1ps
 
 module kaurel_lockdet (
@@ -14,6 +15,7 @@ module kaurel_lockdet (
     input  logic       reversal,
     input  logic       count_done,
     input  logic [7:0] count,
+    input  logic [7:0] acc_high,
     input  logic [6:0] pressed,
     output logic       settled,
     output logic       lost
@@ -25,6 +27,7 @@ module kaurel_lockdet (
     localparam int TARGET     = 32;
     localparam int COUNT_OFF  = 2;
     localparam int LOST_PRESS = 64;
+    localparam int QUIET_WINDOWS = 2;
 
     // Cycles since the last two reversals at the tracking gain. Two reversals lie
     // within one span when the older is at most SPAN - 2 cycles old, so the ages
@@ -50,12 +53,40 @@ module kaurel_lockdet (
         end
     end
 
-    assign settled = tracking && older != OLD;
-
-    // loss of lock
-    logic off_count;
+    // count windows on target with the code held
+    logic       off_count;
+    logic [1:0] quiet;
+    logic [7:0] lowest;
+    logic [7:0] highest;
+    logic [7:0] next_low;
+    logic [7:0] next_high;
+    logic       wandered;
 
     assign off_count = count >= 8'(TARGET + COUNT_OFF) || count <= 8'(TARGET - COUNT_OFF);
-    assign lost      = locked && ((count_done && off_count) || pressed >= 7'(LOST_PRESS));
+    assign next_low  = acc_high < lowest ? acc_high : lowest;
+    assign next_high = acc_high > highest ? acc_high : highest;
+    assign wandered  = next_high - next_low > 8'd1;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            quiet   <= 2'd0;
+            lowest  <= 8'd0;
+            highest <= 8'd0;
+        end else if (!tracking || wandered || (count_done && off_count)) begin
+            quiet   <= 2'd0;
+            lowest  <= acc_high;
+            highest <= acc_high;
+        end else begin
+            lowest  <= next_low;
+            highest <= next_high;
+            if (count_done && quiet != 2'd3)
+                quiet <= quiet + 2'd1;
+        end
+    end
+
+    assign settled = tracking && (older != OLD || quiet >= 2'(QUIET_WINDOWS));
+
+    // loss of lock
+    assign lost = locked && ((count_done && off_count) || pressed >= 7'(LOST_PRESS));
 
 endmodule

@@ -20,7 +20,8 @@ module kaurel_logic (
     output logic [7:0] code,
     output logic       locked,
     output logic       cal_fail,
-    output logic       err
+    output logic       err,
+    output logic       bias_fast
 );
 
     // reset: asynchronous assert, release on ref
@@ -61,6 +62,9 @@ module kaurel_logic (
     logic       restart;
     logic       rail;
     logic [7:0] count;
+    logic       icp_write;
+    logic [2:0] icp_band;
+    logic [2:0] icp_chosen;
 
     kaurel_regs regs (
         .clk       (ref_clk),
@@ -74,6 +78,8 @@ module kaurel_logic (
         .cal_fail  (cal_fail),
         .rail      (rail),
         .count     (count),
+        .icp_write (icp_write),
+        .icp_chosen (icp_chosen),
         .en        (en),
         .auto      (auto),
         .hold      (hold),
@@ -130,7 +136,16 @@ module kaurel_logic (
         .kick        (kick),
         .tracking    (tracking),
         .locked      (locked),
-        .cal_fail    (cal_fail)
+        .cal_fail    (cal_fail),
+        .bias_fast   (bias_fast),
+        .icp_write   (icp_write),
+        .icp_band    (icp_band)
+    );
+
+    kaurel_icp_table icp_table (
+        .band (icp_band),
+        .code (preset),
+        .icp  (icp_chosen)
     );
 
     kaurel_fcount fcount (
@@ -174,6 +189,7 @@ module kaurel_logic (
         .reversal   (reversal),
         .count_done (count_done),
         .count      (count),
+        .acc_high   (acc[21:14]),
         .pressed    (pressed),
         .settled    (settled),
         .lost       (lost)

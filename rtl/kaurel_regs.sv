@@ -2,7 +2,9 @@
 // Writes of ndiv outside 8 to 10 and of ki above 6 are refused: the register keeps
 // its value and err is set. err is sticky and clears on reset or on the next
 // accepted write to ndiv or ki. An accepted write to band or ndiv restarts the
-// sequencer through restart, which is combinational from the port.
+// sequencer through restart, which is combinational from the port. With auto set,
+// the sequencer overwrites icp after each band search and hop, and the register
+// always reads the code the pump is given.
 `timescale 1ps/1ps
 
 module kaurel_regs (
@@ -19,6 +21,10 @@ module kaurel_regs (
     input  logic       cal_fail,
     input  logic       rail,
     input  logic [7:0] count,
+
+    // pump code chosen by the sequencer
+    input  logic       icp_write,
+    input  logic [2:0] icp_chosen,
 
     // register values
     output logic       en,
@@ -78,6 +84,9 @@ module kaurel_regs (
                     default: ;
                 endcase
             end
+
+            if (icp_write && auto)
+                icp <= icp_chosen;
 
             if (refused)
                 err <= 1'b1;

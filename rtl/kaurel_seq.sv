@@ -8,7 +8,9 @@
 // code a cycle and steps the gain down by 2 at each sign reversal to the tracking
 // gain, taking back the overshoot of each step, and moves the band when the
 // accumulator presses a rail or settles within the drift reserve of one, before it
-// declares lock.
+// declares lock. With auto set, the pump code is taken from the icp table at the
+// closing after the search and at every band hop, so the crossover follows the band
+// and the preset code.
 `timescale 1ps/1ps
 
 module kaurel_seq (
@@ -40,12 +42,16 @@ module kaurel_seq (
     output logic       kick,
     output logic       tracking,
     output logic       locked,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       bias_fast,
+    output logic       icp_write,
+    output logic [2:0] icp_band
 );
 
     // Timing in ref cycles
     // Bias and vcm come within 1 % of their final values 450 ns after en at ss_hot,
-    // 370 ns at tt and 330 ns at ff_cold, with the blocks they feed as loads.
+    // 370 ns at tt and 330 ns at ff_cold, with the blocks they feed as loads. bias_fast
+    // is high for the whole wait, so the filtered bias lines must settle within it too.
     localparam int BIAS_WAIT = 56;
     localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
     localparam int SETTLE = 2;         // ring and divider after a band change, before a count
@@ -167,6 +173,13 @@ module kaurel_seq (
     assign load       = (state != ACQUIRE && state != LOCKED && state != FAIL) || hop;
     assign preset     = hop ? shifted : !auto ? dac : searched ? from_count : 8'(MID);
 
+    // pump code from the icp table, at the closing after a search and at each hop
+    logic closing;
+
+    assign closing   = state == SETTLE_BAND && timer == TIMER_BITS'(SETTLE - 1) && auto && searched;
+    assign icp_write = auto && (closing || hop);
+    assign icp_band  = !hop ? band : faster ? band + 3'd1 : band - 3'd1;
+
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
             state      <= BIAS;
@@ -181,26 +194,29 @@ module kaurel_seq (
             ring_en    <= 1'b0;
             div_rstb   <= 1'b0;
             pump_en    <= 1'b0;
+            bias_fast  <= 1'b1;
         end else if (!en || restart) begin
-            state    <= BIAS;
-            timer    <= '0;
-            trial    <= 2'd0;
-            searched <= 1'b0;
-            gear     <= KI_ACQUIRE;
-            quiet    <= 5'(HOLD_OFF);
-            ring_en  <= 1'b0;
-            div_rstb <= 1'b0;
-            pump_en  <= 1'b0;
+            state     <= BIAS;
+            timer     <= '0;
+            trial     <= 2'd0;
+            searched  <= 1'b0;
+            gear      <= KI_ACQUIRE;
+            quiet     <= 5'(HOLD_OFF);
+            ring_en   <= 1'b0;
+            div_rstb  <= 1'b0;
+            pump_en   <= 1'b0;
+            bias_fast <= 1'b1;
         end else begin
             timer <= timer + 1'b1;
 
             case (state)
                 BIAS: begin
                     if (timer == TIMER_BITS'(BIAS_WAIT - 1)) begin
-                        state   <= START;
-                        timer   <= '0;
-                        ring_en <= 1'b1;
-                        band    <= auto ? 3'b100 : band_reg;
+                        state     <= START;
+                        timer     <= '0;
+                        ring_en   <= 1'b1;
+                        bias_fast <= 1'b0;
+                        band      <= auto ? 3'b100 : band_reg;
                     end
                 end
 

@@ -19,7 +19,7 @@ abridge [ref rstb fb sign] [dref drstb dfb dsign] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * vectors are listed MSB first
-actl [dsign dfb drstb dref] [ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
+actl [dsign dfb drstb dref] [dbias_fast ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 + di2 di1 di0 dn1 dn0 db2 db1 db0 ddiv dpump dring denb] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["build/rtl/logic_cosim"] delay=10p
 

@@ -61,7 +61,7 @@ ain [signl fbl lrstl refl] [dsign dfb drstb dref] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 
 * the logic with its register writes and the bench's stop, vectors listed MSB first
-actl [dsign dfb drstb dref] [ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
+actl [dsign dfb drstb dref] [dbias_fast ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 + di2 di1 di0 dn1 dn0 db2 db1 db0 drst dpump dring denb] logic
 * 7 ps keeps the logic's events off the step grid
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=7p

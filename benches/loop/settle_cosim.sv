@@ -12,7 +12,7 @@ module settle_cosim #(
     parameter int   REVERSALS = 4
 ) (
     input  [3:0]  din,
-    output [22:0] dout
+    output [23:0] dout
 );
 
     wire ref_clk = din[0];
@@ -33,6 +33,7 @@ module settle_cosim #(
     logic [7:0] code;
     logic       locked;
     logic       cal_fail;
+    logic       bias_fast;
     logic       done;
 
     kaurel_logic logic_top (
@@ -54,7 +55,8 @@ module settle_cosim #(
         .code     (code),
         .locked   (locked),
         .cal_fail (cal_fail),
-        .err      ()
+        .err      (),
+        .bias_fast(bias_fast)
     );
 
     // register writes, one a cycle once the logic's reset synchroniser has let go
@@ -104,6 +106,7 @@ module settle_cosim #(
     // en crosses inverted. d_cosim holds every output at 0 through the operating point,
     // and the bias, which the logic enables from reset on, must be up there, because
     // from off it takes longer to start than the run can spare.
-    assign dout = {done, locked, cal_fail, code, icp, nsel, band, div_rstb, pump_en, ring_en, !en};
+    // bias_fast goes on top, so the other bits keep their places
+    assign dout = {bias_fast, done, locked, cal_fail, code, icp, nsel, band, div_rstb, pump_en, ring_en, !en};
 
 endmodule

@@ -8,7 +8,7 @@ module settle_sequence;
 
     logic        ref_clk = 1'b0;
     logic        rstb;
-    logic [22:0] dout;
+    logic [23:0] dout;
     int          edges = 0;
     bit          released = 1'b0;
 

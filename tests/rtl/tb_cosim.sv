@@ -7,7 +7,7 @@ module tb_cosim;
     logic        rstb = 1'b0;
     logic        fb = 1'b0;
     logic        sign = 1'b1;
-    logic [22:0] dout;
+    logic [23:0] dout;
 
     logic_cosim top (
         .din  ({sign, fb, rstb, ref_clk}),

@@ -428,6 +428,7 @@ module tb_logic;
     logic       lock_done = 1'b0;
     logic [7:0] lock_count = 8'd32;
     logic [6:0] lock_pressed = 7'd0;
+    logic [7:0] lock_acc = 8'd128;
     logic       settled;
     logic       lost;
 
@@ -439,6 +440,7 @@ module tb_logic;
         .reversal   (lock_reversal),
         .count_done (lock_done),
         .count      (lock_count),
+        .acc_high   (lock_acc),
         .pressed    (lock_pressed),
         .settled    (settled),
         .lost       (lost)
@@ -475,6 +477,30 @@ module tb_logic;
         check(!lost, $sformatf("count %0d without done: lost", value));
     endtask
 
+    // two count windows at the tracking gain, the top byte set before each window ends
+    task automatic quiet_windows(input logic [7:0] count0, input logic [7:0] count1,
+                                 input logic [7:0] code0, input logic [7:0] code1,
+                                 input bit expected, input string what);
+        lock_tracking = 1'b0;
+        lock_acc = 8'd128;
+        cycles(2);
+        lock_tracking = 1'b1;
+        for (int i = 0; i < 2; i++) begin
+            cycles(20);
+            lock_acc = i == 0 ? code0 : code1;
+            cycles(16);
+            check(!settled, $sformatf("%s: settled before window %0d", what, i + 1));
+            lock_count = i == 0 ? count0 : count1;
+            lock_done = 1'b1;
+            cycles(1);
+            lock_done = 1'b0;
+        end
+        #1;
+        check(settled == expected, $sformatf("%s: settled %b", what, settled));
+        lock_count = 8'd32;
+        lock_acc = 8'd128;
+    endtask
+
     task automatic check_lock_rules();
         bit dropped;
         lock_rstb = 1'b0;
@@ -507,6 +533,17 @@ module tb_logic;
         lock_tracking = 1'b1;
         reverse();
         check(!settled, "one reversal at the tracking gain");
+
+        // two windows on target with the code held, and no reversal
+        quiet_windows(8'd32, 8'd33, 8'd128, 8'd129, 1'b1, "two windows on target");
+        quiet_windows(8'd31, 8'd32, 8'd129, 8'd128, 1'b1, "31 then 32");
+        quiet_windows(8'd32, 8'd34, 8'd128, 8'd128, 1'b0, "second window off by 2");
+        quiet_windows(8'd30, 8'd32, 8'd128, 8'd128, 1'b0, "first window off by 2");
+        quiet_windows(8'd32, 8'd32, 8'd128, 8'd130, 1'b0, "code moved by 2");
+        quiet_windows(8'd32, 8'd32, 8'd130, 8'd128, 1'b0, "code moved back by 2");
+        lock_tracking = 1'b0;
+        cycles(1);
+        lock_tracking = 1'b1;
 
         // loss of lock only while locked, from the count and the rails
         lock_locked = 1'b0;
@@ -575,6 +612,7 @@ module tb_logic;
     logic       locked;
     logic       cal_fail;
     logic       err;
+    logic       bias_fast;
 
     kaurel_logic dut (
         .ref_clk  (clk),
@@ -595,7 +633,8 @@ module tb_logic;
         .code     (dac_code),
         .locked   (locked),
         .cal_fail (cal_fail),
-        .err      (err)
+        .err      (err),
+        .bias_fast(bias_fast)
     );
 
     real base = 10.0;
@@ -662,7 +701,7 @@ module tb_logic;
 
     always @(negedge clk) begin
         if (rstb && $isunknown({rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, dac_code,
-                                locked, cal_fail, err}) && !unknown_seen) begin
+                                locked, cal_fail, err, bias_fast}) && !unknown_seen) begin
             unknown_seen = 1'b1;
             $display("unknown output at %0t ps", $time);
         end
@@ -737,17 +776,24 @@ module tb_logic;
     // enables in order: en at once, ring after the bias wait, divider, then closing
     task automatic check_start(output int closed);
         int ring_at = -1;
+        int fast_until = -1;
         int divider_at = -1;
         closed = -1;
         base = target_at(5, 150.0);
         restart_logic();
+        check(bias_fast, "bias_fast low in reset");
         for (int i = 1; i < 400 && closed < 0; i++) begin
             cycles(1);
+            if (!bias_fast && fast_until < 0) fast_until = i;
             if (ring_en && ring_at < 0) ring_at = i;
             if (div_rstb && divider_at < 0) divider_at = i;
             if (pump_en && closed < 0) closed = i;
         end
         check(ring_at >= 56 && ring_at <= 60, $sformatf("ring_en %0d cycles after reset", ring_at));
+        check(fast_until == ring_at, $sformatf("bias_fast fell %0d cycles after reset, ring_en %0d",
+                                               fast_until, ring_at));
+        check(icp == dut.icp_chosen && dut.icp_table.band == band && dut.icp_table.code == dut.preset,
+              $sformatf("icp %0d at closing, table gives %0d", icp, dut.icp_chosen));
         check(divider_at - ring_at >= 1 && divider_at - ring_at <= 2,
               $sformatf("div_rstb %0d cycles after ring_en", divider_at - ring_at));
         check(closed > divider_at + 2 * 17 + 2 * 33,
@@ -893,15 +939,22 @@ module tb_logic;
         int took;
         logic [7:0] value;
 
-        // preset and band taken as written
+        // preset, band and icp taken as written
         base = target_at(3, 100.0);
-        manual(3'd3, 8'd90);
+        restart_logic();
+        cycles(2);
+        write(3'd0, 8'h01);
+        write(3'd2, 8'd1);
+        write(3'd5, 8'd90);
+        write(3'd4, 8'd3);
         wait_closed(100, closed);
         check(closed > 0 && closed < 80 && band == 3 && (dac_code == 90 || dac_code == 91),
               $sformatf("auto 0: closed after %0d cycles in band %0d at code %0d", closed, band, dac_code));
         wait_locked(3000, took);
         read(3'd4, value);
         check(took > 0 && band == 3 && value == 3, $sformatf("auto 0 lock: %0d cycles, band %0d", took, band));
+        read(3'd2, value);
+        check(icp == 1 && value == 1, $sformatf("auto 0: icp %0d, reads %0d, 1 written", icp, value));
 
         // a code settled within the drift reserve moves one band and locks there
         base = target_at(2, 250.0);

@@ -5,7 +5,7 @@ module tb_reset;
 
     localparam int PERIOD = 10000;
     localparam int RUN = 3000;
-    localparam int OUTPUTS = 12;
+    localparam int OUTPUTS = 13;
 
     logic       clk = 1'b0;
     logic       rstb;
@@ -24,6 +24,7 @@ module tb_reset;
     logic       locked;
     logic       cal_fail;
     logic       err;
+    logic       bias_fast;
 
     int seed = 7;
     bit unknown [OUTPUTS];
@@ -58,14 +59,16 @@ module tb_reset;
         .code     (code),
         .locked   (locked),
         .cal_fail (cal_fail),
-        .err      (err)
+        .err      (err),
+        .bias_fast(bias_fast)
     );
 
     task automatic sample();
         logic [OUTPUTS-1:0] flags;
         flags = {$isunknown(rdata), $isunknown(en), $isunknown(ring_en), $isunknown(pump_en),
                  $isunknown(div_rstb), $isunknown(band), $isunknown(nsel), $isunknown(icp),
-                 $isunknown(code), $isunknown(locked), $isunknown(cal_fail), $isunknown(err)};
+                 $isunknown(code), $isunknown(locked), $isunknown(cal_fail), $isunknown(err),
+                 $isunknown(bias_fast)};
         for (int i = 0; i < OUTPUTS; i++)
             if (flags[i]) unknown[i] = 1'b1;
     endtask

@@ -1,0 +1,248 @@
+"""Pump code table of the sequencer (rtl/kaurel_icp_table.sv) from the block tables of the three corners."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from kaurel import blocks as block_tables, jitter, model  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+NDIVS = (8, 9, 10)
+TABLES = ROOT / "tests" / "cases"
+TARGET = ROOT / "rtl" / "kaurel_icp_table.sv"
+SEQUENCER = ROOT / "rtl" / "kaurel_seq.sv"
+
+# window of the model's closed-loop bandwidth
+LOW_HZ = 4.0e6
+HIGH_HZ = 5.4e6
+
+# The model's 10 ps figure ran up to 20 % over the linear loop's bandwidth, because the
+# bang-bang path adds gain at small amplitude, and its 100 ps figure came close to it.
+SMALL_SIGNAL = 1.2
+
+CODE_BITS = 4
+
+
+class IcpTableError(ValueError):
+    """Block tables or options the table cannot be made from."""
+
+
+def sequencer_constant(name, text=None):
+    text = SEQUENCER.read_text() if text is None else text
+    found = re.findall(r"localparam\s+int\s+%s\s*=\s*(\d+)\s*;" % re.escape(name), text)
+    if len(found) != 1:
+        raise IcpTableError("sequencer: localparam %s found %d times" % (name, len(found)))
+    return int(found[0])
+
+
+def load(paths):
+    loaded = {}
+    for corner, path in paths.items():
+        try:
+            loaded[corner] = model.Blocks(block_tables.load(path))
+        except (OSError, ValueError) as error:
+            raise IcpTableError("%s: %s" % (path, error)) from None
+        if loaded[corner].corner != corner:
+            raise IcpTableError("%s holds corner %s, not %s" % (path, loaded[corner].corner, corner))
+    return loaded
+
+
+def lock_code(blocks, band, ndiv):
+    """Code at which the band runs at N times the reference, or None out of its reach."""
+    f = np.array([float(blocks.ring(band, blocks.control(code, 0.0))) for code in range(model.CODES)])
+    target = ndiv * model.FREF
+    if not f[0] <= target <= f[-1]:
+        return None
+    return int(np.argmin(np.abs(f - target)))
+
+
+def estimate(blocks, band, code, ndiv, icp, gain=1.0, small_signal=SMALL_SIGNAL):
+    """Bandwidth the model should measure at 100 ps and at 10 ps of input modulation (Hz).
+
+    The low figure is the larger of the linear loop's bandwidth and the sampled loop's
+    fc / sqrt(1 - 2 pi fc / fref), the high one the linear bandwidth raised by the
+    bang-bang path's gain at small amplitude.
+    """
+    pump = 0.5 * (blocks.up[icp] + blocks.dn[icp])
+    r = gain * blocks.r
+    kico = blocks.kico(band, code)
+    linear = jitter.LinearLoop(pump, r, blocks.c2, blocks.gm(), kico, ndiv).bandwidth()
+    fc = pump * r * blocks.gm() * kico / (2 * math.pi * ndiv)
+    sampled = fc / math.sqrt(1 - 2 * math.pi * fc / model.FREF) if 2 * math.pi * fc < model.FREF else math.inf
+    low = max(linear, sampled)
+    return low, max(low, small_signal * linear)
+
+
+def margin(low, high):
+    """Log margin of an estimate inside the window, negative outside it."""
+    if not math.isfinite(high):
+        return -math.inf
+    return min(math.log(low / LOW_HZ), math.log(HIGH_HZ / high))
+
+
+def points(tables, reach, reserve):
+    """Every corner, N and band that can lock, and the table entries its preset can use.
+
+    The preset after a search or hop lies within `reach` codes of the lock code, so a
+    point binds every code region that this span touches. A lock code within the drift
+    reserve of a rail is only passed through, because the loop moves the band from there.
+    """
+    found = []
+    shift = 8 - CODE_BITS
+    for corner, blocks in tables.items():
+        for ndiv in NDIVS:
+            for band in range(model.BANDS):
+                code = lock_code(blocks, band, ndiv)
+                if code is None:
+                    continue
+                final = reserve <= code <= model.CODES - 1 - reserve
+                first = max(0, code - reach) >> shift
+                last = min(model.CODES - 1, code + reach) >> shift
+                for region in range(first, last + 1):
+                    found.append(dict(corner=corner, ndiv=ndiv, band=band, code=code, region=region,
+                                      final=final))
+    return found
+
+
+def choose(tables, gain, small_signal, reach, reserve):
+    """icp of every entry and the points that bind it, each with its estimate."""
+    found = points(tables, reach, reserve)
+    entries = {}
+    for band in range(model.BANDS):
+        for region in range(1 << CODE_BITS):
+            here = [p for p in found if p["band"] == band and p["region"] == region]
+            mine = [p for p in here if p["final"]] or here
+            free = not mine
+            if free:
+                # no corner locks here, so the entry is set for the middle of its region
+                code = (region << (8 - CODE_BITS)) + (1 << (7 - CODE_BITS))
+                mine = [dict(corner=corner, ndiv=10, band=band, code=code, region=region, final=False)
+                        for corner in tables]
+            best = None
+            for icp in range(model.ICP_CODES):
+                rated = [dict(p, icp=icp, bw=estimate(tables[p["corner"]], p["band"], p["code"],
+                                                       p["ndiv"], icp, gain, small_signal))
+                         for p in mine]
+                worst = min(margin(*p["bw"]) for p in rated)
+                if best is None or worst > best[0]:
+                    best = (worst, icp, rated)
+            entries[(band, region)] = dict(icp=best[1], margin=best[0], points=best[2], free=free)
+    return entries
+
+
+def render(entries, command):
+    lines = [
+        "// Generated by tools/make_icp_table.py, do not edit: %s" % command,
+        "// Pump code for each band and preset code region, chosen to hold the model's",
+        "// closed-loop bandwidth between %.1f and %.1f MHz at the three corners."
+        % (LOW_HZ / 1e6, HIGH_HZ / 1e6),
+        "`timescale 1ps/1ps",
+        "",
+        "module kaurel_icp_table (",
+        "    input  logic [2:0] band,",
+        "    input  logic [7:0] code,",
+        "    output logic [2:0] icp",
+        ");",
+        "",
+        "    logic [%d:0] region;" % (CODE_BITS - 1),
+        "",
+        "    assign region = code[7:%d];" % (8 - CODE_BITS),
+        "",
+        "    always_comb begin",
+        "        case ({band, region})",
+    ]
+    for (band, region), entry in sorted(entries.items()):
+        lines.append("            %d'b%s: icp = 3'd%d;" % (
+            3 + CODE_BITS, format((band << CODE_BITS) | region, "0%db" % (3 + CODE_BITS)), entry["icp"]))
+    lines += [
+        "            default: icp = 3'd3;",
+        "        endcase",
+        "    end",
+        "",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def report(entries):
+    """Feasibility lines, one a bound point, and the points outside the window."""
+    lines, misses = [], []
+    rows = [p for entry in entries.values() if not entry["free"] for p in entry["points"]]
+    rows.sort(key=lambda p: (CORNERS.index(p["corner"]) if p["corner"] in CORNERS else 9,
+                             p["ndiv"], p["band"], p["region"]))
+    for p in rows:
+        low, high = p["bw"]
+        inside = margin(low, high) >= 0
+        verdict = "inside" if inside else "OUTSIDE" if p["final"] else "outside, passed through"
+        line = "%-8s N %2d band %d code %3d region %d icp %d bandwidth %.2f to %.2f MHz %s" % (
+            p["corner"], p["ndiv"], p["band"], p["code"], p["region"], p["icp"], low / 1e6,
+            high / 1e6, verdict)
+        lines.append(line)
+        if p["final"] and not inside:
+            misses.append(line)
+    return lines, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    for corner in CORNERS:
+        parser.add_argument("--%s" % corner.replace("_", "-"), type=Path,
+                            default=TABLES / ("blocks_%s.json" % corner),
+                            help="block table of %s" % corner)
+    parser.add_argument("--out", type=Path, default=TARGET)
+    parser.add_argument("--gain", type=float, default=1.0,
+                        help="loop resistor times this, for trials of a higher R Gm only")
+    parser.add_argument("--small-signal", type=float, default=SMALL_SIGNAL)
+    args = parser.parse_args(argv)
+    if not (args.gain > 0 and args.small_signal >= 1):
+        raise IcpTableError("gain must be positive and small-signal at least 1")
+
+    paths = {corner: getattr(args, corner) for corner in CORNERS}
+    tables = load(paths)
+    text = SEQUENCER.read_text()
+    reach = sequencer_constant("CODES_PER_COUNT", text)
+    reserve = sequencer_constant("DRIFT_RESERVE", text)
+    entries = choose(tables, args.gain, args.small_signal, reach, reserve)
+
+    options = " ".join("--%s %s" % (c.replace("_", "-"), display(paths[c])) for c in CORNERS
+                       if paths[c] != TABLES / ("blocks_%s.json" % c))
+    if args.gain != 1.0:
+        options += " --gain %g" % args.gain
+    if args.small_signal != SMALL_SIGNAL:
+        options += " --small-signal %g" % args.small_signal
+    command = ("python3 tools/make_icp_table.py " + options).strip()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(render(entries, command))
+
+    lines, misses = report(entries)
+    for line in lines:
+        print(line)
+    used = [p["icp"] for entry in entries.values() for p in entry["points"] if p["final"]]
+    if used:
+        print("make_icp_table: icp %d to %d at the lock points" % (min(used), max(used)))
+    print("make_icp_table: wrote %s, %d points, %d lock points outside %.1f to %.1f MHz"
+          % (display(args.out), len(lines), len(misses), LOW_HZ / 1e6, HIGH_HZ / 1e6))
+    return 1 if misses else 0
+
+
+def display(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except IcpTableError as error:
+        sys.exit("make_icp_table: %s" % error)
