@@ -651,13 +651,16 @@ def deterministic(record, loop, kico, lsb, carrier, cycles):
 
 
 class Point:
-    """The loop at the band and code that lock 1.0 GHz, as the block table gives it."""
+    """The loop at the band, code and pump code that lock 1.0 GHz, as the block table gives it."""
 
-    def __init__(self, blocks_model, band, code, ndiv=10, icp=3):
+    def __init__(self, blocks_model, band, code, icp, ndiv=10):
+        if icp not in range(len(blocks_model.up)):
+            raise JitterError(f"pump code {icp} is not in the block table")
         self.blocks = blocks_model
         self.band = band
         self.code = int(round(code))
         self.ndiv = ndiv
+        self.icp = icp
         self.carrier = ndiv * FREF
         self.control_current = float(blocks_model.control(self.code, 0.0))
         self.frequency = float(blocks_model.ring(band, self.control_current))

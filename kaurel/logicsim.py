@@ -87,10 +87,10 @@ def register_writes(case):
 # cocotb side
 
 OUTPUTS = ("en", "ring_en", "pump_en", "div_rstb", "band", "nsel", "icp", "code",
-           "locked", "cal_fail", "err")
+           "locked", "cal_fail", "err", "bias_fast")
 CONTROLS = ("en", "ring_en", "pump_en", "div_rstb", "band", "ndiv", "icp", "code")
 RESET_STATE = dict(en=0, ring_en=0, pump_en=0, div_rstb=0, band=3, nsel=2, icp=3, code=128,
-                   locked=0, cal_fail=0, err=0)
+                   locked=0, cal_fail=0, err=0, bias_fast=1)
 ACCUMULATOR_PATHS = ("integ.acc", "acc")
 
 
@@ -198,11 +198,12 @@ class Driver:
         dut.ref_clk.value = 0
         dut.rstb.value = 0
 
-        trace = {key: [] for key in ("t", "skew", "sign", "code", "acc", "band", "locked", "vp",
+        trace = {key: [] for key in ("t", "skew", "sign", "code", "acc", "band", "icp", "locked", "vp",
                                      "ring_en", "pump_en", "x_in", "x_out")}
         released = reference.fall(RESET_CYCLES - 1)
         closed_at = None
         closed_band = None
+        closed_icp = None
         locked_at = None
         last = RESET_CYCLES + case["cycles"]
         comparisons = 0
@@ -226,6 +227,7 @@ class Driver:
             if closed_at is None and state["pump_en"] and k >= RESET_CYCLES:
                 closed_at = k
                 closed_band = state["band"]
+                closed_icp = state["icp"]
                 if case["close_skew_s"] is not None:
                     self.place_ring(loop, state, reference, k, case)
                     reference.step_s = case["step_s"]
@@ -259,6 +261,7 @@ class Driver:
                 trace["t"].append(t_rise)
                 trace["code"].append(state["code"])
                 trace["band"].append(state["band"])
+                trace["icp"].append(state["icp"])
                 trace["locked"].append(state["locked"])
                 trace["ring_en"].append(state["ring_en"])
                 trace["pump_en"].append(state["pump_en"])
@@ -298,6 +301,8 @@ class Driver:
             "locked_cycle": locked_at,
             "lock_s": None if locked_at is None else reference.rise(locked_at) - released,
             "band": state["band"],
+            "closed_icp": closed_icp,
+            "icp": state["icp"],
             "code": state["code"],
             "cal_fail": state["cal_fail"],
             "err": state["err"],

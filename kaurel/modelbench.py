@@ -119,6 +119,7 @@ def nominal_cases():
 
 
 def settled_code(record):
+    """Band, mean code and pump code in lock."""
     trace = record["trace"]
     locked = record["locked_cycle"]
     if locked is None:
@@ -127,7 +128,10 @@ def settled_code(record):
     bands = set(trace["band"][locked:])
     if len(bands) != 1:
         raise BenchError(f"{record['name']}: band moved after lock ({sorted(bands)})")
-    return bands.pop(), float(np.mean(codes))
+    pumps = set(trace["icp"][locked:])
+    if len(pumps) != 1:
+        raise BenchError(f"{record['name']}: icp moved after lock ({sorted(pumps)})")
+    return bands.pop(), float(np.mean(codes)), pumps.pop()
 
 
 def sweep_scales(blocks, band):
@@ -171,19 +175,19 @@ def transfer_segments(amplitude):
 def transfer_cases(settled):
     cases = []
     for n in NDIVS:
-        band, code = settled[n]
+        band, code, icp = settled[n]
         for amplitude in AMPLITUDES:
             segments, length = transfer_segments(amplitude)
             cases.append(logicsim.scenario(
                 name=f"transfer_n{n}_{amplitude * 1e12:.0f}ps", ndiv=n, auto=0, band=band,
-                dac=int(round(code)), pm=segments, pm_from_lock=True, cycles=LOCK_CYCLES + length,
-                stop_locked=length))
+                dac=int(round(code)), icp=icp, pm=segments, pm_from_lock=True,
+                cycles=LOCK_CYCLES + length, stop_locked=length))
     return cases
 
 
 def dj_case(settled):
-    band, code = settled[10]
-    return logicsim.scenario(name="dj_n10", ndiv=10, auto=0, band=band, dac=int(round(code)),
+    band, code, icp = settled[10]
+    return logicsim.scenario(name="dj_n10", ndiv=10, auto=0, band=band, dac=int(round(code)), icp=icp,
                              cycles=LOCK_CYCLES + DJ_SETTLE + DJ_CYCLES,
                              stop_locked=DJ_SETTLE + DJ_CYCLES, edge_cycles=DJ_CYCLES)
 
@@ -247,20 +251,22 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
                            build_dir=build_dir)
     settled, scales = {}, {}
     for n, record in zip(NDIVS, nominal):
-        band, code = settled_code(record)
-        settled[n] = (band, code)
+        band, code, icp = settled_code(record)
+        settled[n] = (band, code, icp)
         scales[n], ratio = sweep_scales(blocks, band)
         kico = blocks.kico(band, int(round(code)))
         print("band_n%d = %d" % (n, band))
         print("code_n%d = %.1f" % (n, code))
+        print("icp_n%d = %d" % (n, icp))
         print("kico_n%d_ghz_per_ma = %.3f" % (n, kico * 1e-12))
-        print("fc_estimate_n%d_mhz = %.2f" % (n, blocks.fc(band, int(round(code)), n) / 1e6))
+        print("fc_estimate_n%d_mhz = %.2f" % (n, blocks.fc(band, int(round(code)), n, icp) / 1e6))
         print("band_step_n%d_pct = %.1f" % (n, 100 * (ratio - 1)))
 
     # the jitter estimate's runs at the band and code that lock 1.0 GHz
     background = ThreadPoolExecutor(1)
     if runner is not None:
-        point = jitter.Point(blocks, *settled[10])
+        band, code, icp = settled[10]
+        point = jitter.Point(blocks, band, code, icp)
         jitter_runs = background.submit(jitter.simulate, runner, runner.netlist, point)
 
     cases = lock_cases(scales) + transfer_cases(settled) + [dj_case(settled)]
