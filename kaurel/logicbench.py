@@ -13,13 +13,15 @@ from pathlib import Path
 import numpy as np
 
 from kaurel import blocks as block_tables, logicsim, model
-from kaurel.logicsim import (BAND, COUNT, CTRL, CTRL_AUTO, CTRL_EN, CTRL_HOLD, KI, NDIV,
+from kaurel.logicsim import (BAND, COUNT, CTRL, CTRL_AUTO, CTRL_EN, CTRL_HOLD, ICP, KI, NDIV,
                              SimulationError)
 
 ROOT = logicsim.ROOT
 TOP = logicsim.TOP
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SEQUENCER = ROOT / "rtl" / "kaurel_seq.sv"
+ICP_TABLE = ROOT / "rtl" / "kaurel_icp_table.sv"
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
 JOBS = 2
 
@@ -45,6 +47,13 @@ RESTART_WITHIN = 2
 REFUSALS = ((KI, 7), (KI, 16), (KI, 255), (NDIV, 7), (NDIV, 11))
 REGISTER_NAMES = {KI: "ki", NDIV: "ndiv", BAND: "band"}
 STOPPED = 1e-9              # ring frequencies times this once fb is stopped
+FRACTION = 14               # accumulator bits below the code
+
+# lock sweeps: reset release to lock within the lock budget, 4.5 us
+LOCK_BUDGET = 450
+CODE_SWEEP = 20             # targets 0.05 code apart across one code
+BAND_SWEEP_STEP = 1.005     # ring scale steps across one band step
+MANUAL_ICP = 1              # written with auto 0, and never a table entry at the lock points
 
 
 class BenchError(RuntimeError):
@@ -84,6 +93,44 @@ def reset_test(folder, rtl=ROOT / "rtl"):
     if ran.returncode != 0 and count == 0:
         raise BenchError("reset test: vvp exited with %d" % ran.returncode)
     return count
+
+
+def icp_entries(text):
+    """The icp table's entries, {(band, code region): icp}, and the bits of its code region."""
+    width = re.findall(r"logic \[(\d+):0\] region;", text)
+    found = re.findall(r"^\s*(\d+)'b([01]+): icp = 3'd([0-7]);\s*$", text, re.M)
+    if len(width) != 1:
+        raise BenchError("icp table: no single region declaration")
+    bits = int(width[0]) + 1
+    entries = {}
+    for size, pattern, icp in found:
+        if int(size) != 3 + bits or len(pattern) != 3 + bits:
+            raise BenchError("icp table: entry %s'b%s is not %d bits" % (size, pattern, 3 + bits))
+        index = int(pattern, 2)
+        entries[(index >> bits, index & ((1 << bits) - 1))] = int(icp)
+    if len(entries) != model.BANDS << bits or len(found) != len(entries):
+        raise BenchError("icp table: %d entries for %d bands and %d regions"
+                         % (len(found), model.BANDS, 1 << bits))
+    return entries, bits
+
+
+def table_icp(table, band, preset):
+    entries, bits = table
+    return entries[(band, preset >> (8 - bits))]
+
+
+def listed_misses(text):
+    """Case names listed as known misses, one a line with its reason after the name."""
+    names = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise BenchError("listed misses, line %d: %s has no reason" % (number, name))
+        names[name] = reason.strip()
+    return names
 
 
 # figures from the block tables
@@ -179,7 +226,9 @@ class Driver(logicsim.Driver):
 
     async def run(self, scenario, actions=()):
         self.samples = {key: [] for key in ("band", "code", "locked", "cal_fail", "err", "pump_en",
-                                            "ring_en", "div_rstb", "ndiv", "rdata", "unknown")}
+                                            "ring_en", "div_rstb", "ndiv", "rdata", "unknown", "icp",
+                                            "bias_fast", "top")}
+        self.accumulator = logicsim._find(self.dut, logicsim.ACCUMULATOR_PATHS)
         self.actions = [dict(action) for action in actions]
         self.fired = []
         self.reference = None
@@ -201,8 +250,10 @@ class Driver(logicsim.Driver):
         except ValueError:
             rdata, unknown = -1, int(not in_reset)
         for name in ("band", "code", "locked", "cal_fail", "err", "pump_en", "ring_en", "div_rstb",
-                     "ndiv"):
+                     "ndiv", "icp", "bias_fast"):
             self.samples[name].append(values[name])
+        acc = logicsim._value(self.accumulator) if self.accumulator is not None else None
+        self.samples["top"].append(None if acc is None else acc >> FRACTION)
         self.samples["rdata"].append(rdata)
         self.samples["unknown"].append(unknown)
         self.ndiv = values["ndiv"]
@@ -458,8 +509,50 @@ def build_cases(tables, constants):
                       actions=[dict(kind="scale", by=STOPPED, since="lock",
                                     after=SETTLE_BEFORE_ACTION)]))
 
-    # a settled code within the drift reserve of either rail
+    # icp from the table after the search at every corner and N, read back on the port
+    for corner in CORNERS:
+        for n in (8, 9, 10):
+            cases.append(case("icp_search_%s_n%d" % (corner, n), corner, "icp_search", ndiv=n,
+                              cycles=SEARCH_CYCLES, stop_closed=WINDOW,
+                              actions=[dict(kind="observe", addr=ICP, since="reset")]))
+
+    # icp chosen again at a band hop, and kept as written with auto 0
     reserve = constants["DRIFT_RESERVE"]
+    for corner in CORNERS:
+        cases.append(case("icp_hop_%s" % corner, corner, "icp_hop", ndiv=n, cycles=2 * LOCK_CYCLES,
+                          stop_locked=WINDOW,
+                          actions=[dict(kind="place", code=model.CODES - 1 - reserve // 2, since="close"),
+                                   dict(kind="observe", addr=ICP)]))
+        blocks = tables[corner]
+        counts = band_counts(blocks, n, mid_codes)
+        band = int(np.argmin(np.abs(np.array(counts) - TARGET)))
+        cases.append(case("icp_manual_%s" % corner, corner, "icp_manual", ndiv=n, auto=0, band=band,
+                          dac=constants["MID"], icp=MANUAL_ICP, cycles=2 * LOCK_CYCLES,
+                          stop_locked=WINDOW,
+                          actions=[dict(kind="place", code=model.CODES - 1 - reserve // 2, since="close"),
+                                   dict(kind="observe", addr=ICP)],
+                          expect=dict(icp=MANUAL_ICP)))
+
+    # lock within the budget with the target across one code, and across a band step
+    for corner in CORNERS:
+        blocks = tables[corner]
+        counts = band_counts(blocks, n, mid_codes)
+        band = int(np.argmin(np.abs(np.array(counts) - TARGET)))
+        code = nearest_code(blocks, band, n)
+        for j in range(CODE_SWEEP + 1):
+            offset = j / CODE_SWEEP
+            cases.append(case("lock_code_%s_%+.2f" % (corner, offset), corner, "lock_budget", ndiv=n,
+                              scale=scale_for(blocks, band, code + offset, n),
+                              cycles=LOCK_BUDGET + 1, stop_locked=0))
+        neighbour = band - 1 if band >= model.BANDS // 2 else band + 1
+        ratio = counts[neighbour] / counts[band]
+        steps = int(np.ceil(abs(np.log(ratio)) / np.log(BAND_SWEEP_STEP)))
+        for j in range(steps + 1):
+            scale = ratio ** (j / steps)
+            cases.append(case("lock_step_%s_%.4f" % (corner, scale), corner, "lock_budget", ndiv=n,
+                              scale=scale, cycles=LOCK_BUDGET + 1, stop_locked=0))
+
+    # a settled code within the drift reserve of either rail
     for label, code, toward in (("top", model.CODES - 1 - reserve // 2, 1),
                                 ("bottom", reserve // 2, -1)):
         cases.append(case("drift_reserve_%s" % label, "tt", "reserve", ndiv=n,
@@ -648,7 +741,82 @@ def check_reserve(case, record, blocks, constants):
     return None
 
 
-CHECKS = {"search": check_search, "hold_target": check_hold_target, "cal_fail": check_cal_fail,
+def closing(s):
+    k = first(s["pump_en"])
+    if k is None:
+        return None, "the loop never closed"
+    return k, None
+
+
+def port_icp(s, start):
+    """The first cycle from start on where the icp register reads other than the pump's code."""
+    for k in range(start, len(s["icp"])):
+        if s["rdata"][k] != s["icp"][k]:
+            return "cycle %d: icp reads %d, the pump gets %d" % (k, s["rdata"][k], s["icp"][k])
+    return None
+
+
+def check_icp_search(case, record, blocks, constants):
+    s = record["samples"]
+    k, reason = closing(s)
+    if reason:
+        return reason
+    expected = table_icp(constants["icp_table"], s["band"][k], s["top"][k])
+    if s["icp"][k] != expected:
+        return "icp %d after the search in band %d at preset %d, table gives %d" % (
+            s["icp"][k], s["band"][k], s["top"][k], expected)
+    return port_icp(s, k)
+
+
+def band_moves(s, start):
+    return [k for k in range(start + 1, len(s["band"])) if s["band"][k] != s["band"][k - 1]]
+
+
+def check_icp_hop(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "the target was never placed"
+    k, reason = closing(s)
+    if reason:
+        return reason
+    hops = band_moves(s, k)
+    if not hops:
+        return "no band hop after the target was placed near the top rail"
+    for hop in hops:
+        expected = table_icp(constants["icp_table"], s["band"][hop], s["top"][hop])
+        if s["icp"][hop] != expected:
+            return "icp %d after the hop to band %d at preset %d, table gives %d" % (
+                s["icp"][hop], s["band"][hop], s["top"][hop], expected)
+    if first(s["locked"], hops[-1]) is None:
+        return "no lock after the hop"
+    return port_icp(s, record["fired"][-1][0])
+
+
+def check_icp_manual(case, record, blocks, constants):
+    s = record["samples"]
+    if record["unfired"]:
+        return "the target was never placed"
+    k, reason = closing(s)
+    if reason:
+        return reason
+    if not band_moves(s, k):
+        return "no band hop after the target was placed near the top rail"
+    kept = set(s["icp"][k:])
+    if kept != {case["expect"]["icp"]}:
+        return "icp %s with auto 0, %d written" % (sorted(kept), case["expect"]["icp"])
+    return port_icp(s, record["fired"][-1][0])
+
+
+def check_lock_budget(case, record, blocks, constants):
+    s = record["samples"]
+    k = first(s["locked"], logicsim.RESET_CYCLES)
+    if k is None or k - logicsim.RESET_CYCLES > LOCK_BUDGET:
+        return "no lock within %.2f us of reset" % (LOCK_BUDGET / model.FREF * 1e6)
+    return None
+
+
+CHECKS = {"icp_search": check_icp_search, "icp_hop": check_icp_hop, "icp_manual": check_icp_manual,
+          "lock_budget": check_lock_budget, "search": check_search, "hold_target": check_hold_target, "cal_fail": check_cal_fail,
           "refusal": check_refusal, "restart": check_restart, "held": check_held,
           "loss": check_loss, "reserve": check_reserve}
 
@@ -670,20 +838,31 @@ def main():
 
     text = SEQUENCER.read_text()
     constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE", "SHORT_TRIALS")}
+    constants["icp_table"] = icp_entries(ICP_TABLE.read_text())
+    misses = listed_misses(MISSES.read_text())
     tables = {corner: load_blocks(corner) for corner in CORNERS}
     cases = build_cases(tables, constants)
     build_dir = logicsim.build(folder / "cocotb")
     records = run_all(cases, folder / "cocotb", build_dir)
 
-    failures = 0
+    failures = missed = 0
+    names = {item["name"] for item in cases}
+    stale = sorted(set(misses) - names)
+    if stale:
+        raise BenchError("listed misses name no case: %s" % ", ".join(stale))
     for item, record in zip(cases, records):
         reason = judge(item, record, tables[item["corner"]], constants)
+        listed = item["name"] in misses
         if reason is None:
-            print("case %s: pass" % item["name"])
+            print("case %s: pass%s" % (item["name"], " (listed as a miss)" if listed else ""))
+        elif listed:
+            missed += 1
+            print("case %s: MISS, listed (%s)" % (item["name"], reason))
         else:
             failures += 1
             print("case %s: FAIL (%s)" % (item["name"], reason))
     print("cases = %d" % len(cases))
+    print("listed_misses = %d" % missed)
     print("failures = %d" % failures)
     print("logic_wall_s = %.0f" % (time.monotonic() - started))
     return 0

@@ -19,9 +19,9 @@ module kaurel_logic (
     output logic [1:0] nsel,
     output logic [2:0] icp,
     output logic [7:0] code,
-    output logic       locked, cal_fail, err
+    output logic       locked, cal_fail, err, bias_fast
 );
-    assign {rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, code, locked, cal_fail} = '0;
+    assign {rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, code, locked, cal_fail, bias_fast} = '0;
     assign err = %s;
 endmodule
 """
@@ -192,3 +192,101 @@ def test_actions_fire_on_their_edge(tmp_path):
     assert refused["fired"] == [[after, "observe"], [after + 2, "write"]]
     assert set(refused["samples"]["rdata"][after:]) == {2}
     assert refused["samples"]["err"][after + 1] == 0 and all(refused["samples"]["err"][after + 2:])
+
+
+# icp table and listed misses
+
+TABLE_TEXT = """
+    logic [0:0] region;
+    always_comb begin
+        case ({band, region})
+%s            default: icp = 3'd3;
+        endcase
+    end
+"""
+
+
+def small_table(change=None):
+    lines = ["            4'b%s: icp = 3'd%d;\n" % (format(i, "04b"), i % 8) for i in range(16)]
+    if change is not None:
+        lines = change(lines)
+    return TABLE_TEXT % "".join(lines)
+
+
+def test_icp_entries_by_band_and_region():
+    table = logicbench.icp_entries(small_table())
+    entries, bits = table
+    assert bits == 1 and len(entries) == 16
+    # band 5 (101), upper half of the codes: index 1011 is 11, so icp 3
+    assert logicbench.table_icp(table, 5, 200) == 3
+    assert logicbench.table_icp(table, 5, 100) == 2
+    assert logicbench.table_icp(table, 2, 200) == 5
+    assert logicbench.table_icp(table, 2, 127) == 4
+
+
+@pytest.mark.parametrize("change", [lambda lines: lines[:-1], lambda lines: lines + lines[:1],
+                                    lambda lines: [lines[0].replace("4'b0000", "3'b000")] + lines[1:]])
+def test_icp_entries_missing_or_garbled_raise(change):
+    with pytest.raises(BenchError):
+        logicbench.icp_entries(small_table(change))
+    with pytest.raises(BenchError):
+        logicbench.icp_entries(small_table().replace("logic [0:0] region;", ""))
+
+
+def test_icp_entries_of_the_design():
+    entries, bits = logicbench.icp_entries(logicbench.ICP_TABLE.read_text())
+    assert len(entries) == model.BANDS << bits
+    assert set(entries.values()) <= set(range(model.ICP_CODES))
+
+
+def test_listed_misses():
+    text = "# header\n\nlock_code_tt_+0.35 never reverses twice in 64 cycles\n"
+    assert logicbench.listed_misses(text) == {"lock_code_tt_+0.35": "never reverses twice in 64 cycles"}
+    assert logicbench.listed_misses("") == {}
+    with pytest.raises(BenchError):
+        logicbench.listed_misses("lock_code_tt_+0.35\n")
+    logicbench.listed_misses(logicbench.MISSES.read_text())
+
+
+def icp_record(icp, rdata, band, top, pump_en=None):
+    size = len(icp)
+    return {"samples": {"icp": icp, "rdata": rdata, "band": band, "top": top,
+                        "pump_en": pump_en or [0, 0] + [1] * (size - 2), "locked": [0] * (size - 1) + [1]},
+            "fired": [(1, "observe")], "unfired": []}
+
+
+def test_icp_checks():
+    table = logicbench.icp_entries(small_table())
+    constants = {"icp_table": table}
+    # band 5, preset 200 gives 3; band 2 at preset 100 gives 4
+    good = icp_record([3, 3, 3, 3], [3, 3, 3, 3], [5, 5, 5, 5], [200, 200, 200, 200])
+    assert logicbench.check_icp_search({}, good, None, constants) is None
+    wrong = icp_record([3, 3, 2, 2], [3, 3, 2, 2], [5, 5, 5, 5], [200, 200, 200, 200])
+    assert "table gives 3" in logicbench.check_icp_search({}, wrong, None, constants)
+    unread = icp_record([3, 3, 3, 3], [3, 3, 3, 7], [5, 5, 5, 5], [200, 200, 200, 200])
+    assert "reads 7" in logicbench.check_icp_search({}, unread, None, constants)
+
+    # a hop from band 5 to band 2 at preset 100 must bring icp 4, in either direction of error
+    hop = icp_record([3, 3, 3, 4, 4], [3, 3, 3, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
+    assert logicbench.check_icp_hop({}, hop, None, constants) is None
+    stale = icp_record([3, 3, 3, 3, 3], [3, 3, 3, 3, 3], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
+    assert "table gives 4" in logicbench.check_icp_hop({}, stale, None, constants)
+    still = icp_record([3] * 5, [3] * 5, [5] * 5, [200] * 5)
+    assert "no band hop" in logicbench.check_icp_hop({}, still, None, constants)
+
+    # auto 0 keeps the written code through the hop
+    manual = {"expect": {"icp": 1}}
+    kept = icp_record([1] * 5, [1] * 5, [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
+    assert logicbench.check_icp_manual(manual, kept, None, constants) is None
+    taken = icp_record([1, 1, 1, 4, 4], [1, 1, 1, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
+    assert "auto 0" in logicbench.check_icp_manual(manual, taken, None, constants)
+
+
+def test_lock_budget_check():
+    start = logicsim.RESET_CYCLES
+    on_time = {"samples": {"locked": [0] * (start + logicbench.LOCK_BUDGET) + [1]}}
+    late = {"samples": {"locked": [0] * (start + logicbench.LOCK_BUDGET + 1) + [1]}}
+    never = {"samples": {"locked": [0] * 500}}
+    assert logicbench.check_lock_budget({}, on_time, None, {}) is None
+    assert "no lock" in logicbench.check_lock_budget({}, late, None, {})
+    assert "no lock" in logicbench.check_lock_budget({}, never, None, {})
