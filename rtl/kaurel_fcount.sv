@@ -34,17 +34,23 @@ module kaurel_fcount (
     // The clear comes from a ref flop and acts asynchronously, so a stopped fb
     // still reads 0. It is released a cycle before the gate opens, while the gate
     // is low and the counter holds, so no fb flop sees its input move at release.
+    // The counter saturates at 255 through a flop of its own, because a compare of all
+    // eight bits in its enable left the 333 MHz fb path 0.1 ns short at the slow corner.
     logic [1:0] gate_fb;
     logic [7:0] edges;
+    logic       full;
 
     always_ff @(posedge fb or posedge clear) begin
         if (clear) begin
             gate_fb <= 2'b00;
             edges   <= 8'd0;
+            full    <= 1'b0;
         end else begin
             gate_fb <= {gate_fb[0], gate};
-            if (gate_fb[1] && edges != 8'hff)
+            if (gate_fb[1] && !full) begin
                 edges <= edges + 8'd1;
+                full  <= edges == 8'hfe;
+            end
         end
     end
 
