@@ -708,3 +708,35 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Frequency counter after the icp table
+-------------------------------------
+
+With the icp table and the second lock rule in the logic, the flow gave
+-0.098 ns of setup slack at the slow corner on the fb side of the frequency
+counter (the 333 MHz fb clock), from one count flop to the next, while the fast
+corner and every ref path met. The logic on that path had not changed. Its
+enable held a compare of all eight bits against 255, which the new placement
+left in series with the carry. The counter now saturates through a flop of its
+own that is set when the count steps to 255, so the enable is one gate deep.
+The count is the same in every case, including the 8 to 10 times ref cases of
+the RTL testbench that saturate it.
+
+icp table with the loop gain raised 1.75 times
+----------------------------------------------
+
+The icp table's generator (``tools/make_icp_table.py``) was run on the
+committed block tables with the loop resistor scaled by 1.75, the gain rise
+proposed for the crossover. Of the 93 pairs of lock point and table entry that
+the three corners bind, 21 fell outside 4.0 to 5.4 MHz. With that gain the
+lock points need icp 2 to 4, where one pump code moves the bandwidth by 1.25 to
+1.5 times, and the estimate itself spans 1.2 times (the 10 ps figure above the
+100 ps one), while the window is only 1.35 wide. For example tt at N = 9 in band
+3 at code 94 gave 4.75 to 5.55 MHz at icp 3 and about 3.6 to 4.2 MHz at icp 2.
+At the gain we have (scale 1.0) every lock point lands inside at icp 5 to 7,
+and at 1.1 too, while 1.2 and 1.3 left 10 and 7 outside. A rise in R Gm only
+helps if the pump's low codes get finer steps (a smaller unit with more
+codes), or if the gain rises far enough to use icp 1 to 3 with a window that
+the 10 ps excess leaves room for. Note that at today's gain icp 7 puts 0.72 V
+across the loop resistor for a long pump pulse, well past the 0.3 V that the
+pump's compliance was planned for, so the low gain is not a free choice.
