@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -42,6 +42,11 @@ headers:
 # gm/ID and delay tables that the device sizes were taken from
 tables: headers
 	for script in tools/tables/*.py; do $(PYTHON) $$script || exit 1; done
+
+# the sequencer's icp table from the committed block tables, written even when a lock
+# point falls outside the bandwidth window, which then fails the target
+icp-table:
+	$(PYTHON) tools/make_icp_table.py
 
 test: test-python test-rtl
 

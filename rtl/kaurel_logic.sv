@@ -1,4 +1,4 @@
-// Kaurel logic top: registers, sequencer, frequency counter, integral path and lock rules
+// Kaurel logic top: registers, sequencer with its icp table, frequency counter, integral path and lock rules
 `timescale 1ps/1ps
 
 module kaurel_logic (
