@@ -53,7 +53,7 @@ FRACTION = 14               # accumulator bits below the code
 LOCK_BUDGET = 450
 CODE_SWEEP = 20             # targets 0.05 code apart across one code
 BAND_SWEEP_STEP = 1.005     # ring scale steps across one band step
-MANUAL_ICP = 1              # written with auto 0, and never a table entry at the lock points
+MANUAL_ICP = 1              # written with auto 0
 
 
 class BenchError(RuntimeError):
@@ -799,8 +799,12 @@ def check_icp_manual(case, record, blocks, constants):
     k, reason = closing(s)
     if reason:
         return reason
-    if not band_moves(s, k):
+    hops = band_moves(s, k)
+    if not hops:
         return "no band hop after the target was placed near the top rail"
+    written = case["expect"]["icp"]
+    if all(table_icp(constants["icp_table"], s["band"][hop], s["top"][hop]) == written for hop in hops):
+        return "the table gives the written icp %d at every hop, so the case cannot tell" % written
     kept = set(s["icp"][k:])
     if kept != {case["expect"]["icp"]}:
         return "icp %s with auto 0, %d written" % (sorted(kept), case["expect"]["icp"])

@@ -280,6 +280,9 @@ def test_icp_checks():
     assert logicbench.check_icp_manual(manual, kept, None, constants) is None
     taken = icp_record([1, 1, 1, 4, 4], [1, 1, 1, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
     assert "auto 0" in logicbench.check_icp_manual(manual, taken, None, constants)
+    # a hop to band 0 at preset 200 (index 0001) gives icp 1 anyway, which proves nothing
+    blind = icp_record([1] * 5, [1] * 5, [5, 5, 5, 0, 0], [200, 200, 200, 200, 200])
+    assert "cannot tell" in logicbench.check_icp_manual(manual, blind, None, constants)
 
 
 def test_lock_budget_check():

@@ -30,6 +30,10 @@ SMALL_SIGNAL = 1.2
 
 CODE_BITS = 4
 
+# search window and mid code, as in the sequencer
+WINDOW = 32
+MID = 128
+
 
 class IcpTableError(ValueError):
     """Block tables or options the table cannot be made from."""
@@ -88,12 +92,22 @@ def margin(low, high):
     return min(math.log(low / LOW_HZ), math.log(HIGH_HZ / high))
 
 
+def search_presets(blocks, band, ndiv, reach):
+    """Presets that a search ending in this band can load: the count at mid code read
+    either side of its expected value, each count worth `reach` codes."""
+    count = WINDOW * float(blocks.ring(band, blocks.control(MID, 0.0))) / (ndiv * model.FREF)
+    return {int(np.clip(MID + (WINDOW - read) * reach, 0, model.CODES - 1))
+            for read in (math.floor(count), math.ceil(count))}
+
+
 def points(tables, reach, reserve):
     """Every corner, N and band that can lock, and the table entries its preset can use.
 
-    The preset after a search or hop lies within `reach` codes of the lock code, so a
-    point binds every code region that this span touches. A lock code within the drift
-    reserve of a rail is only passed through, because the loop moves the band from there.
+    A hop's preset lies within `reach` codes of the lock code, and a search's preset is
+    the count's estimate, which can lie further off where one count is fewer codes than
+    `reach`. A point binds every code region that these presets touch. A lock code within
+    the drift reserve of a rail is only passed through, because the loop moves the band
+    from there, except at the outer band on that side.
     """
     found = []
     shift = 8 - CODE_BITS
@@ -103,10 +117,13 @@ def points(tables, reach, reserve):
                 code = lock_code(blocks, band, ndiv)
                 if code is None:
                     continue
-                final = reserve <= code <= model.CODES - 1 - reserve
+                final = (code >= reserve or band == 0) and (code <= model.CODES - 1 - reserve
+                                                            or band == model.BANDS - 1)
                 first = max(0, code - reach) >> shift
                 last = min(model.CODES - 1, code + reach) >> shift
-                for region in range(first, last + 1):
+                regions = set(range(first, last + 1))
+                regions |= {preset >> shift for preset in search_presets(blocks, band, ndiv, reach)}
+                for region in sorted(regions):
                     found.append(dict(corner=corner, ndiv=ndiv, band=band, code=code, region=region,
                                       final=final))
     return found
@@ -122,10 +139,17 @@ def choose(tables, gain, small_signal, reach, reserve):
             mine = [p for p in here if p["final"]] or here
             free = not mine
             if free:
-                # no corner locks here, so the entry is set for the middle of its region
-                code = (region << (8 - CODE_BITS)) + (1 << (7 - CODE_BITS))
-                mine = [dict(corner=corner, ndiv=10, band=band, code=code, region=region, final=False)
-                        for corner in tables]
+                # No preset lands here. The entry serves the nearest region of the band that
+                # one does, because the loop walks from the preset to that lock code.
+                bound = sorted({p["region"] for p in found if p["band"] == band},
+                               key=lambda other: (abs(other - region), other))
+                if bound:
+                    mine = [dict(p, region=region, final=False) for p in found
+                            if p["band"] == band and p["region"] == bound[0]]
+                else:
+                    code = (region << (8 - CODE_BITS)) + (1 << (7 - CODE_BITS))
+                    mine = [dict(corner=corner, ndiv=10, band=band, code=code, region=region,
+                                 final=False) for corner in tables]
             best = None
             for icp in range(model.ICP_CODES):
                 rated = [dict(p, icp=icp, bw=estimate(tables[p["corner"]], p["band"], p["code"],
