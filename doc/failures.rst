@@ -740,3 +740,40 @@ codes), or if the gain rises far enough to use icp 1 to 3 with a window that
 the 10 ps excess leaves room for. Note that at today's gain icp 7 puts 0.72 V
 across the loop resistor for a long pump pulse, well past the 0.3 V that the
 pump's compliance was planned for, so the low gain is not a free choice.
+
+icp table entries that no lock point binds
+------------------------------------------
+
+The first icp table bound each table entry only from lock codes within one
+count's worth of codes (18) of it, and set every other entry for the middle of
+its region at N = 10. At ff_cold and N = 8 the search counts 38.6 in band 0 at
+mid code, so the preset is 128 - 7 x 18 = 2, while the loop locks at code 49,
+because one count there is only 11 codes. The entry for band 0 at codes 0 to
+15 was one of the unbound ones and held icp 7, so the model bench (commit
+072a6a5, schematic blocks with the drawn detector and pump from extraction)
+measured 10.1 MHz at 10 ps and 8.9 MHz at 100 ps for N = 8 at ff_cold, past
+the 6 MHz row. The generator now binds the presets that the search itself
+loads (the count at mid code read either side of its expected value), fills
+an unbound entry from the band's nearest bound one, and counts a lock code
+inside the drift reserve as a final lock in band 0 or 7, where no hop follows.
+The entry for band 0 at codes 0 to 15 now holds icp 4.
+
+Held bandwidth window on today's circuits
+-----------------------------------------
+
+With the icp table of commit a0716c5 the model bench (schematic blocks, the
+drawn detector and pump from extraction) chose icp 7 / 6 / 7 at tt, 6 / 6 / 7
+at ss_hot and 4 / 5 / 6 at ff_cold for N = 8 / 9 / 10, and measured 4.43 to
+5.63 MHz at tt, 3.60 to 5.79 MHz at ss_hot and 4.73 to 5.88 MHz at ff_cold,
+against the held window of 4.0 to 5.4 MHz. The table's estimate holds the
+100 ps figure well at tt and ff_cold (4.50 estimated and 4.47 measured at tt,
+N = 8), but two things put the loop outside. At N = 8 the 10 ps figure ran
+1.26 times the 100 ps one at tt and 1.40 times at ss_hot, where the generator
+allows 1.2, so the high edge is missed at every corner (5.63, 5.79 and 5.88
+MHz). At ss_hot and N = 10 the 100 ps figure came 10 % under the estimate
+(3.60 against 4.00 MHz at icp 7), and icp 7 is the last code. Nothing was
+changed for this. The window is 1.35 wide, the 10 to 100 ps spread alone takes
+1.26 to 1.40 of it, and one pump code is 1.14 to 1.25, so no table can hold
+every point. The spread comes from the bang-bang path's gain at small amplitude,
+so it has to shrink in the loop (a smaller integral step against the
+proportional path) before a table can hold the window.
