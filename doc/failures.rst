@@ -727,14 +727,16 @@ icp table with the loop gain raised 1.75 times
 
 The icp table's generator (``tools/make_icp_table.py``) was run on the
 committed block tables with the loop resistor scaled by 1.75, the gain rise
-proposed for the crossover. Of the 93 pairs of lock point and table entry that
-the three corners bind, 21 fell outside 4.0 to 5.4 MHz. With that gain the
+proposed for the crossover. Of the 101 pairs of lock point and table entry that
+the three corners bind, 26 fell outside 4.0 to 5.4 MHz (generator of commit
+a0716c5). With that gain the
 lock points need icp 2 to 4, where one pump code moves the bandwidth by 1.25 to
 1.5 times, and the estimate itself spans 1.2 times (the 10 ps figure above the
 100 ps one), while the window is only 1.35 wide. For example tt at N = 9 in band
 3 at code 94 gave 4.75 to 5.55 MHz at icp 3 and about 3.6 to 4.2 MHz at icp 2.
-At the gain we have (scale 1.0) every lock point lands inside at icp 5 to 7,
-and at 1.1 too, while 1.2 and 1.3 left 10 and 7 outside. A rise in R Gm only
+At the gain we have (scale 1.0) all but one lock point land inside at icp 4
+to 7 (ff_cold at N = 9 in band 0, 3.96 MHz), and at 1.1 too, while 1.2 and 1.3
+left 11 and 12 outside. A rise in R Gm only
 helps if the pump's low codes get finer steps (a smaller unit with more
 codes), or if the gain rises far enough to use icp 1 to 3 with a window that
 the 10 ps excess leaves room for. Note that at today's gain icp 7 puts 0.72 V
