@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/kaurel.toml
 CORNER ?= tt
 BUILD := build
-RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_fcount.sv \
+RTL := rtl/kaurel_sync.sv rtl/kaurel_regs.sv rtl/kaurel_seq.sv rtl/kaurel_icp_table.sv rtl/kaurel_fcount.sv \
        rtl/kaurel_integ.sv rtl/kaurel_sdm.sv rtl/kaurel_lockdet.sv rtl/kaurel_logic.sv
 RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -42,6 +42,11 @@ headers:
 # gm/ID and delay tables that the device sizes were taken from
 tables: headers
 	for script in tools/tables/*.py; do $(PYTHON) $$script || exit 1; done
+
+# the sequencer's icp table from the committed block tables, written even when a lock
+# point falls outside the bandwidth window, which then fails the target
+icp-table:
+	$(PYTHON) tools/make_icp_table.py
 
 test: test-python test-rtl
 

@@ -708,3 +708,74 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Frequency counter after the icp table
+-------------------------------------
+
+With the icp table and the second lock rule in the logic, the flow gave
+-0.098 ns of setup slack at the slow corner on the fb side of the frequency
+counter (the 333 MHz fb clock), from one count flop to the next, while the fast
+corner and every ref path met. The logic on that path had not changed. Its
+enable held a compare of all eight bits against 255, which the new placement
+left in series with the carry. The counter now saturates through a flop of its
+own that is set when the count steps to 255, so the enable is one gate deep.
+The count is the same in every case, including the 8 to 10 times ref cases of
+the RTL testbench that saturate it.
+
+icp table with the loop gain raised 1.75 times
+----------------------------------------------
+
+The icp table's generator (``tools/make_icp_table.py``) was run on the
+committed block tables with the loop resistor scaled by 1.75, the gain rise
+proposed for the crossover. Of the 101 pairs of lock point and table entry that
+the three corners bind, 26 fell outside 4.0 to 5.4 MHz (generator of commit
+a0716c5). With that gain the
+lock points need icp 2 to 4, where one pump code moves the bandwidth by 1.25 to
+1.5 times, and the estimate itself spans 1.2 times (the 10 ps figure above the
+100 ps one), while the window is only 1.35 wide. For example tt at N = 9 in band
+3 at code 94 gave 4.75 to 5.55 MHz at icp 3 and about 3.6 to 4.2 MHz at icp 2.
+At the gain we have (scale 1.0) all but one lock point land inside at icp 4
+to 7 (ff_cold at N = 9 in band 0, 3.96 MHz), and at 1.1 too, while 1.2 and 1.3
+left 11 and 12 outside. A rise in R Gm only
+helps if the pump's low codes get finer steps (a smaller unit with more
+codes), or if the gain rises far enough to use icp 1 to 3 with a window that
+the 10 ps excess leaves room for. Note that at today's gain icp 7 puts 0.72 V
+across the loop resistor for a long pump pulse, well past the 0.3 V that the
+pump's compliance was planned for, so the low gain is not a free choice.
+
+icp table entries that no lock point binds
+------------------------------------------
+
+The first icp table bound each table entry only from lock codes within one
+count's worth of codes (18) of it, and set every other entry for the middle of
+its region at N = 10. At ff_cold and N = 8 the search counts 38.6 in band 0 at
+mid code, so the preset is 128 - 7 x 18 = 2, while the loop locks at code 49,
+because one count there is only 11 codes. The entry for band 0 at codes 0 to
+15 was one of the unbound ones and held icp 7, so the model bench (commit
+072a6a5, schematic blocks with the drawn detector and pump from extraction)
+measured 10.1 MHz at 10 ps and 8.9 MHz at 100 ps for N = 8 at ff_cold, past
+the 6 MHz row. The generator now binds the presets that the search itself
+loads (the count at mid code read either side of its expected value), fills
+an unbound entry from the band's nearest bound one, and counts a lock code
+inside the drift reserve as a final lock in band 0 or 7, where no hop follows.
+The entry for band 0 at codes 0 to 15 now holds icp 4.
+
+Held bandwidth window on today's circuits
+-----------------------------------------
+
+With the icp table of commit a0716c5 the model bench (schematic blocks, the
+drawn detector and pump from extraction) chose icp 7 / 6 / 7 at tt, 6 / 6 / 7
+at ss_hot and 4 / 5 / 6 at ff_cold for N = 8 / 9 / 10, and measured 4.43 to
+5.63 MHz at tt, 3.60 to 5.79 MHz at ss_hot and 4.73 to 5.88 MHz at ff_cold,
+against the held window of 4.0 to 5.4 MHz. The table's estimate holds the
+100 ps figure well at tt and ff_cold (4.50 estimated and 4.47 measured at tt,
+N = 8), but two things put the loop outside. At N = 8 the 10 ps figure ran
+1.26 times the 100 ps one at tt and 1.40 times at ss_hot, where the generator
+allows 1.2, so the high edge is missed at every corner (5.63, 5.79 and 5.88
+MHz). At ss_hot and N = 10 the 100 ps figure came 10 % under the estimate
+(3.60 against 4.00 MHz at icp 7), and icp 7 is the last code. Nothing was
+changed for this. The window is 1.35 wide, the 10 to 100 ps spread alone takes
+1.26 to 1.40 of it, and one pump code is 1.14 to 1.25, so no table can hold
+every point. The spread comes from the bang-bang path's gain at small amplitude,
+so it has to shrink in the loop (a smaller integral step against the
+proportional path) before a table can hold the window.
