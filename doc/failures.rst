@@ -708,3 +708,35 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Transconductor output carrying the tail's bias
+----------------------------------------------
+
+With iprop taken from one drain, the 150 uA at rest was a copy of the tails, so
+the relative noise of the tails' gate line and of the bias block's ib_gm sink
+reached the ring whole. A .noise run of the transconductor with the bias block
+at tt, weighted by a 4.8 MHz proportional loop, gave 2.45 ps for the block
+itself (the tails' diode alone 1.9 ps) and 4.6 ps for ib_gm. Both drains are
+now mirrored onto the ring node with opposite signs, so iprop rests near zero
+and a common-mode change cancels. In the same run the block gave 1.8 ps and
+ib_gm 1.5 ps.
+
+Two tails with the degeneration between them
+--------------------------------------------
+
+The first differential version kept one tail per side with the resistor
+between the sources. Each tail's own noise is then split unevenly between the
+drains and reached iprop at about three quarters of its value times the 1 to 3
+mirrors, 2.0 ps of the block's 2.8 ps. One tail under two source resistors
+makes it common mode. The resistors' drop leaves the tail at 0.07 to 0.15 V,
+at the edge of saturation, which was accepted because only the end of the gm
+table bends.
+
+Longer pair in the transconductor
+---------------------------------
+
+A 160/0.3 or 240/0.5 pair halved its flicker, but R Gm then spread 7.6 to
+8.5 % over tt, ss_hot and ff_cold against 4.5 % with 160/0.15, so the short
+pair was kept. A pull-up resistor on the drain a mirror did not fit either,
+because at vp = vcm + 0.3 V and 1.71 V the pair keeps only about 0.2 V of
+drain above its source.
