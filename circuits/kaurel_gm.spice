@@ -14,7 +14,7 @@ xtail0 st nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.
 xtail1 st nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 2 x 80/1: about 175 uA in all. One tail under both halves makes its own noise and
 * that of its gate line common mode, which the two mirrored drains cancel at iprop.
-* st sits at 0.07 to 0.15 V, so the tail is at the edge of saturation at rest and
+* st sits at 0.10 to 0.17 V, so the tail is at the edge of saturation at rest and
 * leaves it at vp = vcm - 0.3 V, which only bends the low end of the gm table.
 
 * pair

@@ -728,7 +728,7 @@ The first differential version kept one tail per side with the resistor
 between the sources. Each tail's own noise is then split unevenly between the
 drains and reached iprop at about three quarters of its value times the 1 to 3
 mirrors, 2.0 ps of the block's 2.8 ps. One tail under two source resistors
-makes it common mode. The resistors' drop leaves the tail at 0.07 to 0.15 V,
+makes it common mode. The resistors' drop leaves the tail at 0.10 to 0.17 V,
 at the edge of saturation, which was accepted because only the end of the gm
 table bends.
 
