@@ -779,3 +779,35 @@ changed for this. The window is 1.35 wide, the 10 to 100 ps spread alone takes
 every point. The spread comes from the bang-bang path's gain at small amplitude,
 so it has to shrink in the loop (a smaller integral step against the
 proportional path) before a table can hold the window.
+
+Transconductor output carrying the tail's bias
+----------------------------------------------
+
+With iprop taken from one drain, the 150 uA at rest was a copy of the tails, so
+the relative noise of the tails' gate line and of the bias block's ib_gm sink
+reached the ring whole. A .noise run of the transconductor with the bias block
+at tt, weighted by a 4.8 MHz proportional loop, gave 2.45 ps for the block
+itself (the tails' diode alone 1.9 ps) and 4.6 ps for ib_gm. Both drains are
+now mirrored onto the ring node with opposite signs, so iprop rests near zero
+and a common-mode change cancels. In the same run the block gave 1.8 ps and
+ib_gm 1.5 ps.
+
+Two tails with the degeneration between them
+--------------------------------------------
+
+The first differential version kept one tail per side with the resistor
+between the sources. Each tail's own noise is then split unevenly between the
+drains and reached iprop at about three quarters of its value times the 1 to 3
+mirrors, 2.0 ps of the block's 2.8 ps. One tail under two source resistors
+makes it common mode. The resistors' drop leaves the tail at 0.10 to 0.17 V,
+at the edge of saturation, which was accepted because only the end of the gm
+table bends.
+
+Longer pair in the transconductor
+---------------------------------
+
+A 160/0.3 or 240/0.5 pair halved its flicker, but R Gm then spread 7.6 to
+8.5 % over tt, ss_hot and ff_cold against 4.5 % with 160/0.15, so the short
+pair was kept. A pull-up resistor on the drain a mirror did not fit either,
+because at vp = vcm + 0.3 V and 1.71 V the pair keeps only about 0.2 V of
+drain above its source.
