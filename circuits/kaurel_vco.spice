@@ -3,16 +3,20 @@
 .subckt kaurel_vco_stage vdda vss in out pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7
 
 * starved inverter
-xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 80/0.25: 4 x the pbias diode, half of ictl; L 0.25 because at 0.15 it leaves saturation at 0.35 V and gives only half its current
+* The starving devices stay short, because their drain junction sits on the inverter's source and
+* stores charge for each edge. At 46/0.6 for xns band 7's f(I) exponent fell from 0.63 to 0.50, and
+* at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current.
+xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 30/0.25: 0.4 mA at 1 mA of ictl, about 3.2 x the pbias diode's current
 xpi out in ps vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * 18/0.15: three times the NMOS for an even duty
 xni out in ns vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 6/0.15: minimum L on purpose (tools/tables/ring_ftable.py)
 * Short inverters with a fixed MIM load give a higher f(I) exponent at the same speed than L = 0.3,
-* because the starving devices then set more of each delay. Flicker still comes from the 0.3 and 0.25 starving pair.
-xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 24/0.3: half of the ictl diode, so the ring with its control current stays under 4 mW at 1 GHz
+* because the starving devices then set more of each delay.
+xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* 36/0.4: 0.44 mA at 1 mA of ictl, so the ring with its control current stays under 4 mW at 1 GHz.
+* It does not share the diode's L, so its share moves with the corner (0.40 at ff_cold, 0.48 at ss_hot).
 
 * stop state
 xstop out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,8 +49,8 @@ xcap7 out bank7 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
 xsw7 bank7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
 
 * fixed load
-xfix out vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-* 3.4 x 3.4: 23 fF, trimmed for the larger off-segment junctions, puts band 7 at 1.07 GHz at ss_hot code 255
+xfix out vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+* 2.9 x 2.9: about 17 fF, trimmed so that each band sits where it did with the short bias line
 
 cwire out vss 2f
 * wire estimate
@@ -55,18 +59,19 @@ cwire out vss 2f
 .subckt kaurel_vco vdda vss ictl band2 band1 band0 en out_div out_buf
 
 * control input
-xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* 48/0.3: 0.85 V at 1 mA (tools/tables/mos_iv.py), L twice the minimum for flicker
+* The bias line is long for flicker, which at a given current falls with L. It sits out of the ring's edges.
+xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+* 400/4: 0.82 V at 1 mA against 0.85 V at 48/0.3, so the sources on ictl keep their headroom.
+* With xref its gate puts a pole near 150 MHz on ictl (129 ohm at 1.3 mA, tt).
 cwire ictl vss 5f
 * wire estimate
 
 * PMOS side at one eighth
-xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/0.3: ictl / 8, kept small for power
+xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 50/4: ictl / 8, kept small for power
 xrefen pbias en refd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The enable switch sits on the drain side, because on the source it degenerates the reference and the PMOS side runs 25 % short.
-xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 20/0.25: same L as the stage devices
+xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 cwirep pbias vss 5f
 * wire estimate
 
