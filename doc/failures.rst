@@ -708,3 +708,17 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Long starving devices flatten the ring
+--------------------------------------
+
+The first quiet ring took every starving and bias line device to a long L at
+its old W/L (xns 150/3, xps 240/0.75, the ictl diode 300/3). In the vco bench
+at tt band 7 then ran at 3.27 GHz at code 255 and 3.18 GHz at code 0. The
+starving devices' drain junctions sit on the inverters' sources and hold the
+charge of each edge, so the stages no longer starve and the current hardly
+sets the delay. Even xns alone at 46/0.6 lowered band 7's f(I) exponent from
+0.63 to 0.50 in ``tools/tables/ring_ftable.py``. Only the bias line is now
+long (diode 400/4, reference 50/4, PMOS diode 120/1.5), and the starving
+devices stay near their old junction area (xns 36/0.4, xps 30/0.25), sized
+for the line's new gate levels.
