@@ -4,8 +4,8 @@
 
 * starved inverter
 * The starving devices stay short, because their drain junction sits on the inverter's source and
-* stores charge for each edge. At 46/0.6 for xns band 7's f(I) exponent fell from 0.63 to 0.50, and
-* at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current.
+* stores charge for each edge. At 46/0.6 for xns band 7's f(I) exponent fell from 0.63 to 0.50 at tt,
+* and at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current.
 xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 30/0.25: 0.4 mA at 1 mA of ictl, about 3.2 x the pbias diode's current
 xpi out in ps vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -14,9 +14,10 @@ xni out in ns vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps
 * 6/0.15: minimum L on purpose (tools/tables/ring_ftable.py)
 * Short inverters with a fixed MIM load give a higher f(I) exponent at the same speed than L = 0.3,
 * because the starving devices then set more of each delay.
-xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* 36/0.4: 0.44 mA at 1 mA of ictl, so the ring with its control current stays under 4 mW at 1 GHz.
-* It does not share the diode's L, so its share moves with the corner (0.40 at ff_cold, 0.48 at ss_hot).
+xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* 36/0.5: 0.37 mA at 1 mA of ictl, so the ring with its control current stays under 4 mW at 1 GHz.
+* It does not share the diode's L, so its share rises 9 % from -40 to 125 C. Against a diode at L 4 it
+* rose 28 %, and the drift bench's margin fell below 2 % at tt and ss_hot.
 
 * stop state
 xstop out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,8 +50,8 @@ xcap7 out bank7 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
 xsw7 bank7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
 
 * fixed load
-xfix out vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-* 2.9 x 2.9: about 17 fF, trimmed so that each band sits where it did with the short bias line
+xfix out vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+* 2.75 x 2.75: about 15 fF, trimmed so that each band sits near where it did with the short bias line
 
 cwire out vss 2f
 * wire estimate
@@ -60,15 +61,16 @@ cwire out vss 2f
 
 * control input
 * The bias line is long for flicker, which at a given current falls with L. It sits out of the ring's edges.
-xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
-* 400/4: 0.82 V at 1 mA against 0.85 V at 48/0.3, so the sources on ictl keep their headroom.
-* With xref its gate puts a pole near 150 MHz on ictl (129 ohm at 1.3 mA, tt).
+xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=220 l=2 ad=63.8 as=63.8 pd=440.58 ps=440.58
+* 220/2: 0.82 V at 1 mA against 0.85 V at 48/0.3, and 0.92 against 0.94 V at 1.7 mA at ss_hot, so the
+* sources on ictl keep their headroom (tools/tables/line_flicker.py). With xref it leaves ictl at
+* 121 ohm with a pole near 460 MHz at 1.3 mA, tt.
 cwire ictl vss 5f
 * wire estimate
 
 * PMOS side at one eighth
-xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* 50/4: ictl / 8, kept small for power
+xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=2 ad=7.975 as=7.975 pd=55.58 ps=55.58
+* 27.5/2: ictl / 8, kept small for power
 xrefen pbias en refd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The enable switch sits on the drain side, because on the source it degenerates the reference and the PMOS side runs 25 % short.
 xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
