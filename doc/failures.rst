@@ -719,6 +719,16 @@ starving devices' drain junctions sit on the inverters' sources and hold the
 charge of each edge, so the stages no longer starve and the current hardly
 sets the delay. Even xns alone at 46/0.6 lowered band 7's f(I) exponent from
 0.63 to 0.50 in ``tools/tables/ring_ftable.py``. Only the bias line is now
-long (diode 400/4, reference 50/4, PMOS diode 120/1.5), and the starving
-devices stay near their old junction area (xns 36/0.4, xps 30/0.25), sized
-for the line's new gate levels.
+long, and the starving devices keep about their old drain junction area,
+sized for the line's new gate levels.
+
+Ring mirror across lengths drifts with temperature
+--------------------------------------------------
+
+With the ictl diode at 400/4 and xns at 36/0.4, the stage's share of ictl rose
+28 % from -40 to 125 C, because the two lengths have different thresholds and
+temperature slopes. The drift bench's margin fell to 1.38 % at tt and -1.03 %
+at ss_hot against the 2 % project row (commit b9e0fe6). The NMOS line is now
+at L 2 (diode 220/2, reference 27.5/2) with xns at 36/0.5, which rises 9 %
+over the same range, and the margin came back to 5.01 % at tt and 2.93 % at
+ss_hot.
