@@ -7,7 +7,7 @@
 * stores charge for each edge. At 46/0.6 for xns band 7's f(I) exponent fell from 0.63 to 0.50 at tt,
 * and at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current.
 xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 30/0.25: 0.4 mA at 1 mA of ictl, about 1.6 x the pbias diode's current
+* 30/0.25: 0.4 mA at 1 mA of ictl, about 3.2 x the pbias diode's current
 xpi out in ps vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * 18/0.15: three times the NMOS for an even duty
 xni out in ns vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -68,13 +68,12 @@ xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=220 l=2 ad=63.8 as=63.8 pd=44
 cwire ictl vss 5f
 * wire estimate
 
-* PMOS side at one quarter
-xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=55 l=2 ad=15.95 as=15.95 pd=110.58 ps=110.58
-* 55/2: ictl / 4. At one eighth this reference gave the largest share of the line's flicker, and the
-* extra 0.3 mW is less than the long line saves in control current at 1 GHz.
+* PMOS side at one eighth
+xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=2 ad=7.975 as=7.975 pd=55.58 ps=55.58
+* 27.5/2: ictl / 8, kept small for power
 xrefen pbias en refd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The enable switch sits on the drain side, because on the source it degenerates the reference and the PMOS side runs 25 % short.
-xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 cwirep pbias vss 5f
 * wire estimate
 

@@ -82,7 +82,7 @@ def ring_subcircuit(table, f_settled, phase_reset, vdd):
         "vsense ictl diode 0",
         "xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=220 l=2 ad=63.8 as=63.8 pd=440.58 ps=440.58",
         "cwire ictl vss 5f",
-        "xref vdda ictl vss vss sky130_fd_pr__nfet_01v8 w=55 l=2 ad=15.95 as=15.95 pd=110.58 ps=110.58",
+        "xref vdda ictl vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=2 ad=7.975 as=7.975 pd=55.58 ps=55.58",
         "xenbp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
         "xpass nbias en ictl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",

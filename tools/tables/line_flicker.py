@@ -37,8 +37,8 @@ PFET = "xd g g vdda vdda sky130_fd_pr__pfet_01v8 {size}\niin g 0 dc {current} ac
 # diode, PMOS reference and PMOS diode of the ring's bias line, then and now
 CASES = [
     ("n", 1e-3, 48, 0.3), ("n", 1e-3, 220, 2), ("n", 1.7e-3, 48, 0.3), ("n", 1.7e-3, 220, 2),
-    ("n", 0.125e-3, 6, 0.3), ("n", 0.25e-3, 55, 2),
-    ("p", 0.125e-3, 20, 0.25), ("p", 0.25e-3, 240, 1.5),
+    ("n", 0.125e-3, 6, 0.3), ("n", 0.125e-3, 27.5, 2),
+    ("p", 0.125e-3, 20, 0.25), ("p", 0.125e-3, 120, 1.5),
 ]
 
 
