@@ -732,3 +732,15 @@ at ss_hot against the 2 % project row (commit b9e0fe6). The NMOS line is now
 at L 2 (diode 220/2, reference 27.5/2) with xns at 36/0.5, which rises 9 %
 over the same range, and the margin came back to 5.01 % at tt and 2.93 % at
 ss_hot.
+
+Ring PMOS reference at one quarter
+----------------------------------
+
+Doubling the PMOS side's reference (xref 55/2 with the diode at 240/1.5, one
+quarter of ictl) cut the ring line's share of the jitter estimate from 4.31 to
+3.46 ps at tt (model bench), but the drift bench's margin at tt fell from 5.01
+to 1.69 % against the 2 % project row, because the ring at -40 C and 1.71 V ran
+8.8 % below its nominal frequency instead of 5.9 %. At that condition the
+reference's drain sits at 0.34 V against 0.37 V at one eighth, behind the
+4/0.15 enable switch. The cause was not isolated further in the time
+available. The reference is back at one eighth (commit a1ecdad).
