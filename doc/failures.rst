@@ -811,3 +811,39 @@ A 160/0.3 or 240/0.5 pair halved its flicker, but R Gm then spread 7.6 to
 pair was kept. A pull-up resistor on the drain a mirror did not fit either,
 because at vp = vcm + 0.3 V and 1.71 V the pair keeps only about 0.2 V of
 drain above its source.
+
+Long starving devices flatten the ring
+--------------------------------------
+
+The first quiet ring took every starving and bias line device to a long L at
+its old W/L (xns 150/3, xps 240/0.75, the ictl diode 300/3). In the vco bench
+at tt band 7 then ran at 3.27 GHz at code 255 and 3.18 GHz at code 0. The
+starving devices' drain junctions sit on the inverters' sources and hold the
+charge of each edge, so the stages no longer starve and the current hardly
+sets the delay. Even xns alone at 46/0.6 lowered band 7's f(I) exponent from
+0.63 to 0.50 in ``tools/tables/ring_ftable.py``. Only the bias line is now
+long, and the starving devices keep about their old drain junction area,
+sized for the line's new gate levels.
+
+Ring mirror across lengths drifts with temperature
+--------------------------------------------------
+
+With the ictl diode at 400/4 and xns at 36/0.4, the stage's share of ictl rose
+28 % from -40 to 125 C, because the two lengths have different thresholds and
+temperature slopes. The drift bench's margin fell to 1.38 % at tt and -1.03 %
+at ss_hot against the 2 % project row (commit b9e0fe6). The NMOS line is now
+at L 2 (diode 220/2, reference 27.5/2) with xns at 36/0.5, which rises 9 %
+over the same range, and the margin came back to 5.01 % at tt and 2.93 % at
+ss_hot.
+
+Ring PMOS reference at one quarter
+----------------------------------
+
+Doubling the PMOS side's reference (xref 55/2 with the diode at 240/1.5, one
+quarter of ictl) cut the ring line's share of the jitter estimate from 4.31 to
+3.46 ps at tt (model bench), but the drift bench's margin at tt fell from 5.01
+to 1.69 % against the 2 % project row, because the ring at -40 C and 1.71 V ran
+8.8 % below its nominal frequency instead of 5.9 %. At that condition the
+reference's drain sits at 0.34 V against 0.37 V at one eighth, behind the
+4/0.15 enable switch. The cause was not isolated further in the time
+available. The reference is back at one eighth (commit a1ecdad).
