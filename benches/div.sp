@@ -8,6 +8,8 @@ vddo vddo 0 dc {vsup}
 * static controls through source resistance
 vhigh high 0 dc {vsup}
 ren high en 1k
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 rb2 high band2 1k
 rb1 high band1 1k
 rb0 high band0 1k
@@ -32,12 +34,12 @@ vref refsrc 0 pulse(0 {vsup} 1n 100p 100p 4.9n 10n)
 xref refsrc 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * ring and its control currents
-xbias vdda 0 en ib_cp ib_gm ictl ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 * pump's bias diode stands in for the pump
 xlcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl bias_fast kaurel_dac
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
 
 * vp held at vcm, then 0.6 V above it as by the pump at 200 uA into the 3 kohm

@@ -6,13 +6,15 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * bias and its other loads
-xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
 xldac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * controls, icp code 3
 ren en ensrc 1k
 ven ensrc 0 {vdd}
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 * The detector is enabled just after the operating point, as the sequencer closes the
 * loop. With it enabled at the operating point its precharge node b has no driver and
 * the solver falls back on a supply ramp that leaves the pump bias off.

@@ -9,6 +9,8 @@ vddo vddo 0 dc {vsup}
 * Each source holds the inverse of its bit, so 0 V gives a high level.
 ven ensrc 0 dc 0
 xen ensrc 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 vb2 b2src 0 dc {vsup}
 xb2 b2src 0 0 vddd vddd band2 sky130_fd_sc_hd__inv_2
 vb1 b1src 0 dc {vsup}
@@ -45,12 +47,12 @@ vref refsrc 0 pulse(0 {vsup} 0.1n 100p 100p 4.9n 10n)
 xref refsrc 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * control currents
-xbias vdda 0 en ib_cp ib_gm ctl ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ctl ib_dac vcm kaurel_bias
 * pump bias diode
 xcpload ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm ctl kaurel_gm
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ctl kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ctl bias_fast kaurel_dac
 vsense ctl ictl 0
 
 * ring and its loads

@@ -1,6 +1,6 @@
 * Kaurel bias: Vgs/R current reference, mirrors and the vcm buffer
 
-.subckt kaurel_bias vdda vss en ib_cp ib_gm ib_vco ib_dac vcm
+.subckt kaurel_bias vdda vss en bias_fast ib_cp ib_gm ib_vco ib_dac vcm
 
 * enable
 xeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -62,13 +62,83 @@ xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * 4/1: 10 uA
 
 * ring current
-* Cascoded, because the ring node follows the ring's diode and not the supply, and
-* a plain mirror then moves the ring current with vdda.
-xvco vcox pb vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
-* 600/0.5: 75 x mp2
-xvcoc ib_vco pcas vcox vdda sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
-* 600/0.5: same density, so the mirror keeps about 0.23 V, the rc drop less the cascode's body effect
+* A degenerated diode at 10 uA sets the line, and its gate is filtered before the output.
+* Every degeneration is built from the same 6 kohm unit, 5 in series for the reference,
+* 15 in parallel for the output and 8 for the fast copy, so the ratios hold over corners.
+xvcosink vcoref nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcoref vcoref vcoref vcors vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16/1: the density of the old 8/0.5 pb devices
+xvcorr0 vcor1 vcors vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcorr1 vcor2 vcor1 vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcorr2 vcor3 vcor2 vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcorr3 vcor4 vcor3 vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcorr4 vdda vcor4 vss sky130_fd_pr__res_high_po_0p35 l=5.1
+
+* gate filter
+xvcorf vcoref vcogate vss sky130_fd_pr__res_xhigh_po_0p35 l=1300
+* 9.6 Mohm with about 17 pF of gate and MOS capacitor, a corner near 1 kHz
+xvcocap1 vdda vcogate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvcocap2 vdda vcogate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvcocap3 vdda vcogate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvcocap4 vdda vcogate vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdisvcoref vcoref en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* output
+xvco ib_vco vcogate vcoos vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=75 mult=75
+* 75 x xvcoref, 1200/1 in all, and the area keeps its own flicker small. Every device
+* of the line is a 16/1 finger, because the kit bins a wider finger to another threshold.
+xvcoor0 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor1 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor2 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor3 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor4 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor5 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor6 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor7 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor8 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor9 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor10 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor11 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor12 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor13 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcoor14 vdda vcoos vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xdisvco ib_vco enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fast copy
+* While bias_fast is high a copy of the reference diode at 40 times its current drives
+* vcogate through a small switch. The copy's sinks hang on nbfast, which is tied to nb
+* only while bias_fast is high and then grounded two inverters later. Switching their
+* gates rather than their drains keeps the sinks' channel charge off nb when they stop,
+* and leaves no switch in series with a sink to spoil the ratio.
+xfastinv1p fastb bias_fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfastinv1n fastb bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfastinv2p fastlate fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfastinv2n fastlate fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfastinv3p fastoff fastlate vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfastinv3n fastoff fastlate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbfastsw nbfast bias_fast nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbfastoff nbfast fastoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcocopy vcocopy vcocopy vcocs vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=40 mult=40
+xvcocr0 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr1 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr2 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr3 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr4 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr5 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr6 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocr7 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
+xvcocopysink vcocopy nbfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xdisvcocopy vcocopy en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Nothing that leaks may touch vcogate, because 1 nA through the filter's 9.6 Mohm is
+* 10 mV, 2 % of the ring current. The pass switch is a T whose middle is held at vcoref
+* once it opens, so its outer half sees no voltage, and the line is disabled from vcocopy.
+xvcopass1 vcomid bias_fast vcocopy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcopass2 vcogate bias_fast vcomid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcomidhold vcomid fastb vcoref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DAC reference at ten times its current while bias_fast is high
+* The DAC widens its reference diode by the same ten while it drives its filtered line.
+xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 
 * cascode line
 * pcas hangs one resistor drop below pb, fed by the follower and never by mp2. With the

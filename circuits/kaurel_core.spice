@@ -1,9 +1,9 @@
 * Kaurel analog top level: every block of the loop, with the integral logic outside
-.subckt kaurel_core vdda vddd vddo vss ref en ring_en pump_en rstb band2 band1 band0 nsel1 nsel0
+.subckt kaurel_core vdda vddd vddo vss ref en bias_fast ring_en pump_en rstb band2 band1 band0 nsel1 nsel0
 + icp2 icp1 icp0 code7 code6 code5 code4 code3 code2 code1 code0 sign fb clk_out
 
 * bias and decoupling
-xbias vdda vss en ib_cp ib_gm ictl ib_dac vcm kaurel_bias
+xbias vdda vss en bias_fast ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 xdecap vdda vddd vddo vss kaurel_decap
 
 * proportional path
@@ -13,7 +13,7 @@ xgm vdda vss vp vcm ib_gm ictl kaurel_gm
 
 * integral path
 xsign vddd vss up dn sign kaurel_signff
-xdac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
+xdac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl bias_fast kaurel_dac
 
 * ring, divider, output
 xvco vdda vss ictl band2 band1 band0 ring_en ring_div ring_buf kaurel_vco

@@ -105,12 +105,42 @@ xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 * jumped by 0.2 V. Twice the widths overshot at ff_cold.
 .ends kaurel_dac_driver
 
-.subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac
+.subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast
 
 * reference diode, six units, so the 10 uA of ib_dac sets 1.7 uA a unit
 xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
-xcpbias ib_dac vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* gate filter
+* The cells' gates are filtered here and not in the bias block, because the diode's own
+* noise, mirrored 85 to 1, is the larger part and only a filter after it removes it.
+xpbiasrf ib_dac pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1900
+* 14 Mohm with about 23 pF of gate and MOS capacitor, a corner near 500 Hz
+xpbiascap1 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap2 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap3 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap4 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap5 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap6 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap7 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap8 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap9 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap10 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbiascap11 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpbias pbias vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 pF holds pbias against switch kickback
+
+* fast start
+* While bias_fast is high the bias block sinks ten times the reference current, 54 more
+* units widen the diode to match, and a switch ties pbias to the diode. The switch opens
+* on bias_fast itself and the extra units leave two inverters later, so the diode's step
+* reaches pbias only through the filter.
+xfastinv1p fastb bias_fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfastinv1n fastb bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfastinv2p fastlate fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfastinv2n fastlate fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreffast reffast ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 mult=54
+xreffastsw reffast fastlate ib_dac vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dump
 xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -137,14 +167,14 @@ xdrvon0 vddd vss qb0 sel0 kaurel_dac_driver
 xdrvdump0 vddd vss q0 selb0 kaurel_dac_driver
 
 * cells
-xbit7 vdda ib_dac sel7 selb7 idac dump kaurel_dac_cell128
-xbit6 vdda ib_dac sel6 selb6 idac dump kaurel_dac_cell64
-xbit5 vdda ib_dac sel5 selb5 idac dump kaurel_dac_cell32
-xbit4 vdda ib_dac sel4 selb4 idac dump kaurel_dac_cell16
-xbit3 vdda ib_dac sel3 selb3 idac dump kaurel_dac_cell8
-xbit2 vdda ib_dac sel2 selb2 idac dump kaurel_dac_cell4
-xbit1 vdda ib_dac sel1 selb1 idac dump kaurel_dac_cell2
-xbit0 vdda ib_dac sel0 selb0 idac dump kaurel_dac_unit
+xbit7 vdda pbias sel7 selb7 idac dump kaurel_dac_cell128
+xbit6 vdda pbias sel6 selb6 idac dump kaurel_dac_cell64
+xbit5 vdda pbias sel5 selb5 idac dump kaurel_dac_cell32
+xbit4 vdda pbias sel4 selb4 idac dump kaurel_dac_cell16
+xbit3 vdda pbias sel3 selb3 idac dump kaurel_dac_cell8
+xbit2 vdda pbias sel2 selb2 idac dump kaurel_dac_cell4
+xbit1 vdda pbias sel1 selb1 idac dump kaurel_dac_cell2
+xbit0 vdda pbias sel0 selb0 idac dump kaurel_dac_unit
 
 * load balance
 * Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference
@@ -165,7 +195,7 @@ xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as
 xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
 .ends kaurel_dac_core
 
-.subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac
+.subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast
 
 * clock, shared by all flops
 xck1p ckb ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -183,6 +213,6 @@ xflop2 vddd vss code2 ck ckb q2 qb2 kaurel_dac_flop
 xflop1 vddd vss code1 ck ckb q1 qb1 kaurel_dac_flop
 xflop0 vddd vss code0 ck ckb q0 qb0 kaurel_dac_flop
 
-xcore vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac kaurel_dac_core
+xcore vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast kaurel_dac_core
 
 .ends kaurel_dac

@@ -708,3 +708,24 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Filtered bias lines and leakage
+-------------------------------
+
+The first filtered ring line was 42.8 uA (7 %) short of its settled value at
+ss_hot in the bias start-up bench. A disable PMOS on the filtered gate and
+the open fast switch leaked about 3 nA into the filter's 9.6 Mohm, which moved
+the gate by 27 mV. The disable now acts on the copy node, and the fast switch
+is a T whose middle is held at the reference once it opens, so no device with
+a voltage across it touches the filtered gate.
+
+The same bench showed nb dipping 36 mV for about 100 ns when bias_fast fell,
+because the fast sinks had drain switches and their channel charge went back
+into nb as they dropped into triode. Their gates are now switched instead
+(nbfast is tied to nb while bias_fast is high and grounded after it), which
+also removed a 0.5 % ratio error that the drain switch's drop had left in the
+fast copy.
+
+Kit devices of 100 um width and more are binned to another threshold than the
+16 um finger of the line's reference, which left the copy 0.4 % off. Every
+device of the ring line is now a 16/1 finger with the kit multiplier.

@@ -5,7 +5,8 @@ vdd vdda 0 dc {vsup} pwl 0 {vsup} 1 {vsup}
 ren en ensrc 1k
 ven ensrc 0 dc {vsup} pwl 0 {vsup} 1 {vsup}
 
-xdut vdda 0 en cp gm vco dac vcm kaurel_bias
+rfast bias_fast 0 1k
+xdut vdda 0 en bias_fast cp gm vco dac vcm kaurel_bias
 
 * consumer diodes
 vacp cpd cp 0

@@ -5,7 +5,7 @@ vddcp vddcp 0 {vdd}
 vddd vddd 0 {vdd}
 
 * bias and its other loads
-xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
 xlgm ib_gm ib_gm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -13,6 +13,8 @@ xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=8
 * static controls, code 3
 ren en ensrc 1k
 ven ensrc 0 {vdd}
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 ricp2 icp2 icp2src 1k
 vicp2 icp2src 0 0
 ricp1 icp1 icp1src 1k

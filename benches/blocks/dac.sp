@@ -4,12 +4,14 @@
 vdda vdda 0 {vsup}
 vddd vddd 0 {vsup}
 ven en 0 {vsup}
+vfastin fastin 0 {vsup}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_1
 
 * bias, one block per DAC
-xbias vdda 0 en ibcp ibgm ibvco ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ibcp ibgm ibvco ib_dac vcm kaurel_bias
 xloadcp ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadgm ibgm ibgm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias2 vdda 0 en ibcp2 ibgm2 ibvco2 ib_dac2 vcm2 kaurel_bias
+xbias2 vdda 0 en bias_fast ibcp2 ibgm2 ibvco2 ib_dac2 vcm2 kaurel_bias
 xloadcp2 ibcp2 ibcp2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadgm2 ibgm2 ibgm2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -46,7 +48,7 @@ xcode5 lown 0 0 vddd vddd code5 sky130_fd_sc_hd__inv_1
 xcode6 lown 0 0 vddd vddd code6 sky130_fd_sc_hd__inv_1
 xcode7 highn 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_1
 
-xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac kaurel_dac
+xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast kaurel_dac
 
 * static sweep core
 * The retiming flops are bypassed here, so every code is a plain operating point.
@@ -66,7 +68,7 @@ vq6 q6 0 0
 vqb6 qb6 0 {vsup}
 vq7 q7 0 0
 vqb7 qb7 0 {vsup}
-xstatic vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac2 idac2 kaurel_dac_core
+xstatic vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac2 idac2 bias_fast kaurel_dac_core
 
 .option method=trap
 .control

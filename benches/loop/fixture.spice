@@ -23,6 +23,8 @@ xref2 refb 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_4
 * sequence: bias settled from the start, then ring, divider release, loop closing
 ven enin 0 0
 xen enin 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vlogic vlogic bias_fast sky130_fd_sc_hd__inv_2
 vring ringin 0 pwl(0 {vdd} {ten} {vdd} {ten+100p} 0)
 xring ringin 0 0 vlogic vlogic ring_en sky130_fd_sc_hd__inv_2
 vrst rstin 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
@@ -46,7 +48,7 @@ vi0 i0in 0 {vdd*(1-i0)}
 xi0 i0in 0 0 vlogic vlogic icp0 sky130_fd_sc_hd__inv_1
 
 * the IP
-xcore vdda vddd vddo 0 ref en ring_en pump_en rstb band2 band1 band0 nsel1 nsel0 icp2 icp1 icp0
+xcore vdda vddd vddo 0 ref en bias_fast ring_en pump_en rstb band2 band1 band0 nsel1 nsel0 icp2 icp1 icp0
 + code7 code6 code5 code4 code3 code2 code1 code0 sign fb clk_out kaurel_core
 
 * output load

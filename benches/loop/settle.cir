@@ -25,7 +25,7 @@ xref1 refsrc1 0 0 vlogic vlogic refb sky130_fd_sc_hd__inv_2
 xref2 refb 0 0 vlogic vlogic ref sky130_fd_sc_hd__inv_4
 
 * bias and decoupling
-xbias vdda 0 en ib_cp ib_gm ictl ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 xdecap vdda vddd vddo 0 kaurel_decap
 
 * proportional path
@@ -35,7 +35,7 @@ xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 
 * integral path; the sign flop comes in settle_sign.spice, alone or behind a skew fixture
 .include settle_sign.spice
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl bias_fast kaurel_dac
 
 * ring and divider: the behavioural pair fitted to the corner's ring table with fb through two
 * kit inverters, or the transistor ring, divider and buffer of the whole loop
@@ -93,6 +93,8 @@ aout [denb nring npump nrst nb2 nb1 nb0 nn1 nn0 ni2 ni1 ni0 nc7 nc6 nc5 nc4 nc3 
 + [aen aring apump arst ab2 ab1 ab0 an1 an0 ai2 ai1 ai0 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
 xen aen 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vlogic vlogic bias_fast sky130_fd_sc_hd__inv_2
 xring_en aring 0 0 vlogic vlogic ring_en sky130_fd_sc_hd__inv_2
 xpump_en apump 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__inv_2
 xdiv_rstb arst 0 0 vlogic vlogic div_rstb sky130_fd_sc_hd__inv_2

@@ -5,12 +5,14 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * bias and its other loads
-xbias vdda 0 en ib_cp ib_gm ictl ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 xldac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * enables and icp code 3, each from a kit inverter
 ven enin 0 0
 xen enin 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 vpen penin 0 0
 xpen penin 0 0 vddd vddd pump_en sky130_fd_sc_hd__inv_2
 vi2 i2in 0 {vdd}

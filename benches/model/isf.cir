@@ -10,6 +10,8 @@ vddo vddo 0 {vdd}
 * kaurel.jitter writes settings.spice: band and code levels, the kicks and the analysis.
 ven enin 0 0
 xen enin 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 vb2 b2in 0 {vb2}
 xb2 b2in 0 0 vddd vddd band2 sky130_fd_sc_hd__inv_2
 vb1 b1in 0 {vb1}
@@ -53,12 +55,12 @@ xqb0 q0in 0 0 vddd vddd qb0 sky130_fd_sc_hd__inv_2
 xq0 qb0 0 0 vddd vddd q0 sky130_fd_sc_hd__inv_2
 
 * bias, proportional path at rest, DAC
-xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
 * pump reference diode
 xcpload ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm iprop kaurel_gm
-xdac vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac kaurel_dac_core
+xdac vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast kaurel_dac_core
 
 * ring and its loads
 xvco vdda 0 ictl band2 band1 band0 en ring_div ring_buf kaurel_vco

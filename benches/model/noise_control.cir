@@ -8,6 +8,8 @@ vddd vddd 0 {vdd}
 * enable from a kit inverter
 ven enin 0 0
 xen enin 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
 
 * DAC code, held, each bit through two kit inverters
 vq7 q7in 0 {vq7}
@@ -36,12 +38,12 @@ xqb0 q0in 0 0 vddd vddd qb0 sky130_fd_sc_hd__inv_2
 xq0 qb0 0 0 vddd vddd q0 sky130_fd_sc_hd__inv_2
 
 * the proportional path with vp left to R and C2, and the integral path
-xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+xbias vdda 0 en bias_fast ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
 * pump reference diode in the pump's place
 xcpload ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm iprop kaurel_gm
-xdac vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac kaurel_dac_core
+xdac vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast kaurel_dac_core
 cwvp vp 0 10f
 cwvcm vcm 0 15f
 

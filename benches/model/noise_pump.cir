@@ -14,7 +14,9 @@ vcpsupply vddcp 0 {vdd}
 * bias and its other loads
 ven enin 0 0
 xen enin 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
-xbias vdda 0 en ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
+vfastin fastin 0 {vdd}
+xfast fastin 0 0 vddd vddd bias_fast sky130_fd_sc_hd__inv_2
+xbias vdda 0 en bias_fast ib_cp ib_gm ib_vco ib_dac vcm kaurel_bias
 xlgm ib_gm ib_gm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldac ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
