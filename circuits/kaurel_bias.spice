@@ -56,10 +56,36 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * sunk outputs
 xcp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * 9/1: 25 uA
-xgm ib_gm nb vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* 9/1: 25 uA
 xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/1: 10 uA
+
+* transconductor bias
+* The transconductor's tails copy ib_gm into about 150 uA of ring current at rest, so its
+* gate line is filtered from nb like the ring's. The fast copy is a diode like xmnd at ten
+* times its current, fed from pb and pcas through gates that are switched like nbfast.
+xgm ib_gm nbgm vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 9/1: 25 uA
+xgmrf nb nbgm vss sky130_fd_pr__res_xhigh_po_0p35 l=1100
+* 8 Mohm with about 20 pF of MOS capacitor, a corner near 1 kHz
+xgmcap1 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap2 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap3 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap4 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap5 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap6 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmcap7 vss nbgm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbfastsw pbfast bias_fast pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbfastoff pbfast fastlate vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpcfastsw pcasfast bias_fast pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcfastoff pcasfast fastlate vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgmcopyp gmcopyx pbfast vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xgmcopyc gmcopy pcasfast gmcopyx vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xgmcopy gmcopy gmcopy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+* The outer half of the T is small, because its diffusion on nbgm leaks about 10 pA per um
+* of width into the filter at 125 C.
+xgmpass1 gmmid bias_fast gmcopy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgmpass2 nbgm bias_fast gmmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgmmidhold gmmid fastb nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ring current
 * A degenerated diode at 10 uA sets the line, and its gate is filtered before the output.
@@ -133,7 +159,7 @@ xdisvcocopy vcocopy en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 
 * 10 mV, 2 % of the ring current. The pass switch is a T whose middle is held at vcoref
 * once it opens, so its outer half sees no voltage, and the line is disabled from vcocopy.
 xvcopass1 vcomid bias_fast vcocopy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvcopass2 vcogate bias_fast vcomid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcopass2 vcogate bias_fast vcomid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcomidhold vcomid fastb vcoref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DAC reference at ten times its current while bias_fast is high

@@ -113,8 +113,9 @@ xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * gate filter
 * The cells' gates are filtered here and not in the bias block, because the diode's own
 * noise, mirrored 85 to 1, is the larger part and only a filter after it removes it.
-xpbiasrf ib_dac pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1900
-* 14 Mohm with about 23 pF of gate and MOS capacitor, a corner near 500 Hz
+xpbiasrf ib_dac pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=950
+* 7 Mohm with about 23 pF of gate and MOS capacitor, a corner near 1 kHz. A larger resistor
+* turns the fast switch's junction leakage (90 pA at 125 C) into more than an LSB.
 xpbiascap1 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbiascap2 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbiascap3 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -140,7 +141,7 @@ xfastinv2p fastlate fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xfastinv2n fastlate fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xreffast reffast ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 mult=54
 xreffastsw reffast fastlate ib_dac vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump
 xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58

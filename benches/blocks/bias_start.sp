@@ -33,10 +33,11 @@ vsgm gm_in ib_gm 0
 vsvco ib_vco ctl 0
 vsdac dac_in ib_dac 0
 vsidac dac_out ctl 0
+vsiprop gm_out ctl 0
 
 xpfdcp vdda vddd 0 low low en low cp_in low high high vp vcm up dn kaurel_pfdcp
 xlf vdda 0 vp vcm kaurel_lf
-xgm vdda 0 vp vcm gm_in ctl kaurel_gm
+xgm vdda 0 vp vcm gm_in gm_out kaurel_gm
 xdac vdda vddd 0 high low low low low low low low ref dac_in dac_out bias_fast kaurel_dac
 xvco vdda 0 ctl low high high low ring ring_buf kaurel_vco
 cwctl ctl 0 30f
@@ -52,18 +53,23 @@ set num_threads=1
 tran 20n 2m 0 1u
 meas tran settled_ib_vco_ua avg i(vsvco) from=1.9m to=2m
 meas tran settled_idac_ua avg i(vsidac) from=1.9m to=2m
+meas tran settled_iprop_ua avg i(vsiprop) from=1.9m to=2m
 let settled_vco = settled_ib_vco_ua * 1e6
 let settled_dac = settled_idac_ua * 1e6
+let settled_prop = settled_iprop_ua * 1e6
 echo "settled_ib_vco_ua = $&settled_vco"
 echo "settled_idac_ua = $&settled_dac"
+echo "settled_iprop_ua = $&settled_prop"
 set settled_vco = $&settled_vco
 set settled_dac = $&settled_dac
+set settled_prop = $&settled_prop
 
 tran 0.5n 1.3u
 let icp = i(vscp)*1e6
 let igm = i(vsgm)*1e6
 let ivco = i(vsvco)*1e6
 let idac = i(vsidac)*1e6
+let iprop = i(vsiprop)*1e6
 let idacref = i(vsdac)*1e6
 let vcmv = v(vcm)
 meas tran en_at when v(en)=0.9 rise=1
@@ -85,33 +91,41 @@ meas tran vco_before avg ivco from=$&before0 to=$&before1
 meas tran vco_after avg ivco from=$&after0 to=$&after1
 meas tran dac_before avg idac from=$&before0 to=$&before1
 meas tran dac_after avg idac from=$&after0 to=$&after1
+meas tran prop_before avg iprop from=$&before0 to=$&before1
+meas tran prop_after avg iprop from=$&after0 to=$&after1
 let error_vco = abs(vco_before - $settled_vco)
 let error_dac = abs(dac_before - $settled_dac)
-let error_sum = abs(vco_before + dac_before - $settled_vco - $settled_dac)
+let error_prop = abs(prop_before - $settled_prop)
+let error_sum = abs(vco_before + dac_before + prop_before - $settled_vco - $settled_dac - $settled_prop)
 let step_vco = abs(vco_after - vco_before)
 let step_dac = abs(dac_after - dac_before)
-let step_sum = abs(vco_after + dac_after - vco_before - dac_before)
+let step_prop = abs(prop_after - prop_before)
+let step_sum = abs(vco_after + dac_after + prop_after - vco_before - dac_before - prop_before)
 echo "fall_error_ib_vco_ua = $&error_vco"
 echo "fall_error_idac_ua = $&error_dac"
+echo "fall_error_iprop_ua = $&error_prop"
 echo "fall_error_ua = $&error_sum"
 echo "fall_step_ib_vco_ua = $&step_vco"
 echo "fall_step_idac_ua = $&step_dac"
+echo "fall_step_iprop_ua = $&step_prop"
 echo "fall_step_ua = $&step_sum"
 
 * time from en rising to the last sample outside one DAC LSB (3.4 uA) of the settled value,
 * and for the unfiltered lines outside 1 % of their final value
 let late_fvco = vecmax(time * (abs(ivco - $settled_vco) gt 3.4) * (time lt fall_at))
 let late_fdac = vecmax(time * (abs(idac - $settled_dac) gt 3.4) * (time lt fall_at))
+let late_fprop = vecmax(time * (abs(iprop - $settled_prop) gt 3.4) * (time lt fall_at))
 let late_cp = vecmax(time * (abs(icp - final_ib_cp_ua) gt 0.01 * abs(final_ib_cp_ua)))
 let late_gm = vecmax(time * (abs(igm - final_ib_gm_ua) gt 0.01 * abs(final_ib_gm_ua)))
 let late_vcm = vecmax(time * (abs(vcmv - final_vcm_v) gt 0.01 * abs(final_vcm_v)))
 let start_fvco_ns = (late_fvco - en_at) * 1e9
 let start_fdac_ns = (late_fdac - en_at) * 1e9
+let start_fprop_ns = (late_fprop - en_at) * 1e9
 let start_cp_ns = (late_cp - en_at) * 1e9
 let start_gm_ns = (late_gm - en_at) * 1e9
 let start_vcm_ns = (late_vcm - en_at) * 1e9
 let start_ns = start_cp_ns
-foreach other start_gm_ns start_vcm_ns start_fvco_ns start_fdac_ns
+foreach other start_gm_ns start_vcm_ns start_fvco_ns start_fdac_ns start_fprop_ns
   if $other > start_ns
     let start_ns = $other
   end
@@ -121,6 +135,7 @@ echo "start_ib_gm_ns = $&start_gm_ns"
 echo "start_vcm_ns = $&start_vcm_ns"
 echo "start_ib_vco_ns = $&start_fvco_ns"
 echo "start_idac_ns = $&start_fdac_ns"
+echo "start_iprop_ns = $&start_fprop_ns"
 echo "start_ns = $&start_ns"
 .endc
 .end
