@@ -93,7 +93,7 @@ xgmmidhold gmmid fastb nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * 15 in parallel for the output and 8 for the fast copy, so the ratios hold over corners.
 xvcosink vcoref nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvcoref vcoref vcoref vcors vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16/1: the density of the old 8/0.5 pb devices
+* 16/1: the density of the 8/0.5 pb mirrors
 xvcorr0 vcor1 vcors vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xvcorr1 vcor2 vcor1 vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xvcorr2 vcor3 vcor2 vss sky130_fd_pr__res_high_po_0p35 l=5.1
