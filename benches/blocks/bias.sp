@@ -5,7 +5,8 @@ vdd vdda 0 dc {vsup} pwl 0 {vsup} 1 {vsup}
 ren en ensrc 1k
 ven ensrc 0 dc {vsup} pwl 0 {vsup} 1 {vsup}
 
-rfast bias_fast 0 1k
+rfast bias_fast fastsrc 1k
+vfast fastsrc 0 dc 0 pwl 0 0 1 0
 xdut vdda 0 en bias_fast cp gm vco dac vcm kaurel_bias
 
 * consumer diodes
@@ -60,8 +61,10 @@ echo "vcm_shift_out_mv = $&shiftout"
 alter vpump dc = $vcmref
 
 * supplies ramping with en tied high
+* bias_fast is high, as the sequencer holds it from reset, or the filtered lines take milliseconds.
 alter @vdd[pwl] = [ 0 0 1u $vsupply 10u $vsupply ]
 alter @ven[pwl] = [ 0 0 1u $vsupply 10u $vsupply ]
+alter @vfast[pwl] = [ 0 0 1u $vsupply 10u $vsupply ]
 tran 2n 4u uic
 let icp = i(vacp)*1e6
 let ivco = i(vavco)*1e6
@@ -72,6 +75,7 @@ meas tran ramp_vcm_v avg v(vcm) from=3.5u to=4u
 * en rising on a settled supply, then falling
 alter @vdd[pwl] = [ 0 $vsupply 10u $vsupply ]
 alter @ven[pwl] = [ 0 0 1u 0 1.01u $vsupply 3u $vsupply 3.01u 0 ]
+alter @vfast[pwl] = [ 0 $vsupply 10u $vsupply ]
 tran 2n 4u uic
 let icp = i(vacp)*1e6
 let ivco = i(vavco)*1e6
