@@ -729,3 +729,11 @@ fast copy.
 Kit devices of 100 um width and more are binned to another threshold than the
 16 um finger of the line's reference, which left the copy 0.4 % off. Every
 device of the ring line is now a 16/1 finger with the kit multiplier.
+
+The DAC's filtered gate line first missed by 3.6 uA at ss_hot although its
+fast copy matched the diode within 25 uV. The fast switch's diffusion on the
+filtered node leaks about 11 pA per um of width to the substrate at 125 C, and
+an 8 um switch into 14 Mohm moved the node by 1.4 mV. The filter resistor is now
+7 Mohm with the corner at about 1 kHz and the switch 4 um wide, which leaves
+2.0 uA at ss_hot with a 600 ns wait. The ring and transconductor lines use T
+switches whose outer half is 2 um wide for the same reason.

@@ -110,14 +110,14 @@ echo "fall_step_idac_ua = $&step_dac"
 echo "fall_step_iprop_ua = $&step_prop"
 echo "fall_step_ua = $&step_sum"
 
-* time from en rising to the last sample outside one DAC LSB (3.4 uA) of the settled value,
-* and for the unfiltered lines outside 1 % of their final value
-let late_fvco = vecmax(time * (abs(ivco - $settled_vco) gt 3.4) * (time lt fall_at))
-let late_fdac = vecmax(time * (abs(idac - $settled_dac) gt 3.4) * (time lt fall_at))
-let late_fprop = vecmax(time * (abs(iprop - $settled_prop) gt 3.4) * (time lt fall_at))
-let late_cp = vecmax(time * (abs(icp - final_ib_cp_ua) gt 0.01 * abs(final_ib_cp_ua)))
-let late_gm = vecmax(time * (abs(igm - final_ib_gm_ua) gt 0.01 * abs(final_ib_gm_ua)))
-let late_vcm = vecmax(time * (abs(vcmv - final_vcm_v) gt 0.01 * abs(final_vcm_v)))
+* time from en rising to the last sample, up to 5 ns before the fall, outside one DAC LSB (3.4 uA) of the
+* settled value, and for the unfiltered lines outside 1 % of their final value
+let late_fvco = vecmax(time * (abs(ivco - $settled_vco) gt 3.4) * (time lt fall_at - 5n))
+let late_fdac = vecmax(time * (abs(idac - $settled_dac) gt 3.4) * (time lt fall_at - 5n))
+let late_fprop = vecmax(time * (abs(iprop - $settled_prop) gt 3.4) * (time lt fall_at - 5n))
+let late_cp = vecmax(time * (abs(icp - final_ib_cp_ua) gt 0.01 * abs(final_ib_cp_ua)) * (time lt fall_at - 5n))
+let late_gm = vecmax(time * (abs(igm - final_ib_gm_ua) gt 0.01 * abs(final_ib_gm_ua)) * (time lt fall_at - 5n))
+let late_vcm = vecmax(time * (abs(vcmv - final_vcm_v) gt 0.01 * abs(final_vcm_v)) * (time lt fall_at - 5n))
 let start_fvco_ns = (late_fvco - en_at) * 1e9
 let start_fdac_ns = (late_fdac - en_at) * 1e9
 let start_fprop_ns = (late_fprop - en_at) * 1e9
@@ -137,5 +137,11 @@ echo "start_ib_vco_ns = $&start_fvco_ns"
 echo "start_idac_ns = $&start_fdac_ns"
 echo "start_iprop_ns = $&start_fprop_ns"
 echo "start_ns = $&start_ns"
+
+* the unfiltered lines' largest excursion after the fall, as the fast sinks leave nb
+let glitch_cp = vecmax(abs(icp - final_ib_cp_ua) * (time gt fall_at)) / abs(final_ib_cp_ua) * 100
+let glitch_gm = vecmax(abs(igm - final_ib_gm_ua) * (time gt fall_at)) / abs(final_ib_gm_ua) * 100
+echo "fall_glitch_ib_cp_pct = $&glitch_cp"
+echo "fall_glitch_ib_gm_pct = $&glitch_gm"
 .endc
 .end
