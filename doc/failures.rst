@@ -847,3 +847,32 @@ to 1.69 % against the 2 % project row, because the ring at -40 C and 1.71 V ran
 reference's drain sits at 0.34 V against 0.37 V at one eighth, behind the
 4/0.15 enable switch. The cause was not isolated further in the time
 available. The reference is back at one eighth (commit a1ecdad).
+
+Filtered bias lines and leakage
+-------------------------------
+
+The first filtered ring line was 42.8 uA (7 %) short of its settled value at
+ss_hot in the bias start-up bench. A disable PMOS on the filtered gate and
+the open fast switch leaked about 3 nA into the filter's 9.6 Mohm, which moved
+the gate by 27 mV. The disable now acts on the copy node, and the fast switch
+is a T whose middle is held at the reference once it opens, so no device with
+a voltage across it touches the filtered gate.
+
+The same bench showed nb dipping 36 mV for about 100 ns when bias_fast fell,
+because the fast sinks had drain switches and their channel charge went back
+into nb as they dropped into triode. Their gates are now switched instead
+(nbfast is tied to nb while bias_fast is high and grounded after it), which
+also removed a 0.5 % ratio error that the drain switch's drop had left in the
+fast copy.
+
+Kit devices of 100 um width and more are binned to another threshold than the
+16 um finger of the line's reference, which left the copy 0.4 % off. Every
+device of the ring line is now a 16/1 finger with the kit multiplier.
+
+The DAC's filtered gate line first missed by 3.6 uA at ss_hot although its
+fast copy matched the diode within 25 uV. The fast switch's diffusion on the
+filtered node leaks about 11 pA per um of width to the substrate at 125 C, and
+an 8 um switch into 14 Mohm moved the node by 1.4 mV. The filter resistor is now
+7 Mohm with the corner at about 1 kHz and the switch 4 um wide, which leaves
+2.0 uA at ss_hot with a 600 ns wait. The ring and transconductor lines use T
+switches whose outer half is 2 um wide for the same reason.
