@@ -51,8 +51,9 @@ module kaurel_seq (
     // Timing in ref cycles
     // Bias and vcm come within 1 % of their final values 450 ns after en at ss_hot,
     // 370 ns at tt and 330 ns at ff_cold, with the blocks they feed as loads. bias_fast
-    // is high for the whole wait, so the filtered bias lines must settle within it too.
-    localparam int BIAS_WAIT = 56;
+    // is high for the whole wait, and the DAC's filtered line is the last to come
+    // within one LSB of ring current, 534 ns after en at ss_hot, so the wait is 600 ns.
+    localparam int BIAS_WAIT = 60;
     localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
     localparam int SETTLE = 2;         // ring and divider after a band change, before a count
 

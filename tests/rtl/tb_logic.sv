@@ -789,7 +789,7 @@ module tb_logic;
             if (div_rstb && divider_at < 0) divider_at = i;
             if (pump_en && closed < 0) closed = i;
         end
-        check(ring_at >= 56 && ring_at <= 60, $sformatf("ring_en %0d cycles after reset", ring_at));
+        check(ring_at >= 60 && ring_at <= 64, $sformatf("ring_en %0d cycles after reset", ring_at));
         check(fast_until == ring_at, $sformatf("bias_fast fell %0d cycles after reset, ring_en %0d",
                                                fast_until, ring_at));
         check(icp == dut.icp_chosen && dut.icp_table.band == band && dut.icp_table.code == dut.preset,
