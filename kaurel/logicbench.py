@@ -96,7 +96,7 @@ def reset_test(folder, rtl=ROOT / "rtl"):
 
 
 def icp_entries(text):
-    """The icp table's entries, {(band, code region): icp}, and the bits of its code region."""
+    """The icp table's entries, {(ndiv, band, code region): icp}, and the bits of its code region."""
     width = re.findall(r"logic \[(\d+):0\] region;", text)
     found = re.findall(r"^\s*(\d+)'b([01]+): icp = 3'd([0-7]);\s*$", text, re.M)
     if len(width) != 1:
@@ -104,19 +104,21 @@ def icp_entries(text):
     bits = int(width[0]) + 1
     entries = {}
     for size, pattern, icp in found:
-        if int(size) != 3 + bits or len(pattern) != 3 + bits:
-            raise BenchError("icp table: entry %s'b%s is not %d bits" % (size, pattern, 3 + bits))
+        if int(size) != 5 + bits or len(pattern) != 5 + bits:
+            raise BenchError("icp table: entry %s'b%s is not %d bits" % (size, pattern, 5 + bits))
         index = int(pattern, 2)
-        entries[(index >> bits, index & ((1 << bits) - 1))] = int(icp)
-    if len(entries) != model.BANDS << bits or len(found) != len(entries):
-        raise BenchError("icp table: %d entries for %d bands and %d regions"
+        entries[(8 + (index >> (3 + bits)), (index >> bits) & 7, index & ((1 << bits) - 1))] = int(icp)
+    expected = {(ndiv, band, region) for ndiv in (8, 9, 10) for band in range(model.BANDS)
+                for region in range(1 << bits)}
+    if set(entries) != expected or len(found) != len(entries):
+        raise BenchError("icp table: %d entries for N 8 to 10, %d bands and %d regions"
                          % (len(found), model.BANDS, 1 << bits))
     return entries, bits
 
 
-def table_icp(table, band, preset):
+def table_icp(table, ndiv, band, preset):
     entries, bits = table
-    return entries[(band, preset >> (8 - bits))]
+    return entries[(ndiv, band, preset >> (8 - bits))]
 
 
 def listed_misses(text):
@@ -761,7 +763,7 @@ def check_icp_search(case, record, blocks, constants):
     k, reason = closing(s)
     if reason:
         return reason
-    expected = table_icp(constants["icp_table"], s["band"][k], s["top"][k])
+    expected = table_icp(constants["icp_table"], s["ndiv"][k], s["band"][k], s["top"][k])
     if s["icp"][k] != expected:
         return "icp %d after the search in band %d at preset %d, table gives %d" % (
             s["icp"][k], s["band"][k], s["top"][k], expected)
@@ -783,7 +785,7 @@ def check_icp_hop(case, record, blocks, constants):
     if not hops:
         return "no band hop after the target was placed near the top rail"
     for hop in hops:
-        expected = table_icp(constants["icp_table"], s["band"][hop], s["top"][hop])
+        expected = table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop])
         if s["icp"][hop] != expected:
             return "icp %d after the hop to band %d at preset %d, table gives %d" % (
                 s["icp"][hop], s["band"][hop], s["top"][hop], expected)
@@ -803,7 +805,7 @@ def check_icp_manual(case, record, blocks, constants):
     if not hops:
         return "no band hop after the target was placed near the top rail"
     written = case["expect"]["icp"]
-    if all(table_icp(constants["icp_table"], s["band"][hop], s["top"][hop]) == written for hop in hops):
+    if all(table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop]) == written for hop in hops):
         return "the table gives the written icp %d at every hop, so the case cannot tell" % written
     kept = set(s["icp"][k:])
     if kept != {case["expect"]["icp"]}:

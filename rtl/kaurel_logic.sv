@@ -143,6 +143,7 @@ module kaurel_logic (
     );
 
     kaurel_icp_table icp_table (
+        .nsel (nsel),
         .band (icp_band),
         .code (preset),
         .icp  (icp_chosen)

@@ -74,7 +74,7 @@ def test_choice_puts_every_lock_point_inside(tmp_path):
     assert bound
     # Band 5 at mid code crosses over at 0.57 MHz a pump unit, so icp 5 gives 3.9 MHz of
     # sampled-loop bandwidth, icp 6 4.6 MHz and icp 7 5.4 MHz.
-    entry = entries[(5, 128 >> (8 - make_icp_table.CODE_BITS))]
+    entry = entries[(10, 5, 128 >> (8 - make_icp_table.CODE_BITS))]
     assert entry["icp"] == 6 and entry["margin"] > 0
     lines, misses = make_icp_table.report(entries)
     assert not misses and len(lines) == len(bound)

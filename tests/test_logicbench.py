@@ -199,7 +199,7 @@ def test_actions_fire_on_their_edge(tmp_path):
 TABLE_TEXT = """
     logic [0:0] region;
     always_comb begin
-        case ({band, region})
+        case ({nsel, band, region})
 %s            default: icp = 3'd3;
         endcase
     end
@@ -207,25 +207,30 @@ TABLE_TEXT = """
 
 
 def small_table(change=None):
-    lines = ["            4'b%s: icp = 3'd%d;\n" % (format(i, "04b"), i % 8) for i in range(16)]
+    # icp counts up with the index and one more for each N, so every field of it tells
+    lines = ["            6'b%s: icp = 3'd%d;\n" % (format(i, "06b"), (i + i // 16) % 8) for i in range(48)]
     if change is not None:
         lines = change(lines)
     return TABLE_TEXT % "".join(lines)
 
 
-def test_icp_entries_by_band_and_region():
+def test_icp_entries_by_n_band_and_region():
     table = logicbench.icp_entries(small_table())
     entries, bits = table
-    assert bits == 1 and len(entries) == 16
-    # band 5 (101), upper half of the codes: index 1011 is 11, so icp 3
-    assert logicbench.table_icp(table, 5, 200) == 3
-    assert logicbench.table_icp(table, 5, 100) == 2
-    assert logicbench.table_icp(table, 2, 200) == 5
-    assert logicbench.table_icp(table, 2, 127) == 4
+    assert bits == 1 and len(entries) == 48
+    # N 10, band 5, upper codes: index 10 101 1 is 43, so icp (43 + 2) % 8
+    assert logicbench.table_icp(table, 10, 5, 200) == 5
+    assert logicbench.table_icp(table, 10, 5, 100) == 4
+    # N 8, band 2, upper codes: index 00 010 1 is 5
+    assert logicbench.table_icp(table, 8, 2, 200) == 5
+    assert logicbench.table_icp(table, 8, 2, 127) == 4
+    # N 9, band 6, lower codes: index 01 110 0 is 28
+    assert logicbench.table_icp(table, 9, 6, 0) == 5
+    assert logicbench.table_icp(table, 9, 3, 255) == 0
 
 
 @pytest.mark.parametrize("change", [lambda lines: lines[:-1], lambda lines: lines + lines[:1],
-                                    lambda lines: [lines[0].replace("4'b0000", "3'b000")] + lines[1:]])
+                                    lambda lines: [lines[0].replace("6'b000000", "5'b00000")] + lines[1:]])
 def test_icp_entries_missing_or_garbled_raise(change):
     with pytest.raises(BenchError):
         logicbench.icp_entries(small_table(change))
@@ -235,7 +240,7 @@ def test_icp_entries_missing_or_garbled_raise(change):
 
 def test_icp_entries_of_the_design():
     entries, bits = logicbench.icp_entries(logicbench.ICP_TABLE.read_text())
-    assert len(entries) == model.BANDS << bits
+    assert len(entries) == 3 * (model.BANDS << bits)
     assert set(entries.values()) <= set(range(model.ICP_CODES))
 
 
@@ -248,9 +253,9 @@ def test_listed_misses():
     logicbench.listed_misses(logicbench.MISSES.read_text())
 
 
-def icp_record(icp, rdata, band, top, pump_en=None):
+def icp_record(icp, rdata, band, top, pump_en=None, ndiv=8):
     size = len(icp)
-    return {"samples": {"icp": icp, "rdata": rdata, "band": band, "top": top,
+    return {"samples": {"icp": icp, "rdata": rdata, "band": band, "top": top, "ndiv": [ndiv] * size,
                         "pump_en": pump_en or [0, 0] + [1] * (size - 2), "locked": [0] * (size - 1) + [1]},
             "fired": [(1, "observe")], "unfired": []}
 
@@ -265,6 +270,11 @@ def test_icp_checks():
     assert "table gives 3" in logicbench.check_icp_search({}, wrong, None, constants)
     unread = icp_record([3, 3, 3, 3], [3, 3, 3, 7], [5, 5, 5, 5], [200, 200, 200, 200])
     assert "reads 7" in logicbench.check_icp_search({}, unread, None, constants)
+    # band 5 at preset 100 gives 3 at N 9 and 2 at N 8
+    other = icp_record([3] * 4, [3] * 4, [5] * 4, [100] * 4, ndiv=9)
+    assert logicbench.check_icp_search({}, other, None, constants) is None
+    assert "table gives 2" in logicbench.check_icp_search({}, dict(other, samples=dict(other["samples"], ndiv=[8] * 4)),
+                                                           None, constants)
 
     # a hop from band 5 to band 2 at preset 100 must bring icp 4, in either direction of error
     hop = icp_record([3, 3, 3, 4, 4], [3, 3, 3, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
