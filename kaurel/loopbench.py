@@ -1,7 +1,8 @@
-"""Loop bench: a settling run on blocks fitted at this corner, then ten reference cycles on transistors."""
+"""Loop bench: a settling run on blocks fitted at this corner, then ten reference cycles on transistors, stepped and in lock."""
 
 import argparse
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -22,7 +23,7 @@ DECKS = ROOT / "benches" / "loop"
 FREF = 100e6
 PERIOD = 1 / FREF
 NDIV = 10
-ICP = 3
+ICP = 3              # the icp register's reset value
 PHASE_STEP = 0.5e-9
 CYCLES = 10
 SIGN_GUARD = 20e-12
@@ -36,13 +37,17 @@ T_DIVIDER = 24e-9
 T_STEP = 5e-12
 
 # The loop closes CLOSE_LEAD before the first compared ref edge, which is the first to
-# lead an fb edge by the phase step after T_OPEN, so that no earlier ref edge follows
-# the closing. The bias settles for about 80 ns after the ring starts, and until then
-# the fb period still moves by several ps a cycle, so T_OPEN is 84 ns after T_ENABLE.
-# The slice stops when the first compared fb edge is in, with a tenth of a period spare.
+# lead an fb edge by the run's skew after T_OPEN, so that no earlier ref edge follows the
+# closing. The bias settles for about 80 ns after the ring starts, and until then the fb
+# period still moves by several ps a cycle, so T_OPEN is 84 ns after T_ENABLE. Each run
+# pauses at T_PROBE with ref low, takes the fb edges of the PROBE_SPAN before it, and moves
+# ref to the compared edge before it goes on.
 T_OPEN = 100e-9
 CLOSE_LEAD = 2e-9
-T_SLICE_STOP = T_OPEN + CLOSE_LEAD + PHASE_STEP + 1.1 * PERIOD
+T_PROBE = 96e-9
+PROBE_SPAN = 32e-9
+DITHER_CYCLES = 16
+T_SLICE = 100e-9
 T_TAIL = 0.5e-9
 
 
@@ -125,16 +130,30 @@ def model_error_pct(transistor, model_skews):
 # model
 
 def settled_state(table_path, folder):
-    """Band and mean DAC code the model's logic settles at for N = 10."""
+    """Band, mean DAC code and pump code the model's logic settles at for N = 10."""
     cases = [case for case in modelbench.nominal_cases() if case["ndiv"] == NDIV]
     record = logicsim.run(table_path, cases, folder)[0]
-    return modelbench.settled_code(record)
+    band, code = modelbench.settled_code(record)
+    return band, code, pump_code(record)
 
 
-def model_run(table, band, code, skew, vp, scale=1.0, cycles=CYCLES):
+# The model's record carries no icp yet, so the ten cycles and their model keep the
+# register's reset value, as the settling run's logic does.
+PUMP_FROM_MODEL = False
+
+
+def pump_code(record):
+    """Pump code of the ten cycles on transistors and of their model."""
+    icp = record["icp"] if PUMP_FROM_MODEL else ICP
+    if not (int(icp) == icp and 0 <= icp < model.ICP_CODES):
+        raise BenchError("%s: icp %r is not 0 to %d" % (record["name"], icp, model.ICP_CODES - 1))
+    return int(icp)
+
+
+def model_run(table, band, code, skew, vp, scale=1.0, cycles=CYCLES, icp=ICP):
     """Skews of the model loop with a static code, closed so that its first comparison sees skew."""
     loop = model.Loop(model.Blocks(table), ndiv=NDIV, scale=scale)
-    loop.set(ring_en=1, band=band, code=code, icp=ICP)
+    loop.set(ring_en=1, band=band, code=code, icp=icp)
     loop.ref_fall()
     loop.set(div_rstb=1)
     reference = model.Reference()
@@ -159,20 +178,77 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def deck_params(band, code, tref0, tclose):
-    params = {"tref0": "%g" % tref0, "tclose": "%g" % tclose,
-              "ten": "%g" % T_ENABLE, "trst": "%g" % T_DIVIDER}
-    for prefix, value, count in (("b", band, 3), ("c", code, 8), ("i", ICP, 3), ("n", NDIV - 8, 2)):
+def deck_params(band, icp):
+    params = {"tref0": "0", "tclose": "1", "ten": "%g" % T_ENABLE, "trst": "%g" % T_DIVIDER}
+    for prefix, value, count in (("b", band, 3), ("i", icp, 3), ("n", NDIV - 8, 2)):
         params.update(("%s%d" % (prefix, i), bit) for i, bit in enumerate(bits(value, count)))
     return params
 
 
-def run_deck(corner, name, params, stop):
-    """Run one copy of the loop deck in its own folder; waveforms, wall and simulated time."""
+def probe_params(vdd, skew):
+    """Control values of one run: the probe and the placement of ref skew ahead of fb."""
+    stop = T_OPEN + CLOSE_LEAD + max(skew, 0.0) + 1.1 * PERIOD + CYCLES * PERIOD + T_TAIL
+    return {"tstep": T_STEP, "tstop": stop, "tprobe": T_PROBE, "tfrom": T_PROBE - PROBE_SPAN,
+            "topen": T_OPEN, "closelead": CLOSE_LEAD, "skew": skew, "span": CYCLES * PERIOD + T_TAIL,
+            "vhalf": vdd / 2, "vsupply": vdd, "refhigh": PERIOD / 2 - 100e-12, "refperiod": PERIOD}
+
+
+def dither(code, cycles):
+    """Codes of a first-order modulator at a fractional code, one a reference cycle.
+
+    The accumulator starts half full, so that the code error summed over any run of
+    cycles stays within half a step.
+    """
+    if not 0 <= code <= model.CODES - 1:
+        raise BenchError("code %.3f is outside 0 to %d" % (code, model.CODES - 1))
+    base = int(np.floor(code))
+    fraction = code - base
+    codes, accumulator = [], 0.5
+    for _ in range(cycles):
+        accumulator += fraction
+        carry = accumulator >= 1
+        accumulator -= carry
+        codes.append(min(base + carry, model.CODES - 1))
+    return codes
+
+
+def code_states(held, codes):
+    """d_state table: held until the loop closes, then one of codes at each ref edge,
+    repeating from the first. Each output is a bit's complement, as the bench's inverters
+    take them."""
+    for code in [held] + list(codes):
+        if not (int(code) == code and 0 <= code < model.CODES):
+            raise BenchError("code %r is not 0 to %d" % (code, model.CODES - 1))
+    states = [held] + list(codes)
+    lines = []
+    for state, code in enumerate(states):
+        following = state + 1 if state + 1 < len(states) else min(1, len(states) - 1)
+        outputs = " ".join("%ds" % (1 - bit) for bit in reversed(bits(int(code), 8)))
+        lines += ["%d %s %d -> %d" % (state, outputs, level, following) for level in (0, 1)]
+    return "\n".join(lines) + "\n"
+
+
+CODE_SOURCE = """* DAC code states, stepped on ref and held while the loop is open
+aclk [ref penin] [dref dopen] code_bridge_in
+.model code_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+acode [dopen] dref dopen [d7 d6 d5 d4 d3 d2 d1 d0] code_states
+.model code_states d_state clk_delay=20p reset_delay=20p state_file="code_states.txt" reset_state=0
+aout [d7 d6 d5 d4 d3 d2 d1 d0] [c7in c6in c5in c4in c3in c2in c1in c0in] code_bridge_out
+.model code_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+"""
+
+
+def start_deck(corner, name, band, icp, skew, held, codes, stop=None):
+    """Write one copy of the loop deck in its own folder and start it; with stop, it runs
+    open loop to that time and no further."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("probe.txt", "loop.raw"):
+        (folder / stale).unlink(missing_ok=True)
     for deck in ("loop.cir", "fixture.spice"):
         shutil.copy(DECKS / deck, folder / deck)
+    (folder / "loop_code.spice").write_text(CODE_SOURCE)
+    (folder / "code_states.txt").write_text(code_states(held, codes))
     lines = [
         "* written by kaurel.loopbench",
         ".include %s" % corner.header,
@@ -181,53 +257,145 @@ def run_deck(corner, name, params, stop):
         ".include %s" % (ROOT / "circuits" / "kaurel_core.spice"),
         ".param vdd=%g fref=%g" % (corner.vdd, FREF),
     ]
-    lines += [".param %s=%s" % item for item in params.items()]
-    lines += [".csparam tstep=%g" % T_STEP, ".csparam tstop=%g" % stop]
+    lines += [".param %s=%s" % item for item in deck_params(band, icp).items()]
+    controls = probe_params(corner.vdd, skew)
+    if stop is not None:
+        controls.update(tstop=stop, tprobe=2 * stop)
+    lines += [".csparam %s=%.9g" % item for item in controls.items()]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=log, stderr=err)
+    return {"name": name, "folder": folder, "process": process, "started": time.monotonic()}
 
-    started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=folder, capture_output=True, text=True)
-    wall = time.monotonic() - started
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stderr:
-        raise BenchError("%s failed, see %s" % (name, folder / "ngspice.log"))
-    waves = rawfile.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(clk_out)", "v(sign)"])
+
+def read_probe(run):
+    """Mean fb period of the probe in s, once the run has written it."""
+    path = run["folder"] / "probe.txt"
+    while True:
+        done = run["process"].poll() is not None
+        if path.is_file():
+            text = path.read_text()
+            if text.endswith("\n"):
+                return parse_probe(text)
+        if done:
+            raise BenchError("%s ended before its probe, see %s" % (run["name"], run["folder"] / "ngspice.log"))
+        time.sleep(1)
+
+
+def parse_probe(text):
+    words = text.split()
+    if len(words) != 2 or words[0] != "probe":
+        raise BenchError("probe line %r is not 'probe PERIOD_PS'" % text.strip())
+    try:
+        period = float(words[1]) * 1e-12
+    except ValueError:
+        raise BenchError("probe period %r is not a number" % words[1]) from None
+    if not 0.5 * PERIOD < period < 2 * PERIOD:
+        raise BenchError("probe fb period %g s is far from the reference period" % period)
+    return period
+
+
+def finish_deck(run, vdd):
+    """Wait for one run; waveforms, wall time and its placement checked against the probe."""
+    returncode = run["process"].wait()
+    wall = time.monotonic() - run["started"]
+    folder = run["folder"]
+    if returncode != 0 or "rror" in (folder / "ngspice.err").read_text():
+        raise BenchError("%s failed, see %s" % (run["name"], folder / "ngspice.err"))
+    waves = rawfile.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(clk_out)", "v(sign)", "v(penin)"])
+    level = vdd / 2
+    closed = measure.crossings(waves["time"], waves["v(penin)"], level, rising=False)
+    if len(closed) != 1:
+        raise BenchError("%s: the loop closed %d times" % (run["name"], len(closed)))
+    # pump_en's source falls over 100 ps from the closing time
+    first_ref = closed[0] - 50e-12 + CLOSE_LEAD
+    stop = first_ref + CYCLES * PERIOD + T_TAIL
     if waves["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError("%s stopped at %g s of %g s" % (name, waves["time"][-1], stop))
-    return waves, wall
+        raise BenchError("%s stopped at %g s of %g s" % (run["name"], waves["time"][-1], stop))
+    fb = rising(waves, "fb", level)
+    open_fb = fb[(fb > T_OPEN - 3 * PERIOD) & (fb < closed[0])]
+    if len(open_fb) < 3:
+        raise BenchError("%s: %d fb edges between %g s and closing" % (run["name"], len(open_fb), T_OPEN - 3 * PERIOD))
+    periods = np.diff(open_fb)
+    return {"waves": waves, "wall_s": wall, "sim_s": float(waves["time"][-1]), "first_ref": float(first_ref),
+            "fb_period": float(np.mean(periods)), "period_change": float(periods[-1] - periods[0])}
 
 
 def rising(waves, name, level):
     return measure.crossings(waves["time"], waves["v(%s)" % name], level)
 
 
-def reference_delay(corner, band, code):
-    """Open-loop slice: where ref must start so that it leads the first fb edge after T_OPEN
-    by the phase step, and the fb period before it."""
-    waves, wall = run_deck(corner, "slice", deck_params(band, code, 0, 1.0), T_SLICE_STOP)
-    level = corner.vdd / 2
-    fb = rising(waves, "fb", level)
-    ref = rising(waves, "ref", level)
-    compared = fb[fb > T_OPEN + CLOSE_LEAD + PHASE_STEP]
-    before = fb[fb > T_OPEN - 3 * PERIOD]
-    if len(compared) < 1 or len(before) < 4 or len(ref) < 1:
-        raise BenchError("slice: %d fb edges, %d of them compared, and %d ref edges"
-                         % (len(fb), len(compared), len(ref)))
-    first_ref = compared[0] - PHASE_STEP
-    periods = np.diff(before)
-    return {"delay": (first_ref - ref[0]) % PERIOD, "first_ref": first_ref,
-            "fb_period": float(np.mean(periods)), "period_change": float(periods[-1] - periods[0]),
-            "wall_s": wall, "sim_s": float(waves["time"][-1])}
+def locking_code(table, band, scale):
+    """Fractional DAC code at which the transistor ring, scale times the model's, runs at N fref."""
+    if not scale > 0:
+        raise measure.MeasureError("ring scale must be positive")
+    blocks = model.Blocks(table)
+    codes = np.arange(model.CODES)
+    frequencies = scale * np.array([blocks.ring(band, blocks.control(code, 0.0)) for code in codes])
+    target = NDIV * FREF
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("band %d: the ring frequency does not rise with the code" % band)
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise BenchError("band %d: %g Hz is outside the transistor ring's %g to %g Hz"
+                         % (band, target, frequencies[0], frequencies[-1]))
+    return float(np.interp(target, frequencies, codes))
 
 
-def transistor_run(corner, band, code, delay, first_ref):
-    """Ten reference cycles from the first compared ref edge, with the loop closed before it."""
-    close = first_ref - CLOSE_LEAD
-    stop = first_ref + CYCLES * PERIOD + T_TAIL
-    waves, wall = run_deck(corner, "cycles", deck_params(band, code, delay, close), stop)
-    result = cycle_figures(waves, corner.vdd, first_ref)
-    result.update(wall_s=wall, sim_s=float(waves["time"][-1]))
-    return result
+def ten_cycles(corner, table, band, code, icp, settled_skew):
+    """The stepped and the unstepped ten cycles on transistors, side by side.
+
+    Both start from the settled band with the loop open and place ref at the probe. The
+    stepped run holds the settled code. The unstepped run waits for the stepped run's
+    probe, which gives the transistor ring's frequency at that code, and then runs the
+    modulator's codes at the fraction that puts its ring at N fref, so that it starts in
+    lock with ref placed at the settled skew.
+    """
+    stepped = start_deck(corner, "cycles", band, icp, PHASE_STEP, code, [code])
+    try:
+        probe_period = read_probe(stepped)
+        scale = ring_scale(table, band, code, probe_period)
+        target = locking_code(table, band, scale)
+        codes = dither(target, DITHER_CYCLES)
+        locked = start_deck(corner, "locked", band, icp, settled_skew, codes[0], codes)
+    except BaseException:
+        stepped["process"].kill()
+        stepped["process"].wait()
+        raise
+    try:
+        stepped_run = finish_deck(stepped, corner.vdd)
+    except BaseException:
+        locked["process"].kill()
+        locked["process"].wait()
+        raise
+    locked_run = finish_deck(locked, corner.vdd)
+    stepped_run.update(cycle_figures(stepped_run["waves"], corner.vdd, stepped_run["first_ref"]))
+    locked_run.update(cycle_figures(locked_run["waves"], corner.vdd, locked_run["first_ref"]))
+    locked_run.update(locked_figures(locked_run, corner.vdd))
+    locked_run.update(probe_period=probe_period, probe_scale=scale, target_code=target, codes=codes)
+    return stepped_run, locked_run
+
+
+def locked_figures(run, vdd):
+    """Phase error, drift and spur of the unstepped ten cycles.
+
+    The spur is read from the output edges of exactly the ten reference periods from the
+    first compared ref edge, as in kaurel.measure.spur_dbc: each edge's phase is its offset
+    from a line fitted to edge time against index, and the spur is that phase's tone every
+    NDIV edges. The line leaves the loop's slow pull in, but a bend of a whole output
+    cycle over the window reads near -50 dBc, and the pull here is a few ps.
+    """
+    if not run["count_ok"]:
+        return {}
+    waves = run["waves"]
+    ref = run["ref"]
+    out = rising(waves, "clk_out", vdd / 2)
+    out = out[(out >= ref[0]) & (out < ref[0] + CYCLES * PERIOD)]
+    skews = run["skews"]
+    cycles = np.arange(len(skews))
+    return {"phase_error": measure.static_phase_error(skews), "mean_skew": float(np.mean(skews)),
+            "drift": float(skews[-1] - skews[0]), "drift_per_cycle": float(np.polyfit(cycles, skews, 1)[0]),
+            "sign_reversals": int(np.count_nonzero(np.diff(run["signs"]) != 0)),
+            "spur_dbc": measure.spur_dbc(out, NDIV, PERIOD)}
 
 
 def cycle_figures(waves, vdd, first_ref):
@@ -304,11 +472,55 @@ def skewed_runs(corner, table, band, code, skews_ps):
     print("worst_spur_dbc = %.2f" % max(spurs))
 
 
+# the settling run's figures that the limits file reads from the ten cycles
+BEHAVIOURAL = {"phase_error_ps": "phase_error_behavioural_ps", "spur_dbc": "spur_behavioural_dbc"}
+
+
+def time_slice(corner, band, code, icp):
+    """The open-loop deck over T_SLICE alone, for its simulation speed."""
+    run = start_deck(corner, "slice", band, icp, PHASE_STEP, code, [code], stop=T_SLICE)
+    returncode = run["process"].wait()
+    wall = time.monotonic() - run["started"]
+    if returncode != 0 or "rror" in (run["folder"] / "ngspice.err").read_text():
+        raise BenchError("slice failed, see %s" % (run["folder"] / "ngspice.err"))
+    waves = rawfile.read_raw(run["folder"] / "loop.raw", ["v(fb)"])
+    if waves["time"][-1] < T_SLICE * (1 - 1e-6):
+        raise BenchError("slice stopped at %g s of %g s" % (waves["time"][-1], T_SLICE))
+    print("slice_sim_ns = %.1f" % (waves["time"][-1] * 1e9))
+    print("slice_wall_s = %.0f" % wall)
+    print("slice_wall_s_per_ns = %.2f" % (wall / (waves["time"][-1] * 1e9)))
+
+
+def print_cycles(prefix, run):
+    print("%s_sim_ns = %.1f" % (prefix, run["sim_s"] * 1e9))
+    print("%s_wall_s = %.0f" % (prefix, run["wall_s"]))
+    print("%s_fb_period_ps = %.1f" % (prefix, run["fb_period"] * 1e12))
+    print("%s_fb_period_change_ps = %.2f" % (prefix, run["period_change"] * 1e12))
+    print("%s_vp_v = %.4f" % (prefix, run["vp_v"]))
+    print("%s_vcm_v = %.4f" % (prefix, run["vcm_v"]))
+    for k, (fbs, outs) in enumerate(zip(run["per_ref"], run["per_fb"]), 1):
+        print("%s_fb_edges_c%02d = %d" % (prefix, k, fbs))
+        print("%s_out_periods_c%02d = %d" % (prefix, k, outs))
+    if run["count_ok"]:
+        for k, (skew, sign) in enumerate(zip(run["skews"], run["signs"]), 1):
+            print("%s_skew_c%02d_ps = %.1f" % (prefix, k, skew * 1e12))
+            print("%s_sign_c%02d = %d" % (prefix, k, sign))
+
+
+def cpu_seconds():
+    """CPU time of the bench and of every run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", help="a block table to use in place of the block simulations")
     parser.add_argument("--sign-skew", type=float, nargs="+", metavar="PS",
                         help="settling runs only, with the sign flop's inputs skewed by each value")
+    parser.add_argument("--time-slice", action="store_true",
+                        help="only time %g ns of the open-loop transistor deck" % (T_SLICE * 1e9))
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
     started = time.monotonic()
@@ -317,9 +529,16 @@ def main(argv=None):
     table, table_path, blocks_wall = block_table(corner, args.table)
     if blocks_wall is not None:
         print("blocks_wall_s = %.0f" % blocks_wall)
-    model_band, model_code = settled_state(table_path, corner.folder / "model")
+    model_band, model_code, icp = settled_state(table_path, corner.folder / "model")
     print("model_band = %d" % model_band)
     print("model_code = %.1f" % model_code)
+    print("icp = %d" % icp)
+
+    if args.time_slice:
+        time_slice(corner, model_band, int(round(model_code)), icp)
+        print("bench_wall_s = %.0f" % (time.monotonic() - started))
+        print("bench_cpu_s = %.0f" % cpu_seconds())
+        return 0
 
     # The ten cycles use kaurel_core, whose sign flop has no fixture in front of it, so a
     # skewed bench stops after its settling runs.
@@ -328,12 +547,13 @@ def main(argv=None):
         print("loop bench: skewed sign flop, so the ten cycles on transistors are not run",
               file=sys.stderr)
         print("bench_wall_s = %.0f" % (time.monotonic() - started))
+        print("bench_cpu_s = %.0f" % cpu_seconds())
         return 0
 
     # settling run
     settled = settling.run(corner, table, model_band, model_code, corner.folder / "settling")
     for name, value in settled["figures"].items():
-        print("%s = %s" % (name, value))
+        print("%s = %s" % (BEHAVIOURAL.get(name, name), value))
     print("locked_cycles = %d" % settled["locked_cycles"])
     state = settled["state"]
     band = int(state["band"])
@@ -343,20 +563,9 @@ def main(argv=None):
     print("band = %d" % band)
     print("code = %d" % code)
 
-    # ten cycles on transistors, ref placed from an open-loop slice
-    placed = reference_delay(corner, band, code)
-    print("slice_sim_ns = %.1f" % (placed["sim_s"] * 1e9))
-    print("slice_wall_s = %.0f" % placed["wall_s"])
-    print("slice_fb_period_ps = %.1f" % (placed["fb_period"] * 1e12))
-    print("slice_fb_period_change_ps = %.2f" % (placed["period_change"] * 1e12))
-    run = transistor_run(corner, band, code, placed["delay"], placed["first_ref"])
-    print("tran_sim_ns = %.1f" % (run["sim_s"] * 1e9))
-    print("tran_wall_s = %.0f" % run["wall_s"])
-    print("tran_vp_v = %.4f" % run["vp_v"])
-    print("tran_vcm_v = %.4f" % run["vcm_v"])
-    for k, (fbs, outs) in enumerate(zip(run["per_ref"], run["per_fb"]), 1):
-        print("tran_fb_edges_c%02d = %d" % (k, fbs))
-        print("tran_out_periods_c%02d = %d" % (k, outs))
+    # both ten-cycle runs on transistors
+    run, locked = ten_cycles(corner, table, band, code, icp, state["skew_s"])
+    print_cycles("tran", run)
     print("count_ok = %d" % run["count_ok"])
     for name, _ in SUPPLIES:
         print("power_%s_mw = %.3f" % (name, run["power"][name] * 1e3))
@@ -366,9 +575,6 @@ def main(argv=None):
         failed.append("the count is wrong")
     else:
         skews = run["skews"]
-        for k, (skew, sign) in enumerate(zip(skews, run["signs"]), 1):
-            print("tran_skew_c%02d_ps = %.1f" % (k, skew * 1e12))
-            print("tran_sign_c%02d = %d" % (k, sign))
         print("tran_step_error_ps = %.1f" % ((skews[0] - PHASE_STEP) * 1e12))
         sign_ok = run["falls"] and run["matches"]
         print("sign_ok = %d" % sign_ok)
@@ -381,25 +587,43 @@ def main(argv=None):
         # code, because the static code leaves a frequency offset that the integral path
         # would null in lock, and it would otherwise read as a gap in the step response.
         vp = float(state["vp_v"])
-        scale = ring_scale(table, band, code, placed["fb_period"])
+        scale = ring_scale(table, band, code, run["fb_period"])
         print("model_scale = %.5f" % scale)
-        predicted = model_run(table, band, code, skews[0], vp, scale)
+        predicted = model_run(table, band, code, skews[0], vp, scale, icp=icp)
         for k, skew in enumerate(predicted, 1):
             print("model_skew_c%02d_ps = %.1f" % (k, skew * 1e12))
         error = model_error_pct(skews, predicted)
-        unscaled = model_error_pct(skews, model_run(table, band, code, skews[0], vp))
+        unscaled = model_error_pct(skews, model_run(table, band, code, skews[0], vp, icp=icp))
         print("model_error_unscaled_pct = %.1f" % unscaled)
 
-    # the transistor run's figures of the limits file stand only on the right count and sign
+    # the unstepped run, started in lock at the settled skew
+    print("locked_probe_scale = %.5f" % locked["probe_scale"])
+    print("locked_target_code = %.3f" % locked["target_code"])
+    print("locked_codes = %s" % " ".join(str(c) for c in locked["codes"][:CYCLES + 1]))
+    print("locked_start_skew_ps = %.2f" % (state["skew_s"] * 1e12))
+    print_cycles("locked", locked)
+    print("locked_count_ok = %d" % locked["count_ok"])
+    if locked["count_ok"]:
+        print("locked_mean_skew_ps = %.2f" % (locked["mean_skew"] * 1e12))
+        print("locked_drift_ps = %.2f" % (locked["drift"] * 1e12))
+        print("locked_drift_ps_per_cycle = %.2f" % (locked["drift_per_cycle"] * 1e12))
+        print("locked_sign_reversals = %d" % locked["sign_reversals"])
+        print("locked_power_mw = %.3f" % (locked["power"]["total"] * 1e3))
+        print("phase_error_ps = %.2f" % (locked["phase_error"] * 1e12))
+        print("spur_dbc = %.2f" % locked["spur_dbc"])
+    else:
+        print("loop bench: unstepped ten cycles on transistors: the count is wrong, so phase_error_ps "
+              "and spur_dbc are not given", file=sys.stderr)
+
+    # the stepped run's figures of the limits file stand only on the right count and sign
     if failed:
         print("loop bench: ten cycles on transistors: %s, so power_mw and model_error_pct are not given"
               % " and ".join(failed), file=sys.stderr)
     else:
         print("power_mw = %.3f" % (run["power"]["total"] * 1e3))
         print("model_error_pct = %.1f" % error)
-    print("loop bench: spur_transistor_dbc is not taken, because the phase step settles inside "
-          "the ten cycles and its transient would read as a spur", file=sys.stderr)
     print("bench_wall_s = %.0f" % (time.monotonic() - started))
+    print("bench_cpu_s = %.0f" % cpu_seconds())
     return 0
 
 

@@ -279,16 +279,122 @@ def test_ten_cycles_refuse_a_misplaced_reference():
         loopbench.cycle_figures(waves, VDD, 113e-9)
 
 
+def locked_run(skews, ripple=0.0, bend=0.0):
+    """A ten-cycle record in lock whose output edges carry a sawtooth of ripple cycles each
+    reference period and a phase bend of bend cycles over the ten periods."""
+    waves = waveforms(skews)
+    run = loopbench.cycle_figures(waves, VDD, 110e-9)
+    t = waves["time"]
+    ref = run["ref"]
+    index = np.arange(-20, 10 * (len(skews) + 1))
+    edges = ref[0] + 2e-12 + OUT * (index + ripple * ((index % 10) / 10 - 0.5) + bend * (index / 100) ** 2)
+    points = np.array(pulses(edges, [0.4e-9] * len(edges)))
+    grid = np.unique(np.concatenate((t, points[:, 0])))
+    grid = grid[(grid >= 0) & (grid <= t[-1])]
+    run["waves"] = {name: np.interp(grid, t, values) for name, values in waves.items()}
+    run["waves"]["v(clk_out)"] = np.interp(grid, points[:, 0], points[:, 1])
+    return run
+
+
+def test_locked_figures_known_answer():
+    skews = 1e-12 * np.array([5, 7, 4, 6, 8, 5, 3, 6, 7, 9])
+    found = loopbench.locked_figures(locked_run(skews, ripple=0.025, bend=0.01), VDD)
+    assert found["phase_error"] == pytest.approx(6e-12, abs=1e-14)
+    assert found["mean_skew"] == pytest.approx(6e-12, abs=1e-14)
+    assert found["drift"] == pytest.approx(4e-12, abs=1e-14)
+    assert found["drift_per_cycle"] == pytest.approx(np.polyfit(np.arange(10), skews, 1)[0], rel=1e-6)
+    # ten samples of a 0.025-cycle sawtooth, 0.14 dB above the continuous one
+    expected = 20 * np.log10(0.025 * np.pi / (10 * np.sin(np.pi / 10)))
+    assert found["spur_dbc"] == pytest.approx(expected, abs=0.1)
+    double = loopbench.locked_figures(locked_run(skews, ripple=0.05, bend=0.01), VDD)
+    assert double["spur_dbc"] == pytest.approx(expected + 6.02, abs=0.1)
+
+
+def test_locked_figures_keep_the_sign_of_the_skew():
+    skews = -1e-12 * np.array([5, 7, 4, 6, 8, 5, 3, 6, 7, 9])
+    found = loopbench.locked_figures(locked_run(skews, ripple=0.025), VDD)
+    assert found["mean_skew"] == pytest.approx(-6e-12, abs=1e-14)
+    assert found["phase_error"] == pytest.approx(6e-12, abs=1e-14)
+    assert found["drift"] == pytest.approx(-4e-12, abs=1e-14)
+
+
+def test_locked_figures_need_a_right_count_and_output_edges():
+    skews = 1e-12 * np.full(10, 5.0)
+    wrong = loopbench.cycle_figures(waveforms(skews, out_per_fb=9), VDD, 110e-9)
+    wrong["waves"] = waveforms(skews, out_per_fb=9)
+    assert loopbench.locked_figures(wrong, VDD) == {}
+    run = locked_run(skews, ripple=0.025)
+    run["waves"]["v(clk_out)"] = np.zeros_like(run["waves"]["time"])
+    with pytest.raises(MeasureError):
+        loopbench.locked_figures(run, VDD)
+
+
 # deck
 
 def test_deck_bits():
-    params = loopbench.deck_params(band=5, code=150, tref0=3.2e-9, tclose=61e-9)
+    params = loopbench.deck_params(band=5, icp=6)
     assert [params["b%d" % i] for i in range(3)] == [1, 0, 1]
-    assert [params["c%d" % i] for i in range(8)] == [0, 1, 1, 0, 1, 0, 0, 1]
-    assert [params["i%d" % i] for i in range(3)] == [1, 1, 0]
+    assert [params["i%d" % i] for i in range(3)] == [0, 1, 1]
     assert [params["n%d" % i] for i in range(2)] == [0, 1]
-    assert float(params["tref0"]) == pytest.approx(3.2e-9)
-    assert float(params["tclose"]) == pytest.approx(61e-9)
+
+
+def test_code_states_hold_then_step_and_repeat():
+    text = loopbench.code_states(150, [150, 151, 150])
+    lines = [line.split() for line in text.splitlines()]
+    assert len(lines) == 8
+    # state 0 holds 150 (1001 0110) as complements, whatever the input
+    assert lines[0] == ["0", "0s", "1s", "1s", "0s", "1s", "0s", "0s", "1s", "0", "->", "1"]
+    assert lines[1][:9] == lines[0][:9] and lines[1][9:] == ["1", "->", "1"]
+    # 151 is 1001 0111, and the last state goes back to the first code
+    assert lines[4][1:9] == ["0s", "1s", "1s", "0s", "1s", "0s", "0s", "0s"]
+    assert lines[6][-1] == "1" and lines[6][0] == "3"
+
+
+def test_code_states_of_a_static_code_stay_put():
+    lines = loopbench.code_states(7, [7]).splitlines()
+    assert [line.split()[-1] for line in lines] == ["1", "1", "1", "1"]
+    with pytest.raises(loopbench.BenchError):
+        loopbench.code_states(256, [7])
+    with pytest.raises(loopbench.BenchError):
+        loopbench.code_states(7, [7.5])
+
+
+@pytest.mark.parametrize("code", [150.0, 150.25, 150.5, 150.9, 0.3, 254.7])
+def test_dither_mean_and_its_running_error(code):
+    codes = np.array(loopbench.dither(code, 40))
+    assert set(codes) <= {int(np.floor(code)), int(np.floor(code)) + 1}
+    assert np.mean(codes) == pytest.approx(code, abs=0.5 / 40 + 1e-12)
+    # the summed code error stays within half a step
+    assert np.max(np.abs(np.cumsum(codes - code))) <= 0.5 + 1e-9
+
+
+def test_dither_refuses_a_code_out_of_range():
+    for code in (-0.1, 255.5, np.nan):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.dither(code, 10)
+
+
+def test_probe_line():
+    assert loopbench.parse_probe("probe 9985.79\n") == pytest.approx(9985.79e-12)
+    for text in ("probe\n", "probe x\n", "period 9985\n", "probe 99857.9\n", "probe 1 2\n"):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.parse_probe(text)
+
+
+def test_locking_code_puts_the_scaled_ring_on_target(synthetic):
+    # band 5 at code 128 runs at 1 GHz in the synthetic table
+    assert loopbench.locking_code(synthetic, 5, 1.0) == pytest.approx(128, abs=1e-6)
+    faster = loopbench.locking_code(synthetic, 5, 1.001)
+    slower = loopbench.locking_code(synthetic, 5, 0.999)
+    assert faster < 128 < slower
+    blocks = model.Blocks(synthetic)
+    below, above = int(np.floor(faster)), int(np.floor(faster)) + 1
+    f = [1.001 * blocks.ring(5, blocks.control(c, 0.0)) for c in (below, above)]
+    assert np.interp(1e9, f, [below, above]) == pytest.approx(faster, abs=1e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.locking_code(synthetic, 5, 2.0)
+    with pytest.raises(MeasureError):
+        loopbench.locking_code(synthetic, 5, 0.0)
 
 
 def test_ring_scale_is_transistor_over_model_frequency(synthetic):

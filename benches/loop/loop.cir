@@ -2,18 +2,13 @@ Kaurel transistor loop at 1.0 GHz from a settled band and DAC code
 .include params.spice
 .include fixture.spice
 
-* band and DAC code from sources through kit inverters, so each source sits at the complement of its bit
+* band from sources through kit inverters, so each source sits at the complement of its bit
 vb2 b2in 0 {vdd*(1-b2)}
 vb1 b1in 0 {vdd*(1-b1)}
 vb0 b0in 0 {vdd*(1-b0)}
-vc7 c7in 0 {vdd*(1-c7)}
-vc6 c6in 0 {vdd*(1-c6)}
-vc5 c5in 0 {vdd*(1-c5)}
-vc4 c4in 0 {vdd*(1-c4)}
-vc3 c3in 0 {vdd*(1-c3)}
-vc2 c2in 0 {vdd*(1-c2)}
-vc1 c1in 0 {vdd*(1-c1)}
-vc0 c0in 0 {vdd*(1-c0)}
+
+* DAC code from the run's code states, through kit inverters
+.include loop_code.spice
 xc7 c7in 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_1
 xc6 c6in 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_1
 xc5 c5in 0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_1
@@ -32,8 +27,40 @@ xsgl sign 0 0 vlogic vlogic signlb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 set filetype=binary
-save ref fb clk_out sign v(xcore.vp) v(xcore.vcm) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
+save ref fb clk_out sign penin v(xcore.vp) v(xcore.vcm) code7 code6 code5 code4 code3 code2 code1 code0 vsa#branch vsd#branch vso#branch
+
+* open loop up to the probe, with ref from t = 0
+stop when time > $&tprobe
 tran $&tstep $&tstop
+
+* a slice ends at tstop with the probe beyond it
+if tprobe < tstop
+
+  * The compared fb edge is the first one after the closing lead and the skew, taken
+  * forward from the last probed edge at a probed period. The last ref edge gives
+  * the delay from the source to ref.
+  meas tran reflast when v(ref)=$&vhalf rise=last
+  meas tran fba when v(fb)=$&vhalf rise=1 td=$&tfrom
+  meas tran fbb when v(fb)=$&vhalf rise=2 td=$&tfrom
+  meas tran fbc when v(fb)=$&vhalf rise=3 td=$&tfrom
+  meas tran fblast when v(fb)=$&vhalf rise=last
+  let last = fbc - fbb
+  let ahead = ceil((topen + closelead + skew - fblast) / last)
+  let firstref = fblast + ahead * last - skew
+  let tref = firstref - (reflast - refperiod * floor(reflast / refperiod))
+  let tclose = firstref - closelead
+  let tclose1 = tclose + 100e-12
+  let tend = firstref + span
+  let probe_ps = 1e12 * (fbc - fba) / 2
+  echo probe $&probe_ps > probe.txt
+
+  * ref moved to the compared edge, with no edge between, and the loop closed before it
+  alter @vref[pulse] = [ 0 $&vsupply $&tref 100p 100p $&refhigh $&refperiod ]
+  alter @vpen[pwl] = [ 0 $&vsupply $&tclose $&vsupply $&tclose1 0 ]
+  delete all
+  stop when time > $&tend
+  resume
+end
 write loop.raw
 .endc
 .end
