@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables test test-python test-rtl loop loop-whole loop-skewed loop-slice phase-noise lock-plot plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -65,6 +65,10 @@ loop-whole: setup build
 # the loop bench's settling run at ss_hot with the sign flop's inputs skewed both ways
 loop-skewed: setup-test build
 	signoff sim $(CONFIG) loop_skewed --corner ss_hot -j 1
+
+# 100 ns of the loop bench's open-loop transistor deck, timed at one corner
+loop-slice: setup build
+	signoff sim $(CONFIG) loop_slice --corner $(CORNER)
 
 # the loop bench at one corner, and a plot of its ten cycles on transistors
 loop: setup build
