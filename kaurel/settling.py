@@ -41,14 +41,20 @@ T_STEP = 10e-12
 # locked (6 ps in the pull-in), at a third of the wall time.
 T_MAX = 50e-12
 
-# The placement run stops this long before the closing ref edge, with the divider released
-# and the detector still off.
-PLACE_LEAD = 0.5e-9
-PLACE_SPAN = 10e-9   # phase slope taken over the placement run's last 10 ns
+# The run pauses PLACE_LEAD before the divider's release to move its reset phase, at the
+# ring frequency averaged over the PLACE_SPAN before. The ring is enabled only 20 ns before
+# the release and its current still dips and recovers by about 0.5 % until closing, so
+# the step at closing can land some tens of ps from PHASE_STEP, and the run prints what it
+# was. The reset phase follows in four time constants of the hold.
+PLACE_LEAD = 4e-9
+PLACE_SPAN = 4e-9
+RUN_SPAN = 10e-9     # ring frequency after the release, over the last 10 ns before closing
 
 # ref source crossing to div_rstb at the ring's input (d_cosim, bridges and one kit
-# inverter), as measured at tt; it only places the placement run's fb
+# inverter), and phase crossing to fb at the pin, as measured at tt. They only place fb at
+# closing, whose skew the run then measures.
 CONTROL_DELAY = 210e-12
+FB_DELAY = 105e-12
 REF_MID = 50e-12
 
 # fb from the divider's phase: tanh of the phase sine, with 10 to 90 % edges this long at
@@ -112,7 +118,9 @@ def ring_subcircuit(table, f_settled, phase_reset, vdd):
         "* divider phase in ring cycles (1 V a cycle), held at its reset value while rstb is low",
         "* and stopped with the ring",
         f"bphase vss phase i = v(rstb) > {half} ? (v(en) > {half} ? 1e-12 * v(f) : 0)"
-        f" : {HOLD_GAIN:g} * ({phase_reset:.9g} - v(phase))",
+        f" : {HOLD_GAIN:g} * (v(preset) - v(phase))",
+        "* the reset phase, which the run moves before the release",
+        f"vpreset preset vss {phase_reset:.9g}",
         "cphase phase vss 1p",
         "* The hold term drops out with rstb high, so this keeps the node defined in the operating",
         "* point's iterations. Its leak is a few ppm of the ring's frequency at the end of a run.",
@@ -131,7 +139,7 @@ def behavioural_ring(table, f_settled, phase_reset, vdd):
         "xring vdda 0 ictl band2 band1 band0 ring_en div_rstb nsel1 nsel0 fbsrc phase kaurel_settle_ring",
         "xfb1 fbsrc 0 0 vddd vddd fbb sky130_fd_sc_hd__inv_2",
         "xfb2 fbb 0 0 vddd vddd fb sky130_fd_sc_hd__inv_4",
-        ".save v(phase)",
+        ".save v(phase) v(xring.f)",
     ]) + "\n"
 
 
@@ -219,7 +227,7 @@ def ref_edge(k):
 def placement(waves, vdd, phase_reset, closing, ndiv=NDIV):
     """Divider reset phase that puts fb PHASE_STEP after the ref edge closing the loop.
 
-    The placement run goes up to just before that edge with the loop open, so the phase it
+    The record ends just before that edge with the loop open, so the phase it
     reaches does not depend on the reset phase, and a move of the reset phase moves every
     fb edge after release by as much. Returns the new reset phase, the fb delay from the
     phase crossing to the fb pin, and the measured ring frequency.
@@ -231,11 +239,11 @@ def placement(waves, vdd, phase_reset, closing, ndiv=NDIV):
     fb = measure.crossings(t, waves["v(fb)"], level)
     released = measure.crossings(t, waves["v(div_rstb)"], level)
     if len(released) == 0:
-        raise BenchError("placement run: the divider was never released")
+        raise BenchError("placement: the divider was never released")
     if len(ref) < 2:
-        raise BenchError("placement run: %d ref edges" % len(ref))
-    if t[-1] - PLACE_SPAN <= released[0]:
-        raise BenchError("placement run: ends %.1f ns after the divider's release"
+        raise BenchError("placement: %d ref edges" % len(ref))
+    if t[-1] - RUN_SPAN <= released[0]:
+        raise BenchError("placement: ends %.1f ns after the divider's release"
                          % ((t[-1] - released[0]) * 1e9))
 
     # fb delay behind the phase crossing a multiple of the ratio
@@ -243,13 +251,13 @@ def placement(waves, vdd, phase_reset, closing, ndiv=NDIV):
     multiples = multiples[multiples > released[0]]
     delays = [fb[fb > m][0] - m for m in multiples if np.any(fb > m) and fb[fb > m][0] - m < PERIOD / 4]
     if not delays:
-        raise BenchError("placement run: no fb edge after the divider's release")
+        raise BenchError("placement: no fb edge after the divider's release")
     fb_delay = float(np.mean(delays))
 
-    start = np.interp(t[-1] - PLACE_SPAN, t, phase)
-    frequency = float((phase[-1] - start) / PLACE_SPAN)
+    start = np.interp(t[-1] - RUN_SPAN, t, phase)
+    frequency = float((phase[-1] - start) / RUN_SPAN)
     if not frequency > 0:
-        raise BenchError("placement run: the ring does not run before closing")
+        raise BenchError("placement: the ring does not run before closing")
     closing_ref = ref[-1] + round((ref_edge(closing) - ref[-1]) / PERIOD) * PERIOD
     crossing = closing_ref + PHASE_STEP - fb_delay
     reached = phase[-1] + frequency * (crossing - t[-1])
@@ -394,22 +402,48 @@ def measure_run(waves, vdd):
 
 # the run
 
-def write_params(corner, folder, stop, ring, sign=signskew.PLAIN):
-    """Deck, parameters, ring and sign flop fragments of one run in its own folder."""
+def write_params(corner, folder, stop, ring, sign=signskew.PLAIN, place=None):
+    """Deck, parameters, ring and sign flop fragments of one run in its own folder; place
+    holds the values that move the divider's reset phase, and without it nothing moves."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / "settle.cir", folder / "settle.cir")
     (folder / "settle_ring.spice").write_text(ring)
     (folder / "settle_sign.spice").write_text(sign)
+    controls = {"tstep": T_STEP, "tmax": T_MAX, "tstop": stop, "tplace": -1.0, "vhalf": corner.vdd / 2,
+                "period": PERIOD, "ndiv": NDIV}
+    controls.update(place or {})
     lines = [
         "* written by kaurel.settling",
         ".include %s" % corner.header,
         ".include %s" % corner.netlist,
         ".include %s" % os.path.expandvars(KIT_CELLS),
         ".param vdd=%g fref=%g tref0=%g trelease=%g" % (corner.vdd, FREF, T_REF0, T_RELEASE),
-        ".csparam tstep=%g tmax=%g" % (T_STEP, T_MAX),
-        ".csparam tstop=%.6g" % stop,
     ]
+    lines += [".csparam %s=%.9g" % item for item in controls.items()]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
+
+
+def read_placed(path):
+    """Reset phase that the run moved the divider to."""
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise BenchError("%s: %s" % (path, error.strerror)) from None
+    if len(words) != 2 or words[0] != "placed":
+        raise BenchError("%s: %r is not 'placed PHASE'" % (path, " ".join(words)))
+    try:
+        return float(words[1])
+    except ValueError:
+        raise BenchError("%s: reset phase %r is not a number" % (path, words[1])) from None
+
+
+def release_figures(waves, vdd, moved, closing):
+    """fb delay behind the phase and ring frequency from the release to the closing edge."""
+    stop = ref_edge(closing) - 0.5e-9
+    keep = waves["time"] <= stop
+    names = ("time", "v(phase)", "v(ref)", "v(fb)", "v(div_rstb)")
+    _, fb_delay, running = placement({name: waves[name][keep] for name in names}, vdd, moved, closing)
+    return fb_delay, running
 
 
 def simulate(folder, logic):
@@ -462,25 +496,27 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False, si
     logic = folder / "settle_cosim"
     compile_logic(logic, band, code)
 
-    # placement run with the phase from the table, then the run itself
+    # the run, with fb placed from the table's frequency and moved before the release
     release, closing = sequence_edges(folder)
     frequency = settled_frequency(table, band, code)
     if transistor:
         ring = TRANSISTOR_RING
-        fb_delay = running = math.nan
-        place_wall = 0.0
+        place = None
     else:
-        guess = reset_phase(frequency, ref_edge(release) + CONTROL_DELAY, ref_edge(closing) + PHASE_STEP)
-        place = folder / "place"
-        write_params(corner, place, ref_edge(closing) - PLACE_LEAD,
-                     behavioural_ring(table, frequency, guess, corner.vdd), sign)
-        waves, place_wall, _ = simulate(place, logic)
-        phase, fb_delay, running = placement(waves, corner.vdd, guess, closing)
-        ring = behavioural_ring(table, frequency, phase, corner.vdd)
+        guess = reset_phase(frequency, ref_edge(release) + CONTROL_DELAY, ref_edge(closing) + PHASE_STEP - FB_DELAY)
+        ring = behavioural_ring(table, frequency, guess, corner.vdd)
+        place = {"tplace": ref_edge(release) - PLACE_LEAD, "tfrequency": ref_edge(release) - PLACE_LEAD - PLACE_SPAN,
+                 "tclosing": ref_edge(closing), "trelease": ref_edge(release) + CONTROL_DELAY,
+                 "phasestep": PHASE_STEP, "fbdelay": FB_DELAY, "preset": guess}
 
     deck = folder / "run"
-    write_params(corner, deck, T_RELEASE + limit, ring, sign)
+    write_params(corner, deck, T_RELEASE + limit, ring, sign, place)
     waves, wall, reversed_steps = simulate(deck, logic)
+    if transistor:
+        fb_delay = running = moved = math.nan
+    else:
+        moved = read_placed(deck / "placed.txt")
+        fb_delay, running = release_figures(waves, corner.vdd, moved, closing)
     simulated_s = float(waves["time"][-1])
     found = measure_run(waves, corner.vdd)
     if found["locked_cycles"] < HOLD_CYCLES:
@@ -509,7 +545,7 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False, si
         "settle_ring_ghz": "%.4f" % (frequency / 1e9),
         "settle_ring_run_ghz": "%.4f" % (running / 1e9),
         "settle_fb_delay_ps": "%.1f" % (fb_delay * 1e12),
-        "settle_place_wall_s": "%.0f" % place_wall,
+        "settle_reset_phase": "%.4f" % moved,
         "settle_cosim_time_reversals": "%d" % reversed_steps,
         "settle_sim_us": "%.3f" % (simulated_s * 1e6),
         "settle_wall_s": "%.0f" % wall,

@@ -324,3 +324,15 @@ def test_ring_fragments(synthetic):
     for device in ("xvco ", "xdiv ", "xbuf ", "cload clk_out 0 300f", ".save v(clk_out)"):
         assert device in transistor
     assert "kaurel_settle_ring" not in transistor
+
+
+def test_placed_phase_is_read_and_a_garbled_one_fails(tmp_path):
+    path = tmp_path / "placed.txt"
+    path.write_text("placed 3.25016\n")
+    assert settling.read_placed(path) == pytest.approx(3.25016)
+    for text in ("", "placed\n", "placed x\n", "moved 3.2\n", "placed 3.2 4\n"):
+        path.write_text(text)
+        with pytest.raises(settling.BenchError):
+            settling.read_placed(path)
+    with pytest.raises(settling.BenchError):
+        settling.read_placed(tmp_path / "missing.txt")

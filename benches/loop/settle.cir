@@ -123,11 +123,37 @@ set filetype=binary
 save done locked cal_fail tick ref fb sign pump_en div_rstb ring_en vp vcm ictl band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
 stop when v(done) > 0.5
 stop when v(tick) > 0.5
+let placed = 1
+if tplace > 0
+  let placed = 0
+  stop when time > $&tplace
+end
 tran $&tstep $&tstop 0 $&tmax
 let tend = $&tstop
 let going = 1
 while going > 0.5
   let last = length(time) - 1
+
+  * Once the ring runs, the divider's reset phase is moved so that fb rises the phase step
+  * after the ref edge that closes the loop, at the ring's frequency over the last 10 ns.
+  if placed < 0.5
+    if time[last] > tplace
+      meas tran frequency avg v(xring.f) from=$&tfrequency to=$&tplace
+      meas tran reflast when v(ref)=$&vhalf rise=last
+      let closing = reflast + floor((tclosing - reflast) / period + 0.5) * period
+      let cycles = - frequency * (closing + phasestep - fbdelay - trelease)
+      let moved = cycles - ndiv * floor(cycles / ndiv)
+      let turn = moved - preset
+      let moved = preset + turn - ndiv * floor(turn / ndiv + 0.5)
+      echo placed $&moved > placed.txt
+      alter @v.xring.vpreset[dc] = $&moved
+      let placed = 1
+      delete all
+      stop when v(done) > 0.5
+      stop when v(tick) > 0.5
+    end
+  end
+
   write settle.raw
   if v(done)[last] > 0.5
     let going = 0
