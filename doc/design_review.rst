@@ -118,7 +118,9 @@ First review
        table, and ten reference cycles on transistors from its settled
        state.
      - ``loop`` prints ``settle_sim_us``, ``settle_wall_s``,
-       ``slice_wall_s`` and ``tran_wall_s``. ``make loop-whole`` runs the
+       ``tran_wall_s`` and ``locked_wall_s``, and ``make loop-slice``
+       times 100 ns of the open-loop transistor deck (``slice_wall_s``).
+       ``make loop-whole`` runs the
        whole transistor loop settled by the logic; at tt it took 2283 s for
        2.3 us.
    * - DR10
