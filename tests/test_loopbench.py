@@ -415,3 +415,19 @@ def test_faster_model_ring_pulls_fb_earlier_each_cycle(synthetic):
     gaps = plain[1:] - fast[1:]
     assert gaps[0] == pytest.approx(10e-12, rel=0.15)
     assert np.all(np.diff(gaps) > 0)
+
+
+class Ended:
+    def poll(self):
+        return 0
+
+
+def test_probe_is_read_from_the_run_and_a_run_without_one_fails(tmp_path):
+    run = {"name": "cycles", "folder": tmp_path, "process": Ended()}
+    with pytest.raises(loopbench.BenchError):
+        loopbench.read_probe(run)
+    (tmp_path / "probe.txt").write_text("probe 10012.5")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.read_probe(run)
+    (tmp_path / "probe.txt").write_text("probe 10012.5\n")
+    assert loopbench.read_probe(run) == pytest.approx(10012.5e-12)
