@@ -247,8 +247,8 @@ def placement(waves, vdd, phase_reset, closing, ndiv=NDIV):
                          % ((t[-1] - released[0]) * 1e9))
 
     # fb delay behind the phase crossing a multiple of the ratio
-    multiples = phase_edges(t, phase / ndiv)
-    multiples = multiples[multiples > released[0]]
+    after = t >= released[0]
+    multiples = phase_edges(t[after], phase[after] / ndiv)
     delays = [fb[fb > m][0] - m for m in multiples if np.any(fb > m) and fb[fb > m][0] - m < PERIOD / 4]
     if not delays:
         raise BenchError("placement: no fb edge after the divider's release")
@@ -371,8 +371,10 @@ def measure_run(waves, vdd):
         raise BenchError("%d ref edges of the last %d cycles have no fb edge"
                          % (pairs.unmatched, HOLD_CYCLES))
     signs = measure.sample_at(t, waves["v(sign)"], ref[-HOLD_CYCLES - 1:], level)
+    # The reset phase may have moved back before the release, so only the window is read.
     if "v(phase)" in waves:
-        edges = phase_edges(t, waves["v(phase)"])
+        inside = t >= t0 - PERIOD
+        edges = phase_edges(t[inside], waves["v(phase)"][inside])
     else:
         edges = measure.crossings(t, waves["v(clk_out)"], level)
     edges = edges[(edges >= t0) & (edges < t1)]
