@@ -197,6 +197,18 @@ def test_measure_run_locked_record():
     assert found["lock_at_s"] == pytest.approx(18 * PERIOD, abs=0.2e-9)
 
 
+def test_measure_run_reads_past_a_reset_phase_moved_back():
+    waves = record()
+    t = waves["time"]
+    # the phase held and moved back by a third of a cycle 10 ns in, before the ring runs
+    held = t < 12e-9
+    phase = waves["v(phase)"].copy()
+    phase[held] = np.where(t[held] < 10e-9, 0.33, 0.0)
+    waves = Vectors("moved", {**{name: waves[name] for name in waves}, "v(phase)": phase})
+    found = settling.measure_run(waves, VDD)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 0.01), abs=0.2)
+
+
 def test_measure_run_fb_early_and_unlocked():
     found = settling.measure_run(record(skew=-45e-12, lock_cycle=100, code=3, band=2), VDD)
     assert found["skew_s"] == pytest.approx(-45e-12, abs=1e-13)
