@@ -70,10 +70,11 @@ loop-skewed: setup-test build
 loop-slice: setup build
 	signoff sim $(CONFIG) loop_slice --corner $(CORNER)
 
-# the loop bench at one corner, and a plot of its ten cycles on transistors
+# the loop bench at one corner, and plots of its stepped and locked ten cycles on transistors
 loop: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/locked/loop.raw doc/plots/locked_cycles_$(CORNER).png
 
 # the model bench at tt, and the phase noise by source of its jitter estimate
 phase-noise: setup build
@@ -87,6 +88,7 @@ lock-plot: setup
 
 plots: setup
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/locked/loop.raw doc/plots/locked_cycles_$(CORNER).png
 	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN)/jitter/phase_noise.json doc/plots/phase_noise_tt.png tt
 
 # block benches at one corner, for design work

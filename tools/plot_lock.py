@@ -19,7 +19,11 @@ def main(raw_path, png_path, title):
     level = 0.5 * waves["v(ref)"].max()
     ref = measure.crossings(t, waves["v(ref)"], level)
     fb = measure.crossings(t, waves["v(fb)"], level)
-    ref_times, skews, _ = measure.pair_skews(ref[ref > 20e-9], fb)
+    # skews from the loop's closing on, where ref has been moved to its compared edges
+    closed = measure.crossings(t, waves["v(penin)"], level, rising=False)
+    if len(closed) != 1:
+        sys.exit("%s: the loop closes %d times" % (raw_path, len(closed)))
+    ref_times, skews, _ = measure.pair_skews(ref[ref > closed[0]], fb)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
     axes[0].plot(ref_times * 1e9, skews * 1e12, ".-", markersize=3)
