@@ -708,3 +708,15 @@ because code 0 of band 2 ran at 0.55 of code 255's frequency and its ninth
 edge fell outside a window sized for 1/1.45. The window for code 0 is now
 twice code 255's period, which leaves every figure at tt, ss_hot and ff_cold
 unchanged.
+
+Unstepped ten cycles at ss_hot not in lock
+------------------------------------------
+
+The loop bench's unstepped ten cycles at ss_hot (commit 9d48fca, extracted
+detector and pump, every other block a schematic) drifted from -8.3 to -65.8 ps
+of skew, so their 41.76 ps of static phase error is mostly drift. The fb period
+of the open-loop probe still fell by 3.9 ps over its three periods (1.5 ps at
+tt), because the bias had not settled 80 ns after the ring started. The
+modulator's fraction taken from that probe left the ring about 6.8 ps a cycle
+fast. The fix we propose is a later probe and closing at ss_hot, or a probe
+period taken forward along its own trend. At tt the same run drifted by 1.8 ps.
