@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed loop-slice phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
 
 all: build
 
@@ -71,10 +71,15 @@ loop-whole: setup build
 loop-skewed: setup-test build
 	signoff sim $(CONFIG) loop_skewed --corner ss_hot -j 1
 
-# the loop bench at one corner, and a plot of its ten cycles on transistors
+# 100 ns of the loop bench's open-loop transistor deck, timed at one corner
+loop-slice: setup build
+	signoff sim $(CONFIG) loop_slice --corner $(CORNER)
+
+# the loop bench at one corner, and plots of its stepped and locked ten cycles on transistors
 loop: setup build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/locked/loop.raw doc/plots/locked_cycles_$(CORNER).png
 
 # the model bench at tt, and the phase noise by source of its jitter estimate
 phase-noise: setup build
@@ -92,6 +97,7 @@ jitter-budget:
 
 plots: setup
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/cycles/loop.raw doc/plots/ten_cycles_$(CORNER).png
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/locked/loop.raw doc/plots/locked_cycles_$(CORNER).png
 	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN)/jitter/phase_noise.json doc/plots/phase_noise_tt.png tt
 
 # block benches at one corner, for design work

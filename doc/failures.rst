@@ -876,3 +876,15 @@ an 8 um switch into 14 Mohm moved the node by 1.4 mV. The filter resistor is now
 7 Mohm with the corner at about 1 kHz and the switch 4 um wide, which leaves
 2.0 uA at ss_hot with a 600 ns wait. The ring and transconductor lines use T
 switches whose outer half is 2 um wide for the same reason.
+
+Unstepped ten cycles at ss_hot not in lock
+------------------------------------------
+
+The loop bench's unstepped ten cycles at ss_hot (commit 9d48fca, extracted
+detector and pump, every other block a schematic) drifted from -8.3 to -65.8 ps
+of skew, so their 41.76 ps of static phase error is mostly drift. The fb period
+of the open-loop probe still fell by 3.9 ps over its three periods (1.5 ps at
+tt), because the bias had not settled 80 ns after the ring started. The
+modulator's fraction taken from that probe left the ring about 6.8 ps a cycle
+fast. The fix we propose is a later probe and closing at ss_hot, or a probe
+period taken forward along its own trend. At tt the same run drifted by 1.8 ps.
