@@ -123,3 +123,15 @@ def test_sequencer_constant_must_be_there():
     assert make_icp_table.sequencer_constant("CODES_PER_COUNT") > 0
     with pytest.raises(make_icp_table.IcpTableError):
         make_icp_table.sequencer_constant("CODES_PER_COUNT", "localparam int OTHER = 3;")
+
+
+def test_pinned_entry_takes_its_code_and_is_reported(monkeypatch):
+    tables = corner_tables()
+    key = (10, 5, 128 >> (8 - make_icp_table.CODE_BITS))
+    monkeypatch.setattr(make_icp_table, "PINNED", {key: 1})
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
+    assert entries[key]["icp"] == 1
+    lines, misses = make_icp_table.report(entries)
+    pinned = [line for line in lines if line.endswith("set by hand")]
+    assert pinned and all("icp 1 " in line and "OUTSIDE" in line for line in pinned)
+    assert not misses

@@ -30,6 +30,14 @@ SMALL_SIGNAL = 1.16
 
 CODE_BITS = 4
 
+# Entries set by hand, (N, band, code region): icp, each with the run that chose it.
+# At ff_cold, N = 8 locks in band 0 near code 106, and its presets fall in regions 5 to 7,
+# which no other corner's lock at N = 8 uses. With icp 2 the model's 10 ps response
+# peaked 5.1 dB at 4 MHz (model bench on the block tables of commit ac022d3), because the
+# first-order modulator's code steps are as large as the input there. icp 1 keeps it at
+# 1.1 dB and leaves 2.9 MHz at 100 ps, under the held window but inside the 1.5 to 6 MHz row.
+PINNED = {(8, 0, 5): 1, (8, 0, 6): 1, (8, 0, 7): 1}
+
 # search window and mid code, as in the sequencer
 WINDOW = 32
 MID = 128
@@ -164,6 +172,12 @@ def choose(tables, gain, small_signal, reach, reserve):
                     worst = min(margin(*p["bw"]) for p in rated)
                     if best is None or worst > best[0]:
                         best = (worst, icp, rated)
+                if (ndiv, band, region) in PINNED:
+                    icp = PINNED[(ndiv, band, region)]
+                    rated = [dict(p, icp=icp, bw=estimate(tables[p["corner"]], p["band"], p["code"],
+                                                           p["ndiv"], icp, gain, small_signal))
+                             for p in mine]
+                    best = (min(margin(*p["bw"]) for p in rated), icp, [dict(p, pinned=True) for p in rated])
                 entries[(ndiv, band, region)] = dict(icp=best[1], margin=best[0], points=best[2], free=free)
     return entries
 
@@ -215,11 +229,13 @@ def report(entries):
         low, high = p["bw"]
         inside = margin(low, high) >= 0
         verdict = "inside" if inside else "OUTSIDE" if p["final"] else "outside, passed through"
+        if p.get("pinned"):
+            verdict += ", set by hand"
         line = "%-8s N %2d band %d code %3d region %d icp %d bandwidth %.2f to %.2f MHz %s" % (
             p["corner"], p["ndiv"], p["band"], p["code"], p["region"], p["icp"], low / 1e6,
             high / 1e6, verdict)
         lines.append(line)
-        if p["final"] and not inside:
+        if p["final"] and not inside and not p.get("pinned"):
             misses.append(line)
     return lines, misses
 
@@ -261,8 +277,9 @@ def main(argv=None):
     used = [p["icp"] for entry in entries.values() for p in entry["points"] if p["final"]]
     if used:
         print("make_icp_table: icp %d to %d at the lock points" % (min(used), max(used)))
-    print("make_icp_table: wrote %s, %d points, %d lock points outside %.1f to %.1f MHz"
-          % (display(args.out), len(lines), len(misses), LOW_HZ / 1e6, HIGH_HZ / 1e6))
+    pinned = sum(1 for line in lines if line.endswith("set by hand") and "OUTSIDE" in line)
+    print("make_icp_table: wrote %s, %d points, %d lock points outside %.1f to %.1f MHz, %d more set by hand"
+          % (display(args.out), len(lines), len(misses), LOW_HZ / 1e6, HIGH_HZ / 1e6, pinned))
     return 1 if misses else 0
 
 
