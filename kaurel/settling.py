@@ -20,7 +20,7 @@ from kaurel.logicsim import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
 RTL = ["kaurel_sync.sv", "kaurel_regs.sv", "kaurel_seq.sv", "kaurel_fcount.sv",
-       "kaurel_integ.sv", "kaurel_sdm.sv", "kaurel_lockdet.sv", "kaurel_logic.sv"]
+       "kaurel_integ.sv", "kaurel_sdm.sv", "kaurel_lockdet.sv", "kaurel_icp_table.sv", "kaurel_logic.sv"]
 
 FREF = 100e6
 PERIOD = 1 / FREF
