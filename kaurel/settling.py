@@ -19,8 +19,6 @@ from kaurel.logicsim import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
-RTL = ["kaurel_sync.sv", "kaurel_regs.sv", "kaurel_seq.sv", "kaurel_fcount.sv",
-       "kaurel_integ.sv", "kaurel_sdm.sv", "kaurel_lockdet.sv", "kaurel_icp_table.sv", "kaurel_logic.sv"]
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -176,7 +174,10 @@ def wrap(phase, ndiv):
 # logic
 
 def rtl_sources():
-    return [str(ROOT / "rtl" / name) for name in RTL] + [str(DECKS / "settle_cosim.sv")]
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise BenchError("no RTL in %s" % (ROOT / "rtl"))
+    return [str(path) for path in found] + [str(DECKS / "settle_cosim.sv")]
 
 
 def compile_logic(target, band, preset, icp=ICP):
