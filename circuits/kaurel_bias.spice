@@ -56,8 +56,9 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * sunk outputs
 xcp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * 9/1: 25 uA
-xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/1: 10 uA
+xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* 4.8/1: 12 uA. The ring's frequency at a held code rises about 10 % from -40 to 125 C,
+* so the DAC's reach is a fifth above the 10 uA unit's and the base current 7/8 of it.
 
 * transconductor bias
 * The transconductor's tails copy ib_gm into about 150 uA of ring current at rest, so its
@@ -88,10 +89,10 @@ xgmpass2 nbgm bias_fast gmmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xgmmidhold gmmid fastb nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ring current
-* A degenerated diode at 10 uA sets the line, and its gate is filtered before the output.
+* A degenerated diode at 8.75 uA sets the line, and its gate is filtered before the output.
 * Every degeneration is built from the same 6 kohm unit, 5 in series for the reference,
 * 15 in parallel for the output and 8 for the fast copy, so the ratios hold over corners.
-xvcosink vcoref nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcosink vcoref nb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xvcoref vcoref vcoref vcors vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 16/1: the density of the 8/0.5 pb mirrors
 xvcorr0 vcor1 vcors vss sky130_fd_pr__res_high_po_0p35 l=5.1
@@ -153,7 +154,7 @@ xvcocr4 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xvcocr5 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xvcocr6 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
 xvcocr7 vdda vcocs vss sky130_fd_pr__res_high_po_0p35 l=5.1
-xvcocopysink vcocopy nbfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xvcocopysink vcocopy nbfast vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=40 mult=40
 xdisvcocopy vcocopy en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Nothing that leaks may touch vcogate, because 1 nA through the filter's 9.6 Mohm is
 * 10 mV, 2 % of the ring current. The pass switch is a T whose middle is held at vcoref
@@ -164,7 +165,7 @@ xvcomidhold vcomid fastb vcoref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * DAC reference at ten times its current while bias_fast is high
 * The DAC widens its reference diode by the same ten while it drives its filtered line.
-xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
+xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=9 mult=9
 
 * cascode line
 * pcas hangs one resistor drop below pb, fed by the follower and never by mp2. With the

@@ -2,7 +2,7 @@
 
 .subckt kaurel_dac_unit vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* 1/1 twice: a 3.4 uA LSB from two 1.7 uA units, long L for matching (gmid.py, L = 1 um)
+* 1/1 twice: a 4.0 uA LSB from two 2.0 uA units, long L for matching (gmid.py, L = 1 um)
 * The LSB is sized so that from mid code the DAC reaches half a band step, the drift
 * and 2 % beyond it both ways at every corner (drift bench). The upward reach at ff_cold
 * binds, because there the ring slows by about 11 % from -40 to 125 C.
@@ -107,7 +107,7 @@ xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast
 
-* reference diode, six units, so the 10 uA of ib_dac sets 1.7 uA a unit
+* reference diode, six units, so the 12 uA of ib_dac sets 2.0 uA a unit
 xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
 
 * gate filter
@@ -144,8 +144,8 @@ xreffastsw reffast fastlate ib_dac vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.
 xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump
-xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 18/0.3: the ring diode's length and the share of its width that half scale carries, so
+xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
+* 76/2: the ring diode's length and about the share of its width that half scale carries, so
 * dump stays within 2 mV of the ring node at every corner. Any gap between the two is
 * charge that every mid node moves on a major-carry toggle.
 

@@ -31,7 +31,7 @@ SMALL_SIGNAL = 1.16
 CODE_BITS = 4
 
 # Entries set by hand, (N, band, code region): icp, each with the run that chose it.
-# At ff_cold, N = 8 locks in band 0 near code 106, and its presets fall in regions 5 to 7,
+# At ff_cold, N = 8 locks in band 0 near code 106 to 110, and its presets fall in regions 5 to 7,
 # which no other corner's lock at N = 8 uses. With icp 2 the model's 10 ps response
 # peaked 5.1 dB at 4 MHz (model bench on the block tables of commit ac022d3), because the
 # first-order modulator's code steps are as large as the input there. icp 1 keeps it at
