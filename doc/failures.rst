@@ -888,3 +888,45 @@ tt), because the bias had not settled 80 ns after the ring started. The
 modulator's fraction taken from that probe left the ring about 6.8 ps a cycle
 fast. The fix we propose is a later probe and closing at ss_hot, or a probe
 period taken forward along its own trend. At tt the same run drifted by 1.8 ps.
+
+Small-signal peaking at ff_cold with N = 8
+------------------------------------------
+
+With the first table from the three corners' block tables (commit ac022d3), ff_cold
+locked N = 8 in band 0 near code 106 at icp 2, and the model's response to 10 ps of
+input peaked 5.07 dB at 4 MHz against the 2 dB row (100 ps: 0.45 dB). Running the
+same transfer case alone on that block table with the modulated run less an
+unmodulated one gave the same gains, so the excess is the loop's response and not
+the limit cycle read beside it. At this corner one DAC code is about 2 MHz, so the
+first-order modulator's steps are as large as the input. ki 1 left 2.64 dB and ki 0
+1.60 dB; icp 3 gave 4.96 dB and icp 1 1.08 dB. The table now holds that entry at
+icp 1 by hand (PINNED in tools/make_icp_table.py), which meets the peaking row and
+leaves 2.9 MHz at 100 ps, under the held window. The modulator that steps twice a
+reference cycle is the planned mend.
+
+Drift margin with the quiet currents
+------------------------------------
+
+Each helper branch kept the drift bench's margin on its own (ring 5.01 / 2.93 /
+8.73 %, bias 5.55 / 8.78 / 3.07 % at tt / ss_hot / ff_cold), but the merged
+circuits at commit ac022d3 gave 2.77 / -0.39 / 8.42 %. At ss_hot, band 6 and code
+128 the ring ran 9.5 % slower at -40 C than at 125 C and 1.71 V, because the long
+ring diode against short starving devices and the base current taken from an nb
+sink both give the control current a positive temperature coefficient, and the
+transconductor no longer adds its 143 uA at rest. The DAC reference is now 12 uA
+and the base current 7/8 of the 10 uA unit, so the DAC reaches a fifth further at
+about the same control current. The drift bench then gave 5.41 % at ss_hot (tt and
+ff_cold higher). The larger LSB raises the modulator's share of the jitter by about
+the same fifth.
+
+DAC toggle with the long ring diode
+-----------------------------------
+
+The DAC's dump diode had been sized against the ring's 48/0.3 diode. With the ring
+diode at 220/2, the 127/128 toggle left 3.44 / 3.87 / 3.35 fC at tt / ss_hot /
+ff_cold against 3 fC. At L = 2 the charge moved with the width and did not fall
+evenly: 48 um gave 9.4 to 14.1 fC, 72 um 2.5 to 3.0, 80 um 1.6 to 2.5, 86 um 1.1
+to 3.6 and 96 um 0.6 to 5.2 fC. At 80 um the blocks bench's ring deck at ss_hot
+found no operating point by gmin or source stepping, with KLU or with more steps,
+though the sparse solver found one. The dump is 76/2, which gave 2.07 / 1.96 /
+2.03 fC and solved at ss_hot.

@@ -2,7 +2,7 @@
 // The count holds the DAC code in its top eight bits and fourteen fractional bits
 // below it. Each ref cycle we add 3 * 2^ki of its LSBs (2^-14 of a code) when the
 // synchronised sign is 1 and subtract as much when it is 0, so ki 12 moves 3/4 of a
-// code a cycle and ki 2 a 1365th of one, clamping at the rails instead of wrapping.
+// code a cycle and ki 1 a 2731st of one, clamping at the rails instead of wrapping.
 // back makes that cycle's step nine times as large, taking back what the count ran
 // past the target while the last sign was on its way, and kick makes it 17 times as
 // large, a step back at the tracking gain. load puts the preset into the

@@ -66,7 +66,7 @@ module kaurel_regs (
             hold <= 1'b0;
             nsel <= 2'd2;
             icp  <= 3'd3;
-            ki   <= 3'd2;
+            ki   <= 3'd1;
             band <= 3'd3;
             dac  <= 8'd128;
             err  <= 1'b0;
@@ -77,7 +77,10 @@ module kaurel_regs (
                     // 8 to 10 leave ndiv - 8 in the two low bits
                     NDIV: if (ndiv_ok) nsel <= wdata[1:0];
                     ICP:  icp <= wdata[2:0];
-                    // tracking gain, 3 * 2^ki / 16384 of a code a cycle (ki 2: 1/1365)
+                    // tracking gain, 3 * 2^ki / 16384 of a code a cycle (ki 1: 1/2731). The
+                    // reset value is 1, because with the loop held near 4.5 MHz and the larger
+                    // DAC step, ki 2 let the bang-bang path raise the model's 10 ps response
+                    // past 6 MHz at ss_hot.
                     KI:   if (ki_ok) ki <= wdata[2:0];
                     BAND: band <= wdata[2:0];
                     DAC:  dac <= wdata;

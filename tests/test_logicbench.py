@@ -190,7 +190,7 @@ def test_actions_fire_on_their_edge(tmp_path):
     assert set(written["samples"]["rdata"][after:]) == {5}
     assert not any(written["samples"]["err"])
     assert refused["fired"] == [[after, "observe"], [after + 2, "write"]]
-    assert set(refused["samples"]["rdata"][after:]) == {2}
+    assert set(refused["samples"]["rdata"][after:]) == {1}
     assert refused["samples"]["err"][after + 1] == 0 and all(refused["samples"]["err"][after + 2:])
 
 

@@ -1,7 +1,7 @@
 * Kaurel bias start-up from en with the blocks it feeds as loads
 
 .param vsup={vdd}
-.param twait=600n
+.param twait=580n
 vdda vdda 0 dc {vsup}
 vddd vddd 0 dc {vsup}
 

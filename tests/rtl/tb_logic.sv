@@ -762,7 +762,7 @@ module tb_logic;
 
     task automatic check_reset_values();
         logic [7:0] value;
-        logic [7:0] expected [8] = '{8'h03, 8'd10, 8'd3, 8'd2, 8'd3, 8'd128, 8'd0, 8'd0};
+        logic [7:0] expected [8] = '{8'h03, 8'd10, 8'd3, 8'd1, 8'd3, 8'd128, 8'd0, 8'd0};
         rstb = 1'b0;
         cycles(3);
         for (int i = 0; i < 8; i++) begin
@@ -789,7 +789,7 @@ module tb_logic;
             if (div_rstb && divider_at < 0) divider_at = i;
             if (pump_en && closed < 0) closed = i;
         end
-        check(ring_at >= 60 && ring_at <= 64, $sformatf("ring_en %0d cycles after reset", ring_at));
+        check(ring_at >= 58 && ring_at <= 62, $sformatf("ring_en %0d cycles after reset", ring_at));
         check(fast_until == ring_at, $sformatf("bias_fast fell %0d cycles after reset, ring_en %0d",
                                                fast_until, ring_at));
         check(icp == dut.icp_chosen && dut.icp_table.band == band && dut.icp_table.code == dut.preset,
@@ -812,7 +812,7 @@ module tb_logic;
         check(band == 5, $sformatf("search ended in band %0d, not 5", band));
         check(dac_code >= 150 - 25 && dac_code <= 150 + 25, $sformatf("preset code %0d for 150", dac_code));
 
-        // the gain steps by 2 at each reversal down to the tracking gain
+        // the gain steps by 2 at each reversal, and the last step stops at the tracking gain
         // a static queue here crashes Icarus 13, so the gains go into an array
         gears[0] = dut.ki;
         steps = 1;
@@ -826,10 +826,10 @@ module tb_logic;
             end
         end
         check(locked, $sformatf("no lock %0d cycles after closing", took));
-        check(steps == 6 && gears[0] == 12 && gears[1] == 10 && gears[2] == 8 && gears[3] == 6
-              && gears[4] == 4 && gears[5] == 2,
-              $sformatf("gain sequence %0d %0d %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2],
-                        gears[3], gears[4], gears[5], steps));
+        check(steps == 7 && gears[0] == 12 && gears[1] == 10 && gears[2] == 8 && gears[3] == 6
+              && gears[4] == 4 && gears[5] == 2 && gears[6] == 1,
+              $sformatf("gain sequence %0d %0d %0d %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2],
+                        gears[3], gears[4], gears[5], gears[6], steps));
         $display("lock %0d cycles after closing, %0d after reset", took, took + closed);
 
         hold_lock(2000, "band 5");
@@ -865,7 +865,7 @@ module tb_logic;
             check(value[2], "status err bit");
         end
         read(3'd3, value);
-        check(value == 2, $sformatf("ki after refusals: %0d", value));
+        check(value == 1, $sformatf("ki after refusals: %0d", value));
         read(3'd1, value);
         check(value == 10 && nsel == 2, $sformatf("ndiv after refusals: %0d nsel %0d", value, nsel));
         write(3'd2, 8'd5);
