@@ -930,3 +930,25 @@ to 3.6 and 96 um 0.6 to 5.2 fC. At 80 um the blocks bench's ring deck at ss_hot
 found no operating point by gmin or source stepping, with KLU or with more steps,
 though the sparse solver found one. The dump is 76/2, which gave 2.07 / 1.96 /
 2.03 fC and solved at ss_hot.
+
+Integrated jitter, the fourth attempt
+-------------------------------------
+
+After the three attempts above, this round built the plan's Noise section
+instead of more current in units of the same density: filtered and degenerated
+base current and filtered DAC and transconductor gate lines, a differential
+transconductor with 1.75 times the gain per pump unit, a long ring bias line,
+and icp chosen by the logic. Each part was measured on its own branch with the
+model bench at tt against 37.97 ps on commit 9e552a1: the bias and DAC lines
+alone gave 18.37 ps (bias 33.06 to 3.06 ps, DAC 4.36 to 0.70), the ring alone
+30.03 ps (line 15.97 to 4.31, stages 6.82 to 5.11), the transconductor alone
+21.62 ps at a 4.5 MHz loop. Together, with the DAC's reach raised for the drift
+and the tracking gain at 1, the model bench on commit 55f634a gave 7.18 /
+7.18 / 6.96 ps at tt / ss_hot / ff_cold, which meets the 8 ps row. The
+modulator's quantisation is now the largest share (5.06 / 5.11 / 5.02 ps,
+against 3 ps allotted), then the ring stages (3.52 / 3.56 / 3.36 ps, 3.5
+allotted) and the ring's bias line (2.88 / 2.66 / 2.81 ps, 1.5 allotted). The
+margin is thin, and the modulator that steps twice a reference cycle is the next
+step. The held window note above was written on the earlier transconductor; with
+the gain raised, the window holds at tt and ss_hot, and at ff_cold only N = 8 is
+outside it.
