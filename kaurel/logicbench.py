@@ -774,16 +774,24 @@ def band_moves(s, start):
     return [k for k in range(start + 1, len(s["band"])) if s["band"][k] != s["band"][k - 1]]
 
 
-def check_icp_hop(case, record, blocks, constants):
+def hops_after_closing(record):
+    """Samples, the closing cycle and the band hops after it, or the reason there are none."""
     s = record["samples"]
     if record["unfired"]:
-        return "the target was never placed"
+        return s, None, [], "the target was never placed"
     k, reason = closing(s)
     if reason:
-        return reason
+        return s, None, [], reason
     hops = band_moves(s, k)
     if not hops:
-        return "no band hop after the target was placed near the top rail"
+        return s, k, [], "no band hop after the target was placed near the top rail"
+    return s, k, hops, None
+
+
+def check_icp_hop(case, record, blocks, constants):
+    s, k, hops, reason = hops_after_closing(record)
+    if reason:
+        return reason
     for hop in hops:
         expected = table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop])
         if s["icp"][hop] != expected:
@@ -795,21 +803,15 @@ def check_icp_hop(case, record, blocks, constants):
 
 
 def check_icp_manual(case, record, blocks, constants):
-    s = record["samples"]
-    if record["unfired"]:
-        return "the target was never placed"
-    k, reason = closing(s)
+    s, k, hops, reason = hops_after_closing(record)
     if reason:
         return reason
-    hops = band_moves(s, k)
-    if not hops:
-        return "no band hop after the target was placed near the top rail"
     written = case["expect"]["icp"]
     if all(table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop]) == written for hop in hops):
         return "the table gives the written icp %d at every hop, so the case cannot tell" % written
     kept = set(s["icp"][k:])
-    if kept != {case["expect"]["icp"]}:
-        return "icp %s with auto 0, %d written" % (sorted(kept), case["expect"]["icp"])
+    if kept != {written}:
+        return "icp %s with auto 0, %d written" % (sorted(kept), written)
     return port_icp(s, record["fired"][-1][0])
 
 
