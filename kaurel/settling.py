@@ -33,7 +33,10 @@ PHASE_STEP = 1e-9    # ref leads fb by this much at closing
 # edges 1 and 2, as in the sequence run.
 T_REF0 = 5e-9
 T_RELEASE = T_REF0 + 1.5 * PERIOD
-RUN_LIMIT = 2.5e-6   # simulated time after reset release, then the run stops unlocked
+# At the tracking gain of 1 the sign reverses as little as every 40 cycles at ff_cold,
+# where the CI run of a478e2d locked 2.47 us after release and stopped at 2.5 us with
+# 5 cycles in lock.
+RUN_LIMIT = 3.0e-6   # simulated time after reset release, then the run stops unlocked
 T_STEP = 10e-12
 # Steps of up to 50 ps gave every skew of a whole run at tt within 1 ps of 10 ps steps once
 # locked (6 ps in the pull-in), at a third of the wall time.
