@@ -952,3 +952,13 @@ margin is thin, and the modulator that steps twice a reference cycle is the next
 step. The held window note above was written on the earlier transconductor; with
 the gain raised, the window holds at tt and ss_hot, and at ff_cold only N = 8 is
 outside it.
+
+Settling run stopped short of 30 locked cycles at ff_cold
+---------------------------------------------------------
+
+In CI of a478e2d the loop bench's settling run at ff_cold held lock for 5
+cycles against the 30 of ``lock_corners``, while tt and ss_hot held 30. With
+the tracking gain at 1 the sign reverses as little as every 40 cycles at
+ff_cold, so lock came 2.47 us after release, and the run stopped at its 2.5 us
+limit (the settling run's comment in commit 7be7677). Commit 7be7677 raises
+the limit to 3.0 us of simulated time after release.
