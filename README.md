@@ -84,7 +84,10 @@ and device noise.
 In CI of a478e2d every binding row was met except two, both at ff_cold. The
 settling run held lock for 5 cycles against 30 (`lock_corners`), because lock
 came 2.47 us after release and the run stopped at 2.5 us. Commit 7be7677
-raises that limit to 3.0 us. The held bandwidth's low edge (`bandwidth_held_low`,
+raises that limit to 3.0 us, and in CI of 7be7677 (2779 s, exit 1) the
+ff_cold settling run held 30 locked cycles, with 4.62 ps of static phase error
+and -67.85 dBc of spur from the unstepped ten cycles; its other figures equal
+those above. The held bandwidth's low edge (`bandwidth_held_low`,
 a project row) gave 2.88 MHz against 4.0, at N = 8 in band 0, where the icp
 table holds icp 1 by hand to keep the 10 ps response inside the peaking row.
 It stands in `signoff/pending`. The jitter estimate now meets 8 ps at every
@@ -175,10 +178,12 @@ The register map is in `doc/datasheet.rst`.
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, now aimed at the held bandwidth's low edge (bandwidth_held_low); no fault result was read from CI of a478e2d, which was stopped before its verdict |
 
 `signoff/pending` lists every open row and part with its reason: the held
-bandwidth's low edge at ff_cold and the DAC toggle at four corner crossings.
-CI of a478e2d also missed `lock_corners` at ff_cold, which is not pending and
-which commit 7be7677 addresses, and it gave no verdict, because it was stopped
-first. `signoff run --release` was not run in this round.
+bandwidth's low edge at ff_cold, the pump mirror fault that is aimed at it, and
+the DAC toggle at four corner crossings. CI of 7be7677 ended SIGNOFF FAIL for
+kaurel only because that fault could catch nothing while its row is already
+missed (the spec check was open on the held window alone, the logic fault was
+caught) and SIGNOFF PASS for kaurel_pfdcp. The fault's pending row came after
+that run, and CI was not run again. `signoff run --release` was not run in this round.
 
 ## Use
 
