@@ -31,12 +31,12 @@ SMALL_SIGNAL = 1.16
 CODE_BITS = 4
 
 # Entries set by hand, (N, band, code region): icp, each with the run that chose it.
-# At ff_cold, N = 8 locks in band 0 near code 106 to 110, and its presets fall in regions 5 to 7,
-# which no other corner's lock at N = 8 uses. With icp 2 the model's 10 ps response
-# peaked 5.1 dB at 4 MHz (model bench on the block tables of commit ac022d3), because the
-# first-order modulator's code steps are as large as the input there. icp 1 keeps it at
-# 1.1 dB and leaves 2.9 MHz at 100 ps, under the held window but inside the 1.5 to 6 MHz row.
-PINNED = {(8, 0, 5): 1, (8, 0, 6): 1, (8, 0, 7): 1}
+# None is set today. ff_cold's N = 8 presets in band 0, regions 5 to 7, were held at icp 1
+# while icp 2 peaked the model's 10 ps response 5.1 dB (block tables of commit ac022d3).
+# On the block tables of the CI run of 7be7677 the table's own icp 2 there gives 4.51 MHz at
+# 10 ps with 0.38 dB of peaking and 4.57 MHz at 100 ps (model figures on the committed
+# tables, logic of this commit), so the hand-set entries went.
+PINNED = {}
 
 # search window and mid code, as in the sequencer
 WINDOW = 32
