@@ -59,7 +59,8 @@ xlring iprop iprop 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 .csparam sample_run = {mc_mm_switch}
 .csparam half = {vdd / 2}
 
-.option method=trap
+* KLU: 186 s against 254 s at tt and 69 s against 111 s a mismatch sample, the same figures
+.option method=trap klu
 .control
 set num_threads=1
 

@@ -70,7 +70,8 @@ vq7 q7 0 0
 vqb7 qb7 0 {vsup}
 xstatic vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac2 idac2 bias_fast kaurel_dac_core
 
-.option method=trap
+* KLU, as in the other transistor benches
+.option method=trap klu
 .control
 set num_threads=1
 op
