@@ -801,12 +801,22 @@ def sign_search(runner, prior):
 
 # characterisation
 
-def characterise(header, netlist, folder, vdd, corner):
-    """Every block table at one corner, from runs in folder."""
+def characterise(header, netlist, folder, vdd, corner, bands=None):
+    """Every block table at one corner, from runs in folder.
+
+    With bands given, the ring is run in those bands alone, each from its own probe, and the
+    table holds only them; every other block is run whole.
+    """
+    if bands is None:
+        chains = RING_CHAINS
+    else:
+        chains = tuple((band,) for band in sorted(set(bands)))
+        if not chains or any(not 0 <= band < 8 for (band,) in chains):
+            raise TableError("bands %r are not some of 0 to 7" % (bands,))
     runner = Runner(header, netlist, folder, vdd)
     runner.folder.mkdir(parents=True, exist_ok=True)
     # the longest runs first, so both workers finish together
-    jobs = [(ring_chain, bands) for bands in RING_CHAINS]
+    jobs = [(ring_chain, chain) for chain in chains]
     jobs += [(sign_search, prior) for prior in (0, 1)]
     jobs += [(pump,), (control_input,), (filter_values,)]
     pool = ThreadPoolExecutor(PARALLEL_RUNS)
@@ -815,8 +825,10 @@ def characterise(header, netlist, folder, vdd, corner):
         results = [future.result() for future in futures]
     finally:
         pool.shutdown(cancel_futures=True)
-    chain_a, chain_b, sign_0, sign_1, (pump_vcm, pump_table), control, (r_ohm, c2_f) = results
-    rings = {**chain_a, **chain_b}
+    rings = {}
+    for chain in results[:len(chains)]:
+        rings.update(chain)
+    sign_0, sign_1, (pump_vcm, pump_table), control, (r_ohm, c2_f) = results[len(chains):]
     thresholds = [sign_0, sign_1]
 
     bands = {}
@@ -851,6 +863,8 @@ def characterise(header, netlist, folder, vdd, corner):
         "ring": {"ictl_base_a": float(np.mean(base)), "ib_vco_dc_a": control["ib_vco_a"],
                  "bands": bands},
     }
+    if chains != RING_CHAINS:
+        table["ring"]["bands_run"] = sorted(rings)
     return to_builtin(table)
 
 
@@ -952,7 +966,11 @@ def _number(table, section, key, positive=True):
 
 
 def check(table):
-    """Raise TableError unless table is complete and in the agreed format."""
+    """Raise TableError unless table is complete and in the agreed format.
+
+    Complete means ring bands 0 to 7, or exactly those that ring.bands_run names, which a
+    table of some bands (the loop bench's) carries.
+    """
     if not isinstance(table, dict):
         raise TableError("not a table")
     for key in ("corner", "source"):
@@ -997,11 +1015,19 @@ def check(table):
         raise TableError("dac.i_a holds a negative current")
 
     _number(table, "ring", "ictl_base_a")
-    bands = table["ring"]["bands"]
-    if not isinstance(bands, dict) or sorted(bands) != [str(band) for band in range(8)]:
-        raise TableError("ring.bands is not bands 0 to 7")
-    for band in range(8):
-        points = {"ring": bands[str(band)]}
+    run = table["ring"].get("bands_run")
+    if run is None:
+        wanted = list(range(8))
+    elif (not isinstance(run, list) or not run or len(set(map(str, run))) != len(run)
+          or any(isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < 8 for band in run)):
+        raise TableError("ring.bands_run is not a list of some of bands 0 to 7")
+    else:
+        wanted = sorted(run)
+    rings = table["ring"]["bands"]
+    if not isinstance(rings, dict) or sorted(rings, key=str) != sorted(str(band) for band in wanted):
+        raise TableError("ring.bands is not bands %s" % ("0 to 7" if run is None else wanted))
+    for band in wanted:
+        points = {"ring": rings[str(band)]}
         current = _values(points, "ring", "ictl_a", ascending=True, positive=True)
         if len(current) < 2:
             raise TableError("ring band %d has fewer than two points" % band)

@@ -19,6 +19,7 @@ from kaurel.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "loop"
+COMMITTED = ROOT / "tests" / "cases"      # block tables of each corner, as the logic bench reads
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -421,12 +422,19 @@ def cycle_figures(waves, vdd, first_ref):
 
 # bench
 
-def block_table(corner, given):
+def committed_table(corner):
+    """The committed block table of this corner (from a whole sign-off run), or None."""
+    path = COMMITTED / ("blocks_%s.json" % corner.name)
+    return path if path.is_file() else None
+
+
+def block_table(corner, given, bands=None):
+    """The given table, or block runs at this corner, with the ring in bands alone if given."""
     if given:
         return blocks.load(given), Path(given), None
     started = time.monotonic()
     table = blocks.characterise(corner.header, corner.netlist, corner.folder / "blocks",
-                                corner.vdd, corner.name)
+                                corner.vdd, corner.name, bands=bands)
     path = corner.folder / "blocks.json"
     blocks.save(table, path)
     return blocks.load(path), path, time.monotonic() - started
@@ -514,11 +522,20 @@ def main(argv=None):
     corner = Corner(os.environ)
     started = time.monotonic()
 
-    # block simulations and the model's settled state
-    table, table_path, blocks_wall = block_table(corner, args.table)
+    # The model's settled state, then the block simulations. With a committed table of this
+    # corner, the model on it picks the band, and the ring is run in that band alone: every
+    # figure of the bench then rests on block runs made here at that band, and the six
+    # other bands' runs (about 4 minutes a corner) are saved. Elsewhere every band is run.
+    committed = None if args.table else committed_table(corner)
+    if committed is not None:
+        model_band, model_code, icp = settled_state(committed, corner.folder / "model")
+        print("preset_table = %s" % committed.relative_to(ROOT))
+        table, table_path, blocks_wall = block_table(corner, None, bands=[model_band])
+    else:
+        table, table_path, blocks_wall = block_table(corner, args.table)
+        model_band, model_code, icp = settled_state(table_path, corner.folder / "model")
     if blocks_wall is not None:
         print("blocks_wall_s = %.0f" % blocks_wall)
-    model_band, model_code, icp = settled_state(table_path, corner.folder / "model")
     print("model_band = %d" % model_band)
     print("model_code = %.1f" % model_code)
     print("icp = %d" % icp)

@@ -57,10 +57,12 @@ class Blocks:
         # ring, log-log per band
         self.ictl_base = float(table["ring"]["ictl_base_a"])
         bands = table["ring"]["bands"]
-        self.log_i = [np.log(np.array(bands[str(band)]["ictl_a"], dtype=float)) for band in range(BANDS)]
-        self.log_f = [np.log(np.array(bands[str(band)]["f_hz"], dtype=float)) for band in range(BANDS)]
-        self.exponents = [((ly[1] - ly[0]) / (lx[1] - lx[0]), (ly[-1] - ly[-2]) / (lx[-1] - lx[-2]))
-                          for lx, ly in zip(self.log_i, self.log_f)]
+        # A table may hold some bands only (the loop bench's); using another is an error.
+        self.bands = sorted(int(band) for band in bands)
+        self.log_i = {band: np.log(np.array(bands[str(band)]["ictl_a"], dtype=float)) for band in self.bands}
+        self.log_f = {band: np.log(np.array(bands[str(band)]["f_hz"], dtype=float)) for band in self.bands}
+        self.exponents = {band: ((ly[1] - ly[0]) / (lx[1] - lx[0]), (ly[-1] - ly[-2]) / (lx[-1] - lx[-2]))
+                          for band, lx, ly in ((b, self.log_i[b], self.log_f[b]) for b in self.bands)}
 
     def iprop(self, dv):
         """Transconductor output against vp - vcm; it clips at the table's ends."""
@@ -77,6 +79,8 @@ class Blocks:
 
     def ring(self, band, current):
         """Ring frequency, log-log between table points and a power law past its ends."""
+        if band not in self.log_i:
+            raise ModelError(f"band {band} is not in the block table")
         x = np.log(np.maximum(current, 1e-12))
         lx, ly = self.log_i[band], self.log_f[band]
         y = np.interp(x, lx, ly)

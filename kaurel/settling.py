@@ -102,6 +102,10 @@ def ring_subcircuit(table, f_settled, phase_reset, vdd):
         "* frequency of each band against the diode's current, ln f against ln I",
     ]
     for band in range(model.BANDS):
+        if band not in blocks.bands:
+            lines.append(f"* band {band} is not in this run's table: the ring stops there")
+            lines.append(f"bf{band} f{band} vss v = 0")
+            continue
         points = ", ".join("%.9g, %.9g" % (x, y) for x, y in zip(blocks.log_i[band], blocks.log_f[band]))
         lines.append(f"bf{band} f{band} vss v = exp(pwl(ln(max(i(vsense), 1e-9)), {points}))")
 
@@ -525,6 +529,9 @@ def run(corner, table, band, code, folder, limit=RUN_LIMIT, transistor=False, si
         fb_delay, running = release_figures(waves, corner.vdd, moved, closing)
     simulated_s = float(waves["time"][-1])
     found = measure_run(waves, corner.vdd)
+    if not transistor and found["band"] not in model.Blocks(table).bands:
+        raise BenchError("the settling run ended in band %d, which its ring table does not hold"
+                         % found["band"])
     if found["locked_cycles"] < HOLD_CYCLES:
         print("settle: %d cycles in lock at the end of %.2f us" % (found["locked_cycles"], simulated_s * 1e6),
               file=sys.stderr)

@@ -668,3 +668,33 @@ def test_sweep_means_cancel_the_charging_current():
     swept, out = blocks.sweep_means(t, [offset, current], 0.0, 30e-9, 500e-9, 0.42, grid, 2e-9)
     assert swept == pytest.approx(grid, abs=1e-9)
     assert out == pytest.approx(1e-3 * grid, abs=1e-9)
+
+
+# tables of some ring bands (the loop bench's)
+
+def test_partial_table_holds_the_bands_it_names(synthetic):
+    whole = synthetic["ring"]["bands"]
+    synthetic["ring"]["bands"] = {"4": whole["4"]}
+    with pytest.raises(TableError, match="0 to 7"):
+        blocks.check(synthetic)
+    synthetic["ring"]["bands_run"] = [4]
+    blocks.check(synthetic)
+    synthetic["ring"]["bands_run"] = [3]
+    with pytest.raises(TableError, match=r"\[3\]"):
+        blocks.check(synthetic)
+    for garbled in ([], [4, 4], [8], ["4"], [True], 4):
+        synthetic["ring"]["bands_run"] = garbled
+        with pytest.raises(TableError, match="bands_run"):
+            blocks.check(synthetic)
+    # naming band 4 alone while holding all eight is refused too
+    synthetic["ring"]["bands"] = whole
+    synthetic["ring"]["bands_run"] = [4]
+    with pytest.raises(TableError, match=r"\[4\]"):
+        blocks.check(synthetic)
+
+
+def test_characterise_refuses_bands_outside_0_to_7(tmp_path):
+    with pytest.raises(TableError, match="not some of 0 to 7"):
+        blocks.characterise("header.spice", "netlist.spice", tmp_path, 1.8, "tt", bands=[8])
+    with pytest.raises(TableError, match="not some of 0 to 7"):
+        blocks.characterise("header.spice", "netlist.spice", tmp_path, 1.8, "tt", bands=[])

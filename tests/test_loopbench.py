@@ -431,3 +431,13 @@ def test_probe_is_read_from_the_run_and_a_run_without_one_fails(tmp_path):
         loopbench.read_probe(run)
     (tmp_path / "probe.txt").write_text("probe 10012.5\n")
     assert loopbench.read_probe(run) == pytest.approx(10012.5e-12)
+
+
+def test_committed_table_of_each_signed_corner_and_none_elsewhere():
+    class Named:
+        def __init__(self, name):
+            self.name = name
+    for name in ("tt", "ss_hot", "ff_cold"):
+        path = loopbench.committed_table(Named(name))
+        assert path is not None and path.name == "blocks_%s.json" % name
+    assert loopbench.committed_table(Named("ss_cold")) is None

@@ -236,3 +236,14 @@ def test_reversed_transconductor_diverges():
     skews = proportional_step(Blocks(table(gm_sign=-1.0)), 200e-12, cycles=20)
     assert abs(skews[15]) > 3 * abs(skews[4])
     assert np.all(np.diff(np.abs(skews[4:15])) > 0)
+
+
+def test_partial_table_gives_its_band_and_refuses_another():
+    whole = table()
+    partial = dict(whole, ring=dict(whole["ring"], bands={"5": whole["ring"]["bands"]["5"]}, bands_run=[5]))
+    blocks = model.Blocks(partial)
+    assert blocks.bands == [5]
+    assert blocks.ring(5, I_MID) == pytest.approx(F_BAND5, rel=1e-9)
+    assert model.Blocks(whole).ring(5, I_MID) == pytest.approx(blocks.ring(5, I_MID), rel=1e-12)
+    with pytest.raises(model.ModelError, match="band 4"):
+        blocks.ring(4, I_MID)

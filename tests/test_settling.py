@@ -348,3 +348,12 @@ def test_placed_phase_is_read_and_a_garbled_one_fails(tmp_path):
             settling.read_placed(path)
     with pytest.raises(settling.BenchError):
         settling.read_placed(tmp_path / "missing.txt")
+
+
+def test_ring_subcircuit_of_one_band_stops_the_ring_elsewhere(synthetic):
+    synthetic["ring"]["bands"] = {"5": synthetic["ring"]["bands"]["5"]}
+    synthetic["ring"]["bands_run"] = [5]
+    text = settling.ring_subcircuit(synthetic, 1e9, 2.5, VDD)
+    assert re.search(r"^bf5 f5 vss v = exp\(pwl\(", text, re.MULTILINE)
+    for band in (0, 1, 2, 3, 4, 6, 7):
+        assert re.search(r"^bf%d f%d vss v = 0$" % (band, band), text, re.MULTILINE)
