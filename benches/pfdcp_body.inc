@@ -167,9 +167,13 @@ end
 * the test skew twice and reads sign 2 ns after the last reference edge. A flop that keeps its
 * old decision near a tie shows up as two different thresholds. The search stops at 2 ps,
 * which is ample against the 60 ps limit and saves two of eight trials in each of 16 samples.
+* The second prior's search starts within 8 ps of the first threshold (3 trials, not 6; the
+* hysteresis was 0 to 2 ps over the 16 samples at tt), and runs again over the whole window
+* if it ends on an edge of the narrow one.
 alterparam per = 10n
 alterparam lag = 0
 let limit = 64e-12
+let narrow = 8e-12
 let thresholds = vector(2)
 let edges = 0
 let prior = 0
@@ -180,21 +184,45 @@ while prior < 2
   end
   alterparam lead0 = $&preset
   alterparam lead1 = $&preset
-  let low = -limit
-  let high = limit
-  while high - low > 2e-12
-    let skew = (low + high) / 2
-    alterparam lead2 = $&skew
-    alterparam lead3 = $&skew
-    reset
-    tran 1p 33.1n 0 20p
-    meas tran decision find v(sign) at=33n > /dev/null
-    set decision_value = "$&decision"
-    destroy all
-    if $decision_value > half
-      let high = skew
-    else
-      let low = skew
+  let low0 = -limit
+  let high0 = limit
+  if prior = 1
+    if edges = 0
+      let low0 = thresholds[0] - narrow
+      let high0 = thresholds[0] + narrow
+    end
+  end
+  let searching = 1
+  while searching > 0
+    let low = low0
+    let high = high0
+    while high - low > 2e-12
+      let skew = (low + high) / 2
+      alterparam lead2 = $&skew
+      alterparam lead3 = $&skew
+      reset
+      tran 1p 33.1n 0 20p
+      meas tran decision find v(sign) at=33n > /dev/null
+      set decision_value = "$&decision"
+      destroy all
+      if $decision_value > half
+        let high = skew
+      else
+        let low = skew
+      end
+    end
+    let searching = 0
+    if high0 - low0 < 2 * limit
+      if low = low0
+        let searching = 1
+      end
+      if high = high0
+        let searching = 1
+      end
+      if searching > 0
+        let low0 = -limit
+        let high0 = limit
+      end
     end
   end
   if low = -limit
