@@ -57,6 +57,8 @@ xlring iprop iprop 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 * The kit's header sets mc_mm_switch to 1 in mismatch samples. Their row reads only the
 * sign threshold, so a sample run skips the reset, pump mismatch and range searches.
 .csparam sample_run = {mc_mm_switch}
+* range_only, set by the including deck: 1 runs the 100 MHz range search alone, for a
+* configuration whose one row is that range
 .csparam half = {vdd / 2}
 
 * KLU: 186 s against 254 s at tt and 69 s against 111 s a mismatch sample, the same figures
@@ -69,6 +71,7 @@ if sample_run = 0
   * reset pulse and pump mismatch at zero skew, 100 MHz
   * The filter holds vp at vcm. The charge is summed over the whole second period, so the
   * pump's settling tail after the pulse pair is counted.
+  if range_only = 0
   tran 1p 21n 0 20p
   meas tran reset_s trig v(dn) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
   meas tran mismatch_q integ i(vq) from=10.8n to=20.8n > /dev/null
@@ -79,6 +82,7 @@ if sample_run = 0
   let mismatch_fc = 1e15 * abs($mismatch_value)
   echo "reset_ps = $&reset_ps"
   echo "mismatch_fc = $&mismatch_fc"
+  end
 
   * range searches
   * lead puts ref ahead of fb by the phase, lag puts it behind. The charge is read over the third
@@ -90,8 +94,12 @@ if sample_run = 0
   let starts = vector(2)
   let starts[0] = 320
   let starts[1] = 290
+  let nfreq = 2
+  if range_only = 1
+    let nfreq = 1
+  end
   let ifreq = 0
-  while ifreq < 2
+  while ifreq < nfreq
     let period = 1 / freqs[ifreq]
     let worst = 360
     let direction = 0
@@ -154,10 +162,12 @@ if sample_run = 0
   else
     echo "range search: sign lost below 320 deg at 100 MHz"
   end
-  if range_500mhz_deg > 0
-    echo "range_500mhz_deg = $&range_500mhz_deg"
-  else
-    echo "range search: sign lost below 290 deg at 500 MHz"
+  if nfreq = 2
+    if range_500mhz_deg > 0
+      echo "range_500mhz_deg = $&range_500mhz_deg"
+    else
+      echo "range search: sign lost below 290 deg at 500 MHz"
+    end
   end
 
 end
@@ -167,13 +177,10 @@ end
 * the test skew twice and reads sign 2 ns after the last reference edge. A flop that keeps its
 * old decision near a tie shows up as two different thresholds. The search stops at 2 ps,
 * which is ample against the 60 ps limit and saves two of eight trials in each of 16 samples.
-* The second prior's search starts within 8 ps of the first threshold (3 trials, not 6; the
-* hysteresis was 0 to 2 ps over the 16 samples at tt), and runs again over the whole window
-* if it ends on an edge of the narrow one.
+if range_only = 0
 alterparam per = 10n
 alterparam lag = 0
 let limit = 64e-12
-let narrow = 8e-12
 let thresholds = vector(2)
 let edges = 0
 let prior = 0
@@ -184,45 +191,21 @@ while prior < 2
   end
   alterparam lead0 = $&preset
   alterparam lead1 = $&preset
-  let low0 = -limit
-  let high0 = limit
-  if prior = 1
-    if edges = 0
-      let low0 = thresholds[0] - narrow
-      let high0 = thresholds[0] + narrow
-    end
-  end
-  let searching = 1
-  while searching > 0
-    let low = low0
-    let high = high0
-    while high - low > 2e-12
-      let skew = (low + high) / 2
-      alterparam lead2 = $&skew
-      alterparam lead3 = $&skew
-      reset
-      tran 1p 33.1n 0 20p
-      meas tran decision find v(sign) at=33n > /dev/null
-      set decision_value = "$&decision"
-      destroy all
-      if $decision_value > half
-        let high = skew
-      else
-        let low = skew
-      end
-    end
-    let searching = 0
-    if high0 - low0 < 2 * limit
-      if low = low0
-        let searching = 1
-      end
-      if high = high0
-        let searching = 1
-      end
-      if searching > 0
-        let low0 = -limit
-        let high0 = limit
-      end
+  let low = -limit
+  let high = limit
+  while high - low > 2e-12
+    let skew = (low + high) / 2
+    alterparam lead2 = $&skew
+    alterparam lead3 = $&skew
+    reset
+    tran 1p 33.1n 0 20p
+    meas tran decision find v(sign) at=33n > /dev/null
+    set decision_value = "$&decision"
+    destroy all
+    if $decision_value > half
+      let high = skew
+    else
+      let low = skew
     end
   end
   if low = -limit
@@ -246,5 +229,6 @@ if edges = 0
   echo "sign_hysteresis_ps = $&sign_hysteresis_ps"
 else
   echo "sign search: threshold outside +-64 ps"
+end
 end
 .endc

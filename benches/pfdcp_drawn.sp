@@ -7,5 +7,7 @@
 .include $ROOT/circuits/kaurel_lf.spice
 .include $ROOT/circuits/kaurel_gm.spice
 
+* the kaurel_pfdcp configuration judges the 100 MHz range alone
+.csparam range_only = 1
 .include $ROOT/benches/pfdcp_body.inc
 .end
