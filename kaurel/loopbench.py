@@ -1,4 +1,4 @@
-"""Loop bench: a settling run on blocks fitted at this corner, then ten reference cycles on transistors, stepped and in lock."""
+"""Loop bench: a settling run on blocks fitted at this corner, and ten reference cycles on transistors, stepped beside it and in lock after it."""
 
 import argparse
 import os
@@ -331,16 +331,27 @@ def locking_code(table, band, scale):
     return float(np.interp(target, frequencies, codes))
 
 
-def ten_cycles(corner, table, band, code, icp, settled_skew):
-    """The stepped and the unstepped ten cycles on transistors, side by side.
+def start_stepped(corner, band, code, icp):
+    """The stepped ten cycles, started at once: the band and code held, ref PHASE_STEP ahead."""
+    return start_deck(corner, "cycles", band, icp, PHASE_STEP, code, [code])
 
-    Both start from the settled band with the loop open and place ref at the probe. The
-    stepped run holds the settled code. The unstepped run waits for the stepped run's
-    probe, which gives the transistor ring's frequency at that code, and then runs the
-    modulator's codes at the fraction that puts its ring at N fref, so that it starts in
-    lock with ref placed at the settled skew.
+
+def stop(run):
+    run["process"].kill()
+    run["process"].wait()
+
+
+def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None):
+    """The stepped and the unstepped ten cycles on transistors.
+
+    Both start in band with the loop open and place ref at the probe. The stepped run
+    holds code; it may already be running (start_stepped). The unstepped run waits for
+    the stepped run's probe, which gives the transistor ring's frequency at that code, and
+    then runs the modulator's codes at the fraction that puts its ring at N fref, so that
+    it starts in lock with ref placed at the settled skew.
     """
-    stepped = start_deck(corner, "cycles", band, icp, PHASE_STEP, code, [code])
+    if stepped is None:
+        stepped = start_stepped(corner, band, code, icp)
     try:
         probe_period = read_probe(stepped)
         scale = ring_scale(table, band, code, probe_period)
@@ -348,14 +359,12 @@ def ten_cycles(corner, table, band, code, icp, settled_skew):
         codes = dither(target, DITHER_CYCLES)
         locked = start_deck(corner, "locked", band, icp, settled_skew, codes[0], codes)
     except BaseException:
-        stepped["process"].kill()
-        stepped["process"].wait()
+        stop(stepped)
         raise
     try:
         stepped_run = finish_deck(stepped, corner.vdd)
     except BaseException:
-        locked["process"].kill()
-        locked["process"].wait()
+        stop(locked)
         raise
     locked_run = finish_deck(locked, corner.vdd)
     stepped_run.update(cycle_figures(stepped_run["waves"], corner.vdd, stepped_run["first_ref"]))
@@ -556,21 +565,31 @@ def main(argv=None):
         print("bench_cpu_s = %.0f" % cpu_seconds())
         return 0
 
-    # settling run
-    settled = settling.run(corner, table, model_band, model_code, corner.folder / "settling", icp=icp)
+    # The stepped ten cycles hold the model's settled band and code, which the settling run
+    # is preset to, so they run beside the settling run; the unstepped ten cycles start
+    # from the settling run's skew once it has ended.
+    band, code = model_band, int(round(model_code))
+    if not (0 <= band < 8 and 0 <= code < 256):
+        raise BenchError("model state band %d code %d is out of range" % (band, code))
+    stepped = start_stepped(corner, band, code, icp)
+    try:
+        settled = settling.run(corner, table, model_band, model_code, corner.folder / "settling", icp=icp)
+    except BaseException:
+        stop(stepped)
+        raise
     for name, value in settled["figures"].items():
         print("%s = %s" % (BEHAVIOURAL.get(name, name), value))
     print("locked_cycles = %d" % settled["locked_cycles"])
     state = settled["state"]
-    band = int(state["band"])
-    code = int(round(state["code_mean"]))
-    if not (0 <= band < 8 and 0 <= code < 256):
-        raise BenchError("settled state band %d code %d is out of range" % (band, code))
+    if int(state["band"]) != band:
+        stop(stepped)
+        raise BenchError("the settling run ended in band %d, not in its preset band %d"
+                         % (state["band"], band))
     print("band = %d" % band)
     print("code = %d" % code)
 
     # both ten-cycle runs on transistors
-    run, locked = ten_cycles(corner, table, band, code, icp, state["skew_s"])
+    run, locked = ten_cycles(corner, table, band, code, icp, state["skew_s"], stepped)
     print_cycles("tran", run)
     print("count_ok = %d" % run["count_ok"])
     for name, _ in SUPPLIES:
