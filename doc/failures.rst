@@ -904,6 +904,15 @@ icp 1 by hand (PINNED in tools/make_icp_table.py), which meets the peaking row a
 leaves 2.9 MHz at 100 ps, under the held window. The modulator that steps twice a
 reference cycle is the planned mend.
 
+On the block tables of the CI run of 7be7677 (DAC reference 12 uA and base current
+7/8 of the unit since commit eac3555) the table's own icp 2 at those presets gives
+4.51 MHz at 10 ps with 0.38 dB of peaking and 4.57 MHz at 100 ps (model figures on
+the committed tables with the logic of commit 4ef3164, ``modelbench.figures`` at
+ff_cold), so the hand-set entries were dropped in commit 4ef3164 and the held
+window's low edge is met at every N there in that run. The model's other corners
+did not change. The earlier 5.07 dB was not rerun on today's tables with the
+entry at icp 1, so which change removed it is not known.
+
 Drift margin with the quiet currents
 ------------------------------------
 
