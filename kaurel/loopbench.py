@@ -538,7 +538,8 @@ def main(argv=None):
     committed = None if args.table else committed_table(corner)
     if committed is not None:
         model_band, model_code, icp = settled_state(committed, corner.folder / "model")
-        print("preset_table = %s" % committed.relative_to(ROOT))
+        print("loop bench: the model's settled state is taken on %s, and the ring is run in band %d alone"
+              % (committed.relative_to(ROOT), model_band), file=sys.stderr)
         table, table_path, blocks_wall = block_table(corner, None, bands=[model_band])
     else:
         table, table_path, blocks_wall = block_table(corner, args.table)
