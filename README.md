@@ -42,10 +42,12 @@ takes over 30 minutes a corner. The settling run holds the transistor bias,
 detector, pump, filter, transconductor and DAC around a behavioural ring and
 divider fitted to the corner's ring table, with the whole logic in d_cosim,
 and ends once the RTL lock detector has counted 30 locked cycles with four
-sign reversals. Two runs of ten reference cycles on transistors alone then
-start from its settled state: a stepped one with a 0.5 ns phase step (count,
-sign, power, model agreement) and an unstepped one started in lock (static
-phase error, spur). The jitter is an estimate from simulated ring sensitivity
+sign reversals. Both start from the band and code that the model settles at on
+the committed block table of the corner, and the bench simulates the ring in
+that band alone beside the other blocks. Two runs of ten reference cycles on
+transistors alone start in that band: a stepped one with a 0.5 ns phase step
+beside the settling run (count, sign, power, model agreement) and an unstepped
+one after it, started in lock at its settled skew (static phase error, spur). The jitter is an estimate from simulated ring sensitivity
 and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
