@@ -373,7 +373,7 @@ extraction); CI of this round reran them.
        model, the jitter estimate and the loop bench take the icp that the
        logic chose. The largest icp in use is 4 (ss_hot, N = 9 and 10).
      - ``icp_n8``, ``icp_n9``, ``icp_n10`` in the model bench (2 / 3 / 3 at
-       tt, 3 / 4 / 4 at ss_hot, 1 / 2 / 3 at ff_cold); the logic bench's
+       tt, 3 / 4 / 4 at ss_hot, 2 / 2 / 3 at ff_cold, CI of 7666b50); the logic bench's
        icp cases after the search, after a hop and with auto clear at
        every corner's table; a copy of the cp bench's deck at icp 3, 4 and
        5 (within 0.33 % from vcm - 0.3 V to vcm + 0.3 V, on commit 8adc7cc,
@@ -383,15 +383,15 @@ extraction); CI of this round reran them.
        window of 3.5 to 5.7 MHz would cross the 6 MHz row.
      - blocks bandwidth_high
      - The window is written in the model's closed-loop bandwidth, 4.0 to
-       5.4 MHz, as two project rows. The table holds it at tt and ss_hot
-       (4.16 to 4.87 and 4.53 to 4.95 MHz). At ff_cold the high edge holds
-       (5.33 MHz), but N = 8 runs at 2.88 MHz, because that entry is held
-       at icp 1 to keep the 10 ps response inside the peaking row (Design
-       failures). The tracking gain resets to 1, because at 2 the bang-bang
-       path lifted the 10 ps response at ss_hot to 7.2 MHz.
-     - ``bandwidth_held_low`` (pending at ff_cold) and
-       ``bandwidth_held_high`` in ``signoff/kaurel.toml``;
-       ``model.bw_max_mhz`` and ``model.peaking_db`` at every corner.
+       5.4 MHz, as two project rows. The table holds it at every corner
+       (4.16 to 4.87, 4.53 to 4.95 and 4.51 to 5.33 MHz at tt, ss_hot and
+       ff_cold in CI of 7666b50). An earlier table held ff_cold's N = 8 at
+       icp 1 by hand for the 10 ps peaking, which today's tables no longer
+       need (Design failures). The tracking gain resets to 1, because at 2
+       the bang-bang path lifted the 10 ps response at ss_hot to 7.2 MHz.
+     - ``bandwidth_held_low`` and ``bandwidth_held_high`` in
+       ``signoff/kaurel.toml``, met at every corner; ``model.bw_max_mhz``
+       and ``model.peaking_db`` at every corner.
    * - NR3
      - The first-order modulator's phase error is bounded by one LSB in
        hertz times one reference period, and its share does not fall with

@@ -971,3 +971,25 @@ the tracking gain at 1 the sign reverses as little as every 40 cycles at
 ff_cold, so lock came 2.47 us after release, and the run stopped at its 2.5 us
 limit (the settling run's comment in commit 7be7677). Commit 7be7677 raises
 the limit to 3.0 us of simulated time after release.
+
+CI over its time and CPU budget
+-------------------------------
+
+With the unstepped ten cycles and the settling run's 3.0 us limit, CI of
+7be7677 took 2779 s (139 minutes at three times, against 120) and its bench
+runs added up to 227.98 minutes against 171. The loop bench alone took 1758 to
+1941 s a corner, of which about 340 s went to block runs of every ring band,
+and the unstepped run waited about 180 s for the stepped run's probe. Four
+changes brought CI of 7666b50 to 1781 s and 161.29 minutes, with every figure
+of the divider, detector and DAC benches unchanged to the last digit. KLU in
+the divider, detector-and-pump and DAC decks (the divider took 149 s at tt
+against 370 s). The drawn cell's deck runs the 100 MHz range alone, its
+configuration's one row (95 to 106 s against 262 to 284 s). The loop bench
+takes its start from the model on the committed block table of its corner and
+runs the ring in that band alone (74 to 89 s of block runs). Its stepped ten
+cycles run beside the settling run, which shortens its wall time but not the
+CPU it uses. The loop bench's own CPU count fell from 1838 to 2048 s a corner
+to 1146 to 1236 s. A second sign-threshold search started near the first
+threshold saved three of twelve trials a sample, but moved the worst of 16
+samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
+kept.

@@ -26,13 +26,10 @@ around that RTL in Icarus through cocotb.
 ## Results
 
 Every figure below comes from `signoff run` of `signoff/kaurel.toml` and
-`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit a478e2d in a
-fresh clone with an empty HOME (2026-12-23), called CI of a478e2d here.
-That run was stopped after every bench had printed its figures and before
-signoff printed a verdict for `signoff/kaurel.toml`. CI was started again
-on commit 7be7677, which gives the settling run 3.0 us instead of 2.5 us. The
-figures here were read from the logs of CI of a478e2d before its output was
-removed, and the few marked (CI of 7be7677) come from the second run.
+`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit 7666b50 in a
+fresh clone with an empty HOME (2026-12-23), called CI of 7666b50 here. It
+exited 0 after 1781 s, and signoff gave SIGNOFF PASS for both configurations
+(kaurel: 26 of 26 rows, both faults caught).
 The detector and pump are drawn, and every bench that holds them (pfdcp,
 model, loop) simulates their extraction. The other blocks are schematics.
 Model figures come from the edge-by-edge model on block tables that the same
@@ -47,8 +44,8 @@ the committed block table of the corner, and the bench simulates the ring in
 that band alone beside the other blocks. Two runs of ten reference cycles on
 transistors alone start in that band: a stepped one with a 0.5 ns phase step
 beside the settling run (count, sign, power, model agreement) and an unstepped
-one after it, started in lock at its settled skew (static phase error, spur). The jitter is an estimate from simulated ring sensitivity
-and device noise.
+one after it, started in lock at its settled skew (static phase error, spur).
+The jitter is an estimate from simulated ring sensitivity and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -59,61 +56,58 @@ and device noise.
 | Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 |  |  |
 | Detector reset pulse (pfdcp, extracted) | stretch 123 ps | 210.2 | 280.5 | 161.3 |
-| Detector range at 500 MHz (pfdcp, extracted, CI of 7be7677) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
-| Wrong divider periods (div; ss_hot and ff_cold from CI of 7be7677) | 0 | 0 | 0 | 0 |
-| Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 5 |
-| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 1.71 | 5.83 | 4.89 |
-| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -78.90 | -64.06 | -68.60 |
+| Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
+| Wrong divider periods (div) | 0 | 0 | 0 | 0 |
+| Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
+| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 1.43 | 5.83 | 5.96 |
+| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -76.69 | -64.06 | -70.28 |
 | Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 8.465 |  |  |
 | Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 7.3 | 8.1 | 6.2 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.16 | 4.53 | 2.88 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.16 | 4.53 | 4.51 |
 | Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.87 | 4.95 | 5.33 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.59 | 1.33 | 0.52 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.59 | 1.33 | 0.38 |
 | Lock from reset, band search included (model) | at most 5 us | 4.485 | 4.155 | 3.925 |
 | Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 20.53 | 18.17 | 22.19 |
 | Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 7.18 | 7.18 | 6.96 |
 | Failed cases of the logic bench, around the model | 0 | 0 of 246 |  |  |
-| Unknown outputs after reset (logic, Icarus, CI of 7be7677) | 0 | 0 |  |  |
+| Unknown outputs after reset (logic, Icarus) | 0 | 0 |  |  |
 | Routing and antenna violations (flow, routed logic) | 0 | 0 |  |  |
-| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.353 |  |  |
-| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.079 |  |  |
+| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.335 |  |  |
+| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.099 |  |  |
 | Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 7.92 | 5.40 | 13.33 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 2.07 | 1.96 | 2.03 |
-| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 2.99 / 4.33 mW | | |
-| Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 11.46 / 12.80 mW | | |
-| Logic cell area, 2354 cells without fillers (flow, no row) | | 16680 um2 | | |
+| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 3.03 / 4.37 mW | | |
+| Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 11.50 / 12.84 mW | | |
+| Logic cell area, 2240 cells without fillers (flow, no row) | | 15860 um2 | | |
 
-In CI of a478e2d every binding row was met except two, both at ff_cold. The
-settling run held lock for 5 cycles against 30 (`lock_corners`), because lock
-came 2.47 us after release and the run stopped at 2.5 us. Commit 7be7677
-raises that limit to 3.0 us, and in CI of 7be7677 (2779 s, exit 1) the
-ff_cold settling run held 30 locked cycles, with 4.62 ps of static phase error
-and -67.85 dBc of spur from the unstepped ten cycles; its other figures equal
-those above. The held bandwidth's low edge (`bandwidth_held_low`,
-a project row) gave 2.88 MHz against 4.0, at N = 8 in band 0, where the icp
-table holds icp 1 by hand to keep the 10 ps response inside the peaking row.
-It stands in `signoff/pending`. The jitter estimate now meets 8 ps at every
-corner (7.18 / 7.18 / 6.96 ps), with the modulator's quantisation as the
+Every binding row and every project row is met at every corner. The pump
+code that the logic takes from its table holds the model's closed-loop
+bandwidth within 4.16 to 5.33 MHz over every corner and N. The jitter
+estimate meets 8 ps at every corner, with the modulator's quantisation as the
 largest share (about 5 ps), and `doc/jitter_budget.rst` sets each source
 beside the plan's allocation. The static phase error and the spur come from
 the unstepped ten cycles on transistors, and the settling run's own figures
-(behavioural ring) are no longer what the rows read. The deterministic jitter
-misses its 20 ps stretch row at tt and ff_cold, and the reset pulse and the
-500 MHz range miss theirs on the extraction. The transistor power meets 12 mW,
-but with the flow's vectorless estimate of the logic the sum is 12.80 mW at
-the fast Liberty corner. d_cosim reports a time reversal after each step that
-ngspice rejects. The settling run counts these messages and fails on any other
-error line. The corner crossings (`make crossings`, `doc/crossings.rst`, commit
+(behavioural ring) are listed apart. The deterministic jitter misses its
+20 ps stretch row at tt and ff_cold, and the reset pulse and the 500 MHz range
+miss theirs on the extraction. The transistor power meets 12 mW, but with the
+flow's vectorless estimate of the logic the sum is 12.84 mW at the fast
+Liberty corner. d_cosim reports a time reversal after each step that ngspice
+rejects. The settling run counts these messages and fails on any other error
+line. The corner crossings (`make crossings`, `doc/crossings.rst`, commit
 a876e56) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
 were made on the circuits before this round and have not been repeated.
 
-Wall times in CI of a478e2d: loop 1564 / 1507 / 1664 s, model bench 578 s at tt,
-flow 421 s. The whole transistor loop settled by the logic (`make
-loop-whole`) ran at tt in 2283 s for 2.3 us on the circuits of commit 6df15ce,
-outside CI and before this round: lock held 48 cycles, 7.7 ps static phase
-error, -58.0 dBc. `doc/datasheet.rst` has the operation, the registers, the
-figures per block, the power, the layout, the jitter by source, the crossings
-and the known limits.
+Wall times in CI of 7666b50: loop 1086 / 1072 / 1118 s, model bench 545 / 506
+/ 547 s, flow 528 s. The bench runs' wall times add up to 161.29 minutes
+(`make cpu-minutes`). The loop bench, the model bench and the block tables
+start two or more ngspice runs at a time, so they use more CPU than that sum
+says (the loop bench's own count is 1184 / 1146 / 1236 s). The whole
+transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
+for 2.3 us on the circuits of commit 6df15ce, outside CI and before this
+round: lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc.
+`doc/datasheet.rst` has the operation, the registers, the figures per block,
+the power, the layout, the jitter by source, the crossings and the known
+limits.
 
 ## Signals
 
@@ -156,10 +150,10 @@ The register map is in `doc/datasheet.rst`.
 |---|---|
 | Reference | 100 MHz |
 | Output | 0.8, 0.9, 1.0 GHz |
-| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 2 and 3 at tt in CI of a478e2d) |
+| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 2 and 3 at tt in CI of 7666b50) |
 | Loop resistor, ripple capacitor | 3.75 kohm, 0.7 pF |
-| Transconductance | 1.16 mS at tt, one tail, degenerated by legs of the loop resistor, R Gm 4.22 to 4.40 over the corners (block tables of CI of a478e2d) |
-| Ring base current | 0.63 mA at tt (block table of CI of a478e2d), a 16/1 reference at 8.75 uA copied 75 times through a gate filter into a degenerated 1200/1 output |
+| Transconductance | 1.16 mS at tt, one tail, degenerated by legs of the loop resistor, R Gm 4.22 to 4.40 over the corners (block tables of CI of 7666b50) |
+| Ring base current | 0.63 mA at tt (block table of CI of 7666b50), a 16/1 reference at 8.75 uA copied 75 times through a gate filter into a degenerated 1200/1 output |
 | DAC | 8 bits, 3.98 uA LSB at tt, 12 uA filtered reference |
 | Accumulator | 22 bits (8 code bits and 14 fractional), step 3 x 2^ki / 16384 of a code, ki 12 down to 1 (12, 10, 8, 6, 4, 2, 1) at sign reversals |
 | Bias wait | 58 reference cycles with bias_fast high |
@@ -173,19 +167,16 @@ The register map is in `doc/datasheet.rst`.
 | Logic | registers, sequencer with bias_fast and the generated icp table (`make icp-table`), band search, frequency counter, accumulator, modulator, lock detector with two lock rules; Icarus testbench, reset test, d_cosim check, logic bench around the model |
 | Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 and the icp it chooses |
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors, stepped and unstepped; `make loop-slice` times 100 ns of the transistor deck; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
-| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 7.18 / 7.18 / 6.96 ps against 8 ps in CI of a478e2d; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
+| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 7.18 / 7.18 / 6.96 ps against 8 ps in CI of 7666b50; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
 | Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, last run on commit a876e56 before this round's bias, transconductor, ring and DAC changes; the DAC's 127/128 toggle missed its 3 fC row at four of them, see `signoff/pending` |
-| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, now aimed at the held bandwidth's low edge (bandwidth_held_low); no fault result was read from CI of a478e2d, which was stopped before its verdict |
+| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, aimed at the held bandwidth's low edge (bandwidth_held_low); all four caught in CI of 7666b50 |
 
-`signoff/pending` lists every open row and part with its reason: the held
-bandwidth's low edge at ff_cold, the pump mirror fault that is aimed at it, and
-the DAC toggle at four corner crossings. CI of 7be7677 ended SIGNOFF FAIL for
-kaurel only because that fault could catch nothing while its row is already
-missed (the spec check was open on the held window alone, the logic fault was
-caught) and SIGNOFF PASS for kaurel_pfdcp. The fault's pending row came after
-that run, and CI was not run again. `signoff run --release` was not run in this round.
+`signoff/pending` lists every open row and part with its reason. Today that is
+the DAC's 127/128 toggle at four corner crossings, from crossing runs made
+before this round's DAC changes. `signoff run --release` was not run in this
+round.
 
 ## Use
 
