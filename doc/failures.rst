@@ -980,8 +980,9 @@ With the unstepped ten cycles and the settling run's 3.0 us limit, CI of
 runs added up to 227.98 minutes against 171. The loop bench alone took 1758 to
 1941 s a corner, of which about 340 s went to block runs of every ring band,
 and the unstepped run waited about 180 s for the stepped run's probe. Four
-changes brought CI of 7666b50 to 1781 s and 161.29 minutes, with every figure
-of the divider, detector and DAC benches unchanged to the last digit. KLU in
+changes brought CI of 7666b50 to 1781 s and 161.29 minutes, and the divider,
+detector and DAC benches gave the same figures to the digits that the
+datasheet lists. KLU in
 the divider, detector-and-pump and DAC decks (the divider took 149 s at tt
 against 370 s). The drawn cell's deck runs the 100 MHz range alone, its
 configuration's one row (95 to 106 s against 262 to 284 s). The loop bench
