@@ -255,7 +255,8 @@ def start_deck(corner, name, band, icp, skew, held, codes, stop=None):
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
     with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
         process = subprocess.Popen(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=log, stderr=err)
-    return {"name": name, "folder": folder, "process": process, "started": time.monotonic()}
+    return {"name": name, "folder": folder, "process": process, "started": time.monotonic(),
+            "started_at": time.time()}
 
 
 def read_probe(run):
@@ -288,8 +289,11 @@ def parse_probe(text):
 def finish_deck(run, vdd):
     """Wait for one run; waveforms, wall time and its placement checked against the probe."""
     returncode = run["process"].wait()
-    wall = time.monotonic() - run["started"]
     folder = run["folder"]
+    # A run may have ended long before it is waited for (the stepped one beside the
+    # settling run), so its wall time runs to its last write of the waveforms.
+    raw = folder / "loop.raw"
+    wall = (raw.stat().st_mtime if raw.is_file() else time.time()) - run["started_at"]
     if returncode != 0 or "rror" in (folder / "ngspice.err").read_text():
         raise BenchError("%s failed, see %s" % (run["name"], folder / "ngspice.err"))
     waves = rawfile.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(clk_out)", "v(sign)", "v(penin)"])
