@@ -101,7 +101,10 @@ Wall times in CI of 7666b50: loop 1086 / 1072 / 1118 s, model bench 545 / 506
 / 547 s, flow 528 s. The bench runs' wall times add up to 161.29 minutes
 (`make cpu-minutes`). The loop bench, the model bench and the block tables
 start two or more ngspice runs at a time, so they use more CPU than that sum
-says (the loop bench's own count is 1184 / 1146 / 1236 s). The whole
+says (the loop bench's own count is 1184 / 1146 / 1236 s). CI of 39ad916,
+with the same figures in every row, took 2239 s and 200.78 minutes, and its
+loop bench counted 1606 / 1620 / 1718 s of CPU for the same simulated time, so
+the machine ran about a third slower in that run. The whole
 transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
 for 2.3 us on the circuits of commit 6df15ce, outside CI and before this
 round: lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc.
