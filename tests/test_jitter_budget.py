@@ -26,7 +26,7 @@ def test_each_corner_in_its_own_column():
     text = jitter_budget.table(logs(), "run x")
     assert row(text, "Ring stages") == ["3.5", "3.10", "5.90", "3.10"]
     assert row(text, "Base current with its bias") == ["2.5", "2.20", "2.20", "0.70"]
-    assert row(text, "In all (rms sum)") == ["6.0 (limit 8)", "6.50", "9.25", "5.75"]
+    assert row(text, "In all (rms sum)") == ["5.6 (limit 8)", "6.50", "9.25", "5.75"]
 
 
 def test_pump_and_resistor_add_in_power():

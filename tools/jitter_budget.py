@@ -18,7 +18,7 @@ SHARES = (
     ("DAC with its reference", 1.5, ("jitter_dac_ps",)),
     ("Transconductor", 1.5, ("jitter_gm_ps",)),
     ("Pump and resistor", 1.0, ("jitter_pump_ps", "jitter_resistor_ps")),
-    ("Modulator quantisation", 3.0, ("jitter_dj_quantisation_ps",)),
+    ("Modulator quantisation", 2.0, ("jitter_dj_quantisation_ps",)),
     ("Bang-bang dither", 1.0, ("jitter_dj_dither_ps",)),
 )
 TOTAL = "jitter_ps"
