@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed loop-slice phase-noise lock-plot jitter-budget plots blocks crossings flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed loop-slice phase-noise lock-plot jitter-budget plots blocks crossings crossings-model flow signoff cpu-minutes clean
 
 all: build
 
@@ -114,6 +114,10 @@ flow:
 # each block's shortest bench at the corner crossings, outside CI, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# the model bench at the six crossings, outside CI, into the same document
+crossings-model: setup-test build
+	$(PYTHON) tools/crossings_model.py
 
 signoff: build
 	signoff run $(CONFIG)

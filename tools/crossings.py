@@ -19,6 +19,10 @@ OUTPUT = ROOT / "doc" / "crossings.rst"
 RUNS = ROOT / "build" / "crossings"
 PARALLEL = 3
 
+# the model's section, written by tools/crossings_model.py and kept here
+MODEL_START = ".. model-crossings-start"
+MODEL_END = ".. model-crossings-end"
+
 CROSSINGS = ("ss_cold", "ff_hot_low", "sf_cold", "fs_cold", "ss_lowrc", "ff_highrc")
 REFERENCES = ("tt", "ss_hot", "ff_cold")
 
@@ -275,6 +279,17 @@ def list_table(header, rows, widths=None):
     return lines
 
 
+def kept_model_section():
+    """The model's section of the present document, so that a rewrite keeps it."""
+    if not OUTPUT.is_file():
+        return []
+    text = OUTPUT.read_text()
+    if MODEL_START not in text or MODEL_END not in text:
+        return []
+    body = text.split(MODEL_START, 1)[1].split(MODEL_END, 1)[0]
+    return (MODEL_START + body + MODEL_END).splitlines() + [""]
+
+
 def write(runs, misses, corners, revision, wall, rewritten=False):
     missed = {(bound.bench, bound.figure, corner) for bound, corner, _ in misses}
     lines = [
@@ -343,6 +358,7 @@ def write(runs, misses, corners, revision, wall, rewritten=False):
         rows.append(["wall time (s)", "recorded"] + seconds)
         lines += list_table(header, rows) + [""]
 
+    lines += kept_model_section()
     lines += ["Misses", "------", ""]
     groups = (
         ("Rows and targets at the crossings:", [m for m in misses if m[1] in CROSSINGS and not m[0].stretch]),
