@@ -29,11 +29,14 @@ set status [list {rdata[*]} locked cal_fail err]
 set_output_delay -clock ref_clk -max 3.0 [get_ports [concat $controls $status]]
 set_output_delay -clock ref_clk -min 0.0 [get_ports [concat $controls $status]]
 
-# code is combinational from the accumulator and the modulator residue, and the DAC
-# retimes it on the falling edge of ref. It must settle 1 ns before that edge for the
-# DAC flops' setup and the wire into the core.
+# The modulator's codes leave on registers. code is launched on the rising edge and
+# the DAC's falling bank takes it half a period later, while code_fall is launched on
+# the falling edge and the DAC's rising bank takes it on the next rising edge. Each must
+# settle 1 ns before its retiming edge for the DAC flops' setup and the wire into the core.
 set_output_delay -clock ref_clk -clock_fall -max 1.0 [get_ports {code[*]}]
 set_output_delay -clock ref_clk -clock_fall -min 0.0 [get_ports {code[*]}]
+set_output_delay -clock ref_clk -max 1.0 [get_ports {code_fall[*]}]
+set_output_delay -clock ref_clk -min 0.0 [get_ports {code_fall[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports $inputs]
 set_load 0.01 [all_outputs]

@@ -18,6 +18,7 @@ module kaurel_logic (
     output logic [1:0] nsel,
     output logic [2:0] icp,
     output logic [7:0] code,
+    output logic [7:0] code_fall,
     output logic       locked,
     output logic       cal_fail,
     output logic       err,
@@ -176,10 +177,11 @@ module kaurel_logic (
     );
 
     kaurel_sdm sdm (
-        .clk  (ref_clk),
-        .rstb (resetb),
-        .acc  (acc),
-        .code (code)
+        .clk       (ref_clk),
+        .rstb      (resetb),
+        .acc       (acc),
+        .code      (code),
+        .code_fall (code_fall)
     );
 
     kaurel_lockdet lockdet (

@@ -42,6 +42,7 @@ module tb_logic;
     logic        rail;
     logic [6:0]  pressed;
     logic [7:0]  code;
+    logic [7:0]  code_fall;
     logic [21:0] forced;
 
     kaurel_integ integ (
@@ -60,10 +61,11 @@ module tb_logic;
     );
 
     kaurel_sdm sdm (
-        .clk  (clk),
-        .rstb (int_rstb),
-        .acc  (acc),
-        .code (code)
+        .clk       (clk),
+        .rstb      (int_rstb),
+        .acc       (acc),
+        .code      (code),
+        .code_fall (code_fall)
     );
 
     task automatic preset_to(input logic [7:0] value);
@@ -224,7 +226,7 @@ module tb_logic;
         end
     endtask
 
-    // Hold the accumulator and average the code over 256 cycles
+    // Hold the accumulator and average both half-cycle codes over 256 cycles
     task automatic mean_code(input logic [21:0] target, output real mean, output int low, output int high);
         int sum;
         int_hold = 1'b1;
@@ -234,14 +236,18 @@ module tb_logic;
         low = 255;
         high = 0;
         for (int i = 0; i < 256; i++) begin
+            // code_fall moves on this falling edge, so both codes are read just after it
             cycles(1);
-            sum += code;
+            #1;
+            sum += code + code_fall;
             if (code < low) low = code;
             if (code > high) high = code;
+            if (code_fall < low) low = code_fall;
+            if (code_fall > high) high = code_fall;
         end
         release integ.acc;
         int_hold = 1'b0;
-        mean = sum / 256.0;
+        mean = sum / 512.0;
     endtask
 
     task automatic check_modulator();
@@ -258,15 +264,16 @@ module tb_logic;
             check(high - low <= 1, $sformatf("spread at %h: %0d to %0d", targets[i], low, high));
         end
 
-        // mid-stride toggles between neighbours every cycle
+        // mid-stride toggles between neighbours every half cycle
         int_hold = 1'b1;
         forced = 22'h1fe000;
         force integ.acc = forced;
         cycles(2);
         for (int i = 0; i < 8; i++) begin
-            previous = code;
+            previous = code_fall;
             cycles(1);
-            check(code != previous && (code == 127 || code == 128),
+            #1;
+            check(code != previous && (code == 127 || code == 128) && code_fall == previous,
                   $sformatf("0x1fe000 toggle: %0d then %0d", previous, code));
         end
         release integ.acc;

@@ -5,7 +5,7 @@ module tb_reset;
 
     localparam int PERIOD = 10000;
     localparam int RUN = 3000;
-    localparam int OUTPUTS = 13;
+    localparam int OUTPUTS = 14;
 
     logic       clk = 1'b0;
     logic       rstb;
@@ -21,6 +21,7 @@ module tb_reset;
     logic [1:0] nsel;
     logic [2:0] icp;
     logic [7:0] code;
+    logic [7:0] code_fall;
     logic       locked;
     logic       cal_fail;
     logic       err;
@@ -57,6 +58,7 @@ module tb_reset;
         .nsel     (nsel),
         .icp      (icp),
         .code     (code),
+        .code_fall(code_fall),
         .locked   (locked),
         .cal_fail (cal_fail),
         .err      (err),
@@ -67,7 +69,7 @@ module tb_reset;
         logic [OUTPUTS-1:0] flags;
         flags = {$isunknown(rdata), $isunknown(en), $isunknown(ring_en), $isunknown(pump_en),
                  $isunknown(div_rstb), $isunknown(band), $isunknown(nsel), $isunknown(icp),
-                 $isunknown(code), $isunknown(locked), $isunknown(cal_fail), $isunknown(err),
+                 $isunknown(code), $isunknown(code_fall), $isunknown(locked), $isunknown(cal_fail), $isunknown(err),
                  $isunknown(bias_fast)};
         for (int i = 0; i < OUTPUTS; i++)
             if (flags[i]) unknown[i] = 1'b1;
