@@ -284,25 +284,28 @@ def edge_errors(edges):
     return t - (intercept + slope * n), slope
 
 
-def quantisation(codes, accumulators, fraction=FRACTION_BITS):
-    """Modulator error in codes: the code sent to the DAC less the accumulator's value."""
-    code = _series("codes", codes, 2)
-    acc = _series("accumulators", accumulators, code.size)
-    if acc.size != code.size:
-        raise JitterError(f"{code.size} codes for {acc.size} accumulator values")
-    return code - acc / 2 ** fraction
+def quantisation(first, second, accumulators, fraction=FRACTION_BITS):
+    """Modulator error in codes, two samples a reference cycle: each half-cycle code
+    sent to the DAC less the accumulator it was computed from, which holds over the cycle."""
+    first = _series("first half-cycle codes", first, 2)
+    second = _series("second half-cycle codes", second, first.size)
+    acc = _series("accumulators", accumulators, first.size)
+    if not first.size == second.size == acc.size:
+        raise JitterError(f"{first.size} and {second.size} half-cycle codes for {acc.size} accumulator values")
+    held = acc / 2 ** fraction
+    return np.column_stack((first - held, second - held)).ravel()
 
 
 def shaped_frequency_error(deviation_hz, rate, carrier, loop, low=F_LOW, high=F_HIGH):
-    """In-band rms time error (s) of the ring when its frequency moves by deviation_hz per
-    reference cycle, through the loop's error transfer."""
+    """In-band rms time error (s) of the ring when its frequency moves by deviation_hz at
+    each step, rate steps a second, through the loop's error transfer."""
     df = _series("frequency deviation", deviation_hz, 8)
     spectrum = np.fft.rfft(df - np.mean(df))
     f = np.fft.rfftfreq(df.size, 1 / rate)
     keep = (f >= low) & (f <= high) & (f > 0)
-    # Open loop the time error accumulates df / f0 over each period. The frequency is held
-    # through the period, so between the edges the time error ramps, and its band is the
-    # sampled one times sinc^2.
+    # Open loop the time error accumulates df / f0 over each step. The frequency is held
+    # through the step, so between steps the time error ramps, and its band is the
+    # sampled one times sinc^2, both taken at the step rate.
     accumulate = (1 / rate) / np.abs(1 - np.exp(-2j * np.pi * f[keep] / rate))
     hold = np.sinc(f[keep] / rate) ** 2
     time_error = np.abs(spectrum[keep]) / carrier * accumulate * hold * np.abs(loop.error(f[keep]))
@@ -635,13 +638,18 @@ def deterministic(record, loop, kico, lsb, carrier, cycles):
     trace = record.get("trace") or {}
     if not edges:
         raise JitterError(f"{record.get('name')}: no ring edges in lock")
-    codes, accumulators = trace.get("code"), trace.get("acc")
-    if not codes or not accumulators or any(value is None for value in accumulators[-cycles:]):
+    first, second, accumulators = trace.get("code"), trace.get("code_fall"), trace.get("acc")
+    if not first or not second:
+        raise JitterError(f"{record.get('name')}: no trace of both half-cycle codes")
+    if not accumulators or len(accumulators) <= cycles or \
+            any(value is None for value in accumulators[-cycles - 1:-1]):
         raise JitterError(f"{record.get('name')}: no accumulator trace")
     errors, period = edge_errors(edges)
     total = band_rms(errors, 1 / period)
-    error = quantisation(codes[-cycles:], accumulators[-cycles:])
-    quantised = shaped_frequency_error(kico * lsb * error, FREF, carrier, loop)
+    # The trace reads the accumulator after the rising edge that computes the next
+    # cycle's codes from it, so each cycle's codes go with the reading a cycle before.
+    error = quantisation(first[-cycles:], second[-cycles:], accumulators[-cycles - 1:-1])
+    quantised = shaped_frequency_error(kico * lsb * error, 2 * FREF, carrier, loop)
     # The quantisation comes from the linear loop and the whole from the model's edges, so
     # the first can read a little over the second. Far over it, one of them is wrong.
     if quantised > DJ_AGREEMENT * total:

@@ -86,11 +86,11 @@ def register_writes(case):
 
 # cocotb side
 
-OUTPUTS = ("en", "ring_en", "pump_en", "div_rstb", "band", "nsel", "icp", "code",
+OUTPUTS = ("en", "ring_en", "pump_en", "div_rstb", "band", "nsel", "icp", "code", "code_fall",
            "locked", "cal_fail", "err", "bias_fast")
-CONTROLS = ("en", "ring_en", "pump_en", "div_rstb", "band", "ndiv", "icp", "code")
+CONTROLS = ("en", "ring_en", "pump_en", "div_rstb", "band", "ndiv", "icp", "code", "code_fall")
 RESET_STATE = dict(en=0, ring_en=0, pump_en=0, div_rstb=0, band=3, nsel=2, icp=3, code=128,
-                   locked=0, cal_fail=0, err=0, bias_fast=1)
+                   code_fall=128, locked=0, cal_fail=0, err=0, bias_fast=1)
 ACCUMULATOR_PATHS = ("integ.acc", "acc")
 
 
@@ -123,9 +123,10 @@ def _value(handle):
 class Driver:
     """Moves Icarus and the loop model together, one half reference period at a time.
 
-    Every logic output changes on the rising edge of ref, so the model can run a half
-    period ahead of Icarus on the outputs read at the last rising edge, and then replay
-    its fb and sign edges into Icarus at their own times.
+    Every logic output but code_fall changes on the rising edge of ref, and code_fall
+    changes on the falling edge and reaches the DAC on the next rising edge. So the model
+    can run a half period ahead of Icarus on the outputs read at the last edge, and then
+    replay its fb and sign edges into Icarus at their own times.
     """
 
     def __init__(self, dut, blocks):
@@ -172,6 +173,18 @@ class Driver:
         values["ndiv"] = 8 + values.pop("nsel")
         return values
 
+    async def code_fall(self, in_reset):
+        """The second half-cycle code, once the falling-edge register has taken it."""
+        from cocotb.triggers import ReadOnly
+        await ReadOnly()
+        self.read_only = True
+        try:
+            return _read(self.dut, "code_fall")
+        except SimulationError:
+            if not in_reset:
+                raise
+            return RESET_STATE["code_fall"]
+
     async def run(self, case):
         from cocotb.simtime import get_sim_time
         dut = self.dut
@@ -198,8 +211,8 @@ class Driver:
         dut.ref_clk.value = 0
         dut.rstb.value = 0
 
-        trace = {key: [] for key in ("t", "skew", "sign", "code", "acc", "band", "icp", "locked", "vp",
-                                     "ring_en", "pump_en", "x_in", "x_out")}
+        trace = {key: [] for key in ("t", "skew", "sign", "code", "code_fall", "acc", "band", "icp",
+                                     "locked", "vp", "ring_en", "pump_en", "x_in", "x_out")}
         released = reference.fall(RESET_CYCLES - 1)
         closed_at = None
         closed_band = None
@@ -238,7 +251,7 @@ class Driver:
                 if case["pm_from_lock"]:
                     reference.offset = k + 1
 
-            # half period: the DAC retimes the code on the falling edge
+            # half period: the DAC retimes code on the falling edge, and code_fall moves
             t_fall = reference.fall(k)
             self.advance(loop, t_fall)
             await self.replay(loop)
@@ -256,10 +269,13 @@ class Driver:
             elif 0 <= index - len(writes) < len(writes):
                 dut.addr.value = writes[index - len(writes)][0]
                 checking = writes[index - len(writes)]
+            code_fall = await self.code_fall(k < RESET_CYCLES)
+            loop.set(code_fall=code_fall)
 
             if case["trace"]:
                 trace["t"].append(t_rise)
                 trace["code"].append(state["code"])
+                trace["code_fall"].append(code_fall)
                 trace["band"].append(state["band"])
                 trace["icp"].append(state["icp"])
                 trace["locked"].append(state["locked"])
@@ -304,6 +320,7 @@ class Driver:
             "closed_icp": closed_icp,
             "icp": state["icp"],
             "code": state["code"],
+            "code_fall": code_fall,
             "cal_fail": state["cal_fail"],
             "err": state["err"],
             "cycles": last,

@@ -147,6 +147,8 @@ class Loop:
     Time runs in seconds and the ring's phase in ring cycles. The driver moves the loop to
     each reference edge with advance(), calls ref_rise() or ref_fall() there, and applies
     the logic's outputs with set(). Edges for the logic (fb and sign) collect in events.
+    The DAC takes code on each falling edge and code_fall on each rising edge, and a code
+    set without a code_fall holds both halves of the cycle.
     """
 
     def __init__(self, blocks, ndiv=10, scale=1.0, phase=0.0, vp=None, edges=False):
@@ -169,6 +171,7 @@ class Loop:
         self.ndiv = ndiv
         self.icp = 3
         self.code = 128
+        self.code_fall = 128
         self.code_dac = 128
 
         # divider
@@ -197,7 +200,7 @@ class Loop:
     # logic outputs
 
     def set(self, en=None, ring_en=None, pump_en=None, div_rstb=None, band=None, ndiv=None,
-            icp=None, code=None):
+            icp=None, code=None, code_fall=None):
         if en is not None:
             self.en = bool(en)
         if ring_en is not None:
@@ -214,6 +217,12 @@ class Loop:
             if not 0 <= code < CODES:
                 raise ModelError(f"code {code} out of range")
             self.code = int(code)
+            if code_fall is None:
+                self.code_fall = self.code
+        if code_fall is not None:
+            if not 0 <= code_fall < CODES:
+                raise ModelError(f"code_fall {code_fall} out of range")
+            self.code_fall = int(code_fall)
         if ndiv is not None and ndiv != self.ndiv:
             if ndiv not in (8, 9, 10):
                 raise ModelError(f"N = {ndiv} is not 8, 9 or 10")
@@ -245,6 +254,7 @@ class Loop:
     # reference edges
 
     def ref_rise(self):
+        self.code_dac = self.code_fall
         if self.pump_active() and self.reset_at is None and self.up_since is None:
             self.up_since = self.t
             if self.dn_since is not None:

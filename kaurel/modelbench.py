@@ -124,7 +124,7 @@ def settled_code(record):
     locked = record["locked_cycle"]
     if locked is None:
         raise BenchError(f"{record['name']}: no lock at the nominal target")
-    codes = trace["code"][locked:]
+    codes = trace["code"][locked:] + trace["code_fall"][locked:]
     bands = set(trace["band"][locked:])
     if len(bands) != 1:
         raise BenchError(f"{record['name']}: band moved after lock ({sorted(bands)})")

@@ -180,12 +180,18 @@ def test_edge_errors_drop_offset_and_frequency():
         jitter.edge_errors(t[::-1])
 
 
-def test_quantisation_is_code_less_accumulator():
-    codes = [150, 149, 150]
-    accumulators = [149.75 * 2 ** 14, 149.75 * 2 ** 14, 149.5 * 2 ** 14]
-    assert jitter.quantisation(codes, accumulators) == pytest.approx([0.25, -0.75, 0.5])
+def test_quantisation_is_code_less_accumulator_at_each_half_cycle():
+    first = [150, 149, 150]
+    second = [149, 150, 150]
+    accumulators = [149.75 * 2 ** 14, 149.5 * 2 ** 14, 150.0 * 2 ** 14]
+    # first half, then second half, of each cycle against the accumulator held over it
+    assert jitter.quantisation(first, second, accumulators) == pytest.approx([0.25, -0.75, -0.5, 0.5, 0, 0])
     with pytest.raises(JitterError):
-        jitter.quantisation(codes, accumulators[:2])
+        jitter.quantisation(first, second, accumulators[:2])
+    with pytest.raises(JitterError):
+        jitter.quantisation(first, second[:2], accumulators)
+    with pytest.raises(JitterError):
+        jitter.quantisation(first, [149, None, 150], accumulators)
 
 
 def test_shaped_frequency_error_of_one_tone():
@@ -197,6 +203,30 @@ def test_shaped_frequency_error_of_one_tone():
     # the held frequency ramps the time error between the edges: sinc^2 of 2 MHz at 100 MHz
     expected = 1e3 / 1e9 / (2 * np.pi * 2e6) / math.sqrt(2) * np.sinc(0.02) ** 2
     assert jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop) == pytest.approx(expected, rel=1e-4)
+
+
+def square_code_error(cycles, run):
+    """Code error of +-0.5 in runs of `run` half cycles, two samples a reference cycle."""
+    j = np.arange(2 * cycles)
+    return np.where((j // run) % 2 == 0, 0.5, -0.5)
+
+
+def test_shaped_square_wave_at_two_steps_a_cycle():
+    # Runs of four half cycles make a 25 MHz square wave of frequency, +-0.5 code at 2 MHz
+    # a code. Its time error is the integral of the square wave, whose fundamental is 4/pi
+    # of its height, and the 75 MHz harmonic lies above the band.
+    loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
+    deviation = 2e6 * square_code_error(1000, 4)
+    fundamental = 4 / np.pi * 0.5 * 2e6
+    expected = fundamental / 1e9 / (2 * np.pi * 25e6) / math.sqrt(2)
+    assert jitter.shaped_frequency_error(deviation, 200e6, 1e9, loop) == pytest.approx(expected, rel=1e-6)
+    # read at one step a cycle, the same series would be a 12.5 MHz square wave with its
+    # third harmonic in band, so a rate off by two is far off
+    slow = jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop)
+    assert slow > 1.9 * expected
+    # alternating codes within every cycle put the whole error at 100 MHz, above the band
+    alternating = 2e6 * square_code_error(1000, 1)
+    assert jitter.shaped_frequency_error(alternating, 200e6, 1e9, loop) == pytest.approx(0, abs=1e-18)
 
 
 def test_netlist_devices_read_and_refuse(tmp_path):
@@ -229,27 +259,64 @@ def test_generators_sum_leaves_once():
         jitter.generators({"frequency": np.array([1.0])})
 
 
+def two_step_codes(accumulators):
+    """Half-cycle codes of the modulator from each cycle's accumulator, one half after the other."""
+    residue, first, second = 0.0, [], []
+    for acc in accumulators:
+        whole, fraction = divmod(acc / 2 ** 14, 1.0)
+        halves = []
+        for _ in range(2):
+            residue += fraction
+            carry = math.floor(residue)
+            residue -= carry
+            halves.append(int(whole) + carry)
+        first.append(halves[0])
+        second.append(halves[1])
+    return first, second
+
+
+def dj_record(cycles, fraction):
+    """Noiseless open-loop edges from the modulator alone, the trace as logicsim gives it."""
+    accumulators = np.full(cycles + 1, (149 + fraction) * 2 ** 14)
+    first, second = two_step_codes(accumulators[:-1])
+    # edges from the same quantisation: 1.7 MHz a code on a 1 GHz ring, five ring cycles a
+    # half cycle, the trace's accumulator read a cycle after the one the codes came from
+    step = 1.7e6
+    error = jitter.quantisation(first, second, accumulators[:-1])
+    drift = np.repeat(np.cumsum(step * error) / 1e9 * 5e-9, 5)
+    edges = 1e-9 * np.arange(10 * cycles) - drift
+    return {"name": "dj", "edges": edges.tolist(),
+            "trace": {"code": first, "code_fall": second, "acc": accumulators[1:].tolist()}}, step
+
+
 def test_deterministic_split_and_missing_records():
     loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
     cycles = 500
-    k = np.arange(cycles)
-    accumulators = (149.8 * 2 ** 14) * np.ones(cycles)
-    codes = np.where(k % 5 == 0, 149, 150)
-    # edges from the same quantisation, open loop: 1.7 MHz a code on a 1 GHz ring
-    step = 1.7e6
-    deviation = step * (codes - accumulators / 2 ** 14)
-    drift = np.repeat(np.cumsum(deviation) / 1e9 * 1e-8, 10)
-    edges = 1e-9 * np.arange(10 * cycles) - drift
-    record = {"name": "dj", "edges": edges.tolist(),
-              "trace": {"code": codes.tolist(), "acc": accumulators.tolist()}}
+    record, step = dj_record(cycles + 1, 0.8)
+    trace = record["trace"]
     total, quantised, dither = jitter.deterministic(record, loop, step, 1.0, 1e9, cycles)
     assert quantised == pytest.approx(total, rel=0.1)
     assert dither <= 0.5 * total
     with pytest.raises(JitterError):
         jitter.deterministic({**record, "edges": []}, loop, step, 1.0, 1e9, cycles)
     with pytest.raises(JitterError):
-        jitter.deterministic({**record, "trace": {"code": codes.tolist(), "acc": [None] * cycles}},
+        jitter.deterministic({**record, "trace": {**trace, "acc": [None] * (cycles + 1)}},
                              loop, step, 1.0, 1e9, cycles)
+    with pytest.raises(JitterError):
+        jitter.deterministic({**record, "trace": {**trace, "code_fall": None}}, loop, step, 1.0, 1e9, cycles)
+    # codes that are not the ones the edges came from give a quantisation far over the whole
+    quiet, _ = dj_record(cycles + 1, 0.5)
+    with pytest.raises(JitterError, match="exceeds"):
+        jitter.deterministic({**quiet, "trace": trace}, loop, step, 1.0, 1e9, cycles)
+
+
+def test_deterministic_at_half_a_code_is_out_of_band():
+    # at a fraction of 0.5 the codes alternate within the cycle, a tone at 100 MHz
+    loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
+    record, step = dj_record(501, 0.5)
+    assert set(record["trace"]["code"]) == {149} and set(record["trace"]["code_fall"]) == {150}
+    total, quantised, _ = jitter.deterministic(record, loop, step, 1.0, 1e9, 500)
+    assert quantised < 1e-18 and total < 10e-15
 
 
 def test_levels_drive_bits_through_inverters():

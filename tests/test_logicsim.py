@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import table
+from test_sdm import serial
 from kaurel import logicsim
 from kaurel.logicsim import SimulationError
 
@@ -77,6 +78,21 @@ def test_band_search_and_lock(built, table_path, tmp_path):
         assert all(a is not None for a in trace["acc"][-64:])
     # 0.8 GHz lies 0.8 / 1.13^2 = 0.63 of band 3's mid, past band 3's reach from code 128
     assert 100 < records[1]["code"] < 255
+
+
+def test_half_cycle_codes_follow_the_accumulator_from_reset(built, table_path, tmp_path):
+    """Both traced codes of every cycle are the two-step modulation of the accumulator that
+    the trace read a cycle before, from a residue of zero when the logic leaves reset."""
+    _, build_dir = built
+    record = logicsim.run(table_path, [dict(name="codes", ndiv=10, cycles=600, stop_locked=100)],
+                          tmp_path, build_dir=build_dir)[0]
+    assert record["locked_cycle"] is not None
+    trace = record["trace"]
+    codes = [code for pair in zip(trace["code"], trace["code_fall"]) for code in pair]
+    assert len(set(trace["code_fall"][record["locked_cycle"]:])) > 1
+    starts = [k for k in range(1, 20)
+              if serial(trace["acc"][k - 1:-1]) == codes[2 * k:] and codes[2 * k - 2:2 * k] == [128, 128]]
+    assert starts, "no start from reset gives the traced codes"
 
 
 def test_step_response_decays_from_either_side(built, table_path, tmp_path):

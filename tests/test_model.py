@@ -138,6 +138,36 @@ def test_dac_takes_code_on_falling_edge(synthetic):
     assert loop.phase == pytest.approx((f_old + f_new) * 5e-9, rel=1e-9)
 
 
+def test_dac_takes_code_fall_on_rising_edge(synthetic):
+    blocks = Blocks(synthetic)
+    loop = running(blocks, code=100)
+    loop.set(code=110, code_fall=200)
+    loop.advance(5e-9)
+    f_first = blocks.ring(5, blocks.control(100, 0.0))
+    loop.ref_rise()
+    loop.advance(10e-9)
+    f_second = blocks.ring(5, blocks.control(200, 0.0))
+    assert loop.phase == pytest.approx((f_first + f_second) * 5e-9, rel=1e-9)
+    loop.ref_fall()
+    loop.advance(15e-9)
+    f_third = blocks.ring(5, blocks.control(110, 0.0))
+    assert loop.phase == pytest.approx((f_first + f_second + f_third) * 5e-9, rel=1e-9)
+
+
+def test_code_alone_holds_both_halves(synthetic):
+    blocks = Blocks(synthetic)
+    loop = running(blocks, code=100)
+    loop.set(code_fall=90)
+    loop.set(code=120)
+    assert loop.code_fall == 120
+    loop.ref_rise()
+    assert loop.code_dac == 120
+    with pytest.raises(ModelError):
+        loop.set(code_fall=256)
+    with pytest.raises(ModelError):
+        loop.set(code=120, code_fall=-1)
+
+
 # filter and pump
 
 def test_filter_step_follows_rc_equation(synthetic):
