@@ -175,15 +175,20 @@ class Driver:
 
     async def code_fall(self, in_reset):
         """The second half-cycle code, once the falling-edge register has taken it."""
-        from cocotb.triggers import ReadOnly
+        from cocotb.triggers import ReadOnly, Timer
         await ReadOnly()
-        self.read_only = True
         try:
-            return _read(self.dut, "code_fall")
+            value = _read(self.dut, "code_fall")
         except SimulationError:
             if not in_reset:
                 raise
-            return RESET_STATE["code_fall"]
+            value = RESET_STATE["code_fall"]
+        # A subclass may write inputs before its next wait, which the read-only phase
+        # refuses, so we leave it at once. An fb or sign edge due inside this picosecond
+        # then reaches Icarus up to 1 ps late.
+        await Timer(1, unit="ps")
+        self.read_only = False
+        return value
 
     async def run(self, case):
         from cocotb.simtime import get_sim_time

@@ -18,10 +18,10 @@ module kaurel_logic (
     output logic [2:0] band,
     output logic [1:0] nsel,
     output logic [2:0] icp,
-    output logic [7:0] code,
+    output logic [7:0] code, code_fall,
     output logic       locked, cal_fail, err, bias_fast
 );
-    assign {rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, code, locked, cal_fail, bias_fast} = '0;
+    assign {rdata, en, ring_en, pump_en, div_rstb, band, nsel, icp, code, code_fall, locked, cal_fail, bias_fast} = '0;
     assign err = %s;
 endmodule
 """
