@@ -994,3 +994,35 @@ to 1146 to 1236 s. A second sign-threshold search started near the first
 threshold saved three of twelve trials a sample, but moved the worst of 16
 samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
 kept.
+
+First half-cycle code alone is not the accumulator
+--------------------------------------------------
+
+With the modulator stepping twice a reference cycle, the logic testbench's
+modulator checks failed on code alone: at a fraction of 0.5 the residue
+advances by a whole code each cycle, so code stays at the lower neighbour and
+only code_fall carries the bump (mean 127.0 for 127.5, and no toggle from
+cycle to cycle). The checks now average both half-cycle codes, read just after
+the falling edge so that code_fall belongs to the same cycle, and at 0.5 they
+ask for the two codes to differ within each cycle. Anything that takes the
+settled code from the logic must average both codes too, as the model bench's
+settled code now does.
+
+Writes refused after reading code_fall
+--------------------------------------
+
+The model driver first read code_fall in the read-only phase after the
+falling edge and stayed there. The logic bench's driver writes the register
+port from the model's advance to the next rising edge, and cocotb refused it
+("Attempting settings a value during the ReadOnly phase"). The driver now
+leaves the read-only phase 1 ps after the read.
+
+Quantisation series a cycle out of step
+---------------------------------------
+
+The logicsim trace reads the accumulator after the rising edge that has
+already taken it into the modulator, so the deterministic split compared each
+code with the accumulator of the next cycle. With the small tracking steps the
+error was small, but the split now pairs each cycle's two codes with the
+reading a cycle before, and a test of the trace against the serial two-step
+modulator from reset holds it so.

@@ -113,3 +113,14 @@ def test_sweep_scales_span_one_band_step(synthetic):
     assert scales[1] == pytest.approx(1.005)
     low, _ = modelbench.sweep_scales(blocks, 1)
     assert low[-1] <= 1 / 1.13 < low[-2]
+
+
+def test_settled_code_averages_both_half_cycle_codes():
+    # at half a code the first half holds the lower code and the second the upper
+    trace = {"code": [140] * 4 + [149] * 8, "code_fall": [140] * 4 + [150] * 8,
+             "band": [4] * 12, "icp": [3] * 12}
+    record = {"name": "settled", "locked_cycle": 4, "trace": trace}
+    assert modelbench.settled_code(record) == (4, pytest.approx(149.5), 3)
+    first_only = {key: value for key, value in trace.items() if key != "code_fall"}
+    with pytest.raises(KeyError):
+        modelbench.settled_code({**record, "trace": first_only})
