@@ -355,3 +355,49 @@ def test_pump_circuit_refuses_garbled_netlists(tmp_path):
         jitter.pump_circuit(other)
     with pytest.raises(OSError):
         jitter.pump_circuit(tmp_path / "missing.spice")
+
+
+# the split against the model's own edges
+
+TABLE_TT = CASES / "blocks_tt.json"
+
+
+def proportional_run(fraction, whole=136, band=4, icp=3, cycles=800, keep=500):
+    """The model loop on the tt table, proportional path only, with the DAC driven by the
+    two-step codes of a fixed accumulator and the ring scaled to lock 1 GHz at its mean."""
+    from kaurel import blocks, model
+    table = model.Blocks(blocks.load(TABLE_TT))
+    low = table.ring(band, table.control(whole, 0.0))
+    high = table.ring(band, table.control(whole + 1, 0.0))
+    loop = model.Loop(table, ndiv=10, scale=1e9 / (low + fraction * (high - low)), edges=True)
+    loop.set(ring_en=1, div_rstb=1, band=band, code=whole, icp=icp)
+    loop.ref_fall()
+    reference = model.Reference()
+    loop.advance(reference.rise(1) - 1e-9)
+    loop.set(pump_en=1)
+    accumulators = [(whole + fraction) * 2 ** 14] * cycles
+    first, second = two_step_codes(accumulators)
+    for k in range(1, cycles):
+        loop.advance(reference.rise(k))
+        loop.ref_rise()
+        loop.set(code=first[k], code_fall=second[k])
+        loop.advance(reference.fall(k))
+        loop.ref_fall()
+    loop.advance(reference.rise(cycles))
+    edges = [t for t in loop.edges if t >= reference.rise(cycles - keep)]
+    record = {"name": "proportional", "edges": edges,
+              "trace": {"code": first[1:], "code_fall": second[1:], "acc": accumulators[1:]}}
+    return record, jitter.Point(table, band, whole + fraction, icp)
+
+
+@pytest.mark.parametrize("fraction", [0.3, 0.8])
+def test_quantisation_estimate_matches_the_model_edges(fraction):
+    record, point = proportional_run(fraction)
+    cycles = 498
+    total, quantised, _ = jitter.deterministic(record, point.loop, point.kico, point.lsb, 1e9, cycles)
+    assert 0.85 * total < quantised <= total
+    # the same series read at one step a cycle is far from the edges
+    trace = record["trace"]
+    error = jitter.quantisation(trace["code"][-cycles:], trace["code_fall"][-cycles:], trace["acc"][-cycles - 1:-1])
+    slow = jitter.shaped_frequency_error(point.kico * point.lsb * error, 100e6, 1e9, point.loop)
+    assert not 0.7 * total < slow < 1.3 * total
