@@ -21,6 +21,14 @@ rc3 high code3 1k
 rc2 high code2 1k
 rc1 high code1 1k
 rc0 high code0 1k
+rcf7 high codef7 1k
+rcf6 high codef6 1k
+rcf5 high codef5 1k
+rcf4 high codef4 1k
+rcf3 high codef3 1k
+rcf2 high codef2 1k
+rcf1 high codef1 1k
+rcf0 high codef0 1k
 * ratio select, stepped by the run through kit inverters
 vn1 n1src 0 pwl(0 {vsup} 1 {vsup})
 xn1 n1src 0 0 vddd vddd nsel1 sky130_fd_sc_hd__inv_2
@@ -39,7 +47,8 @@ xbias vdda 0 en bias_fast ib_cp ib_gm ictl ib_dac vcm kaurel_bias
 xlcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl bias_fast kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
++ codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac ictl bias_fast kaurel_dac
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
 
 * vp held at vcm, then 0.6 V above it as by the pump at 200 uA into the 3 kohm
@@ -49,9 +58,13 @@ vhold hold vcm pwl(0 0 1 0)
 rhold hold vp 10
 
 * divider into wire and the detector input
-xdiv vddd 0 ring nsel1 nsel0 rstb fb kaurel_div
+xdiv vddd 0 ring nsel1 nsel0 rstb fb pre kaurel_div
 cfb fb 0 20f
 xpfdin fb 0 0 vddd vddd pfd_in sky130_fd_sc_hd__inv_2
+
+* prescaler output into wire and one logic input
+cpre pre 0 20f
+xprein pre 0 0 vddd vddd pre_in sky130_fd_sc_hd__inv_1
 
 * buffer as the ring's other load
 xbuf vddo 0 ring_buf clk_out kaurel_buf

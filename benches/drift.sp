@@ -19,20 +19,28 @@ vb0 b0src 0 dc {vsup}
 xb0 b0src 0 0 vddd vddd band0 sky130_fd_sc_hd__inv_2
 vc7 c7src 0 dc {vsup}
 xc7 c7src 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_2
+xcf7 c7src 0 0 vddd vddd codef7 sky130_fd_sc_hd__inv_2
 vc6 c6src 0 dc {vsup}
 xc6 c6src 0 0 vddd vddd code6 sky130_fd_sc_hd__inv_2
+xcf6 c6src 0 0 vddd vddd codef6 sky130_fd_sc_hd__inv_2
 vc5 c5src 0 dc {vsup}
 xc5 c5src 0 0 vddd vddd code5 sky130_fd_sc_hd__inv_2
+xcf5 c5src 0 0 vddd vddd codef5 sky130_fd_sc_hd__inv_2
 vc4 c4src 0 dc {vsup}
 xc4 c4src 0 0 vddd vddd code4 sky130_fd_sc_hd__inv_2
+xcf4 c4src 0 0 vddd vddd codef4 sky130_fd_sc_hd__inv_2
 vc3 c3src 0 dc {vsup}
 xc3 c3src 0 0 vddd vddd code3 sky130_fd_sc_hd__inv_2
+xcf3 c3src 0 0 vddd vddd codef3 sky130_fd_sc_hd__inv_2
 vc2 c2src 0 dc {vsup}
 xc2 c2src 0 0 vddd vddd code2 sky130_fd_sc_hd__inv_2
+xcf2 c2src 0 0 vddd vddd codef2 sky130_fd_sc_hd__inv_2
 vc1 c1src 0 dc {vsup}
 xc1 c1src 0 0 vddd vddd code1 sky130_fd_sc_hd__inv_2
+xcf1 c1src 0 0 vddd vddd codef1 sky130_fd_sc_hd__inv_2
 vc0 c0src 0 dc {vsup}
 xc0 c0src 0 0 vddd vddd code0 sky130_fd_sc_hd__inv_2
+xcf0 c0src 0 0 vddd vddd codef0 sky130_fd_sc_hd__inv_2
 
 * N = 10, reset released at 2 ns
 vn1 n1src 0 dc 0
@@ -52,15 +60,17 @@ xbias vdda 0 en bias_fast ib_cp ib_gm ctl ib_dac vcm kaurel_bias
 xcpload ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm ib_gm ctl kaurel_gm
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ctl bias_fast kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
++ codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac ctl bias_fast kaurel_dac
 vsense ctl ictl 0
 
 * ring and its loads
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
 * One ring node is held low for the operating point, so the ring starts at once instead of leaving its metastable point.
 .ic v(xvco.n1)=0
-xdiv vddd 0 ring nsel1 nsel0 rstb fb kaurel_div
+xdiv vddd 0 ring nsel1 nsel0 rstb fb pre kaurel_div
 cfb fb 0 20f
+cpre pre 0 20f
 xbuf vddo 0 ring_buf clk_out kaurel_buf
 cout clk_out 0 300f
 

@@ -1,4 +1,4 @@
-* Kaurel integral DAC: 8-bit binary PMOS current cells behind falling-edge retiming flops
+* Kaurel integral DAC: 8-bit binary PMOS current cells behind a two-edge retiming stage
 
 .subckt kaurel_dac_unit vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
@@ -58,40 +58,50 @@ xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
 .ends kaurel_dac_cell128
 
-.subckt kaurel_dac_flop vddd vss d ck ckb q qb
-* master, open while ref is high
-xtginn d ck m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtginp d ckb m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xim1p m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.subckt kaurel_dac_latch vddd vss d g gb y yb
+* open while g is high
+xtginn d g m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtginp d gb m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1p yb m1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * 1.68/0.15: s1 must rise as fast as it falls, or a bit turning off lags a bit turning on
-xim1n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xim2p m3 m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xim2n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgmfn m3 ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgmfp m3 ck m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1n yb m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p y yb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2n y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgfn y gb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgfp y g m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends kaurel_dac_latch
 
-* slave, open while ref is low
-* Both slave nodes are written at once from the master's two outputs, so a bit
-* turning on and a bit turning off break their old current paths together.
-xtgsln m2 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgslp m2 ck s1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtgs2n m3 ckb s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.84/0.15: s2 falls against xis1, so its gate gets twice the NMOS of s1's to fall as fast
-xtgs2p m3 ck s2 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.subckt kaurel_dac_retime vddd vss d dfall ck ckb q qb
+
+* one latch a bank
+* The falling bank's latch is open while ref is high and holds code over the low half;
+* the rising bank's is open while ref is low and holds code_fall over the high half.
+xfall vddd vss d ck ckb fy fyb kaurel_dac_latch
+xrise vddd vss dfall ckb ck ry ryb kaurel_dac_latch
+
+* output stage, written from the falling bank while ref is low and from the rising bank
+* while ref is high
+* Both nodes are written at once from a latch's two outputs, so a bit turning on and a
+* bit turning off break their old current paths together.
+xtgfs1n fyb ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgfs1p fyb ck s1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtgrs1n ryb ck s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgrs1p ryb ckb s1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtgfs2n fy ckb s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgfs2p fy ck s2 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtgrs2n ry ck s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgrs2p ry ckb s2 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 0.84/0.15: s2 falls against xis1, so its gates get twice the NMOS of s1's to fall as fast
 xis1p s2 s1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.42: weak, it only holds s2 and loses to the write gate
-xis2p s3 s2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xis2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgsfn s3 ck s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgsfp s3 ckb s1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.42/0.42: weak, it only ties s2 to s1 through the clock edge and loses to the write gates
 
 * outputs, one equal inverter each
 xiqp q s1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xiqn q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiqbp qb s2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xiqbn qb s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends kaurel_dac_flop
+.ends kaurel_dac_retime
 
 .subckt kaurel_dac_driver vddd vss a y
 xi1p x a vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -196,23 +206,43 @@ xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as
 xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
 .ends kaurel_dac_core
 
-.subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast
+.subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0
++ codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac idac bias_fast
 
-* clock, shared by all flops
-xck1p ckb ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck1n ckb ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck2p ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clock, shared by all bits
+* ck and ckb come from cross-coupled NANDs, so at each edge of ref the rising one leads
+* the falling one by a NAND delay. Through that overlap both write gates of the output stage
+* conduct through their NMOS alone, and a falling node leads a rising one on both edges, as
+* the drivers expect. Two inverters in series, as before, put ckb ahead of ck on both edges,
+* which reverses that order on the rising edge and left both switches of every toggling
+* cell on for about 100 ps (doc/failures.rst).
+xrefbp refb ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefbn refb ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefdp refd refb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefdn refd refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/1: the one gate on ref, as the old clock inverter; refd lags refb so ckb falls after ck rises
+xckpa ck refb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckpb ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckna ck refb ckx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcknb ckx ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckbpa ckb refd vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckbpb ckb ck vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckbna ckb refd ckbx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckbnb ckbx ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* PMOS 4/0.15: about 90 fF of gates on each of ck and ckb, eight a bit against five before
+* NMOS 1.5/0.15: the slow series pull-down sets the overlap. At tt a 127/128 toggle gave
+* -2.1 and -4.6 fC with 4/0.15, -7.3 and -9.6 with 8, +0.5 and -2.5 with 2, +1.2 and
+* -1.8 with 1.5, +2.6 and -0.5 with 1.
 
-* retiming flops
-xflop7 vddd vss code7 ck ckb q7 qb7 kaurel_dac_flop
-xflop6 vddd vss code6 ck ckb q6 qb6 kaurel_dac_flop
-xflop5 vddd vss code5 ck ckb q5 qb5 kaurel_dac_flop
-xflop4 vddd vss code4 ck ckb q4 qb4 kaurel_dac_flop
-xflop3 vddd vss code3 ck ckb q3 qb3 kaurel_dac_flop
-xflop2 vddd vss code2 ck ckb q2 qb2 kaurel_dac_flop
-xflop1 vddd vss code1 ck ckb q1 qb1 kaurel_dac_flop
-xflop0 vddd vss code0 ck ckb q0 qb0 kaurel_dac_flop
+* retiming, code on the falling edge and code_fall on the rising edge
+xretime7 vddd vss code7 codef7 ck ckb q7 qb7 kaurel_dac_retime
+xretime6 vddd vss code6 codef6 ck ckb q6 qb6 kaurel_dac_retime
+xretime5 vddd vss code5 codef5 ck ckb q5 qb5 kaurel_dac_retime
+xretime4 vddd vss code4 codef4 ck ckb q4 qb4 kaurel_dac_retime
+xretime3 vddd vss code3 codef3 ck ckb q3 qb3 kaurel_dac_retime
+xretime2 vddd vss code2 codef2 ck ckb q2 qb2 kaurel_dac_retime
+xretime1 vddd vss code1 codef1 ck ckb q1 qb1 kaurel_dac_retime
+xretime0 vddd vss code0 codef0 ck ckb q0 qb0 kaurel_dac_retime
 
 xcore vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast kaurel_dac_core
 

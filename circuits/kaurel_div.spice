@@ -72,7 +72,7 @@ Xn8 y4 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 Xn9 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kaurel_div_ffs
 
-.subckt kaurel_div vddd vss in nsel1 nsel0 rstb fb
+.subckt kaurel_div vddd vss in nsel1 nsel0 rstb fb pre
 
 * input clock buffer
 * 0.65/1.26: light load on the ring tap
@@ -137,5 +137,13 @@ Xpo1 fbb pb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xno1 fbb pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpo2 fb fbb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xno2 fb fbb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* prescaler output for the logic's counter, two rising edges an fb period
+* 1/0.65 then 2/1: a minimum gate on cq, so C's output node barely slows, then enough
+* to drive the wire and one logic input
+Xppre1 preb cq vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnpre1 preb cq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xppre2 pre preb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnpre2 pre preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kaurel_div

@@ -994,3 +994,19 @@ to 1146 to 1236 s. A second sign-threshold search started near the first
 threshold saved three of twelve trials a sample, but moved the worst of 16
 samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
 kept.
+
+Rising-edge bank switched with the clock phases in the wrong order
+------------------------------------------------------------------
+
+The first two-edge DAC kept the old clock, ckb from ref through one inverter
+and ck through a second. Its output stage is written from the falling-edge
+bank's latch while ref is low and from the rising-edge bank's latch while ref
+is high. At the falling edge ckb led ck, so both write gates of a node
+conducted through their NMOS alone for a moment and a falling node led a
+rising one, the order the drivers are skewed for. At the rising edge ckb led
+again, which made it the PMOS pair and reversed the order. Both switches of
+every toggling cell were then on together, and a 127/128 toggle through the
+rising-edge bank took -65 and -70 fC at tt against about +6 and +3 fC through
+the falling-edge bank. ck and ckb now come from cross-coupled NANDs, so the
+rising one leads on both edges. Their series NMOS width sets the overlap, and
+1.5 um gave 1.2 and -1.8 fC at tt on both banks.

@@ -184,7 +184,7 @@ def probe_params(vdd, skew):
 
 
 def dither(code, cycles):
-    """Codes of a first-order modulator at a fractional code, one a reference cycle.
+    """Codes of a first-order modulator at a fractional code, one a step.
 
     The accumulator starts half full, so that the code error summed over any run of
     cycles stays within half a step.
@@ -223,14 +223,23 @@ aclk [ref penin] [dref dopen] code_bridge_in
 .model code_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 acode [dopen] dref dopen [d7 d6 d5 d4 d3 d2 d1 d0] code_states
 .model code_states d_state clk_delay=20p reset_delay=20p state_file="code_states.txt" reset_state=0
-aout [d7 d6 d5 d4 d3 d2 d1 d0] [c7in c6in c5in c4in c3in c2in c1in c0in] code_bridge_out
+
+* code_fall states, stepped on the falling edge after code's, as the logic launches them
+arefb dref drefb code_not
+.model code_not d_inverter rise_delay=5p fall_delay=5p
+afall [dopen] drefb dopen [f7 f6 f5 f4 f3 f2 f1 f0] code_fall_states
+.model code_fall_states d_state clk_delay=20p reset_delay=20p state_file="code_fall_states.txt" reset_state=0
+
+aout [d7 d6 d5 d4 d3 d2 d1 d0 f7 f6 f5 f4 f3 f2 f1 f0]
++ [c7in c6in c5in c4in c3in c2in c1in c0in cf7in cf6in cf5in cf4in cf3in cf2in cf1in cf0in] code_bridge_out
 .model code_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 """
 
 
-def start_deck(corner, name, band, icp, skew, held, codes, stop=None):
-    """Write one copy of the loop deck in its own folder and start it; with stop, it runs
-    open loop to that time and no further."""
+def start_deck(corner, name, band, icp, skew, held, codes, falls=None, stop=None):
+    """Write one copy of the loop deck in its own folder and start it; code_fall steps
+    through falls, or through codes if none are given. With stop, it runs open loop to
+    that time and no further."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("probe.txt", "loop.raw"):
@@ -239,6 +248,7 @@ def start_deck(corner, name, band, icp, skew, held, codes, stop=None):
         shutil.copy(DECKS / deck, folder / deck)
     (folder / "loop_code.spice").write_text(CODE_SOURCE)
     (folder / "code_states.txt").write_text(code_states(held, codes))
+    (folder / "code_fall_states.txt").write_text(code_states(held, codes if falls is None else falls))
     lines = [
         "* written by kaurel.loopbench",
         ".include %s" % corner.header,
@@ -360,8 +370,10 @@ def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None):
         probe_period = read_probe(stepped)
         scale = ring_scale(table, band, code, probe_period)
         target = locking_code(table, band, scale)
-        codes = dither(target, DITHER_CYCLES)
-        locked = start_deck(corner, "locked", band, icp, settled_skew, codes[0], codes)
+        # two modulator steps a cycle, code and then code_fall
+        steps = dither(target, 2 * DITHER_CYCLES)
+        codes, falls = steps[0::2], steps[1::2]
+        locked = start_deck(corner, "locked", band, icp, settled_skew, codes[0], codes, falls)
     except BaseException:
         stop(stepped)
         raise
@@ -374,7 +386,7 @@ def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None):
     stepped_run.update(cycle_figures(stepped_run["waves"], corner.vdd, stepped_run["first_ref"]))
     locked_run.update(cycle_figures(locked_run["waves"], corner.vdd, locked_run["first_ref"]))
     locked_run.update(locked_figures(locked_run, corner.vdd))
-    locked_run.update(probe_period=probe_period, probe_scale=scale, target_code=target, codes=codes)
+    locked_run.update(probe_period=probe_period, probe_scale=scale, target_code=target, codes=codes, falls=falls)
     return stepped_run, locked_run
 
 
@@ -630,6 +642,7 @@ def main(argv=None):
     print("locked_probe_scale = %.5f" % locked["probe_scale"])
     print("locked_target_code = %.3f" % locked["target_code"])
     print("locked_codes = %s" % " ".join(str(c) for c in locked["codes"][:CYCLES + 1]))
+    print("locked_codes_fall = %s" % " ".join(str(c) for c in locked["falls"][:CYCLES + 1]))
     print("locked_start_skew_ps = %.2f" % (state["skew_s"] * 1e12))
     print_cycles("locked", locked)
     print("locked_count_ok = %d" % locked["count_ok"])

@@ -5,6 +5,7 @@ module kaurel_logic (
     input  logic       ref_clk,
     input  logic       rstb,
     input  logic       fb,
+    input  logic       pre,
     input  logic       sign,
     input  logic       we,
     input  logic [2:0] addr,
@@ -18,6 +19,7 @@ module kaurel_logic (
     output logic [1:0] nsel,
     output logic [2:0] icp,
     output logic [7:0] code,
+    output logic [7:0] code_fall,
     output logic       locked,
     output logic       cal_fail,
     output logic       err,
@@ -181,6 +183,15 @@ module kaurel_logic (
         .acc  (acc),
         .code (code)
     );
+
+    // The second half's code repeats the first until the modulator steps twice a cycle.
+    // It leaves on a falling-edge register, as the DAC's rising-edge bank expects.
+    always_ff @(negedge ref_clk or negedge resetb) begin
+        if (!resetb)
+            code_fall <= 8'd128;
+        else
+            code_fall <= code;
+    end
 
     kaurel_lockdet lockdet (
         .clk        (ref_clk),

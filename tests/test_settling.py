@@ -153,10 +153,10 @@ def test_window_mean():
 
 # the run's measurement on a synthetic record
 
-def record(skew=30e-12, cycles=60, tone=0.01, code=150, band=5, lock_cycle=20, flip_every=3):
+def record(skew=30e-12, cycles=60, tone=0.01, code=150, band=5, lock_cycle=20, flip_every=3, fall=2):
     """A loop at 1 GHz: fb skew after ref, a ring phase tone of `tone` cycles peak at fref,
-    the sign reversing every flip_every cycles and the code dithering between code and
-    code + 1, each a cycle."""
+    the sign reversing every flip_every cycles, the code dithering between code and
+    code + 1, each a cycle, and code_fall held at code + fall."""
     t = np.arange(0, (cycles + 0.5) * PERIOD, 20e-12)
     start = 5e-9
     closed = start + 2 * PERIOD + 1e-9
@@ -176,6 +176,7 @@ def record(skew=30e-12, cycles=60, tone=0.01, code=150, band=5, lock_cycle=20, f
     }
     for bit in range(8):
         waves["v(code%d)" % bit] = VDD * ((dithered.astype(int) >> bit) & 1)
+        waves["v(codef%d)" % bit] = np.full_like(t, VDD * (((code + fall) >> bit) & 1))
     for bit in range(3):
         waves["v(band%d)" % bit] = np.full_like(t, VDD * ((band >> bit) & 1))
     return Vectors("synthetic", waves)
@@ -190,8 +191,8 @@ def test_measure_run_locked_record():
     assert found["reversals"] == 10
     # tone of 0.01 cycle peak: 20 log10(2 pi 0.01 / 2) dBc
     assert found["spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 0.01), abs=0.2)
-    # the last of the 30 cycles has the even code
-    assert found["band"] == 5 and found["code"] == 150 and found["code_mean"] == pytest.approx(150.5)
+    # the last of the 30 cycles has the even code, and the mean takes code_fall's 152 in too
+    assert found["band"] == 5 and found["code"] == 150 and found["code_mean"] == pytest.approx(151.25)
     assert found["vp_v"] == pytest.approx(0.95) and found["vcm_v"] == pytest.approx(0.9)
     assert found["closing_skew_s"] == pytest.approx(30e-12, abs=1e-13)
     assert found["lock_at_s"] == pytest.approx(18 * PERIOD, abs=0.2e-9)
@@ -220,6 +221,13 @@ def test_measure_run_fb_early_and_unlocked():
 def test_measure_run_missing_vector():
     waves = record()
     del waves["v(phase)"]
+    with pytest.raises(MissingVectorError):
+        settling.measure_run(waves, VDD)
+
+
+def test_measure_run_needs_code_fall():
+    waves = record()
+    del waves["v(codef3)"]
     with pytest.raises(MissingVectorError):
         settling.measure_run(waves, VDD)
 
@@ -275,7 +283,7 @@ vn1 nsel1 0 0
 vn0 nsel0 0 1.8
 ven en 0 pwl(0 0 2n 0 2.05n 1.8)
 vrst rstb 0 pwl(0 0 5n 0 5.05n 1.8)
-xring vdda 0 ictl band2 band1 band0 en rstb nsel1 nsel0 fb phase kaurel_settle_ring
+xring vdda 0 ictl band2 band1 band0 en rstb nsel1 nsel0 fb pre phase kaurel_settle_ring
 .option method=trap
 .control
 tran 10p 60n
@@ -286,6 +294,9 @@ meas tran b1 find v(phase) at=45n
 meas tran b2 find v(phase) at=55n
 meas tran fb1 when v(fb)=0.9 rise=1
 meas tran fb2 when v(fb)=0.9 rise=2
+meas tran pre1 when v(pre)=0.9 rise=1 td=10n
+meas tran pre2 when v(pre)=0.9 rise=2 td=10n
+meas tran pre3 when v(pre)=0.9 rise=3 td=10n
 .endc
 .end
 """
@@ -302,7 +313,7 @@ def test_ring_frequency_in_ngspice(synthetic, tmp_path):
     assert result.returncode == 0, result.stderr
     values = {name: float(value) for name, value in
               re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE)}
-    assert {"held", "a1", "a2", "b1", "b2", "fb1", "fb2"} <= set(values), result.stdout
+    assert {"held", "a1", "a2", "b1", "b2", "fb1", "fb2", "pre1", "pre2", "pre3"} <= set(values), result.stdout
     law = (current / I_MID) ** EXPONENT
     fast = F_BAND5 * BAND_STEP * law
     slow = F_BAND5 * BAND_STEP ** -2 * law
@@ -310,6 +321,9 @@ def test_ring_frequency_in_ngspice(synthetic, tmp_path):
     assert (values["a2"] - values["a1"]) / 10e-9 == pytest.approx(fast, rel=1e-3)
     assert (values["b2"] - values["b1"]) / 10e-9 == pytest.approx(slow, rel=1e-3)
     assert values["fb2"] - values["fb1"] == pytest.approx(9 / fast, rel=2e-3)
+    # pre rises twice an fb period, evenly in the behavioural pair
+    assert values["pre2"] - values["pre1"] == pytest.approx(4.5 / fast, rel=2e-3)
+    assert values["pre3"] - values["pre1"] == pytest.approx(9 / fast, rel=2e-3)
 
 
 @pytest.mark.parametrize("band, code", [(8, 128), (-1, 128), (2.5, 128), (3, math.nan), (3, 255.6), (3, -0.6)])

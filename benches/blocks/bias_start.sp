@@ -38,7 +38,7 @@ vsiprop gm_out ctl 0
 xpfdcp vdda vddd 0 low low en low cp_in low high high vp vcm up dn kaurel_pfdcp
 xlf vdda 0 vp vcm kaurel_lf
 xgm vdda 0 vp vcm gm_in gm_out kaurel_gm
-xdac vdda vddd 0 high low low low low low low low ref dac_in dac_out bias_fast kaurel_dac
+xdac vdda vddd 0 high low low low low low low low high low low low low low low low ref dac_in dac_out bias_fast kaurel_dac
 xvco vdda 0 ctl low high high low ring ring_buf kaurel_vco
 cwctl ctl 0 30f
 cwvcm vcm 0 15f

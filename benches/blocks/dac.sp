@@ -34,11 +34,26 @@ vrefsrc refn 0 pulse(0 {vsup} 5n 80p 80p 4.92n 10n)
 xrefinv refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_1
 
 * code inputs
-* The kit inverters invert the sources, so 0 V at a source is a 1. The code steps
-* 127, 128, 127 just after the rising edges at 10 and 20 ns, then again at 30 and 40 ns
-* with every rising bit 200 ps after the falling ones.
-vlow lown 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0 30.5n 0 30.58n {vsup} 40.7n {vsup} 40.78n 0)
-vhigh highn 0 pwl(0 {vsup} 10.5n {vsup} 10.58n 0 20.5n 0 20.58n {vsup} 30.7n {vsup} 30.78n 0 40.5n 0 40.58n {vsup})
+* The kit inverters invert the sources, so 0 V at a source is a 1. code changes 0.5 ns
+* after each rising edge of ref and code_fall 0.5 ns after each falling edge, as the logic
+* launches them. Up to 50 ns a 127/128 toggle arrives on code and code_fall follows it, so
+* the current steps on the falling edges (15 to 45 ns); to 95 ns it arrives on code_fall
+* and code follows, so the current steps on the rising edges (60 to 90 ns). The second
+* toggle each way has every rising bit 200 ps after the falling ones. From 95 ns code and
+* code_fall differ by one, 127 and 128 and then 128 and 127, so the current steps on every
+* edge from 100 ns.
+vlow lown 0 pwl(0 0 10.5n 0 10.58n {vsup} 20.5n {vsup} 20.58n 0 30.5n 0 30.58n {vsup}
++ 40.7n {vsup} 40.78n 0 60.5n 0 60.58n {vsup} 70.5n {vsup} 70.58n 0 80.5n 0 80.58n {vsup}
++ 90.7n {vsup} 90.78n 0 120.5n 0 120.58n {vsup})
+vhigh highn 0 pwl(0 {vsup} 10.5n {vsup} 10.58n 0 20.5n 0 20.58n {vsup} 30.7n {vsup} 30.78n 0
++ 40.5n 0 40.58n {vsup} 60.5n {vsup} 60.58n 0 70.5n 0 70.58n {vsup} 80.7n {vsup} 80.78n 0
++ 90.5n 0 90.58n {vsup} 120.5n {vsup} 120.58n 0)
+vflow flown 0 pwl(0 0 15.5n 0 15.58n {vsup} 25.5n {vsup} 25.58n 0 35.5n 0 35.58n {vsup}
++ 45.7n {vsup} 45.78n 0 55.5n 0 55.58n {vsup} 65.5n {vsup} 65.58n 0 75.5n 0 75.58n {vsup}
++ 85.7n {vsup} 85.78n 0 95.5n 0 95.58n {vsup} 125.5n {vsup} 125.58n 0)
+vfhigh fhighn 0 pwl(0 {vsup} 15.5n {vsup} 15.58n 0 25.5n 0 25.58n {vsup} 35.7n {vsup} 35.78n 0
++ 45.5n 0 45.58n {vsup} 55.5n {vsup} 55.58n 0 65.5n 0 65.58n {vsup} 75.7n {vsup} 75.78n 0
++ 85.5n 0 85.58n {vsup} 95.5n {vsup} 95.58n 0 125.5n 0 125.58n {vsup})
 xcode0 lown 0 0 vddd vddd code0 sky130_fd_sc_hd__inv_1
 xcode1 lown 0 0 vddd vddd code1 sky130_fd_sc_hd__inv_1
 xcode2 lown 0 0 vddd vddd code2 sky130_fd_sc_hd__inv_1
@@ -47,8 +62,17 @@ xcode4 lown 0 0 vddd vddd code4 sky130_fd_sc_hd__inv_1
 xcode5 lown 0 0 vddd vddd code5 sky130_fd_sc_hd__inv_1
 xcode6 lown 0 0 vddd vddd code6 sky130_fd_sc_hd__inv_1
 xcode7 highn 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_1
+xcodef0 flown 0 0 vddd vddd codef0 sky130_fd_sc_hd__inv_1
+xcodef1 flown 0 0 vddd vddd codef1 sky130_fd_sc_hd__inv_1
+xcodef2 flown 0 0 vddd vddd codef2 sky130_fd_sc_hd__inv_1
+xcodef3 flown 0 0 vddd vddd codef3 sky130_fd_sc_hd__inv_1
+xcodef4 flown 0 0 vddd vddd codef4 sky130_fd_sc_hd__inv_1
+xcodef5 flown 0 0 vddd vddd codef5 sky130_fd_sc_hd__inv_1
+xcodef6 flown 0 0 vddd vddd codef6 sky130_fd_sc_hd__inv_1
+xcodef7 fhighn 0 0 vddd vddd codef7 sky130_fd_sc_hd__inv_1
 
-xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast kaurel_dac
+xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
++ codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac idac bias_fast kaurel_dac
 
 * static sweep core
 * The retiming flops are bypassed here, so every code is a plain operating point.
@@ -140,16 +164,18 @@ echo "monotonic = $&mono"
 echo "diagnostic: smallest step $&smallest uA"
 
 * toggles
-* Each edge of ref (falling, at 15, 25, 35 and 45 ns) retimes one toggle. The excess
-* charge is the integral of idac over the 10 ns cycle less the settled values before
-* and after the switching instant, taken where sel7 crosses half the supply.
-tran 5p 55n
+* Each toggle is retimed by one edge of ref: falling at 15, 25, 35 and 45 ns, rising at
+* 60, 70, 80 and 90 ns. The excess charge is the integral of idac over the 10 ns cycle less
+* the settled values before and after the switching instant, taken where sel7 crosses half
+* the supply. The worse bank gives each figure.
+tran 5p 155n
 let iout = i(vmeas)
 let half = $vsupply/2
-let charge = vector(4)
+compose edges values 15n 25n 35n 45n 60n 70n 80n 90n
+let charge = vector(8)
 let k = 0
-while k < 4
-  let tedge = 15n + 10n*k
+while k < 8
+  let tedge = edges[k]
   let tstart = tedge - 2.5n
   let tsettle = tedge + 7.5n
   let tend = tedge + 9.8n
@@ -164,15 +190,68 @@ while k < 4
   let charge[k] = qtotal - ibefore*(tswitch - tedge) - iafter*(tend - tswitch)
   let k = k + 1
 end
-let aligned = max(abs(charge[0]), abs(charge[1]))*1e15
-let skewed = max(abs(charge[2]), abs(charge[3]))*1e15
-let q0 = charge[0]*1e15
-let q1 = charge[1]*1e15
-let q2 = charge[2]*1e15
-let q3 = charge[3]*1e15
+let fc = charge*1e15
+let aligned = max(max(abs(fc[0]), abs(fc[1])), max(abs(fc[4]), abs(fc[5])))
+let skewed = max(max(abs(fc[2]), abs(fc[3])), max(abs(fc[6]), abs(fc[7])))
 echo "glitch_fc = $&aligned"
 echo "glitch_skew_fc = $&skewed"
-echo "diagnostic: toggle charges $&q0 $&q1 $&q2 $&q3 fC (up, down, skewed up, skewed down)"
+let q0 = fc[0]
+let q1 = fc[1]
+let q2 = fc[2]
+let q3 = fc[3]
+let q4 = fc[4]
+let q5 = fc[5]
+let q6 = fc[6]
+let q7 = fc[7]
+echo "diagnostic: toggle charges on code $&q0 $&q1 $&q2 $&q3 fC (up, down, skewed up, skewed down)"
+echo "diagnostic: toggle charges on code_fall $&q4 $&q5 $&q6 $&q7 fC (up, down, skewed up, skewed down)"
+
+* dither
+* With code and code_fall one apart the current steps on every edge, so each window is
+* the 5 ns half cycle. A rising and the falling edge after it make one reference cycle,
+* whose net charge sets the tone at the reference frequency.
+compose dedges values 100n 105n 110n 115n 130n 135n 140n 145n
+let dcharge = vector(8)
+let k = 0
+while k < 8
+  let tedge = dedges[k]
+  let tstart = tedge - 1.5n
+  let tsettle = tedge + 3.3n
+  let tend = tedge + 4.8n
+  meas tran ibefore avg iout from=$&tstart to=$&tedge >> measures.log
+  meas tran iafter avg iout from=$&tsettle to=$&tend >> measures.log
+  meas tran tswitch when v(xdut.xcore.sel7)=$&half td=$&tedge cross=1 >> measures.log
+  meas tran qtotal integ iout from=$&tedge to=$&tend >> measures.log
+  if tswitch < tedge
+    echo "error: sel7 did not switch after edge $&k"
+    let tswitch = tend
+  end
+  if tswitch > tend
+    echo "error: sel7 did not switch after edge $&k"
+    let tswitch = tend
+  end
+  let dcharge[k] = qtotal - ibefore*(tswitch - tedge) - iafter*(tend - tswitch)
+  let k = k + 1
+end
+let dfc = dcharge*1e15
+let ditheredge = vecmax(abs(dfc))
+let net0 = dfc[0] + dfc[1]
+let net1 = dfc[2] + dfc[3]
+let net2 = dfc[4] + dfc[5]
+let net3 = dfc[6] + dfc[7]
+let dithernet = max(max(abs(net0), abs(net1)), max(abs(net2), abs(net3)))
+echo "glitch_dither_fc = $&ditheredge"
+echo "glitch_dither_cycle_fc = $&dithernet"
+let d0 = dfc[0]
+let d1 = dfc[1]
+let d2 = dfc[2]
+let d3 = dfc[3]
+let d4 = dfc[4]
+let d5 = dfc[5]
+let d6 = dfc[6]
+let d7 = dfc[7]
+echo "diagnostic: dither charges $&d0 $&d1 $&d2 $&d3 fC (code_fall 128 up, code 127 down, twice)"
+echo "diagnostic: dither charges $&d4 $&d5 $&d6 $&d7 fC (code_fall 127 down, code 128 up, twice)"
 
 .endc
 .end

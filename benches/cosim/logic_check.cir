@@ -3,11 +3,12 @@ Logic co-simulated in Icarus through d_cosim
 
 .option method=trap
 
-* ref at 100 MHz, rstb, fb, and a sign that holds through the pull-in and then
-* reverses every ten cycles
+* ref at 100 MHz, rstb, fb with pre at twice its rate, and a sign that holds through the
+* pull-in and then reverses every ten cycles
 Vref ref 0 pulse(0 1.8 1n 50p 50p 4.95n 10n)
 Vrstb rstb 0 pwl(0 0 16n 0 16.05n 1.8)
 Vfb fb 0 pulse(0 1.8 4n 50p 50p 4.95n 10n)
+Vpre pre 0 pulse(0 1.8 4n 50p 50p 2.45n 5n)
 Vsign sign 0 pwl(0 1.8 1000n 1.8 1000.05n 0 1100n 0 1100.05n 1.8 1200n 1.8 1200.05n 0
 + 1300n 0 1300.05n 1.8 1400n 1.8 1400.05n 0 1500n 0 1500.05n 1.8 1600n 1.8 1600.05n 0
 + 1700n 0 1700.05n 1.8 1800n 1.8 1800.05n 0 1900n 0 1900.05n 1.8 2000n 1.8 2000.05n 0
@@ -15,12 +16,12 @@ Vsign sign 0 pwl(0 1.8 1000n 1.8 1000.05n 0 1100n 0 1100.05n 1.8 1200n 1.8 1200.
 
 * A single threshold keeps the bridge from passing X on an edge. With separate
 * in_low and in_high every rising ref goes 0-x-1 and Icarus clocks twice.
-abridge [ref rstb fb sign] [dref drstb dfb dsign] to_logic
+abridge [ref rstb fb sign pre] [dref drstb dfb dsign dpre] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * vectors are listed MSB first
-actl [dsign dfb drstb dref] [dbias_fast ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ di2 di1 di0 dn1 dn0 db2 db1 db0 ddiv dpump dring denb] ctl
+actl [dpre dsign dfb drstb dref] [dcf7 dcf6 dcf5 dcf4 dcf3 dcf2 dcf1 dcf0 dbias_fast ddone dlocked dfail
++ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 di2 di1 di0 dn1 dn0 db2 db1 db0 ddiv dpump dring denb] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["build/rtl/logic_cosim"] delay=10p
 
 adac [dpump dlocked db2 db1 db0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]

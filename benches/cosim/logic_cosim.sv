@@ -11,14 +11,15 @@ module logic_cosim #(
     parameter int   HOLD      = 30,
     parameter int   REVERSALS = 4
 ) (
-    input  [3:0]  din,
-    output [23:0] dout
+    input  [4:0]  din,
+    output [31:0] dout
 );
 
     wire ref_clk = din[0];
     wire rstb    = din[1];
     wire fb      = din[2];
     wire sign    = din[3];
+    wire pre     = din[4];
 
     logic       we;
     logic [2:0] addr;
@@ -31,6 +32,7 @@ module logic_cosim #(
     logic [1:0] nsel;
     logic [2:0] icp;
     logic [7:0] code;
+    logic [7:0] code_fall;
     logic       locked;
     logic       cal_fail;
     logic       bias_fast;
@@ -40,6 +42,7 @@ module logic_cosim #(
         .ref_clk  (ref_clk),
         .rstb     (rstb),
         .fb       (fb),
+        .pre      (pre),
         .sign     (sign),
         .we       (we),
         .addr     (addr),
@@ -53,6 +56,7 @@ module logic_cosim #(
         .nsel     (nsel),
         .icp      (icp),
         .code     (code),
+        .code_fall(code_fall),
         .locked   (locked),
         .cal_fail (cal_fail),
         .err      (),
@@ -106,7 +110,7 @@ module logic_cosim #(
     // en crosses inverted. d_cosim holds every output at 0 through the operating point,
     // and the bias, which the logic enables from reset on, must be up there, because
     // from off it takes longer to start than the run can spare.
-    // bias_fast goes on top, so the other bits keep their places
-    assign dout = {bias_fast, done, locked, cal_fail, code, icp, nsel, band, div_rstb, pump_en, ring_en, !en};
+    // bias_fast and then code_fall go on top, so the other bits keep their places
+    assign dout = {code_fall, bias_fast, done, locked, cal_fail, code, icp, nsel, band, div_rstb, pump_en, ring_en, !en};
 
 endmodule

@@ -49,7 +49,8 @@ xi0 i0in 0 0 vlogic vlogic icp0 sky130_fd_sc_hd__inv_1
 
 * the IP
 xcore vdda vddd vddo 0 ref en bias_fast ring_en pump_en rstb band2 band1 band0 nsel1 nsel0 icp2 icp1 icp0
-+ code7 code6 code5 code4 code3 code2 code1 code0 sign fb clk_out kaurel_core
++ code7 code6 code5 code4 code3 code2 code1 code0 codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0
++ sign fb pre clk_out kaurel_core
 
 * output load
 cload clk_out 0 300f

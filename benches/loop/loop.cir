@@ -7,7 +7,7 @@ vb2 b2in 0 {vdd*(1-b2)}
 vb1 b1in 0 {vdd*(1-b1)}
 vb0 b0in 0 {vdd*(1-b0)}
 
-* DAC code from the run's code states, through kit inverters
+* DAC code and code_fall from the run's code states, through kit inverters
 .include loop_code.spice
 xc7 c7in 0 0 vlogic vlogic code7 sky130_fd_sc_hd__inv_1
 xc6 c6in 0 0 vlogic vlogic code6 sky130_fd_sc_hd__inv_1
@@ -17,10 +17,19 @@ xc3 c3in 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_1
 xc2 c2in 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_1
 xc1 c1in 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_1
 xc0 c0in 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_1
+xcf7 cf7in 0 0 vlogic vlogic codef7 sky130_fd_sc_hd__inv_1
+xcf6 cf6in 0 0 vlogic vlogic codef6 sky130_fd_sc_hd__inv_1
+xcf5 cf5in 0 0 vlogic vlogic codef5 sky130_fd_sc_hd__inv_1
+xcf4 cf4in 0 0 vlogic vlogic codef4 sky130_fd_sc_hd__inv_1
+xcf3 cf3in 0 0 vlogic vlogic codef3 sky130_fd_sc_hd__inv_1
+xcf2 cf2in 0 0 vlogic vlogic codef2 sky130_fd_sc_hd__inv_1
+xcf1 cf1in 0 0 vlogic vlogic codef1 sky130_fd_sc_hd__inv_1
+xcf0 cf0in 0 0 vlogic vlogic codef0 sky130_fd_sc_hd__inv_1
 
-* the logic's inputs as loads on ref, fb and sign
+* the logic's inputs as loads on ref, fb, pre and sign
 xrfl ref 0 0 vlogic vlogic reflb sky130_fd_sc_hd__inv_1
 xfbl fb 0 0 vlogic vlogic fblb sky130_fd_sc_hd__inv_1
+xprl pre 0 0 vlogic vlogic prelb sky130_fd_sc_hd__inv_1
 xsgl sign 0 0 vlogic vlogic signlb sky130_fd_sc_hd__inv_1
 
 .option method=trap klu

@@ -35,15 +35,17 @@ xgm vdda 0 vp vcm ib_gm ictl kaurel_gm
 
 * integral path; the sign flop comes in settle_sign.spice, alone or behind a skew fixture
 .include settle_sign.spice
-xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac ictl bias_fast kaurel_dac
+xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
++ codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac ictl bias_fast kaurel_dac
 
-* ring and divider: the behavioural pair fitted to the corner's ring table with fb through two
-* kit inverters, or the transistor ring, divider and buffer of the whole loop
+* ring and divider: the behavioural pair fitted to the corner's ring table with fb and pre
+* through kit inverters, or the transistor ring, divider and buffer of the whole loop
 .include settle_ring.spice
 
 * wire estimates between blocks
 cwref ref 0 20f
 cwfb fb 0 20f
+cwpre pre 0 20f
 cwictl ictl 0 30f
 cwvp vp 0 10f
 cwvcm vcm 0 15f
@@ -56,13 +58,15 @@ xrf1 ref 0 0 vlogic vlogic reflb sky130_fd_sc_hd__inv_1
 xrf2 reflb 0 0 vlogic vlogic refl sky130_fd_sc_hd__inv_1
 xfbl1 fb 0 0 vlogic vlogic fblb sky130_fd_sc_hd__inv_1
 xfbl2 fblb 0 0 vlogic vlogic fbl sky130_fd_sc_hd__inv_1
+xprl1 pre 0 0 vlogic vlogic prelb sky130_fd_sc_hd__inv_1
+xprl2 prelb 0 0 vlogic vlogic prel sky130_fd_sc_hd__inv_1
 vlrst lrstl 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
-ain [signl fbl lrstl refl] [dsign dfb drstb dref] bridge_in
+ain [prel signl fbl lrstl refl] [dpre dsign dfb drstb dref] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 
 * the logic with its register writes and the bench's stop, vectors listed MSB first
-actl [dsign dfb drstb dref] [dbias_fast ddone dlocked dfail dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
-+ di2 di1 di0 dn1 dn0 db2 db1 db0 drst dpump dring denb] logic
+actl [dpre dsign dfb drstb dref] [dcf7 dcf6 dcf5 dcf4 dcf3 dcf2 dcf1 dcf0 dbias_fast ddone dlocked dfail
++ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 di2 di1 di0 dn1 dn0 db2 db1 db0 drst dpump dring denb] logic
 * 7 ps keeps the logic's events off the step grid
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=7p
 aflag [ddone dlocked dfail] [done locked cal_fail] bridge_flag
@@ -88,9 +92,19 @@ ainv_code3 dc3 nc3 logic_not
 ainv_code2 dc2 nc2 logic_not
 ainv_code1 dc1 nc1 logic_not
 ainv_code0 dc0 nc0 logic_not
+ainv_codef7 dcf7 ncf7 logic_not
+ainv_codef6 dcf6 ncf6 logic_not
+ainv_codef5 dcf5 ncf5 logic_not
+ainv_codef4 dcf4 ncf4 logic_not
+ainv_codef3 dcf3 ncf3 logic_not
+ainv_codef2 dcf2 ncf2 logic_not
+ainv_codef1 dcf1 ncf1 logic_not
+ainv_codef0 dcf0 ncf0 logic_not
 .model logic_not d_inverter rise_delay=5p fall_delay=5p
-aout [denb nring npump nrst nb2 nb1 nb0 nn1 nn0 ni2 ni1 ni0 nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0]
-+ [aen aring apump arst ab2 ab1 ab0 an1 an0 ai2 ai1 ai0 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_out
+aout [denb nring npump nrst nb2 nb1 nb0 nn1 nn0 ni2 ni1 ni0 nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
++ ncf7 ncf6 ncf5 ncf4 ncf3 ncf2 ncf1 ncf0]
++ [aen aring apump arst ab2 ab1 ab0 an1 an0 ai2 ai1 ai0 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0
++ acf7 acf6 acf5 acf4 acf3 acf2 acf1 acf0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
 xen aen 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_2
 vfastin fastin 0 {vdd}
@@ -114,6 +128,14 @@ xcode3 ac3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__inv_2
 xcode2 ac2 0 0 vlogic vlogic code2 sky130_fd_sc_hd__inv_2
 xcode1 ac1 0 0 vlogic vlogic code1 sky130_fd_sc_hd__inv_2
 xcode0 ac0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__inv_2
+xcodef7 acf7 0 0 vlogic vlogic codef7 sky130_fd_sc_hd__inv_2
+xcodef6 acf6 0 0 vlogic vlogic codef6 sky130_fd_sc_hd__inv_2
+xcodef5 acf5 0 0 vlogic vlogic codef5 sky130_fd_sc_hd__inv_2
+xcodef4 acf4 0 0 vlogic vlogic codef4 sky130_fd_sc_hd__inv_2
+xcodef3 acf3 0 0 vlogic vlogic codef3 sky130_fd_sc_hd__inv_2
+xcodef2 acf2 0 0 vlogic vlogic codef2 sky130_fd_sc_hd__inv_2
+xcodef1 acf1 0 0 vlogic vlogic codef1 sky130_fd_sc_hd__inv_2
+xcodef0 acf0 0 0 vlogic vlogic codef0 sky130_fd_sc_hd__inv_2
 
 * ticks that pause the run, so a partial record is on disk if it is stopped
 vtick tick 0 pulse(0 1 250n 1p 1p 1p 250n)
@@ -122,7 +144,8 @@ vtick tick 0 pulse(0 1 250n 1p 1p 1p 250n)
 .control
 set num_threads=1
 set filetype=binary
-save done locked cal_fail tick ref fb sign pump_en div_rstb ring_en vp vcm ictl band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
+save done locked cal_fail tick ref fb sign pump_en div_rstb ring_en vp vcm ictl band2 band1 band0
+save code7 code6 code5 code4 code3 code2 code1 code0 codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0
 stop when v(done) > 0.5
 stop when v(tick) > 0.5
 let placed = 1

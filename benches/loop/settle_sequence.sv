@@ -8,12 +8,12 @@ module settle_sequence;
 
     logic        ref_clk = 1'b0;
     logic        rstb;
-    logic [23:0] dout;
+    logic [31:0] dout;
     int          edges = 0;
     bit          released = 1'b0;
 
     settle_cosim top (
-        .din  ({2'b00, rstb, ref_clk}),
+        .din  ({3'b000, rstb, ref_clk}),
         .dout (dout)
     );
 

@@ -65,7 +65,7 @@ xdac vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac 
 * ring and its loads
 xvco vdda 0 ictl band2 band1 band0 en ring_div ring_buf kaurel_vco
 .ic v(xvco.n1)=0
-xdiv vddd 0 ring_div nsel1 nsel0 rstb fb kaurel_div
+xdiv vddd 0 ring_div nsel1 nsel0 rstb fb pre kaurel_div
 xbuf vddo 0 ring_buf clk_out kaurel_buf
 cload clk_out 0 300f
 
@@ -76,6 +76,7 @@ vsdac idac ictl 0
 
 * wire estimates of the analog top level
 cwfb fb 0 20f
+cwpre pre 0 20f
 cwictl ictl 0 30f
 cwvp vp 0 10f
 cwvcm vcm 0 15f

@@ -72,12 +72,13 @@ vsense ictl ictl_ring 0
 xvco vdda 0 ictl_ring band2 band1 band0 en ring_div ring_buf kaurel_vco
 * One ring node starts low, so the ring leaves its metastable point at once.
 .ic v(xvco.n1)=0
-xdiv vddd 0 ring_div nsel1 nsel0 rstb fb kaurel_div
+xdiv vddd 0 ring_div nsel1 nsel0 rstb fb pre kaurel_div
 xbuf vddo 0 ring_buf clk_out kaurel_buf
 cload clk_out 0 300f
 
 * wire estimates of the analog top level
 cwfb fb 0 20f
+cwpre pre 0 20f
 cwictl ictl 0 30f
 cwvp vp 0 10f
 cwvcm vcm 0 15f

@@ -7,10 +7,11 @@ module tb_cosim;
     logic        rstb = 1'b0;
     logic        fb = 1'b0;
     logic        sign = 1'b1;
-    logic [23:0] dout;
+    logic        pre = 1'b0;
+    logic [31:0] dout;
 
     logic_cosim top (
-        .din  ({sign, fb, rstb, ref_clk}),
+        .din  ({pre, sign, fb, rstb, ref_clk}),
         .dout (dout)
     );
 
@@ -32,6 +33,16 @@ module tb_cosim;
             #5000;
             fb = 1'b0;
             #5000;
+        end
+    end
+
+    initial begin
+        #4025;
+        forever begin
+            pre = 1'b1;
+            #2500;
+            pre = 1'b0;
+            #2500;
         end
     end
 
