@@ -206,6 +206,43 @@ let q7 = fc[7]
 echo "diagnostic: toggle charges on code $&q0 $&q1 $&q2 $&q3 fC (up, down, skewed up, skewed down)"
 echo "diagnostic: toggle charges on code_fall $&q4 $&q5 $&q6 $&q7 fC (up, down, skewed up, skewed down)"
 
+* halves
+* Late in each of twelve half cycles the current must show code over a low half and
+* code_fall over a high half, 128 where expect is 1 and 127 where it is 0.
+compose late values 19n 24n 29n 59n 64n 69n 74n 104n 109n 129n 134n 139n
+compose expect values 1 1 0 0 1 1 0 1 0 1 0 1
+let level = vector(12)
+let k = 0
+while k < 12
+  let t0 = late[k]
+  let t1 = t0 + 0.9n
+  meas tran settled avg iout from=$&t0 to=$&t1 >> measures.log
+  let level[k] = settled*1e6
+  let k = k + 1
+end
+let middle = (vecmax(level) + vecmin(level))/2
+let spread = (vecmax(level) - vecmin(level))/lsb
+let halves = 1
+if spread < 0.5
+  let halves = 0
+end
+if spread > 1.5
+  let halves = 0
+end
+let k = 0
+while k < 12
+  let high = 0
+  if level[k] > middle
+    let high = 1
+  end
+  if high <> expect[k]
+    let halves = 0
+  end
+  let k = k + 1
+end
+echo "halves_ok = $&halves"
+echo "diagnostic: half-cycle levels spread $&spread LSB"
+
 * dither
 * With code and code_fall one apart the current steps on every edge, so each window is
 * the 5 ns half cycle. A rising and the falling edge after it make one reference cycle,
