@@ -5,6 +5,7 @@ module kaurel_logic (
     input  logic       ref_clk,
     input  logic       rstb,
     input  logic       fb,
+    input  logic       pre,
     input  logic       sign,
     input  logic       we,
     input  logic [2:0] addr,
@@ -183,6 +184,15 @@ module kaurel_logic (
         .code      (code),
         .code_fall (code_fall)
     );
+
+    // The second half's code repeats the first until the modulator steps twice a cycle.
+    // It leaves on a falling-edge register, as the DAC's rising-edge bank expects.
+    always_ff @(negedge ref_clk or negedge resetb) begin
+        if (!resetb)
+            code_fall <= 8'd128;
+        else
+            code_fall <= code;
+    end
 
     kaurel_lockdet lockdet (
         .clk        (ref_clk),
