@@ -84,7 +84,10 @@ let crosstemp = crosstemp - 40
 compose crossvdd values 1.71 1.89 1.71 1.89 1.71 1.89 1.71 1.89 1.71 1.89
 let ncross = length(crosstemp)
 
-* targets, each locked in the band whose mid-code frequency is nearest
+* targets, each locked in the band whose frequency at the lock centre is nearest
+* The lock centre is the sequencer's MID, the code at which the band search counts.
+let centre = 96
+echo "centre_code = $&centre"
 compose targets values 1e9 0.8e9
 compose labels values 1000 800
 let fmid = vector(8)*0 - 1
@@ -101,7 +104,7 @@ while ntarget < length(targets)
   let fcode255 = 0
   let fcode0 = 0
   let chosen = -1
-  let code = 128
+  let code = centre
   let guess = 1/(1.4*target)
   let slowest = 1.6/target
   let valid = fmid > 0
@@ -111,7 +114,7 @@ while ntarget < length(targets)
   end
 
   * Stage 0 finds the band, stage 1 takes codes 255 and 0 at the corner's own
-  * condition, stage 2 holds mid code while the conditions are crossed.
+  * condition, stage 2 holds the lock centre while the conditions are crossed.
   let stage = 0
   let job = 0
   while stage < 3
@@ -263,7 +266,7 @@ while ntarget < length(targets)
           let guess = 1.15/fmid[chosen]
         else
           let fcode0 = fnow
-          let code = 128
+          let code = centre
           let stage = 2
           let guess = 1/fmid[chosen]
         end
@@ -284,13 +287,13 @@ while ntarget < length(targets)
 
   * bookkeeping
   if failed = 0
-    * The search leaves the target at most half a band step from mid code, so the
+    * The search leaves the target at most half a band step from the lock centre, so the
     * worst position towards a rail lies half a step out. With no band beyond, the
-    * target's own offset from mid code is used instead. From that position the
+    * target's own offset from the centre is used instead. From that position the
     * code must still follow the drift that pushes the ring towards the rail
     * (a fall needs more current, a rise less). Each margin is what the rail has
     * left past that need, in % of the frequency needed, with the drift ratio at
-    * mid code taken to hold at the rails.
+    * the centre taken to hold at the rails.
     let fcentre = fmid[chosen]
     let rise = 100*(vecmax(fdrift)/fcentre - 1)
     let fall = 100*(1 - vecmin(fdrift)/fcentre)

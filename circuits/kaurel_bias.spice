@@ -56,9 +56,10 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * sunk outputs
 xcp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * 9/1: 25 uA
-xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-* 4.8/1: 12 uA. The ring's frequency at a held code rises about 10 % from -40 to 125 C,
-* so the DAC's reach is a fifth above the 10 uA unit's and the base current 7/8 of it.
+xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=5.143 l=1 ad=1.49 as=1.49 pd=10.87 ps=10.87
+* 5.143/1: 12.86 uA, nine DAC units of 1.43 uA, so the DAC's LSB is 2.86 uA. The drift
+* bench sizes it: 1.5 times below the 4.0 uA LSB left 1.8 % of margin at ss_hot, and this
+* 1.4 times leaves 3.3 %.
 
 * transconductor bias
 * The transconductor's tails copy ib_gm into about 150 uA of ring current at rest, so its
@@ -165,7 +166,7 @@ xvcomidhold vcomid fastb vcoref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * DAC reference at ten times its current while bias_fast is high
 * The DAC widens its reference diode by the same ten while it drives its filtered line.
-xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=9 mult=9
+xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=5.143 l=1 ad=1.49 as=1.49 pd=10.87 ps=10.87 m=9 mult=9
 
 * cascode line
 * pcas hangs one resistor drop below pb, fed by the follower and never by mp2. With the

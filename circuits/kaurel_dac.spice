@@ -2,10 +2,10 @@
 
 .subckt kaurel_dac_unit vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* 1/1 twice: a 4.0 uA LSB from two 2.0 uA units, long L for matching (gmid.py, L = 1 um)
-* The LSB is sized so that from mid code the DAC reaches half a band step, the drift
-* and 2 % beyond it both ways at every corner (drift bench). The upward reach at ff_cold
-* binds, because there the ring slows by about 11 % from -40 to 125 C.
+* 1/1 twice: a 2.86 uA LSB from two 1.43 uA units, long L for matching (gmid.py, L = 1 um)
+* The LSB is sized so that from the lock centre (code 96) the DAC reaches half a band
+* step, the drift and 2 % beyond it both ways at every corner (drift bench). Both ways
+* bind at ss_hot, where the ring slows by 7.3 % and speeds by 6.3 % over the conditions.
 xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/0.15: minimum switches, 0.13 V of drop at code 255 at ss_hot, where the
@@ -107,14 +107,14 @@ xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast
 
-* reference diode, six units, so the 12 uA of ib_dac sets 2.0 uA a unit
-xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
+* reference diode, nine units, so the 12.86 uA of ib_dac sets 1.43 uA a unit
+xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 mult=9
 
 * gate filter
 * The cells' gates are filtered here and not in the bias block, because the diode's own
-* noise, mirrored 85 to 1, is the larger part and only a filter after it removes it.
+* noise, mirrored up to 76 to 1, is the larger part and only a filter after it removes it.
 xpbiasrf ib_dac pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=950
-* 7 Mohm with about 23 pF of gate and MOS capacitor, a corner near 1 kHz. A larger resistor
+* 7 Mohm with about 25 pF of gate and MOS capacitor, a corner near 1 kHz. A larger resistor
 * turns the fast switch's junction leakage (90 pA at 125 C) into more than an LSB.
 xpbiascap1 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbiascap2 vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -131,7 +131,7 @@ xcpbias pbias vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 pF holds pbias against switch kickback
 
 * fast start
-* While bias_fast is high the bias block sinks ten times the reference current, 54 more
+* While bias_fast is high the bias block sinks ten times the reference current, 81 more
 * units widen the diode to match, and a switch ties pbias to the diode. The switch opens
 * on bias_fast itself and the extra units leave two inverters later, so the diode's step
 * reaches pbias only through the filter.
@@ -139,15 +139,16 @@ xfastinv1p fastb bias_fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xfastinv1n fastb bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfastinv2p fastlate fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfastinv2n fastlate fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreffast reffast ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 mult=54
+xreffast reffast ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=81 mult=81
 xreffastsw reffast fastlate ib_dac vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump
-xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
-* 76/2: the ring diode's length and about the share of its width that half scale carries, so
-* dump stays within 2 mV of the ring node at every corner. Any gap between the two is
-* charge that every mid node moves on a major-carry toggle.
+xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+* 54/2: the ring diode's length, and the current density that 76/2 had at the 4.0 uA LSB,
+* so on a 127/128 toggle dump stays within 8 mV of the DAC bench's ring node at every
+* corner. Any gap between the two is charge that every mid node moves on a major-carry
+* toggle.
 
 * switch drivers
 xdrvon7 vddd vss qb7 sel7 kaurel_dac_driver
@@ -176,6 +177,15 @@ xbit3 vdda pbias sel3 selb3 idac dump kaurel_dac_cell8
 xbit2 vdda pbias sel2 selb2 idac dump kaurel_dac_cell4
 xbit1 vdda pbias sel1 selb1 idac dump kaurel_dac_cell2
 xbit0 vdda pbias sel0 selb0 idac dump kaurel_dac_unit
+
+* fixed cells
+* 83 LSB always on in place of base current, so the ring's control current at the lock
+* centre (code 96) is what code 128 gave with the 4.0 uA LSB, and the bands stay where
+* they were. Their switches are held on, so their sources see the same drop as a bit's.
+xfixed64 vdda pbias vss vdda idac dump kaurel_dac_cell64
+xfixed16 vdda pbias vss vdda idac dump kaurel_dac_cell16
+xfixed2 vdda pbias vss vdda idac dump kaurel_dac_cell2
+xfixed1 vdda pbias vss vdda idac dump kaurel_dac_unit
 
 * load balance
 * Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference

@@ -994,3 +994,25 @@ to 1146 to 1236 s. A second sign-threshold search started near the first
 threshold saved three of twelve trials a sample, but moved the worst of 16
 samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
 kept.
+
+DAC toggle after the LSB shrank
+-------------------------------
+
+With the LSB at 2.67 uA and 96 LSB of fixed cells, the 127/128 toggle of the DAC
+bench left 3.63 / 7.98 / 1.96 fC at tt / ss_hot / ff_cold against 3 fC. The dump
+diode (76/2) now carried 341 uA instead of 508 uA while the bench's ring node
+carried more, so dump sat 65 mV below it and every mid node moved charge on the
+toggle. Narrowing the dump back to the current density it had before (50/2 at that
+LSB) brought the gap under 8 mV and the toggle to 0.92 / 1.04 / 0.72 fC. The dump
+is 54/2 at the 2.86 uA LSB that was kept.
+
+DAC 1.5 times smaller than its drift reach
+------------------------------------------
+
+A DAC 1.5 times smaller (2.67 uA LSB, lock centre at code 96, 96 LSB of fixed
+cells) left the drift bench 1.80 % at ss_hot against 2 % (up 1.80 %, down
+2.65 %), though the block tables had promised about 2.6 %. The ring's drift
+with band and code held rose from 6.77 to 7.76 % (fall) and from 5.87 to 6.32 %
+(rise) at ss_hot. Units of twice that current density (one 2.67 uA unit a LSB)
+gave 1.75 %, so the density was not the cause. The DAC is now 1.4 times smaller
+(2.86 uA LSB, 83 LSB of fixed cells), which left 3.28 % at ss_hot.

@@ -9,11 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def sweep(tmp_path, weights):
+def sweep(tmp_path, weights, droop=0.0, pair=0.0):
     cells = (ROOT / "tests" / "cases" / "dac_cells.sp").read_text().split("\n", 1)
     deck = (ROOT / "benches" / "blocks" / "dac.sp").read_text()
     control = deck[deck.index(".control"):deck.index("* toggles")]
     params = " ".join("w%d=%g" % (bit, weight) for bit, weight in enumerate(weights))
+    params += " droop=%g pair=%g" % (droop, pair)
     text = (cells[0] + "\n.param vsup=1.8 " + params + "\n" + cells[1]
             + control + ".endc\n.end\n")
     (tmp_path / "run.sp").write_text(text)
@@ -38,6 +39,7 @@ def test_ideal_cells(tmp_path):
     assert figures["idac255_ua"] == pytest.approx(510.0, rel=1e-4)
     assert figures["dnl_worst_lsb"] < 1e-3
     assert figures["monotonic"] == 1
+    assert figures["sum_gap_lsb"] < 1e-4
 
 
 def full_sweep(weights):
@@ -66,3 +68,31 @@ def test_a_short_msb_is_not_monotonic(tmp_path):
     figures = sweep(tmp_path, binary(2.0, {7: -3.0}))
     assert figures["monotonic"] == 0
     assert figures["idac128_ua"] < figures["idac127_ua"]
+
+
+# The droop takes the share 0.01 S / 510 off every sum S of bits, so code 255 falls
+# 338.7 droop uA short of its bits' sum (510 - 171.3 droop uA, 255 LSB), and code 127 only
+# 83.7 droop uA short.
+def droop_gap(droop):
+    return 338.67 * droop / ((510 - 171.33 * droop) / 255)
+
+
+def test_a_top_code_that_droops(tmp_path):
+    figures = sweep(tmp_path, binary(2.0), droop=0.01)
+    assert figures["sum_gap_lsb"] == pytest.approx(droop_gap(0.01), rel=2e-3)
+
+
+# The pair term lifts code 7 alone (bit 3 is on in every later code 2^k - 1), so the worst
+# gap sits at code 7 in the first case and at code 255 in the second.
+@pytest.mark.parametrize("droop, pair, at_top", [(0.002, 2.0, False), (0.01, 0.5, True)])
+def test_worst_gap_is_found_in_either_order(tmp_path, droop, pair, at_top):
+    figures = sweep(tmp_path, binary(2.0), droop=droop, pair=pair)
+    lsb = (510 - 171.33 * droop) / 255
+    top, seven = droop_gap(droop), pair / lsb
+    assert (top > seven) == at_top
+    assert figures["sum_gap_lsb"] == pytest.approx(max(top, seven), rel=2e-3)
+
+
+def test_dead_cells_print_no_gap(tmp_path):
+    figures = sweep(tmp_path, [0.0] * 8)
+    assert "sum_gap_lsb" not in figures

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 TEMPS = (-40, 125)
 SUPPLIES = (1.71, 1.89)
+CENTRE = int(re.search(r"^let centre = (\d+)$", (ROOT / "benches" / "drift.sp").read_text(), re.M).group(1))
 
 
 def run_bench(tmp_path, own_temp, vdd, fmid, per_kelvin, per_volt, stop_below=0.0):
@@ -32,8 +33,9 @@ def run_bench(tmp_path, own_temp, vdd, fmid, per_kelvin, per_volt, stop_below=0.
 
 def expected(target, own_temp, vdd, fmid, per_kelvin, per_volt):
     """Figures of one target from the stand-in's law and the bench's bookkeeping."""
+    # the stand-in's law puts fmid at code 128, and the bench counts from the lock centre
     def mid(band):
-        return fmid * 1.13 ** (band - 5)
+        return fmid * 1.13 ** (band - 5) * (1 + 0.001 * (CENTRE - 128))
 
     chosen = min(range(8), key=lambda band: abs(mid(band) - target))
     centre = mid(chosen)
@@ -41,8 +43,8 @@ def expected(target, own_temp, vdd, fmid, per_kelvin, per_volt):
               for temp, supply in itertools.product(TEMPS, SUPPLIES)]
     rise = max(0.0, 100 * (max(ratios) - 1))
     fall = max(0.0, 100 * (1 - min(ratios)))
-    reach_up = 100 * 0.127
-    reach_down = 100 * 0.128
+    reach_up = 100 * (1.127 / (1 + 0.001 * (CENTRE - 128)) - 1)
+    reach_down = 100 * (1 - 0.872 / (1 + 0.001 * (CENTRE - 128)))
     half_up = 50 * (mid(chosen + 1) / centre - 1) if chosen < 7 else 100 * (target / centre - 1)
     half_down = 50 * (1 - mid(chosen - 1) / centre) if chosen > 0 else 100 * (1 - target / centre)
     margin_up = 100 * ((1 + reach_up / 100) * (1 - fall / 100) / (1 + half_up / 100) - 1)
@@ -65,10 +67,11 @@ def check(figures, own_temp, vdd, fmid, per_kelvin, per_volt):
             assert figures[key] == pytest.approx(want[name], abs=0.02), key
         margins += [want["margin_up_pct"], want["margin_down_pct"]]
     assert figures["margin_pct"] == pytest.approx(min(margins), abs=0.02)
+    assert figures["centre_code"] == CENTRE
 
 
 def test_fall_larger_than_rise(tmp_path):
-    case = dict(own_temp=25, vdd=1.8, fmid=1.02e9, per_kelvin=-4e-4, per_volt=0.3)
+    case = dict(own_temp=-20, vdd=1.8, fmid=1.02e9, per_kelvin=-5e-4, per_volt=0.02)
     figures, _ = run_bench(tmp_path, **case)
     check(figures, **case)
     assert figures["fall_1000mhz_pct"] > figures["rise_1000mhz_pct"] > 0

@@ -13,7 +13,6 @@ xloadcp ibcp ibcp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 xloadgm ibgm ibgm vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias2 vdda 0 en bias_fast ibcp2 ibgm2 ibvco2 ib_dac2 vcm2 kaurel_bias
 xloadcp2 ibcp2 ibcp2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadgm2 ibgm2 ibgm2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ring control node
 * Copy of the ring's input: its control diode and the reference mirror gate, fed by
@@ -25,9 +24,6 @@ vmirror mirrord 0 1
 cwire ictl 0 5f
 * wire estimate
 vvco ibvco ictl 0
-vmeas2 idac2 ictl2 0
-xdiode2 ictl2 ictl2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-vvco2 ibvco2 ictl2 0
 
 * reference through a kit inverter
 vrefsrc refn 0 pulse(0 {vsup} 5n 80p 80p 4.92n 10n)
@@ -51,7 +47,10 @@ xcode7 highn 0 0 vddd vddd code7 sky130_fd_sc_hd__inv_1
 xdut vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast kaurel_dac
 
 * static sweep core
-* The retiming flops are bypassed here, so every code is a plain operating point.
+* The retiming flops are bypassed here, so every code is a plain operating point. The
+* output goes into the ring's own input, stopped, beside the base current and the
+* transconductor at rest, so idac sits at every code where the loop puts it and the top
+* code meets the headroom it has there.
 vq0 q0 0 0
 vqb0 qb0 0 {vsup}
 vq1 q1 0 0
@@ -69,6 +68,14 @@ vqb6 qb6 0 {vsup}
 vq7 q7 0 0
 vqb7 qb7 0 {vsup}
 xstatic vdda vddd 0 q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac2 idac2 bias_fast kaurel_dac_core
+vmeas2 idac2 ictl2 0
+vvco2 ibvco2 ictl2 0
+xgm2 vdda 0 vcm2 vcm2 ibgm2 ictl2 kaurel_gm
+xvco2 vdda 0 ictl2 off2 off2 off2 off2 ring2 ringbuf2 kaurel_vco
+voff2 offsrc2 0 {vsup}
+xoff2 offsrc2 0 0 vddd vddd off2 sky130_fd_sc_hd__inv_1
+cwire2 ictl2 0 30f
+* wire estimate
 
 * KLU, as in the other transistor benches
 .option method=trap klu
@@ -138,6 +145,45 @@ echo "lsb_ua = $&lsb"
 echo "dnl_worst_lsb = $&worst"
 echo "monotonic = $&mono"
 echo "diagnostic: smallest step $&smallest uA"
+
+* gap to the sum of the bits
+* The model builds its DAC table from code 0 and the eight single bits, so each code
+* 2^k - 1 is compared with that sum, in LSB of the sum.
+compose onebit values 1 2 4 6 8 10 12 14
+let weight = vector(8)
+let k = 0
+while k < 8
+  let index = onebit[k]
+  let weight[k] = current[index] - current[0]
+  let k = k + 1
+end
+let span = 0
+let k = 0
+while k < 8
+  let span = span + weight[k]
+  let k = k + 1
+end
+if span > 0
+  let sumlsb = span/255
+  let partial = current[0] + weight[0]
+  let gap = 0
+  let worstcode = 0
+  let k = 1
+  while k < 8
+    let partial = partial + weight[k]
+    let index = 2*k + 1
+    let now = abs(current[index] - partial)/sumlsb
+    if now > gap
+      let gap = now
+      let worstcode = codes[index]
+    end
+    let k = k + 1
+  end
+  echo "sum_gap_lsb = $&gap"
+  echo "diagnostic: largest gap to the sum of the bits at code $&worstcode"
+else
+  echo "dac: the bits add to no current, no sum gap printed"
+end
 
 * toggles
 * Each edge of ref (falling, at 15, 25, 35 and 45 ns) retimes one toggle. The excess

@@ -17,6 +17,10 @@ vq6 q6 0 0
 vqb6 qb6 0 {vsup}
 vq7 q7 0 0
 vqb7 qb7 0 {vsup}
-bcells 0 idac2 i = 1e-6*(w0*v(q0) + w1*v(q1) + w2*v(q2) + w3*v(q3)
+* The bits add, less a droop of the share droop*S/510 of the sum S (uA), plus pair uA
+* while bits 1 and 2 are on and bit 3 is off.
+bsum sum 0 v = (w0*v(q0) + w1*v(q1) + w2*v(q2) + w3*v(q3)
 + + w4*v(q4) + w5*v(q5) + w6*v(q6) + w7*v(q7))/{vsup}
+rsum sum 0 1meg
+bcells 0 idac2 i = 1e-6*(v(sum)*(1 - {droop}*v(sum)/510) + {pair}*v(q1)*v(q2)*(1 - v(q3)/{vsup})/({vsup}*{vsup}))
 vmeas2 idac2 0 0
