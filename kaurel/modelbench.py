@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import blocks as block_tables, jitter, logicsim, measure, model
+from kaurel import blocks as block_tables, jitter, logicbench, logicsim, measure, model
 from kaurel.bench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
@@ -23,6 +23,7 @@ MEASURE_CYCLES = 400
 
 # lock sweep
 SCALE_STEP = 1.005
+HOP_CASES = 3                       # targets a rail side whose settled code lies in the reserve
 START_PHASES = (0.0, 0.33, 0.67)    # ring phase at start, cycles
 LOCK_CYCLES = 1000                  # 10 us after reset release, then the case counts as unlocked
 NOMINAL_HOLD = 200                  # cycles kept after lock in the nominal runs
@@ -134,14 +135,22 @@ def settled_code(record):
     return bands.pop(), float(np.mean(codes)), pumps.pop()
 
 
-def sweep_scales(blocks, band):
+def sequencer_constants(rtl=logicsim.ROOT / "rtl"):
+    """The lock centre and the drift reserve, in codes, as the sequencer has them."""
+    text = (Path(rtl) / "kaurel_seq.sv").read_text()
+    try:
+        return {name: logicbench.sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE")}
+    except logicbench.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def sweep_scales(blocks, band, centre):
     """Ring scale factors in 0.5 % steps across one band step.
 
     The sweep runs away from the nearer end of the band range, so that every target it
     makes stays inside what the ring can reach at this corner.
     """
-    code = 128
-    current = blocks.control(code, 0.0)
+    current = blocks.control(centre, 0.0)
     if band < model.BANDS - 1:
         ratio = float(blocks.ring(band + 1, current) / blocks.ring(band, current))
     else:
@@ -151,14 +160,37 @@ def sweep_scales(blocks, band):
     return [SCALE_STEP ** (direction * i) for i in range(count)], ratio
 
 
-def lock_cases(scales):
+def hop_scales(blocks, ndiv, band, centre, reserve):
+    """Ring scales whose target settles inside the drift reserve of a rail in the band the
+    search keeps, so that the settled code must move the band before lock.
+
+    From each rail, codes inside the reserve are tried from its middle inwards, and a
+    scale is kept when the band is the only one the search can end on from its counts at
+    the lock centre.
+    """
+    found = []
+    for inside in (np.arange(reserve // 2, reserve), model.CODES - 1 - np.arange(reserve // 2, reserve)):
+        kept = []
+        for code in inside:
+            scale = logicbench.scale_for(blocks, band, int(code), ndiv)
+            counts = logicbench.band_counts(blocks, ndiv, [centre], scale)
+            if logicbench.search_bands(counts) == [band]:
+                kept.append(scale)
+            if len(kept) == HOP_CASES:
+                break
+        found += kept
+    return found
+
+
+def lock_cases(scales, hops):
     cases = []
     for n in NDIVS:
-        for scale in scales[n]:
-            for phase in START_PHASES:
-                cases.append(logicsim.scenario(
-                    name=f"lock_n{n}_s{scale:.4f}_p{phase:.2f}", ndiv=n, scale=scale,
-                    phase=phase, cycles=LOCK_CYCLES, stop_locked=0, trace=False))
+        for label, chosen in (("s", scales[n]), ("hop", hops[n])):
+            for scale in chosen:
+                for phase in START_PHASES:
+                    cases.append(logicsim.scenario(
+                        name=f"lock_n{n}_{label}{scale:.4f}_p{phase:.2f}", ndiv=n, scale=scale,
+                        phase=phase, cycles=LOCK_CYCLES, stop_locked=0, trace=False))
     return cases
 
 
@@ -249,11 +281,13 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
     # nominal targets: the band the search picks and the code the loop settles at
     nominal = logicsim.run(table_path, nominal_cases(), folder / "nominal", jobs=JOBS,
                            build_dir=build_dir)
-    settled, scales = {}, {}
+    constants = sequencer_constants(rtl)
+    settled, scales, hops = {}, {}, {}
     for n, record in zip(NDIVS, nominal):
         band, code, icp = settled_code(record)
         settled[n] = (band, code, icp)
-        scales[n], ratio = sweep_scales(blocks, band)
+        scales[n], ratio = sweep_scales(blocks, band, constants["MID"])
+        hops[n] = hop_scales(blocks, n, band, constants["MID"], constants["DRIFT_RESERVE"])
         kico = blocks.kico(band, int(round(code)))
         print("band_n%d = %d" % (n, band))
         print("code_n%d = %.1f" % (n, code))
@@ -261,6 +295,7 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
         print("kico_n%d_ghz_per_ma = %.3f" % (n, kico * 1e-12))
         print("fc_estimate_n%d_mhz = %.2f" % (n, blocks.fc(band, int(round(code)), n, icp) / 1e6))
         print("band_step_n%d_pct = %.1f" % (n, 100 * (ratio - 1)))
+        print("lock_hop_targets_n%d = %d" % (n, len(hops[n])))
 
     # the jitter estimate's runs at the band and code that lock 1.0 GHz
     background = ThreadPoolExecutor(1)
@@ -269,7 +304,7 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
         point = jitter.Point(blocks, band, code, icp)
         jitter_runs = background.submit(jitter.simulate, runner, runner.netlist, point)
 
-    cases = lock_cases(scales) + transfer_cases(settled) + [dj_case(settled)]
+    cases = lock_cases(scales, hops) + transfer_cases(settled) + [dj_case(settled)]
     try:
         records = logicsim.run(table_path, cases, folder / "sweeps", jobs=JOBS, build_dir=build_dir)
     finally:
@@ -284,9 +319,9 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
         if mine:
             print("lock_n%d_us = %.3f" % (n, max(r["lock_s"] for r in mine) * 1e6))
     print("lock_cases = %d" % len(locks))
-    hops = [r for r in locks if r["closed_band"] != r["band"]]
+    moved = [r for r in locks if r["closed_band"] != r["band"]]
     steady = [r["lock_s"] for r in locks if r["closed_band"] == r["band"] and r["lock_s"] is not None]
-    print("lock_band_moves = %d" % len(hops))
+    print("lock_band_moves = %d" % len(moved))
     if steady:
         print("lock_without_band_move_us = %.3f" % (max(steady) * 1e6))
     print("lock_unlocked = %d" % len(unlocked))

@@ -62,17 +62,18 @@ module kaurel_seq (
     // the phase in over about two of its time constants (8 cycles at tt in the model).
     localparam int PULL_IN = 20;
 
-    // DAC scale at mid code, over the bands that reach 0.8 to 1.0 GHz at the three
-    // corners, where one code moves the ring 0.14 to 0.20 %.
-    // One count is 1/32 = 3.1 % of the target, which is 15 to 23 codes from mid code.
+    // DAC scale at the lock centre, over the bands that reach 0.8 to 1.0 GHz at the three
+    // corners, where one code moves the ring 0.15 to 0.20 %.
+    // One count is 1/32 = 3.1 % of the target, which is 15 to 21 codes from the centre.
     localparam int CODES_PER_COUNT = 18;
-    // Band steps of 11 to 14 % span 66 to 79 codes going faster from the top reserve's
-    // edge and 56 to 71 codes going slower from the bottom one.
-    localparam int BAND_STEP = 68;
-    // Drift with band and code held is at most 10.7 % (a fall, at ff_cold), which is
-    // 66 to 70 codes below the top rail in the bands that reach the targets there.
-    // The largest rise, 8.6 % at ss_hot, needs fewer codes above the bottom rail.
-    localparam int DRIFT_RESERVE = 70;
+    // Band steps of 11 to 14 % span 73 to 101 codes going faster from the top reserve's
+    // edge and 66 to 96 codes going slower from the bottom one.
+    localparam int BAND_STEP = 84;
+    // Drift with band and code held is at most 8.3 % (a fall, at tt), which is 58 to 76
+    // codes below the top rail in the bands that reach the targets. The largest rise,
+    // 6.2 % at ss_hot, needs only 8 to 31 codes above the bottom rail, but one reserve
+    // serves both.
+    localparam int DRIFT_RESERVE = 76;
 
     // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
     localparam int HOP_PRESS = 16;     // rail cycles that move the band
@@ -87,7 +88,8 @@ module kaurel_seq (
 
     localparam int TARGET = 32;
     localparam int SHORT_TRIALS = 2;   // first windows of 16 cycles, counted against 16
-    localparam int MID = 128;
+    // lock centre, where the DAC leaves about the same drift margin up and down at ss_hot
+    localparam int MID = 96;
     localparam int TIMER_BITS = $clog2((BIAS_WAIT > PULL_IN ? BIAS_WAIT : PULL_IN) + 1);
 
     typedef enum logic [2:0] {BIAS, START, SETTLE_BAND, COUNT, CLOSE, ACQUIRE, LOCKED, FAIL} state_t;

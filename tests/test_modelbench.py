@@ -107,9 +107,35 @@ def test_transfer_segments_are_whole_periods():
 def test_sweep_scales_span_one_band_step(synthetic):
     from kaurel.model import Blocks
     blocks = Blocks(synthetic)
-    scales, ratio = modelbench.sweep_scales(blocks, 5)
+    scales, ratio = modelbench.sweep_scales(blocks, 5, 128)
     assert ratio == pytest.approx(1.13, rel=1e-6)
     assert scales[0] == 1.0 and scales[-1] >= 1.13 > scales[-2]
     assert scales[1] == pytest.approx(1.005)
-    low, _ = modelbench.sweep_scales(blocks, 1)
+    low, _ = modelbench.sweep_scales(blocks, 1, 128)
     assert low[-1] <= 1 / 1.13 < low[-2]
+
+
+def test_hop_targets_settle_inside_the_reserve(synthetic):
+    from kaurel import logicbench
+    from kaurel.model import Blocks
+    blocks = Blocks(synthetic)
+    scales = modelbench.hop_scales(blocks, 10, 5, 128, 120)
+    assert 0 < len(scales) <= 2 * modelbench.HOP_CASES
+    for scale in scales:
+        code = logicbench.nearest_code(blocks, 5, 10, scale)
+        assert code < 120 or code > 255 - 120
+        counts = logicbench.band_counts(blocks, 10, [128], scale)
+        assert logicbench.search_bands(counts) == [5]
+
+
+def test_no_hop_targets_where_the_search_keeps_another_band(synthetic):
+    from kaurel.model import Blocks
+    assert modelbench.hop_scales(Blocks(synthetic), 10, 5, 128, 20) == []
+
+
+def test_sequencer_constants_are_read_from_the_rtl(tmp_path):
+    (tmp_path / "kaurel_seq.sv").write_text("localparam int MID = 96;\nlocalparam int DRIFT_RESERVE = 40;\n")
+    assert modelbench.sequencer_constants(tmp_path) == {"MID": 96, "DRIFT_RESERVE": 40}
+    (tmp_path / "kaurel_seq.sv").write_text("localparam int MID = 96;\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.sequencer_constants(tmp_path)
