@@ -1016,3 +1016,17 @@ with band and code held rose from 6.77 to 7.76 % (fall) and from 5.87 to 6.32 %
 (rise) at ss_hot. Units of twice that current density (one 2.67 uA unit a LSB)
 gave 1.75 %, so the density was not the cause. The DAC is now 1.4 times smaller
 (2.86 uA LSB, 83 LSB of fixed cells), which left 3.28 % at ss_hot.
+
+Lock time of targets inside the bottom drift reserve
+----------------------------------------------------
+
+With the lock centre at code 96 and one drift reserve of 76 codes for both rails
+(the top rail needs 58 to 76 codes for the largest fall, 8.3 % at tt, the bottom
+only 8 to 31 for the largest rise, 6.2 % at ss_hot), a target about 3 % below a
+band's centre settles inside the bottom reserve and moves one band slower before
+lock. The logic bench on the new block tables then missed the 4.5 us lock budget
+in five of its band-step cases: ``lock_step_ss_hot_0.9205`` (lock at 4.69 us after
+a hop from band 7 to 6 at code 71) and ``lock_step_ff_cold_1.0869`` to ``1.1084``
+(5.09 us at 1.0923, a hop from band 1 to 0 at code 72). The mend we propose is a
+reserve for each rail, so that the bottom one follows the rise alone, and a hop
+preset that saves the walk after it.

@@ -779,7 +779,7 @@ module tb_logic;
         int fast_until = -1;
         int divider_at = -1;
         closed = -1;
-        base = target_at(5, 150.0);
+        base = target_at(5, 118.0);
         restart_logic();
         check(bias_fast, "bias_fast low in reset");
         for (int i = 1; i < 400 && closed < 0; i++) begin
@@ -800,7 +800,7 @@ module tb_logic;
               $sformatf("closed %0d cycles after reset, before four windows", closed));
     endtask
 
-    // search, gear, lock; the target in band 5 at code 150
+    // search, gear, lock; the target in band 5 at code 118, 22 codes above the lock centre
     task automatic check_lock();
         int closed;
         int took;
@@ -810,7 +810,7 @@ module tb_logic;
 
         check_start(closed);
         check(band == 5, $sformatf("search ended in band %0d, not 5", band));
-        check(dac_code >= 150 - 25 && dac_code <= 150 + 25, $sformatf("preset code %0d for 150", dac_code));
+        check(dac_code >= 118 - 25 && dac_code <= 118 + 25, $sformatf("preset code %0d for 118", dac_code));
 
         // the gain steps by 2 at each reversal, and the last step stops at the tracking gain
         // a static queue here crashes Icarus 13, so the gains go into an array
@@ -833,7 +833,7 @@ module tb_logic;
         $display("lock %0d cycles after closing, %0d after reset", took, took + closed);
 
         hold_lock(2000, "band 5");
-        check(dac_code >= 140 && dac_code <= 160, $sformatf("locked code %0d for 150", dac_code));
+        check(dac_code >= 108 && dac_code <= 128, $sformatf("locked code %0d for 118", dac_code));
         read(3'd4, value);
         check(value == 5, $sformatf("band register reads %0d with auto 1", value));
         read(3'd7, value);
