@@ -1041,3 +1041,38 @@ rising-edge bank took -65 and -70 fC at tt against about +6 and +3 fC through
 the falling-edge bank. ck and ckb now come from cross-coupled NANDs, so the
 rising one leads on both edges. Their series NMOS width sets the overlap, and
 1.5 um gave 1.2 and -1.8 fC at tt on both banks.
+DAC toggle after the LSB shrank
+-------------------------------
+
+With the LSB at 2.67 uA and 96 LSB of fixed cells, the 127/128 toggle of the DAC
+bench left 3.63 / 7.98 / 1.96 fC at tt / ss_hot / ff_cold against 3 fC. The dump
+diode (76/2) now carried 341 uA instead of 508 uA while the bench's ring node
+carried more, so dump sat 65 mV below it and every mid node moved charge on the
+toggle. Narrowing the dump back to the current density it had before (50/2 at that
+LSB) brought the gap under 8 mV and the toggle to 0.92 / 1.04 / 0.72 fC. The dump
+is 54/2 at the 2.86 uA LSB that was kept.
+
+DAC 1.5 times smaller than its drift reach
+------------------------------------------
+
+A DAC 1.5 times smaller (2.67 uA LSB, lock centre at code 96, 96 LSB of fixed
+cells) left the drift bench 1.80 % at ss_hot against 2 % (up 1.80 %, down
+2.65 %), though the block tables had promised about 2.6 %. The ring's drift
+with band and code held rose from 6.77 to 7.76 % (fall) and from 5.87 to 6.32 %
+(rise) at ss_hot. Units of twice that current density (one 2.67 uA unit a LSB)
+gave 1.75 %, so the density was not the cause. The DAC is now 1.4 times smaller
+(2.86 uA LSB, 83 LSB of fixed cells), which left 3.28 % at ss_hot.
+
+Lock time of targets inside the bottom drift reserve
+----------------------------------------------------
+
+With the lock centre at code 96 and one drift reserve of 76 codes for both rails
+(the top rail needs 58 to 76 codes for the largest fall, 8.3 % at tt, the bottom
+only 8 to 31 for the largest rise, 6.2 % at ss_hot), a target about 3 % below a
+band's centre settles inside the bottom reserve and moves one band slower before
+lock. The logic bench on the new block tables then missed the 4.5 us lock budget
+in five of its band-step cases: ``lock_step_ss_hot_0.9205`` (lock at 4.69 us after
+a hop from band 7 to 6 at code 71) and ``lock_step_ff_cold_1.0869`` to ``1.1084``
+(5.09 us at 1.0923, a hop from band 1 to 0 at code 72). The mend we propose is a
+reserve for each rail, so that the bottom one follows the rise alone, and a hop
+preset that saves the walk after it.
