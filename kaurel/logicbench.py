@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import blocks as block_tables, logicsim, model
+from kaurel import blocks as block_tables, cputime, logicsim, model
 from kaurel.logicsim import (BAND, COUNT, CTRL, CTRL_AUTO, CTRL_EN, CTRL_HOLD, ICP, KI, NDIV,
                              SimulationError)
 
@@ -873,6 +873,7 @@ def main():
     print("listed_misses = %d" % missed)
     print("failures = %d" % failures)
     print("logic_wall_s = %.0f" % (time.monotonic() - started))
+    print("bench_cpu_s = %.0f" % cputime.seconds())
     return 0
 
 

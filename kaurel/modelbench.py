@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaurel import blocks as block_tables, jitter, logicsim, measure, model
+from kaurel import blocks as block_tables, cputime, jitter, logicsim, measure, model
 from kaurel.bench import BenchError, Corner
 
 NDIVS = (8, 9, 10)
@@ -233,6 +233,7 @@ def main():
     runner = block_tables.Runner(corner.header, corner.netlist, corner.folder / "jitter", corner.vdd)
     figures(table_path, corner.folder / "model", runner=runner)
     print("bench_wall_s = %.0f" % (time.monotonic() - started))
+    print("bench_cpu_s = %.0f" % cputime.seconds())
     return 0
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Wall time of every bench run of the last sign-off runs, and their sum in CPU-minutes."""
+"""Wall time and CPU time of every bench run of the last sign-off runs, and their sums."""
 
 import json
+import math
 import re
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STEPS = ("run", "command", "post")
+CPU_FIGURE = re.compile(r"^bench_cpu_s\s*=\s*(.*?)\s*$", re.M)
 
 
 class RecordError(Exception):
@@ -82,6 +84,30 @@ def step_seconds(cmd, births, written):
     return end - start
 
 
+def cpu_seconds(point):
+    """CPU seconds of one bench run, or None where no log of the run records them.
+
+    A command bench prints bench_cpu_s, the user and system time of its own process
+    and of every process it waited for. ngspice's log of a deck run holds no CPU time,
+    and neither does the log of a command bench that failed before its last line.
+    """
+    log = point / "command.log"
+    if not log.is_file():
+        return None
+    found = CPU_FIGURE.findall(log.read_text(errors="replace"))
+    if not found:
+        return None
+    if len(found) > 1:
+        raise RecordError(f"{log}: bench_cpu_s given {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RecordError(f"{log}: bench_cpu_s is not a number: {found[0]!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise RecordError(f"{log}: bench_cpu_s = {found[0]} is not a time")
+    return value
+
+
 def folder_runs(folder):
     report = read_report(folder)
     written = (folder / "report.json").stat().st_mtime
@@ -97,28 +123,43 @@ def folder_runs(folder):
     runs = []
     for point, found in commands.items():
         seconds = sum(step_seconds(cmd, births, written) for cmd in found)
-        runs.append((point.parent.name, point.name, seconds))
+        runs.append((point.parent.name, point.name, seconds, cpu_seconds(point)))
     return report, runs
+
+
+def cpu_summary(runs):
+    """The CPU-minutes of the runs that record them, and which benches record none."""
+    timed = [run[3] for run in runs if run[3] is not None]
+    untimed = [run for run in runs if run[3] is None]
+    parts = []
+    if timed:
+        parts.append(f"{len(timed)} runs with a CPU record, {sum(timed) / 60:.2f} CPU-minutes")
+    if untimed:
+        benches = sorted({run[0] for run in untimed})
+        parts.append(f"no CPU record for {len(untimed)} runs of {', '.join(benches)}")
+    return "; ".join(parts)
 
 
 def main(argv):
     folders = [Path(word) for word in argv] or default_folders()
-    total_seconds, total_runs = 0.0, 0
+    every = []
     try:
         for folder in folders:
             report, runs = folder_runs(folder)
             spec = report["checks"].get("spec", {})
             print(f"{folder.name}: verdict {report['verdict']}, spec check {spec.get('seconds', 'n/a')} s")
-            for bench, point, seconds in runs:
-                print(f"  {bench:<10} {point:<16} {seconds:8.1f} s")
-            seconds = sum(run[2] for run in runs)
-            print(f"  {len(runs)} runs, {seconds / 60:.2f} CPU-minutes")
-            total_seconds += seconds
-            total_runs += len(runs)
+            print(f"  {'bench':<10} {'point':<16} {'wall':>8}   {'CPU':>8}")
+            for bench, point, seconds, cpu in runs:
+                used = "not recorded" if cpu is None else f"{cpu:8.1f} s"
+                print(f"  {bench:<10} {point:<16} {seconds:8.1f} s {used}")
+            print(f"  {len(runs)} runs, {sum(run[2] for run in runs) / 60:.2f} wall-minutes")
+            print(f"  {cpu_summary(runs)}")
+            every += runs
     except RecordError as error:
         print(f"cpu_minutes: {error}", file=sys.stderr)
         return 1
-    print(f"total: {total_runs} runs, {total_seconds / 60:.2f} CPU-minutes")
+    print(f"total: {len(every)} runs, {sum(run[2] for run in every) / 60:.2f} wall-minutes")
+    print(f"total: {cpu_summary(every)}")
     return 0
 
 
