@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Kaurel logic through the stock OpenROAD flow: flow/run.sh [BUILD_FOLDER]
+# Kaurel logic through the stock OpenROAD flow and its power in lock: flow/run.sh [BUILD_FOLDER]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -31,3 +31,7 @@ make -f "$FLOW_HOME/Makefile" \
   OPENROAD_EXE="$(command -v openroad)" \
   YOSYS_EXE="$(command -v yosys)" \
   finish
+
+# power at the typical corner with the switching activity of the RTL in lock
+cd "$root"
+"${PYTHON:-python3}" -m kaurel.flowpower "$work"

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from kaurel import cputime
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "kaurel_logic"
@@ -159,6 +161,76 @@ def corner_power(path):
     return power
 
 
+# power from the switching activity in lock
+
+ACTIVITY_SECTIONS = ("vectorless report_power", "activity annotation", "activity coverage",
+                     "activity report_power", "activity run")
+COVERAGE_KEYS = ("cell_outputs", "cell_outputs_vcd", "inputs", "inputs_vcd", "clocks", "registers",
+                 "register_outputs", "register_outputs_vcd")
+RUN_KEYS = ("table", "ndiv", "first_cycle", "cycles", "liberty", "parasitics")
+# Combinational nets lose their names in synthesis and take their activity from the
+# registers and inputs by propagation, so the registers' share is what must be high.
+MIN_REGISTERS_PCT = 80.0
+CLOCK_PERIOD_WARNING = "STA-1452"
+
+
+def activity_power(path):
+    """Power (W) at the typical corner with and without the VCD's activity, and its coverage."""
+    sections = {}
+    current = None
+    for number, raw in enumerate(_text(path).splitlines(), 1):
+        line = raw.strip()
+        if CLOCK_PERIOD_WARNING in line:
+            raise FlowReportError(f"{path}:{number}: {line}")
+        if line in ACTIVITY_SECTIONS:
+            if line in sections:
+                raise FlowReportError(f"{path}:{number}: section {line!r} given twice")
+            current = sections[line] = []
+        elif current is not None and line:
+            current.append((number, line))
+    missing = [name for name in ACTIVITY_SECTIONS if name not in sections]
+    if missing:
+        raise FlowReportError(f"{path}: no '{missing[0]}' section")
+
+    totals = {}
+    for name in ("vectorless report_power", "activity report_power"):
+        rows = [(number, line) for number, line in sections[name] if line.startswith("Total")]
+        if len(rows) != 1 or not POWER_TOTAL.match(rows[0][1]):
+            raise FlowReportError(f"{path}: '{name}' has no single total")
+        number, line = rows[0]
+        totals[name] = _number(line.split()[4], path, number)
+
+    coverage = {}
+    for number, line in sections["activity coverage"]:
+        words = line.split()
+        if len(words) != 2 or words[0] not in COVERAGE_KEYS:
+            raise FlowReportError(f"{path}:{number}: unexpected line {line!r}")
+        coverage[words[0]] = _number(words[1], path, number)
+    run = {}
+    for number, line in sections["activity run"]:
+        words = line.split(maxsplit=1)
+        if len(words) != 2:
+            raise FlowReportError(f"{path}:{number}: unexpected line {line!r}")
+        run[words[0]] = words[1]
+    for keys, found, name in ((COVERAGE_KEYS, coverage, "activity coverage"), (RUN_KEYS, run, "activity run")):
+        absent = [key for key in keys if key not in found]
+        if absent:
+            raise FlowReportError(f"{path}: '{name}' has no {absent[0]}")
+
+    if coverage["cell_outputs"] <= 0 or coverage["registers"] <= 0:
+        raise FlowReportError(f"{path}: no cells or no registers")
+    annotated = 100 * coverage["cell_outputs_vcd"] / coverage["cell_outputs"]
+    registers = 100 * coverage["register_outputs_vcd"] / coverage["registers"]
+    if registers < MIN_REGISTERS_PCT:
+        raise FlowReportError(f"{path}: the VCD reaches {registers:.1f} % of the registers, "
+                              f"under {MIN_REGISTERS_PCT:.0f} %")
+    if coverage["inputs_vcd"] + coverage["clocks"] < coverage["inputs"]:
+        raise FlowReportError(f"{path}: {coverage['inputs'] - coverage['inputs_vcd'] - coverage['clocks']:.0f} "
+                              f"inputs have no activity from the VCD")
+    return {"activity_w": totals["activity report_power"], "vectorless_w": totals["vectorless report_power"],
+            "annotated_pct": annotated, "registers_pct": registers, "run": run}
+
+
 CELL_ROW = re.compile(r"^(\S.*?)\s+(\d+)\s+(\d+\.?\d*)$")
 
 
@@ -217,6 +289,7 @@ def figures(work):
     violations = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
     power = corner_power(reports / "6_finish.rpt")
     cells, area = cell_usage(logs / "6_report.log")
+    activity = activity_power(reports / "6_power_activity.rpt")
 
     result = {
         "violations": violations["drc"] + violations["antenna"],
@@ -231,6 +304,11 @@ def figures(work):
             result[f"{check}_slack_{corner}_ns"] = slacks[corner][check]
         result[f"power_{corner}_mw"] = power[corner] * 1e3
     result["power_mw"] = max(result[f"power_{corner}_mw"] for corner in CORNERS)
+    result["power_activity_tt_mw"] = activity["activity_w"] * 1e3
+    result["power_vectorless_tt_mw"] = activity["vectorless_w"] * 1e3
+    result["activity_annotated_pct"] = activity["annotated_pct"]
+    result["activity_registers_pct"] = activity["registers_pct"]
+    result["activity_run"] = activity["run"]
     return result
 
 
@@ -246,6 +324,15 @@ def print_figures(result):
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"cells = {result['cells']}")
     print(f"area_um2 = {result['area_um2']:.1f}")
+    run = result["activity_run"]
+    print(f"flow: power_activity_tt_mw is the routed netlist ({run['parasitics']}) at {run['liberty']} with the "
+          f"switching activity of the RTL in Icarus around the model on {run['table']} with N at {run['ndiv']}, "
+          f"{run['cycles']} reference cycles from cycle {run['first_cycle']} in lock; OpenSTA propagates the "
+          f"activity of registers and inputs to the combinational nets, without glitches")
+    print(f"power_activity_tt_mw = {result['power_activity_tt_mw']:.3f}")
+    print(f"power_vectorless_tt_mw = {result['power_vectorless_tt_mw']:.3f}")
+    print(f"activity_annotated_pct = {result['activity_annotated_pct']:.1f}")
+    print(f"activity_registers_pct = {result['activity_registers_pct']:.1f}")
 
 
 def run_flow(work):
@@ -284,6 +371,7 @@ def main(argv=None):
     print_figures(result)
     if not arguments.reports:
         print(f"flow_wall_s = {time.monotonic() - started:.0f}")
+        print(f"bench_cpu_s = {cputime.seconds():.0f}")
     return 0
 
 

@@ -12,12 +12,13 @@ CASES = Path(__file__).parent / "cases" / "flow"
 def work_folder(tmp_path, **files):
     """A finished flow's folders with the case files in the places the flow writes them."""
     chosen = {"corners": "corners.rpt", "route": "route_clean.log", "drc": "drc_clean.rpt",
-              "finish": "finish.rpt", "report": "report.log", "sdc": "final.sdc"}
+              "finish": "finish.rpt", "report": "report.log", "sdc": "final.sdc", "power": "power_activity.rpt"}
     chosen.update(files)
     variant = Path("sky130hd") / "kaurel_logic" / "base"
     places = {"corners": ("reports", "6_corners.rpt"), "route": ("logs", "5_2_route.log"),
               "drc": ("reports", "5_route_drc.rpt"), "finish": ("reports", "6_finish.rpt"),
-              "report": ("logs", "6_report.log"), "sdc": ("results", "6_final.sdc")}
+              "report": ("logs", "6_report.log"), "sdc": ("results", "6_final.sdc"),
+              "power": ("reports", "6_power_activity.rpt")}
     for key, (kind, name) in places.items():
         folder = tmp_path / kind / variant
         folder.mkdir(parents=True, exist_ok=True)
@@ -91,6 +92,30 @@ def test_power_that_cannot_be_read_fails(name, message):
         flowreport.corner_power(CASES / name)
 
 
+def test_power_from_the_activity_in_lock():
+    result = flowreport.activity_power(CASES / "power_activity.rpt")
+    assert result["activity_w"] == pytest.approx(2.0243e-3)
+    assert result["vectorless_w"] == pytest.approx(2.7188e-3)
+    assert result["annotated_pct"] == pytest.approx(12.5)
+    assert result["registers_pct"] == pytest.approx(90.0)
+    assert result["run"]["first_cycle"] == "362"
+    assert result["run"]["liberty"] == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("power_activity_few_registers.rpt", "20.0 % of the registers"),
+    ("power_activity_inputs.rpt", "5 inputs have no activity"),
+    ("power_activity_garbled.rpt", "'activity report_power' has no single total"),
+    ("power_activity_no_run.rpt", "no 'activity run' section"),
+    ("power_activity_clock_period.rpt", "STA-1452"),
+    ("power_activity_bad_coverage.rpt", "not a number"),
+    ("missing.rpt", "missing"),
+])
+def test_power_from_activity_that_cannot_be_read_fails(name, message):
+    with pytest.raises(FlowReportError, match=message):
+        flowreport.activity_power(CASES / name)
+
+
 def test_cells_leave_out_the_fillers():
     cells, area = flowreport.cell_usage(CASES / "report.log")
     assert cells == 1938
@@ -141,3 +166,17 @@ def test_bench_prints_its_figures(tmp_path, capsys):
     assert "slack_fast_ns = 0.047" in lines
     assert "power_mw = 3.750" in lines
     assert "area_um2 = 15713.8" in lines
+    assert "power_activity_tt_mw = 2.024" in lines
+    assert "power_vectorless_tt_mw = 2.719" in lines
+    assert "activity_annotated_pct = 12.5" in lines
+    assert "activity_registers_pct = 90.0" in lines
+    statement = [line for line in lines if line.startswith("flow: power_activity_tt_mw")]
+    assert len(statement) == 1 and "tt_025C_1v80" in statement[0] and "cycle 362" in statement[0]
+    assert not any(" = " in line for line in statement)
+
+
+def test_bench_prints_no_figure_without_the_activity_report(tmp_path, capsys):
+    assert flowreport.main(["--reports", str(work_folder(tmp_path, power=None))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "6_power_activity.rpt: missing" in captured.err

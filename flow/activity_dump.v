@@ -1,0 +1,14 @@
+// Dump of the whole kaurel_logic scope over SPAN reference cycles, SETTLE cycles after lock
+`timescale 1ps/1ps
+
+module kaurel_logic_dump;
+  parameter integer SETTLE = 50;
+  parameter integer SPAN = 400;
+
+  initial begin
+    wait (kaurel_logic.locked === 1'b1);
+    repeat (SETTLE) @(posedge kaurel_logic.ref_clk);
+    $dumpfile("activity.vcd");
+    $dumpvars(0, kaurel_logic);
+  end
+endmodule
