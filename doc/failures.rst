@@ -994,3 +994,33 @@ to 1146 to 1236 s. A second sign-threshold search started near the first
 threshold saved three of twelve trials a sample, but moved the worst of 16
 samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
 kept.
+
+Run-time report gave wall time as CPU time
+------------------------------------------
+
+``make cpu-minutes`` added up the wall time of every bench run and printed the
+sum as CPU-minutes. The loop, model and logic benches run two or more
+simulations at a time, so their CPU time is well above their wall time (the
+logic bench under ``signoff sim`` here took 41 s of wall time and 78 s of
+CPU). The report now prints the wall-time sum as wall-minutes, and the
+CPU-minutes only from the ``bench_cpu_s`` figure that a command bench prints
+(user and system time of its own process and of every process it waited
+for). ngspice's log of a deck run holds no CPU time, so the report lists the
+deck benches as having no CPU record instead of counting their wall time.
+
+Logic power was read without switching activity
+-----------------------------------------------
+
+The flow bench gave only OpenSTA's vectorless power of the logic, 3.03 / 4.37
+mW at the slow and fast Liberty corners, and the SDC times fb at 3 ns for the
+band search's fastest ring, so the fb clock tree was costed at 3.3 times its
+rate in lock. The flow now goes on to an Icarus run of the RTL around the model
+at N = 10 on the committed tt block table, dumps 400 reference cycles from 50
+cycles after lock, and reads that activity into the routed netlist at the
+typical Liberty corner with every clock at its period in the VCD. Register
+names are matched through the instance names that synthesis builds from the
+RTL, because the flow buffers register outputs onto new nets, and the one-hot
+state registers that synthesis re-encoded are left to propagation. The run of
+``make flow`` on 03d27a7 gave 2.02 mW (2.72 mW vectorless with the same
+clocks), with 94 % of the registers and 12.7 % of all cell outputs carrying
+activity from the VCD.

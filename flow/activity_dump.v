@@ -1,9 +1,8 @@
-// Dump of the whole kaurel_logic scope over SPAN reference cycles, SETTLE cycles after lock
+// The whole kaurel_logic scope from SETTLE reference cycles after lock to the end of the run
 `timescale 1ps/1ps
 
 module kaurel_logic_dump;
   parameter integer SETTLE = 50;
-  parameter integer SPAN = 400;
 
   initial begin
     wait (kaurel_logic.locked === 1'b1);

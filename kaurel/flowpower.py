@@ -21,7 +21,7 @@ NDIV = 10
 SETTLE = 50                 # ref cycles in lock before the dump starts
 SPAN = 400                  # ref cycles dumped
 LOCK_WITHIN = 2000
-PERIOD_PS = 10000
+REF_PERIOD_PS = 10000
 
 
 class PowerError(RuntimeError):
@@ -33,8 +33,7 @@ def build(folder, rtl=ROOT / "rtl"):
     from cocotb_tools.runner import get_runner
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
-    arguments = ["-s", "kaurel_logic_dump",
-                 f"-Pkaurel_logic_dump.SETTLE={SETTLE}", f"-Pkaurel_logic_dump.SPAN={SPAN}"]
+    arguments = ["-s", "kaurel_logic_dump", f"-Pkaurel_logic_dump.SETTLE={SETTLE}"]
     try:
         get_runner("icarus").build(sources=logicsim.sources(rtl) + [DUMP_MODULE], hdl_toplevel=logicsim.TOP,
                                    build_dir=folder / "build", build_args=arguments,
@@ -93,7 +92,7 @@ def activity(folder, table=TABLE, rtl=ROOT / "rtl"):
     if not path.is_file():
         raise PowerError(f"{path}: no VCD written")
     first, last, changes = vcd_span(path)
-    cycles = (last - first) / PERIOD_PS
+    cycles = (last - first) / REF_PERIOD_PS
     if abs(cycles - SPAN) > 0.5:
         raise PowerError(f"{path}: spans {cycles:.1f} ref cycles, not {SPAN}")
     return {"path": path, "locked_cycle": locked, "band": record["band"], "code": record["code"],
@@ -237,6 +236,8 @@ def port_periods(path, bits):
                 times.append(int(line[1:]))
             elif body and line[:1] in "01xz" and line[1:].strip() in counts:
                 counts[line[1:].strip()] += 1
+    if len(times) < 2:
+        raise PowerError(f"{path}: no value changes after the header")
     span = times[-1] - times[0]
     # the first count is the value that $dumpvars writes, not a transition
     return {top[code]: 2 * span / (count - 1) / 1000 for code, count in counts.items() if count > 2}
@@ -353,6 +354,7 @@ def main(argv=None):
     work = arguments.work.resolve()
     report = work / "reports" / VARIANT / REPORT
     try:
+        report.unlink(missing_ok=True)
         dumped = activity(work / "activity")
         pins, recoded, periods = power(work, dumped["path"], report)
         run = {"table": TABLE.relative_to(ROOT), "ndiv": NDIV, "lock_cycle": dumped["locked_cycle"],
