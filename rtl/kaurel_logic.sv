@@ -185,15 +185,6 @@ module kaurel_logic (
         .code_fall (code_fall)
     );
 
-    // The second half's code repeats the first until the modulator steps twice a cycle.
-    // It leaves on a falling-edge register, as the DAC's rising-edge bank expects.
-    always_ff @(negedge ref_clk or negedge resetb) begin
-        if (!resetb)
-            code_fall <= 8'd128;
-        else
-            code_fall <= code;
-    end
-
     kaurel_lockdet lockdet (
         .clk        (ref_clk),
         .rstb       (resetb),
