@@ -7,11 +7,17 @@ create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 # about 320 MHz while the band search counts, so we time the fb side at 3.0 ns.
 create_clock -name fb -period 3.0 [get_ports fb]
 
+# pre is the prescaler's output, whose short cycle is four ring cycles. It is counted
+# only in the last two search windows and the gain windows, within about a band step of
+# the target, where its short cycle is 3.55 ns at the fastest (ss_hot, N = 9, the band
+# above the target at mid code), so we time it at 3.0 ns like fb.
+create_clock -name pre -period 3.0 [get_ports pre]
+
 set_clock_uncertainty 0.1 [all_clocks]
 
-# The frequency counter's gate and count cross between ref_clk and fb only through
-# two-flop synchronisers and a handshake, so the two clocks are never timed together.
-set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb]
+# The frequency counters' gates and counts cross between ref_clk and fb or pre only
+# through two-flop synchronisers and a handshake, so the clocks are never timed together.
+set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb] -group [get_clocks pre]
 
 # analog boundary
 # sign comes from the sign flop in the analog core and goes through a two-flop

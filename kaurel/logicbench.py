@@ -1,6 +1,8 @@
 """Logic bench: the Icarus reset test, and cases that close the logic's loops around the model."""
 
+import importlib.util
 import json
+import math
 import os
 import re
 import subprocess
@@ -55,6 +57,12 @@ CODE_SWEEP = 20             # targets 0.05 code apart across one code
 BAND_SWEEP_STEP = 1.005     # ring scale steps across one band step
 MANUAL_ICP = 1              # written with auto 0
 
+# ring gains against the committed table's, at the lock point of 1.0 GHz at tt
+RING_GAINS = (0.7, 0.8, 0.9, 1.0, 1.12, 1.25, 1.4, 1.6, 1.8)
+GAIN_NDIVS = (10, 8)
+GAIN_HOLD = 64              # cycles kept after lock; the code is averaged over them
+FALLBACK_GAIN = 0.02        # a ring this flat leaves the two gain counts alike
+
 
 class BenchError(RuntimeError):
     """The bench could not run or could not read what it ran."""
@@ -98,7 +106,7 @@ def reset_test(folder, rtl=ROOT / "rtl"):
 def icp_entries(text):
     """The icp table's entries, {(ndiv, band, code region): icp}, and the bits of its code region."""
     width = re.findall(r"logic \[(\d+):0\] region;", text)
-    found = re.findall(r"^\s*(\d+)'b([01]+): icp = 3'd([0-7]);\s*$", text, re.M)
+    found = re.findall(r"^\s*(\d+)'b([01]+): (?:icp|listed) = 3'd([0-7]);\s*$", text, re.M)
     if len(width) != 1:
         raise BenchError("icp table: no single region declaration")
     bits = int(width[0]) + 1
@@ -136,6 +144,54 @@ def listed_misses(text):
 
 
 # figures from the block tables
+
+class BentBlocks(model.Blocks):
+    """Block figures whose ring gain is `gain` times the table's at one control current.
+
+    Every band's log-log curve is bent about the pivot current by that factor, so the
+    ring runs at the table's frequency there while its gain and exponent scale.
+    """
+
+    def __init__(self, table, gain, pivot_a):
+        super().__init__(table)
+        if not gain > 0 or not pivot_a > 0:
+            raise BenchError("ring gain %r about %r A is unusable" % (gain, pivot_a))
+        self.bend = float(gain)
+        self.pivot = float(pivot_a)
+
+    def ring(self, band, current):
+        f = super().ring(band, current)
+        f0 = super().ring(band, self.pivot)
+        return f0 * (f / f0) ** self.bend
+
+
+def _make_icp_table():
+    spec = importlib.util.spec_from_file_location("make_icp_table", ROOT / "tools" / "make_icp_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bandwidth_estimate(blocks, band, code, ndiv, icp):
+    """The pump rule's estimate of the model's bandwidth at 100 and at 10 ps (Hz), at a
+    fractional code where the ring runs at N times the reference.
+
+    The case's frequency scale is taken from that, so that a target placed during the
+    run counts too.
+    """
+    low = int(np.clip(np.floor(code), 0, model.CODES - 2))
+    kico = (1 - (code - low)) * blocks.kico(band, low) + (code - low) * blocks.kico(band, low + 1)
+    kico *= ndiv * model.FREF / ring_hz(blocks, band, code)
+    rule = _make_icp_table()
+    pump = 0.5 * (blocks.up[icp] + blocks.dn[icp])
+    return rule.estimate_at(blocks, kico, ndiv, pump)
+
+
+def in_window(low, high):
+    return logic_window[0] <= low and high <= logic_window[1]
+
+
+logic_window = (4.0e6, 5.4e6)
 
 def band_counts(blocks, ndiv, codes, scale=1.0):
     """Expected 32-cycle count of each band over the codes given, proportional path at rest."""
@@ -325,6 +381,8 @@ def _cocotb_test():
         driver = Driver(dut, blocks)
         records = []
         for item in cases:
+            driver.blocks = blocks if item.get("ring_gain") is None else \
+                BentBlocks(block_tables.load(os.environ["KAUREL_TABLE"]), *item["ring_gain"])
             try:
                 record = await driver.run(item["scenario"], item["actions"])
             except (SimulationError, model.ModelError) as error:
@@ -422,10 +480,10 @@ def load_blocks(corner):
 
 # cases
 
-def case(name, corner, check, actions=(), expect=None, **fields):
+def case(name, corner, check, actions=(), expect=None, ring_gain=None, **fields):
     return {"name": name, "corner": corner, "check": check,
             "scenario": logicsim.scenario(name=name, trace=False, **fields),
-            "actions": list(actions), "expect": dict(expect or {})}
+            "actions": list(actions), "expect": dict(expect or {}), "ring_gain": ring_gain}
 
 
 def build_cases(tables, constants):
@@ -553,6 +611,21 @@ def build_cases(tables, constants):
             scale = ratio ** (j / steps)
             cases.append(case("lock_step_%s_%.4f" % (corner, scale), corner, "lock_budget", ndiv=n,
                               scale=scale, cycles=LOCK_BUDGET + 1, stop_locked=0))
+
+    # ring gains from 0.7 to 1.8 times the table's, bent about the 1.0 GHz lock point at tt
+    counts = band_counts(tt, n, mid_codes)
+    band = int(np.argmin(np.abs(np.array(counts) - TARGET)))
+    pivot = float(tt.control(nearest_code(tt, band, n), 0.0))
+    for ndiv in GAIN_NDIVS:
+        scale = ndiv / n
+        for gain in RING_GAINS:
+            cases.append(case("ring_gain_n%d_%.2f" % (ndiv, gain), "tt", "ring_gain", ndiv=ndiv,
+                              scale=scale, cycles=LOCK_CYCLES, stop_locked=GAIN_HOLD,
+                              ring_gain=(gain, pivot),
+                              actions=[dict(kind="observe", addr=ICP, since="reset")]))
+    cases.append(case("ring_gain_fallback", "tt", "icp_fallback", ndiv=n, cycles=SEARCH_CYCLES,
+                      stop_closed=WINDOW, ring_gain=(FALLBACK_GAIN, pivot),
+                      actions=[dict(kind="observe", addr=ICP, since="reset")]))
 
     # a settled code within the drift reserve of either rail
     for label, code, toward in (("top", model.CODES - 1 - reserve // 2, 1),
@@ -758,16 +831,63 @@ def port_icp(s, start):
     return None
 
 
+def bent(case, blocks):
+    if case.get("ring_gain") is None:
+        return blocks
+    return BentBlocks(block_tables.load(table_path(case["corner"])), *case["ring_gain"])
+
+
+def window_reason(blocks, band, code, ndiv, icp, where):
+    low, high = bandwidth_estimate(blocks, band, code, ndiv, icp)
+    if not in_window(low, high):
+        return "icp %d %s in band %d at code %.1f: estimate %.2f to %.2f MHz, outside %.1f to %.1f" % (
+            icp, where, band, code, low / 1e6, high / 1e6, logic_window[0] / 1e6, logic_window[1] / 1e6)
+    return None
+
+
 def check_icp_search(case, record, blocks, constants):
+    """icp after the search holds the estimate inside the window at the code where the
+    searched band runs at the target, because the ring's gain moves by up to 0.4 % a code
+    and the preset is the count's guess of that code."""
     s = record["samples"]
     k, reason = closing(s)
     if reason:
         return reason
-    expected = table_icp(constants["icp_table"], s["ndiv"][k], s["band"][k], s["top"][k])
+    blocks = bent(case, blocks)
+    code = nearest_code(blocks, s["band"][k], s["ndiv"][k], record["scale"])
+    reason = window_reason(blocks, s["band"][k], code, s["ndiv"][k], s["icp"][k], "after the search")
+    return reason or port_icp(s, k)
+
+
+def check_icp_fallback(case, record, blocks, constants):
+    """Counts that show no gain leave icp to the fallback table."""
+    s = record["samples"]
+    k, reason = closing(s)
+    if reason:
+        return reason
+    if k + 1 >= len(s["top"]):
+        return "the run ended at the closing"
+    expected = table_icp(constants["icp_table"], s["ndiv"][k], s["band"][k], s["top"][k + 1])
     if s["icp"][k] != expected:
-        return "icp %d after the search in band %d at preset %d, table gives %d" % (
-            s["icp"][k], s["band"][k], s["top"][k], expected)
+        return "icp %d with a flat ring in band %d at preset %d, table gives %d" % (
+            s["icp"][k], s["band"][k], s["top"][k + 1], expected)
     return port_icp(s, k)
+
+
+def check_ring_gain(case, record, blocks, constants):
+    """Lock, and the estimate at the locked band and mean code inside the window."""
+    s = record["samples"]
+    k, reason = locked_from(record)
+    if reason:
+        return reason
+    late = drops(s["locked"], k)
+    if late:
+        return "lock lost at cycle %d" % late[0]
+    if len(set(s["band"][k:])) != 1 or len(set(s["icp"][k:])) != 1:
+        return "band or icp moved in lock"
+    code = float(np.mean(s["code"][k:]))
+    return window_reason(bent(case, blocks), s["band"][k], code, s["ndiv"][k], s["icp"][k], "in lock") \
+        or port_icp(s, k)
 
 
 def band_moves(s, start):
@@ -792,14 +912,18 @@ def check_icp_hop(case, record, blocks, constants):
     s, k, hops, reason = hops_after_closing(record)
     if reason:
         return reason
+    # the pump is off for the gain count after each hop, and icp is chosen as it closes again
     for hop in hops:
-        expected = table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop])
-        if s["icp"][hop] != expected:
-            return "icp %d after the hop to band %d at preset %d, table gives %d" % (
-                s["icp"][hop], s["band"][hop], s["top"][hop], expected)
-    if first(s["locked"], hops[-1]) is None:
+        again = first(s["pump_en"], hop)
+        if again is None or again == hop:
+            return "no gain count after the hop at cycle %d" % hop
+    locked = first(s["locked"], hops[-1])
+    if locked is None:
         return "no lock after the hop"
-    return port_icp(s, record["fired"][-1][0])
+    code = float(np.mean(s["code"][locked:]))
+    reason = window_reason(blocks, s["band"][locked], code, s["ndiv"][locked], s["icp"][locked],
+                           "after the hop")
+    return reason or port_icp(s, record["fired"][-1][0])
 
 
 def check_icp_manual(case, record, blocks, constants):
@@ -807,8 +931,6 @@ def check_icp_manual(case, record, blocks, constants):
     if reason:
         return reason
     written = case["expect"]["icp"]
-    if all(table_icp(constants["icp_table"], s["ndiv"][hop], s["band"][hop], s["top"][hop]) == written for hop in hops):
-        return "the table gives the written icp %d at every hop, so the case cannot tell" % written
     kept = set(s["icp"][k:])
     if kept != {written}:
         return "icp %s with auto 0, %d written" % (sorted(kept), written)
@@ -824,6 +946,7 @@ def check_lock_budget(case, record, blocks, constants):
 
 
 CHECKS = {"icp_search": check_icp_search, "icp_hop": check_icp_hop, "icp_manual": check_icp_manual,
+          "icp_fallback": check_icp_fallback, "ring_gain": check_ring_gain,
           "lock_budget": check_lock_budget, "search": check_search, "hold_target": check_hold_target, "cal_fail": check_cal_fail,
           "refusal": check_refusal, "restart": check_restart, "held": check_held,
           "loss": check_loss, "reserve": check_reserve}

@@ -195,6 +195,7 @@ class Driver:
         dut.wdata.value = 0
         dut.sign.value = loop.sign
         dut.fb.value = 0
+        dut.pre.value = 0
         dut.ref_clk.value = 0
         dut.rstb.value = 0
 

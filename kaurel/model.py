@@ -146,7 +146,7 @@ class Loop:
 
     Time runs in seconds and the ring's phase in ring cycles. The driver moves the loop to
     each reference edge with advance(), calls ref_rise() or ref_fall() there, and applies
-    the logic's outputs with set(). Edges for the logic (fb and sign) collect in events.
+    the logic's outputs with set(). Edges for the logic (fb, pre and sign) collect in events.
     """
 
     def __init__(self, blocks, ndiv=10, scale=1.0, phase=0.0, vp=None, edges=False):
@@ -177,6 +177,10 @@ class Loop:
         self.next_rise = None
         self.next_fall = None
 
+        # prescaler output, only while the pump is off, which is when the logic counts it
+        self.pre = 0
+        self.pre_edges = []
+
         # detector and sign flop
         self.up_since = None
         self.dn_since = None
@@ -192,6 +196,7 @@ class Loop:
         """The loop's state without its records, to look ahead."""
         twin = copy.copy(self)
         twin.events, twin.comparisons, twin.edges = [], [], None
+        twin.pre_edges = list(self.pre_edges)
         return twin
 
     # logic outputs
@@ -233,11 +238,20 @@ class Loop:
                 if self.fb:
                     self._emit("fb", 0)
                 self.fb = 0
+                self.pre_edges = []
+                if self.pre:
+                    self._emit("pre", 0)
+                self.pre = 0
 
         if pump_en is not None:
             self.pump_en = bool(pump_en)
         if not self.pump_active():
             self._reset_detector()
+        elif self.pre_edges or self.pre:
+            self.pre_edges = []
+            if self.pre:
+                self._emit("pre", 0)
+            self.pre = 0
 
     def pump_active(self):
         return self.en and self.pump_en
@@ -258,6 +272,8 @@ class Loop:
     def _fb_rise(self):
         self.fb = 1
         self._emit("fb", 1)
+        if not self.pump_active():
+            self._schedule_pre(self.next_rise)
         self.last_rise = self.next_rise
         self.next_fall = self.last_rise + self.ndiv // 2
         self.next_rise = self.last_rise + self.ndiv
@@ -270,6 +286,18 @@ class Loop:
         self.fb = 0
         self._emit("fb", 0)
         self.next_fall = None
+
+    # prescaler: S = N - 8 of the two prescaler cycles in an fb period divide by 5, the
+    # other by 4, and its output is high for the first two ring cycles of each
+
+    def _schedule_pre(self, start):
+        first = 5 if self.ndiv > 8 else 4
+        self.pre_edges = [(start, 1), (start + 2, 0), (start + first, 1), (start + first + 2, 0)]
+
+    def _pre_edge(self):
+        _, level = self.pre_edges.pop(0)
+        self.pre = level
+        self._emit("pre", level)
 
     # detector: the second edge starts the reset, and the sign flop decides on the order
 
@@ -353,10 +381,13 @@ class Loop:
                 self.t += elapsed
                 self.phase = target
                 self.vp = settled + (self.vp - settled) * math.exp(-elapsed / tau)
-                if self.fb:
-                    self._fb_fall()
-                else:
-                    self._fb_rise()
+                if target == self._fb_target():
+                    if self.fb:
+                        self._fb_fall()
+                    else:
+                        self._fb_rise()
+                while self.pre_edges and self.pre_edges[0][0] <= target:
+                    self._pre_edge()
                 return
 
             self._record_edges(phase, f0, fm, f1, h, s, upto=phase[-1])
@@ -364,10 +395,16 @@ class Loop:
             self.phase = phase[-1]
             self.vp = vp[-1]
 
-    def _divider_target(self):
+    def _fb_target(self):
         if not self.div_rstb or self.next_rise is None:
             return None
         return self.next_fall if self.fb else self.next_rise
+
+    def _divider_target(self):
+        target = self._fb_target()
+        if self.pre_edges and (target is None or self.pre_edges[0][0] < target):
+            return self.pre_edges[0][0]
+        return target
 
     @staticmethod
     def _solve(rise, f0, fm, f1, h):

@@ -1,11 +1,15 @@
-// Frequency counter: fb edges in a window of 32 ref cycles, or 16 with short set.
+// Frequency counter: edges of fb (or of another divided ring clock) in a window of
+// WINDOW ref cycles, or SHORT with short set.
 // While run is high, windows follow each other. Each one clears the fb-side
 // counter, opens the gate for the window, and waits until the closed gate has
 // come back from the fb side through two flops before the count is taken on ref and
 // done pulses. A run that drops abandons the window in progress.
 `timescale 1ps/1ps
 
-module kaurel_fcount (
+module kaurel_fcount #(
+    parameter int WINDOW = 32,
+    parameter int SHORT = 16
+) (
     input  logic       clk,
     input  logic       rstb,
     input  logic       fb,
@@ -14,8 +18,6 @@ module kaurel_fcount (
     output logic [7:0] count,
     output logic       done
 );
-
-    localparam int WINDOW = 32;
 
     // An fb that stops with the gate open never returns the closed gate, so after
     // LATE cycles we take the count as it stands. Only an fb slower than a third of
@@ -83,7 +85,7 @@ module kaurel_fcount (
                     OPEN: begin
                         if (!gate) begin
                             gate <= 1'b1;
-                        end else if (cycles == (short ? 5'(WINDOW / 2 - 1) : 5'(WINDOW - 1))) begin
+                        end else if (cycles == (short ? 5'(SHORT - 1) : 5'(WINDOW - 1))) begin
                             state  <= SHUT;
                             gate   <= 1'b0;
                             cycles <= 5'd0;

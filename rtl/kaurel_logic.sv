@@ -1,10 +1,11 @@
-// Kaurel logic top: registers, sequencer with its icp table, frequency counter, integral path and lock rules
+// Kaurel logic top: registers, sequencer with its pump choice, frequency and gain counters, integral path and lock rules
 `timescale 1ps/1ps
 
 module kaurel_logic (
     input  logic       ref_clk,
     input  logic       rstb,
     input  logic       fb,
+    input  logic       pre,
     input  logic       sign,
     input  logic       we,
     input  logic [2:0] addr,
@@ -63,7 +64,6 @@ module kaurel_logic (
     logic       rail;
     logic [7:0] count;
     logic       icp_write;
-    logic [2:0] icp_band;
     logic [2:0] icp_chosen;
 
     kaurel_regs regs (
@@ -93,7 +93,6 @@ module kaurel_logic (
     );
 
     // sequencer
-    logic        count_done;
     logic        count_run;
     logic        count_short;
     logic [21:0] acc;
@@ -106,6 +105,16 @@ module kaurel_logic (
     logic        back;
     logic        kick;
     logic        tracking;
+    logic        pre_run;
+    logic        pre_short;
+    logic        pre_done;
+    logic [7:0]  pre_count;
+    logic        gain_high;
+    logic [7:0]  gain_base;
+    logic [7:0]  gain_low;
+    logic        icp_fallback;
+    logic        fb_done;
+    logic [7:0]  fb_count;
 
     kaurel_seq seq (
         .clk         (ref_clk),
@@ -117,8 +126,10 @@ module kaurel_logic (
         .ki_reg      (ki_reg),
         .dac         (dac),
         .reversal    (reversal),
-        .count_done  (count_done),
-        .count       (count),
+        .count_done  (fb_done),
+        .count       (fb_count),
+        .pre_done    (pre_done),
+        .pre_count   (pre_count),
         .acc_high    (acc[21:14]),
         .pressed     (pressed),
         .settled     (settled),
@@ -138,15 +149,51 @@ module kaurel_logic (
         .locked      (locked),
         .cal_fail    (cal_fail),
         .bias_fast   (bias_fast),
-        .icp_write   (icp_write),
-        .icp_band    (icp_band)
+        .pre_run     (pre_run),
+        .pre_short   (pre_short),
+        .gain_high   (gain_high),
+        .gain_base   (gain_base),
+        .icp_write   (icp_write)
     );
 
+    // prescaler counter for the fine search windows and the gain count
+    localparam int GAIN_WINDOW = 24;
+
+    kaurel_fcount #(.WINDOW(GAIN_WINDOW), .SHORT(16)) pre_counter (
+        .clk   (ref_clk),
+        .rstb  (resetb),
+        .fb    (pre),
+        .run   (pre_run),
+        .short (pre_short),
+        .count (pre_count),
+        .done  (pre_done)
+    );
+
+    always_ff @(posedge ref_clk or negedge resetb) begin
+        if (!resetb)
+            gain_low <= 8'd0;
+        else if (pre_done && !gain_high)
+            gain_low <= pre_count;
+    end
+
+    // the count register shows the last search window of either counter, then fb's
+    always_ff @(posedge ref_clk or negedge resetb) begin
+        if (!resetb)
+            count <= 8'd0;
+        else if (fb_done)
+            count <= fb_count;
+        else if (pre_done && pre_short)
+            count <= pre_count;
+    end
+
     kaurel_icp_table icp_table (
-        .nsel (nsel),
-        .band (icp_band),
-        .code (preset),
-        .icp  (icp_chosen)
+        .nsel     (nsel),
+        .band     (band),
+        .code     (gain_base),
+        .low      (gain_low),
+        .high     (pre_count),
+        .icp      (icp_chosen),
+        .fallback (icp_fallback)
     );
 
     kaurel_fcount fcount (
@@ -155,8 +202,8 @@ module kaurel_logic (
         .fb    (fb),
         .run   (count_run),
         .short (count_short),
-        .count (count),
-        .done  (count_done)
+        .count (fb_count),
+        .done  (fb_done)
     );
 
     // integral path
@@ -188,8 +235,8 @@ module kaurel_logic (
         .tracking   (tracking),
         .locked     (locked),
         .reversal   (reversal),
-        .count_done (count_done),
-        .count      (count),
+        .count_done (fb_done),
+        .count      (fb_count),
         .acc_high   (acc[21:14]),
         .pressed    (pressed),
         .settled    (settled),

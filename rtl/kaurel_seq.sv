@@ -8,9 +8,10 @@
 // code a cycle and steps the gain down by 2 at each sign reversal to the tracking
 // gain, taking back the overshoot of each step, and moves the band when the
 // accumulator presses a rail or settles within the drift reserve of one, before it
-// declares lock. With auto set, the pump code is taken from the icp table at the
-// closing after the search and at every band hop, so the crossover follows the band
-// and the preset code.
+// declares lock. With auto set, the search and every band hop are followed by two
+// windows that count the prescaler output with the pump off at codes 128 apart about
+// the preset, and the pump code is chosen from their difference, which is the ring's
+// gain in its own band over N.
 `timescale 1ps/1ps
 
 module kaurel_seq (
@@ -25,6 +26,8 @@ module kaurel_seq (
     input  logic       reversal,
     input  logic       count_done,
     input  logic [7:0] count,
+    input  logic       pre_done,
+    input  logic [7:0] pre_count,
     input  logic [7:0] acc_high,
     input  logic [6:0] pressed,
     input  logic       settled,
@@ -44,8 +47,11 @@ module kaurel_seq (
     output logic       locked,
     output logic       cal_fail,
     output logic       bias_fast,
-    output logic       icp_write,
-    output logic [2:0] icp_band
+    output logic       pre_run,
+    output logic       pre_short,
+    output logic       gain_high,
+    output logic [7:0] gain_base,
+    output logic       icp_write
 );
 
     // Timing in ref cycles
@@ -85,12 +91,17 @@ module kaurel_seq (
     // cycles, far from the target.
     localparam int HOLD_OFF = 8;
 
+    // Gain count: the two windows sit half a step either side of the preset, moved
+    // inward as a pair near a rail, so that the ring's curvature cancels to first order.
+    localparam int GAIN_HALF_STEP = 64;
+    localparam int GAIN_SETTLE = 1;
+
     localparam int TARGET = 32;
     localparam int SHORT_TRIALS = 2;   // first windows of 16 cycles, counted against 16
     localparam int MID = 128;
     localparam int TIMER_BITS = $clog2((BIAS_WAIT > PULL_IN ? BIAS_WAIT : PULL_IN) + 1);
 
-    typedef enum logic [2:0] {BIAS, START, SETTLE_BAND, COUNT, CLOSE, ACQUIRE, LOCKED, FAIL} state_t;
+    typedef enum logic [3:0] {BIAS, START, SETTLE_BAND, COUNT, GAIN, CLOSE, ACQUIRE, LOCKED, FAIL} state_t;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
@@ -100,6 +111,8 @@ module kaurel_seq (
     logic [7:0]            kept_count;
     logic [3:0]            gear;
     logic [4:0]            quiet;
+    logic [7:0]            base;
+    logic                  restoring;
 
     function automatic logic [7:0] clamp(input int value);
         if (value < 0)
@@ -119,13 +132,26 @@ module kaurel_seq (
     assign locked   = state == LOCKED;
     assign cal_fail = state == FAIL;
 
-    // counts during the search, and back to back at the tracking gain for the lock rules
-    assign count_run = state == COUNT || tracking;
+    // fb counts the coarse search windows, and back to back at the tracking gain for the
+    // lock rules
+    assign count_run = (state == COUNT && int'(trial) < SHORT_TRIALS) || tracking;
 
     // A coarse choice goes wrong only with the target within 6 % (one count in 16) of
     // the band counted, and the last two windows then still weigh that band against its
     // neighbour, so the first two windows are 16 cycles long.
-    assign count_short = state == COUNT && int'(trial) < SHORT_TRIALS;
+    assign count_short = state == COUNT;
+
+    // The last two search windows count the prescaler over 16 cycles, as many counts as
+    // fb gives in 32. Their bands lie within about a band step of the target, so the
+    // prescaler runs under 300 MHz there, while a coarse window can see twice that.
+    logic       gain_run;
+    logic       trial_done;
+    logic [7:0] trial_count;
+
+    assign pre_run     = (state == COUNT && int'(trial) >= SHORT_TRIALS) || gain_run;
+    assign pre_short   = state == COUNT;
+    assign trial_done  = int'(trial) < SHORT_TRIALS ? count_done : pre_done;
+    assign trial_count = int'(trial) < SHORT_TRIALS ? count : pre_count;
 
     // band moves during acquisition
     logic       pressing;
@@ -172,14 +198,21 @@ module kaurel_seq (
 
     assign from_count = clamp(MID + (TARGET - int'(kept_count)) * CODES_PER_COUNT);
     assign load       = (state != ACQUIRE && state != LOCKED && state != FAIL) || hop;
-    assign preset     = hop ? shifted : !auto ? dac : searched ? from_count : 8'(MID);
+    // gain windows, each a cycle after its code reaches the DAC
+    logic [7:0] gain_low;
+    logic [7:0] gain_code;
 
-    // pump code from the icp table, at the closing after a search and at each hop
-    logic closing;
+    assign gain_low  = base < 8'(GAIN_HALF_STEP) ? 8'd0
+                     : base > 8'(255 - GAIN_HALF_STEP) ? 8'(255 - 2 * GAIN_HALF_STEP)
+                     : base - 8'(GAIN_HALF_STEP);
+    assign gain_code = restoring ? base : gain_high ? gain_low + 8'(2 * GAIN_HALF_STEP) : gain_low;
+    assign gain_run  = state == GAIN && !restoring && timer >= TIMER_BITS'(GAIN_SETTLE);
+    assign gain_base = base;
 
-    assign closing   = state == SETTLE_BAND && timer == TIMER_BITS'(SETTLE - 1) && auto && searched;
-    assign icp_write = auto && (closing || hop);
-    assign icp_band  = !hop ? band : faster ? band + 3'd1 : band - 3'd1;
+    assign preset = hop ? shifted : !auto ? dac : state == GAIN ? gain_code : searched ? base : 8'(MID);
+
+    // pump code chosen as the gain count ends
+    assign icp_write = auto && state == GAIN && gain_high && !restoring && pre_done;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
@@ -191,6 +224,9 @@ module kaurel_seq (
             kept_count <= 8'd0;
             gear       <= KI_ACQUIRE;
             quiet      <= 5'(HOLD_OFF);
+            base       <= 8'(MID);
+            gain_high  <= 1'b0;
+            restoring  <= 1'b0;
             band       <= 3'd3;
             ring_en    <= 1'b0;
             div_rstb   <= 1'b0;
@@ -203,6 +239,8 @@ module kaurel_seq (
             searched  <= 1'b0;
             gear      <= KI_ACQUIRE;
             quiet     <= 5'(HOLD_OFF);
+            gain_high <= 1'b0;
+            restoring <= 1'b0;
             ring_en   <= 1'b0;
             div_rstb  <= 1'b0;
             pump_en   <= 1'b0;
@@ -234,6 +272,10 @@ module kaurel_seq (
                         timer <= '0;
                         if (auto && !searched) begin
                             state <= COUNT;
+                        end else if (auto) begin
+                            state     <= GAIN;
+                            base      <= from_count;
+                            gain_high <= 1'b0;
                         end else begin
                             state   <= CLOSE;
                             pump_en <= 1'b1;
@@ -243,7 +285,7 @@ module kaurel_seq (
 
                 // A count above 32 is a ring too fast, so it clears the bit on trial
                 COUNT: begin
-                    if (count_done) begin
+                    if (trial_done) begin
                         state <= SETTLE_BAND;
                         timer <= '0;
                         trial <= trial + 2'd1;
@@ -252,8 +294,8 @@ module kaurel_seq (
                             2'd1: band <= {band[2], count <= 8'(TARGET / 2), 1'b1};
                             2'd2: begin
                                 kept_band  <= band;
-                                kept_count <= count;
-                                if (count > 8'(TARGET))
+                                kept_count <= trial_count;
+                                if (trial_count > 8'(TARGET))
                                     band <= band - 3'd1;
                                 else if (band != 3'd7)
                                     band <= band + 3'd1;
@@ -262,12 +304,33 @@ module kaurel_seq (
                             end
                             default: begin
                                 searched <= 1'b1;
-                                if (distance(count) < distance(kept_count))
-                                    kept_count <= count;
+                                if (distance(trial_count) < distance(kept_count))
+                                    kept_count <= trial_count;
                                 else
                                     band <= kept_band;
                             end
                         endcase
+                    end
+                end
+
+                // Low window, then high window, then the preset back at the DAC before the
+                // pump starts, so that the loop does not close on the high code.
+                GAIN: begin
+                    if (restoring) begin
+                        if (timer == TIMER_BITS'(GAIN_SETTLE)) begin
+                            state     <= CLOSE;
+                            timer     <= '0;
+                            restoring <= 1'b0;
+                            pump_en   <= 1'b1;
+                        end
+                    end else if (pre_done) begin
+                        timer <= '0;
+                        if (!gain_high) begin
+                            gain_high <= 1'b1;
+                        end else begin
+                            gain_high <= 1'b0;
+                            restoring <= 1'b1;
+                        end
                     end
                 end
 
@@ -286,6 +349,13 @@ module kaurel_seq (
                         band  <= faster ? band + 3'd1 : band - 3'd1;
                         gear  <= KI_ACQUIRE;
                         quiet <= 5'(HOLD_OFF);
+                        if (auto) begin
+                            state     <= GAIN;
+                            timer     <= '0;
+                            base      <= shifted;
+                            gain_high <= 1'b0;
+                            pump_en   <= 1'b0;
+                        end
                     end else if (settled) begin
                         state <= LOCKED;
                     end else if (shifting) begin

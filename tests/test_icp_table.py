@@ -4,6 +4,7 @@ import copy
 import importlib.util
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -135,3 +136,98 @@ def test_pinned_entry_takes_its_code_and_is_reported(monkeypatch):
     pinned = [line for line in lines if line.endswith("set by hand")]
     assert pinned and all("icp 1 " in line and "OUTSIDE" in line for line in pinned)
     assert not misses
+
+
+# the rule on the gain count
+
+def test_gain_codes_stay_a_full_step_apart():
+    assert make_icp_table.gain_codes(137, 64) == (73, 201)
+    assert make_icp_table.gain_codes(20, 64) == (0, 128)
+    assert make_icp_table.gain_codes(240, 64) == (127, 255)
+
+
+def test_rise_counts_prescaler_edges(blocks):
+    # band 5 at codes 64 and 192 of the synthetic ring: f = 1 GHz (I / I_MID)^0.7
+    low, high = (float(blocks.ring(5, blocks.control(code, 0.0))) for code in (64, 192))
+    expected = 2 * 24 * (high - low) / 1e9
+    assert make_icp_table.rise(blocks, 5, 128, 10, 64, 24) == pytest.approx(expected, rel=1e-9)
+    # twice the window, twice the rise; N = 8 at the same ring counts 10 / 8 as many
+    assert make_icp_table.rise(blocks, 5, 128, 10, 64, 48) == pytest.approx(2 * expected, rel=1e-9)
+    assert make_icp_table.rise(blocks, 5, 128, 8, 64, 24) == pytest.approx(1.25 * expected, rel=1e-9)
+
+
+def test_boundaries_follow_the_pump_units(blocks):
+    kico = blocks.kico(5, 128)
+    # icp 6 is the code for this ring at N = 10, so 7 units meet 8 below gain 1 and 6 above it
+    assert make_icp_table.boundary(blocks, kico, 10, 6, 1.0, 1.16) > 1.0
+    assert make_icp_table.boundary(blocks, kico, 10, 7, 1.0, 1.16) < 1.0
+    edges = [make_icp_table.boundary(blocks, kico, 10, units, 1.0, 1.16) for units in range(1, 8)]
+    assert all(a > b for a, b in zip(edges, edges[1:]))
+    # the crossover goes as units times gain, so the boundary of 3 | 4 lies near twice 6 | 8
+    assert edges[2] / edges[5] == pytest.approx(2.0, rel=0.15)
+
+
+def test_rule_thresholds_are_alike_over_corners(tmp_path):
+    # The synthetic DAC's LSB is a quarter of the built one, so a window ten times as
+    # long gives rises of the built loop's size.
+    tables = corner_tables()
+    thresholds, rated = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, 70)
+    assert len(thresholds) == model.ICP_CODES - 1
+    assert all(a > b for a, b in zip(thresholds, thresholds[1:]))
+    assert rated and {p["corner"] for p in rated} == set(make_icp_table.CORNERS)
+    # A larger rise is a steeper ring, so fewer pump units. The rule's own lock point at
+    # band 5 and N = 10 gets icp 6.
+    point = [p for p in rated if p["ndiv"] == 10 and p["band"] == 5][0]
+    assert make_icp_table.rule_icp(thresholds, point["rise"]) == 6
+    assert make_icp_table.rule_icp(thresholds, 2 * point["rise"]) < 6
+    assert make_icp_table.rule_icp(thresholds, 0.5 * point["rise"]) == 7
+    assert make_icp_table.rule_icp(thresholds, 1000) == 0
+
+
+def test_rendered_rule_in_icarus(tmp_path):
+    tables = corner_tables()
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
+    thresholds, _ = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, 70)
+    source = tmp_path / "kaurel_icp_table.sv"
+    source.write_text(make_icp_table.render(entries, "python3 tools/make_icp_table.py", thresholds))
+    bench = tmp_path / "tb.sv"
+    bench.write_text("""`timescale 1ps/1ps
+module tb;
+    logic [7:0] low, high;
+    logic [2:0] icp;
+    logic fallback;
+    kaurel_icp_table dut (.nsel(2'd2), .band(3'd5), .code(8'd200), .low(low), .high(high),
+                          .icp(icp), .fallback(fallback));
+    initial begin
+        for (int r = 0; r < 120; r++) begin
+            low = 8'd40;
+            high = 8'(40 + r);
+            #1 $display("%0d %0d %0d", r, icp, fallback);
+        end
+        low = 8'd0; high = 8'd60;
+        #1 $display("zero %0d %0d", icp, fallback);
+        low = 8'd60; high = 8'd50;
+        #1 $display("falling %0d %0d", icp, fallback);
+        $finish;
+    end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb"), str(bench), str(source)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "tb")], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    listed = entries[(10, 5, 200 >> (8 - make_icp_table.CODE_BITS))]["icp"]
+    for line in lines[:120]:
+        rise, icp, fallback = map(int, line.split())
+        if rise < make_icp_table.MIN_RISE:
+            assert fallback == 1 and icp == listed
+        else:
+            assert fallback == 0 and icp == make_icp_table.rule_icp(thresholds, rise)
+    assert lines[120] == "zero %d 1" % listed
+    assert lines[121] == "falling %d 1" % listed
+
+
+def test_gain_constants_must_be_there():
+    assert make_icp_table.sequencer_constant("GAIN_HALF_STEP") == 64
+    assert make_icp_table.sequencer_constant("GAIN_WINDOW", make_icp_table.LOGIC.read_text()) == 24
+    with pytest.raises(make_icp_table.IcpTableError):
+        make_icp_table.sequencer_constant("GAIN_WINDOW")

@@ -253,36 +253,71 @@ def test_listed_misses():
     logicbench.listed_misses(logicbench.MISSES.read_text())
 
 
-def icp_record(icp, rdata, band, top, pump_en=None, ndiv=8):
+def icp_record(icp, rdata, band, top, pump_en=None, ndiv=10, code=None):
     size = len(icp)
-    return {"samples": {"icp": icp, "rdata": rdata, "band": band, "top": top, "ndiv": [ndiv] * size,
+    return {"scale": 1.0, "samples": {"icp": icp, "rdata": rdata, "band": band, "top": top, "ndiv": [ndiv] * size,
+                        "code": code or top,
                         "pump_en": pump_en or [0, 0] + [1] * (size - 2), "locked": [0] * (size - 1) + [1]},
             "fired": [(1, "observe")], "unfired": []}
 
 
-def test_icp_checks():
-    table = logicbench.icp_entries(small_table())
-    constants = {"icp_table": table}
-    # band 5, preset 200 gives 3; band 2 at preset 100 gives 4
-    good = icp_record([3, 3, 3, 3], [3, 3, 3, 3], [5, 5, 5, 5], [200, 200, 200, 200])
-    assert logicbench.check_icp_search({}, good, None, constants) is None
-    wrong = icp_record([3, 3, 2, 2], [3, 3, 2, 2], [5, 5, 5, 5], [200, 200, 200, 200])
-    assert "table gives 3" in logicbench.check_icp_search({}, wrong, None, constants)
-    unread = icp_record([3, 3, 3, 3], [3, 3, 3, 7], [5, 5, 5, 5], [200, 200, 200, 200])
-    assert "reads 7" in logicbench.check_icp_search({}, unread, None, constants)
-    # band 5 at preset 100 gives 3 at N 9 and 2 at N 8
-    other = icp_record([3] * 4, [3] * 4, [5] * 4, [100] * 4, ndiv=9)
-    assert logicbench.check_icp_search({}, other, None, constants) is None
-    assert "table gives 2" in logicbench.check_icp_search({}, dict(other, samples=dict(other["samples"], ndiv=[8] * 4)),
-                                                           None, constants)
+def test_bandwidth_estimate_of_the_synthetic_ring(blocks):
+    # band 5 at mid code is 1 GHz; icp 6 is the only code inside 4.0 to 5.4 MHz
+    inside = [icp for icp in range(model.ICP_CODES)
+              if logicbench.in_window(*logicbench.bandwidth_estimate(blocks, 5, 128, 10, icp))]
+    assert inside == [6]
+    low, high = logicbench.bandwidth_estimate(blocks, 5, 128, 10, 6)
+    assert 4.5e6 < low < high < 5.0e6
+    # the same ring run at 0.8 GHz with N = 8 has the same gain over N
+    scaled = logicbench.bandwidth_estimate(blocks, 5, 128, 8, 6)
+    assert scaled[0] == pytest.approx(low, rel=1e-6)
 
-    # a hop from band 5 to band 2 at preset 100 must bring icp 4, in either direction of error
-    hop = icp_record([3, 3, 3, 4, 4], [3, 3, 3, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
-    assert logicbench.check_icp_hop({}, hop, None, constants) is None
-    stale = icp_record([3, 3, 3, 3, 3], [3, 3, 3, 3, 3], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
-    assert "table gives 4" in logicbench.check_icp_hop({}, stale, None, constants)
-    still = icp_record([3] * 5, [3] * 5, [5] * 5, [200] * 5)
-    assert "no band hop" in logicbench.check_icp_hop({}, still, None, constants)
+
+def test_bent_ring_scales_its_gain_about_the_pivot(blocks):
+    pivot = float(blocks.control(128, 0.0))
+    bent = logicbench.BentBlocks(table(), 2.0, pivot)
+    assert float(bent.ring(5, pivot)) == pytest.approx(float(blocks.ring(5, pivot)), rel=1e-9)
+    assert bent.kico(5, 128) == pytest.approx(2 * blocks.kico(5, 128), rel=1e-4)
+    flatter = logicbench.BentBlocks(table(), 0.5, pivot)
+    assert flatter.kico(5, 128) == pytest.approx(0.5 * blocks.kico(5, 128), rel=1e-4)
+    # Twice the gain wants 3.5 pump units for icp 6's seven, and 3 or 4 units (icp 2 or 3)
+    # miss the window on either side: the pump's low codes are too coarse for it.
+    assert logicbench.bandwidth_estimate(bent, 5, 128, 10, 2)[0] < 4.0e6
+    assert logicbench.bandwidth_estimate(bent, 5, 128, 10, 3)[1] > 5.4e6
+    with pytest.raises(BenchError):
+        logicbench.BentBlocks(table(), 0.0, pivot)
+    with pytest.raises(BenchError):
+        logicbench.BentBlocks(table(), 1.0, -1.0)
+
+
+def test_icp_checks(blocks):
+    table_entries = logicbench.icp_entries(small_table())
+    constants = {"icp_table": table_entries}
+    # at the search's closing, band 5 and preset 128: icp 6 inside the window, 5 and 7 not
+    good = icp_record([6] * 4, [6] * 4, [5] * 4, [128] * 4)
+    assert logicbench.check_icp_search({}, good, blocks, constants) is None
+    low = icp_record([5] * 4, [5] * 4, [5] * 4, [128] * 4)
+    assert "3.88 to 4.16 MHz" in logicbench.check_icp_search({}, low, blocks, constants)
+    high = icp_record([7] * 4, [7] * 4, [5] * 4, [128] * 4)
+    assert "5.42 to 5.64 MHz" in logicbench.check_icp_search({}, high, blocks, constants)
+    unread = icp_record([6] * 4, [6, 6, 6, 7], [5] * 4, [128] * 4)
+    assert "reads 7" in logicbench.check_icp_search({}, unread, blocks, constants)
+
+    # with a flat ring the fallback table decides: band 5 at preset 200, N 10 gives 5
+    flat = icp_record([5] * 4, [5] * 4, [5] * 4, [200] * 4)
+    assert logicbench.check_icp_fallback({}, flat, blocks, constants) is None
+    other = icp_record([3] * 4, [3] * 4, [5] * 4, [200] * 4)
+    assert "table gives 5" in logicbench.check_icp_fallback({}, other, blocks, constants)
+
+    # a hop needs the pump off for the gain count, and the icp in lock inside the window
+    hop = icp_record([6] * 6, [6] * 6, [4, 4, 5, 5, 5, 5], [128] * 6, pump_en=[0, 1, 0, 0, 1, 1])
+    assert logicbench.check_icp_hop({}, hop, blocks, constants) is None
+    unmeasured = icp_record([6] * 6, [6] * 6, [4, 4, 5, 5, 5, 5], [128] * 6, pump_en=[0, 1, 1, 1, 1, 1])
+    assert "no gain count" in logicbench.check_icp_hop({}, unmeasured, blocks, constants)
+    stale = icp_record([4] * 6, [4] * 6, [4, 4, 5, 5, 5, 5], [128] * 6, pump_en=[0, 1, 0, 0, 1, 1])
+    assert "outside" in logicbench.check_icp_hop({}, stale, blocks, constants)
+    still = icp_record([6] * 5, [6] * 5, [5] * 5, [128] * 5)
+    assert "no band hop" in logicbench.check_icp_hop({}, still, blocks, constants)
 
     # auto 0 keeps the written code through the hop
     manual = {"expect": {"icp": 1}}
@@ -290,9 +325,22 @@ def test_icp_checks():
     assert logicbench.check_icp_manual(manual, kept, None, constants) is None
     taken = icp_record([1, 1, 1, 4, 4], [1, 1, 1, 4, 4], [5, 5, 5, 2, 2], [200, 200, 200, 100, 100])
     assert "auto 0" in logicbench.check_icp_manual(manual, taken, None, constants)
-    # a hop to band 0 at preset 200 (index 0001) gives icp 1 anyway, which proves nothing
-    blind = icp_record([1] * 5, [1] * 5, [5, 5, 5, 0, 0], [200, 200, 200, 200, 200])
-    assert "cannot tell" in logicbench.check_icp_manual(manual, blind, None, constants)
+
+
+def test_ring_gain_check(blocks):
+    locked = icp_record([6] * 4, [6] * 4, [5] * 4, [128] * 4)
+    locked["samples"]["locked"] = [0, 1, 1, 1]
+    assert logicbench.check_ring_gain({}, locked, blocks, {}) is None
+    case = {"ring_gain": (2.0, float(blocks.control(128, 0.0))), "corner": "tt"}
+    # the bent table is read from the corner's file, so use the plain one by hand here
+    assert "outside" in logicbench.window_reason(logicbench.BentBlocks(table(), 2.0, case["ring_gain"][1]),
+                                                 5, 128, 10, 6, "in lock")
+    dropped = icp_record([6] * 4, [6] * 4, [5] * 4, [128] * 4)
+    dropped["samples"]["locked"] = [0, 1, 0, 1]
+    assert "lock lost" in logicbench.check_ring_gain({}, dropped, blocks, {})
+    never = icp_record([6] * 4, [6] * 4, [5] * 4, [128] * 4)
+    never["samples"]["locked"] = [0] * 4
+    assert "no lock" in logicbench.check_ring_gain({}, never, blocks, {})
 
 
 def test_lock_budget_check():

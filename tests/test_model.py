@@ -247,3 +247,47 @@ def test_partial_table_gives_its_band_and_refuses_another():
     assert model.Blocks(whole).ring(5, I_MID) == pytest.approx(blocks.ring(5, I_MID), rel=1e-12)
     with pytest.raises(model.ModelError, match="band 4"):
         blocks.ring(4, I_MID)
+
+
+# prescaler output
+
+def edges_of(loop, name, value):
+    return [t for t, event, level in loop.events if event == name and level == value]
+
+
+@pytest.mark.parametrize("ndiv, cycles", [(8, (4, 4)), (9, (5, 4)), (10, (5, 5))])
+def test_prescaler_rises_twice_an_fb_period(synthetic, ndiv, cycles):
+    blocks = Blocks(synthetic)
+    loop = running(blocks, ndiv=ndiv, band=6)
+    loop.advance(0.5e-6)
+    period = 1 / float(blocks.ring(6, I_MID))
+    fb = np.array(rises(loop))
+    up = np.array(edges_of(loop, "pre", 1))
+    down = np.array(edges_of(loop, "pre", 0))
+    # the first pre rise comes with each fb rise, the second S = N - 8 ring cycles of 5 later
+    # the run may end between the two rises of the last fb period
+    assert 2 * len(fb) - 1 <= len(up) <= 2 * len(fb)
+    assert up[0::2] == pytest.approx(fb, rel=1e-9)
+    assert up[1::2] - fb[:len(up[1::2])] == pytest.approx(cycles[0] * period, rel=1e-6)
+    assert np.diff(up)[1::2] == pytest.approx(cycles[1] * period, rel=1e-6)
+    # high for two ring cycles of each prescaler cycle
+    assert down[:len(up)] - up[:len(down)] == pytest.approx(2 * period, rel=1e-6)
+
+
+def test_prescaler_quiet_while_the_pump_runs(synthetic):
+    blocks = Blocks(synthetic)
+    loop = running(blocks, band=6)
+    loop.advance(20e-9)
+    assert edges_of(loop, "pre", 1)
+    # the pump starting ends the output low, with no edge after it
+    loop.set(pump_en=1)
+    loop.events.clear()
+    loop.advance(100e-9)
+    assert edges_of(loop, "pre", 1) == []
+    assert loop.pre == 0
+    loop.set(pump_en=0)
+    loop.advance(200e-9)
+    assert len(edges_of(loop, "pre", 1)) >= 2
+    # holding the divider in reset takes pre low with fb
+    loop.set(div_rstb=0)
+    assert loop.pre == 0 and loop.pre_edges == []

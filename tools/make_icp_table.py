@@ -1,4 +1,5 @@
-"""Pump code table of the sequencer (rtl/kaurel_icp_table.sv) from the block tables of the three corners."""
+"""Pump code choice of the sequencer (rtl/kaurel_icp_table.sv): the rule on the gain count and its
+fallback table, from the block tables of the three corners."""
 
 import argparse
 import math
@@ -19,6 +20,7 @@ NDIVS = (8, 9, 10)
 TABLES = ROOT / "tests" / "cases"
 TARGET = ROOT / "rtl" / "kaurel_icp_table.sv"
 SEQUENCER = ROOT / "rtl" / "kaurel_seq.sv"
+LOGIC = ROOT / "rtl" / "kaurel_logic.sv"
 
 # window of the model's closed-loop bandwidth
 LOW_HZ = 4.0e6
@@ -41,6 +43,11 @@ PINNED = {}
 # search window and mid code, as in the sequencer
 WINDOW = 32
 MID = 128
+
+# gain count: rising edges of the prescaler output a reference cycle in lock, and the
+# count difference below which it is taken as no measurement
+PRE_EDGES = 2
+MIN_RISE = 2
 
 
 class IcpTableError(ValueError):
@@ -84,8 +91,12 @@ def estimate(blocks, band, code, ndiv, icp, gain=1.0, small_signal=SMALL_SIGNAL)
     bang-bang path's gain at small amplitude.
     """
     pump = 0.5 * (blocks.up[icp] + blocks.dn[icp])
+    return estimate_at(blocks, blocks.kico(band, code), ndiv, pump, gain, small_signal)
+
+
+def estimate_at(blocks, kico, ndiv, pump, gain=1.0, small_signal=SMALL_SIGNAL):
+    """The same estimate for a ring gain kico (Hz/A) and a pump current (A)."""
     r = gain * blocks.r
-    kico = blocks.kico(band, code)
     linear = jitter.LinearLoop(pump, r, blocks.c2, blocks.gm(), kico, ndiv).bandwidth()
     fc = pump * r * blocks.gm() * kico / (2 * math.pi * ndiv)
     sampled = fc / math.sqrt(1 - 2 * math.pi * fc / model.FREF) if 2 * math.pi * fc < model.FREF else math.inf
@@ -182,34 +193,133 @@ def choose(tables, gain, small_signal, reach, reserve):
     return entries
 
 
-def render(entries, command):
+def pump_unit(blocks):
+    """Pump current of one unit (A), the mean over the eight codes."""
+    return float(np.mean(0.5 * (blocks.up + blocks.dn) / np.arange(1, model.ICP_CODES + 1)))
+
+
+def gain_codes(base, half):
+    """Codes of the two gain windows, as the sequencer places them about its preset."""
+    low = min(max(base - half, 0), model.CODES - 1 - 2 * half)
+    return low, low + 2 * half
+
+
+def rise(blocks, band, base, ndiv, half, window, scale=1.0):
+    """Expected difference of the two gain counts (prescaler edges in one window)."""
+    low, high = gain_codes(base, half)
+    f = [scale * float(blocks.ring(band, blocks.control(code, 0.0))) for code in (low, high)]
+    return PRE_EDGES * window * (f[1] - f[0]) / (ndiv * model.FREF)
+
+
+def boundary(blocks, kico, ndiv, units, gain, small_signal):
+    """Ring gain factor at which units and units + 1 pump units are rated alike."""
+    unit = pump_unit(blocks)
+
+    # The margin is half the window less the pair's spread, less the distance of the pair's
+    # log centre from the window's, so the better code is the one centred nearer. A sampled
+    # loop past its stability limit reads as far above the window.
+    def distance(units_used, g):
+        low, high = estimate_at(blocks, g * kico, ndiv, units_used * unit, gain, small_signal)
+        centre = 0.5 * (math.log(min(low, 1e12)) + math.log(min(high, 1e12)))
+        return abs(centre - 0.5 * math.log(LOW_HZ * HIGH_HZ))
+
+    def preference(g):
+        return distance(units + 1, g) - distance(units, g)
+
+    low, high = 1e-2, 1e2
+    if not preference(low) < 0 <= preference(high):
+        raise IcpTableError("no boundary between %d and %d pump units" % (units, units + 1))
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if preference(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def rule(tables, gain, small_signal, half, window, reserve):
+    """Count thresholds of the pump rule and the lock points that set them.
+
+    A rise above threshold u (u = 1 .. 7) makes u pump units preferable to u + 1. Each
+    lock point gives its own thresholds, because its gain, pump unit and R Gm come with
+    its corner, and the rule takes their median, since by design the pump unit over the
+    DAC LSB and R Gm do not depend on the corner.
+    """
+    found = []
+    for corner, blocks in tables.items():
+        for ndiv in NDIVS:
+            for band in range(model.BANDS):
+                code = lock_code(blocks, band, ndiv)
+                if code is None or not reserve <= code <= model.CODES - 1 - reserve:
+                    continue
+                expected = rise(blocks, band, code, ndiv, half, window)
+                kico = blocks.kico(band, code)
+                limits = [boundary(blocks, kico, ndiv, units, gain, small_signal) * expected
+                          for units in range(1, model.ICP_CODES)]
+                found.append(dict(corner=corner, ndiv=ndiv, band=band, code=code, rise=expected,
+                                  limits=limits))
+    if not found:
+        raise IcpTableError("no lock point inside the drift reserve to set the rule")
+    thresholds = [int(math.floor(float(np.median([p["limits"][u] for p in found]))))
+                  for u in range(model.ICP_CODES - 1)]
+    return thresholds, found
+
+
+def rule_icp(thresholds, rise_counts):
+    """Pump code the rule gives for a count difference."""
+    return sum(1 for threshold in thresholds if rise_counts <= threshold)
+
+
+def render(entries, command, thresholds=()):
     lines = [
         "// Generated by tools/make_icp_table.py, do not edit: %s" % command,
-        "// Pump code for each N, band and preset code region, chosen to hold the model's",
-        "// closed-loop bandwidth between %.1f and %.1f MHz at the three corners."
-        % (LOW_HZ / 1e6, HIGH_HZ / 1e6),
+        "// Pump code from the rise of the gain count, or from the table by N, band and preset",
+        "// code region when the counts are unusable, to hold the model's closed-loop bandwidth",
+        "// between %.1f and %.1f MHz." % (LOW_HZ / 1e6, HIGH_HZ / 1e6),
         "`timescale 1ps/1ps",
         "",
         "module kaurel_icp_table (",
         "    input  logic [1:0] nsel,",
         "    input  logic [2:0] band,",
         "    input  logic [7:0] code,",
-        "    output logic [2:0] icp",
+        "    input  logic [7:0] low,",
+        "    input  logic [7:0] high,",
+        "    output logic [2:0] icp,",
+        "    output logic       fallback",
         ");",
         "",
+        "    // rule on the count difference",
+        "    logic [7:0] rise;",
+        "    logic [2:0] measured;",
+        "",
+        "    assign rise     = high - low;",
+        "    assign fallback = low == 8'd0 || high == 8'hff || high <= low || rise < 8'd%d;" % MIN_RISE,
+        "",
+        "    always_comb begin",
+        "        measured = 3'd0;",
+    ]
+    for threshold in thresholds:
+        lines.append("        if (rise <= 8'd%d) measured = measured + 3'd1;" % min(max(threshold, 0), 255))
+    lines += [
+        "    end",
+        "",
+        "    // fallback table",
         "    logic [%d:0] region;" % (CODE_BITS - 1),
+        "    logic [2:0] listed;",
         "",
         "    assign region = code[7:%d];" % (8 - CODE_BITS),
+        "    assign icp    = fallback ? listed : measured;",
         "",
         "    always_comb begin",
         "        case ({nsel, band, region})",
     ]
     for (ndiv, band, region), entry in sorted(entries.items()):
         index = (((ndiv - NDIVS[0]) << 3 | band) << CODE_BITS) | region
-        lines.append("            %d'b%s: icp = 3'd%d;" % (
+        lines.append("            %d'b%s: listed = 3'd%d;" % (
             5 + CODE_BITS, format(index, "0%db" % (5 + CODE_BITS)), entry["icp"]))
     lines += [
-        "            default: icp = 3'd3;",
+        "            default: listed = 3'd3;",
         "        endcase",
         "    end",
         "",
@@ -260,6 +370,9 @@ def main(argv=None):
     reach = sequencer_constant("CODES_PER_COUNT", text)
     reserve = sequencer_constant("DRIFT_RESERVE", text)
     entries = choose(tables, args.gain, args.small_signal, reach, reserve)
+    half = sequencer_constant("GAIN_HALF_STEP", text)
+    window = sequencer_constant("GAIN_WINDOW", LOGIC.read_text())
+    thresholds, rated = rule(tables, args.gain, args.small_signal, half, window, reserve)
 
     options = " ".join("--%s %s" % (c.replace("_", "-"), display(paths[c])) for c in CORNERS
                        if paths[c] != TABLES / ("blocks_%s.json" % c))
@@ -269,11 +382,17 @@ def main(argv=None):
         options += " --small-signal %g" % args.small_signal
     command = ("python3 tools/make_icp_table.py " + options).strip()
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(entries, command))
+    args.out.write_text(render(entries, command, thresholds))
 
     lines, misses = report(entries)
     for line in lines:
         print(line)
+    for p in rated:
+        print("rule     %-8s N %2d band %d code %3d rise %.1f thresholds %s" % (
+            p["corner"], p["ndiv"], p["band"], p["code"], p["rise"],
+            " ".join("%.1f" % limit for limit in p["limits"])))
+    print("make_icp_table: rule thresholds %s (icp is the count of thresholds at or above the rise)"
+          % " ".join(map(str, thresholds)))
     used = [p["icp"] for entry in entries.values() for p in entry["points"] if p["final"]]
     if used:
         print("make_icp_table: icp %d to %d at the lock points" % (min(used), max(used)))

@@ -596,6 +596,7 @@ module tb_logic;
 
     logic       rstb;
     logic       fb = 1'b0;
+    logic       pre = 1'b0;
     logic       sign = 1'b0;
     logic       we = 1'b0;
     logic [2:0] addr = 3'd0;
@@ -618,6 +619,7 @@ module tb_logic;
         .ref_clk  (clk),
         .rstb     (rstb),
         .fb       (fb),
+        .pre      (pre),
         .sign     (sign),
         .we       (we),
         .addr     (addr),
@@ -676,6 +678,9 @@ module tb_logic;
         end else begin
             #(PERIOD / (2.0 * fb_ratio()));
             fb = 1'b1;
+            // with the pump off the detector is held in reset and pairs edges afresh
+            if (!pump_en)
+                pairs = 0;
             if (pump_en) begin
                 if (pairs == 0)
                     pairs = $rtoi($floor(($realtime - first_ref) / PERIOD + 0.5));
@@ -693,6 +698,17 @@ module tb_logic;
             end
             #(PERIOD / (2.0 * fb_ratio()));
             fb = 1'b0;
+        end
+    end
+
+    // prescaler output, two periods to one of fb
+    always begin
+        if (ring_en !== 1'b1 || div_rstb !== 1'b1 || dead) begin
+            pre = 1'b0;
+            @(posedge clk);
+        end else begin
+            #(PERIOD / (4.0 * fb_ratio()));
+            pre = ~pre;
         end
     end
 
@@ -792,12 +808,16 @@ module tb_logic;
         check(ring_at >= 58 && ring_at <= 62, $sformatf("ring_en %0d cycles after reset", ring_at));
         check(fast_until == ring_at, $sformatf("bias_fast fell %0d cycles after reset, ring_en %0d",
                                                fast_until, ring_at));
-        check(icp == dut.icp_chosen && dut.icp_table.band == band && dut.icp_table.code == dut.preset,
-              $sformatf("icp %0d at closing, table gives %0d", icp, dut.icp_chosen));
+        // The ring here spans 0.36 of its frequency over the DAC, so the two gain windows of
+        // 24 cycles, 128 codes apart, differ by 48 x 0.18 = 8.6 prescaler edges.
+        check(!dut.icp_fallback && dut.icp_table.rise >= 8 && dut.icp_table.rise <= 10
+              && (icp == 5 || icp == 6) && icp == dut.icp_chosen,
+              $sformatf("icp %0d at closing from a rise of %0d (fallback %0d), 5 or 6 from 8 to 10",
+                        icp, dut.icp_table.rise, dut.icp_fallback));
         check(divider_at - ring_at >= 1 && divider_at - ring_at <= 2,
               $sformatf("div_rstb %0d cycles after ring_en", divider_at - ring_at));
-        check(closed > divider_at + 2 * 17 + 2 * 33,
-              $sformatf("closed %0d cycles after reset, before four windows", closed));
+        check(closed > divider_at + 4 * 17 + 2 * 25,
+              $sformatf("closed %0d cycles after reset, before four search and two gain windows", closed));
     endtask
 
     // search, gear, lock; the target in band 5 at code 150
