@@ -994,3 +994,56 @@ to 1146 to 1236 s. A second sign-threshold search started near the first
 threshold saved three of twelve trials a sample, but moved the worst of 16
 samples at tt from 7 to 12 ps within the flop's few-ps fuzz, so it was not
 kept.
+
+Gain count too coarse on the prescaler in the planned window
+------------------------------------------------------------
+
+The plan expected about 800 prescaler counts in a 32-cycle window. The
+prescaler output rises twice an fb period, so in lock it runs at 200 MHz and a
+window of 32 reference cycles holds 200 MHz x 320 ns = 64 counts (80 at
+250 MHz). A code step of 64 in such a window moves the count by 6 to 9 at the
+committed tables, so one count is 11 to 16 % of the gain. The gain windows now
+sit 128 codes apart about the preset, which cancels the ring's curvature to
+first order (its gain falls by about 0.4 % a code along a band), and each
+counts 24 cycles. The difference at the lock points is then 12.3 to 22.4
+counts, so one count is 4.5 to 8 % of the gain (``make icp-table`` on the
+committed tables).
+
+Loop closed on the high gain code
+---------------------------------
+
+The first gain sequencer started the pump on the edge that loaded the preset
+back, so the DAC still ran the high window's code for a cycle and a half after
+closing, and the RTL testbench read code 210 at the closing for a preset of
+150. The sequencer now holds the pump off for two cycles with the preset back
+at the DAC. The same testbench's loop model kept pairing fb edges with ref
+edges from before a pump-off gap, so after a hop it pulled the ring the wrong
+way and never locked again. It now pairs edges afresh while the pump is off,
+as the detector does in reset.
+
+Lock time with the gain count
+-----------------------------
+
+The two gain windows cost 2 x 31 cycles plus 2 after the search, and moving
+the last two search windows onto the prescaler (16 cycles against fb's 32,
+with the same counts) saved 32. The model's lock sweep on the committed tables
+then gave 4.695 / 4.185 / 4.205 us at tt / ss_hot / ff_cold against 4.485 /
+4.155 / 3.925 us before. A gear step of 3 instead of 2 gave 4.745 / 4.725 /
+4.775 us, and a gear that also stepped down after 32 cycles without a reversal
+at ki 4 and below gave 4.685 / 4.645 / 4.635 us, so neither was kept. The
+pull-in hold went from 20 to 12 cycles (four of sign latency and two of the
+proportional path's time constants, as its comment says), which gave 4.235 /
+4.155 / 4.205 us, still over the 4.0 us aim. The lock detector's two quiet
+windows of fb take 76 cycles of that and are the next place to look.
+
+Pump codes too coarse for a steep ring
+--------------------------------------
+
+With ring gains bent to 1.6 and 1.8 times the tt table's about the 1.0 GHz lock
+point, the rule needs 2.2 to 2.5 pump units, and 2 or 3 units leave the
+estimate under 4.0 or over 5.4 MHz (the logic bench's ring_gain cases, listed
+as misses). The window is 1.35 wide and the estimate's 10 and 100 ps figures
+span 1.16 of it, so a pump step must be at most about 1.16, which linear codes
+give only from 6 units up. A pump unit of about 0.7 of today's (ib_cp) puts the
+tt lock points near 5 to 6 units and the 1.8 ring near 3, and the whole range
+of 0.7 to 1.8 needs about 6 to 16 units, a fourth icp bit.

@@ -66,7 +66,7 @@ module kaurel_seq (
     // The accumulator holds its preset after closing until the sign is a real comparison
     // (detector 1, synchroniser 2, previous sign 1) and the proportional path has pulled
     // the phase in over about two of its time constants (8 cycles at tt in the model).
-    localparam int PULL_IN = 20;
+    localparam int PULL_IN = 12;
 
     // DAC scale at mid code, over the bands that reach 0.8 to 1.0 GHz at the three
     // corners, where one code moves the ring 0.14 to 0.20 %.
