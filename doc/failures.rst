@@ -1026,3 +1026,19 @@ code with the accumulator of the next cycle. With the small tracking steps the
 error was small, but the split now pairs each cycle's two codes with the
 reading a cycle before, and a test of the trace against the serial two-step
 modulator from reset holds it so.
+
+Held bandwidth over its row at ss_hot with 10 ps of input
+---------------------------------------------------------
+
+With the modulator stepping twice a cycle, the model bench at ss_hot read
+5.58 MHz for N = 8 with 10 ps of input modulation, over the project's 5.4 MHz
+row (the 100 ps input gave 4.96 MHz, and tt and ff_cold held the window).
+The 10 ps response is not smooth: it read −2.59 dB at 4 MHz, −0.59 dB at
+5 MHz and −5.50 dB at 6.25 MHz, and the bandwidth is read where it first falls
+under −3 dB after its peak. The lock point there is code 102.96, so the
+modulator's tone sits near 7.4 MHz, and the noiseless loop's deterministic
+pattern (10 ps peak to peak) is as large as the input. The same case on the
+single-step modulator was no smoother (+1.33 dB at 3 MHz, −1.86 dB at
+6.25 MHz) but happened to cross −3 dB at 4.58 MHz. No fix is in yet: the 10 ps
+tone measurement needs to be read apart from the modulator's tones before the
+row can judge the loop at this lock point.
