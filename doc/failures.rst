@@ -1157,3 +1157,19 @@ span 1.16 of it, so a pump step must be at most about 1.16, which linear codes
 give only from 6 units up. A pump unit of about 0.7 of today's (ib_cp) puts the
 tt lock points near 5 to 6 units and the 1.8 ring near 3, and the whole range
 of 0.7 to 1.8 needs about 6 to 16 units, a fourth icp bit.
+
+Held bandwidth over its row at ss_hot with 10 ps of input
+---------------------------------------------------------
+
+With the modulator stepping twice a cycle, the model bench at ss_hot read
+5.58 MHz for N = 8 with 10 ps of input modulation, over the project's 5.4 MHz
+row (the 100 ps input gave 4.96 MHz, and tt and ff_cold held the window).
+The 10 ps response is not smooth: it read −2.59 dB at 4 MHz, −0.59 dB at
+5 MHz and −5.50 dB at 6.25 MHz, and the bandwidth is read where it first falls
+under −3 dB after its peak. The lock point there is code 102.96, so the
+modulator's tone sits near 7.4 MHz, and the noiseless loop's deterministic
+pattern (10 ps peak to peak) is as large as the input. The same case on the
+single-step modulator was no smoother (+1.33 dB at 3 MHz, −1.86 dB at
+6.25 MHz) but happened to cross −3 dB at 4.58 MHz. No fix is in yet: the 10 ps
+tone measurement needs to be read apart from the modulator's tones before the
+row can judge the loop at this lock point.
