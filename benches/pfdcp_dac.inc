@@ -29,4 +29,3 @@ xcodef0 falllowsrc 0 0 vddd vddd codef0 sky130_fd_sc_hd__inv_1
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
 + codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac idac bias_fast kaurel_dac
 xdacdiode idac idac 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-cwref ref 0 20f

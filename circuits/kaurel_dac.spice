@@ -60,6 +60,7 @@ xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 .subckt kaurel_dac_latch vddd vss d g gb y yb
 * open while g is high
+* 0.42 and 0.84/0.15: minimum pass gate, the code has half a cycle to arrive
 xtginn d g m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtginp d gb m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi1p yb m1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -67,6 +68,7 @@ xi1p yb m1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 xi1n yb m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2p y yb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi2n y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42 and 0.84/0.15: minimum, the feedback only holds m1
 xtgfn y gb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgfp y g m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends kaurel_dac_latch
@@ -82,7 +84,8 @@ xrise vddd vss dfall ckb ck ry ryb kaurel_dac_latch
 * output stage, written from the falling bank while ref is low and from the rising bank
 * while ref is high
 * Both nodes are written at once from a latch's two outputs, so a bit turning on and a
-* bit turning off break their old current paths together.
+* bit turning off break their old current paths together. The rising bank's gates copy
+* the falling bank's, so both edges write alike.
 xtgfs1n fyb ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgfs1p fyb ck s1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtgrs1n ryb ck s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -210,12 +213,11 @@ xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47
 + codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac idac bias_fast
 
 * clock, shared by all bits
-* ck and ckb come from cross-coupled NANDs, so at each edge of ref the rising one leads
-* the falling one by a NAND delay. Through that overlap both write gates of the output stage
-* conduct through their NMOS alone, and a falling node leads a rising one on both edges, as
-* the drivers expect. Two inverters in series, as before, put ckb ahead of ck on both edges,
-* which reverses that order on the rising edge and left both switches of every toggling
-* cell on for about 100 ps (doc/failures.rst).
+* ck and ckb come from cross-coupled NANDs, so on each edge of ref the clock that rises
+* leads the one that falls, and both write gates of an output node hand over in the same
+* order on both edges. With ckb one inverter ahead of ck on both edges, as before, the
+* rising edge handed over in the reverse order, and a toggle through the rising-edge bank
+* took -65 to -70 fC at tt.
 xrefbp refb ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefbn refb ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefdp refd refb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

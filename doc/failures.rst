@@ -1001,12 +1001,11 @@ Rising-edge bank switched with the clock phases in the wrong order
 The first two-edge DAC kept the old clock, ckb from ref through one inverter
 and ck through a second. Its output stage is written from the falling-edge
 bank's latch while ref is low and from the rising-edge bank's latch while ref
-is high. At the falling edge ckb led ck, so both write gates of a node
-conducted through their NMOS alone for a moment and a falling node led a
-rising one, the order the drivers are skewed for. At the rising edge ckb led
-again, which made it the PMOS pair and reversed the order. Both switches of
-every toggling cell were then on together, and a 127/128 toggle through the
-rising-edge bank took -65 and -70 fC at tt against about +6 and +3 fC through
-the falling-edge bank. ck and ckb now come from cross-coupled NANDs, so the
-rising one leads on both edges. Their series NMOS width sets the overlap, and
-1.5 um gave 1.2 and -1.8 fC at tt on both banks.
+is high. ckb led ck on both edges, so the two write gates of each output
+node handed over in one order on the falling edge and in the reverse order on
+the rising edge. A 127/128 toggle through the rising-edge bank took -65 and
+-70 fC at tt (both signs negative, so current was lost on every toggle)
+against about +6 and +3 fC through the falling-edge bank. ck and ckb now come
+from cross-coupled NANDs, so the clock that rises leads the one that falls on
+both edges. Their series NMOS width sets the overlap, and 1.5 um gave 1.2 and
+-1.8 fC at tt on both banks (DAC bench, schematic).
