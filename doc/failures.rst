@@ -1173,3 +1173,11 @@ single-step modulator was no smoother (+1.33 dB at 3 MHz, −1.86 dB at
 6.25 MHz) but happened to cross −3 dB at 4.58 MHz. No fix is in yet: the 10 ps
 tone measurement needs to be read apart from the modulator's tones before the
 row can judge the loop at this lock point.
+is high. ckb led ck on both edges, so the two write gates of each output
+node handed over in one order on the falling edge and in the reverse order on
+the rising edge. A 127/128 toggle through the rising-edge bank took -65 and
+-70 fC at tt (both signs negative, so current was lost on every toggle)
+against about +6 and +3 fC through the falling-edge bank. ck and ckb now come
+from cross-coupled NANDs, so the clock that rises leads the one that falls on
+both edges. Their series NMOS width sets the overlap, and 1.5 um gave 1.2 and
+-1.8 fC at tt on both banks (DAC bench, schematic).
