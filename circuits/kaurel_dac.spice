@@ -6,10 +6,10 @@ xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * The LSB is sized so that from the lock centre (code 96) the DAC reaches half a band
 * step, the drift and 2 % beyond it both ways at every corner (drift bench). Both ways
 * bind at ss_hot, where the ring slows by 7.3 % and speeds by 6.3 % over the conditions.
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/0.15: minimum switches, 0.13 V of drop at code 255 at ss_hot, where the
-* source still has 0.46 V past its saturation voltage
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.3: narrow switches at twice the minimum length. At 0.15 the model's table put
+* code 255 0.61 LSB off the sum of its bits at ff, 1.71 V, 125 C (0.31 LSB at 0.3).
 .ends kaurel_dac_unit
 
 * Weights use the kit device's instance multiplier m, which scales the current
@@ -18,44 +18,44 @@ xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * its switches one.
 .subckt kaurel_dac_cell2 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 .ends kaurel_dac_cell2
 
 .subckt kaurel_dac_cell4 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 .ends kaurel_dac_cell4
 
 .subckt kaurel_dac_cell8 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 .ends kaurel_dac_cell8
 
 .subckt kaurel_dac_cell16 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 .ends kaurel_dac_cell16
 
 .subckt kaurel_dac_cell32 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 .ends kaurel_dac_cell32
 
 .subckt kaurel_dac_cell64 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 .ends kaurel_dac_cell64
 
 .subckt kaurel_dac_cell128 vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
-xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
-xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
 .ends kaurel_dac_cell128
 
 .subckt kaurel_dac_flop vddd vss d ck ckb q qb
@@ -190,20 +190,20 @@ xfixed1 vdda pbias vss vdda idac dump kaurel_dac_unit
 * load balance
 * Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference
 * so all eight bits switch with the same delay.
-xdummyon6 vdda sel6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.795 as=7.795 pd=54.34 ps=54.34
-xdummydump6 vdda selb6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.795 as=7.795 pd=54.34 ps=54.34
-xdummyon5 vdda sel5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
-xdummydump5 vdda selb5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
-xdummyon4 vdda sel4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
-xdummydump4 vdda selb4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
-xdummyon3 vdda sel3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.62 as=14.62 pd=101.4 ps=101.4
-xdummydump3 vdda selb3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.62 as=14.62 pd=101.4 ps=101.4
-xdummyon2 vdda sel2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.15 ad=15.1 as=15.1 pd=104.7 ps=104.7
-xdummydump2 vdda selb2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.15 ad=15.1 as=15.1 pd=104.7 ps=104.7
-xdummyon1 vdda sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.15 ad=15.35 as=15.35 pd=106.4 ps=106.4
-xdummydump1 vdda selb1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.15 ad=15.35 as=15.35 pd=106.4 ps=106.4
-xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
-xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.15 ad=15.47 as=15.47 pd=107.3 ps=107.3
+xdummyon6 vdda sel6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
+xdummydump6 vdda selb6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
+xdummyon5 vdda sel5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.3 ad=11.69 as=11.69 pd=81.22 ps=81.22
+xdummydump5 vdda selb5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.3 ad=11.69 as=11.69 pd=81.22 ps=81.22
+xdummyon4 vdda sel4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.3 ad=13.64 as=13.64 pd=94.66 ps=94.66
+xdummydump4 vdda selb4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.3 ad=13.64 as=13.64 pd=94.66 ps=94.66
+xdummyon3 vdda sel3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.3 ad=14.62 as=14.62 pd=101.4 ps=101.4
+xdummydump3 vdda selb3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.3 ad=14.62 as=14.62 pd=101.4 ps=101.4
+xdummyon2 vdda sel2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.3 ad=15.1 as=15.1 pd=104.7 ps=104.7
+xdummydump2 vdda selb2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.3 ad=15.1 as=15.1 pd=104.7 ps=104.7
+xdummyon1 vdda sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.3 ad=15.35 as=15.35 pd=106.4 ps=106.4
+xdummydump1 vdda selb1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.3 ad=15.35 as=15.35 pd=106.4 ps=106.4
+xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.3 ad=15.47 as=15.47 pd=107.3 ps=107.3
+xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.3 ad=15.47 as=15.47 pd=107.3 ps=107.3
 .ends kaurel_dac_core
 
 .subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0 ref ib_dac idac bias_fast

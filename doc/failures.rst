@@ -1030,3 +1030,15 @@ a hop from band 7 to 6 at code 71) and ``lock_step_ff_cold_1.0869`` to ``1.1084`
 (5.09 us at 1.0923, a hop from band 1 to 0 at code 72). The mend we propose is a
 reserve for each rail, so that the bottom one follows the rise alone, and a hop
 preset that saves the walk after it.
+
+DAC top code off the sum of its bits at ff_hot_low
+--------------------------------------------------
+
+At ff, 1.71 V, 125 C the block table refused the DAC again after it shrank: code 255
+sat 1.72 uA (0.61 LSB) off the sum of its bits in the characterisation's held
+transients, while the dac bench's operating points gave 0.40 LSB. Sources of twice
+the area at L = 2 moved it only to 1.60 uA, so the cells' output conductance was
+not the cause. The switches at twice the minimum length (0.42/0.3, their dummy
+loads with them) brought it to 0.31 LSB, so the short switches' leakage and channel
+modulation against the ring node's rise was. The 127/128 toggle then left 1.73 /
+2.86 / 1.80 fC at tt / ss_hot / ff_cold.

@@ -165,8 +165,8 @@ def hop_scales(blocks, ndiv, band, centre, reserve):
     search keeps, so that the settled code must move the band before lock.
 
     From each rail, codes inside the reserve are tried from its middle inwards, and a
-    scale is kept when the band is the only one the search can end on from its counts at
-    the lock centre.
+    scale is kept when the band's count at the lock centre is the nearest 32, so that the
+    search keeps it.
     """
     found = []
     for inside in (np.arange(reserve // 2, reserve), model.CODES - 1 - np.arange(reserve // 2, reserve)):
@@ -174,7 +174,7 @@ def hop_scales(blocks, ndiv, band, centre, reserve):
         for code in inside:
             scale = logicbench.scale_for(blocks, band, int(code), ndiv)
             counts = logicbench.band_counts(blocks, ndiv, [centre], scale)
-            if logicbench.search_bands(counts) == [band]:
+            if int(np.argmin([abs(count - logicbench.TARGET) for count in counts])) == band:
                 kept.append(scale)
             if len(kept) == HOP_CASES:
                 break

@@ -69,10 +69,11 @@ module kaurel_seq (
     // Band steps of 11 to 14 % span 73 to 101 codes going faster from the top reserve's
     // edge and 66 to 96 codes going slower from the bottom one.
     localparam int BAND_STEP = 84;
-    // Drift with band and code held is at most 8.3 % (a fall, at tt), which is 58 to 76
-    // codes below the top rail in the bands that reach the targets. The largest rise,
-    // 6.2 % at ss_hot, needs only 8 to 31 codes above the bottom rail, but one reserve
-    // serves both.
+    // Drift with band and code held falls by up to 7.4 % at ss_hot and ff_cold, 58 to 76
+    // codes below the top rail, and by 10.0 % at tt, 83 to 87 codes. The largest rise,
+    // 6.2 % at ss_hot, needs only 8 to 32 codes above the bottom rail. One reserve serves
+    // both rails, and twice it plus the band step must stay under 255 codes, or a hop
+    // from one reserve lands in the other, so it cannot cover the fall at tt.
     localparam int DRIFT_RESERVE = 76;
 
     // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
