@@ -1024,12 +1024,15 @@ With the lock centre at code 96 and one drift reserve of 76 codes for both rails
 (the top rail needs 58 to 76 codes for the largest fall, 8.3 % at tt, the bottom
 only 8 to 31 for the largest rise, 6.2 % at ss_hot), a target about 3 % below a
 band's centre settles inside the bottom reserve and moves one band slower before
-lock. The logic bench on the new block tables then missed the 4.5 us lock budget
-in five of its band-step cases: ``lock_step_ss_hot_0.9205`` (lock at 4.69 us after
-a hop from band 7 to 6 at code 71) and ``lock_step_ff_cold_1.0869`` to ``1.1084``
-(5.09 us at 1.0923, a hop from band 1 to 0 at code 72). The mend we propose is a
-reserve for each rail, so that the bottom one follows the rise alone, and a hop
-preset that saves the walk after it.
+lock. The logic bench on the first tables of this DAC missed the 4.5 us lock budget
+in five of its band-step cases, and on the tables with the longer switches in 14
+(``lock_step_tt_0.9521`` to ``0.9290``, ``lock_step_ss_hot_0.9478`` and ``0.9160``,
+``lock_step_ff_cold_1.0923`` to ``1.1360``). Each settled at code 56 to 75 and moved
+one band slower (at ff_cold 1.1360 from band 1 to 0 at code 56, lock at 5.23 us). The
+model bench at tt on the first tables counted 40 band moves in 255 lock cases and a
+slowest lock of 5.45 us against the 5 us row (3.94 us without a move). The mend we
+propose is a reserve for each rail, so that the bottom one follows the rise alone,
+and a hop preset that saves the walk after it.
 
 DAC top code off the sum of its bits at ff_hot_low
 --------------------------------------------------
