@@ -1181,3 +1181,24 @@ against about +6 and +3 fC through the falling-edge bank. ck and ckb now come
 from cross-coupled NANDs, so the clock that rises leads the one that falls on
 both edges. Their series NMOS width sets the overlap, and 1.5 um gave 1.2 and
 -1.8 fC at tt on both banks (DAC bench, schematic).
+lock. The logic bench on the first tables of this DAC missed the 4.5 us lock budget
+in five of its band-step cases, and on the tables with the longer switches in 14
+(``lock_step_tt_0.9521`` to ``0.9290``, ``lock_step_ss_hot_0.9478`` and ``0.9160``,
+``lock_step_ff_cold_1.0923`` to ``1.1360``). Each settled at code 56 to 75 and moved
+one band slower (at ff_cold 1.1360 from band 1 to 0 at code 56, lock at 5.23 us). The
+model bench at tt on the first tables counted 40 band moves in 255 lock cases and a
+slowest lock of 5.45 us against the 5 us row (3.94 us without a move). The mend we
+propose is a reserve for each rail, so that the bottom one follows the rise alone,
+and a hop preset that saves the walk after it.
+
+DAC top code off the sum of its bits at ff_hot_low
+--------------------------------------------------
+
+At ff, 1.71 V, 125 C the block table refused the DAC again after it shrank: code 255
+sat 1.72 uA (0.61 LSB) off the sum of its bits in the characterisation's held
+transients, while the dac bench's operating points gave 0.40 LSB. Sources of twice
+the area at L = 2 moved it only to 1.60 uA, so the cells' output conductance was
+not the cause. The switches at twice the minimum length (0.42/0.3, their dummy
+loads with them) brought it to 0.31 LSB, so the short switches' leakage and channel
+modulation against the ring node's rise was. The 127/128 toggle then left 1.73 /
+2.86 / 1.80 fC at tt / ss_hot / ff_cold.
