@@ -147,7 +147,7 @@ def toggles(tmp_path, charges, steps=STEPS):
     cells = (ROOT / "tests" / "cases" / "dac_cells.sp").read_text().split("\n", 1)
     deck = (ROOT / "benches" / "blocks" / "dac.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc")]
-    params = " ".join("w%d=%g" % (bit, 4.0 * 2 ** bit) for bit in range(8))
+    params = " ".join("w%d=%g" % (bit, 4.0 * 2 ** bit) for bit in range(8)) + " droop=0 pair=0"
     text = (cells[0] + "\n.param vsup=1.8 " + params + "\n" + cells[1] + standin(charges, steps)
             + control + ".endc\n.end\n")
     (tmp_path / "run.sp").write_text(text)
