@@ -577,11 +577,11 @@ def build_cases(tables, constants):
                               actions=[dict(kind="observe", addr=ICP, since="reset")]))
 
     # icp chosen again at a band hop, and kept as written with auto 0
-    reserve = constants["DRIFT_RESERVE"]
+    top, bottom = constants["DRIFT_RESERVE_TOP"], constants["DRIFT_RESERVE_BOTTOM"]
     for corner in CORNERS:
         cases.append(case("icp_hop_%s" % corner, corner, "icp_hop", ndiv=n, cycles=2 * LOCK_CYCLES,
                           stop_locked=WINDOW,
-                          actions=[dict(kind="place", code=model.CODES - 1 - reserve // 2, since="close"),
+                          actions=[dict(kind="place", code=model.CODES - 1 - top // 2, since="close"),
                                    dict(kind="observe", addr=ICP)]))
         blocks = tables[corner]
         counts = band_counts(blocks, n, mid_codes)
@@ -589,7 +589,7 @@ def build_cases(tables, constants):
         cases.append(case("icp_manual_%s" % corner, corner, "icp_manual", ndiv=n, auto=0, band=band,
                           dac=constants["MID"], icp=MANUAL_ICP, cycles=2 * LOCK_CYCLES,
                           stop_locked=WINDOW,
-                          actions=[dict(kind="place", code=model.CODES - 1 - reserve // 2, since="close"),
+                          actions=[dict(kind="place", code=model.CODES - 1 - top // 2, since="close"),
                                    dict(kind="observe", addr=ICP)],
                           expect=dict(icp=MANUAL_ICP)))
 
@@ -628,8 +628,8 @@ def build_cases(tables, constants):
                       actions=[dict(kind="observe", addr=ICP, since="reset")]))
 
     # a settled code within the drift reserve of either rail
-    for label, code, toward in (("top", model.CODES - 1 - reserve // 2, 1),
-                                ("bottom", reserve // 2, -1)):
+    for label, code, toward in (("top", model.CODES - 1 - top // 2, 1),
+                                ("bottom", bottom // 2, -1)):
         cases.append(case("drift_reserve_%s" % label, "tt", "reserve", ndiv=n,
                           cycles=2 * LOCK_CYCLES, stop_locked=WINDOW,
                           actions=[dict(kind="place", code=code, since="close")],
@@ -801,7 +801,7 @@ def check_reserve(case, record, blocks, constants):
     if record["unfired"]:
         return "the target was never placed"
     placed = record["fired"][-1][0]
-    reserve = constants["DRIFT_RESERVE"]
+    top, bottom = constants["DRIFT_RESERVE_TOP"], constants["DRIFT_RESERVE_BOTTOM"]
     toward = case["expect"]["toward"]
     k, reason = locked_from(record)
     if reason:
@@ -811,7 +811,7 @@ def check_reserve(case, record, blocks, constants):
         return "locked on band %d, placed on band %d near the %s rail" % (
             s["band"][k], band, "top" if toward > 0 else "bottom")
     code = float(np.mean(s["code"][k:]))
-    if not reserve <= code <= model.CODES - 1 - reserve:
+    if not bottom <= code <= model.CODES - 1 - top:
         return "locked at code %.1f, within the drift reserve" % code
     return None
 
@@ -968,7 +968,7 @@ def main():
     print("unknown_outputs = %d" % reset_test(folder / "reset"))
 
     text = SEQUENCER.read_text()
-    constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE", "SHORT_TRIALS")}
+    constants = {name: sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE_TOP", "DRIFT_RESERVE_BOTTOM", "SHORT_TRIALS")}
     constants["icp_table"] = icp_entries(ICP_TABLE.read_text())
     misses = listed_misses(MISSES.read_text())
     tables = {corner: load_blocks(corner) for corner in CORNERS}

@@ -136,10 +136,10 @@ def settled_code(record):
 
 
 def sequencer_constants(rtl=logicsim.ROOT / "rtl"):
-    """The lock centre and the drift reserve, in codes, as the sequencer has them."""
+    """The lock centre and the drift reserve of each rail, in codes, as the sequencer has them."""
     text = (Path(rtl) / "kaurel_seq.sv").read_text()
     try:
-        return {name: logicbench.sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE")}
+        return {name: logicbench.sequencer_constant(text, name) for name in ("MID", "DRIFT_RESERVE_TOP", "DRIFT_RESERVE_BOTTOM")}
     except logicbench.BenchError as error:
         raise BenchError(str(error)) from None
 
@@ -160,7 +160,7 @@ def sweep_scales(blocks, band, centre):
     return [SCALE_STEP ** (direction * i) for i in range(count)], ratio
 
 
-def hop_scales(blocks, ndiv, band, centre, reserve):
+def hop_scales(blocks, ndiv, band, centre, bottom, top):
     """Ring scales whose target settles inside the drift reserve of a rail in the band the
     search keeps, so that the settled code must move the band before lock.
 
@@ -169,7 +169,7 @@ def hop_scales(blocks, ndiv, band, centre, reserve):
     search keeps it.
     """
     found = []
-    for inside in (np.arange(reserve // 2, reserve), model.CODES - 1 - np.arange(reserve // 2, reserve)):
+    for inside in (np.arange(bottom // 2, bottom), model.CODES - 1 - np.arange(top // 2, top)):
         kept = []
         for code in inside:
             scale = logicbench.scale_for(blocks, band, int(code), ndiv)
@@ -288,7 +288,8 @@ def figures(table_path, folder, rtl=logicsim.ROOT / "rtl", runner=None):
         band, code, icp = settled_code(record)
         settled[n] = (band, code, icp)
         scales[n], ratio = sweep_scales(blocks, band, constants["MID"])
-        hops[n] = hop_scales(blocks, n, band, constants["MID"], constants["DRIFT_RESERVE"])
+        hops[n] = hop_scales(blocks, n, band, constants["MID"], constants["DRIFT_RESERVE_BOTTOM"],
+                             constants["DRIFT_RESERVE_TOP"])
         kico = blocks.kico(band, int(round(code)))
         print("band_n%d = %d" % (n, band))
         print("code_n%d = %.1f" % (n, code))

@@ -23,13 +23,13 @@ module kaurel_icp_table (
 
     always_comb begin
         measured = 3'd0;
-        if (rise <= 8'd29) measured = measured + 3'd1;
+        if (rise <= 8'd42) measured = measured + 3'd1;
+        if (rise <= 8'd24) measured = measured + 3'd1;
         if (rise <= 8'd17) measured = measured + 3'd1;
-        if (rise <= 8'd12) measured = measured + 3'd1;
+        if (rise <= 8'd13) measured = measured + 3'd1;
+        if (rise <= 8'd10) measured = measured + 3'd1;
         if (rise <= 8'd9) measured = measured + 3'd1;
-        if (rise <= 8'd7) measured = measured + 3'd1;
-        if (rise <= 8'd6) measured = measured + 3'd1;
-        if (rise <= 8'd5) measured = measured + 3'd1;
+        if (rise <= 8'd8) measured = measured + 3'd1;
     end
 
     // fallback table

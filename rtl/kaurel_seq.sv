@@ -77,10 +77,11 @@ module kaurel_seq (
     localparam int BAND_STEP = 84;
     // Drift with band and code held falls by up to 7.4 % at ss_hot and ff_cold, 58 to 76
     // codes below the top rail, and by 10.0 % at tt, 83 to 87 codes. The largest rise,
-    // 6.2 % at ss_hot, needs only 8 to 32 codes above the bottom rail. One reserve serves
-    // both rails, and twice it plus the band step must stay under 255 codes, or a hop
-    // from one reserve lands in the other, so it cannot cover the fall at tt.
-    localparam int DRIFT_RESERVE = 76;
+    // 6.2 % at ss_hot, needs only 8 to 32 codes above the bottom rail. So each rail has
+    // its own reserve, and the two with the band step stay under 255 codes, or a hop
+    // from one reserve would land in the other.
+    localparam int DRIFT_RESERVE_TOP = 87;
+    localparam int DRIFT_RESERVE_BOTTOM = 32;
 
     // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
     localparam int HOP_PRESS = 16;     // rail cycles that move the band
@@ -95,7 +96,7 @@ module kaurel_seq (
 
     // Gain count: the two windows sit half a step either side of the preset, moved
     // inward as a pair near a rail, so that the ring's curvature cancels to first order.
-    localparam int GAIN_HALF_STEP = 64;
+    localparam int GAIN_HALF_STEP = 96;
     localparam int GAIN_SETTLE = 1;
 
     localparam int TARGET = 32;
@@ -169,8 +170,8 @@ module kaurel_seq (
 
     assign pressing    = state == ACQUIRE && pressed >= 7'(HOP_PRESS);
     assign at_top      = acc_high[7];
-    assign near_top    = acc_high > 8'(255 - DRIFT_RESERVE);
-    assign near_bottom = acc_high < 8'(DRIFT_RESERVE);
+    assign near_top    = acc_high > 8'(255 - DRIFT_RESERVE_TOP);
+    assign near_bottom = acc_high < 8'(DRIFT_RESERVE_BOTTOM);
     assign faster      = pressing ? at_top : state == ACQUIRE && settled && near_top && band != 3'd7;
     assign slower      = pressing ? !at_top : state == ACQUIRE && settled && near_bottom && band != 3'd0;
     assign fail        = pressing && (at_top ? band == 3'd7 : band == 3'd0);

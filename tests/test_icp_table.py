@@ -70,7 +70,7 @@ def corner_tables():
 
 def test_choice_puts_every_lock_point_inside(tmp_path):
     tables = corner_tables()
-    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, (70, 70))
     bound = [p for entry in entries.values() if not entry["free"] for p in entry["points"]]
     assert bound
     # Band 5 at mid code crosses over at 0.57 MHz a pump unit, so icp 5 gives 3.9 MHz of
@@ -83,14 +83,14 @@ def test_choice_puts_every_lock_point_inside(tmp_path):
 
 def test_window_out_of_reach_is_reported():
     tables = corner_tables()
-    entries = make_icp_table.choose(tables, 0.2, 1.0, 18, 70)
+    entries = make_icp_table.choose(tables, 0.2, 1.0, 18, (70, 70))
     lines, misses = make_icp_table.report(entries)
     assert misses and all("OUTSIDE" in line for line in misses)
 
 
 def test_rendered_table_reads_back(tmp_path):
     tables = corner_tables()
-    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, (70, 70))
     text = make_icp_table.render(entries, "python3 tools/make_icp_table.py")
     read, bits = logicbench.icp_entries(text)
     assert bits == make_icp_table.CODE_BITS
@@ -130,7 +130,7 @@ def test_pinned_entry_takes_its_code_and_is_reported(monkeypatch):
     tables = corner_tables()
     key = (10, 5, 128 >> (8 - make_icp_table.CODE_BITS))
     monkeypatch.setattr(make_icp_table, "PINNED", {key: 1})
-    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, (70, 70))
     assert entries[key]["icp"] == 1
     lines, misses = make_icp_table.report(entries)
     pinned = [line for line in lines if line.endswith("set by hand")]
@@ -171,7 +171,7 @@ def test_rule_thresholds_are_alike_over_corners(tmp_path):
     # The synthetic DAC's LSB is a quarter of the built one, so a window ten times as
     # long gives rises of the built loop's size.
     tables = corner_tables()
-    thresholds, rated = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, 70)
+    thresholds, rated = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, (70, 70))
     assert len(thresholds) == model.ICP_CODES - 1
     assert all(a > b for a, b in zip(thresholds, thresholds[1:]))
     assert rated and {p["corner"] for p in rated} == set(make_icp_table.CORNERS)
@@ -186,8 +186,8 @@ def test_rule_thresholds_are_alike_over_corners(tmp_path):
 
 def test_rendered_rule_in_icarus(tmp_path):
     tables = corner_tables()
-    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, 70)
-    thresholds, _ = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, 70)
+    entries = make_icp_table.choose(tables, 1.0, 1.0, 18, (70, 70))
+    thresholds, _ = make_icp_table.rule(tables, 1.0, 1.16, 64, 240, (70, 70))
     source = tmp_path / "kaurel_icp_table.sv"
     source.write_text(make_icp_table.render(entries, "python3 tools/make_icp_table.py", thresholds))
     bench = tmp_path / "tb.sv"

@@ -58,7 +58,7 @@ def test_sequencer_constant():
 
 def test_sequencer_constants_of_the_design():
     text = logicbench.SEQUENCER.read_text()
-    for name in ("MID", "DRIFT_RESERVE"):
+    for name in ("MID", "DRIFT_RESERVE_TOP", "DRIFT_RESERVE_BOTTOM"):
         assert 0 < logicbench.sequencer_constant(text, name) < model.CODES
 
 

@@ -130,23 +130,25 @@ def test_hop_targets_settle_inside_the_reserve(synthetic):
     from kaurel import logicbench
     from kaurel.model import Blocks
     blocks = Blocks(synthetic)
-    scales = modelbench.hop_scales(blocks, 10, 5, 128, 120)
+    scales = modelbench.hop_scales(blocks, 10, 5, 128, 120, 110)
     assert 0 < len(scales) <= 2 * modelbench.HOP_CASES
     for scale in scales:
         code = logicbench.nearest_code(blocks, 5, 10, scale)
-        assert code < 120 or code > 255 - 120
+        assert code < 120 or code > 255 - 110
         counts = logicbench.band_counts(blocks, 10, [128], scale)
         assert int(np.argmin(np.abs(np.array(counts) - 32))) == 5
 
 
 def test_no_hop_targets_where_the_search_keeps_another_band(synthetic):
     from kaurel.model import Blocks
-    assert modelbench.hop_scales(Blocks(synthetic), 10, 5, 128, 20) == []
+    assert modelbench.hop_scales(Blocks(synthetic), 10, 5, 128, 20, 20) == []
 
 
 def test_sequencer_constants_are_read_from_the_rtl(tmp_path):
-    (tmp_path / "kaurel_seq.sv").write_text("localparam int MID = 96;\nlocalparam int DRIFT_RESERVE = 40;\n")
-    assert modelbench.sequencer_constants(tmp_path) == {"MID": 96, "DRIFT_RESERVE": 40}
+    (tmp_path / "kaurel_seq.sv").write_text("localparam int MID = 96;\nlocalparam int DRIFT_RESERVE_TOP = 40;\n"
+                                            "localparam int DRIFT_RESERVE_BOTTOM = 20;\n")
+    assert modelbench.sequencer_constants(tmp_path) == {"MID": 96, "DRIFT_RESERVE_TOP": 40,
+                                                        "DRIFT_RESERVE_BOTTOM": 20}
     (tmp_path / "kaurel_seq.sv").write_text("localparam int MID = 96;\n")
     with pytest.raises(modelbench.BenchError):
         modelbench.sequencer_constants(tmp_path)

@@ -136,8 +136,9 @@ def points(tables, reach, reserve):
                 code = lock_code(blocks, band, ndiv)
                 if code is None:
                     continue
-                final = (code >= reserve or band == 0) and (code <= model.CODES - 1 - reserve
-                                                            or band == model.BANDS - 1)
+                bottom, top = reserve
+                final = (code >= bottom or band == 0) and (code <= model.CODES - 1 - top
+                                                           or band == model.BANDS - 1)
                 first = max(0, code - reach) >> shift
                 last = min(model.CODES - 1, code + reach) >> shift
                 regions = set(range(first, last + 1))
@@ -251,7 +252,7 @@ def rule(tables, gain, small_signal, half, window, reserve):
         for ndiv in NDIVS:
             for band in range(model.BANDS):
                 code = lock_code(blocks, band, ndiv)
-                if code is None or not reserve <= code <= model.CODES - 1 - reserve:
+                if code is None or not reserve[0] <= code <= model.CODES - 1 - reserve[1]:
                     continue
                 expected = rise(blocks, band, code, ndiv, half, window)
                 kico = blocks.kico(band, code)
@@ -368,7 +369,7 @@ def main(argv=None):
     tables = load(paths)
     text = SEQUENCER.read_text()
     reach = sequencer_constant("CODES_PER_COUNT", text)
-    reserve = sequencer_constant("DRIFT_RESERVE", text)
+    reserve = (sequencer_constant("DRIFT_RESERVE_BOTTOM", text), sequencer_constant("DRIFT_RESERVE_TOP", text))
     entries = choose(tables, args.gain, args.small_signal, reach, reserve)
     half = sequencer_constant("GAIN_HALF_STEP", text)
     window = sequencer_constant("GAIN_WINDOW", LOGIC.read_text())
