@@ -64,7 +64,7 @@ module kaurel_icp_table (
             9'b000010100: listed = 3'd2;
             9'b000010101: listed = 3'd2;
             9'b000010110: listed = 3'd2;
-            9'b000010111: listed = 3'd2;
+            9'b000010111: listed = 3'd4;
             9'b000011000: listed = 3'd4;
             9'b000011001: listed = 3'd4;
             9'b000011010: listed = 3'd4;
@@ -241,7 +241,7 @@ module kaurel_icp_table (
             9'b011000101: listed = 3'd2;
             9'b011000110: listed = 3'd2;
             9'b011000111: listed = 3'd2;
-            9'b011001000: listed = 3'd2;
+            9'b011001000: listed = 3'd6;
             9'b011001001: listed = 3'd6;
             9'b011001010: listed = 3'd6;
             9'b011001011: listed = 3'd6;
@@ -384,7 +384,7 @@ module kaurel_icp_table (
             9'b101010100: listed = 3'd2;
             9'b101010101: listed = 3'd2;
             9'b101010110: listed = 3'd2;
-            9'b101010111: listed = 3'd2;
+            9'b101010111: listed = 3'd6;
             9'b101011000: listed = 3'd6;
             9'b101011001: listed = 3'd6;
             9'b101011010: listed = 3'd6;

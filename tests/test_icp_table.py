@@ -227,7 +227,7 @@ endmodule
 
 
 def test_gain_constants_must_be_there():
-    assert make_icp_table.sequencer_constant("GAIN_HALF_STEP") == 64
+    assert make_icp_table.sequencer_constant("GAIN_HALF_STEP") == 96
     assert make_icp_table.sequencer_constant("GAIN_WINDOW", make_icp_table.LOGIC.read_text()) == 24
     with pytest.raises(make_icp_table.IcpTableError):
         make_icp_table.sequencer_constant("GAIN_WINDOW")

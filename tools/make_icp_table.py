@@ -40,9 +40,8 @@ CODE_BITS = 4
 # tables, logic of this commit), so the hand-set entries went.
 PINNED = {}
 
-# search window and mid code, as in the sequencer
+# search window, as in the sequencer
 WINDOW = 32
-MID = 128
 
 # gain count: rising edges of the prescaler output a reference cycle in lock, and the
 # count difference below which it is taken as no measurement
@@ -60,6 +59,10 @@ def sequencer_constant(name, text=None):
     if len(found) != 1:
         raise IcpTableError("sequencer: localparam %s found %d times" % (name, len(found)))
     return int(found[0])
+
+
+# lock centre, where the search holds the accumulator
+MID = sequencer_constant("MID")
 
 
 def load(paths):
