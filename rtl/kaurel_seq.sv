@@ -96,7 +96,7 @@ module kaurel_seq (
 
     // Gain count: the two windows sit half a step either side of the preset, moved
     // inward as a pair near a rail, so that the ring's curvature cancels to first order.
-    localparam int GAIN_HALF_STEP = 96;
+    localparam int GAIN_HALF_STEP = 64;
     localparam int GAIN_SETTLE = 1;
 
     localparam int TARGET = 32;
