@@ -261,6 +261,18 @@ def rss(values):
 
 # deterministic jitter of the noiseless model
 
+def in_band(f, spacing, low=F_LOW, high=F_HIGH):
+    """Bins of a discrete spectrum that count in the band, the bin at either edge included.
+
+    A locked loop's tones sit on multiples of the reference, and the bang-bang dither and
+    the modulator at a fraction near 0.75 put one at exactly 50 MHz. Its bin lands a few
+    ppm either side of the edge with the fitted edge rate or the last digit of the bin
+    frequency, so a bin within half its spacing of an edge counts as on it.
+    """
+    slack = 0.5 * spacing
+    return (f > 0) & (f >= low - slack) & (f <= high + slack)
+
+
 def band_rms(samples, rate, low=F_LOW, high=F_HIGH):
     """rms of a uniformly sampled series inside a band, by its discrete Fourier transform."""
     x = _series("samples", samples, 8)
@@ -269,7 +281,7 @@ def band_rms(samples, rate, low=F_LOW, high=F_HIGH):
     power = 2 * np.abs(spectrum) ** 2 / x.size ** 2
     if x.size % 2 == 0:
         power[-1] /= 2
-    inside = (f >= low) & (f <= high)
+    inside = in_band(f, rate / x.size, low, high)
     return math.sqrt(float(np.sum(power[inside])))
 
 
@@ -302,7 +314,7 @@ def shaped_frequency_error(deviation_hz, rate, carrier, loop, low=F_LOW, high=F_
     df = _series("frequency deviation", deviation_hz, 8)
     spectrum = np.fft.rfft(df - np.mean(df))
     f = np.fft.rfftfreq(df.size, 1 / rate)
-    keep = (f >= low) & (f <= high) & (f > 0)
+    keep = in_band(f, rate / df.size, low, high)
     # Open loop the time error accumulates df / f0 over each step. The frequency is held
     # through the step, so between steps the time error ramps, and its band is the
     # sampled one times sinc^2, both taken at the step rate.

@@ -82,7 +82,7 @@ def test_flat_density_integrates_to_the_closed_form():
     level = 1e-13          # rad^2/Hz
     carrier = 1e9
     expected = math.sqrt(level * (50e6 - 10e3)) / (2 * np.pi * carrier)
-    assert jitter.rms_jitter(f, np.full_like(f, level), carrier) == pytest.approx(expected, rel=1e-9)
+    assert jitter.rms_jitter(f, np.full_like(f, level), carrier) == pytest.approx(expected, rel=1e-9, abs=0)
     # twice the carrier halves the time jitter
     assert jitter.rms_jitter(f, np.full_like(f, level), 2 * carrier) == pytest.approx(expected / 2, rel=1e-9)
 
@@ -157,14 +157,29 @@ def test_linear_loop_crosses_at_its_estimate():
 
 
 # deterministic jitter
+# Figures here are picoseconds and below, under pytest.approx's default absolute
+# tolerance of 1e-12, so every comparison gives abs=0.
 
 def test_band_rms_of_a_tone_inside_and_outside():
     rate = 1e9
     n = np.arange(5000)
     tone = 3e-12 * np.sin(2 * np.pi * 1e6 * n / rate)
-    assert jitter.band_rms(tone, rate) == pytest.approx(3e-12 / math.sqrt(2), rel=1e-6)
+    assert jitter.band_rms(tone, rate) == pytest.approx(3e-12 / math.sqrt(2), rel=1e-6, abs=0)
     fast = 3e-12 * np.sin(2 * np.pi * 100e6 * n / rate)
     assert jitter.band_rms(fast, rate) == pytest.approx(0, abs=1e-18)
+
+
+def test_band_rms_counts_a_tone_on_the_band_edge():
+    # A 50 MHz tone lands in the bin at the band's top. Read at a rate a tenth of a ppm
+    # either side of 1 GHz, as the fitted edge rate is, it still counts in full.
+    n = np.arange(5000)
+    tone = 3e-12 * np.cos(2 * np.pi * n / 20)
+    for rate in (1e9 * (1 + 1e-7), 1e9 * (1 - 1e-7)):
+        assert jitter.band_rms(tone, rate) == pytest.approx(3e-12 / math.sqrt(2), rel=1e-6, abs=0)
+    # the next bins out, 50.2 MHz and 50.4 MHz, stay out
+    for k in (251, 252):
+        beyond = 3e-12 * np.cos(2 * np.pi * k * n / n.size)
+        assert jitter.band_rms(beyond, 1e9) == pytest.approx(0, abs=1e-18)
 
 
 def test_edge_errors_drop_offset_and_frequency():
@@ -200,9 +215,11 @@ def test_shaped_frequency_error_of_one_tone():
     cycles = 1000
     k = np.arange(cycles)
     deviation = 1e3 * np.cos(2 * np.pi * 2e6 * k / 100e6)
-    # the held frequency ramps the time error between the edges: sinc^2 of 2 MHz at 100 MHz
-    expected = 1e3 / 1e9 / (2 * np.pi * 2e6) / math.sqrt(2) * np.sinc(0.02) ** 2
-    assert jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop) == pytest.approx(expected, rel=1e-4)
+    # The time error sums the frequency over 10 ns steps, and the held frequency ramps it
+    # between them, sinc^2 of 2 MHz at 100 MHz. The sum is 1 / (2 pi f) within 0.07 %.
+    accumulate = 1e-8 / abs(1 - np.exp(-2j * np.pi * 0.02))
+    expected = 1e3 / 1e9 * accumulate / math.sqrt(2) * np.sinc(0.02) ** 2
+    assert jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def square_code_error(cycles, run):
@@ -219,7 +236,7 @@ def test_shaped_square_wave_at_two_steps_a_cycle():
     deviation = 2e6 * square_code_error(1000, 4)
     fundamental = 4 / np.pi * 0.5 * 2e6
     expected = fundamental / 1e9 / (2 * np.pi * 25e6) / math.sqrt(2)
-    assert jitter.shaped_frequency_error(deviation, 200e6, 1e9, loop) == pytest.approx(expected, rel=1e-6)
+    assert jitter.shaped_frequency_error(deviation, 200e6, 1e9, loop) == pytest.approx(expected, rel=1e-6, abs=0)
     # read at one step a cycle, the same series would be a 12.5 MHz square wave with its
     # third harmonic in band, so a rate off by two is far off
     slow = jitter.shaped_frequency_error(deviation, 100e6, 1e9, loop)
@@ -227,6 +244,17 @@ def test_shaped_square_wave_at_two_steps_a_cycle():
     # alternating codes within every cycle put the whole error at 100 MHz, above the band
     alternating = 2e6 * square_code_error(1000, 1)
     assert jitter.shaped_frequency_error(alternating, 200e6, 1e9, loop) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("halves", [996, 1000])
+def test_shaped_tone_on_the_band_edge(halves):
+    # A 50 MHz frequency tone of 1 kHz at two steps a cycle, open loop. At 996 steps its
+    # bin frequency rounds a hair over 50 MHz and at 1000 a hair under, and both count.
+    loop = jitter.LinearLoop(icp=1e-12, r=1, c2=1e-18, gm=1e-9, kico=1, ndiv=10)
+    deviation = 1e3 * np.cos(np.pi * np.arange(halves) / 2)
+    accumulate = 5e-9 / abs(1 - np.exp(-0.5j * np.pi))
+    expected = 1e3 / 1e9 * accumulate * np.sinc(0.25) ** 2 / math.sqrt(2)
+    assert jitter.shaped_frequency_error(deviation, 200e6, 1e9, loop) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_netlist_devices_read_and_refuse(tmp_path):
@@ -390,7 +418,8 @@ def proportional_run(fraction, whole=136, band=4, icp=3, cycles=800, keep=500):
     return record, jitter.Point(table, band, whole + fraction, icp)
 
 
-@pytest.mark.parametrize("fraction", [0.3, 0.8])
+# At 0.75 the codes repeat every two cycles, a tone at exactly 50 MHz, the band's top.
+@pytest.mark.parametrize("fraction", [0.3, 0.75, 0.8])
 def test_quantisation_estimate_matches_the_model_edges(fraction):
     record, point = proportional_run(fraction)
     cycles = 498
