@@ -1202,3 +1202,21 @@ not the cause. The switches at twice the minimum length (0.42/0.3, their dummy
 loads with them) brought it to 0.31 LSB, so the short switches' leakage and channel
 modulation against the ring node's rise was. The 127/128 toggle then left 1.73 /
 2.86 / 1.80 fC at tt / ss_hot / ff_cold.
+
+Deterministic jitter dropped the 50 MHz tone at tt
+--------------------------------------------------
+
+With the modulator stepping twice a cycle, the model bench at tt stopped because
+the quantisation (1.80 ps) exceeded the in-band jitter of the model's own ring edges
+(0.38 ps). In lock the bang-bang dither alternates every cycle, and near code 107.75
+the two half-cycle codes repeat every two cycles, so both put a tone at exactly
+50 MHz, the top of the band. The edge spectrum takes its frequency axis from the
+fitted edge period. In the logic run on the committed tt table that period was
+0.24 ppm under 1 ns, so the 50 MHz bin sat at 50.00001 MHz and was dropped. The
+quantisation kept its bin only by the last digit of the bin frequency (at 996 half
+cycles it rounds over 50 MHz and is dropped too). The model loop run directly with
+the two-step codes at fraction 0.75 gives 1.85 ps from its edges with that bin
+counted and 1.82 ps from the quantisation, so the quantisation was the right figure.
+Both spectra now count a bin within half its spacing of a band edge as on the edge.
+The logic run on the committed tt table then gives 2.04 ps from the edges (1.86 ps
+before) against 1.72 ps of quantisation.
