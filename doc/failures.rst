@@ -1220,3 +1220,6 @@ counted and 1.82 ps from the quantisation, so the quantisation was the right fig
 Both spectra now count a bin within half its spacing of a band edge as on the edge.
 The logic run on the committed tt table then gives 2.04 ps from the edges (1.86 ps
 before) against 1.72 ps of quantisation.
+The model bench at tt then gave 1.77 ps of deterministic jitter from the edges, all of
+it counted as quantisation, and 5.32 ps in all (model, random part an estimate from
+device noise).
