@@ -451,3 +451,92 @@ Review of the landed logic
        locked every case in time, so they exercise the new rule little;
        the review's 0.80 to 1.20 sweep around the outside loop was not
        run again.
+
+The model at the crossings and the integral step
+------------------------------------------------
+
+The model bench was run once at the crossings on an earlier design, and a
+further review read the plan's changes for the integral step, the clock spine
+and the drawn ring. The cases that bear on the PLL are below. The spine's
+(RV4) and the drawn ring's (RV3) come with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - XC1
+     - The icp table was written from the tt, ss_hot and ff_cold block
+       tables, so at sf_cold the same entry gave 7.47 MHz and 2.63 dB of
+       peaking, and at fs_cold 3.32 MHz.
+     - misses two binding rows at a crossing
+     - After each search and hop the sequencer counts the prescaler output
+       (``pre``, two edges an fb period) over 24 cycles at the preset code
+       less and plus 64 codes, and a rule on the count difference gives
+       icp. Such a window holds about 48 counts in lock, not the 800 the
+       plan once gave, and the difference is 9 to 12 counts on the smaller
+       DAC, so one count moves icp by a code at some lock points. The pump's
+       eight codes step by 1.25 to 1.5 times against a window 1.35 wide, so
+       the rule alone could not hold the window at the three corners (3.75
+       MHz at ss_hot, N = 10, in this round's runs). The table therefore
+       stays first, and the rule takes over where it parts from the table
+       by two codes or more, a gain far from the corners the table was
+       written for. A gain count that holds the window alone needs finer
+       pump codes (a smaller unit or a fourth bit), which is not built.
+     - logic bench gain cases at 0.7 to 1.8 times tt's ring gain (14
+       listed misses, each with its reason); ``make crossings-model``
+   * - XC2
+     - At sf_cold the ring's gain is a third higher than at tt, which
+       raises the quantisation and the ring's shares: 10.05 ps of jitter.
+     - misses the jitter row at a crossing
+     - The quantisation is cut by the two-step modulator and the smaller
+       DAC (below). The ring's own noise at the skew corners (starving
+       devices' gm/ID and degeneration) is not reworked in this round.
+     - ``model.jitter_ps`` at every crossing (``make crossings-model``)
+   * - XC3
+     - At ff, 1.71 V, 125 C the DAC's code 255 sat 0.53 LSB off the sum of
+       its bits, so the block table refused it.
+     - the model cannot run at a crossing
+     - Switches at 0.42/0.3 in place of the minimum length, whose leakage
+       and channel modulation against the rising ring node caused the gap.
+     - project row ``dac_sum_gap`` (at most 0.5 LSB) on the dac bench at
+       every corner; 0.20 LSB at ff_hot_low in the dac bench
+   * - RV1
+     - The DAC cannot shrink 1.5 to 2 times: the upward reach binds at
+       ss_hot.
+     - fails the drift row and lock in service
+     - The DAC is 1.4 times smaller (2.86 uA LSB at tt) with 83 LSB of
+       fixed cells, so the ring current at the new lock centre, code 96,
+       equals what code 128 gave. A 1.5 times smaller DAC left 1.80 % at
+       ss_hot in the drift bench. Each rail has its own drift reserve (87
+       codes under the top for the 10 % fall at tt, 32 over the bottom for
+       the 6.2 % rise at ss_hot), because one reserve of 76 codes put the
+       bottom reserve 20 codes under the centre and made a third of the
+       lock cases hop (5.6 us at tt).
+     - ``dac_drift_margin`` at every corner (4.06 / 3.12 / 10.84 % in the
+       drift bench); ``model.lock_band_moves`` and the model's hop cases
+   * - RV2
+     - A modulator stepping on both edges puts the 7 ns carry path
+       between a rising and a falling edge, and at a code fraction of 0.5
+       the dither's tone moves to the reference offset.
+     - blocks the modulator lever; erodes the spur budget
+     - Both half-cycle codes are computed from one rising edge and
+       registered there; the second leaves through a falling-edge register
+       with nothing in front of it (``code_fall``). The DAC retimes it in a
+       second latch bank, and one output stage shows ``code`` while ref is
+       low and ``code_fall`` while it is high.
+     - ``flow_slack_slow`` and ``flow_slack_fast``; the dac bench's halves
+       and toggle figures through both banks; ``loop_half`` (the ten
+       locked cycles at a code fraction of 0.5, outside CI); the sign
+       threshold with the DAC toggling beside the detector
+       (``pfdcp_dac``, outside CI)
+   * - RV5
+     - CI's time budget left out the new configurations, and the settling
+       run simulates past its stop point.
+     - misses the CI aim
+     - Left for the release work.
+     - CI wall time in the closing record
