@@ -129,20 +129,22 @@ enables and controls.
 | rstb | in | divider reset, active low |
 | band[2:0] | in | ring band, 7 fastest |
 | nsel[1:0] | in | feedback ratio N = 8 + nsel (0 to 2) |
-| icp[2:0] | in | pump current, 25 uA x (icp + 1), from the logic's icp table with auto set |
-| code[7:0] | in | DAC code from the logic, retimed on the falling edge of ref |
+| icp[2:0] | in | pump current, 25 uA x (icp + 1); with auto set the logic takes it from its icp table, or from the ring gain it counts where the two part by two codes or more |
+| code[7:0] | in | DAC code for the low half of ref, retimed on its falling edge |
+| codef[7:0] | in | DAC code for the high half of ref, retimed on its rising edge |
 | sign | out | 1 when up rose before dn in the last comparison |
 | fb | out | divided clock |
+| pre | out | prescaler output, two rising edges an fb period, for the gain count |
 | clk_out | out | forwarded clock into 300 fF |
 
 | Port of kaurel_logic | Direction | Meaning |
 |---|---|---|
-| ref_clk | in | ref; every register is on its rising edge |
+| ref_clk | in | ref; every register is on its rising edge except the one that launches code_fall on its falling edge |
 | rstb | in | reset, asynchronous assert, synchronous release |
-| fb, sign | in | from the core; fb clocks only the frequency counter |
+| fb, pre, sign | in | from the core; fb and pre clock only the frequency counters |
 | we, addr[2:0], wdata[7:0] | in | register write on ref |
 | rdata[7:0] | out | register read |
-| en, bias_fast, ring_en, pump_en, div_rstb, band, nsel, icp, code | out | to the core |
+| en, bias_fast, ring_en, pump_en, div_rstb, band, nsel, icp, code, code_fall | out | to the core |
 | locked, cal_fail, err | out | status |
 
 The register map is in `doc/datasheet.rst`.
