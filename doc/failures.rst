@@ -1026,21 +1026,38 @@ code with the accumulator of the next cycle. With the small tracking steps the
 error was small, but the split now pairs each cycle's two codes with the
 reading a cycle before, and a test of the trace against the serial two-step
 modulator from reset holds it so.
+
+Held bandwidth over its row at ss_hot with 10 ps of input
+---------------------------------------------------------
+
+With the modulator stepping twice a cycle, the model bench at ss_hot read
+5.58 MHz for N = 8 with 10 ps of input modulation, over the project's 5.4 MHz
+row (the 100 ps input gave 4.96 MHz, and tt and ff_cold held the window).
+The 10 ps response is not smooth: it read −2.59 dB at 4 MHz, −0.59 dB at
+5 MHz and −5.50 dB at 6.25 MHz, and the bandwidth is read where it first falls
+under −3 dB after its peak. The lock point there is code 102.96, so the
+modulator's tone sits near 7.4 MHz, and the noiseless loop's deterministic
+pattern (10 ps peak to peak) is as large as the input. The same case on the
+single-step modulator was no smoother (+1.33 dB at 3 MHz, −1.86 dB at
+6.25 MHz) but happened to cross −3 dB at 4.58 MHz. No fix is in yet: the 10 ps
+tone measurement needs to be read apart from the modulator's tones before the
+row can judge the loop at this lock point.
+
 Rising-edge bank switched with the clock phases in the wrong order
 ------------------------------------------------------------------
 
 The first two-edge DAC kept the old clock, ckb from ref through one inverter
 and ck through a second. Its output stage is written from the falling-edge
 bank's latch while ref is low and from the rising-edge bank's latch while ref
-is high. At the falling edge ckb led ck, so both write gates of a node
-conducted through their NMOS alone for a moment and a falling node led a
-rising one, the order the drivers are skewed for. At the rising edge ckb led
-again, which made it the PMOS pair and reversed the order. Both switches of
-every toggling cell were then on together, and a 127/128 toggle through the
-rising-edge bank took -65 and -70 fC at tt against about +6 and +3 fC through
-the falling-edge bank. ck and ckb now come from cross-coupled NANDs, so the
-rising one leads on both edges. Their series NMOS width sets the overlap, and
-1.5 um gave 1.2 and -1.8 fC at tt on both banks.
+is high. ckb led ck on both edges, so the two write gates of each output
+node handed over in one order on the falling edge and in the reverse order on
+the rising edge. A 127/128 toggle through the rising-edge bank took -65 and
+-70 fC at tt (both signs negative, so current was lost on every toggle)
+against about +6 and +3 fC through the falling-edge bank. ck and ckb now come
+from cross-coupled NANDs, so the clock that rises leads the one that falls on
+both edges. Their series NMOS width sets the overlap, and 1.5 um gave 1.2 and
+-1.8 fC at tt on both banks (DAC bench, schematic).
+
 DAC toggle after the LSB shrank
 -------------------------------
 
@@ -1070,12 +1087,28 @@ With the lock centre at code 96 and one drift reserve of 76 codes for both rails
 (the top rail needs 58 to 76 codes for the largest fall, 8.3 % at tt, the bottom
 only 8 to 31 for the largest rise, 6.2 % at ss_hot), a target about 3 % below a
 band's centre settles inside the bottom reserve and moves one band slower before
-lock. The logic bench on the new block tables then missed the 4.5 us lock budget
-in five of its band-step cases: ``lock_step_ss_hot_0.9205`` (lock at 4.69 us after
-a hop from band 7 to 6 at code 71) and ``lock_step_ff_cold_1.0869`` to ``1.1084``
-(5.09 us at 1.0923, a hop from band 1 to 0 at code 72). The mend we propose is a
-reserve for each rail, so that the bottom one follows the rise alone, and a hop
-preset that saves the walk after it.
+lock. The logic bench on the first tables of this DAC missed the 4.5 us lock budget
+in five of its band-step cases, and on the tables with the longer switches in 14
+(``lock_step_tt_0.9521`` to ``0.9290``, ``lock_step_ss_hot_0.9478`` and ``0.9160``,
+``lock_step_ff_cold_1.0923`` to ``1.1360``). Each settled at code 56 to 75 and moved
+one band slower (at ff_cold 1.1360 from band 1 to 0 at code 56, lock at 5.23 us). The
+model bench at tt on the first tables counted 40 band moves in 255 lock cases and a
+slowest lock of 5.45 us against the 5 us row (3.94 us without a move). The mend we
+propose is a reserve for each rail, so that the bottom one follows the rise alone,
+and a hop preset that saves the walk after it.
+
+DAC top code off the sum of its bits at ff_hot_low
+--------------------------------------------------
+
+At ff, 1.71 V, 125 C the block table refused the DAC again after it shrank: code 255
+sat 1.72 uA (0.61 LSB) off the sum of its bits in the characterisation's held
+transients, while the dac bench's operating points gave 0.40 LSB. Sources of twice
+the area at L = 2 moved it only to 1.60 uA, so the cells' output conductance was
+not the cause. The switches at twice the minimum length (0.42/0.3, their dummy
+loads with them) brought it to 0.31 LSB, so the short switches' leakage and channel
+modulation against the ring node's rise was. The 127/128 toggle then left 1.73 /
+2.86 / 1.80 fC at tt / ss_hot / ff_cold.
+
 Run-time report gave wall time as CPU time
 ------------------------------------------
 
@@ -1105,6 +1138,7 @@ state registers that synthesis re-encoded are left to propagation. The run of
 ``make flow`` on 03d27a7 gave 2.02 mW (2.72 mW vectorless with the same
 clocks), with 94 % of the registers and 12.7 % of all cell outputs carrying
 activity from the VCD.
+
 Gain count too coarse on the prescaler in the planned window
 ------------------------------------------------------------
 
@@ -1158,51 +1192,6 @@ give only from 6 units up. A pump unit of about 0.7 of today's (ib_cp) puts the
 tt lock points near 5 to 6 units and the 1.8 ring near 3, and the whole range
 of 0.7 to 1.8 needs about 6 to 16 units, a fourth icp bit.
 
-Held bandwidth over its row at ss_hot with 10 ps of input
----------------------------------------------------------
-
-With the modulator stepping twice a cycle, the model bench at ss_hot read
-5.58 MHz for N = 8 with 10 ps of input modulation, over the project's 5.4 MHz
-row (the 100 ps input gave 4.96 MHz, and tt and ff_cold held the window).
-The 10 ps response is not smooth: it read −2.59 dB at 4 MHz, −0.59 dB at
-5 MHz and −5.50 dB at 6.25 MHz, and the bandwidth is read where it first falls
-under −3 dB after its peak. The lock point there is code 102.96, so the
-modulator's tone sits near 7.4 MHz, and the noiseless loop's deterministic
-pattern (10 ps peak to peak) is as large as the input. The same case on the
-single-step modulator was no smoother (+1.33 dB at 3 MHz, −1.86 dB at
-6.25 MHz) but happened to cross −3 dB at 4.58 MHz. No fix is in yet: the 10 ps
-tone measurement needs to be read apart from the modulator's tones before the
-row can judge the loop at this lock point.
-is high. ckb led ck on both edges, so the two write gates of each output
-node handed over in one order on the falling edge and in the reverse order on
-the rising edge. A 127/128 toggle through the rising-edge bank took -65 and
--70 fC at tt (both signs negative, so current was lost on every toggle)
-against about +6 and +3 fC through the falling-edge bank. ck and ckb now come
-from cross-coupled NANDs, so the clock that rises leads the one that falls on
-both edges. Their series NMOS width sets the overlap, and 1.5 um gave 1.2 and
--1.8 fC at tt on both banks (DAC bench, schematic).
-lock. The logic bench on the first tables of this DAC missed the 4.5 us lock budget
-in five of its band-step cases, and on the tables with the longer switches in 14
-(``lock_step_tt_0.9521`` to ``0.9290``, ``lock_step_ss_hot_0.9478`` and ``0.9160``,
-``lock_step_ff_cold_1.0923`` to ``1.1360``). Each settled at code 56 to 75 and moved
-one band slower (at ff_cold 1.1360 from band 1 to 0 at code 56, lock at 5.23 us). The
-model bench at tt on the first tables counted 40 band moves in 255 lock cases and a
-slowest lock of 5.45 us against the 5 us row (3.94 us without a move). The mend we
-propose is a reserve for each rail, so that the bottom one follows the rise alone,
-and a hop preset that saves the walk after it.
-
-DAC top code off the sum of its bits at ff_hot_low
---------------------------------------------------
-
-At ff, 1.71 V, 125 C the block table refused the DAC again after it shrank: code 255
-sat 1.72 uA (0.61 LSB) off the sum of its bits in the characterisation's held
-transients, while the dac bench's operating points gave 0.40 LSB. Sources of twice
-the area at L = 2 moved it only to 1.60 uA, so the cells' output conductance was
-not the cause. The switches at twice the minimum length (0.42/0.3, their dummy
-loads with them) brought it to 0.31 LSB, so the short switches' leakage and channel
-modulation against the ring node's rise was. The 127/128 toggle then left 1.73 /
-2.86 / 1.80 fC at tt / ss_hot / ff_cold.
-
 Deterministic jitter dropped the 50 MHz tone at tt
 --------------------------------------------------
 
@@ -1223,3 +1212,21 @@ before) against 1.72 ps of quantisation.
 The model bench at tt then gave 1.77 ps of deterministic jitter from the edges, all of
 it counted as quantisation, and 5.32 ps in all (model, random part an estimate from
 device noise).
+
+Gain count alone could not hold the window at the corners
+---------------------------------------------------------
+
+With the smaller DAC the gain count's rise fell to 9 to 12 counts over two
+24-cycle windows 128 codes apart, so one count is 8 to 11 % of the gain. With
+the rule alone the model bench at ss_hot read 3.75 MHz at N = 10 (icp 3 where
+icp 4 was needed), under the 4.0 MHz held window. Windows 192 codes apart
+doubled as a bias, because near a rail the pair moves inward and then measures
+the gain away from the preset (ss_hot's N = 8 and N = 10 lock points read the
+same rise while needing different codes). A 32-cycle window cost 0.16 us of
+lock time and still left a miss at ss_hot, N = 9. The pump's codes step by 1.25
+to 1.5 times against a window 1.35 wide, which leaves no room for a count
+error. The table now comes first, and the rule takes over only where it parts
+from the table by two codes or more. The model bench then held 4.25 to 5.13,
+4.52 to 5.15 and 4.38 to 5.40 MHz at tt, ss_hot and ff_cold (runs of this
+design outside CI). The held window at 10 ps of input at ss_hot, which the
+two-step modulator had taken to 5.58 MHz, reads 5.15 MHz on this design.
