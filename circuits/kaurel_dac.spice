@@ -203,20 +203,40 @@ xfixed1 vdda pbias vss vdda idac dump kaurel_dac_unit
 * load balance
 * Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference
 * so all eight bits switch with the same delay.
-xdummyon6 vdda sel6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
-xdummydump6 vdda selb6 vdda vdda sky130_fd_pr__pfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
-xdummyon5 vdda sel5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.3 ad=11.69 as=11.69 pd=81.22 ps=81.22
-xdummydump5 vdda selb5 vdda vdda sky130_fd_pr__pfet_01v8 w=40.32 l=0.3 ad=11.69 as=11.69 pd=81.22 ps=81.22
-xdummyon4 vdda sel4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.3 ad=13.64 as=13.64 pd=94.66 ps=94.66
-xdummydump4 vdda selb4 vdda vdda sky130_fd_pr__pfet_01v8 w=47.04 l=0.3 ad=13.64 as=13.64 pd=94.66 ps=94.66
-xdummyon3 vdda sel3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.3 ad=14.62 as=14.62 pd=101.4 ps=101.4
-xdummydump3 vdda selb3 vdda vdda sky130_fd_pr__pfet_01v8 w=50.4 l=0.3 ad=14.62 as=14.62 pd=101.4 ps=101.4
-xdummyon2 vdda sel2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.3 ad=15.1 as=15.1 pd=104.7 ps=104.7
-xdummydump2 vdda selb2 vdda vdda sky130_fd_pr__pfet_01v8 w=52.08 l=0.3 ad=15.1 as=15.1 pd=104.7 ps=104.7
-xdummyon1 vdda sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.3 ad=15.35 as=15.35 pd=106.4 ps=106.4
-xdummydump1 vdda selb1 vdda vdda sky130_fd_pr__pfet_01v8 w=52.92 l=0.3 ad=15.35 as=15.35 pd=106.4 ps=106.4
-xdummyon0 vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.3 ad=15.47 as=15.47 pd=107.3 ps=107.3
-xdummydump0 vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=53.34 l=0.3 ad=15.47 as=15.47 pd=107.3 ps=107.3
+* A switch's channel sits near the ring node and inverts only late in its gate's fall,
+* while a dummy with its channel at vdda inverts early and loads its driver more. With
+* every dummy on vdda, bits 0 to 6 switched after bit 7 and a 127/128 toggle gave +1.3
+* fC up and -3.6 fC down at ss_hot. With every dummy's channel on dump it was the
+* reverse (-2.4 and +0.7 fC). We put three fifths of each dummy's width on dump, where
+* its gate charge does no harm, and two fifths on vdda.
+xdummyon6 dump sel6 dump vdda sky130_fd_pr__pfet_01v8 w=15.96 l=0.3 ad=4.628 as=4.628 pd=32.5 ps=32.5
+xdummyon6v vdda sel6 vdda vdda sky130_fd_pr__pfet_01v8 w=10.92 l=0.3 ad=3.167 as=3.167 pd=22.42 ps=22.42
+xdummydump6 dump selb6 dump vdda sky130_fd_pr__pfet_01v8 w=15.96 l=0.3 ad=4.628 as=4.628 pd=32.5 ps=32.5
+xdummydump6v vdda selb6 vdda vdda sky130_fd_pr__pfet_01v8 w=10.92 l=0.3 ad=3.167 as=3.167 pd=22.42 ps=22.42
+xdummyon5 dump sel5 dump vdda sky130_fd_pr__pfet_01v8 w=24.36 l=0.3 ad=7.064 as=7.064 pd=49.3 ps=49.3
+xdummyon5v vdda sel5 vdda vdda sky130_fd_pr__pfet_01v8 w=15.96 l=0.3 ad=4.628 as=4.628 pd=32.5 ps=32.5
+xdummydump5 dump selb5 dump vdda sky130_fd_pr__pfet_01v8 w=24.36 l=0.3 ad=7.064 as=7.064 pd=49.3 ps=49.3
+xdummydump5v vdda selb5 vdda vdda sky130_fd_pr__pfet_01v8 w=15.96 l=0.3 ad=4.628 as=4.628 pd=32.5 ps=32.5
+xdummyon4 dump sel4 dump vdda sky130_fd_pr__pfet_01v8 w=28.14 l=0.3 ad=8.161 as=8.161 pd=56.86 ps=56.86
+xdummyon4v vdda sel4 vdda vdda sky130_fd_pr__pfet_01v8 w=18.9 l=0.3 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xdummydump4 dump selb4 dump vdda sky130_fd_pr__pfet_01v8 w=28.14 l=0.3 ad=8.161 as=8.161 pd=56.86 ps=56.86
+xdummydump4v vdda selb4 vdda vdda sky130_fd_pr__pfet_01v8 w=18.9 l=0.3 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xdummyon3 dump sel3 dump vdda sky130_fd_pr__pfet_01v8 w=30.24 l=0.3 ad=8.77 as=8.77 pd=61.06 ps=61.06
+xdummyon3v vdda sel3 vdda vdda sky130_fd_pr__pfet_01v8 w=20.16 l=0.3 ad=5.846 as=5.846 pd=40.9 ps=40.9
+xdummydump3 dump selb3 dump vdda sky130_fd_pr__pfet_01v8 w=30.24 l=0.3 ad=8.77 as=8.77 pd=61.06 ps=61.06
+xdummydump3v vdda selb3 vdda vdda sky130_fd_pr__pfet_01v8 w=20.16 l=0.3 ad=5.846 as=5.846 pd=40.9 ps=40.9
+xdummyon2 dump sel2 dump vdda sky130_fd_pr__pfet_01v8 w=31.08 l=0.3 ad=9.013 as=9.013 pd=62.74 ps=62.74
+xdummyon2v vdda sel2 vdda vdda sky130_fd_pr__pfet_01v8 w=21 l=0.3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xdummydump2 dump selb2 dump vdda sky130_fd_pr__pfet_01v8 w=31.08 l=0.3 ad=9.013 as=9.013 pd=62.74 ps=62.74
+xdummydump2v vdda selb2 vdda vdda sky130_fd_pr__pfet_01v8 w=21 l=0.3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xdummyon1 dump sel1 dump vdda sky130_fd_pr__pfet_01v8 w=31.92 l=0.3 ad=9.257 as=9.257 pd=64.42 ps=64.42
+xdummyon1v vdda sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=21 l=0.3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xdummydump1 dump selb1 dump vdda sky130_fd_pr__pfet_01v8 w=31.92 l=0.3 ad=9.257 as=9.257 pd=64.42 ps=64.42
+xdummydump1v vdda selb1 vdda vdda sky130_fd_pr__pfet_01v8 w=21 l=0.3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xdummyon0 dump sel0 dump vdda sky130_fd_pr__pfet_01v8 w=31.92 l=0.3 ad=9.257 as=9.257 pd=64.42 ps=64.42
+xdummyon0v vdda sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=21.42 l=0.3 ad=6.212 as=6.212 pd=43.42 ps=43.42
+xdummydump0 dump selb0 dump vdda sky130_fd_pr__pfet_01v8 w=31.92 l=0.3 ad=9.257 as=9.257 pd=64.42 ps=64.42
+xdummydump0v vdda selb0 vdda vdda sky130_fd_pr__pfet_01v8 w=21.42 l=0.3 ad=6.212 as=6.212 pd=43.42 ps=43.42
 .ends kaurel_dac_core
 
 .subckt kaurel_dac vdda vddd vss code7 code6 code5 code4 code3 code2 code1 code0

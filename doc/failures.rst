@@ -1223,3 +1223,19 @@ before) against 1.72 ps of quantisation.
 The model bench at tt then gave 1.77 ps of deterministic jitter from the edges, all of
 it counted as quantisation, and 5.32 ps in all (model, random part an estimate from
 device noise).
+
+DAC toggle after the rising-edge bank and the longer switches
+-------------------------------------------------------------
+
+With the rising-edge bank and the 0.42/0.3 switches together, the skewed 127/128
+toggle of the DAC bench left 2.70 / 3.62 / 1.92 fC at tt / ss_hot / ff_cold
+against 3 fC. The two halves had opposite signs (+1.34 fC up and -3.62 fC down at
+ss_hot), so most of it was not the make-before-break overlap, which gives one sign
+both ways, but a delay between bit 7 and bits 0 to 6. The dummy gates that load
+bits 0 to 6 up to 128 switches had their channels at vdda, so they inverted early
+in the gate's fall and loaded their drivers more than real switches, whose
+channels sit near the ring node. The longer switches doubled that gate charge and
+the delay with it. With every dummy's channel moved to the dump node the halves
+swapped sign (-2.45 and +0.69 fC at ss_hot). Three fifths of each dummy on dump and
+two fifths on vdda gave 1.08 / 1.19 / 0.60 fC at tt / ss_hot / ff_cold (DAC bench,
+schematic), with sum_gap_lsb unchanged at 0.030 / 0.112 / 0.021 LSB.
