@@ -1239,3 +1239,6 @@ the delay with it. With every dummy's channel moved to the dump node the halves
 swapped sign (-2.45 and +0.69 fC at ss_hot). Three fifths of each dummy on dump and
 two fifths on vdda gave 1.08 / 1.19 / 0.60 fC at tt / ss_hot / ff_cold (DAC bench,
 schematic), with sum_gap_lsb unchanged at 0.030 / 0.112 / 0.021 LSB.
+At the crossings the toggle still keeps one sign both ways, the driver ratio's
+overlap error noted above: 4.22 fC at ff_hot_low and 7.16 fC at ss_cold (6.43 and
+8.28 fC before the change), with sum_gap_lsb 0.199 and 0.027 LSB.
