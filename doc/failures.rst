@@ -1230,3 +1230,21 @@ from the table by two codes or more. The model bench then held 4.25 to 5.13,
 4.52 to 5.15 and 4.38 to 5.40 MHz at tt, ss_hot and ff_cold (runs of this
 design outside CI). The held window at 10 ps of input at ss_hot, which the
 two-step modulator had taken to 5.58 MHz, reads 5.15 MHz on this design.
+DAC toggle after the rising-edge bank and the longer switches
+-------------------------------------------------------------
+
+With the rising-edge bank and the 0.42/0.3 switches together, the skewed 127/128
+toggle of the DAC bench left 2.70 / 3.62 / 1.92 fC at tt / ss_hot / ff_cold
+against 3 fC. The two halves had opposite signs (+1.34 fC up and -3.62 fC down at
+ss_hot), so most of it was not the make-before-break overlap, which gives one sign
+both ways, but a delay between bit 7 and bits 0 to 6. The dummy gates that load
+bits 0 to 6 up to 128 switches had their channels at vdda, so they inverted early
+in the gate's fall and loaded their drivers more than real switches, whose
+channels sit near the ring node. The longer switches doubled that gate charge and
+the delay with it. With every dummy's channel moved to the dump node the halves
+swapped sign (-2.45 and +0.69 fC at ss_hot). Three fifths of each dummy on dump and
+two fifths on vdda gave 1.08 / 1.19 / 0.60 fC at tt / ss_hot / ff_cold (DAC bench,
+schematic), with sum_gap_lsb unchanged at 0.030 / 0.112 / 0.021 LSB.
+At the crossings the toggle still keeps one sign both ways, the driver ratio's
+overlap error noted above: 4.22 fC at ff_hot_low and 7.16 fC at ss_cold (6.43 and
+8.28 fC before the change), with sum_gap_lsb 0.199 and 0.027 LSB.
