@@ -1230,6 +1230,7 @@ from the table by two codes or more. The model bench then held 4.25 to 5.13,
 4.52 to 5.15 and 4.38 to 5.40 MHz at tt, ss_hot and ff_cold (runs of this
 design outside CI). The held window at 10 ps of input at ss_hot, which the
 two-step modulator had taken to 5.58 MHz, reads 5.15 MHz on this design.
+
 DAC toggle after the rising-edge bank and the longer switches
 -------------------------------------------------------------
 
