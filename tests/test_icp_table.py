@@ -221,13 +221,15 @@ endmodule
         if rise < make_icp_table.MIN_RISE:
             assert fallback == 1 and icp == listed
         else:
-            assert fallback == 0 and icp == make_icp_table.rule_icp(thresholds, rise)
+            measured = make_icp_table.rule_icp(thresholds, rise)
+            expected = measured if abs(measured - listed) >= make_icp_table.APART else listed
+            assert fallback == 0 and icp == expected
     assert lines[120] == "zero %d 1" % listed
     assert lines[121] == "falling %d 1" % listed
 
 
 def test_gain_constants_must_be_there():
-    assert make_icp_table.sequencer_constant("GAIN_HALF_STEP") == 96
+    assert make_icp_table.sequencer_constant("GAIN_HALF_STEP") == 64
     assert make_icp_table.sequencer_constant("GAIN_WINDOW", make_icp_table.LOGIC.read_text()) == 24
     with pytest.raises(make_icp_table.IcpTableError):
         make_icp_table.sequencer_constant("GAIN_WINDOW")
