@@ -283,7 +283,7 @@ class Driver(logicsim.Driver):
         self.actions = []
 
     async def run(self, scenario, actions=()):
-        self.samples = {key: [] for key in ("band", "code", "locked", "cal_fail", "err", "pump_en",
+        self.samples = {key: [] for key in ("band", "code", "code_fall", "locked", "cal_fail", "err", "pump_en",
                                             "ring_en", "div_rstb", "ndiv", "rdata", "unknown", "icp",
                                             "bias_fast", "top")}
         self.accumulator = logicsim._find(self.dut, logicsim.ACCUMULATOR_PATHS)
@@ -317,6 +317,11 @@ class Driver(logicsim.Driver):
         self.ndiv = values["ndiv"]
         self.watch()
         return values
+
+    async def code_fall(self, in_reset):
+        value = await super().code_fall(in_reset)
+        self.samples["code_fall"].append(value)
+        return value
 
     def watch(self):
         """Find the reference cycle of the next action in the samples taken so far."""
@@ -664,6 +669,22 @@ def check_search(case, record, blocks, constants):
     return None
 
 
+def mean_code(s, start):
+    """Mean DAC code from cycle start on, both half-cycle codes counted."""
+    return float(np.mean(list(s["code"][start:]) + list(s["code_fall"][start:])))
+
+
+def held_lock(record):
+    """The cycle lock was declared, or the reason there is none or it was lost."""
+    k, reason = locked_from(record)
+    if reason:
+        return None, reason
+    late = drops(record["samples"]["locked"], k)
+    if late:
+        return None, "lock lost at cycle %d" % late[0]
+    return k, None
+
+
 def locked_from(record):
     k = first(record["samples"]["locked"])
     if k is None:
@@ -673,12 +694,9 @@ def locked_from(record):
 
 def check_hold_target(case, record, blocks, constants):
     s = record["samples"]
-    k, reason = locked_from(record)
+    k, reason = held_lock(record)
     if reason:
         return reason
-    late = drops(s["locked"], k)
-    if late:
-        return "lock lost at cycle %d" % late[0]
     tail = SWEEP_HOLD // 2
     if len(s["code"]) - k < tail:
         return "only %d cycles after lock" % (len(s["code"]) - k)
@@ -686,7 +704,7 @@ def check_hold_target(case, record, blocks, constants):
     if len(bands) != 1:
         return "band moved in lock: %s" % sorted(bands)
     band = bands.pop()
-    code = float(np.mean(s["code"][-tail:]))
+    code = mean_code(s, len(s["code"]) - tail)
     target = record["ndiv"] * model.FREF
     held = ring_hz(blocks, band, code, record["scale"])
     low, high = max(code - 1, 0), min(code + 1, model.CODES - 1)
@@ -810,7 +828,7 @@ def check_reserve(case, record, blocks, constants):
     if s["band"][k] != band + toward:
         return "locked on band %d, placed on band %d near the %s rail" % (
             s["band"][k], band, "top" if toward > 0 else "bottom")
-    code = float(np.mean(s["code"][k:]))
+    code = mean_code(s, k)
     if not bottom <= code <= model.CODES - 1 - top:
         return "locked at code %.1f, within the drift reserve" % code
     return None
@@ -877,15 +895,12 @@ def check_icp_fallback(case, record, blocks, constants):
 def check_ring_gain(case, record, blocks, constants):
     """Lock, and the estimate at the locked band and mean code inside the window."""
     s = record["samples"]
-    k, reason = locked_from(record)
+    k, reason = held_lock(record)
     if reason:
         return reason
-    late = drops(s["locked"], k)
-    if late:
-        return "lock lost at cycle %d" % late[0]
     if len(set(s["band"][k:])) != 1 or len(set(s["icp"][k:])) != 1:
         return "band or icp moved in lock"
-    code = float(np.mean(s["code"][k:]))
+    code = mean_code(s, k)
     return window_reason(bent(case, blocks), s["band"][k], code, s["ndiv"][k], s["icp"][k], "in lock") \
         or port_icp(s, k)
 
@@ -920,7 +935,7 @@ def check_icp_hop(case, record, blocks, constants):
     locked = first(s["locked"], hops[-1])
     if locked is None:
         return "no lock after the hop"
-    code = float(np.mean(s["code"][locked:]))
+    code = mean_code(s, locked)
     reason = window_reason(blocks, s["band"][locked], code, s["ndiv"][locked], s["icp"][locked],
                            "after the hop")
     return reason or port_icp(s, record["fired"][-1][0])

@@ -256,7 +256,7 @@ def test_listed_misses():
 def icp_record(icp, rdata, band, top, pump_en=None, ndiv=10, code=None):
     size = len(icp)
     return {"scale": 1.0, "samples": {"icp": icp, "rdata": rdata, "band": band, "top": top, "ndiv": [ndiv] * size,
-                        "code": code or top,
+                        "code": code or top, "code_fall": code or top,
                         "pump_en": pump_en or [0, 0] + [1] * (size - 2), "locked": [0] * (size - 1) + [1]},
             "fired": [(1, "observe")], "unfired": []}
 
@@ -351,3 +351,12 @@ def test_lock_budget_check():
     assert logicbench.check_lock_budget({}, on_time, None, {}) is None
     assert "no lock" in logicbench.check_lock_budget({}, late, None, {})
     assert "no lock" in logicbench.check_lock_budget({}, never, None, {})
+
+
+def test_mean_code_counts_both_halves():
+    # at half a code the first half holds the lower code and the second the upper
+    samples = {"code": [90, 100, 100, 100], "code_fall": [90, 101, 101, 101]}
+    assert logicbench.mean_code(samples, 1) == 100.5
+    assert logicbench.mean_code({"code": samples["code_fall"], "code_fall": samples["code"]}, 1) == 100.5
+    with pytest.raises(KeyError):
+        logicbench.mean_code({"code": [100]}, 0)

@@ -7,7 +7,6 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,24 +25,8 @@ END = crossings.MODEL_END
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-@dataclass(frozen=True)
-class Bound:
-    figure: str
-    low: float | None
-    high: float | None
-    source: str
-
-    def met(self, value):
-        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
-
-    def text(self):
-        if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g}"
-        if self.low is not None:
-            return f"at least {self.low:g}"
-        if self.high is not None:
-            return f"at most {self.high:g}"
-        return "recorded"
+def Bound(figure, low, high, source):
+    return crossings.Bound("model", figure, low, high, source)
 
 
 # binding rows first, then the held window and the design's targets
