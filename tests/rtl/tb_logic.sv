@@ -817,10 +817,13 @@ module tb_logic;
                                                fast_until, ring_at));
         // The ring here spans 0.36 of its frequency over the DAC, so the two gain windows of
         // 24 cycles, 128 codes apart, differ by 48 x 0.18 = 8.6 prescaler edges.
+        // The rule's code stands where it parts from the table by two or more, else the table's.
         check(!dut.icp_fallback && dut.icp_table.rise >= 8 && dut.icp_table.rise <= 10
-              && (icp == 5 || icp == 6) && icp == dut.icp_chosen,
-              $sformatf("icp %0d at closing from a rise of %0d (fallback %0d), 5 or 6 from 8 to 10",
-                        icp, dut.icp_table.rise, dut.icp_fallback));
+              && icp == dut.icp_chosen
+              && icp == (dut.icp_table.apart >= 2 ? dut.icp_table.measured : dut.icp_table.listed),
+              $sformatf("icp %0d at closing from a rise of %0d (fallback %0d, rule %0d, table %0d)",
+                        icp, dut.icp_table.rise, dut.icp_fallback, dut.icp_table.measured,
+                        dut.icp_table.listed));
         check(divider_at - ring_at >= 1 && divider_at - ring_at <= 2,
               $sformatf("div_rstb %0d cycles after ring_en", divider_at - ring_at));
         check(closed > divider_at + 4 * 17 + 2 * 25,
@@ -996,8 +999,8 @@ module tb_logic;
               $sformatf("code near the bottom rail: lock in band %0d at code %0d after %0d cycles", band, dac_code, took));
 
         // a rail pressed in acquisition moves the band, twice here, to a code clear of
-        // the drift reserve
-        base = target_at(4, 175.0);
+        // the drift reserves (32 over the bottom rail, 87 under the top)
+        base = target_at(4, 150.0);
         manual(3'd2, 8'd128);
         wait_locked(6000, took);
         check(took > 0 && band == 4, $sformatf("band hops: lock in band %0d after %0d cycles", band, took));
