@@ -28,6 +28,7 @@ ICP = 3              # the icp register's reset value
 PHASE_STEP = 0.5e-9
 CYCLES = 10
 SIGN_GUARD = 20e-12
+SDM_BITS = 14        # the modulator's fraction bits
 SUPPLIES = (("vdda", "vsa"), ("vddd", "vsd"), ("vddo", "vso"))
 
 # sequence of both transistor runs
@@ -202,6 +203,35 @@ def dither(code, cycles):
     return codes
 
 
+def modulator_codes(target, fraction, cycles):
+    """code and code_fall of the logic's modulator over cycles, at a code fraction.
+
+    The fraction is taken to the accumulator's 14 bits and the residue starts at zero,
+    as kaurel_sdm leaves it after reset, so at 0.5 code is the lower neighbour and
+    code_fall the upper one. The whole code is the one that puts the mean of both
+    nearest the target.
+    """
+    if not 0 <= fraction < 1:
+        raise BenchError("fraction %r is not in 0 to 1" % fraction)
+    if not 0 <= target <= model.CODES - 1:
+        raise BenchError("code %r is outside 0 to %d" % (target, model.CODES - 1))
+    one = 1 << SDM_BITS
+    step = int(round(fraction * one))
+    if step == one:
+        raise BenchError("fraction %r rounds to a whole code" % fraction)
+    base = int(np.floor(target - step / one + 0.5))
+    if not 0 <= base < model.CODES:
+        raise BenchError("code %d is outside 0 to %d" % (base, model.CODES - 1))
+    codes, falls, residue = [], [], 0
+    for _ in range(cycles):
+        for half in (codes, falls):
+            residue += step
+            carry = residue >= one
+            residue -= carry * one
+            half.append(min(base + carry, model.CODES - 1))
+    return codes, falls
+
+
 def code_states(held, codes):
     """d_state table: held until the loop closes, then one of codes at each ref edge,
     repeating from the first. Each output is a bit's complement, as the bench's inverters
@@ -355,14 +385,15 @@ def stop(run):
     run["process"].wait()
 
 
-def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None):
+def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None, fraction=None):
     """The stepped and the unstepped ten cycles on transistors.
 
     Both start in band with the loop open and place ref at the probe. The stepped run
     holds code; it may already be running (start_stepped). The unstepped run waits for
     the stepped run's probe, which gives the transistor ring's frequency at that code, and
     then runs the modulator's codes at the fraction that puts its ring at N fref, so that
-    it starts in lock with ref placed at the settled skew.
+    it starts in lock with ref placed at the settled skew. With fraction, it runs the
+    logic's codes at that fraction instead, next to the locking code.
     """
     if stepped is None:
         stepped = start_stepped(corner, band, code, icp)
@@ -371,8 +402,11 @@ def ten_cycles(corner, table, band, code, icp, settled_skew, stepped=None):
         scale = ring_scale(table, band, code, probe_period)
         target = locking_code(table, band, scale)
         # two modulator steps a cycle, code and then code_fall
-        steps = dither(target, 2 * DITHER_CYCLES)
-        codes, falls = steps[0::2], steps[1::2]
+        if fraction is None:
+            steps = dither(target, 2 * DITHER_CYCLES)
+            codes, falls = steps[0::2], steps[1::2]
+        else:
+            codes, falls = modulator_codes(target, fraction, DITHER_CYCLES)
         locked = start_deck(corner, "locked", band, icp, settled_skew, codes[0], codes, falls)
     except BaseException:
         stop(stepped)
@@ -541,9 +575,16 @@ def main(argv=None):
     parser.add_argument("--table", help="a block table to use in place of the block simulations")
     parser.add_argument("--sign-skew", type=float, nargs="+", metavar="PS",
                         help="settling runs only, with the sign flop's inputs skewed by each value")
+    parser.add_argument("--fraction", type=float, metavar="F",
+                        help="run the unstepped ten cycles at the modulator's codes for code fraction F")
     parser.add_argument("--time-slice", action="store_true",
                         help="only time %g ns of the open-loop transistor deck" % (T_SLICE * 1e9))
     args = parser.parse_args(argv)
+    if args.fraction is not None:
+        if args.sign_skew or args.time_slice:
+            parser.error("--fraction runs the ten cycles, which --sign-skew and --time-slice leave out")
+        if not 0 <= args.fraction < 1:
+            parser.error("--fraction must be in 0 to 1")
     corner = Corner(os.environ)
     started = time.monotonic()
 
@@ -606,7 +647,7 @@ def main(argv=None):
     print("code = %d" % code)
 
     # both ten-cycle runs on transistors
-    run, locked = ten_cycles(corner, table, band, code, icp, state["skew_s"], stepped)
+    run, locked = ten_cycles(corner, table, band, code, icp, state["skew_s"], stepped, args.fraction)
     print_cycles("tran", run)
     print("count_ok = %d" % run["count_ok"])
     for name, _ in SUPPLIES:
@@ -643,6 +684,11 @@ def main(argv=None):
     print("locked_target_code = %.3f" % locked["target_code"])
     print("locked_codes = %s" % " ".join(str(c) for c in locked["codes"][:CYCLES + 1]))
     print("locked_codes_fall = %s" % " ".join(str(c) for c in locked["falls"][:CYCLES + 1]))
+    if args.fraction is not None:
+        mean = np.mean(locked["codes"] + locked["falls"])
+        print("locked_fraction = %g" % args.fraction)
+        print("locked_mean_code = %.4f" % mean)
+        print("locked_code_offset = %.4f" % (mean - locked["target_code"]))
     print("locked_start_skew_ps = %.2f" % (state["skew_s"] * 1e12))
     print_cycles("locked", locked)
     print("locked_count_ok = %d" % locked["count_ok"])

@@ -374,6 +374,44 @@ def test_dither_refuses_a_code_out_of_range():
             loopbench.dither(code, 10)
 
 
+def test_modulator_codes_at_half_put_the_lower_code_first():
+    codes, falls = loopbench.modulator_codes(144.3, 0.5, 4)
+    assert codes == [144] * 4 and falls == [145] * 4
+    # the whole code nearest the target is kept, from either side
+    assert loopbench.modulator_codes(144.9, 0.5, 2) == ([144, 144], [145, 145])
+    assert loopbench.modulator_codes(144.1, 0.5, 2) == ([144, 144], [145, 145])
+    assert loopbench.modulator_codes(145.6, 0.5, 2) == ([145, 145], [146, 146])
+
+
+def test_modulator_codes_at_a_quarter_bump_every_other_code_fall():
+    codes, falls = loopbench.modulator_codes(128.25, 0.25, 4)
+    assert codes == [128] * 4
+    assert falls == [128, 129, 128, 129]
+    # at three quarters the missing bump falls in code instead
+    codes, falls = loopbench.modulator_codes(128.75, 0.75, 4)
+    assert codes == [128, 129, 128, 129]
+    assert falls == [129] * 4
+
+
+def test_modulator_codes_match_the_logic_serially():
+    # the order kaurel_sdm's own test gives from reset
+    from test_sdm import serial
+    for acc in (0x200000 + (1 << 12), 0x1FE000, 0x203000):
+        expected = serial([acc] * 8)
+        whole, fraction = divmod(acc, 1 << 14)
+        codes, falls = loopbench.modulator_codes(whole + fraction / (1 << 14), fraction / (1 << 14), 8)
+        assert [c for pair in zip(codes, falls) for c in pair] == expected
+
+
+def test_modulator_codes_refuse_a_bad_fraction_or_code():
+    for fraction in (-0.1, 1.0, 0.99999, np.nan):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.modulator_codes(128.0, fraction, 4)
+    for target in (-1.0, 256.0, np.nan):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.modulator_codes(target, 0.5, 4)
+
+
 def test_probe_line():
     assert loopbench.parse_probe("probe 9985.79\n") == pytest.approx(9985.79e-12)
     for text in ("probe\n", "probe x\n", "period 9985\n", "probe 99857.9\n", "probe 1 2\n"):
