@@ -10,7 +10,7 @@ RTL_TESTS := tb_logic tb_reset
 LOOP_RUN := $(BUILD)/signoff/kaurel.sim.loop/spec/loop/$(CORNER)
 MODEL_RUN := $(BUILD)/signoff/kaurel.sim.model/spec/model/tt
 
-.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed loop-slice phase-noise lock-plot jitter-budget plots blocks crossings crossings-model flow signoff cpu-minutes clean
+.PHONY: all setup setup-test build layout layout-plot headers tables icp-table test test-python test-rtl loop loop-whole loop-skewed loop-half loop-slice phase-noise lock-plot jitter-budget plots blocks crossings crossings-model flow signoff cpu-minutes clean
 
 all: build
 
@@ -70,6 +70,10 @@ loop-whole: setup build
 # the loop bench's settling run at ss_hot with the sign flop's inputs skewed both ways
 loop-skewed: setup-test build
 	signoff sim $(CONFIG) loop_skewed --corner ss_hot -j 1
+
+# the loop bench with its locked ten cycles at the modulator's codes for a fraction of 0.5
+loop-half: setup build
+	signoff sim $(CONFIG) loop_half --corner $(CORNER) -j 2
 
 # 100 ns of the loop bench's open-loop transistor deck, timed at one corner
 loop-slice: setup build

@@ -198,6 +198,7 @@ make phase-noise   # the model bench at tt, and doc/plots/phase_noise_tt.png
 make lock-plot     # lock from reset at tt, N = 10, model on the committed block table, doc/plots/lock_from_reset_tt.png
 make flow      # the logic through the stock OpenROAD flow in build/flow, and its figures
 make loop-skewed   # settling runs at ss_hot with the sign flop skewed 13 ps each way (DR8), outside CI
+make loop-half CORNER=ff_cold   # the loop bench's locked ten cycles at code fraction 0.5, for the spur, outside CI
 make signoff   # the whole sign-off
 make cpu-minutes   # wall time of every bench run of the last sign-off, in CPU-minutes
 make crossings     # block benches at the corner crossings into doc/crossings.rst, about 26 minutes
