@@ -1249,3 +1249,14 @@ schematic), with sum_gap_lsb unchanged at 0.030 / 0.112 / 0.021 LSB.
 At the crossings the toggle still keeps one sign both ways, the driver ratio's
 overlap error noted above: 4.22 fC at ff_hot_low and 7.16 fC at ss_cold (6.43 and
 8.28 fC before the change), with sum_gap_lsb 0.199 and 0.027 LSB.
+
+Operating point of the DAC characterisation at tt
+-------------------------------------------------
+
+After the DAC's dummy switch gates moved onto dump, CI's model and loop benches
+stopped at tt: the operating point of the characterisation's DAC transient failed
+gmin and source stepping and fell back to a transient operating point, which the
+block runs refuse. ss_hot and ff_cold were not affected. The same deck without KLU
+and the deck with KLU and a shunt of 1 Tohm on every node both converged; the shunt
+was kept (under 2 pA against a 2.86 uA LSB). The blocks bench at tt then ran
+through (dac_lsb_ua 2.857).

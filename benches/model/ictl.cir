@@ -69,5 +69,8 @@ cwvcm vcm 0 15f
 * solver lost the bias at ff_cold and its transient fallback did not return.
 * A little damping of the trapezoidal rule (xmu 0.4) stops the point-to-point ringing of the
 * sensed currents that every code step starts.
-.option method=trap xmu=0.4 klu gminsteps=20
+* rshunt gives every node 1 Tohm to ground (under 2 pA), because at tt the operating
+* point of the DAC's bit transient failed gmin and source stepping without it once the
+* DAC's dummy switch gates moved onto dump.
+.option method=trap xmu=0.4 klu gminsteps=20 rshunt=1e12
 .end
