@@ -1,3 +1,4 @@
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,66 @@ from kaurel import flowpower
 from kaurel.flowpower import PowerError
 
 CASES = Path(__file__).parent / "cases" / "flow"
-VCD = CASES / "activity.vcd"
+# a small VCD of the RTL's names, written for each run rather than kept as a waveform file
+VCD_TEXT = """$date
+	today
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module kaurel_logic $end
+$var wire 1 ! fb $end
+$var wire 1 " ref_clk $end
+$var wire 3 # band [2:0] $end
+$scope module fcount $end
+$var wire 1 " clk $end
+$var reg 2 % state [1:0] $end
+$var reg 4 & count [3:0] $end
+$var parameter 32 ' WINDOW $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b100000 '
+$end
+#1000
+$dumpvars
+0!
+1"
+b100 #
+b0 %
+b1 &
+$end
+#6000
+0"
+#11000
+1"
+1!
+b1011 &
+#16000
+0"
+#21000
+1"
+0!
+b1 %
+#26000
+0"
+#31000
+1"
+1!
+bx1 &
+#36000
+0"
+#41000
+1"
+0!
+"""
+VCD = Path(tempfile.mkdtemp(prefix="flowpower")) / "activity.vcd"
+VCD.write_text(VCD_TEXT)
 
 NETS = "\n".join([
     "port\tfb\tfb",
