@@ -1260,3 +1260,14 @@ block runs refuse. ss_hot and ff_cold were not affected. The same deck without K
 and the deck with KLU and a shunt of 1 Tohm on every node both converged; the shunt
 was kept (under 2 pA against a 2.86 uA LSB). The blocks bench at tt then ran
 through (dac_lsb_ua 2.857).
+
+Held bandwidth at ff_cold moved by the DAC's dummy gates
+--------------------------------------------------------
+
+The model bench at ff_cold read 5.40 MHz at N = 10 with 10 ps of input before the
+DAC's dummy switch gates moved partly onto dump and its characterisation deck got
+a shunt, and 5.89 MHz after (100 ps of input: 5.29 and 5.30 MHz), over the 5.4 MHz
+project row. Band, code and icp were the same in both runs. The 10 ps transfer is
+read amid the two-step modulator's own deterministic pattern (about 9.5 ps peak to
+peak), so a small change of the DAC table moves it by a tenth. Not mended yet: the
+10 ps point needs a reading that keeps the modulator's tones out of the fit.
