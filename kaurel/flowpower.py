@@ -71,7 +71,7 @@ def activity(folder, table=TABLE, rtl=ROOT / "rtl"):
     folder = Path(folder)
     build_dir = build(folder, rtl)
     case = dict(name="activity", ndiv=NDIV, cycles=LOCK_WITHIN + SETTLE + SPAN,
-                stop_locked=SETTLE + SPAN - 1)
+                stop_locked=SETTLE + SPAN - 1, pre_always=True)
     before = os.environ.get("SIM_CMD_SUFFIX")
     os.environ["SIM_CMD_SUFFIX"] = "-vcd"
     try:

@@ -43,6 +43,7 @@ DEFAULTS = {
     "stop_locked": None,    # stop this many cycles after locked first rises
     "stop_closed": None,    # stop this many cycles after the loop closes
     "edge_cycles": 0,       # keep the ring's edges over the last this many cycles
+    "pre_always": False,    # prescaler output in lock too, not only while the pump is off
     "trace": True,          # per-cycle records
 }
 
@@ -199,7 +200,7 @@ class Driver:
         accumulator = _find(dut, ACCUMULATOR_PATHS)
 
         loop = model.Loop(self.blocks, ndiv=case["ndiv"], scale=case["scale"], phase=case["phase"],
-                          edges=case["edge_cycles"] > 0)
+                          edges=case["edge_cycles"] > 0, pre_always=case["pre_always"])
         reference = model.Reference(segments=case["pm"],
                                     offset=10 ** 9 if case["pm_from_lock"] else 0)
         if case["close_skew_s"] is None:

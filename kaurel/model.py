@@ -151,7 +151,8 @@ class Loop:
     set without a code_fall holds both halves of the cycle.
     """
 
-    def __init__(self, blocks, ndiv=10, scale=1.0, phase=0.0, vp=None, edges=False):
+    def __init__(self, blocks, ndiv=10, scale=1.0, phase=0.0, vp=None, edges=False,
+                 pre_always=False):
         if ndiv not in (8, 9, 10):
             raise ModelError(f"N = {ndiv} is not 8, 9 or 10")
         if not scale > 0:
@@ -180,7 +181,10 @@ class Loop:
         self.next_rise = None
         self.next_fall = None
 
-        # prescaler output, only while the pump is off, which is when the logic counts it
+        # prescaler output, only while the pump is off, which is when the logic counts it,
+        # unless pre_always asks for it in lock too (the prescaler runs whenever the
+        # divider does, and the flow's power run wants the gain counter's clock)
+        self.pre_always = bool(pre_always)
         self.pre = 0
         self.pre_edges = []
 
@@ -256,7 +260,7 @@ class Loop:
             self.pump_en = bool(pump_en)
         if not self.pump_active():
             self._reset_detector()
-        elif self.pre_edges or self.pre:
+        elif (self.pre_edges or self.pre) and not self.pre_always:
             self.pre_edges = []
             if self.pre:
                 self._emit("pre", 0)
@@ -282,7 +286,7 @@ class Loop:
     def _fb_rise(self):
         self.fb = 1
         self._emit("fb", 1)
-        if not self.pump_active():
+        if self.pre_always or not self.pump_active():
             self._schedule_pre(self.next_rise)
         self.last_rise = self.next_rise
         self.next_fall = self.last_rise + self.ndiv // 2

@@ -12,8 +12,8 @@ from kaurel.model import Blocks, Loop, ModelError, Reference
 TAU = R * C2
 
 
-def running(blocks, ndiv=10, band=5, code=128, scale=1.0, **controls):
-    loop = Loop(blocks, ndiv=ndiv, scale=scale)
+def running(blocks, ndiv=10, band=5, code=128, scale=1.0, pre_always=False, **controls):
+    loop = Loop(blocks, ndiv=ndiv, scale=scale, pre_always=pre_always)
     loop.set(ring_en=1, div_rstb=1, band=band, code=code, **controls)
     loop.ref_fall()
     return loop
@@ -319,5 +319,21 @@ def test_prescaler_quiet_while_the_pump_runs(synthetic):
     loop.advance(200e-9)
     assert len(edges_of(loop, "pre", 1)) >= 2
     # holding the divider in reset takes pre low with fb
+    loop.set(div_rstb=0)
+    assert loop.pre == 0 and loop.pre_edges == []
+
+
+def test_prescaler_kept_running_with_the_pump_when_asked(synthetic):
+    blocks = Blocks(synthetic)
+    loop = running(blocks, band=6, pre_always=True)
+    loop.advance(20e-9)
+    loop.set(pump_en=1)
+    loop.events.clear()
+    loop.advance(100e-9)
+    # two prescaler cycles an fb period, as with the pump off
+    fb = rises(loop)
+    up = edges_of(loop, "pre", 1)
+    assert len(fb) >= 8
+    assert 2 * len(fb) - 2 <= len(up) <= 2 * len(fb) + 2
     loop.set(div_rstb=0)
     assert loop.pre == 0 and loop.pre_edges == []
