@@ -63,6 +63,28 @@ xgm vdda 0 vp vcm ib_gm ctl kaurel_gm
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
 + codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac ctl bias_fast kaurel_dac
 vsense ctl ictl 0
+* The DAC's latch banks hold the code from the operating point on. Each bank is closed for
+* half of ref's cycle, and the operating point found the closed bank holding 0 whatever the
+* code, so the DAC stepped from 0 to the code at ref's first edge. That step kicks the
+* cells' filtered gate line, whose 175 us time constant keeps the kick through every run:
+* at ss, 1.71 V, -40 C the ring then ran 3.4 % slow at code 96 (doc/failures.rst).
+* The control loop sets each dacbit to the level of its bit and resets the circuit.
+.param dacbit0=0
+.param dacbit1=0
+.param dacbit2=0
+.param dacbit3=0
+.param dacbit4=0
+.param dacbit5=0
+.param dacbit6=0
+.param dacbit7=0
+.ic v(xdac.xretime0.xfall.m1)={dacbit0} v(xdac.xretime0.xrise.m1)={dacbit0}
+.ic v(xdac.xretime1.xfall.m1)={dacbit1} v(xdac.xretime1.xrise.m1)={dacbit1}
+.ic v(xdac.xretime2.xfall.m1)={dacbit2} v(xdac.xretime2.xrise.m1)={dacbit2}
+.ic v(xdac.xretime3.xfall.m1)={dacbit3} v(xdac.xretime3.xrise.m1)={dacbit3}
+.ic v(xdac.xretime4.xfall.m1)={dacbit4} v(xdac.xretime4.xrise.m1)={dacbit4}
+.ic v(xdac.xretime5.xfall.m1)={dacbit5} v(xdac.xretime5.xrise.m1)={dacbit5}
+.ic v(xdac.xretime6.xfall.m1)={dacbit6} v(xdac.xretime6.xrise.m1)={dacbit6}
+.ic v(xdac.xretime7.xfall.m1)={dacbit7} v(xdac.xretime7.xrise.m1)={dacbit7}
 
 * ring and its loads
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
@@ -154,7 +176,17 @@ while ntarget < length(targets)
 
     if simulate = 1
 
-      * settings
+      * settings, the latches' levels first, because reset restores every source
+      let k = 0
+      let weight = 1
+      while k < 8
+        let bit = floor(code/weight) - 2*floor(code/(2*weight))
+        let level = vnow*bit
+        alterparam dacbit$&k = $&level
+        let k = k + 1
+        let weight = 2*weight
+      end
+      reset
       let bit2 = floor(band/4)
       let bit1 = floor(band/2) - 2*floor(band/4)
       let bit0 = band - 2*floor(band/2)

@@ -63,6 +63,19 @@ xgm vdda 0 vp vcm ib_gm ctl kaurel_gm
 xdac vdda vddd 0 code7 code6 code5 code4 code3 code2 code1 code0
 + codef7 codef6 codef5 codef4 codef3 codef2 codef1 codef0 ref ib_dac ctl bias_fast kaurel_dac
 vsense ctl ictl 0
+* The DAC's latch banks hold the code from the operating point on, as in the drift bench:
+* the closed bank otherwise held 0 at the operating point and the DAC stepped to the code
+* at ref's first edge, a kick that its filtered gate line keeps through the run. The
+* control loop sets dachold to the level of every bit and resets the circuit.
+.param dachold=0
+.ic v(xdac.xretime0.xfall.m1)={dachold} v(xdac.xretime0.xrise.m1)={dachold}
+.ic v(xdac.xretime1.xfall.m1)={dachold} v(xdac.xretime1.xrise.m1)={dachold}
+.ic v(xdac.xretime2.xfall.m1)={dachold} v(xdac.xretime2.xrise.m1)={dachold}
+.ic v(xdac.xretime3.xfall.m1)={dachold} v(xdac.xretime3.xrise.m1)={dachold}
+.ic v(xdac.xretime4.xfall.m1)={dachold} v(xdac.xretime4.xrise.m1)={dachold}
+.ic v(xdac.xretime5.xfall.m1)={dachold} v(xdac.xretime5.xrise.m1)={dachold}
+.ic v(xdac.xretime6.xfall.m1)={dachold} v(xdac.xretime6.xrise.m1)={dachold}
+.ic v(xdac.xretime7.xfall.m1)={dachold} v(xdac.xretime7.xrise.m1)={dachold}
 
 * ring and its loads
 xvco vdda 0 ictl band2 band1 band0 en ring ring_buf kaurel_vco
@@ -95,6 +108,12 @@ set window = 1.1e-9
 set above = 0.45e-9
 foreach band 7 6 5 4 3 2 1 0
   foreach code 255 0
+    set hold = 0
+    if $code = 255
+      set hold = $vs
+    end
+    alterparam dachold = $hold
+    reset
     set level2 = $vs
     set level1 = $vs
     set level0 = $vs

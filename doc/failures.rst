@@ -1271,3 +1271,33 @@ project row. Band, code and icp were the same in both runs. The 10 ps transfer i
 read amid the two-step modulator's own deterministic pattern (about 9.5 ps peak to
 peak), so a small change of the DAC table moves it by a tenth. Not mended yet: the
 10 ps point needs a reading that keeps the modulator's tones out of the fit.
+
+Flow power run without the prescaler clock
+------------------------------------------
+
+CI's flow bench stopped at the power step (``power: clock pre has no period in the
+VCD``), so the three flow rows were not measured. The model drives the gain
+counter's clock ``pre`` only while the pump is off, when the logic counts it, and the
+flow's activity run starts its dump in lock. The prescaler runs whenever the divider
+does, so the activity run now asks the model to keep ``pre`` running in lock
+(``pre_always`` in the model and the logic simulation). The flow bench at tt then
+ran through: activity power 2.99 mW against 2.02 mW before ``pre`` existed.
+
+Drift margin read on a DAC kicked at the operating point
+--------------------------------------------------------
+
+CI gave ``dac_drift_margin`` -5.41 % at ss_hot, where the dacsize work had read
+3.12 %. The drift and vco benches drive the DAC through its two latch banks. One
+bank is closed for each half of ref's cycle, and the operating point found the
+closed bank holding 0 whatever the code, so the DAC stepped from 0 to the code at
+ref's first edge and kicked its filtered gate line, whose 175 us time constant
+holds the kick through the run. At ss, 1.71 V, -40 C the ring ran 3.4 % slow at code
+96 (0.834 against 0.863 GHz). The old single-bank DAC had the same fault the other
+way: its flops came up between the rails at the operating point and kicked the line
+up, so its 3.12 % was high too. With initial conditions that hold the code in both
+banks (both benches, reset per run) the margin read -2.12 / 4.12 / 10.69 % at
+ss_hot / tt / ff_cold: cooling from 125 C to -40 C slows the ring 12.7 % at ss_hot
+with band and code held, beyond the 1.4 times smaller DAC's reach. The LSB went
+back up 1.33 times to 3.81 uA (ib_dac 17.14 uA, 38 LSB of fixed cells, dump load
+72/2 for the same density); the drift bench then read 3.86 / 10.45 / 17.60 %
+(schematic, drift bench at each corner).
