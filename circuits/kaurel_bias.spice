@@ -56,10 +56,11 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * sunk outputs
 xcp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * 9/1: 25 uA
-xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=5.143 l=1 ad=1.49 as=1.49 pd=10.87 ps=10.87
-* 5.143/1: 12.86 uA, nine DAC units of 1.43 uA, so the DAC's LSB is 2.86 uA. The drift
-* bench sizes it: 1.5 times below the 4.0 uA LSB left 1.8 % of margin at ss_hot, and this
-* 1.4 times leaves 3.3 %.
+xdac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=6.857 l=1 ad=1.99 as=1.99 pd=13.87 ps=13.87
+* 6.857/1: 17.14 uA, nine DAC units of 1.90 uA, so the DAC's LSB is 3.81 uA. The drift
+* bench sizes it. With the DAC's latches holding the code from the operating point, the
+* 2.86 uA LSB (1.4 times below 4.0 uA) left -2.1 % at ss_hot, where cooling to -40 C
+* slows the ring 12.7 % with code held; 1.33 times that LSB reaches past it.
 
 * transconductor bias
 * The transconductor's tails copy ib_gm into about 150 uA of ring current at rest, so its

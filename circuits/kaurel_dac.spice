@@ -2,10 +2,10 @@
 
 .subckt kaurel_dac_unit vdda pbias sel selb idac dump
 xsource mid pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* 1/1 twice: a 2.86 uA LSB from two 1.43 uA units, long L for matching (gmid.py, L = 1 um)
+* 1/1 twice: a 3.81 uA LSB from two 1.90 uA units, long L for matching (gmid.py, L = 1 um)
 * The LSB is sized so that from the lock centre (code 96) the DAC reaches half a band
-* step, the drift and 2 % beyond it both ways at every corner (drift bench). Both ways
-* bind at ss_hot, where the ring slows by 7.3 % and speeds by 6.3 % over the conditions.
+* step, the drift and 2 % beyond it both ways at every corner (drift bench). The upward
+* reach binds at ss_hot, where the ring slows by 12.7 % as it cools to -40 C.
 xon idac sel mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump dump selb mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/0.3: narrow switches at twice the minimum length. At 0.15 the model's table put
@@ -120,7 +120,7 @@ xi2n y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .subckt kaurel_dac_core vdda vddd vss q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ib_dac idac bias_fast
 
-* reference diode, nine units, so the 12.86 uA of ib_dac sets 1.43 uA a unit
+* reference diode, nine units, so the 17.14 uA of ib_dac sets 1.90 uA a unit
 xref ib_dac ib_dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 mult=9
 
 * gate filter
@@ -157,8 +157,8 @@ xreffastsw reffast fastlate ib_dac vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.
 xpbiaspass pbias bias_fast ib_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump
-xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
-* 54/2: the ring diode's length, and the current density that 76/2 had at the 4.0 uA LSB,
+xdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* 72/2: the ring diode's length, and the current density that 76/2 had at the 4.0 uA LSB,
 * so on a 127/128 toggle dump stays within 8 mV of the DAC bench's ring node at every
 * corner. Any gap between the two is charge that every mid node moves on a major-carry
 * toggle.
@@ -192,13 +192,12 @@ xbit1 vdda pbias sel1 selb1 idac dump kaurel_dac_cell2
 xbit0 vdda pbias sel0 selb0 idac dump kaurel_dac_unit
 
 * fixed cells
-* 83 LSB always on in place of base current, so the ring's control current at the lock
-* centre (code 96) is what code 128 gave with the 4.0 uA LSB, and the bands stay where
-* they were. Their switches are held on, so their sources see the same drop as a bit's.
-xfixed64 vdda pbias vss vdda idac dump kaurel_dac_cell64
-xfixed16 vdda pbias vss vdda idac dump kaurel_dac_cell16
+* 38 LSB always on in place of base current, so the ring's control current at the lock
+* centre (code 96, 134 LSB of 3.81 uA) is what code 128 gave with the 4.0 uA LSB, and the
+* bands stay where they were. Their switches are held on, so their sources see the same drop as a bit's.
+xfixed32 vdda pbias vss vdda idac dump kaurel_dac_cell32
+xfixed4 vdda pbias vss vdda idac dump kaurel_dac_cell4
 xfixed2 vdda pbias vss vdda idac dump kaurel_dac_cell2
-xfixed1 vdda pbias vss vdda idac dump kaurel_dac_unit
 
 * load balance
 * Every driver sees the gates of 128 switches. Dummy PMOS gates make up the difference
