@@ -390,9 +390,12 @@ def test_pump_circuit_refuses_garbled_netlists(tmp_path):
 TABLE_TT = CASES / "blocks_tt.json"
 
 
-def proportional_run(fraction, whole=136, band=4, icp=3, cycles=800, keep=500):
+def proportional_run(fraction, whole=99, band=4, icp=3, cycles=800, keep=500):
     """The model loop on the tt table, proportional path only, with the DAC driven by the
-    two-step codes of a fixed accumulator and the ring scaled to lock 1 GHz at its mean."""
+    two-step codes of a fixed accumulator and the ring scaled to lock 1 GHz at its mean.
+
+    whole is where band 4 of the tt table runs at 1 GHz, so the scale stays near 1: the
+    estimate takes its ring gain from the unscaled table."""
     from kaurel import blocks, model
     table = model.Blocks(blocks.load(TABLE_TT))
     low = table.ring(band, table.control(whole, 0.0))
