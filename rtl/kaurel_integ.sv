@@ -4,7 +4,7 @@
 // synchronised sign is 1 and subtract as much when it is 0, so ki 12 moves 3/4 of a
 // code a cycle and ki 1 a 2731st of one, clamping at the rails instead of wrapping.
 // back makes that cycle's step nine times as large, taking back what the count ran
-// past the target while the last sign was on its way, and kick makes it 17 times as
+// past the target while the last sign was on its way, and kick makes it five times as
 // large, a step back at the tracking gain. load puts the preset into the
 // code bits with half a code below it, hold freezes the count, and pressed counts
 // the cycles the count has sat on a rail.
@@ -35,7 +35,7 @@ module kaurel_integ #(
     logic [WIDTH-1:0] single;
     logic [WIDTH-1:0] step;
     assign single = (ki > 4'd12) ? WIDTH'(3) << 12 : WIDTH'(3) << ki;
-    assign step   = kick ? single + (single << 4)
+    assign step   = kick ? single + (single << 2)
                   : back ? single + (single << 3) : single;
 
     // next count

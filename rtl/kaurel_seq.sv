@@ -186,12 +186,15 @@ module kaurel_seq (
     // A gear step comes with a sign reversal, and by then the count has run past the
     // target for the loop's delay (about 10 cycles), so that cycle steps back by eight
     // steps of the old gain on top of its own.
-    // At the tracking gain each reversal kicks the count back by 16 steps. With the
+    // At the tracking gain each reversal kicks the count back by 4 steps. With the
     // target near a whole or half code the modulator holds one pattern until the count
     // has moved far enough from it, and each slip of the pattern then jolts the skew
     // by about 8 ps, which held one sign for 30 to 60 cycles in the model. The kick
     // moves the count across that dead zone, so the sign keeps reversing within the
-    // lock rule's 64 cycles.
+    // lock rule's 64 cycles. A kick of 16 steps was the largest part of the bang-bang
+    // path's gain at small amplitude: it lifted the model's 10 ps bandwidth at ff_cold,
+    // N = 9, from 5.11 MHz (4 steps) and 4.91 MHz (none) to 5.58 MHz, over the 5.4 MHz
+    // window, with the 100 ps figure at 5.16 MHz.
     logic shifting;
 
     assign shifting = state == ACQUIRE && reversal && quiet == 5'd0 && gear > {1'b0, ki_reg}

@@ -117,10 +117,10 @@ module tb_logic;
             check(acc == earlier - (3 << k), $sformatf("ki %0d after back: %h to %h", k, earlier, acc));
         end
 
-        // a kick is 17 strides, both directions
+        // a kick is 5 strides, both directions
         for (int k = 0; k <= 4; k += 2) begin
             int_ki = k[3:0];
-            stride = 51 << k;
+            stride = 15 << k;
             preset_to(8'd128);
             int_up = 1'b1;
             int_kick = 1'b1;
