@@ -67,7 +67,8 @@ vsense ctl ictl 0
 * half of ref's cycle, and the operating point found the closed bank holding 0 whatever the
 * code, so the DAC stepped from 0 to the code at ref's first edge. That step kicks the
 * cells' filtered gate line, whose 175 us time constant keeps the kick through every run:
-* at ss, 1.71 V, -40 C the ring then ran 3.4 % slow at code 96 (doc/failures.rst).
+* at ss, 1.71 V, -40 C the ring then ran 3.4 % slow at code 96 (Design failures, "Drift
+* margin read on a DAC kicked at the operating point").
 * The control loop sets each dacbit to the level of its bit and resets the circuit.
 .param dacbit0=0
 .param dacbit1=0

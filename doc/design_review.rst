@@ -509,16 +509,20 @@ and the drawn ring. The cases that bear on the PLL are below. The spine's
      - The DAC cannot shrink 1.5 to 2 times: the upward reach binds at
        ss_hot.
      - fails the drift row and lock in service
-     - The DAC is 1.4 times smaller (2.86 uA LSB at tt) with 83 LSB of
-       fixed cells, so the ring current at the new lock centre, code 96,
-       equals what code 128 gave. A 1.5 times smaller DAC left 1.80 % at
-       ss_hot in the drift bench. Each rail has its own drift reserve (87
-       codes under the top for the 10 % fall at tt, 32 over the bottom for
-       the 6.2 % rise at ss_hot), because one reserve of 76 codes put the
-       bottom reserve 20 codes under the centre and made a third of the
-       lock cases hop (5.6 us at tt).
-     - ``dac_drift_margin`` at every corner (4.06 / 3.12 / 10.84 % in the
-       drift bench); ``model.lock_band_moves`` and the model's hop cases
+     - The DAC is 1.05 times smaller than before this round (3.81 uA
+       LSB by design, 3.98 uA at tt in the dac bench) with 38 LSB of fixed
+       cells, so the ring current at the new lock centre, code 96, equals
+       what code 128 gave. The 1.4 times smaller DAC (2.86 uA) read 3.12 %
+       at ss_hot only because the drift bench started the DAC from a wrong
+       latch state; with the code held in both latch banks from the
+       operating point it read -2.12 %, as cooling from 125 C to -40 C
+       slows the ring 12.7 % at ss_hot (Design failures, "Drift margin
+       read on a DAC kicked at the operating point"). Each rail has its
+       own drift reserve (97 codes under the top for the 11.4 % fall at
+       ss_hot, 24 over the bottom for its 7.2 % rise).
+     - ``dac_drift_margin`` at every corner (10.45 / 3.86 / 17.60 % at tt /
+       ss_hot / ff_cold in the drift bench, schematic); ``model.lock_band_moves``
+       and the model's hop cases
    * - RV2
      - A modulator stepping on both edges puts the 7 ns carry path
        between a rising and a falling edge, and at a code fraction of 0.5

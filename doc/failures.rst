@@ -1301,3 +1301,20 @@ with band and code held, beyond the 1.4 times smaller DAC's reach. The LSB went
 back up 1.33 times to 3.81 uA (ib_dac 17.14 uA, 38 LSB of fixed cells, dump load
 72/2 for the same density); the drift bench then read 3.86 / 10.45 / 17.60 %
 (schematic, drift bench at each corner).
+
+Held bandwidth at ff_cold: the tracking kick
+--------------------------------------------
+
+After the DAC went back to a 3.81 uA LSB the model bench at ff_cold locked N = 9
+in band 0 at code 113 with icp 3 and read 5.16 MHz at 100 ps of input but 5.58 MHz
+at 10 ps, over the 5.4 MHz project row (icp 2 rates under 4.0 MHz there). Trials of
+that transfer run alone with the logic changed in a copy put the 10 ps figure at
+5.58 / 5.32 / 5.11 / 4.91 MHz for a tracking kick of 16 / 8 / 4 / 0 steps: the
+kick that each sign reversal gives the accumulator at the tracking gain was the
+largest part of the bang-bang path's gain at small amplitude. The kick is now 4
+steps. The model bench then read 5.11 / 5.12 MHz (N = 9) and 5.22 / 5.21 MHz
+(N = 10) at ff_cold and every model row held at the three corners; the peaking at
+ff_cold, N = 8, 10 ps rose to 1.64 dB at 0.25 MHz (0.24 dB at 100 ps), under the
+2 dB row. Generator trials of the loop resistor at 0.85 to 1.1 times its value
+left 3 to 22 table lines outside the window in every case, so no single R Gm
+scale fits every lock point with the pump's 1.33 step from 3 to 4 units.
