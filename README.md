@@ -26,10 +26,11 @@ around that RTL in Icarus through cocotb.
 ## Results
 
 Every figure below comes from `signoff run` of `signoff/kaurel.toml` and
-`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit 7666b50 in a
-fresh clone with an empty HOME (2026-12-23), called CI of 7666b50 here. It
-exited 0 after 1781 s, and signoff gave SIGNOFF PASS for both configurations
-(kaurel: 26 of 26 rows, both faults caught).
+`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit 56b34be in a
+fresh clone with an empty HOME (2026-12-24), called CI of 56b34be here. It
+exited 0 after 3921 s, and signoff's last line was SIGNOFF PASS for both
+configurations (kaurel: spec 27 of 27 items, faults 2 of 2; kaurel_pfdcp: drc,
+lvs, pex, spec 2 of 2 and faults 2 of 2).
 The detector and pump are drawn, and every bench that holds them (pfdcp,
 model, loop) simulates their extraction. The other blocks are schematics.
 Model figures come from the edge-by-edge model on block tables that the same
@@ -49,9 +50,9 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.359 | 0.262 | 0.513 |
-| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.78 | 1.36 | 2.55 |
-| Least band overlap (vco) | at least 10 % | 78.7 | 70.7 | 79.7 |
+| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.429 | 0.312 | 0.617 |
+| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.85 | 1.40 | 2.68 |
+| Least band overlap (vco) | at least 10 % | 75.9 | 70.2 | 78.0 |
 | Detector range at 100 MHz (pfdcp, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 |  |  |
@@ -59,58 +60,68 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 | Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
 | Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
-| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 1.43 | 5.83 | 5.96 |
-| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -76.69 | -64.06 | -70.28 |
-| Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 8.465 |  |  |
-| Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 7.3 | 8.1 | 6.2 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.16 | 4.53 | 4.51 |
-| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.87 | 4.95 | 5.33 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.59 | 1.33 | 0.38 |
-| Lock from reset, band search included (model) | at most 5 us | 4.485 | 4.155 | 3.925 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 20.53 | 18.17 | 22.19 |
-| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 7.18 | 7.18 | 6.96 |
-| Failed cases of the logic bench, around the model | 0 | 0 of 246 |  |  |
+| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 6.32 | 0.43 | 5.94 |
+| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -49.26 | -63.52 | -53.37 |
+| Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 8.797 |  |  |
+| Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 6.0 | 8.4 | 5.1 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.52 | 4.66 | 4.48 |
+| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.59 | 4.92 | 5.22 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.35 | 0.27 | 1.64 |
+| Lock from reset, band search included (model) | at most 5 us | 4.155 | 4.335 | 4.265 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 12.14 | 10.74 | 16.22 |
+| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 5.21 | 5.71 | 5.65 |
+| Failed cases of the logic bench, around the model | 0 | 0 of 265 (14 listed misses) |  |  |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 |  |  |
 | Routing and antenna violations (flow, routed logic) | 0 | 0 |  |  |
-| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.335 |  |  |
-| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.099 |  |  |
-| Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 7.92 | 5.40 | 13.33 |
-| DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 2.07 | 1.96 | 2.03 |
-| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 3.03 / 4.37 mW | | |
-| Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 11.50 / 12.84 mW | | |
-| Logic cell area, 2240 cells without fillers (flow, no row) | | 15860 um2 | | |
+| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.226 |  |  |
+| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.077 |  |  |
+| Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 10.45 | 3.86 | 17.60 |
+| DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.89 | 2.28 | 1.21 |
+| DAC gap to the sum of its bits, over the codes (dac, project row) | at most 0.5 LSB | 0.057 | 0.196 | 0.039 |
+| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 4.35 / 6.28 mW | | |
+| Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 13.15 / 15.08 mW | | |
+| Logic cell area, 3063 cells without fillers (flow, no row) | | 22104 um2 | | |
 
-Every binding row and every project row is met at every corner. The pump
-code that the logic takes from its table holds the model's closed-loop
-bandwidth within 4.16 to 5.33 MHz over every corner and N. The jitter
-estimate meets 8 ps at every corner, with the modulator's quantisation as the
-largest share (about 5 ps), and `doc/jitter_budget.rst` sets each source
-beside the plan's allocation. The static phase error and the spur come from
-the unstepped ten cycles on transistors, and the settling run's own figures
-(behavioural ring) are listed apart. The deterministic jitter misses its
-20 ps stretch row at tt and ff_cold, and the reset pulse and the 500 MHz range
-miss theirs on the extraction. The transistor power meets 12 mW, but with the
-flow's vectorless estimate of the logic the sum is 12.84 mW at the fast
-Liberty corner. d_cosim reports a time reversal after each step that ngspice
-rejects. The settling run counts these messages and fails on any other error
-line. The corner crossings (`make crossings`, `doc/crossings.rst`, commit
-a876e56) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
-were made on the circuits before this round and have not been repeated.
+Every binding row and every project row is met at every corner, and so are the
+spur and deterministic jitter stretch rows. The pump code that the logic takes
+holds the model's closed-loop bandwidth within 4.48 to 5.22 MHz over every
+corner and N. The jitter estimate is 5.21 / 5.71 / 5.65 ps against 8 ps, with
+the ring stages as the largest share, and `doc/jitter_budget.rst` sets each
+source beside the plan's allocation. The static phase error and the spur come
+from the unstepped ten cycles on transistors, and the settling run's own
+figures (behavioural ring) are listed apart. The spur at tt is -49.26 dBc
+against -76.69 dBc in CI of 7666b50, which ran before the modulator stepped
+twice a cycle and before the gain count and this round's DAC, and the cause has
+not been isolated. It still meets the row and the stretch. The reset pulse and
+the 500 MHz range miss their stretch rows on the extraction. The transistor
+power meets 12 mW. The flow's vectorless estimate of the logic at the default
+switching activity (4.35 / 6.28 mW at the slow / fast Liberty corner) takes the
+sum to 13.15 / 15.08 mW, while the flow's power run with the logic's own
+switching in lock (RTL around the model at tt, N = 10) gives 3.08 mW at the
+typical Liberty corner, 11.88 mW with the transistors. The logic bench ran 265
+cases with no failure, and 14 of its 16 listed misses missed
+(`tests/cases/logic_misses.txt`). For three of the ring_gain cases the list's
+reason names another pump code than the one this run chose. d_cosim reports a
+time reversal after each step that ngspice rejects. The settling run counts
+these messages and fails on any other error line. The corner crossings
+(`make crossings`, `doc/crossings.rst`, commit a876e56, and the model bench on
+commit 157adf7) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
+were made outside CI. Of them only the DAC toggle at four crossings was run
+again on this round's DAC.
 
-Wall times in CI of 7666b50: loop 1086 / 1072 / 1118 s, model bench 545 / 506
-/ 547 s, flow 528 s. The bench runs' wall times add up to 161.29 minutes
-(`make cpu-minutes`). The loop bench, the model bench and the block tables
-start two or more ngspice runs at a time, so they use more CPU than that sum
-says (the loop bench's own count is 1184 / 1146 / 1236 s). CI of 39ad916,
-with the same figures in every row, took 2239 s and 200.78 minutes, and its
-loop bench counted 1606 / 1620 / 1718 s of CPU for the same simulated time, so
-the machine ran about a third slower in that run. The whole
+CI of 56b34be took 3921 s, over the 30 minutes that CI aims at. Wall times:
+loop 2817 / 2623 / 2789 s, model bench 1113 / 1002 / 1011 s, flow 981 s, logic
+bench 151 s. The bench runs' wall times add up to 346.04 minutes
+(`make cpu-minutes`). The loop bench, the model bench and the block tables start two
+or more ngspice runs at a time, so they use more CPU than that sum says (the
+loop bench's own count is 3061 / 2816 / 3086 s). The loop bench's settling run
+took 794 s a simulated microsecond at tt against 336 s in CI of 7666b50, which
+took 1781 s in all, and the cause has not been looked into. The whole
 transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
-for 2.3 us on the circuits of commit 6df15ce, outside CI and before this
-round: lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc.
-`doc/datasheet.rst` has the operation, the registers, the figures per block,
-the power, the layout, the jitter by source, the crossings and the known
-limits.
+for 2.3 us on the circuits of commit 6df15ce, outside CI and before this round:
+lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc. `doc/datasheet.rst`
+has the operation, the registers, the figures per block, the power, the layout,
+the jitter by source, the crossings and the known limits.
 
 ## Signals
 
@@ -120,7 +131,7 @@ enables and controls.
 
 | Port of kaurel_core | Direction | Meaning |
 |---|---|---|
-| vdda, vddd, vddo, vss | supply | analog (bias, pump, filter, gm, DAC cells, ring), digital (detector, sign flop, divider, DAC flops), output buffer, ground; 1.8 V +-5 % |
+| vdda, vddd, vddo, vss | supply | analog (bias, pump, filter, gm, DAC cells, ring), digital (detector, sign flop, divider, DAC retiming latches), output buffer, ground; 1.8 V +-5 % |
 | ref | in | 100 MHz reference, CMOS levels |
 | en | in | bias and pump enable, active high |
 | bias_fast | in | fast start of the filtered bias lines, high during the bias wait |
@@ -155,12 +166,12 @@ The register map is in `doc/datasheet.rst`.
 |---|---|
 | Reference | 100 MHz |
 | Output | 0.8, 0.9, 1.0 GHz |
-| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 2 and 3 at tt in CI of 7666b50) |
+| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 3 for every N at tt in CI of 56b34be) |
 | Loop resistor, ripple capacitor | 3.75 kohm, 0.7 pF |
-| Transconductance | 1.16 mS at tt, one tail, degenerated by legs of the loop resistor, R Gm 4.22 to 4.40 over the corners (block tables of CI of 7666b50) |
-| Ring base current | 0.63 mA at tt (block table of CI of 7666b50), a 16/1 reference at 8.75 uA copied 75 times through a gate filter into a degenerated 1200/1 output |
-| DAC | 8 bits, 3.98 uA LSB at tt, 12 uA filtered reference |
-| Accumulator | 22 bits (8 code bits and 14 fractional), step 3 x 2^ki / 16384 of a code, ki 12 down to 1 (12, 10, 8, 6, 4, 2, 1) at sign reversals |
+| Transconductance | 1.16 mS at tt, one tail, degenerated by legs of the loop resistor, R Gm 4.22 to 4.40 over the corners (block tables of CI of 56b34be) |
+| Ring base current | 0.63 mA at tt (block table of CI of 56b34be), a 16/1 reference at 8.75 uA copied 75 times through a gate filter into a degenerated 1200/1 output |
+| DAC | 8 bits, 3.81 uA LSB by design (3.98 / 3.26 / 4.81 uA at tt / ss_hot / ff_cold, dac bench in CI of 56b34be), 17.14 uA filtered reference, 38 LSB of fixed cells always on, lock centre at code 96 |
+| Accumulator | 22 bits (8 code bits and 14 fractional), step 3 x 2^ki / 16384 of a code, ki 12 down to 1 (12, 10, 8, 6, 4, 2, 1) at sign reversals, 4 extra steps back at each reversal at the tracking gain |
 | Bias wait | 58 reference cycles with bias_fast high |
 | Bands | 8, seven-segment thermometer MIM bank per stage, band 7 fastest |
 
@@ -172,15 +183,19 @@ The register map is in `doc/datasheet.rst`.
 | Logic | registers, sequencer with bias_fast and the generated icp table (`make icp-table`), band search, frequency counter, accumulator, modulator, lock detector with two lock rules; Icarus testbench, reset test, d_cosim check, logic bench around the model |
 | Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 and the icp it chooses |
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors, stepped and unstepped; `make loop-slice` times 100 ns of the transistor deck; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
-| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 7.18 / 7.18 / 6.96 ps against 8 ps in CI of 7666b50; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
+| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 5.21 / 5.71 / 5.65 ps against 8 ps in CI of 56b34be; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
-| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, last run on commit a876e56 before this round's bias, transconductor, ring and DAC changes; the DAC's 127/128 toggle missed its 3 fC row at four of them, see `signoff/pending` |
-| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, aimed at the held bandwidth's low edge (bandwidth_held_low); all four caught in CI of 7666b50 |
+| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, run on commit a876e56 before the bias, transconductor, ring and DAC changes; the DAC bench run again at four crossings on this round's 3.81 uA DAC, where the 127/128 toggle misses its 3 fC row (3.91 to 12.68 fC); the model bench at the six crossings on commit 157adf7 (`make crossings-model`); see `signoff/pending` |
+| Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, aimed at the held bandwidth's low edge (bandwidth_held_low); all four caught in CI of 56b34be |
 
-`signoff/pending` lists every open row and part with its reason. Today that is
-the DAC's 127/128 toggle at four corner crossings, from crossing runs made
-before this round's DAC changes. `signoff run --release` was not run in this
+`signoff/pending` lists every open row and part with its reason. In CI of
+56b34be it printed eight entries: the DAC's 127/128 toggle at four corner
+crossings on this round's DAC (ss_cold 12.68, ff_hot_low 4.96, sf_cold 9.19 and
+fs_cold 3.91 fC against 3), the clock spine's and the drawn ring's
+configurations, which wait for those blocks, and the model's bandwidth at the
+crossings (6.24 MHz at ss_cold against 6, and the 4.0 to 5.4 MHz held window
+missed at ff_hot_low, sf_cold, fs_cold and ff_highrc, commit 157adf7). `signoff run --release` was not run in this
 round.
 
 ## Use
