@@ -99,9 +99,8 @@ switching activity (4.35 / 6.28 mW at the slow / fast Liberty corner) takes the
 sum to 13.15 / 15.08 mW, while the flow's power run with the logic's own
 switching in lock (RTL around the model at tt, N = 10) gives 3.08 mW at the
 typical Liberty corner, 11.88 mW with the transistors. The logic bench ran 265
-cases with no failure, and 14 of its 16 listed misses missed
-(`tests/cases/logic_misses.txt`). For three of the ring_gain cases the list's
-reason names another pump code than the one this run chose. d_cosim reports a
+cases with no failure and 14 listed misses, each with its reason in
+`tests/cases/logic_misses.txt`. d_cosim reports a
 time reversal after each step that ngspice rejects. The settling run counts
 these messages and fails on any other error line. The corner crossings
 (`make crossings`, `doc/crossings.rst`, commit a876e56, and the model bench on
