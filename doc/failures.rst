@@ -1318,3 +1318,18 @@ ff_cold, N = 8, 10 ps rose to 1.64 dB at 0.25 MHz (0.24 dB at 100 ps), under the
 2 dB row. Generator trials of the loop resistor at 0.85 to 1.1 times its value
 left 3 to 22 table lines outside the window in every case, so no single R Gm
 scale fits every lock point with the pump's 1.33 step from 3 to 4 units.
+
+The model at the crossings on the 3.81 uA DAC
+---------------------------------------------
+
+``make crossings-model`` on commit 56b34be met every binding row at ss_cold,
+ff_hot_low and fs_cold, where the 1.4 times smaller DAC had missed 6 MHz at
+ss_cold. It missed the 6 MHz row at sf_cold (6.84 MHz at N = 9, which locks in
+band 5 at code 85 with icp 4, the code that the table holds there for ss_hot's
+lock) and the 8 ps jitter row at ff_highrc (8.074 ps, 3.36 ps of it
+quantisation), and it did not run at ss_lowrc, where one ring run of the block
+characterisation failed gmin and source stepping and fell back to a transient
+operating point, which the block runs refuse. Not mended yet; each is listed in
+``signoff/pending``. The run's report line for ss_lowrc carried this checkout's
+absolute path into the crossings document, so the generator now writes paths
+relative to the repository.

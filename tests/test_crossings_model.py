@@ -73,3 +73,8 @@ def test_section_goes_before_the_misses():
     old = "Head\n\nMisses\n------\n\nx\n"
     text = crossings_model.splice(old, [crossings_model.START, "new", crossings_model.END])
     assert text.index("new") < text.index("Misses")
+
+
+def test_problem_text_names_no_machine_path():
+    text = f"see {crossings_model.ROOT}/build/crossings/model/x/command.log"
+    assert crossings_model.local(text) == "see build/crossings/model/x/command.log"

@@ -104,9 +104,12 @@ cases with no failure and 14 listed misses, each with its reason in
 time reversal after each step that ngspice rejects. The settling run counts
 these messages and fails on any other error line. The corner crossings
 (`make crossings`, `doc/crossings.rst`, commit a876e56, and the model bench on
-commit 157adf7) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
-were made outside CI. Of them only the DAC toggle at four crossings was run
-again on this round's DAC.
+commit 56b34be) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
+were made outside CI. Of them the DAC toggle at four crossings and the model
+bench at the six crossings were run again on this round's DAC. The model bench
+misses the 6 MHz row at sf_cold (6.84 MHz) and the 8 ps jitter row at
+ff_highrc (8.074 ps), and did not run at ss_lowrc, where the ring
+characterisation's operating point failed; each is listed in `signoff/pending`.
 
 CI of 56b34be took 3921 s, over the 30 minutes that CI aims at. Wall times:
 loop 2817 / 2623 / 2789 s, model bench 1113 / 1002 / 1011 s, flow 981 s, logic
@@ -185,7 +188,7 @@ The register map is in `doc/datasheet.rst`.
 | Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 5.21 / 5.71 / 5.65 ps against 8 ps in CI of 56b34be; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
-| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, run on commit a876e56 before the bias, transconductor, ring and DAC changes; the DAC bench run again at four crossings on this round's 3.81 uA DAC, where the 127/128 toggle misses its 3 fC row (3.91 to 12.68 fC); the model bench at the six crossings on commit 157adf7 (`make crossings-model`); see `signoff/pending` |
+| Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, run on commit a876e56 before the bias, transconductor, ring and DAC changes; the DAC bench run again at four crossings on this round's 3.81 uA DAC, where the 127/128 toggle misses its 3 fC row (3.91 to 12.68 fC); the model bench at the six crossings on commit 56b34be (`make crossings-model`); see `signoff/pending` |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, aimed at the held bandwidth's low edge (bandwidth_held_low); all four caught in CI of 56b34be |
 
 `signoff/pending` lists every open row and part with its reason. In CI of
@@ -193,9 +196,11 @@ The register map is in `doc/datasheet.rst`.
 crossings on this round's DAC (ss_cold 12.68, ff_hot_low 4.96, sf_cold 9.19 and
 fs_cold 3.91 fC against 3), the clock spine's and the drawn ring's
 configurations, which wait for those blocks, and the model's bandwidth at the
-crossings (6.24 MHz at ss_cold against 6, and the 4.0 to 5.4 MHz held window
-missed at ff_hot_low, sf_cold, fs_cold and ff_highrc, commit 157adf7). `signoff run --release` was not run in this
-round.
+crossings as of commit 157adf7. The model bench ran again at the crossings
+after that CI run, on commit 56b34be, and the list now holds its misses
+instead: 6.84 MHz at sf_cold against 6, 8.074 ps at ff_highrc against 8, no run
+at ss_lowrc, and the 4.0 to 5.4 MHz held window missed at ff_hot_low, sf_cold
+and fs_cold. `signoff run --release` was not run in this round.
 
 ## Use
 
