@@ -1329,7 +1329,9 @@ band 5 at code 85 with icp 4, the code that the table holds there for ss_hot's
 lock) and the 8 ps jitter row at ff_highrc (8.074 ps, 3.36 ps of it
 quantisation), and it did not run at ss_lowrc, where one ring run of the block
 characterisation failed gmin and source stepping and fell back to a transient
-operating point, which the block runs refuse. Not mended yet; each is listed in
+operating point, which the block runs refuse. A 1 Tohm shunt on every node of
+the ring deck, as in the DAC deck, only moved the failure to another ring run
+(tried on a copy, not kept). Not mended yet; each is listed in
 ``signoff/pending``. The run's report line for ss_lowrc carried this checkout's
 absolute path into the crossings document, so the generator now writes paths
 relative to the repository.
