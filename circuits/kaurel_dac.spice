@@ -194,7 +194,8 @@ xbit0 vdda pbias sel0 selb0 idac dump kaurel_dac_unit
 * fixed cells
 * 38 LSB always on in place of base current, so the ring's control current at the lock
 * centre (code 96, 134 LSB of 3.81 uA) is what code 128 gave with the 4.0 uA LSB, and the
-* bands stay where they were. Their switches are held on, so their sources see the same drop as a bit's.
+* bands stay where they were. Their switches are held on, so their sources see the same
+* drop as a bit's.
 xfixed32 vdda pbias vss vdda idac dump kaurel_dac_cell32
 xfixed4 vdda pbias vss vdda idac dump kaurel_dac_cell4
 xfixed2 vdda pbias vss vdda idac dump kaurel_dac_cell2

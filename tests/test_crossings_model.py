@@ -77,4 +77,4 @@ def test_section_goes_before_the_misses():
 
 def test_problem_text_names_no_machine_path():
     text = f"see {crossings_model.ROOT}/build/crossings/model/x/command.log"
-    assert crossings_model.local(text) == "see build/crossings/model/x/command.log"
+    assert crossings_model.crossings.local(text) == "see build/crossings/model/x/command.log"

@@ -208,6 +208,11 @@ def recorded(run):
     return run
 
 
+def local(text):
+    """The text with this checkout's own path taken off, so the document names no machine path."""
+    return text.replace(f"{ROOT}/", "")
+
+
 def collect(run, rows):
     """Figures of a finished run, or the reason it has none."""
     if run.problem:
@@ -216,7 +221,7 @@ def collect(run, rows):
         figures, printed_rows = parse_output(run.output, run.bench, run.corner)
     except ParseError as error:
         tail = " / ".join(line.strip() for line in run.output.strip().splitlines()[-3:])
-        run.problem = f"exit {run.status}, {error}; last lines: {tail}"
+        run.problem = local(f"exit {run.status}, {error}; last lines: {tail}")
         return
     for row, value in printed_rows.items():
         bench, name = rows.get(row, (None, None))

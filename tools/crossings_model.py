@@ -168,11 +168,6 @@ def splice(text, lines):
     return text.rstrip("\n") + "\n\n" + block + "\n"
 
 
-def local(text):
-    """The text with this checkout's own path taken off, so the document names no machine path."""
-    return text.replace(f"{ROOT}/", "")
-
-
 def main(argv):
     corners = list(argv[1:]) or list(crossings.CROSSINGS)
     known = crossings.corners_of(crossings.CONFIG)
@@ -189,7 +184,8 @@ def main(argv):
         try:
             results[corner] = figures(log_path(corner))
         except ModelLogError as error:
-            problems[corner] = local(f"exit {status}, {error}; last lines: {' / '.join(tail)}")
+            problem = f"exit {status}, {error}; last lines: {' / '.join(tail)}"
+            problems[corner] = crossings.local(problem)
     output = crossings.OUTPUT
     text = output.read_text() if output.is_file() else ""
     output.write_text(splice(text, section(results, problems, seconds, revision, corners)))
