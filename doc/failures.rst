@@ -1335,3 +1335,19 @@ the ring deck, as in the DAC deck, only moved the failure to another ring run
 ``signoff/pending``. The run's report line for ss_lowrc carried this checkout's
 absolute path into the crossings document, so the generator now writes paths
 relative to the repository.
+
+Logic bench cases and CI time on the 3.81 uA DAC
+------------------------------------------------
+
+With the new constants two logic bench cases missed and are listed with their
+reasons: the hop case now places its code in the middle of a 97-code top reserve,
+so it locks in band 5 at code 131 with an icp written for ss_hot's lock (5.51 to
+5.81 MHz against the window), and a target between bands 6 and 7 at ss_hot makes
+the search take two more windows (4.715 us against the bench's 4.5 us budget, the
+5 us row holds). A tracking kick of 0 or 4 steps changed neither. CI of 56b34be took
+3921 s. Its loop bench took 2623 to 2817 s a corner, the model bench 1002 to
+1113 s, the flow 981 s and the logic bench 151 s, so at three times each is over
+its time-out (100, 40, 35 and 5 minutes) and CI over 120 minutes. The loop
+bench's settling run took 794 s a simulated microsecond at tt against 336 s in CI
+of 7666b50; the cause is not found yet, and the fix belongs to the CI-time work
+of the release.
