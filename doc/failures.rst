@@ -1351,3 +1351,54 @@ its time-out (100, 40, 35 and 5 minutes) and CI over 120 minutes. The loop
 bench's settling run took 794 s a simulated microsecond at tt against 336 s in CI
 of 7666b50; the cause is not found yet, and the fix belongs to the CI-time work
 of the release.
+
+Lock time over the 4.0 us aim
+-----------------------------
+
+CI of 56b34be gave a slowest lock of 4.155 / 4.335 / 4.265 us at tt / ss_hot /
+ff_cold against the aim of 4.0 us, a fifth under the 5 us row. The search and the
+gain count close the loop after 232 to 236 cycles in every case, so the spread is
+in the acquisition (a median of 110 to 127 cycles after closing, the slowest 185
+to 204). Lock sweeps of the model alone on the committed block tables (the model
+bench's lock cases, run outside CI) showed four causes in the slowest cases. A
+gear step taken while the sign chattered about the target after a step back, with
+nothing to take back, still took back eight steps, and the next gear then needed 60
+to 80 cycles to return. The step from gain 4 to 2 waited about 20 cycles for its
+reversal. At the tracking gain the lock rule waited for two fresh reversals,
+although the one that stepped the gain down already showed the target crossed. And
+a preset from the search's one count could be 10 to 15 codes off, or clamped at a
+rail. The sequencer now takes nothing back after a run of under eight cycles, goes
+from gain 4 straight to the tracking gain, and presets from the line through the
+two gain counts. The lock rule counts the step-down reversal as the older of its
+two, and its quiet windows before lock count the prescaler over 16 cycles instead of
+fb over 32. Together they gave 3.855 / 3.965 / 3.845 us in the same sweeps. Leaving
+out any one of the first four gave 3.975 to 4.005 us at one corner or more, and the
+prescaler windows took ss_hot from 3.995 to 3.955 us. Trials that did not help: a
+hold-off of 4, 6, 12 or 16 cycles against 8 (4.25 to 4.74 us), a gear step of 3, a
+step back of 5 or 13 steps instead of 9, and a band settle of one cycle, which moved
+the tt search for N = 8 onto another band by one count.
+
+The line's first form, a combinational divide, left the flow at -18.1 ns of slack at
+the slow Liberty corner (a 28 ns path, 4443 cells against 3063). A reciprocal table
+with the multiply in the same cycle left -2.9 ns, and with the product registered
+-0.8 ns, so the counts and the product are now registered in turn after the high
+window ends, and the preset moves two cycles later, which costs those cycles.
+
+Quantisation over its 2 ps share at ss_hot and ff_cold
+------------------------------------------------------
+
+CI of 56b34be gave a quantisation share of 1.17 / 2.78 / 2.93 ps at tt / ss_hot /
+ff_cold against the 2 ps allotted. The share follows the accumulator's fraction at
+the N = 10 lock point (code 99.3, 101.1 and 105.2). A first-order modulator at a
+fraction a puts its tone at a times its 200 MHz rate, so fractions of 0.3 to 0.7 put
+it above the 50 MHz band, while fractions near 0.1 or 0.9 leave it in band, just
+above the loop. ``tools/tables/modulator.py`` (the modulator alone, through a
+second-order loop at 5 MHz and 2.5 MHz a code, not the model bench) gives 1.2 to
+1.4 ps at fractions of 0.3 to 0.5 and 2.6 to 3.3 ps at 0.02 to 0.2 and at 0.9. The
+earlier attempts cut the step itself: the modulator stepping twice a cycle, and a
+DAC 1.5 and 1.4 times smaller, which the drift bench refused at ss_hot (see above),
+so the LSB stays where the drift margin puts it. A MASH 1-1 modulator gives 1.9 to
+2.0 ps at every fraction in the same script, but twice the open-loop peak-to-peak
+time error (24.6 against 12.5 ps), and the link tracks random jitter better than a
+deterministic pattern, so it was not built. The share stays over its allocation at
+ss_hot and ff_cold, and the jitter row holds with it (5.71 and 5.65 ps against 8).

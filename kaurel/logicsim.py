@@ -252,7 +252,8 @@ class Driver:
                     self.place_ring(loop, state, reference, k, case)
                     reference.step_s = case["step_s"]
                     reference.step_cycle = k + 1 + case["step_cycle"]
-            loop.set(**{name: state[name] for name in CONTROLS})
+            # the logic counts pre for its lock windows until it locks
+            loop.set(counting=not state["locked"], **{name: state[name] for name in CONTROLS})
             if state["locked"] and locked_at is None and k >= RESET_CYCLES:
                 locked_at = k
                 if case["pm_from_lock"]:

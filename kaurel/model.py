@@ -181,10 +181,12 @@ class Loop:
         self.next_rise = None
         self.next_fall = None
 
-        # prescaler output, only while the pump is off, which is when the logic counts it,
-        # unless pre_always asks for it in lock too (the prescaler runs whenever the
-        # divider does, and the flow's power run wants the gain counter's clock)
+        # prescaler output, only while the logic counts it: with the pump off, and with it on
+        # while counting is set (the logic's lock windows before lock). pre_always asks for
+        # it in lock too (the prescaler runs whenever the divider does, and the flow's power
+        # run wants the gain counter's clock).
         self.pre_always = bool(pre_always)
+        self.counting = False
         self.pre = 0
         self.pre_edges = []
 
@@ -209,7 +211,7 @@ class Loop:
     # logic outputs
 
     def set(self, en=None, ring_en=None, pump_en=None, div_rstb=None, band=None, ndiv=None,
-            icp=None, code=None, code_fall=None):
+            icp=None, code=None, code_fall=None, counting=None):
         if en is not None:
             self.en = bool(en)
         if ring_en is not None:
@@ -258,9 +260,11 @@ class Loop:
 
         if pump_en is not None:
             self.pump_en = bool(pump_en)
+        if counting is not None:
+            self.counting = bool(counting)
         if not self.pump_active():
             self._reset_detector()
-        elif (self.pre_edges or self.pre) and not self.pre_always:
+        if (self.pre_edges or self.pre) and not self.pre_running():
             self.pre_edges = []
             if self.pre:
                 self._emit("pre", 0)
@@ -268,6 +272,9 @@ class Loop:
 
     def pump_active(self):
         return self.en and self.pump_en
+
+    def pre_running(self):
+        return self.pre_always or self.counting or not self.pump_active()
 
     # reference edges
 
@@ -286,7 +293,7 @@ class Loop:
     def _fb_rise(self):
         self.fb = 1
         self._emit("fb", 1)
-        if self.pre_always or not self.pump_active():
+        if self.pre_running():
             self._schedule_pre(self.next_rise)
         self.last_rise = self.next_rise
         self.next_fall = self.last_rise + self.ndiv // 2

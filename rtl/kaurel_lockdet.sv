@@ -1,10 +1,12 @@
 // Lock rules of the loop, evaluated every ref cycle.
 // At the tracking gain, settled rises once the sign has reversed twice within 64
-// cycles, or once two back-to-back count windows have read 32 within one while the
-// accumulator's top byte stayed within one code, which covers a settled loop whose
-// limit cycle reverses the sign only every few hundred cycles. While locked, lost
-// pulses when a 32-cycle count is off 32 by 2 or more, or when the accumulator has
-// pressed a rail for 64 cycles. A held sign alone never drops the lock.
+// cycles, the older reversal perhaps the one that stepped the gain down to it, or once
+// two back-to-back count windows (16 cycles of the prescaler, 32 edges on target) have
+// read 32 within one while the accumulator's top byte stayed within one code, which
+// covers a settled loop whose limit cycle reverses the sign only every few hundred
+// cycles. While locked, lost pulses when a 32-cycle count of fb is off 32 by 2 or more,
+// or when the accumulator has pressed a rail for 64 cycles. A held sign alone never
+// drops the lock.
 `timescale 1ps/1ps
 
 module kaurel_lockdet (
@@ -42,8 +44,12 @@ module kaurel_lockdet (
             newest <= OLD;
             older  <= OLD;
         end else if (!tracking) begin
-            newest <= OLD;
-            older  <= OLD;
+            // the gear steps down on a reversal, so the last one before tracking counts
+            if (reversal)
+                newest <= 6'd0;
+            else if (newest != OLD)
+                newest <= newest + 6'd1;
+            older <= OLD;
         end else if (reversal) begin
             newest <= 6'd0;
             older  <= newest;

@@ -117,7 +117,10 @@ module kaurel_logic (
     logic        fb_done;
     logic [7:0]  fb_count;
 
-    kaurel_seq seq (
+    // prescaler counter for the fine search windows and the gain count
+    localparam int GAIN_WINDOW = 24;
+
+    kaurel_seq #(.GAIN_WINDOW(GAIN_WINDOW)) seq (
         .clk         (ref_clk),
         .rstb        (resetb),
         .en          (en),
@@ -131,6 +134,7 @@ module kaurel_logic (
         .count       (fb_count),
         .pre_done    (pre_done),
         .pre_count   (pre_count),
+        .low_count   (gain_low),
         .acc_high    (acc[21:14]),
         .pressed     (pressed),
         .settled     (settled),
@@ -157,9 +161,6 @@ module kaurel_logic (
         .icp_write   (icp_write)
     );
 
-    // prescaler counter for the fine search windows and the gain count
-    localparam int GAIN_WINDOW = 24;
-
     kaurel_fcount #(.WINDOW(GAIN_WINDOW), .SHORT(16)) pre_counter (
         .clk   (ref_clk),
         .rstb  (resetb),
@@ -177,13 +178,13 @@ module kaurel_logic (
             gain_low <= pre_count;
     end
 
-    // the count register shows the last search window of either counter, then fb's
+    // the count register shows the last search window of either counter, then fb's in lock
     always_ff @(posedge ref_clk or negedge resetb) begin
         if (!resetb)
             count <= 8'd0;
         else if (fb_done)
             count <= fb_count;
-        else if (pre_done && pre_short)
+        else if (pre_done && pre_short && !tracking)
             count <= pre_count;
     end
 
@@ -237,8 +238,8 @@ module kaurel_logic (
         .tracking   (tracking),
         .locked     (locked),
         .reversal   (reversal),
-        .count_done (fb_done),
-        .count      (fb_count),
+        .count_done (locked ? fb_done : pre_done),
+        .count      (locked ? fb_count : pre_count),
         .acc_high   (acc[21:14]),
         .pressed    (pressed),
         .settled    (settled),

@@ -10,11 +10,14 @@
 // accumulator presses a rail or settles within the drift reserve of one, before it
 // declares lock. With auto set, the search and every band hop are followed by two
 // windows that count the prescaler output with the pump off at codes 128 apart about
-// the preset, and the pump code is chosen from their difference, which is the ring's
-// gain in its own band over N.
+// the preset. The pump code is chosen from their difference, which is the ring's gain
+// in its own band over N, and the preset moves to the code where the line through the
+// two counts meets the target.
 `timescale 1ps/1ps
 
-module kaurel_seq (
+module kaurel_seq #(
+    parameter int GAIN_WINDOW = 24
+) (
     input  logic       clk,
     input  logic       rstb,
     input  logic       en,
@@ -28,6 +31,7 @@ module kaurel_seq (
     input  logic [7:0] count,
     input  logic       pre_done,
     input  logic [7:0] pre_count,
+    input  logic [7:0] low_count,
     input  logic [7:0] acc_high,
     input  logic [6:0] pressed,
     input  logic       settled,
@@ -88,6 +92,10 @@ module kaurel_seq (
     localparam int HOP_PRESS = 16;     // rail cycles that move the band
     localparam logic [3:0] KI_ACQUIRE = 4'd12;
     localparam logic [3:0] KI_STEP = 4'd2;
+    // From gain 4 the gear goes straight to the tracking gain. A step to 2 waited as long
+    // for its reversal as the steps above it, about 20 cycles, for a gain that moves the
+    // count only 1/1365 of a code a cycle.
+    localparam logic [3:0] KI_LAST = 4'd4;
 
     // The tail of the pull-in can still reverse the sign once, so the gain holds this
     // long first. Each gear step holds it as long again, because a sign that chatters
@@ -99,6 +107,9 @@ module kaurel_seq (
     // inward as a pair near a rail, so that the ring's curvature cancels to first order.
     localparam int GAIN_HALF_STEP = 64;
     localparam int GAIN_SETTLE = 1;
+    localparam int RESTORE = GAIN_SETTLE + 2;      // two cycles more for the preset from the line
+    localparam int GAIN_TARGET = 2 * GAIN_WINDOW;   // prescaler edges on target, two an fb period
+    localparam int RISE_MIN = 4;                    // below this the line is too coarse to move the preset
 
     localparam int TARGET = 32;
     localparam int SHORT_TRIALS = 2;   // first windows of 16 cycles, counted against 16
@@ -138,9 +149,9 @@ module kaurel_seq (
     assign locked   = state == LOCKED;
     assign cal_fail = state == FAIL;
 
-    // fb counts the coarse search windows, and back to back at the tracking gain for the
-    // lock rules
-    assign count_run = (state == COUNT && int'(trial) < SHORT_TRIALS) || tracking;
+    // fb counts the coarse search windows, and back to back in lock for the loss-of-lock
+    // rule
+    assign count_run = (state == COUNT && int'(trial) < SHORT_TRIALS) || locked;
 
     // A coarse choice goes wrong only with the target within 6 % (one count in 16) of
     // the band counted, and the last two windows then still weigh that band against its
@@ -149,13 +160,15 @@ module kaurel_seq (
 
     // The last two search windows count the prescaler over 16 cycles, as many counts as
     // fb gives in 32. Their bands lie within about a band step of the target, so the
-    // prescaler runs under 300 MHz there, while a coarse window can see twice that.
+    // prescaler runs under 300 MHz there, while a coarse window can see twice that. The
+    // lock rule's quiet windows at the tracking gain count it the same way until lock,
+    // half as long as fb windows.
     logic       gain_run;
     logic       trial_done;
     logic [7:0] trial_count;
 
-    assign pre_run     = (state == COUNT && int'(trial) >= SHORT_TRIALS) || gain_run;
-    assign pre_short   = state == COUNT;
+    assign pre_run     = (state == COUNT && int'(trial) >= SHORT_TRIALS) || gain_run || (tracking && !locked);
+    assign pre_short   = state == COUNT || tracking;
     assign trial_done  = int'(trial) < SHORT_TRIALS ? count_done : pre_done;
     assign trial_count = int'(trial) < SHORT_TRIALS ? count : pre_count;
 
@@ -195,11 +208,25 @@ module kaurel_seq (
     // path's gain at small amplitude: it lifted the model's 10 ps bandwidth at ff_cold,
     // N = 9, from 5.11 MHz (4 steps) and 4.91 MHz (none) to 5.58 MHz, over the 5.4 MHz
     // window, with the 100 ps figure at 5.16 MHz.
-    logic shifting;
+    // A reversal within BACK_RUN cycles of the one before is the sign chattering about
+    // the target, not a run past it, so the gear steps down without taking anything back.
+    localparam int BACK_RUN = 8;
+
+    logic       shifting;
+    logic [3:0] since;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb)
+            since <= 4'd0;
+        else if (reversal)
+            since <= 4'd0;
+        else if (since != 4'hf)
+            since <= since + 4'd1;
+    end
 
     assign shifting = state == ACQUIRE && reversal && quiet == 5'd0 && gear > {1'b0, ki_reg}
                       && !hop && !settled;
-    assign back     = shifting;
+    assign back     = shifting && since >= 4'(BACK_RUN);
     assign kick     = tracking && reversal;
 
     // accumulator preset, loaded on every cycle before the integral path runs
@@ -217,6 +244,50 @@ module kaurel_seq (
     assign gain_code = restoring ? base : gain_high ? gain_low + 8'(2 * GAIN_HALF_STEP) : gain_low;
     assign gain_run  = state == GAIN && !restoring && timer >= TIMER_BITS'(GAIN_SETTLE);
     assign gain_base = base;
+
+    // Preset from the two gain counts: the low window's code plus 128 codes for every
+    // count short of the target, over the counts that 128 codes add. A combinational divide
+    // took 28 ns at the slow Liberty corner, so the rise's reciprocal comes from a table,
+    // and the counts, the product and the preset take a cycle each after the high window.
+    localparam int RISE_MAX = 63;
+
+    logic [7:0]  rise;
+    logic [8:0]  inverse [RISE_MIN:RISE_MAX];
+    logic        line_ok;
+    logic        line_below;
+    logic [5:0]  line_rise;
+    logic [5:0]  line_away;
+    logic [14:0] line_moved;
+    logic [7:0]  refined;
+
+    for (genvar r = RISE_MIN; r <= RISE_MAX; r++) begin : reciprocals
+        assign inverse[r] = 9'((1024 + r / 2) / r);   // 1024 / r, rounded
+    end
+
+    assign rise = pre_count - low_count;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            line_ok    <= 1'b0;
+            line_below <= 1'b0;
+            line_rise  <= 6'(RISE_MIN);
+            line_away  <= 6'd0;
+            line_moved <= '0;
+        end else begin
+            if (state == GAIN && gain_high && !restoring && pre_done) begin
+                line_ok    <= pre_count >= low_count + 8'(RISE_MIN) && low_count <= 8'(255 - RISE_MIN);
+                line_below <= low_count < 8'(GAIN_TARGET);
+                line_rise  <= rise > 8'(RISE_MAX) ? 6'(RISE_MAX) : rise < 8'(RISE_MIN) ? 6'(RISE_MIN) : rise[5:0];
+                line_away  <= low_count < 8'(GAIN_TARGET)
+                              ? (8'(GAIN_TARGET) - low_count > 8'd63 ? 6'd63 : 6'(8'(GAIN_TARGET) - low_count))
+                              : (low_count - 8'(GAIN_TARGET) > 8'd63 ? 6'd63 : 6'(low_count - 8'(GAIN_TARGET)));
+            end
+            line_moved <= 15'((line_away * inverse[line_rise]) >> 3);
+        end
+    end
+
+    assign refined = !line_ok ? base
+                   : line_below ? clamp(int'(gain_low) + int'(line_moved)) : clamp(int'(gain_low) - int'(line_moved));
 
     assign preset = hop ? shifted : !auto ? dac : state == GAIN ? gain_code : searched ? base : 8'(MID);
 
@@ -326,7 +397,9 @@ module kaurel_seq (
                 // pump starts, so that the loop does not close on the high code.
                 GAIN: begin
                     if (restoring) begin
-                        if (timer == TIMER_BITS'(GAIN_SETTLE)) begin
+                        if (timer == TIMER_BITS'(1))
+                            base <= refined;
+                        if (timer == TIMER_BITS'(RESTORE)) begin
                             state     <= CLOSE;
                             timer     <= '0;
                             restoring <= 1'b0;
@@ -368,7 +441,7 @@ module kaurel_seq (
                     end else if (settled) begin
                         state <= LOCKED;
                     end else if (shifting) begin
-                        gear  <= gear > KI_STEP ? gear - KI_STEP : 4'd0;
+                        gear  <= gear > KI_LAST ? gear - KI_STEP : 4'd0;
                         quiet <= 5'(HOLD_OFF);
                     end
                 end

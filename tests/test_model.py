@@ -304,13 +304,18 @@ def test_prescaler_rises_twice_an_fb_period(synthetic, ndiv, cycles):
     assert down[:len(up)] - up[:len(down)] == pytest.approx(2 * period, rel=1e-6)
 
 
-def test_prescaler_quiet_while_the_pump_runs(synthetic):
+def test_prescaler_quiet_in_lock(synthetic):
     blocks = Blocks(synthetic)
     loop = running(blocks, band=6)
     loop.advance(20e-9)
     assert edges_of(loop, "pre", 1)
-    # the pump starting ends the output low, with no edge after it
-    loop.set(pump_en=1)
+    # with the pump on, pre runs on while the logic counts it
+    loop.set(pump_en=1, counting=1)
+    loop.events.clear()
+    loop.advance(100e-9)
+    assert len(edges_of(loop, "pre", 1)) >= 8
+    # lock ends the count, and the output ends low with no edge after it
+    loop.set(counting=0)
     loop.events.clear()
     loop.advance(100e-9)
     assert edges_of(loop, "pre", 1) == []

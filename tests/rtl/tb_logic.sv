@@ -459,10 +459,11 @@ module tb_logic;
         lock_reversal = 1'b0;
     endtask
 
-    // two reversals apart by the given cycles, settled checked after the second
+    // two reversals apart by the given cycles, settled checked after the second; the
+    // gain is off tracking long enough for any earlier reversal to age out
     task automatic reversals_apart(input int apart, input bit expected);
         lock_tracking = 1'b0;
-        cycles(2);
+        cycles(64);
         lock_tracking = 1'b1;
         reverse();
         cycles(apart - 1);
@@ -531,15 +532,27 @@ module tb_logic;
         cycles(1);
         check(!settled, "settled 54 cycles on, older reversal 64 cycles back");
 
-        // reversals off the tracking gain do not count
+        // reversals off the tracking gain settle nothing, but the last of them, the one
+        // that steps the gain down, counts as the older of the two
         lock_tracking = 1'b0;
+        cycles(64);
         reverse();
         cycles(3);
         reverse();
         check(!settled, "settled off the tracking gain");
         lock_tracking = 1'b1;
+        cycles(10);
+        check(!settled, "settled on reaching the tracking gain");
         reverse();
-        check(!settled, "one reversal at the tracking gain");
+        check(settled, "no settle with a reversal 11 cycles before at the lower gear");
+        lock_tracking = 1'b0;
+        cycles(64);
+        reverse();
+        cycles(1);
+        lock_tracking = 1'b1;
+        cycles(62);
+        reverse();
+        check(!settled, "settled with the step-down reversal 64 cycles back");
 
         // two windows on target with the code held, and no reversal
         quiet_windows(8'd32, 8'd33, 8'd128, 8'd129, 1'b1, "two windows on target");
@@ -840,9 +853,12 @@ module tb_logic;
 
         check_start(closed);
         check(band == 5, $sformatf("search ended in band %0d, not 5", band));
-        check(dac_code >= 118 - 25 && dac_code <= 118 + 25, $sformatf("preset code %0d for 118", dac_code));
+        // The gain counts put the preset on the line through them, within half a gain count
+        // (15 codes here). The search's count alone is 22 codes and left it at 109.
+        check(dac_code >= 118 - 8 && dac_code <= 118 + 8, $sformatf("preset code %0d for 118", dac_code));
+        $display("preset code %0d for 118 at closing", dac_code);
 
-        // the gain steps by 2 at each reversal, and the last step stops at the tracking gain
+        // the gain steps by 2 at each reversal down to 4, and from there to the tracking gain
         // a static queue here crashes Icarus 13, so the gains go into an array
         gears[0] = dut.ki;
         steps = 1;
@@ -856,10 +872,10 @@ module tb_logic;
             end
         end
         check(locked, $sformatf("no lock %0d cycles after closing", took));
-        check(steps == 7 && gears[0] == 12 && gears[1] == 10 && gears[2] == 8 && gears[3] == 6
-              && gears[4] == 4 && gears[5] == 2 && gears[6] == 1,
-              $sformatf("gain sequence %0d %0d %0d %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2],
-                        gears[3], gears[4], gears[5], gears[6], steps));
+        check(steps == 6 && gears[0] == 12 && gears[1] == 10 && gears[2] == 8 && gears[3] == 6
+              && gears[4] == 4 && gears[5] == 1,
+              $sformatf("gain sequence %0d %0d %0d %0d %0d %0d of %0d", gears[0], gears[1], gears[2],
+                        gears[3], gears[4], gears[5], steps));
         $display("lock %0d cycles after closing, %0d after reset", took, took + closed);
 
         hold_lock(2000, "band 5");
@@ -915,12 +931,16 @@ module tb_logic;
         wait_locked(4000, took);
         check(took > 0 && band == 5, $sformatf("relock after band write: %0d cycles, band %0d", took, band));
 
-        // at N = 9 the same ring locks a band lower, where it runs 10/9 slower
+        // At N = 9 the target lies between band 4 at code 130 and band 5 at code 47. At the
+        // lock centre both count 2 off target, so the search may keep either, and the code
+        // in lock shows which frequency it found.
         write(3'd1, 8'd9);
         check(!locked && !ring_en && nsel == 1, "ndiv write did not restart");
         wait_locked(4000, took);
         read(3'd1, value);
-        check(took > 0 && value == 9 && band == 4, $sformatf("relock at N 9: %0d cycles, band %0d", took, band));
+        check(took > 0 && value == 9 && (band == 4 && dac_code >= 115 && dac_code <= 145
+                                         || band == 5 && dac_code >= 32 && dac_code <= 62),
+              $sformatf("relock at N 9: %0d cycles, band %0d, code %0d", took, band, dac_code));
         hold_lock(500, "N 9");
         write(3'd1, 8'd10);
         wait_locked(4000, took);
