@@ -493,9 +493,15 @@ and the drawn ring. The cases that bear on the PLL are below. The spine's
      - At sf_cold the ring's gain is a third higher than at tt, which
        raises the quantisation and the ring's shares: 10.05 ps of jitter.
      - misses the jitter row at a crossing
-     - The quantisation is cut by the two-step modulator and the smaller
-       DAC (below). The ring's own noise at the skew corners (starving
-       devices' gm/ID and degeneration) is not reworked in this round.
+     - The quantisation is cut by the two-step modulator (below). The ring's
+       own noise at the skew corners was reworked on a trial ring outside the
+       committed design: a stage at twice its size with the PMOS reference at
+       one quarter cut the ring's shares at every corner run and met the
+       jitter row at ff_highrc (6.36 ps), but moved the held window there to
+       3.80 MHz before its tables were regenerated (Design failures). A
+       longer NMOS starving device failed the drift row. Source degeneration
+       was not tried, because the jitter estimate's noise deck copies only
+       the stage's four devices.
      - ``model.jitter_ps`` at every crossing (``make crossings-model``)
    * - XC3
      - At ff, 1.71 V, 125 C the DAC's code 255 sat 0.53 LSB off the sum of

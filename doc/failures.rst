@@ -1402,3 +1402,77 @@ so the LSB stays where the drift margin puts it. A MASH 1-1 modulator gives 1.9 
 time error (24.6 against 12.5 ps), and the link tracks random jitter better than a
 deterministic pattern, so it was not built. The share stays over its allocation at
 ss_hot and ff_cold, and the jitter row holds with it (5.71 and 5.65 ps against 8).
+The deterministic jitter's peak to peak in the model (12.14 / 10.74 / 16.22 ps in CI
+of 56b34be, against the 12 ps aim) has the same root, because the first-order
+pattern alone spans 12.5 ps open loop at every fraction in the same script.
+
+Ring PMOS reference at one quarter: the enable switch
+-----------------------------------------------------
+
+The drift bench now holds the DAC code from the operating point, so we ran the
+quarter reference again (xref 55/2, PMOS diode 240/1.5). With the 4/0.15 enable
+switch it read 3.35 % at ss_hot and 10.14 % at tt, against 3.86 and 10.45 % at one
+eighth. With the switch at 16/0.15 it read 4.00 / 10.60 / 17.70 % at ss_hot / tt /
+ff_cold. The slowdown from 125 to -40 C was the same in both (7.22 and 7.17 % at
+ss_hot), but the DAC's upward reach was 25.0 % with the narrow switch and 25.8 %
+with the wide one. At ss, 1.71 V and -40 C, pbias sits at 0.35 V with 1.4 mA of
+ictl (operating point of the ring alone), so the narrow switch's drop at twice the
+current takes the reference's drain towards triode at the top of the DAC range and
+trims the reach there. The 1.69 % of the first trial was read before the drift
+bench held the DAC code, so it cannot be compared. The model bench with the wide
+switch gave a line share of 2.35 ps at tt and 2.64 ps at fs_cold (crossings
+configuration), against 2.92 and 3.24 ps.
+
+Longer NMOS starving device
+---------------------------
+
+Split by device with a scratch script, the model bench's own ring noise run
+(quarter reference, tt and fs_cold) puts the NMOS starving device at 63 % of the
+stage's phase noise at 1 MHz at tt and 90 % at fs_cold, mostly flicker. We gave
+it more gate area at the diode's current density, 52/1 and 88/2, folded so that the drain junction stayed
+near its 10 um2 (ad 7.54 and 12.76). A test deck at tt put the relative flicker
+current at 1 MHz 3.6 and 11 times lower. Both missed the drift bench at ss_hot
+(-11.73 and -12.94 % against the 2 % row): the ring slowed 14.3 and 11.8 % from 125
+to -40 C against 7.2 %, and the DAC's upward reach fell from 25.8 to 16.3 and
+14.8 %, because the larger device flattens f(I) as in the note on long starving
+devices. With 88/2 the model bench at fs_cold gave 1.64 ps of stage share and
+2.58 ps in all, but at a ring gain of 0.289 against 0.487 GHz/mA, and missed the
+5 us lock row (7.3 us). Neither was kept.
+
+Source degeneration of the starving devices was not tried. The jitter estimate
+copies only the stage's xpi, xni, xps and xns and the line's xdiode, xref and
+xpdiode into its noise deck, so a source resistor would be left out and the
+device's source would float there.
+
+Doubled ring stage that ran fast
+--------------------------------
+
+Doubling every device and capacitor of the stage (with the quarter reference at
+55/4 twice) left the model bench's jitter at 4.45 / 5.05 / 4.15 ps at tt / ss_hot /
+ff_cold and 4.01, 4.80 and 5.44 ps at fs_cold, ff_hot_low and ff_highrc, but the
+ring ran 5 to 8 % fast in the vco bench, because the wire and the taps did not
+double and the long reference gives the PMOS side about 8 % more current. It
+locked at lower codes, where the ring's gain is higher, and missed the held
+bandwidth's 5.4 MHz at ss_hot (5.42 MHz) and at ff_highrc (5.53 MHz, with 5.025 us
+of lock time against 5 us). The same stage with the reference at
+55/2 stopped the model bench at ss_hot, where one ring run of the block
+characterisation found no operating point by gmin or source stepping. Trimming
+the bank to 2.1 times its unit sizes, the fixed load to 6.22 x 2.75 and the wire
+to 4 fF put every band within about 1 % of its old place. That held every row at
+ss_hot but missed the held bandwidth at tt, 5.59 MHz at N = 9 with 10 ps of input,
+where the lock sat at code 114.0 (4.45 MHz with 100 ps). A fixed load of
+6.02 x 2.75 moved the lock to another code and held it.
+
+Held bandwidth at ff_highrc with the doubled stage
+--------------------------------------------------
+
+With the doubled stage, the quarter reference at 55/4 twice and the fixed load at
+6.02 x 2.75, the crossings' model bench at ff_highrc met the 8 ps jitter row
+(6.36 ps against 8.07 ps) but read 3.80 MHz against the held bandwidth's 4 MHz low
+edge, where it had read 4.11 MHz. It locked N = 10 in band 5 at code 79.9 with
+icp 2 and a ring gain of 0.821 GHz/mA. The icp table and the block tables were
+not regenerated for the new ring, and that is the fix we propose. The doubled stage is
+not in the committed ring yet, because its block tables, icp table and sequencer
+constants have not been regenerated and the loop bench has not run on it. At fs_cold the
+same run now holds the window (4.31 to 4.87 MHz, 2.84 MHz before), and at sf_cold
+the 6 MHz row holds (4.50 MHz, 6.84 MHz before).
