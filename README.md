@@ -119,9 +119,9 @@ or more ngspice runs at a time, so they use more CPU than that sum says (the
 loop bench's own count is 3061 / 2816 / 3086 s). The loop bench's settling run
 took 794 s a simulated microsecond at tt against 336 s in CI of 7666b50, which
 took 1781 s in all, and the cause has not been looked into. The whole
-transistor loop settled by the logic (`make loop-whole`) ran at tt in 2283 s
-for 2.3 us on the circuits of commit 6df15ce, outside CI and before this round:
-lock held 48 cycles, 7.7 ps static phase error, -58.0 dBc. `doc/datasheet.rst`
+transistor loop settled by the logic (`make loop-whole`, outside CI) ran at tt
+on commit 695b1d7 in 2725 s for 2.2 us: lock declared 1.21 us after closing
+and held 30 cycles, 11.7 ps static phase error, -53.8 dBc. `doc/datasheet.rst`
 has the operation, the registers, the figures per block, the power, the layout,
 the jitter by source, the crossings and the known limits.
 
