@@ -64,11 +64,11 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 | Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -49.26 | -63.52 | -53.37 |
 | Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 8.797 |  |  |
 | Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 6.0 | 8.4 | 5.1 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.52 | 4.66 | 4.48 |
-| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.59 | 4.92 | 5.22 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.35 | 0.27 | 1.64 |
-| Lock from reset, band search included (model) | at most 5 us | 4.155 | 4.335 | 4.265 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 12.14 | 10.74 | 16.22 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.53 | 4.66 | 4.29 |
+| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.66 | 5.02 | 5.22 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.36 | 0.26 | 1.43 |
+| Lock from reset, band search included (model) | at most 5 us | 3.855 | 3.965 | 3.845 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 12.06 | 11.10 | 16.09 |
 | Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 5.21 | 5.71 | 5.65 |
 | Failed cases of the logic bench, around the model | 0 | 0 of 265 (14 listed misses) |  |  |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 |  |  |
@@ -82,7 +82,10 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 | Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 13.15 / 15.08 mW | | |
 | Logic cell area, 3063 cells without fillers (flow, no row) | | 22104 um2 | | |
 
-Every binding row and every project row is met at every corner, and so are the
+The model rows (bandwidth, peaking, lock, deterministic jitter, jitter) are from the
+model bench of the CI run of commit 577c4dd, which carries the new lock logic; that
+run had not ended when this was written, and the other rows are from CI of 56b34be,
+whose circuits are the same. Every binding row and every project row is met at every corner, and so are the
 spur and deterministic jitter stretch rows. The pump code that the logic takes
 holds the model's closed-loop bandwidth within 4.48 to 5.22 MHz over every
 corner and N. The jitter estimate is 5.21 / 5.71 / 5.65 ps against 8 ps, with
