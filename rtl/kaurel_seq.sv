@@ -264,6 +264,13 @@ module kaurel_seq #(
         assign inverse[r] = 9'((1024 + r / 2) / r);   // 1024 / r, rounded
     end
 
+    // a count's distance from the gain target, held at 63
+    function automatic logic [5:0] gain_apart(input logic [7:0] value);
+        logic [7:0] apart;
+        apart = value > 8'(GAIN_TARGET) ? value - 8'(GAIN_TARGET) : 8'(GAIN_TARGET) - value;
+        return apart > 8'd63 ? 6'd63 : apart[5:0];
+    endfunction
+
     assign rise = pre_count - low_count;
 
     always_ff @(posedge clk or negedge rstb) begin
@@ -278,9 +285,7 @@ module kaurel_seq #(
                 line_ok    <= pre_count >= low_count + 8'(RISE_MIN) && low_count <= 8'(255 - RISE_MIN);
                 line_below <= low_count < 8'(GAIN_TARGET);
                 line_rise  <= rise > 8'(RISE_MAX) ? 6'(RISE_MAX) : rise < 8'(RISE_MIN) ? 6'(RISE_MIN) : rise[5:0];
-                line_away  <= low_count < 8'(GAIN_TARGET)
-                              ? (8'(GAIN_TARGET) - low_count > 8'd63 ? 6'd63 : 6'(8'(GAIN_TARGET) - low_count))
-                              : (low_count - 8'(GAIN_TARGET) > 8'd63 ? 6'd63 : 6'(low_count - 8'(GAIN_TARGET)));
+                line_away  <= gain_apart(low_count);
             end
             line_moved <= 15'((line_away * inverse[line_rise]) >> 3);
         end
