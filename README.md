@@ -83,9 +83,9 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 | Logic cell area, 3063 cells without fillers (flow, no row) | | 22104 um2 | | |
 
 The model rows (bandwidth, peaking, lock, deterministic jitter, jitter) are from the
-model bench of the CI run of commit 577c4dd, which carries the new lock logic; that
-run had not ended when this was written, and the other rows are from CI of 56b34be,
-whose circuits are the same. Every binding row and every project row is met at every corner, and so are the
+model bench of CI of 577c4dd (3714 s, SIGNOFF PASS for both configurations), which
+carries the new lock logic; the other rows are from CI of 56b34be, whose circuits are
+the same. Every binding row and every project row is met at every corner, and so are the
 spur and deterministic jitter stretch rows. The pump code that the logic takes
 holds the model's closed-loop bandwidth within 4.48 to 5.22 MHz over every
 corner and N. The jitter estimate is 5.21 / 5.71 / 5.65 ps against 8 ps, with
