@@ -85,5 +85,7 @@ cwvcm vcm 0 15f
 cwdiv ring_div 0 10f
 cwbuf ring_buf 0 10f
 
-.option method=trap klu gminsteps=20
+* At ss, 1.71 V and 125 C the default 100 iterations a gmin step left one band at code 0
+* to source stepping and then the transient fallback, which the block runs refuse.
+.option method=trap klu gminsteps=20 itl1=1000
 .end
