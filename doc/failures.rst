@@ -1476,3 +1476,21 @@ not in the committed ring yet, because its block tables, icp table and sequencer
 constants have not been regenerated and the loop bench has not run on it. At fs_cold the
 same run now holds the window (4.31 to 4.87 MHz, 2.84 MHz before), and at sf_cold
 the 6 MHz row holds (4.50 MHz, 6.84 MHz before).
+
+Ring operating point and the DAC's top code at ss_lowrc
+-------------------------------------------------------
+
+``make crossings-model`` on 8ad9039 again stopped at ss_lowrc (ss, 1.71 V, 125 C,
+low wiring RC) in the ring's block characterisation: band 6 at code 0, run in the
+same ngspice session after the band's probe at code 255, failed gmin stepping and
+source stepping and fell back to the transient operating point. The same deck run
+alone converged by source stepping, so the failure depends on the state the session
+left. With 1000 iterations a gmin step (``itl1``) in place of the default 100, gmin
+stepping itself converged in both orders, and the ring runs at ss_lowrc now finish.
+The model bench then stopped one step later, at the DAC's table: code 255 sat
+2.79 uA off the sum of its bits (0.63 of a 4.43 uA LSB). The dac bench at ss_lowrc
+reads 0.568 LSB against the 0.5 LSB row and a 127/128 toggle of 5.03 fC against
+3 fC. This is the top-code compression of the design review's XC3 at the other hot,
+low-supply corner: at ss the cells need more gate drive, and the switches and
+sources run out of drain voltage against the ring's control node. Not mended yet,
+and listed in ``signoff/pending``.
