@@ -1490,7 +1490,6 @@ stepping itself converged in both orders, and the ring runs at ss_lowrc now fini
 The model bench then stopped one step later, at the DAC's table: code 255 sat
 2.79 uA off the sum of its bits (0.63 of a 4.43 uA LSB). The dac bench at ss_lowrc
 reads 0.568 LSB against the 0.5 LSB row and a 127/128 toggle of 5.03 fC against
-3 fC. This is the top-code compression of the design review's XC3 at the other hot,
-low-supply corner: at ss the cells need more gate drive, and the switches and
-sources run out of drain voltage against the ring's control node. Not mended yet,
-and listed in ``signoff/pending``.
+3 fC. It looks like the top-code compression of the design review's XC3 at the
+other hot, low-supply corner, but its cause was not isolated. Not mended yet, and
+listed in ``signoff/pending``.
