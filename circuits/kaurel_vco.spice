@@ -5,55 +5,60 @@
 * starved inverter
 * The starving devices stay short, because their drain junction sits on the inverter's source and
 * stores charge for each edge. At 46/0.6 for xns band 7's f(I) exponent fell from 0.63 to 0.50 at tt,
-* and at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current.
-xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 30/0.25: 0.4 mA at 1 mA of ictl, about 3.2 x the pbias diode's current
-xpi out in ps vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 18/0.15: three times the NMOS for an even duty
-xni out in ns vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/0.15: minimum L on purpose (tools/tables/ring_ftable.py)
+* and at 150/3 with 240/0.75 for xps the ring ran at 3.2 GHz almost whatever the current. xns at 52/1
+* or 88/2, folded to keep its junction, still took the drift margin at ss_hot below -11 %.
+* The stage is drawn at twice the widths and capacitors that the bands need, which halves the
+* starving devices' relative noise on the same tuning curves for about 1.2 mW more at 1 GHz (tt).
+xps ps pbias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 60/0.25: 0.88 mA at 1 mA of ictl (tt), about 3.3 x the pbias diode's current
+xpi out in ps vdda sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* 36/0.15: three times the NMOS for an even duty
+xni out in ns vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 12/0.15: minimum L on purpose (tools/tables/ring_ftable.py)
 * Short inverters with a fixed MIM load give a higher f(I) exponent at the same speed than L = 0.3,
 * because the starving devices then set more of each delay.
-xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* 36/0.5: 0.37 mA at 1 mA of ictl, so the ring with its control current stays under 4 mW at 1 GHz.
-* It does not share the diode's L, so its share rises 9 % from -40 to 125 C. Against a diode at L 4 it
-* rose 28 %, and the drift bench's margin fell below 2 % at tt and ss_hot.
+xns ns nbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* 72/0.5: 0.76 mA at 1 mA of ictl (tt). It does not share the diode's L, so its share rises 9 % from
+* -40 to 125 C. Against a diode at L 4 it rose 28 %, and the drift bench's margin fell below 2 % at tt
+* and ss_hot.
 
 * stop state
-xstop out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop out enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band bank
 * Seven thermometer segments, each 1.135 times the one below, so every band step is the same ratio (about 13 %).
 * A binary bank steps 8 % from band 0 to 1 but 14 % from 6 to 7, and then leaves no room for 0.77 GHz
 * at ff_cold together with 1.05 GHz and 18 % overlap at ss_hot (tools/tables/ring_ftable.py).
-xcap1 out bank1 sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
-* 7.1 fF, the band 7 to 6 step on the 52 fF band 7 load
-xsw1 bank1 seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xcap1 out bank1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=1.88
+* 14.9 fF, the band 7 to 6 step on a band 7 load of about 110 fF
+xsw1 bank1 seg1 vss vss sky130_fd_pr__nfet_01v8 w=1.385 l=0.15 ad=0.4016 as=0.4016 pd=3.35 ps=3.35
 * Switch width follows its segment at 0.093 um a fF, about 11 ps of RC on each.
-xcap2 out bank2 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01
-* 8.1 fF
-xsw2 bank2 seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xcap3 out bank3 sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-* 9.2 fF
-xsw3 bank3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xcap4 out bank4 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-* 10.4 fF
-xsw4 bank4 seg4 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
-xcap5 out bank5 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-* 11.8 fF
-xsw5 bank5 seg5 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xcap6 out bank6 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-* 13.4 fF
-xsw6 bank6 seg6 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-xcap7 out bank7 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-* 15.2 fF
-xsw7 bank7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
+xcap2 out bank2 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=2.01
+* 17.0 fF
+xsw2 bank2 seg2 vss vss sky130_fd_pr__nfet_01v8 w=1.575 l=0.15 ad=0.4567 as=0.4567 pd=3.73 ps=3.73
+xcap3 out bank3 sky130_fd_pr__cap_mim_m3_1 w=4.495 l=2.14
+* 19.2 fF
+xsw3 bank3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=1.785 l=0.15 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
+xcap4 out bank4 sky130_fd_pr__cap_mim_m3_1 w=4.79 l=2.28
+* 21.8 fF
+xsw4 bank4 seg4 vss vss sky130_fd_pr__nfet_01v8 w=2.035 l=0.15 ad=0.5901 as=0.5901 pd=4.65 ps=4.65
+xcap5 out bank5 sky130_fd_pr__cap_mim_m3_1 w=5.105 l=2.43
+* 24.8 fF
+xsw5 bank5 seg5 vss vss sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=5.2 ps=5.2
+xcap6 out bank6 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=2.59
+* 28.2 fF
+xsw6 bank6 seg6 vss vss sky130_fd_pr__nfet_01v8 w=2.605 l=0.15 ad=0.7554 as=0.7554 pd=5.79 ps=5.79
+xcap7 out bank7 sky130_fd_pr__cap_mim_m3_1 w=5.795 l=2.76
+* 32.0 fF
+xsw7 bank7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 
 * fixed load
-xfix out vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-* 2.75 x 2.75: about 15 fF, trimmed so that each band sits near where it did with the short bias line
+xfix out vss sky130_fd_pr__cap_mim_m3_1 w=6.02 l=2.75
+* 6.02 x 2.75: about 33 fF, trimmed together with the bank (2.1 times the unit sizes), because the
+* wire and the taps do not scale with the stage. Each band then sits within about 1 % of its place
+* at half the stage size.
 
-cwire out vss 2f
+cwire out vss 4f
 * wire estimate
 .ends kaurel_vco_stage
 
@@ -63,17 +68,23 @@ cwire out vss 2f
 * The bias line is long for flicker, which at a given current falls with L. It sits out of the ring's edges.
 xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=220 l=2 ad=63.8 as=63.8 pd=440.58 ps=440.58
 * 220/2: 0.82 V at 1 mA against 0.85 V at 48/0.3, and 0.92 against 0.94 V at 1.7 mA at ss_hot, so the
-* sources on ictl keep their headroom (tools/tables/line_flicker.py). With xref it leaves ictl at
-* 121 ohm with a pole near 460 MHz at 1.3 mA, tt.
+* sources on ictl keep their headroom (tools/tables/line_flicker.py). With xref and the stages' xns it
+* leaves ictl at 122 ohm with a pole near 220 MHz at 1.3 mA, tt.
 cwire ictl vss 5f
 * wire estimate
 
-* PMOS side at one eighth
-xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=2 ad=7.975 as=7.975 pd=55.58 ps=55.58
-* 27.5/2: ictl / 8, kept small for power
-xrefen pbias en refd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS side at one quarter
+xref refd ictl vss vss sky130_fd_pr__nfet_01v8 w=55 l=4 ad=15.95 as=15.95 pd=110.58 ps=110.58 m=2
+* 55/4 twice: about ictl / 4 (0.32 mA at 1.2 mA, tt). At four times the gate area of 55/2 its flicker
+* is about four times lower. Against the diode's L 2 its share rises about 8 % from 125 to -40 C,
+* which offsets part of the ring's slowdown when cold.
+xrefen pbias en refd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The enable switch sits on the drain side, because on the source it degenerates the reference and the PMOS side runs 25 % short.
-xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* 16/0.15: at ss, 1.71 V and -40 C pbias sits near 0.35 V at the top of the DAC range. At one quarter
+* the 4/0.15 switch's drop took the reference towards triode there and cut the drift margin at ss_hot
+* from 4.00 to 3.35 %.
+xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* 240/1.5: the density of 120/1.5 at one eighth, so pbias and the ratio into xps stay put
 cwirep pbias vss 5f
 * wire estimate
 
@@ -87,9 +98,9 @@ xoffp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * gate line decoupling
 * Without it the stage edges kick nbias and pbias through Cgd, which lifts the slow codes and flattens f(I).
-xnbcap nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 10 x 10: about 200 fF each
-xpbcap pbias vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xnbcap nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=10
+* 20 x 10: about 400 fF each, in step with the stages' gate load
+xpbcap pbias vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=10
 
 * ring
 xstage1 vdda vss n3 n1 pbias nbias enb seg1 seg2 seg3 seg4 seg5 seg6 seg7 kaurel_vco_stage
