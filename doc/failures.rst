@@ -1471,10 +1471,9 @@ With the doubled stage, the quarter reference at 55/4 twice and the fixed load a
 (6.36 ps against 8.07 ps) but read 3.80 MHz against the held bandwidth's 4 MHz low
 edge, where it had read 4.11 MHz. It locked N = 10 in band 5 at code 79.9 with
 icp 2 and a ring gain of 0.821 GHz/mA. The icp table and the block tables were
-not regenerated for the new ring, and that is the fix we propose. The doubled stage is
-not in the committed ring yet, because its block tables, icp table and sequencer
-constants have not been regenerated and the loop bench has not run on it. At fs_cold the
-same run now holds the window (4.31 to 4.87 MHz, 2.84 MHz before), and at sf_cold
+not regenerated for the new ring, and that is the fix we propose. The doubled stage
+has since gone into the committed ring with those tables regenerated (Doubled ring
+stage on its own tables). At fs_cold the same run now holds the window (4.31 to 4.87 MHz, 2.84 MHz before), and at sf_cold
 the 6 MHz row holds (4.50 MHz, 6.84 MHz before).
 
 Ring operating point and the DAC's top code at ss_lowrc
@@ -1493,3 +1492,26 @@ reads 0.568 LSB against the 0.5 LSB row and a 127/128 toggle of 5.03 fC against
 3 fC. It looks like the top-code compression of the design review's XC3 at the
 other hot, low-supply corner, but its cause was not isolated. Not mended yet, and
 listed in ``signoff/pending``.
+
+Doubled ring stage on its own tables
+------------------------------------
+
+With the doubled stage in the ring we regenerated the block tables and the icp
+table and took the sequencer's constants from them and from the drift bench. The
+ring now slows by up to 8.9 % at ss_hot with band and code held (11.4 % before),
+so the top drift reserve went from 97 to 79 codes. The other constants kept their
+values. The model bench (schematic) then met every row at tt, ss_hot and
+ff_cold, but lock took 4.025 us at tt against the 4.0 us we aim for (3.855 us
+before). The slowest case is N = 10 with the ring scaled by 1.1385, which locks in
+band 3 at code 101 with icp 4 and 171 cycles after closing. A count step of 14
+codes instead of 13 gave the same 4.025 us, so it was not kept. The cause of the
+slow case is not traced yet.
+
+The logic bench has one new listed miss, icp_hop_ff_cold. With the smaller
+reserve the case places its code at 216 in band 1 and, after the hop, locks at
+code 149.0 in band 2 with a ring slowed to fit, where icp 3 rates 3.96 to 4.24 MHz
+and icp 4 would rate over 5.4 MHz. The pump's step from 3 to 4 units is 1.31, and
+the estimate's own spread leaves room for a step of only 1.26 in the window. Two
+listed misses now pass (icp_search_ff_cold_n10 and ring_gain_n10_0.70) and left the
+list. In ring_gain_n10_1.60 the gain count's rule no longer takes over from the
+table (icp 3 at 8.13 MHz against icp 1 before), which we have not traced either.

@@ -24,7 +24,7 @@ module kaurel_icp_table (
     always_comb begin
         measured = 3'd0;
         if (rise <= 8'd39) measured = measured + 3'd1;
-        if (rise <= 8'd22) measured = measured + 3'd1;
+        if (rise <= 8'd23) measured = measured + 3'd1;
         if (rise <= 8'd16) measured = measured + 3'd1;
         if (rise <= 8'd12) measured = measured + 3'd1;
         if (rise <= 8'd10) measured = measured + 3'd1;
@@ -170,7 +170,7 @@ module kaurel_icp_table (
             9'b001111001: listed = 3'd2;
             9'b001111010: listed = 3'd2;
             9'b001111011: listed = 3'd2;
-            9'b001111100: listed = 3'd3;
+            9'b001111100: listed = 3'd2;
             9'b001111101: listed = 3'd3;
             9'b001111110: listed = 3'd3;
             9'b001111111: listed = 3'd3;
@@ -287,8 +287,8 @@ module kaurel_icp_table (
             9'b011101110: listed = 3'd3;
             9'b011101111: listed = 3'd3;
             9'b011110000: listed = 3'd1;
-            9'b011110001: listed = 3'd1;
-            9'b011110010: listed = 3'd1;
+            9'b011110001: listed = 3'd2;
+            9'b011110010: listed = 3'd2;
             9'b011110011: listed = 3'd2;
             9'b011110100: listed = 3'd2;
             9'b011110101: listed = 3'd2;

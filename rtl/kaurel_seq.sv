@@ -73,19 +73,19 @@ module kaurel_seq #(
     localparam int PULL_IN = 12;
 
     // DAC scale at the lock centre, over the bands that reach 0.8 to 1.0 GHz at the three
-    // corners, where one code moves the ring 0.21 to 0.28 % (3.81 uA LSB, block tables).
-    // One count is 1/32 = 3.1 % of the target, which is 11 to 15 codes from the centre.
+    // corners, where one code moves the ring 0.19 to 0.27 % (3.81 uA LSB, block tables).
+    // One count is 1/32 = 3.1 % of the target, which is 11.5 to 17 codes from the centre.
     localparam int CODES_PER_COUNT = 13;
-    // Band steps of 13.5 to 15.5 % span 64 to 75 codes going faster from the top reserve's
-    // edge and 33 to 55 codes going slower from the bottom one.
+    // Band steps of 13.5 to 15.3 % span 58 to 80 codes going faster from the top reserve's
+    // edge and 37 to 66 codes going slower from the bottom one.
     localparam int BAND_STEP = 55;
-    // Drift with band and code held falls by up to 11.4 % at ss_hot (the drift bench),
-    // 88 to 97 codes below the top rail in the bands that lock there, 9.6 % at tt (70 to
-    // 76 codes) and 7.8 % at ff_cold (52 to 54). The largest rise, 7.2 % at ss_hot, needs
-    // 20 to 24 codes above the bottom rail. So each rail has its own reserve, and the two
-    // with the band step stay under 255 codes, or a hop from one reserve would land in
-    // the other.
-    localparam int DRIFT_RESERVE_TOP = 97;
+    // Drift with band and code held falls by up to 8.9 % at ss_hot (the drift bench),
+    // 71 to 79 codes below the top rail in bands 4 to 6 that lock there, 8.1 % at tt (58
+    // to 62 codes) and 7.4 % at ff_cold (48 to 49). The largest rise, 6.9 % at ss_hot,
+    // needs 20 to 24 codes above the bottom rail. So each rail has its own reserve, and
+    // the two with the band step stay under 255 codes, or a hop from one reserve would
+    // land in the other.
+    localparam int DRIFT_RESERVE_TOP = 79;
     localparam int DRIFT_RESERVE_BOTTOM = 24;
 
     // Acquisition; gain ki moves the accumulator 3 * 2^ki / 16384 of a code a cycle
@@ -113,8 +113,8 @@ module kaurel_seq #(
 
     localparam int TARGET = 32;
     localparam int SHORT_TRIALS = 2;   // first windows of 16 cycles, counted against 16
-    // lock centre: at ss_hot, where both drift margins bind, the DAC leaves 3.9 % up and
-    // 10.2 % down from here (drift bench); the bands were placed for this centre
+    // lock centre: at ss_hot, where both drift margins bind, the DAC leaves 6.7 % up and
+    // 10.3 % down from here (drift bench); the bands were placed for this centre
     localparam int MID = 96;
     localparam int TIMER_BITS = $clog2((BIAS_WAIT > PULL_IN ? BIAS_WAIT : PULL_IN) + 1);
 

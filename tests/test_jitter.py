@@ -390,7 +390,7 @@ def test_pump_circuit_refuses_garbled_netlists(tmp_path):
 TABLE_TT = CASES / "blocks_tt.json"
 
 
-def proportional_run(fraction, whole=99, band=4, icp=3, cycles=800, keep=500):
+def proportional_run(fraction, whole=100, band=4, icp=3, cycles=800, keep=500):
     """The model loop on the tt table, proportional path only, with the DAC driven by the
     two-step codes of a fixed accumulator and the ring scaled to lock 1 GHz at its mean.
 
