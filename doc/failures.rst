@@ -1504,8 +1504,15 @@ values. The model bench (schematic) then met every row at tt, ss_hot and
 ff_cold, but lock took 4.025 us at tt against the 4.0 us we aim for (3.855 us
 before). The slowest case is N = 10 with the ring scaled by 1.1385, which locks in
 band 3 at code 101 with icp 4 and 171 cycles after closing. A count step of 14
-codes instead of 13 gave the same 4.025 us, so it was not kept. The cause of the
-slow case is not traced yet.
+codes instead of 13 gave the same 4.025 us, so it was not kept. In that case the
+gear reaches the tracking gain 127 cycles after closing, and lock comes 43 cycles
+later without a fresh reversal. Lock sweeps of the model on the new tables (outside
+CI) with other constants gave 4.005 / 3.955 / 3.955 us at tt / ss_hot / ff_cold for
+a pull-in of 10 cycles, 4.045 / 3.915 / 3.775 us for 14, 4.435 / 4.265 / 3.895 us for
+a hold-off of 6 and 4.295 / 4.165 / 3.945 us for 10, and a count tolerance of 3
+instead of 2 in the quiet windows changed nothing. None met 4.0 us at every corner,
+so the constants stay, and the 4.025 us at tt stays over the aim (the 5 us row
+holds).
 
 The logic bench has one new listed miss, icp_hop_ff_cold. With the smaller
 reserve the case places its code at 216 in band 1 and, after the hop, locks at
