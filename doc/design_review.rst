@@ -397,11 +397,15 @@ extraction); CI of this round reran them.
        hertz times one reference period, and its share does not fall with
        the crossover.
      - thin jitter margin
-     - Not built in this round; the modulator that steps twice a reference
-       cycle follows. The DAC's reach was raised a fifth for the drift
-       (Design failures), so the share rose to about 5.0 ps.
-     - ``model.jitter_dj_quantisation_ps`` at every corner (5.06 / 5.11 /
-       5.02 ps); ``model.dj_pp_ps``.
+     - The modulator steps twice a reference cycle (RV2), and the DAC is
+       sized by the drift bench (RV1). The share then follows the code
+       fraction at the lock point, because a first-order pattern's tone
+       lies at the fraction times 200 MHz and leaves the 50 MHz band only
+       for fractions of about 0.3 to 0.7. It stays over its 2 ps allocation
+       at ss_hot (Design failures, "Quantisation over its 2 ps share").
+     - ``model.jitter_dj_quantisation_ps`` at every corner and crossing;
+       ``model.dj_pp_ps``; ``tools/tables/modulator.py`` for the share
+       against the fraction
    * - NR4
      - A switch across a filter resistor leaves the filter capacitor to be
        slewed by a 10 uA line, microseconds past the bias wait.
@@ -494,14 +498,16 @@ and the drawn ring. The cases that bear on the PLL are below. The spine's
        raises the quantisation and the ring's shares: 10.05 ps of jitter.
      - misses the jitter row at a crossing
      - The quantisation is cut by the two-step modulator (below). The ring's
-       own noise at the skew corners was reworked on a trial ring outside the
-       committed design: a stage at twice its size with the PMOS reference at
-       one quarter cut the ring's shares at every corner run and met the
-       jitter row at ff_highrc (6.36 ps), but moved the held window there to
-       3.80 MHz before its tables were regenerated (Design failures). A
-       longer NMOS starving device failed the drift row. Source degeneration
-       was not tried, because the jitter estimate's noise deck copies only
-       the stage's four devices.
+       stage is now twice its size (every device and capacitor, with the
+       PMOS reference at one quarter of the control current behind a wider
+       enable switch), which costs about 1.2 mW at tt (10.02 mW in the loop
+       bench at tt before CI, 12 mW row). The model bench on its own
+       regenerated tables (outside CI) put the stage and line shares at
+       2.33 and 2.08 ps at tt, against 3.43 and 2.92 before, and jitter at
+       4.39 / 4.77 / 4.24 ps at tt / ss_hot / ff_cold. A longer NMOS
+       starving device failed the drift row. Source degeneration was not
+       tried, because the jitter estimate's noise deck copies only the
+       stage's four devices.
      - ``model.jitter_ps`` at every crossing (``make crossings-model``)
    * - XC3
      - At ff, 1.71 V, 125 C the DAC's code 255 sat 0.53 LSB off the sum of
