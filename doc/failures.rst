@@ -1493,6 +1493,15 @@ reads 0.568 LSB against the 0.5 LSB row and a 127/128 toggle of 5.03 fC against
 other hot, low-supply corner, but its cause was not isolated. Not mended yet, and
 listed in ``signoff/pending``.
 
+With the doubled ring stage, ``make crossings-model`` on c2175d5 stopped at
+ss_lowrc in the ring's characterisation again, now in band 3 at code 0, with the
+1000 iterations in place. A batch replay of that session's commands converged by
+source stepping with the deck as it is, and without the ``gminsteps`` option, so
+with ngspice's dynamic gmin stepping, every operating point of the replay converged
+at the first step. That option was not changed, because the model bench at ss_lowrc
+stops at the DAC's top code past this point anyway, and the change would need the
+block tables of the three corners and CI run again.
+
 Doubled ring stage on its own tables
 ------------------------------------
 
