@@ -26,9 +26,9 @@ around that RTL in Icarus through cocotb.
 ## Results
 
 Every figure below comes from `signoff run` of `signoff/kaurel.toml` and
-`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit 56b34be in a
-fresh clone with an empty HOME (2026-12-24), called CI of 56b34be here. It
-exited 0 after 3921 s, and signoff's last line was SIGNOFF PASS for both
+`signoff/kaurel_pfdcp.toml` inside the CI run (`.ci/run`) of commit c2175d5 in a
+fresh clone with an empty HOME (2026-12-24), called CI of c2175d5 here. It
+exited 0 after 5062 s, and signoff's last line was SIGNOFF PASS for both
 configurations (kaurel: spec 27 of 27 items, faults 2 of 2; kaurel_pfdcp: drc,
 lvs, pex, spec 2 of 2 and faults 2 of 2).
 The detector and pump are drawn, and every bench that holds them (pfdcp,
@@ -50,83 +50,88 @@ The jitter is an estimate from simulated ring sensitivity and device noise.
 
 | Figure (bench, run) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.429 | 0.312 | 0.617 |
-| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.85 | 1.40 | 2.68 |
-| Least band overlap (vco) | at least 10 % | 75.9 | 70.2 | 78.0 |
+| Lowest frequency, band 0, code 0 (vco) | at most 0.8 GHz | 0.430 | 0.317 | 0.609 |
+| Highest frequency, band 7, code 255 (vco) | at least 1.0 GHz | 1.86 | 1.42 | 2.65 |
+| Least band overlap (vco) | at least 10 % | 75.7 | 69.8 | 77.9 |
 | Detector range at 100 MHz (pfdcp, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Detector range at 100 MHz (pfdcp in `signoff/kaurel_pfdcp.toml`, extracted) | at least 330 deg | 349.6 | 347.4 | 351.5 |
 | Sign flop threshold (pfdcp, extracted), worst of 16 mismatch samples at tt, 2 ps steps | at most 60 ps | 7 |  |  |
 | Detector reset pulse (pfdcp, extracted) | stretch 123 ps | 210.2 | 280.5 | 161.3 |
 | Detector range at 500 MHz (pfdcp, extracted) | stretch 338 deg | 309.1 | 296.6 | 318.4 |
 | Wrong divider periods (div) | 0 | 0 | 0 | 0 |
-| Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 30 | 30 |
-| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 6.32 | 0.43 | 5.94 |
-| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -49.26 | -63.52 | -53.37 |
-| Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 8.797 |  |  |
-| Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 6.0 | 8.4 | 5.1 |
-| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.53 | 4.66 | 4.29 |
-| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.66 | 5.02 | 5.22 |
-| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.36 | 0.26 | 1.43 |
-| Lock from reset, band search included (model) | at most 5 us | 3.855 | 3.965 | 3.845 |
-| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 12.06 | 11.10 | 16.09 |
-| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 5.21 | 5.71 | 5.65 |
-| Failed cases of the logic bench, around the model | 0 | 0 of 265 (14 listed misses) |  |  |
+| Cycles held in lock by the RTL lock detector (loop, settling run) | at least 30 | 30 | 38 | 57 |
+| Static phase error (loop, unstepped ten cycles on transistors) | at most 60 ps | 1.16 | 3.26 | 5.55 |
+| Reference spur (loop, unstepped ten cycles on transistors) | at most -32 dBc, stretch -38 | -61.79 | -58.11 | -49.78 |
+| Power, buffer and 300 fF included (loop, stepped ten cycles on transistors) | at most 12 mW | 10.021 |  |  |
+| Model against transistors, largest gap over the step (loop, stepped ten cycles) | at most 20 % | 6.3 | 10.5 | 4.9 |
+| Lowest bandwidth over N (model) | at least 1.5 MHz; project row at least 4.0 | 4.38 | 4.62 | 4.17 |
+| Highest bandwidth over N (model) | at most 6 MHz; project row at most 5.4 | 4.66 | 4.93 | 4.80 |
+| Peaking, worse of 10 and 100 ps (model) | at most 2 dB | 0.30 | 0.20 | 0.23 |
+| Lock from reset, band search included (model) | at most 5 us | 4.025 | 3.935 | 3.775 |
+| Deterministic jitter in lock, noiseless (model) | stretch 20 ps | 15.11 | 10.37 | 17.33 |
+| Integrated jitter 10 kHz to 50 MHz, estimate from device noise and ring sensitivity (model) | at most 8 ps | 4.39 | 4.77 | 4.24 |
+| Failed cases of the logic bench, around the model | 0 | 0 of 265 (12 listed misses) |  |  |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 |  |  |
 | Routing and antenna violations (flow, routed logic) | 0 | 0 |  |  |
-| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.226 |  |  |
-| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.077 |  |  |
-| Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 10.45 | 3.86 | 17.60 |
+| Worst setup or hold slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate (flow) | at least 0 ns | 0.265 |  |  |
+| Worst setup or hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate (flow) | at least 0 ns | 0.070 |  |  |
+| Drift margin to the nearer DAC rail (drift, project row) | at least 2 % | 12.48 | 6.69 | 18.25 |
 | DAC 127/128 toggle, bits skewed 200 ps (dac, project row) | at most 3 fC | 1.89 | 2.28 | 1.21 |
 | DAC gap to the sum of its bits, over the codes (dac, project row) | at most 0.5 LSB | 0.057 | 0.196 | 0.039 |
-| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 4.35 / 6.28 mW | | |
-| Transistors at tt and the logic's flow estimate, slow / fast Liberty (no row, the specification's 12 mW is on transistors) | | 13.15 / 15.08 mW | | |
-| Logic cell area, 3063 cells without fillers (flow, no row) | | 22104 um2 | | |
+| Logic power, default switching activity, slow / fast Liberty (flow, no row) | | 4.17 / 6.03 mW | | |
+| Logic power, its own switching in lock, typical Liberty (flow, no row) | | 3.10 mW | | |
+| Transistors at tt and the logic's activity figure (no row, the specification's 12 mW is on transistors) | | 13.13 mW | | |
+| Logic cell area, 3691 cells without fillers (flow, no row) | | 26266 um2 | | |
 
-The model rows (bandwidth, peaking, lock, deterministic jitter, jitter) are from the
-model bench of CI of 577c4dd (3714 s, SIGNOFF PASS for both configurations), which
-carries the new lock logic; the other rows are from CI of 56b34be, whose circuits are
-the same. Every binding row and every project row is met at every corner, and so are the
-spur and deterministic jitter stretch rows. The pump code that the logic takes
-holds the model's closed-loop bandwidth within 4.48 to 5.22 MHz over every
-corner and N. The jitter estimate is 5.21 / 5.71 / 5.65 ps against 8 ps, with
-the ring stages as the largest share, and `doc/jitter_budget.rst` sets each
-source beside the plan's allocation. The static phase error and the spur come
-from the unstepped ten cycles on transistors, and the settling run's own
-figures (behavioural ring) are listed apart. The spur at tt is -49.26 dBc
-against -76.69 dBc in CI of 7666b50, which ran before the modulator stepped
-twice a cycle and before the gain count and this round's DAC, and the cause has
-not been isolated. It still meets the row and the stretch. The reset pulse and
-the 500 MHz range miss their stretch rows on the extraction. The transistor
-power meets 12 mW. The flow's vectorless estimate of the logic at the default
-switching activity (4.35 / 6.28 mW at the slow / fast Liberty corner) takes the
-sum to 13.15 / 15.08 mW, while the flow's power run with the logic's own
-switching in lock (RTL around the model at tt, N = 10) gives 3.08 mW at the
-typical Liberty corner, 11.88 mW with the transistors. The logic bench ran 265
-cases with no failure and 14 listed misses, each with its reason in
-`tests/cases/logic_misses.txt`. d_cosim reports a
-time reversal after each step that ngspice rejects. The settling run counts
-these messages and fails on any other error line. The corner crossings
-(`make crossings`, `doc/crossings.rst`, commit a876e56, and the model bench on
-commit 56b34be) and the skewed sign flop runs (`make loop-skewed`, commit 4348328)
-were made outside CI. Of them the DAC toggle at four crossings and the model
-bench at the six crossings were run again on this round's DAC. The model bench
-misses the 6 MHz row at sf_cold (6.84 MHz) and the 8 ps jitter row at
-ff_highrc (8.074 ps), and did not run at ss_lowrc, where the ring
-characterisation's operating point failed; each is listed in `signoff/pending`.
+Every binding row and every project row is met at every corner, and so are the
+spur and deterministic jitter stretch rows. The ring's stage is now twice its size,
+with the PMOS reference at one quarter of the control current, and the block
+tables, the icp table and the drift reserves were taken again for it. The pump
+code that the logic takes holds the model's closed-loop bandwidth within 4.17 to
+4.93 MHz over every corner and N. The jitter estimate is 4.39 / 4.77 / 4.24 ps
+against 8 ps (5.21 / 5.71 / 5.65 ps in CI of 577c4dd, before the doubled stage),
+and `doc/jitter_budget.rst` sets each source beside the plan's allocation. The
+modulator's quantisation is 1.71 / 2.70 / 1.81 ps against the 2 ps allocated to it,
+over it at ss_hot. Lock from reset takes 4.025 us at tt, over the 4.0 us we aim for,
+and the 5 us row holds. The static phase error and the spur come from the
+unstepped ten cycles on transistors, and the settling run's own figures
+(behavioural ring) are listed apart. The reset pulse and the 500 MHz range miss
+their stretch rows on the extraction. The transistor power meets 12 mW (vdda
+7.873, vddd 0.420, vddo 1.728 mW at tt). The flow's vectorless estimate of the
+logic at the default switching activity (4.17 / 6.03 mW at the slow / fast
+Liberty corner) takes the sum to 14.19 / 16.05 mW, while the flow's power run with
+the logic's own switching in lock (RTL around the model at tt, N = 10) gives
+3.10 mW at the typical Liberty corner, 13.13 mW with the transistors. The logic
+bench ran 265 cases with no failure and 12 listed misses, each with its reason in
+`tests/cases/logic_misses.txt`. d_cosim reports a time reversal after each step
+that ngspice rejects. The settling run counts these messages and fails on any
+other error line.
 
-CI of 56b34be took 3921 s, over the 30 minutes that CI aims at. Wall times:
-loop 2817 / 2623 / 2789 s, model bench 1113 / 1002 / 1011 s, flow 981 s, logic
-bench 151 s. The bench runs' wall times add up to 346.04 minutes
-(`make cpu-minutes`). The loop bench, the model bench and the block tables start two
-or more ngspice runs at a time, so they use more CPU than that sum says (the
-loop bench's own count is 3061 / 2816 / 3086 s). The loop bench's settling run
-took 794 s a simulated microsecond at tt against 336 s in CI of 7666b50, which
-took 1781 s in all, and the cause has not been looked into. The whole
-transistor loop settled by the logic (`make loop-whole`, outside CI) ran at tt
-on commit 695b1d7 in 2725 s for 2.2 us: lock declared 1.21 us after closing
-and held 30 cycles, 11.7 ps static phase error, -53.8 dBc. `doc/datasheet.rst`
-has the operation, the registers, the figures per block, the power, the layout,
-the jitter by source, the crossings and the known limits.
+The corner crossings were run outside CI. The model bench at the six crossings
+(`make crossings-model` on c2175d5, `doc/crossings.rst`) met every binding row at
+five of them; at ss_lowrc it did not run, because one ring run of the block
+characterisation found no operating point and the DAC's top code sits 0.63 LSB
+off the sum of its bits there. The held window's low edge is missed at ss_cold,
+ff_hot_low and sf_cold (3.67, 2.85 and 3.66 MHz), and the quantisation share is
+over 2 ps at every crossing (2.05 to 3.32 ps). The block benches at the crossings
+(`make crossings`) were last run on commit a876e56, the DAC bench again at five
+crossings, where the 127/128 toggle misses 3 fC. The skewed sign flop runs
+(`make loop-skewed`, commit 4348328) and the locked ten cycles at a code fraction
+of 0.5 (`make loop-half`, commit 08b50ab) were not repeated on this design. Every
+open item is listed in `signoff/pending`.
+
+CI of c2175d5 took 5062 s, over the 30 minutes that CI aims at; for its first 55
+minutes the model bench at the crossings ran beside it on four of the machine's
+eight cores. Wall times: loop 3194 / 3061 / 3568 s, model bench 1287 / 1222 /
+1247 s, flow 1242 s, logic bench 177 s, pfdcp 715 / 704 / 688 s and 16 mismatch
+samples of 112 to 323 s. The bench runs' wall times add up to 479.66 minutes, and
+the 8 runs with a CPU record (loop, model, flow, logic) used 231.23 CPU-minutes
+(`make cpu-minutes`). The whole transistor loop settled by the logic
+(`make loop-whole`, outside CI) ran at tt on commit 695b1d7, before the doubled
+stage, in 2725 s for 2.2 us: lock declared 1.21 us after closing and held 30
+cycles, 11.7 ps static phase error, -53.8 dBc. `doc/datasheet.rst` has the
+operation, the registers, the figures per block, the power, the layout, the
+jitter by source, the crossings and the known limits.
 
 ## Signals
 
@@ -171,7 +176,7 @@ The register map is in `doc/datasheet.rst`.
 |---|---|
 | Reference | 100 MHz |
 | Output | 0.8, 0.9, 1.0 GHz |
-| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 3 for every N at tt in CI of 56b34be) |
+| Pump current | 25 uA x (icp + 1), 25 to 200 uA, chosen by the logic after each band search and hop (icp 3 for every N at tt, 4 at ss_hot, 2 or 3 at ff_cold in CI of c2175d5) |
 | Loop resistor, ripple capacitor | 3.75 kohm, 0.7 pF |
 | Transconductance | 1.16 mS at tt, one tail, degenerated by legs of the loop resistor, R Gm 4.22 to 4.40 over the corners (block tables of CI of 56b34be) |
 | Ring base current | 0.63 mA at tt (block table of CI of 56b34be), a 16/1 reference at 8.75 uA copied 75 times through a gate filter into a degenerated 1200/1 output |
@@ -188,22 +193,20 @@ The register map is in `doc/datasheet.rst`.
 | Logic | registers, sequencer with bias_fast and the generated icp table (`make icp-table`), band search, frequency counter, accumulator, modulator, lock detector with two lock rules; Icarus testbench, reset test, d_cosim check, logic bench around the model |
 | Loop model | edge by edge on block tables simulated at each corner, with the RTL in Icarus through cocotb 2.1 and the icp it chooses |
 | Transistor loop | the specification's two runs at each corner: a settling run with the whole logic in d_cosim around a behavioural ring, then ten cycles on transistors, stepped and unstepped; `make loop-slice` times 100 ns of the transistor deck; the whole transistor loop settled by the logic is `make loop-whole`, outside CI |
-| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 5.21 / 5.71 / 5.65 ps against 8 ps in CI of 56b34be; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
+| Jitter estimate | built in the model bench (ring impulse sensitivity, device noise from .noise, quantisation from the noiseless model); 4.39 / 4.77 / 4.24 ps against 8 ps in CI of c2175d5; by source in `doc/jitter_budget.rst` (`make jitter-budget`) |
 | Detector and pump layout | `make layout` (gdstk script), drc, lvs and pex pass in `signoff/kaurel_pfdcp.toml`; the loop, model and pfdcp benches simulate its extraction |
 | OpenROAD flow of the logic | `make flow` (stock OpenROAD-flow-scripts, sky130hd, slow and fast Liberty corners, 5 % derate, the flow's own `make lvs` left out because it fails as installed); the flow bench in sign-off reads its reports |
 | Corner crossings | `make crossings`, outside CI: each block's shortest bench at six crossings, in `doc/crossings.rst`, run on commit a876e56 before the bias, transconductor, ring and DAC changes; the DAC bench run again at four crossings on this round's 3.81 uA DAC, where the 127/128 toggle misses its 3 fC row (3.91 to 12.68 fC); the model bench at the six crossings on commit 56b34be (`make crossings-model`); see `signoff/pending` |
 | Planted faults | search direction slip (logic bench row); detector stage-2 pull-ups drawn long (extracted range row); via left out at vp (LVS); pump mirror slip, patched into schematic and layout script, aimed at the held bandwidth's low edge (bandwidth_held_low); all four caught in CI of 56b34be |
 
-`signoff/pending` lists every open row and part with its reason. In CI of
-56b34be it printed eight entries: the DAC's 127/128 toggle at four corner
-crossings on this round's DAC (ss_cold 12.68, ff_hot_low 4.96, sf_cold 9.19 and
-fs_cold 3.91 fC against 3), the clock spine's and the drawn ring's
-configurations, which wait for those blocks, and the model's bandwidth at the
-crossings as of commit 157adf7. The model bench ran again at the crossings
-after that CI run, on commit 56b34be, and the list now holds its misses
-instead: 6.84 MHz at sf_cold against 6, 8.074 ps at ff_highrc against 8, no run
-at ss_lowrc, and the 4.0 to 5.4 MHz held window missed at ff_hot_low, sf_cold
-and fs_cold. `signoff run --release` was not run in this round.
+`signoff/pending` lists every open row and part with its reason. CI of c2175d5
+printed the list as it stood at that commit. After it the model bench's crossing
+rows were written again from `make crossings-model` on c2175d5: the 6 MHz row at
+sf_cold and the 8 ps row at ff_highrc now hold and left the list, and it holds the
+DAC's 127/128 toggle at five crossings, the clock spine's and the drawn ring's
+configurations, which wait for those blocks, the model at ss_lowrc, which does not
+run, and the held window's low edge at ss_cold, ff_hot_low and sf_cold.
+`signoff run --release` was not run in this round.
 
 ## Use
 
