@@ -1406,6 +1406,15 @@ The deterministic jitter's peak to peak in the model (12.14 / 10.74 / 16.22 ps i
 of 56b34be, against the 12 ps aim) has the same root, because the first-order
 pattern alone spans 12.5 ps open loop at every fraction in the same script.
 
+With the doubled ring stage the lock points moved (code 100.5, 100.0 and 112.6 at
+N = 10), and CI of c2175d5 gave 1.71 / 2.70 / 1.81 ps at tt / ss_hot / ff_cold, so
+the share now meets its allocation at tt and ff_cold and stays over it at ss_hot,
+where the fraction is near 0. At the crossings it is 2.05 to 3.32 ps. The
+deterministic jitter's peak to peak is 15.11 / 10.37 / 17.33 ps against the 12 ps
+aim. A fraction-independent share needs a finer LSB at the same reach (a ninth DAC
+bit, which the specification's 8-bit DAC rules out) or a modulator clocked faster
+than twice the reference, neither of which was tried.
+
 Ring PMOS reference at one quarter: the enable switch
 -----------------------------------------------------
 
