@@ -1540,3 +1540,17 @@ the estimate's own spread leaves room for a step of only 1.26 in the window. Two
 listed misses now pass (icp_search_ff_cold_n10 and ring_gain_n10_0.70) and left the
 list. In ring_gain_n10_1.60 the gain count's rule no longer takes over from the
 table (icp 3 at 8.13 MHz against icp 1 before), which we have not traced either.
+
+Settling run at ff_cold that ran to its limit
+---------------------------------------------
+
+In CI of c2175d5 the loop bench's settling run at ff_cold, on the doubled ring
+stage, declared lock at 1759.9 ns and held it, but the sign reversed only twice
+in the locked cycles that followed, so the run's stop rule (30 locked cycles and
+four reversals) was never met and it ran to its 3.0 us limit (3.020 us simulated,
+2761 s, 57 cycles held). The lock row counts held cycles and is met, and the
+unstepped ten cycles started from the settled skew (2.87 ps). A noiseless loop
+whose code fraction sits near a code reverses the sign rarely, as the lock
+detector's second rule already allows. The stop rule was not changed in this
+round; it belongs to the CI-time work, where the settling run is to stop at lock
+plus 30 cycles.
