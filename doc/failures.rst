@@ -1549,8 +1549,7 @@ stage, declared lock at 1759.9 ns and held it, but the sign reversed only twice
 in the locked cycles that followed, so the run's stop rule (30 locked cycles and
 four reversals) was never met and it ran to its 3.0 us limit (3.020 us simulated,
 2761 s, 57 cycles held). The lock row counts held cycles and is met, and the
-unstepped ten cycles started from the settled skew (2.87 ps). A noiseless loop
-whose code fraction sits near a code reverses the sign rarely, as the lock
-detector's second rule already allows. The stop rule was not changed in this
+unstepped ten cycles started from the settled skew (2.87 ps). Why the sign
+reversed so rarely there was not looked into. The stop rule was not changed in this
 round; it belongs to the CI-time work, where the settling run is to stop at lock
 plus 30 cycles.
