@@ -1540,6 +1540,9 @@ the estimate's own spread leaves room for a step of only 1.26 in the window. Two
 listed misses now pass (icp_search_ff_cold_n10 and ring_gain_n10_0.70) and left the
 list. In ring_gain_n10_1.60 the gain count's rule no longer takes over from the
 table (icp 3 at 8.13 MHz against icp 1 before), which we have not traced either.
+One candidate: the regenerated rule's second threshold moved from 22 to 23 counts,
+so a rise of exactly 23 now gives icp 2, one code from the table's 3, and the table
+holds. The case's own rise was not read out, so this is not confirmed.
 
 Settling run at ff_cold that ran to its limit
 ---------------------------------------------
