@@ -84,6 +84,8 @@ BOUNDS = (
     Bound("cp", "up_ua", None, None, "recorded (code 3)"),
     Bound("cp", "mismatch_pct", None, None, "recorded"),
     Bound("bias_start", "start_ns", None, 560, "target, the sequencer's bias wait of 56 reference cycles"),
+    Bound("bias_start", "dac_error_lsb", None, 1, "project row bias_start_dac"),
+    Bound("bias_start", "line_error_lsb", None, 1, "project row bias_start_lines"),
     Bound("bias", "vcm_v", None, None, "recorded (0.9 V nominal)"),
     Bound("bias", "ib_cp_ua", None, None, "recorded"),
     Bound("bias", "ib_vco_ua", None, None, "recorded"),
