@@ -45,6 +45,9 @@ xsuen kick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 xdispb pb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdisfb fb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdisnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdisd2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* xcd2 would hold d2 at its operating voltage while en is low, and xls would then keep pb
+* high at the next enable. d2 is grounded instead, so a restart begins like a first start.
 
 * NMOS bias line
 xmp3 nbx pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -167,7 +170,8 @@ xvcomidhold vcomid fastb vcoref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * DAC reference at ten times its current while bias_fast is high
 * The DAC widens its reference diode by the same ten while it drives its filtered line.
-xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=5.143 l=1 ad=1.49 as=1.49 pd=10.87 ps=10.87 m=9 mult=9
+xdacfastsink ib_dac nbfast vss vss sky130_fd_pr__nfet_01v8 w=6.857 l=1 ad=1.99 as=1.99 pd=13.87 ps=13.87 m=9 mult=9
+* nine fingers of xdac, so the widened diode runs at the density of its own nine units
 
 * cascode line
 * pcas hangs one resistor drop below pb, fed by the follower and never by mp2. With the

@@ -275,7 +275,7 @@ Repairs after the first loop
        cycles from a start-up run of the bias with its loads (448 ns at
        ss_hot).
      - ``model.lock_us`` and the logic bench on the committed tables;
-       ``bias_start`` (design bench, no row).
+       ``bias_start`` (its start time).
 
 Drawing the detector and pump
 -----------------------------
@@ -414,10 +414,10 @@ extraction); CI of this round reran them.
        filtered gate is driven from a copy of its reference diode at 10 to
        40 times its current, through T switches whose outer half sees no
        voltage once open. The wait is 58 cycles.
-     - ``bias_start`` at tt, ss_hot and ff_cold: the sum of the filtered
-       lines' errors when bias_fast falls is 0.05 / 1.63 / 0.03 uA of ring
-       current with a 580 ns wait (LSB 4.0 / 3.3 / 4.8 uA);
-       ``model.lock_us`` 4.485 / 4.155 / 3.925 us; the drift bench.
+     - ``bias_start_dac`` and ``bias_start_lines`` at every corner, 100 ns
+       after bias_fast falls after a supply ramp and after a restart: DAC
+       0.09 / 0.33 / 0.10 LSB at tt / ss_hot / ff_cold, ring and
+       transconductor lines within 0.21 LSB; ``model.lock_us``; the drift bench.
 
 The jitter estimate by source against the plan's allocation is in the
 datasheet. At tt the ring stages give 3.52 ps, the ring's bias line 2.88, the

@@ -1556,3 +1556,32 @@ unstepped ten cycles started from the settled skew (2.87 ps). Why the sign
 reversed so rarely there was not looked into. The stop rule was not changed in this
 round; it belongs to the CI-time work, where the settling run is to stop at lock
 plus 30 cycles.
+
+DAC line a quarter low after the bias wait
+------------------------------------------
+
+When the DAC's reference sink xdac grew from 5.143/1 to 6.857/1 for the 3.81 uA
+LSB, its fast sink stayed at nine fingers of the old width. While bias_fast was
+high the DAC's reference then carried 7.75 times its current into a diode
+widened ten times, so the filtered gate was driven to the gate voltage of 0.775
+of the diode's density. After bias_fast fell only the 7 Mohm and 25 pF filter
+brought it back, with a time constant of about 200 us. In the bias start-up
+bench at tt the DAC gave 34.0 LSB (135 uA) less than its settled current 100 ns
+after the fall. The loop declares lock at about 3.4 us, so the integral path was
+left chasing the line for most of a millisecond after lock while the
+proportional path carried the difference as static phase error. None of our rows
+saw it, because the settling run, the
+ten-cycle runs and the model's block tables all start from settled bias, and no
+row read the start-up bench. The fast sink is now nine fingers of xdac.
+
+With the sink mended, a restart (en low for 2 us, then set) still left the DAC
+2.11 LSB and the ring's base current 1.70 LSB over their settled values at tt.
+The level-shift node d2 kept its charge on xcd2 while en was low, so at the next
+enable the follower xls held pb high and the core came up about 400 ns later than
+from a first start, while the fast copies were still slewing the filtered lines
+when bias_fast fell. d2 is now grounded while en is low. The start-up bench now
+starts the blocks after a supply ramp and again after a restart, and rows
+bias_start_dac and bias_start_lines hold both lines within one LSB 100 ns after
+each fall. It reads 0.09 / 0.33 / 0.10 LSB for the DAC and 0.21 / 0.17 / 0.19 LSB
+for the ring's base current at tt / ss_hot / ff_cold (signoff sim of the bench,
+schematic, detector and pump extracted).

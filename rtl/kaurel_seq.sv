@@ -59,10 +59,10 @@ module kaurel_seq #(
 );
 
     // Timing in ref cycles
-    // Bias and vcm come within 1 % of their final values 450 ns after en at ss_hot,
-    // 370 ns at tt and 330 ns at ff_cold, with the blocks they feed as loads. bias_fast
-    // is high for the whole wait. The DAC's filtered line is the last to settle, and at
-    // ss_hot it is 1.6 uA from its final value when bias_fast falls at 580 ns, half an LSB.
+    // After en rises, bias and vcm come within 1 % of their settled values and the
+    // filtered lines within one DAC LSB in 378 ns at ss_hot, 309 ns at tt and 264 ns at
+    // ff_cold, with the blocks they feed as loads. bias_fast is high for the whole wait,
+    // and 100 ns after it falls the DAC is within 0.33 LSB of its settled current.
     localparam int BIAS_WAIT = 58;
     localparam int DIVIDER_WAIT = 2;   // ring running before the divider is released
     localparam int SETTLE = 2;         // ring and divider after a band change, before a count
