@@ -1585,3 +1585,18 @@ bias_start_dac and bias_start_lines hold both lines within one LSB 100 ns after
 each fall. It reads 0.09 / 0.33 / 0.10 LSB for the DAC and 0.21 / 0.17 / 0.19 LSB
 for the ring's base current at tt / ss_hot / ff_cold (signoff sim of the bench,
 schematic, detector and pump extracted).
+
+Ring operating point at ss_hot with d2 grounded
+-----------------------------------------------
+
+The first CI run with d2 grounded while en is low (commit 433e84e) stopped in the
+model bench at ss_hot. In both ring chains of the block characterisation one
+band's operating point failed the deck's 20 fixed gmin steps and then source
+stepping, and fell back to the transient operating point, which the block runs
+refuse. A replay of the chain (band 7, 5, 3 and 1) with the CI's cells failed
+the same way with d2 grounded, with or without the new fast sink, and passed with
+the sink change alone and with the old bias. The new device is off with en high,
+and how it moved the solver's path was not traced. The replay also passed with
+the new bias once the deck left gmin stepping to ngspice's dynamic scheme. The ring deck now uses that, as the ss_lowrc note above had found
+converging. The replayed frequencies of both chains at tt, ss_hot and ff_cold
+came within 7e-5 of the committed block tables.

@@ -85,7 +85,8 @@ cwvcm vcm 0 15f
 cwdiv ring_div 0 10f
 cwbuf ring_buf 0 10f
 
-* At ss, 1.71 V and 125 C the default 100 iterations a gmin step left one band at code 0
-* to source stepping and then the transient fallback, which the block runs refuse.
-.option method=trap klu gminsteps=20 itl1=1000
+* gmin is stepped by ngspice's dynamic scheme. At ss, 1.71 V and 125 C twenty fixed steps
+* failed in some bands and left them to source stepping and then to the transient
+* fallback, which the block runs refuse.
+.option method=trap klu itl1=1000
 .end
