@@ -127,7 +127,6 @@ let iprop = i(vsiprop)*1e6
 let icp = i(vscp)
 let igm = i(vsgm)
 let vcmv = v(vcm)
-meas tran fall1_at when v(bias_fast)=0.9 fall=1
 meas tran fall2_at when v(bias_fast)=0.9 fall=2
 meas tran rise1_at when v(ring_en)=0.9 rise=1
 meas tran rise2_at when v(ring_en)=0.9 rise=2
