@@ -1600,3 +1600,15 @@ and how it moved the solver's path was not traced. The replay also passed with
 the new bias once the deck left gmin stepping to ngspice's dynamic scheme. The ring deck now uses that, as the ss_lowrc note above had found
 converging. The replayed frequencies of both chains at tt, ss_hot and ff_cold
 came within 7e-5 of the committed block tables.
+
+Datasheet silent on writes lost after reset
+-------------------------------------------
+
+The register section said only that a register is written on the rising edge
+of ref with ``we`` high. ``kaurel_logic`` releases its reset through two flops
+on ref and holds the register block in reset until then, so a write on the
+first or second rising edge of ref after rstb rises is lost, and a host that
+writes ndiv or band at once runs at the reset values (N = 10, band 3) with
+nothing to show it. The section now says that writes are taken from the third
+rising edge. This was read from ``kaurel_logic`` and ``kaurel_regs``; no
+simulation was run for it.
